@@ -1,0 +1,49 @@
+# sucsize
+
+sucsize is a gm/ID sizing tool in Tcl for SKY130. It turns the requirements
+of an IF-sampling bandpass delta-sigma loop (noise-transfer zeros at fs/4) into
+transistor sizes, and it is proved on one real block: a clocked quantizer for
+a 200 MHz fs/4 bandpass loop, drawn whole in Magic Tcl, clean in DRC and LVS,
+and judged after parasitic extraction over seven corners and 40 mismatch
+samples against a locked specification (signoff/quantizer.limits.toml).
+
+## Two commands
+
+    make         # draw the quantizer (build/layout/quantizer.gds) and sign it off
+    make test    # the tool's tests; ends with a line 'N passed, N failed'
+
+CI (`.ci/run`) installs what it uses, runs `make test`, builds the layout from
+source, runs `signoff run signoff/quantizer.toml` whole, prints
+signoff/pending and each stage's core-seconds.
+
+## Sign-off
+
+`signoff` is a tool this project needs: it is installed on the machine (not
+part of this repository) and judges DRC, LVS, extraction and every row of the
+specification on the extracted netlist. Its last line is the verdict, and
+only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list, signoff/pending, which names
+what is not built or not met yet, a row each, with its reason.
+
+## What is here
+
+| path | what |
+|---|---|
+| designs/quantizer/quantizer.spice | schematic of the quantizer (first cut, sized in docs/sizing.md) |
+| layout/quantizer.tcl, layout/lib.tcl | the Magic Tcl layout generator; it reads the sizes from the schematic |
+| benches/cycle.sp, benches/track.sp | ngspice benches that signoff runs on the extracted netlist |
+| signoff/quantizer.toml | sign-off configuration; includes the locked specification |
+| bin/sucsize, lib/sucsize/ | the tool (so far: the track-and-hold bound of thesis section 5.2) |
+| tests/ | tcltest files; `tests/all.tcl` runs them all |
+| docs/ | datasheet (quantizer.md), sizing notes (sizing.md), design-review table (review.md) |
+
+## Dependencies
+
+All on the machine or from Debian: ngspice 45, Magic 8.3, netgen, the sky130A
+kit under $PDK_ROOT, tclsh 8.6 with tcllib, GNU make, GNU time, and `signoff`.
+`.ci/run` installs the Debian packages that are missing (tcl, tcllib, time,
+make) and stops with a message when a machine tool or the kit is missing.
+
+    bin/sucsize trackhold --thesis                  # thesis section 5.2 example
+    bin/sucsize trackhold -f 2e9 -c 150e-15 -theta 20
+    bin/sucsize trackhold --fmax -bw 1e9 -theta 20  # highest input frequency
