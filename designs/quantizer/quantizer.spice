@@ -41,13 +41,13 @@ xr_pre_a  pre_a vss vss sky130_fd_pr__res_high_po w=0.35 l=9.1
 xr_pre_b  pre_b vss vss sky130_fd_pr__res_high_po w=0.35 l=9.1
 
 * ---- regenerative latch: PMOS input pair integrates, cross-coupled pair decides
-xm_lat_tail lat_src lat_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=4 mult=4
+xm_lat_tail lat_src lat_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=8 mult=8
 xm_lat_ina  xa pre_a lat_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=4 mult=4
 xm_lat_inb  xb pre_b lat_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=4 mult=4
-xm_lat_pa   la lb xa vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=1 mult=1
-xm_lat_pb   lb la xb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=1 mult=1
-xm_lat_na   la lb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=1 mult=1
-xm_lat_nb   lb la vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=1 mult=1
+xm_lat_pa   la lb xa vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 mult=2
+xm_lat_pb   lb la xb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 mult=2
+xm_lat_na   la lb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=2 mult=2
+xm_lat_nb   lb la vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=2 mult=2
 xm_rst_xa   xa lat_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=1 mult=1
 xm_rst_xb   xb lat_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=1 mult=1
 xm_rst_la   la lat_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=1 mult=1
@@ -64,8 +64,8 @@ xm_ob2_p outp lb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 mult=2
 xm_ob2_n outp lb_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=2 mult=2
 
 * ---- the block's own phase buffers
-xm_latb_p lat_b lat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 mult=2
-xm_latb_n lat_b lat vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=2 mult=2
+xm_latb_p lat_b lat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=4 mult=4
+xm_latb_n lat_b lat vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=4 mult=4
 xm_trkb_p trk_b trk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=1 mult=1
 xm_trkb_n trk_b trk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=1 mult=1
 xm_trkd_p trk_d trk_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 mult=2
