@@ -5,12 +5,26 @@
 #
 # Scheme: devices sit in rows, gate contacts on top, source/drain met1
 # stripes at the bottom. Above each row runs a gate channel and below it a
-# source/drain channel, each with one met2 track per net. A met1 vertical
-# joins every terminal to its track; a met3 column per net in the spine,
-# right of all groups, joins the tracks of one net in different channels
-# (nets whose spans do not overlap share a column's x). Met1 never crosses
-# met1, met2 never crosses met2 and met3 never crosses met3, so no net can
-# short to another whatever the sizes are.
+# source/drain channel of met2 tracks. A met1 vertical joins every
+# terminal to its track; a met3 column per net in the spine joins the
+# tracks of one net in different channels (nets whose spans do not
+# overlap share a column's x). Met1 never crosses met1, met2 never crosses
+# met2 and met3 never crosses met3, so no net can short to another
+# whatever the sizes are.
+#
+# Symmetry: the block is drawn about a vertical axis at x = 0. Every group
+# and row is centred on it, B devices are the mirror images of their A
+# twins, and the routing is mirrored too, because after extraction a
+# capacitance that one half has and the other lacks is an offset:
+#   - shared nets (tails, clocks, bias) have their columns on the axis;
+#     the columns of an a/b pair are mirror images either side of them;
+#   - where a channel holds an a net only left of the axis and its b twin
+#     only right of it, the two share one track height ("split");
+#   - where both reach across the axis (interdigitated and common-centroid
+#     pairs, the latch's cross-coupling) each gets a full track, the pair
+#     fenced by supply tracks on both sides and its order swapped from one
+#     channel to the next ("crossed"), so both see the same neighbours;
+#   - supplies leave each ring at both sides to mirrored edge columns.
 
 namespace eval q {
     # Everything is drawn in Magic internal units: 1 unit = 0.005 um.
@@ -41,6 +55,9 @@ namespace eval q {
         nwell_ext   0.20
         group_gap   2.50
         spine_gap   1.00
+        pair_gap    1.60
+        pair_pitch  1.60
+        edge_gap    1.00
     }
 
     variable dev       ;# netlist devices: name -> dict
@@ -49,11 +66,16 @@ namespace eval q {
     variable used      ;# fingers placed per device, to prove all were drawn
     variable tracks {} ;# list of {net y x0 x1}
     variable verts  {} ;# list of {net x y0 y1} met1 verticals
-    variable ties   {} ;# list of {net x y}: via stacks from met1 to the spine
+    variable ringtracks {} ;# list of {net y x0 x1}: supply tracks, ring side to ring side
+    variable bands {}  ;# list of {kind net y x}: row bands where a ring meets the edge columns
     variable m4wires {} ;# list of {net x0 y yw}: met4 wire from a cap to its column
-    variable spine_x0 0
     variable colx      ;# net -> column centre
-    variable shield {} ;# pairs of nets whose tracks a supply track must part
+    variable pairs {}  ;# {a b}: a drawn left of the axis, b its mirror image
+    variable supplies {vdd vss}
+    variable crossed_n {} ;# "a b" -> channels where the pair crossed so far
+    variable edgex     ;# supply net -> x of its right edge column (left at -x)
+    variable edgelo    ;# supply net -> lowest via on its edge column
+    variable edgehi
     variable portlo    ;# net -> lowest via on its column
     variable porthi    ;# net -> highest via on its column
 }
@@ -387,181 +409,253 @@ proc q::row_height {items} {
 }
 
 # Nets reached from the top (gates, resistor heads) and the bottom.
-proc q::row_nets {items side} {
-    set nets {}
-    foreach it $items {
-        foreach t [dict get $it cell terms] {
-            lassign $t s x y role
-            if {$s ne $side} continue
-            set n [dict get $it nets $role]
-            if {[lsearch -exact $nets $n] < 0} {lappend nets $n}
-        }
-    }
-    return [lsort $nets]
-}
 
-# The order of a channel's tracks, nearest the row first. Where both nets
-# of a shield pair meet in one channel, the other nets come first, then
-# the pairs' first nets, the group's supply TIE as a grounded track, and
-# the second nets in mirror order (hold_a buf_a vss buf_b hold_b), so that
-# no two halves of a differential pair run side by side.
-proc q::chan_nets {items side tie} {
-    variable shield
-    set nets [q::row_nets $items $side]
-    set firsts {}
-    set seconds {}
-    foreach pr $shield {
+# {a TWIN} or {b TWIN} for a net of a differential pair, else {}.
+proc q::twin {net} {
+    variable pairs
+    foreach pr $pairs {
         lassign $pr a b
-        if {[lsearch -exact $nets $a] >= 0 && [lsearch -exact $nets $b] >= 0} {
-            lappend firsts $a
-            set seconds [linsert $seconds 0 $b]
-        }
+        if {$net eq $a} {return [list a $b]}
+        if {$net eq $b} {return [list b $a]}
     }
-    if {$firsts eq {}} {return $nets}
-    set out {}
-    foreach n $nets {
-        if {[lsearch -exact $firsts $n] < 0 && [lsearch -exact $seconds $n] < 0 && $n ne $tie} {
-            lappend out $n
-        }
-    }
-    return [concat $out $firsts [list $tie] $seconds]
+    return {}
 }
 
-# Places ITEMS left to right from X, bottoms on Y; returns the terminals
-# as {side x y net} in top-cell units.
-proc q::place_row {items x y} {
+# Where ITEMS put their terminals when laid left to right from X with
+# bottoms on Y: a list of {side x y net}, and the instance origins.
+proc q::row_terms {items x y} {
     set out {}
+    set orig {}
     foreach it $items {
         lassign [dict get $it cell bbox] cx0 cy0 cx1 cy1
-        set g [dict get $it cell name]
         set oy [expr {$y - $cy0}]
-        if {[dict get $it flip]} {
-            set ox [expr {$x + $cx1}]
-            getcell $g child 0 0 parent $ox $oy h
-        } else {
-            set ox [expr {$x - $cx0}]
-            getcell $g child 0 0 parent $ox $oy
-        }
+        set flip [dict get $it flip]
+        set ox [expr {$flip ? $x + $cx1 : $x - $cx0}]
+        lappend orig [list [dict get $it cell name] $ox $oy $flip]
         foreach t [dict get $it cell terms] {
             lassign $t side tx ty role
-            if {[dict get $it flip]} {
-                set px [expr {$ox - $tx}]
-            } else {
-                set px [expr {$ox + $tx}]
-            }
+            set px [expr {$flip ? $ox - $tx : $ox + $tx}]
             lappend out [list $side $px [expr {$oy + $ty}] [dict get $it nets $role]]
         }
         set x [expr {$x + $cx1 - $cx0 + [q::ru [dict get $it gap]]}]
     }
-    return $out
+    return [list $out $orig]
+}
+
+# Places ITEMS left to right from X, bottoms on Y; returns the terminals.
+proc q::place_row {items x y} {
+    lassign [q::row_terms $items $x $y] terms orig
+    foreach o $orig {
+        lassign $o g ox oy flip
+        if {$flip} {
+            getcell $g child 0 0 parent $ox $oy h
+        } else {
+            getcell $g child 0 0 parent $ox $oy
+        }
+    }
+    return $terms
+}
+
+# Left edge of a row centred on the axis.
+proc q::row_x {items} {
+    return [expr {-([q::row_width $items] / 2)}]
+}
+
+# The tracks of one channel, nearest the row first, as slots:
+#   {net N}        one track of net N
+#   {split A B}    A left of the axis and B right of it at one height
+#   {shield T}     a supply track with no terminal, ring side to ring side
+# Shared nets come first, then split pairs (mirror images already), then
+# the group's supply, then the crossed pairs and a second supply track, so
+# that a crossed pair sees supply on both sides and nothing of one half
+# only. A crossed pair's order alternates over the channels it meets, so
+# the longer verticals fall to each net in turn.
+proc q::chan_plan {terms side tie} {
+    variable supplies
+    variable crossed_n
+    set xs [dict create]
+    foreach t $terms {
+        lassign $t s x y net
+        if {$s ne $side} continue
+        dict lappend xs $net $x
+    }
+    set shared {}
+    set split {}
+    set crossed {}
+    set hastie 0
+    foreach net [lsort [dict keys $xs]] {
+        if {$net eq $tie} {set hastie 1; continue}
+        if {[lsearch -exact $supplies $net] >= 0} {
+            error "quantizer layout: $net terminal inside a $tie ring has no track to reach"
+        }
+        set tw [q::twin $net]
+        if {$tw eq {} || ![dict exists $xs [lindex $tw 1]]} {
+            lappend shared [list net $net]
+            continue
+        }
+        lassign $tw role other
+        if {$role eq "b"} continue
+        set axs [lsort -integer [dict get $xs $net]]
+        set bxs [lsort -integer [dict get $xs $other]]
+        if {[lindex $axs end] < 0 && [lindex $bxs 0] > 0} {
+            lappend split [list split $net $other]
+        } else {
+            set key [list $net $other]
+            if {![dict exists $crossed_n $key]} {dict set crossed_n $key 0}
+            if {[dict get $crossed_n $key] % 2 == 0} {
+                lappend crossed [list net $net] [list net $other]
+            } else {
+                lappend crossed [list net $other] [list net $net]
+            }
+            dict incr crossed_n $key
+        }
+    }
+    set slots [concat $shared $split]
+    if {$hastie || $crossed ne {}} {lappend slots [list net $tie]}
+    if {$crossed ne {}} {
+        set slots [concat $slots $crossed [list [list shield $tie]]]
+    }
+    return $slots
 }
 
 # ---------------------------------------------------------------- groups
 
 # A group: rows (listed bottom to top) inside one closed tap ring.
 # KIND ntap: nwell over all, n+ tap ring to vdd; ptap: p+ ring to vss.
-# Returns the planned size; q::group_place draws it.
+# Returns the planned size; q::group_place draws it. The channels are
+# planned here, once, with every row centred on the axis.
 proc q::group_plan {kind tienet rows} {
     set w 0
-    set h 0
     set plan {}
     foreach items $rows {
-        set nb [llength [q::chan_nets $items bot $tienet]]
-        set nt [llength [q::chan_nets $items top $tienet]]
+        set terms [lindex [q::row_terms $items [q::row_x $items] 0] 0]
+        set bot [q::chan_plan $terms bot $tienet]
+        set top [q::chan_plan $terms top $tienet]
         set rh [q::row_height $items]
         set w [expr {max($w, [q::row_width $items])}]
-        lappend plan [list $items $nb $nt $rh]
+        lappend plan [list $items $bot $top $rh]
     }
     set pitch [q::ru track_pitch]
     set rm [q::ru row_margin]
     set cg [q::ru chan_gap]
     set h 0
     foreach p $plan {
-        lassign $p items nb nt rh
-        # bottom channel, row, top channel
+        lassign $p items bot top rh
+        set nb [llength $bot]
+        set nt [llength $top]
         set h [expr {$h + 2 * $rm + $rh + max($nb - 1, 0) * $pitch + max($nt - 1, 0) * $pitch + 2 * $rm}]
     }
     set h [expr {$h + (max([llength $plan] - 1, 0)) * $cg}]
-    # ring: margin and width on both sides
     set edge [expr {[q::ru ring_margin] + [q::ru ring_w]}]
     return [dict create kind $kind tie $tienet plan $plan \
         inner_w $w inner_h $h \
         w [expr {$w + 2 * $edge}] h [expr {$h + 2 * $edge}]]
 }
 
-# Draws the group with its outer lower-right corner at XR, Y; records the
-# tracks and verticals. Returns the outer box {x0 y0 x1 y1}.
-proc q::group_place {g xr y} {
+# Draws the group centred on the axis, WIDTH wide (outer), bottom at Y;
+# records tracks and verticals. Returns the outer box {x0 y0 x1 y1}.
+proc q::group_place {g width y} {
     variable tracks
+    variable ringtracks
     variable verts
-    variable ties
+    variable bands
     set pitch [q::ru track_pitch]
     set rm [q::ru row_margin]
     set cg [q::ru chan_gap]
-    set edge [expr {[q::ru ring_margin] + [q::ru ring_w]}]
-    set ox0 [expr {$xr - [dict get $g w]}]
-    set ix0 [expr {$ox0 + $edge}]
-    set iw [dict get $g inner_w]
+    set rw [q::ru ring_w]
+    set edge [expr {[q::ru ring_margin] + $rw}]
+    set hw [expr {$width / 2}]
+    set tie [dict get $g tie]
     set cy [expr {$y + $edge}]
-    set tiey {}
     foreach p [dict get $g plan] {
-        lassign $p items nb nt rh
-        set botnets [q::chan_nets $items bot [dict get $g tie]]
-        set topnets [q::chan_nets $items top [dict get $g tie]]
-        # source/drain channel: tracks numbered away from the row
+        lassign $p items bot top rh
+        set nb [llength $bot]
+        set nt [llength $top]
         set by [expr {$cy + $rm + max($nb - 1, 0) * $pitch}]
-        set trky [dict create]
-        set k 0
-        foreach n $botnets {
-            dict set trky bot $n [expr {$by - $k * $pitch}]
-            incr k
-        }
         set ry [expr {$by + $rm}]
-        # centre each row in the group so that mirrored rows stay symmetric
-        set rx [expr {$ix0 + ($iw - [q::row_width $items]) / 2}]
-        set terms [q::place_row $items $rx $ry]
-        lappend tiey [expr {$ry + $rh / 2}]
+        set terms [q::place_row $items [q::row_x $items] $ry]
+        lappend bands [list [dict get $g kind] $tie [expr {$ry + $rh / 2}] $hw]
         set ty [expr {$ry + $rh + $rm}]
-        set k 0
-        foreach n $topnets {
-            dict set trky top $n [expr {$ty + $k * $pitch}]
-            incr k
-        }
         set cy [expr {$ty + max($nt - 1, 0) * $pitch + $rm + $cg}]
-        # verticals and track extents
-        set ext [dict create]
-        foreach t $terms {
-            lassign $t side x ty0 net
-            set yt [dict get $trky $side $net]
-            lappend verts [list $net $x $ty0 $yt]
-            dict lappend ext "$side $net" $x
-        }
-        # a shield track runs the full row with no terminal of its own
-        set allx {}
-        dict for {k xs} $ext {set allx [concat $allx $xs]}
-        set allx [lsort -integer $allx]
-        foreach side {bot top} {
-            foreach net [dict keys [dict get $trky $side]] {
-                if {![dict exists $ext "$side $net"]} {
-                    dict set ext "$side $net" [list [lindex $allx 0] [lindex $allx end]]
+        foreach side {bot top} slots [list $bot $top] {
+            set ymap [dict create]
+            set k 0
+            foreach sl $slots {
+                set yk [expr {$side eq "bot" ? $by - $k * $pitch : $ty + $k * $pitch}]
+                lassign $sl kind n1 n2
+                if {$kind eq "shield"} {
+                    lappend ringtracks [list $n1 $yk [expr {-$hw + $rw / 2}] [expr {$hw - $rw / 2}]]
+                } elseif {$kind eq "split"} {
+                    dict set ymap $n1 $yk
+                    dict set ymap $n2 $yk
+                } else {
+                    dict set ymap $n1 $yk
+                    if {$n1 eq $tie} {
+                        lappend ringtracks [list $n1 $yk [expr {-$hw + $rw / 2}] [expr {$hw - $rw / 2}]]
+                    }
                 }
+                incr k
             }
-        }
-        dict for {k xs} $ext {
-            lassign $k side net
-            set xs [lsort -integer $xs]
-            lappend tracks [list $net [dict get $trky $side $net] \
-                [lindex $xs 0] [lindex $xs end]]
+            set ext [dict create]
+            foreach t $terms {
+                lassign $t s x ty0 net
+                if {$s ne $side} continue
+                set yt [dict get $ymap $net]
+                lappend verts [list $net $x $ty0 $yt]
+                dict lappend ext $net $x
+            }
+            dict for {net xs} $ext {
+                if {$net eq $tie} continue
+                set xs [lsort -integer $xs]
+                lappend tracks [list $net [dict get $ymap $net] [lindex $xs 0] [lindex $xs end]]
+            }
         }
     }
     set oy1 [expr {$cy - $cg + $edge}]
-    set box [list $ox0 $y $xr $oy1]
+    set box [list [expr {-$hw}] $y $hw $oy1]
     q::tap_ring [dict get $g kind] $box
-    # tie the ring to the spine through the right side, in a row band
-    # where no met2 track runs
-    set xtie [expr {$xr - [q::ru ring_w] / 2}]
-    lappend ties [list [dict get $g tie] $xtie [lindex $tiey 0]]
     return $box
+}
+
+# Supply columns at both edges of the block, mirror images: the n-tap
+# rings' supply on met3 over the rings' sides, the p-tap rings' supply
+# EDGE_GAP outside them, reached by met1 stubs; each ring joins them at
+# both sides in every row band (where no met2 track runs).
+proc q::edge_columns {} {
+    variable bands
+    variable edgex
+    variable edgelo
+    variable edgehi
+    set rw [q::ru ring_w]
+    set pw [q::ru pwr_col]
+    set sh [q::u 0.20]
+    foreach b $bands {
+        lassign $b kind net y hw
+        if {$kind eq "ntap"} {
+            set x [expr {$hw - $rw / 2}]
+        } else {
+            set x [expr {$hw + [q::ru edge_gap] + $pw / 2}]
+        }
+        if {[info exists edgex($net)] && $edgex($net) != $x} {
+            error "quantizer layout: $net rings of unequal width"
+        }
+        set edgex($net) $x
+        foreach s {-1 1} {
+            if {$kind ne "ntap"} {
+                q::rect m1 [expr {$s * ($hw - $rw / 2)}] [expr {$y - $sh}] [expr {$s * ($x + [q::u 0.25])}] [expr {$y + $sh}]
+            }
+            q::stack_m1_m3 [expr {$s * $x}] $y
+        }
+        if {![info exists edgelo($net)] || $y < $edgelo($net)} {set edgelo($net) $y}
+        if {![info exists edgehi($net)] || $y > $edgehi($net)} {set edgehi($net) $y}
+    }
+    foreach net [array names edgex] {
+        foreach s {-1 1} {
+            set x [expr {$s * $edgex($net)}]
+            q::rect m3 [expr {$x - $pw / 2}] [expr {$edgelo($net) - [q::u 0.30]}] \
+                [expr {$x + $pw / 2}] [expr {$edgehi($net) + [q::u 0.30]}]
+        }
+    }
 }
 
 # Closed tap ring on the outer box, with li and met1 over its whole length
@@ -597,25 +691,34 @@ proc q::tap_ring {kind box} {
     }
 }
 
+
 # ---------------------------------------------------------------- caps
 
-# A MIM capacitor with the lower-left of its met3 bottom plate at X, Y, as
-# the kit draws it: top plate (capm, met4 over it) on the left, the
-# bottom plate's via3 strip on the right, so the top plate can leave
-# leftward on met4. Returns {cx cy plate}: centre of the top plate and
-# the met3 plate's box.
-proc q::cap_place {name x y} {
+# A MIM capacitor with its met3 bottom plate's inner edge at XE (the left
+# edge when FLIP is 0, else the mirror image with the right edge at XE)
+# and its bottom at Y. The kit draws the top plate (capm, met4 over it) on
+# the left and the bottom plate's via3 strip on the right; flipped, the
+# top plate faces right. Returns {cx cy plate}: centre of the top plate
+# contact and the met3 plate's box.
+proc q::cap_place {name xe y flip} {
     variable dev
     set c [q::gencell [dict get $dev $name model] w [q::param $name w] l [q::param $name l]]
     set lay [dict get $c layers]
     lassign [q::bbox_of [dict create metal3 [dict get $lay metal3]] {}] mx0 my0 mx1 my1
     lassign [q::bbox_of [dict create m [dict get $lay mimcapcontact]] {}] tx0 ty0 tx1 ty1
-    set ox [expr {$x - $mx0}]
     set oy [expr {$y - $my0}]
-    getcell [dict get $c name] child 0 0 parent $ox $oy
-    set cx [expr {$ox + ($tx0 + $tx1) / 2}]
+    if {$flip} {
+        set ox [expr {$xe + $mx0}]
+        getcell [dict get $c name] child 0 0 parent $ox $oy h
+        set cx [expr {$ox - ($tx0 + $tx1) / 2}]
+        set plate [list [expr {$ox - $mx1}] $y $xe [expr {$oy + $my1}]]
+    } else {
+        set ox [expr {$xe - $mx0}]
+        getcell [dict get $c name] child 0 0 parent $ox $oy
+        set cx [expr {$ox + ($tx0 + $tx1) / 2}]
+        set plate [list $xe $y [expr {$ox + $mx1}] [expr {$oy + $my1}]]
+    }
     set cy [expr {$oy + ($ty0 + $ty1) / 2}]
-    set plate [list $x $y [expr {$ox + $mx1}] [expr {$oy + $my1}]]
     return [list $cx $cy $plate]
 }
 
@@ -624,55 +727,41 @@ proc q::stack_m1_m3 {x y} {
     set h1 [expr {[q::ru via1] / 2}]
     set h2 [expr {[q::ru via2] / 2}]
     set m [expr {[q::ru via2] / 2 + [q::u 0.06]}]
+    # the met2 pad covers via1 by 0.085 um on all sides (m2.5)
+    set m2 [expr {max($m, $h1 + [q::u 0.085])}]
     q::rect via1 [expr {$x - $h1}] [expr {$y - $h1}] [expr {$x + $h1}] [expr {$y + $h1}]
-    q::rect m2 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
+    q::rect m2 [expr {$x - $m2}] [expr {$y - $m2}] [expr {$x + $m2}] [expr {$y + $m2}]
     q::rect via2 [expr {$x - $h2}] [expr {$y - $h2}] [expr {$x + $h2}] [expr {$y + $h2}]
     q::rect m3 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
 }
 
+
 # ---------------------------------------------------------------- routing
 
-# Nets seen in more than one channel, or tied to a ring or a capacitor,
-# get a spine column.
+# Nets seen in more than one channel, or tied to a capacitor, get a spine
+# column; supplies have their edge columns instead.
 proc q::spine_nets {} {
     variable tracks
-    variable ties
     variable m4wires
+    variable supplies
     set count [dict create]
     foreach t $tracks {dict incr count [lindex $t 0]}
-    foreach t $ties {dict set count [lindex $t 0] 99}
     foreach t $m4wires {dict set count [lindex $t 0] 99}
     set nets {}
     foreach n [lsort [dict keys $count]] {
+        if {[lsearch -exact $supplies $n] >= 0} continue
         if {[dict get $count $n] > 1} {lappend nets $n}
     }
     return $nets
 }
 
-# Column x for each spine net. Nets in RIGHT get a column each at the right
-# end of the spine, in that order (supplies under their met4 straps, and
-# the hold nodes beside the capacitors). Every other net shares an x with
-# any net whose span (with 1 um clearance) does not overlap its own, which
-# keeps the spine a few tracks wide. EXTRA: net -> um of extra clearance
-# left of that net's column. Returns the spine's right edge.
-proc q::spine_place {x0 nets right wide {extra {}}} {
-    variable colx
-    variable spine_x0
-    variable tracks
-    variable ties
-    set spine_x0 $x0
-    array unset colx
-    set lo [dict create]
-    set hi [dict create]
-    foreach t $tracks {q::span lo hi [lindex $t 0] [lindex $t 1]}
-    foreach t $ties {q::span lo hi [lindex $t 0] [lindex $t 2]}
+# Packs intervals {name lo hi} into slots; nets whose spans (with 1 um
+# clearance) do not overlap share a slot. Returns name -> slot index.
+proc q::slot_pack {spans} {
     set clear [q::u 1.0]
-    set sig {}
-    foreach n $nets {
-        if {[lsearch -exact $right $n] < 0} {lappend sig [list $n [dict get $lo $n] [dict get $hi $n]]}
-    }
     set slots {}
-    foreach e $sig {
+    set out [dict create]
+    foreach e $spans {
         lassign $e n a b
         set k 0
         set done 0
@@ -684,45 +773,73 @@ proc q::spine_place {x0 nets right wide {extra {}}} {
             }
             if {$ok} {
                 lset slots $k [concat $s [list [list $a $b]]]
-                set colx($n) $k
+                dict set out $n $k
                 set done 1
                 break
             }
             incr k
         }
         if {!$done} {
-            set colx($n) [llength $slots]
+            dict set out $n [llength $slots]
             lappend slots [list [list $a $b]]
+        }
+    }
+    return [list $out [llength $slots]]
+}
+
+# Column x (a list: one or two) for each spine net: shared nets on and
+# about the axis, the a net of a pair PAIR_GAP further left and its b twin
+# at the mirror image.
+proc q::spine_place {nets} {
+    variable colx
+    variable tracks
+    variable m4wires
+    array unset colx
+    set lo [dict create]
+    set hi [dict create]
+    foreach t $tracks {q::span lo hi [lindex $t 0] [lindex $t 1]}
+    foreach t $m4wires {q::span lo hi [lindex $t 0] [lindex $t 2]}
+    set shared {}
+    set anets {}
+    foreach n $nets {
+        set tw [q::twin $n]
+        if {$tw ne {} && [lsearch -exact $nets [lindex $tw 1]] >= 0} {
+            if {[lindex $tw 0] eq "a"} {
+                set b [lindex $tw 1]
+                lappend anets [list $n [expr {min([dict get $lo $n], [dict get $lo $b])}] \
+                    [expr {max([dict get $hi $n], [dict get $hi $b])}]]
+            }
+        } else {
+            lappend shared [list $n [dict get $lo $n] [dict get $hi $n]]
         }
     }
     set step [q::ru col_pitch]
     set wcol [q::ru m3_col]
-    foreach e $sig {
-        set n [lindex $e 0]
-        set colx($n) [expr {$x0 + $wcol / 2 + $colx($n) * $step}]
+    # a shared net's column is its own mirror image: one on the axis, or
+    # two at +-x, so that it sits as near an a column as the b twin's
+    lassign [q::slot_pack $shared] sslot ns
+    dict for {n k} $sslot {
+        set colx($n) [expr {$k == 0 ? 0 : [list [expr {-$k * $step}] [expr {$k * $step}]]}]
     }
-    set x [expr {$x0 + [llength $slots] * $step}]
-    foreach n $right {
-        if {[lsearch -exact $nets $n] < 0} continue
-        if {[dict exists $extra $n]} {set x [expr {$x + [q::u [dict get $extra $n]]}]}
-        set w [q::colw $n $wide]
-        set colx($n) [expr {$x + $w / 2}]
-        set x [expr {$x + $w + $step - $wcol}]
+    set half [expr {$ns > 0 ? ($ns - 1) * $step + $wcol / 2 : 0}]
+    lassign [q::slot_pack $anets] aslot na
+    dict for {n k} $aslot {
+        # pair columns twice the shared pitch apart: side by side over
+        # the latch, la beside la_n or xa beside outn would couple a
+        # node to its own inverter's output
+        set x [expr {$half + [q::ru pair_gap] + $wcol / 2 + $k * [q::ru pair_pitch]}]
+        set colx($n) [expr {-$x}]
+        set colx([lindex [q::twin $n] 1]) $x
     }
-    return [expr {$x - $step + $wcol}]
 }
 
-proc q::colw {net tail} {
-    return [expr {[lsearch -exact $tail $net] >= 0 ? [q::ru pwr_col] : [q::ru m3_col]}]
-}
-
-# Draws every recorded track, vertical, tie and column.
-proc q::route {tail} {
+# Draws every recorded track, vertical and column.
+proc q::route {} {
     variable portlo
     variable porthi
     variable tracks
+    variable ringtracks
     variable verts
-    variable ties
     variable m4wires
     variable colx
     set hw [expr {[q::ru m1_vert] / 2}]
@@ -750,24 +867,28 @@ proc q::route {tail} {
         set x0 [expr {$x0 - $ext}]
         set x1 [expr {$x1 + $ext}]
         if {[info exists colx($net)]} {
-            set cx $colx($net)
-            set x1 [expr {max($x1, $cx + $h2 + [q::u 0.10])}]
-            q::rect via2 [expr {$cx - $h2}] [expr {$y - $h2}] [expr {$cx + $h2}] [expr {$y + $h2}]
+            foreach cx $colx($net) {
+                set x0 [expr {min($x0, $cx - $h2 - [q::u 0.10])}]
+                set x1 [expr {max($x1, $cx + $h2 + [q::u 0.10])}]
+                q::rect via2 [expr {$cx - $h2}] [expr {$y - $h2}] [expr {$cx + $h2}] [expr {$y + $h2}]
+            }
             q::span lo hi $net $y
         }
         q::rect m2 $x0 [expr {$y - $ht}] $x1 [expr {$y + $ht}]
     }
-    foreach t $ties {
-        lassign $t net x y
-        set cx $colx($net)
-        q::rect via1 [expr {$x - $h1}] [expr {$y - $h1}] [expr {$x + $h1}] [expr {$y + $h1}]
-        q::rect m2 [expr {$x - $h1 - [q::u 0.05]}] [expr {$y - $ht}] [expr {$cx + $h2 + [q::u 0.10]}] [expr {$y + $ht}]
-        q::rect via2 [expr {$cx - $h2}] [expr {$y - $h2}] [expr {$cx + $h2}] [expr {$y + $h2}]
-        q::span lo hi $net $y
+    # supply tracks end on the ring's met1 at both sides
+    foreach t $ringtracks {
+        lassign $t net y x0 x1
+        # met2 past the cut by 0.085 um along the track (m2.5)
+        set e [expr {$h1 + [q::u 0.06]}]
+        q::rect m2 [expr {$x0 - $e}] [expr {$y - $ht}] [expr {$x1 + $e}] [expr {$y + $ht}]
+        foreach x [list $x0 $x1] {
+            q::rect via1 [expr {$x - $h1}] [expr {$y - $h1}] [expr {$x + $h1}] [expr {$y + $h1}]
+        }
     }
     foreach t $m4wires {
         lassign $t net x0 y yw
-        set cx $colx($net)
+        set cx [lindex $colx($net) 0]
         set h [expr {$yw / 2}]
         set e [expr {$h3 + [q::u 0.05]}]
         q::rect m4 [expr {min($x0, $cx - $e)}] [expr {$y - $h}] [expr {max($x0, $cx + $e)}] [expr {$y + $h}]
@@ -776,16 +897,52 @@ proc q::route {tail} {
     }
     # met3 columns, 0.3 um past the last via so that met3 covers via3 by
     # 0.09 um along the column (via3.5)
+    set w [expr {[q::ru m3_col] / 2}]
     foreach net [array names colx] {
         if {![dict exists $lo $net]} continue
-        set w [expr {[q::colw $net $tail] / 2}]
         set y0 [expr {[dict get $lo $net] - [q::u 0.30]}]
         set y1 [expr {[dict get $hi $net] + [q::u 0.30]}]
-        q::rect m3 [expr {$colx($net) - $w}] $y0 [expr {$colx($net) + $w}] $y1
+        foreach cx $colx($net) {
+            q::rect m3 [expr {$cx - $w}] $y0 [expr {$cx + $w}] $y1
+        }
         set portlo($net) [dict get $lo $net]
         set porthi($net) [dict get $hi $net]
     }
-    return [list $lo $hi]
+}
+
+# Port label on the net's column if it has one (a supply: its left edge
+# column), else on its first track.
+proc q::port_label {net index} {
+    variable colx
+    variable tracks
+    variable edgex
+    variable edgelo
+    set d 20
+    if {[info exists edgex($net)]} {
+        set x [expr {-$edgex($net)}]
+        set y $edgelo($net)
+        box values [expr {$x - $d}] [expr {$y - $d}] [expr {$x + $d}] [expr {$y + $d}]
+        label $net c metal3
+    } elseif {[info exists colx($net)]} {
+        variable portlo
+        set x [lindex $colx($net) 0]
+        set y $portlo($net)
+        box values [expr {$x - $d}] [expr {$y - $d}] [expr {$x + $d}] [expr {$y + $d}]
+        label $net c metal3
+    } else {
+        set found 0
+        foreach t $tracks {
+            lassign $t n y x0 x1
+            if {$n ne $net} continue
+            set x [expr {($x0 + $x1) / 2}]
+            box values [expr {$x - $d}] [expr {$y - $d}] [expr {$x + $d}] [expr {$y + $d}]
+            label $net c metal2
+            set found 1
+            break
+        }
+        if {!$found} {error "quantizer layout: port $net has no metal to label"}
+    }
+    port make $index
 }
 
 proc q::span {lov hiv net y} {
@@ -795,65 +952,6 @@ proc q::span {lov hiv net y} {
 }
 
 # Met4 strap over a supply column, tied to it by via3 every 2 um, broken
-# where a met4 wire (y, width) of another net crosses it.
-proc q::supply_strap {net y0 y1 wide {cross {}}} {
-    variable colx
-    set w [expr {[q::colw $net $wide] / 2}]
-    set x $colx($net)
-    set y0 [expr {$y0 - [q::u 0.30]}]
-    set y1 [expr {$y1 + [q::u 0.30]}]
-    # met4 spacing 0.3 um (met4.2) plus margin either side of a crossing
-    set keep [q::u 0.40]
-    set pieces [list [list $y0 $y1]]
-    foreach c [lsort -integer -index 0 $cross] {
-        lassign $c cy cw
-        set a [expr {$cy - $cw / 2 - $keep}]
-        set b [expr {$cy + $cw / 2 + $keep}]
-        set out {}
-        foreach p $pieces {
-            lassign $p p0 p1
-            if {$b <= $p0 || $a >= $p1} {lappend out $p; continue}
-            if {$a > $p0} {lappend out [list $p0 $a]}
-            if {$b < $p1} {lappend out [list $b $p1]}
-        }
-        set pieces $out
-    }
-    set h3 [expr {[q::ru via3] / 2}]
-    set step [q::u 2.0]
-    foreach p $pieces {
-        lassign $p p0 p1
-        # a piece too short for a via and the met4 minimum area is left out
-        if {$p1 - $p0 < [q::u 1.2]} continue
-        q::rect m4 [expr {$x - $w}] $p0 [expr {$x + $w}] $p1
-        for {set y [expr {$p0 + [q::u 0.20]}]} {$y + 2 * $h3 + [q::u 0.20] <= $p1} {incr y $step} {
-            q::rect via3 [expr {$x - $w + [q::u 0.10]}] $y [expr {$x + $w - [q::u 0.10]}] [expr {$y + 2 * $h3}]
-        }
-    }
-}
-
-# Port label on the net's column if it has one, else on its first track.
-proc q::port_label {net index tail} {
-    variable colx
-    variable tracks
-    set d 20
-    if {[info exists colx($net)]} {
-        variable portlo
-        set x $colx($net)
-        set y $portlo($net)
-        box values [expr {$x - $d}] [expr {$y - $d}] [expr {$x + $d}] [expr {$y + $d}]
-        label $net c metal3
-    } else {
-        foreach t $tracks {
-            lassign $t n y x0 x1
-            if {$n ne $net} continue
-            set x [expr {($x0 + $x1) / 2}]
-            box values [expr {$x - $d}] [expr {$y - $d}] [expr {$x + $d}] [expr {$y + $d}]
-            label $net c metal2
-            break
-        }
-    }
-    port make $index
-}
 
 # Every schematic finger drawn exactly once.
 proc q::check_all_drawn {} {

@@ -101,15 +101,21 @@ extracted netlist where each finger is its own device.
 
 - PMOS-input regenerative latch (a StrongARM latch with PMOS input, since the
   preamplifier output sits at 0.5 V): tail xm_lat_tail on `lat_b`, input pair
-  xm_lat_ina/b (4 fingers of 2/0.35 um), cross-coupled xm_lat_pa/pb and
-  xm_lat_na/nb, and four reset NMOS that pull xa, xb, la, lb to vss while
+  xm_lat_ina/b (4 fingers of 2/0.35 um), cross-coupled xm_lat_pa/pb (2 of
+  2/0.35 um) and xm_lat_na/nb (2 of 1/0.35 um), and four reset NMOS that pull xa, xb, la, lb to vss while
   `lat` is low. Reset to the rails each cycle leaves no memory of the last
   decision (second review, case 1).
 - t_d = t_0 + tau_reg ln(V_swing / (A_b A_p x 1 mV)); A_b A_p = 11 puts
-  11 mV on the latch for 1 mV in. The cycle bench measures 0.53 to 0.83 ns
-  over the seven corners on the schematic, well inside 1.6 ns, so the latch
-  is not sized up further: smaller latch devices keep clock load and
-  kickback down.
+  11 mV on the latch for 1 mV in. tau_reg = C_node / gm: on the schematic
+  the nodes are light and the first cut (cross-coupled pairs of one finger)
+  decided in 0.53 to 0.83 ns over the corners, but the first extracted
+  layout put 21 to 24 fF of wiring on xa, xb, la and lb and the decision took
+  1.1 to 2.02 ns (ss_hot, over the 2.0 ns row). With 15 fF added to each latch
+  node of the schematic as a stand-in (ss_hot, cycle bench), doubling the
+  cross-coupled pairs (2 fingers each), the latch tail (8 fingers) and the
+  `lat_b` inverter (4 fingers) took the decision from 1.27 ns to 1.03 ns;
+  tripling them gave 1.00 ns, so the doubled set was kept: smaller latch
+  devices keep clock load and kickback down.
 - Output: two inverters per side (outp follows lb, outn follows la), each
   side loaded alike.
 
