@@ -73,6 +73,7 @@ namespace eval q {
     variable pairs {}  ;# {a b}: a drawn left of the axis, b its mirror image
     variable supplies {vdd vss}
     variable crossed_n {} ;# "a b" -> channels where the pair crossed so far
+    variable quiet {}  ;# a nets of crossed pairs whose tracks get an empty track either side
     variable edgex     ;# supply net -> x of its right edge column (left at -x)
     variable edgelo    ;# supply net -> lowest via on its edge column
     variable edgehi
@@ -236,12 +237,17 @@ proc q::gencell {gencell args} {
 # gate contacts only on top so that the bottom is free for the source and
 # drain verticals. Terminals: drain on the leftmost stripe (the kit draws
 # finger 0 with evens=1, drain to the west), then alternating.
-proc q::mos_cell {model w l nf} {
+#
+# MIDVIA, for nf = 2 only, is the kit's coverage for the middle stripe
+# (the kit's source): "+10" keeps its met1 to the bottom end, where the
+# vertical leaves, so that a drain drawn there has li but little met1
+# beside the full met1 of the outer stripes.
+proc q::mos_cell {model w l nf {midvia 100}} {
     variable cells
-    set key [list terms $model $w $l $nf]
+    set key [list terms $model $w $l $nf $midvia]
     if {[info exists cells($key)]} {return $cells($key)}
     set c [q::gencell $model w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 \
-        viasrc 100 viadrn 100 viagate 100]
+        viasrc $midvia viadrn 100 viagate 100]
     set lay [dict get $c layers]
     set sd {}
     foreach t {pdiffc ndiffc} {
@@ -313,6 +319,25 @@ proc q::mos {name {nf ""} {flip 0}} {
     if {![info exists used($name)]} {set used($name) 0}
     incr used($name) $nf
     return $out
+}
+
+# Two-finger units of device NAME, source - gate - drain - gate - source,
+# so that one drain region serves two fingers: half the drain junction of
+# single fingers and no drain sidewall along the gates. The kit draws
+# drain - source - drain, so the roles are swapped (LVS sees source and
+# drain alike). NU units, each its own item; FLIP mirrors them.
+proc q::mos_units {name nu {flip 0}} {
+    variable used
+    variable dev
+    set l [q::param $name l]
+    if {$l < 0.26} {
+        error "quantizer layout: $name l=$l too short for two-finger units"
+    }
+    set c [q::mos_cell [dict get $dev $name model] [q::param $name w] $l 2 +10]
+    set nets [dict create d [q::node $name 2] g [q::node $name 1] s [q::node $name 0]]
+    if {![info exists used($name)]} {set used($name) 0}
+    incr used($name) [expr {2 * $nu}]
+    return [lrepeat $nu [dict create cell $c flip $flip nets $nets gap inst_gap]]
 }
 
 # Device NAME cut into gencells of shared diffusion that each fit in MAXW
@@ -470,9 +495,11 @@ proc q::row_x {items} {
 # that a crossed pair sees supply on both sides and nothing of one half
 # only. A crossed pair's order alternates over the channels it meets, so
 # the longer verticals fall to each net in turn.
+#   {gap}          no track: spacing only
 proc q::chan_plan {terms side tie} {
     variable supplies
     variable crossed_n
+    variable quiet
     set xs [dict create]
     foreach t $terms {
         lassign $t s x y net
@@ -482,6 +509,7 @@ proc q::chan_plan {terms side tie} {
     set shared {}
     set split {}
     set crossed {}
+    set allquiet 1
     set hastie 0
     foreach net [lsort [dict keys $xs]] {
         if {$net eq $tie} {set hastie 1; continue}
@@ -503,14 +531,29 @@ proc q::chan_plan {terms side tie} {
             set key [list $net $other]
             if {![dict exists $crossed_n $key]} {dict set crossed_n $key 0}
             if {[dict get $crossed_n $key] % 2 == 0} {
-                lappend crossed [list net $net] [list net $other]
+                set two [list [list net $net] [list net $other]]
             } else {
-                lappend crossed [list net $other] [list net $net]
+                set two [list [list net $other] [list net $net]]
             }
+            if {[lsearch -exact $quiet $net] < 0} {
+                set allquiet 0
+            } else {
+                # an empty track either side of each net: heavy nodes
+                # (the buffer outputs) see their neighbours at twice
+                # the pitch
+                set two [list {gap} [lindex $two 0] {gap} [lindex $two 1] {gap}]
+            }
+            lappend crossed {*}$two
             dict incr crossed_n $key
         }
     }
     set slots [concat $shared $split]
+    if {$crossed ne {} && $allquiet} {
+        # spaced by empty tracks, a quiet pair needs no supply track
+        # before it: the tie track alone closes the channel beyond it,
+        # and its verticals cross no supply
+        return [concat $slots $crossed [list [list net $tie]]]
+    }
     if {$hastie || $crossed ne {}} {lappend slots [list net $tie]}
     if {$crossed ne {}} {
         set slots [concat $slots $crossed [list [list shield $tie]]]
@@ -583,7 +626,8 @@ proc q::group_place {g width y} {
             foreach sl $slots {
                 set yk [expr {$side eq "bot" ? $by - $k * $pitch : $ty + $k * $pitch}]
                 lassign $sl kind n1 n2
-                if {$kind eq "shield"} {
+                if {$kind eq "gap"} {
+                } elseif {$kind eq "shield"} {
                     lappend ringtracks [list $n1 $yk [expr {-$hw + $rw / 2}] [expr {$hw - $rw / 2}]]
                 } elseif {$kind eq "split"} {
                     dict set ymap $n1 $yk

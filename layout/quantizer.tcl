@@ -7,8 +7,9 @@
 # Floorplan, bottom (input side) to top (output side), every group centred
 # on the block's vertical axis and every B device the mirror image of its
 # A twin (see the symmetry notes in lib.tcl):
-#   g_in_p   buffer tail, bias mirror, preamp tail; buffer pair ABAB, an
-#            even number of rows, the right half of each row flipped
+#   g_in_p   buffer tail, bias mirror, preamp tail; buffer pair in
+#            two-finger units, drain in the middle, ABAB over BABA, the
+#            right half of each row flipped
 #   g_th     resistor loads; track-and-hold switches with their half-size
 #            charge-return dummies
 #   (outside the supply columns, level with the hold columns: hold_a's
@@ -37,19 +38,28 @@ q::read_netlist [file join $root designs quantizer quantizer.spice] quantizer
 # its mirror image (outn follows la, outp follows lb)
 set q::pairs {{inp inn} {buf_a buf_b} {hold_a hold_b} {pre_a pre_b}
     {xa xb} {la lb} {la_n lb_n} {outn outp}}
+# the buffer outputs carry the track-and-hold pole: their tracks keep an
+# empty track from every neighbour
+set q::quiet {buf_a}
 snap internal
 
 # ---- rows (each group's rows listed bottom to top)
 
 # Rows are folded to this width so that the long buffer devices do not set
-# the block's width alone.
-set row_max [q::u 30.0]
+# the block's width alone, and so that the p-diffusion in the middle of a
+# row stays within 15 um of its n-tap ring (LU.3): at 30 um the 56-finger
+# buffer tail broke that rule.
+set row_max [q::u 26.0]
 
-# Interdigitated pair A B A B ... A B, folded into an even number of rows
-# of at most MAXW, the fingers shared out evenly; a shorted dummy finger
-# at both ends of every row. With an even count per row the row is its own
-# mirror image with A and B swapped once the right half is flipped, and
-# an even number of rows lets the crossed tracks swap order evenly.
+# Interdigitated pair in two-finger units (q::mos_units: drain in the
+# middle, shared by two fingers), a row running A B A B ... A B and the
+# next B A B A ... B A, so that over a pair of rows both devices have
+# their centroid on the axis; the right half of every row is flipped,
+# which makes each row its own mirror image with A and B swapped. An odd
+# finger count leaves one single finger per device: A's at the left end
+# of the first row, B's its mirror image at the right end. A shorted
+# dummy finger at both ends of every row. An even number of rows where
+# the count allows, so that the crossed tracks swap order evenly.
 # Returns the rows bottom to top.
 proc interdigit {a b dummynet maxw} {
     set ma [q::param $a m]
@@ -57,19 +67,32 @@ proc interdigit {a b dummynet maxw} {
     if {$ma != $mb} {
         error "quantizer layout: $a/$b interdigitated pair needs equal m ($ma, $mb)"
     }
-    set d [q::dummy $a $dummynet]
-    set fw [expr {[q::item_w [lindex $d 0]] + [q::ru inst_gap]}]
-    set kmax [expr {max(2, (($maxw + [q::ru inst_gap]) / $fw - 2) / 2 * 2)}]
-    set nrows [expr {(2 * $ma + $kmax - 1) / $kmax}]
-    if {$nrows % 2 && $nrows < $ma} {incr nrows}
+    set nu [expr {$ma / 2}]
+    set odd [expr {$ma % 2}]
+    set gap [q::ru inst_gap]
+    set dw [expr {[q::item_w [lindex [q::dummy $a $dummynet] 0]] + $gap}]
+    set room [expr {$maxw + $gap - 2 * $dw - $odd * 2 * $dw}]
     set rows {}
+    if {$nu > 0} {
+        set c [q::mos_cell [dict get $q::dev $a model] [q::param $a w] [q::param $a l] 2 +10]
+        set uw [expr {[q::item_w [dict create cell $c]] + $gap}]
+        set kmax [expr {max(2, $room / $uw / 2 * 2)}]
+        set nrows [expr {(2 * $nu + $kmax - 1) / $kmax}]
+        if {$nrows % 2 && $nrows < $nu} {incr nrows}
+    } else {
+        set nrows 1
+    }
     for {set r 0} {$r < $nrows} {incr r} {
-        set p [expr {$ma / $nrows + ($r < $ma % $nrows ? 1 : 0)}]
+        set p [expr {$nu / $nrows + ($r < $nu % $nrows ? 1 : 0)}]
+        set first [expr {$r % 2 == 0 ? $a : $b}]
+        set other [expr {$r % 2 == 0 ? $b : $a}]
         set row [q::dummy $a $dummynet]
+        if {$odd && $r == 0} {lappend row {*}[q::mos $a 1 0]}
         for {set j 0} {$j < 2 * $p} {incr j} {
-            set dev [expr {$j % 2 == 0 ? $a : $b}]
-            lappend row {*}[q::mos $dev 1 [expr {$j >= $p}]]
+            set dev [expr {$j % 2 == 0 ? $first : $other}]
+            lappend row {*}[q::mos_units $dev 1 [expr {$j >= $p}]]
         }
+        if {$odd && $r == 0} {lappend row {*}[q::mos $b 1 1]}
         lappend row {*}[q::dummy $a $dummynet 1]
         lappend rows $row
     }
