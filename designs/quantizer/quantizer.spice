@@ -15,14 +15,14 @@
 
 * ---- bias: one 50 uA reference, 25 uA per 5/0.5 finger
 xm_bias      ibias   ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=2 mult=2
-xm_buf_tail  buf_src ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=56 mult=56
+xm_buf_tail  buf_src ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=64 mult=64
 xm_pre_tail  pre_src ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=4 mult=4
 
 * ---- input buffer (thesis Figure 5-7 role): the hold node sits at I R
 xm_buf_a  buf_a inp buf_src vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=24 mult=24
 xm_buf_b  buf_b inn buf_src vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=24 mult=24
-xr_buf_a  buf_a vss vss sky130_fd_pr__res_high_po w=2.85 l=6.8
-xr_buf_b  buf_b vss vss sky130_fd_pr__res_high_po w=2.85 l=6.8
+xr_buf_a  buf_a vss vss sky130_fd_pr__res_high_po w=2.85 l=4.6
+xr_buf_b  buf_b vss vss sky130_fd_pr__res_high_po w=2.85 l=4.6
 
 * ---- track-and-hold
 xm_sw_a   buf_a trk_d hold_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 m=3 mult=3
