@@ -43,22 +43,30 @@ extracted netlist where each finger is its own device.
 
 - Pair xm_buf_a/b: pfet_01v8_lvt, 24 fingers of 5/0.35 um each side; loads
   xr_buf_a/b res_high_po to vss; tail xm_buf_tail.
-- Hold-node common mode V_R = I R. It is set to about 0.55 V: low enough that
-  the PMOS preamplifier sees a low gate (thesis section 5.2: "due to low
-  biasing voltage at the output of the S&H, the input stage of the comparator
-  is PMOS"), high enough for gain, and the pair stays saturated at 2 R (1.1 V
-  drain against a 1.47 V source), which the buffer_r_double fault needs.
+- Hold-node common mode V_R = I R, 0.44 V at tt: low, as the PMOS
+  preamplifier wants (thesis section 5.2: "due to low biasing voltage at the
+  output of the S&H, the input stage of the comparator is PMOS"), and the
+  pair stays saturated at 2 R (0.88 V drain against a 1.49 V source), which
+  the buffer_r_double fault needs.
 - Gain A_b = gm (R || r_o) = (gm/ID) V_R r_o/(R + r_o). The lvt pair is in
-  moderate inversion at 4.2 uA/um: gm/ID = 8.1 /V (`.op`: gm 4.10 mS at
-  506 uA), r_o = 3.56 kohm, so A_b = 4.10 mS x 0.84 kohm = 3.45. The track
-  bench prints gain_db = 10.8 dB (3.45) at tt.
-- R = V_R / I = 0.55 V / 0.5 mA = 1.1 kohm. The kit's res_high_po is
-  R = 345.8 ohm um / (w + 0.156 um) (head) + 325 ohm x (l + 0.247 um) / w
-  (body); w = 2.85 um: 115 ohm + 325 x 8.647 / 2.85 = 1.10 kohm at l = 8.4 um.
-  The wide body keeps the load mismatch small (below).
-- Tail: 48 fingers of 5/0.5 um mirroring the 50 uA reference (2 fingers):
-  1.2 mA nominal; it measures 1.01 mA because it has 0.33 V across it
-  (vdsat 0.27 V). Headroom is the limit here: source node 0.9 V + VSG 0.57 V.
+  moderate inversion at 5.5 uA/um: gm/ID = 7.3 /V (`.op`: gm 4.84 mS at
+  660 uA), r_o = 3.1 kohm, so A_b = 4.84 mS x 0.55 kohm = 2.66. The track
+  bench prints gain_db = 8.4 dB (2.63) at tt after extraction. A higher V_R
+  would give more gain, but the load resistance sets the track bandwidth
+  (below), so R is as low as the current allows.
+- R = 0.67 kohm. The kit's res_high_po is R = 345.8 ohm um / (w + 0.156 um)
+  (head) + 325 ohm x (l + 0.247 um) / w (body); w = 2.85 um, l = 4.6 um:
+  115 ohm + 553 ohm = 668 ohm. The wide body keeps the load mismatch small.
+- Tail: 64 fingers of 5/0.5 um mirroring the 50 uA reference (2 fingers):
+  1.6 mA nominal; it measures 1.32 mA at tt because it has 0.31 V across it
+  (vdsat 0.27 V): headroom is the limit, source node 0.9 V + VSG 0.59 V.
+- History of this size, each step from `signoff sim` on the extracted
+  layout: the first cut (1 mA tail, 1.1 kohm loads, every finger drawn alone)
+  had a 0.85 GHz pole at buf_a at tt, about 220 fF on the node; drawing the
+  pair in two-finger units that share the drain and moving the buf_a tracks
+  away from buf_src and vdd took its wiring from 67.5 to 29.6 fF (track
+  bandwidth 0.94 -> 1.24 GHz at tt); the tail and loads above took it to
+  1.6 GHz at tt and 1.16 GHz at ss_hot.
 
 ## Track-and-hold (thesis section 5.2, equation 5-10)
 
@@ -66,15 +74,17 @@ extracted netlist where each finger is its own device.
   1.2e9 -theta 20` gives 437 MHz, above 7 fs/4 = 350 MHz, so a 1.2 GHz
   target bandwidth keeps the excess-loop-delay phase under 20 degrees at
   any IF up to 7 fs/4. tau <= 1/(2 pi 1.2 GHz) = 133 ps.
-- Switches xm_sw_a/b: nfet_01v8, 3 fingers of 2/0.35 um; `.op` gds 2.0 mS,
-  R_on = 500 ohm at VGS = 1.24 V.
+- Switches xm_sw_a/b: nfet_01v8, 3 fingers of 2/0.35 um; `.op` gds 2.53 mS,
+  R_on = 395 ohm at VGS = 1.36 V.
 - Hold capacitors xc_hold_a/b: cap_mim_m3_1, 2 x 2 um, top plate on the hold
   node. The preamplifier gate (cgg 22 fF plus overlap) is most of the hold
-  node; kT/C on about 40 fF is 0.32 mV per side, 0.08 mV at the input after
-  A_b.
-- tau ~ (R || r_o + R_on) C_hold-node + R || r_o C_drain; the track bench
-  measures 2.6 GHz at tt and 1.38 GHz at ss_hot on the schematic, where
-  res_high_po and MIM are at their high corners and 125 C.
+  node; kT/C on about 40 fF is 0.32 mV per side, 0.17 mV differential at the
+  input after A_b = 2.66.
+- tau ~ (R || r_o + R_on) C_hold-node + R || r_o C_drain. After extraction
+  the buffer output dominates: the hold-node pole alone is at 4.7 GHz (tt),
+  the buf_a pole near the whole bandwidth. The schematic gives no drain
+  junction areas, so its bandwidth (2.6 GHz at tt for the first cut) was no
+  guide; the datasheet gives the extracted figures.
 - Dummies xm_swd_a/b (half the switch width, source and drain on the hold
   node, clocked by trk_x one inverter after trk_d) take back the channel
   charge the switch leaves: without them the hold node fell from 0.56 V to
@@ -91,9 +101,9 @@ extracted netlist where each finger is its own device.
   R_L = 10 kohm: w = 0.35 um, l = 9.1 um (head 683 ohm + body 9.3 kohm).
   Resistor loads in place of NMOS loads: a diode NMOS load puts the output at
   VGS (0.6 to 0.7 V), which pushes the PMOS pair out of saturation with its
-  gate at 0.55 V, and gives a gain near 1 with both devices in moderate
+  gate at 0.44 V, and gives a gain near 1 with both devices in moderate
   inversion.
-- A_p = gm (R_L || r_o) = 0.43 mS x 7.5 kohm = 3.2 (`.op` at tt).
+- A_p = gm (R_L || r_o) = 0.44 mS x 7.2 kohm = 3.15 (`.op` at tt).
 - Output time constant R_L C ~ 10 kohm x 30 fF = 0.3 ns: settled within the
   2.3 ns track phase.
 
@@ -105,8 +115,8 @@ extracted netlist where each finger is its own device.
   2/0.35 um) and xm_lat_na/nb (2 of 1/0.35 um), and four reset NMOS that pull xa, xb, la, lb to vss while
   `lat` is low. Reset to the rails each cycle leaves no memory of the last
   decision (second review, case 1).
-- t_d = t_0 + tau_reg ln(V_swing / (A_b A_p x 1 mV)); A_b A_p = 11 puts
-  11 mV on the latch for 1 mV in. tau_reg = C_node / gm: on the schematic
+- t_d = t_0 + tau_reg ln(V_swing / (A_b A_p x 1 mV)); A_b A_p = 8.4 puts
+  8.4 mV on the latch for 1 mV in. tau_reg = C_node / gm: on the schematic
   the nodes are light and the first cut (cross-coupled pairs of one finger)
   decided in 0.53 to 0.83 ns over the corners, but the first extracted
   layout put 21 to 24 fF of wiring on xa, xb, la and lb and the decision took
@@ -124,20 +134,26 @@ extracted netlist where each finger is its own device.
 | source | A | area per side | sigma per side | referred to the input |
 |---|---|---|---|---|
 | buffer pair, pfet_01v8_lvt | 10.9 mV um | 42 um2 | 1.68 mV | 2.38 mV (pair) |
-| buffer loads, res_high_po | 2.06 % um | 23.9 um2 | 0.42 % | ~0.9 mV (0.6 % x 1/(gm/ID) 0.12 V) |
-| preamp pair, pfet_01v8_lvt | 10.9 mV um | 5.6 um2 | 4.6 mV | 6.5 mV / A_b 3.45 = 1.9 mV |
-| latch input pair | 10.9 mV um | 2.8 um2 | 6.5 mV | 9.2 mV / A_b A_p 11 = 0.8 mV |
-| sum (rss) | | | | 3.3 mV |
+| buffer loads, res_high_po | 2.06 % um | 13.1 um2 | 0.57 % | 1.1 mV (0.8 % x 1/(gm/ID) 0.137 V) |
+| preamp pair, pfet_01v8_lvt | 10.9 mV um | 5.6 um2 | 4.6 mV | 6.5 mV / A_b 2.66 = 2.4 mV |
+| latch input pair | 10.9 mV um | 2.8 um2 | 6.5 mV | 9.2 mV / A_b A_p 8.4 = 1.1 mV |
+| sum (rss) | | | | 3.75 mV |
 
-The cycle bench on the schematic measures an offset sigma of 2.75 to
-2.87 mV over 40 samples at tt, ss_hot and ff_cold, below the 4 mV target.
+The datasheet gives the extracted offset sigma over 40 samples at tt,
+ss_hot and ff_cold; it is above the 4 mV target at ss_hot (see there).
 
 ## Current budget
 
-| branch | current |
+| branch | current (tt, `.op`) |
 |---|---|
 | bias reference (drawn from vdd through xm_bias) | 50 uA |
-| buffer tail | 1.01 mA (tt) |
+| buffer tail | 1.32 mA |
 | preamplifier tail | 100 uA |
-| latch, inverters, phase buffers (switching) | ~0.1 mA |
-| total (cycle bench, toggling, schematic) | 1.0 to 1.46 mA over the corners |
+| latch, inverters, phase buffers | switching only |
+| total, static | 1.47 mA |
+
+The cycle bench's mean current with the decision toggling is in the
+datasheet; at ff_hot, where the tail mirror is no longer short of headroom,
+it comes near the 2 mA row. The buffer's current buys the track bandwidth at
+ss_hot; the two rows trade against each other through R, and the first cut
+sits with both met and neither at its 20 % target (datasheet).
