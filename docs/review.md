@@ -12,7 +12,7 @@ close it.
 | R1 lookup grid misses VDS = 0 | open | characterisation tables and lookup (VDS axis from 0, oriented terminals) |
 | R2 one reference width | open | tables with a finger-width axis; the first-cut schematic already uses only finger widths 1, 2 and 5 um |
 | R3 cgg without overlap | open | tables with cgg_total, checked against an AC gate-admittance run |
-| R4 buffer gain left out of the chain | first cut done by hand, tool open | docs/sizing.md refers the preamplifier and latch offsets through A_b = 2.66 and A_b A_p = 8.4 (schematic .op, tt); the sizing procs and their A_b = 1 and 8 cases come with the sizing tool |
+| R4 buffer gain left out of the chain | first cut sized from first-order equations, tool open | docs/sizing.md refers the preamplifier and latch offsets through A_b = 2.66 and A_b A_p = 8.4 (schematic .op, tt); the sizing procs and their A_b = 1 and 8 cases come with the sizing tool |
 | R5 buffer_r_double would pass | design done, fault open | buffer is a pfet_01v8_lvt pair with res_high_po loads to vss; hold node 0.44 V at tt, pair saturated at 2 R (0.88 V drain, 1.49 V source); benches/track.sp prints gain_db beside f3db_ghz. The fault patch and its signoff faults run come with the completed quantizer |
 | R6 noise bench low when hot | open | noise bench (benches/noise.sp) |
 | R7 unwindowed FFT | open | closed-loop bench and FFT |
