@@ -1,37 +1,25 @@
-* cycle.sp: clocked quantizer at 200 MHz, trip point, decision time, kickback, current
+* Cycle bench: trip point, decision time, kickback and supply current at 200 MHz
 *
-* Phase table (one 5 ns period; times are 50 % crossings, edges 50 ps 0-100 %):
-*   trk rises (track)        0.00 ns
-*   trk falls (hold)         2.30 ns
-*   lat rises (decide)       2.50 ns
-*   DAC capture              4.60 ns   (2.10 ns after lat rises)
-*   lat falls (reset)        4.90 ns   (outputs return low)
-*   next trk rise            5.00 ns   (2.50 ns after lat rises)
-* The input source changes only at trk rising edges (cycle boundaries).
+* One transient of 17 clock cycles (5 ns each), 50 ps maximum step. The
+* datasheet's bench section (doc/quantizer.md, "Benches") describes the runs,
+* the phase table and why each figure is withheld when a decision is wrong.
 *
-* Input through 1 kohm per side, common mode 0.9 V; the differential source
-* is vtrip + pattern. Runs, 39 clock cycles in all:
-*  1. trip point: bisection over 12 two-cycle runs at a constant input between
-*     -40 mV and +40 mV; the decision is read at cycle 2's capture instant.
-*     offset_mv = the input-referred trip point. A trip at either end of the
-*     range prints no figure. kickback_mv = peak |v(pin) - v(source)| at
-*     either pin over all 12 runs (the input is constant there, so any
-*     difference is disturbance from the block).
-*  2. decision after an opposite decision (4 cycles): trip - 50 mV, trip + 1 mV,
-*     trip + 50 mV, trip - 1 mV. Each 1 mV decision follows a large one of the
-*     other sign at full clock rate, so latch or preamp memory shows as a wrong
-*     or slow decision. t_decide_ns = worse of lat 50 % to the rising output's
-*     50 % crossing in cycles 2 and 4; printed only when all four decisions are
-*     right at their capture instants.
-*  3. supply current (11 cycles): +-50 mV about the trip, alternating every
-*     cycle so that the decision toggles; idd_ma = mean current out of vdd over
-*     cycles 2 to 11, printed only when all ten decisions are right. The bias
-*     reference is drawn from vdd through the block's bias diode, so it is in
-*     this current once.
-
-.param vtrip = 0
-.param a_dec = 0
-.param a_tog = 0
+*   cycles  1- 9  trip search: successive approximation over +-40 mV, driven
+*                 by the decision sampled at each capture instant (4.6 ns)
+*   cycles 10-11  input held at the trip found: kickback (from 2 ns into
+*                 cycle 10, after the last 0.08 mV search step has settled)
+*   cycles 12-15  trip - 50 mV, trip + 1 mV, trip + 50 mV, trip - 1 mV:
+*                 each 1 mV decision right after a large one of the other sign
+*   cycles 16-17  trip + 50 mV, trip - 50 mV: supply current, output toggling
+*
+* The search is made of ideal elements of the bench, not of the block: three
+* sample-and-hold nodes, each a 1 pF capacitor pulled to its target through
+* 0.1 S while its window is open (time constant 10 ps, windows of 80 to
+* 150 ps, so each settles to within 4e-4 of its step):
+*   dq  the sign of the decision, +1 for outp high, around the capture instant
+*   nx  the next estimate, st - 40 mV / 2^k x dq after decision k (k = 1..9)
+*   st  the trip estimate, which takes nx at the cycle boundary as trk
+*       rises, so the input changes only there; it starts at 0 mV
 
 vsup   vdd   0 {vdd}
 vgnd   vss   0 0
@@ -39,13 +27,32 @@ iref   ibias vss 50u
 vtrk   trk   0 pulse({vdd} 0 2.275n 50p 50p 2.65n 5n)
 vlat   lat   0 pulse(0 {vdd} 2.475n 50p 50p 2.35n 5n)
 
-* unit patterns, 50 ps steps at the cycle boundaries
-vpat_dec pat_dec 0 pwl(0 -50m 4.975n -50m 5.025n 1m 9.975n 1m 10.025n 50m
-+                      14.975n 50m 15.025n -1m 20n -1m)
-vpat_tog pat_tog 0 pulse(-50m 50m 4.975n 50p 50p 4.95n 10n)
-bdm    dm    0 v = {vtrip} + {a_dec}*v(pat_dec) + {a_tog}*v(pat_tog)
-bsrc_p src_p 0 v = 0.9 + v(dm)/2
-bsrc_n src_n 0 v = 0.9 - v(dm)/2
+* ---- search
+vsmp   smp   0 pulse(0 1 4.55n 10p 10p 80p 5n)
+bdq    0 dq  i = v(smp)*(tanh((v(outp) - v(outn))/0.02) - v(dq))*0.1
+cdq    dq    0 1p
+rdq    dq    0 1e12
+* step sizes, each changed mid-cycle while no window is open
+vstep  sstep 0 pwl(0 20m 7.5n 20m 7.51n 10m 12.5n 10m 12.51n 5m 17.5n 5m
++                  17.51n 2.5m 22.5n 2.5m 22.51n 1.25m 27.5n 1.25m 27.51n 0.625m
++                  32.5n 0.625m 32.51n 0.3125m 37.5n 0.3125m 37.51n 0.15625m
++                  42.5n 0.15625m 42.51n 0.078125m 47.5n 0.078125m 47.51n 0)
+vnxw   nxw   0 pulse(0 1 4.7n 10p 10p 150p 5n)
+bnx    0 nx  i = v(nxw)*(v(st) - v(sstep)*v(dq) - v(nx))*0.1
+cnx    nx    0 1p
+rnx    nx    0 1e12
+vupd   upd   0 pulse(0 1 4.95n 10p 10p 130p 5n)
+bst    0 st  i = v(upd)*(v(nx) - v(st))*0.1
+cst    st    0 1p
+rst    st    0 1e12
+
+* ---- patterns after the search (cycle k spans (k-1)*5 ns to k*5 ns), 50 ps
+* steps at the cycle boundaries
+vpat   pat   0 pwl(0 0 54.975n 0 55.025n -50m 59.975n -50m 60.025n 1m
++                  64.975n 1m 65.025n 50m 69.975n 50m 70.025n -1m
++                  74.975n -1m 75.025n 50m 79.975n 50m 80.025n -50m 85n -50m)
+bsrc_p src_p 0 v = 0.9 + (v(st) + v(pat))/2
+bsrc_n src_n 0 v = 0.9 - (v(st) + v(pat))/2
 rsrc_p src_p inp 1k
 rsrc_n src_n inn 1k
 c_outp outp  0 10f
@@ -55,66 +62,44 @@ xdut inp inn outp outn trk lat ibias vdd vss quantizer
 
 .control
 set noaskquit
-* ---- 1. trip point by bisection
-let lo = -0.04
-let hi = 0.04
-let kick = 0
-let step = 0
-while step lt 12
-  let mid = (lo + hi)/2
-  alterparam vtrip = $&mid
-  alterparam a_dec = 0
-  alterparam a_tog = 0
-  reset
-  tran 10p 10n
-  let kp = vecmax(abs(v(inp) - v(src_p)))
-  let kn = vecmax(abs(v(inn) - v(src_n)))
-  if kp gt kick
-    let kick = kp
-  end
-  if kn gt kick
-    let kick = kn
-  end
-  meas tran dp find v(outp) at=9.6n
-  meas tran dn find v(outn) at=9.6n
-  if dp gt dn
-    let hi = mid
-  else
-    let lo = mid
-  end
-  destroy all
-  let step = step + 1
-end
-let trip = (lo + hi)/2
-let kickback_mv = 1000*kick
-print kickback_mv
-if (lo gt -0.0399) and (hi lt 0.0399)
+tran 50p 85n
+let vh = 0.5*v(vdd)[0]
+
+* ---- trip point: the estimate after nine decisions, +-0.08 mV
+meas tran trip find v(st) at=52.5n
+if abs(trip) lt 0.0399
   let offset_mv = 1000*trip
   print offset_mv
 else
   echo "trip point outside +-40 mV: no offset figure"
 end
 
-* ---- 2. 1 mV decisions right after a large opposite one
-alterparam vtrip = $&trip
-alterparam a_dec = 1
-alterparam a_tog = 0
-reset
-tran 10p 20n
-let vh = 0.5*v(vdd)[0]
-meas tran p1 find v(outp) at=4.6n
-meas tran n1 find v(outn) at=4.6n
-meas tran p2 find v(outp) at=9.6n
-meas tran n2 find v(outn) at=9.6n
-meas tran p3 find v(outp) at=14.6n
-meas tran n3 find v(outn) at=14.6n
-meas tran p4 find v(outp) at=19.6n
-meas tran n4 find v(outn) at=19.6n
-let right = (p1 lt vh) and (n1 gt vh) and (p2 gt vh) and (n2 lt vh)
-let right = right and (p3 gt vh) and (n3 lt vh) and (p4 lt vh) and (n4 gt vh)
+* ---- kickback: input constant from 45 ns; the last search step (0.08 mV)
+* has settled 2 ns later, before the lat edge of cycle 10
+let kick_p = abs(v(inp) - v(src_p))
+let kick_n = abs(v(inn) - v(src_n))
+meas tran kp max kick_p from=47n to=54.97n
+meas tran kn max kick_n from=47n to=54.97n
+let kickback_mv = 1000*kp
+if kn gt kp
+  let kickback_mv = 1000*kn
+end
+print kickback_mv
+
+* ---- decisions at 1 mV right after a large opposite one (cycles 12 to 15)
+meas tran p12 find v(outp) at=59.6n
+meas tran n12 find v(outn) at=59.6n
+meas tran p13 find v(outp) at=64.6n
+meas tran n13 find v(outn) at=64.6n
+meas tran p14 find v(outp) at=69.6n
+meas tran n14 find v(outn) at=69.6n
+meas tran p15 find v(outp) at=74.6n
+meas tran n15 find v(outn) at=74.6n
+let right = (p12 lt vh) and (n12 gt vh) and (p13 gt vh) and (n13 lt vh)
+let right = right and (p14 gt vh) and (n14 lt vh) and (p15 lt vh) and (n15 gt vh)
 if right
-  meas tran tp trig v(lat) val=$&vh rise=2 targ v(outp) val=$&vh td=7.5n rise=1
-  meas tran tn trig v(lat) val=$&vh rise=4 targ v(outn) val=$&vh td=17.5n rise=1
+  meas tran tp trig v(lat) val=$&vh rise=13 targ v(outp) val=$&vh td=62.5n rise=1
+  meas tran tn trig v(lat) val=$&vh rise=15 targ v(outn) val=$&vh td=72.5n rise=1
   let t_decide_ns = 1e9*tp
   if tn gt tp
     let t_decide_ns = 1e9*tn
@@ -122,37 +107,17 @@ if right
   print t_decide_ns
 else
   echo "a decision after an opposite one was wrong: no decision-time figure"
-  print p1 n1 p2 n2 p3 n3 p4 n4
+  print p12 n12 p13 n13 p14 n14 p15 n15
 end
-destroy all
 
-* ---- 3. mean supply current with the decision toggling every cycle
-alterparam a_dec = 0
-alterparam a_tog = 1
-reset
-tran 10p 55n
-let vh = 0.5*v(vdd)[0]
-let wrong = 0
-let k = 1
-while k lt 11
-  let tcap = 5e-9*k + 4.6e-9
-  meas tran op find v(outp) at=$&tcap
-  meas tran on find v(outn) at=$&tcap
-* odd cycles are +50 mV: outp high
-  let odd = k - 2*floor(k/2)
-  if odd gt 0.5
-    if (op lt vh) or (on gt vh)
-      let wrong = wrong + 1
-    end
-  else
-    if (op gt vh) or (on lt vh)
-      let wrong = wrong + 1
-    end
-  end
-  let k = k + 1
-end
-meas tran isup avg i(vsup) from=5n to=55n
-if wrong lt 0.5
+* ---- supply current over cycles 16 and 17, the decision toggling
+meas tran p16 find v(outp) at=79.6n
+meas tran n16 find v(outn) at=79.6n
+meas tran p17 find v(outp) at=84.6n
+meas tran n17 find v(outn) at=84.6n
+let toggled = (p16 gt vh) and (n16 lt vh) and (p17 lt vh) and (n17 gt vh)
+meas tran isup avg i(vsup) from=75n to=85n
+if toggled
   let idd_ma = -1000*isup
   print idd_ma
 else

@@ -1,26 +1,22 @@
+# Cycle bench tests: the figures it prints, finds and withholds
+#
 # benches/cycle.sp as a measurement: the figures it must print on a working
-# block, and the figures it must withhold when the block is broken. Each case
-# runs the bench once on a copy of the schematic (tt, no mismatch) through
-# `signoff sim`, which runs the deck and nothing else here; about 10 s each.
+# block, the trip points it must find, and the figures it must withhold when
+# the block is broken. Each case runs the bench on a scratch copy of the
+# project's schematic (tt, no mismatch) through `signoff sim`, which runs the
+# deck and nothing else here; a few seconds each. The trip points are checked
+# against a second simulation, tests/cases/trip_check.sp: the decision at
+# constant inputs 0.2 mV either side of the trip found.
 package require tcltest 2.5
 namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# A copy of the parts the bench reads, with the schematic rewritten by EDIT
-# (a list of regsub pattern/replacement pairs applied line by line). Returns
-# {name value ...} of every "name = number" line of the run's log; an error
-# when the run can't be made (no signoff, no log), so such a case fails.
-proc run_cycle {edits} {
-    set work [file join [tcltest::temporaryDirectory] cycle_[incr ::runs]_[pid]]
-    file delete -force $work
-    file mkdir $work
-    foreach part {signoff benches designs} {
-        file copy [file join $::root $part] $work
-    }
-    set spice [file join $work designs quantizer quantizer.spice]
-    set f [open $spice]; set text [read $f]; close $f
+# Applies EDITS (a list of regsub pattern/replacement pairs) line by line to
+# the file PATH.
+proc edit_file {path edits} {
+    set f [open $path]; set text [read $f]; close $f
     set out {}
     foreach line [split $text \n] {
         foreach {pattern replacement} $edits {
@@ -28,39 +24,152 @@ proc run_cycle {edits} {
         }
         lappend out $line
     }
-    set f [open $spice w]; puts -nonewline $f [join $out \n]; close $f
-    exec sh -c "cd '$work' && signoff sim signoff/quantizer.toml cycle --schematic --corner tt --samples 0 >sim.out 2>&1 || true"
-    set log [file join $work build signoff quantizer.sim.cycle spec cycle tt run.log]
+    set f [open $path w]; puts -nonewline $f [join $out \n]; close $f
+}
+
+# A scratch copy of what the benches read, with the schematic rewritten by
+# SCHEMATIC and the cycle bench by BENCH (edit lists as above), and the trip
+# check added as a bench of its own. Returns the copy's folder.
+proc copy_project {schematic bench} {
+    set work [file join [tcltest::temporaryDirectory] cycle_[incr ::runs]_[pid]]
+    file delete -force $work
+    file mkdir $work
+    foreach part {signoff benches designs} {
+        file copy [file join $::root $part] $work
+    }
+    file copy [file join $::root tests cases trip_check.sp] [file join $work benches]
+    set f [open [file join $work signoff quantizer.toml] a]
+    puts $f "\n\[\[bench\]\]\nname = \"trip_check\"\ndeck = \"benches/trip_check.sp\""
+    close $f
+    edit_file [file join $work designs quantizer quantizer.spice] $schematic
+    edit_file [file join $work benches cycle.sp] $bench
+    return $work
+}
+
+# Runs BENCH in the copy WORK and returns {name value ...} of every line of
+# its log that starts "name = number" (figures and ngspice's measures); an
+# error when the run can't be made (no signoff, no log), so such a case fails.
+proc run_bench {work bench} {
+    exec sh -c "cd '$work' && signoff sim signoff/quantizer.toml $bench --schematic --corner tt --samples 0 >sim_$bench.out 2>&1 || true"
+    set log [file join $work build signoff quantizer.sim.$bench spec $bench tt run.log]
     if {![file exists $log]} {
-        error "no run log: [exec cat [file join $work sim.out]]"
+        error "no run log: [exec cat [file join $work sim_$bench.out]]"
     }
     set f [open $log]; set text [read $f]; close $f
     set values {}
-    foreach {- name value} [regexp -all -inline -line {^(\w+) = ([-+0-9.eE]+)$} $text] {
+    foreach {- name value} [regexp -all -inline -line {^(\w+)\s+=\s+([-+0-9.eE]+)(?:\s|$)} $text] {
         dict set values $name $value
     }
+    return $values
+}
+
+# The cycle bench on a copy; the copy is removed afterwards.
+proc run_cycle {{schematic {}} {bench {}}} {
+    set work [copy_project $schematic $bench]
+    set values [run_bench $work cycle]
     file delete -force $work
     return $values
 }
+
+# The cycle bench, then the trip check at its offset_mv -/+ 0.2 mV on the
+# same copy. Returns {offset_mv high_at_lo high_at_hi}; high_at_lo 0 and
+# high_at_hi 1 mean that the trip lies within 0.2 mV of offset_mv.
+proc trip_found {schematic} {
+    set work [copy_project $schematic {}]
+    set v [run_bench $work cycle]
+    if {![dict exists $v offset_mv]} {
+        file delete -force $work
+        return "no offset_mv"
+    }
+    set mv [dict get $v offset_mv]
+    set check [file join $work benches trip_check.sp]
+    edit_file $check [list {^let vlo = .*$} "let vlo = [expr {($mv - 0.2) * 1e-3}]" \
+                           {^let vhi = .*$} "let vhi = [expr {($mv + 0.2) * 1e-3}]"]
+    set c [run_bench $work trip_check]
+    file delete -force $work
+    list [format %.1f $mv] [expr {round([dict get $c high_at_lo])}] \
+        [expr {round([dict get $c high_at_hi])}]
+}
+
 proc has {values args} {
     lmap name $args {expr {[dict exists $values $name] ? $name : "no $name"}}
 }
 
-test cycle-1 {a working block prints all four figures, the trip near 0 mV} -body {
-    set v [run_cycle {}]
-    list {*}[has $v offset_mv t_decide_ns kickback_mv idd_ma] \
-        [expr {abs([dict get $v offset_mv]) < 0.1}]
-} -result {offset_mv t_decide_ns kickback_mv idd_ma 1}
+# An ideal comparator in place of the block's decision, with its trip at
+# MV millivolts exactly: a bench edit that tests the search alone.
+proc ideal_trip {mv} {
+    list {^(bdq .*)tanh\(\(v\(outp\) - v\(outn\)\)/0.02\)(.*)$} \
+        "\\1tanh((v(st) - [expr {$mv * 1e-3}])/1e-6)\\2"
+}
+
+test cycle-1 {a working block prints all four figures; its trip is near 0 mV and found to 0.2 mV} -body {
+    set v [run_cycle]
+    lappend r {*}[has $v offset_mv t_decide_ns kickback_mv idd_ma] \
+        [expr {abs([dict get $v offset_mv]) < 0.2}]
+    lappend r {*}[lrange [trip_found {}] 1 2]
+} -result {offset_mv t_decide_ns kickback_mv idd_ma 1 0 1}
 
 test cycle-2 {a latch that is never reset keeps its decision: no decision-time or current figure} -body {
     set v [run_cycle {{^xm_rst_.*$} {}}]
     has $v t_decide_ns idd_ma
 } -result {{no t_decide_ns} {no idd_ma}}
 
-test cycle-3 {a trip point beyond -40 mV (one buffer load 60 % longer) prints no offset figure} -body {
-    # 60 % more body on buf_a's load moves the trip far past the search range
-    set v [run_cycle {{^(xr_buf_a .* l=)([0-9.]+)$} {\113.44}}]
+test cycle-3 {a trip point beyond +40 mV (buf_a's load body 13.44 um, not 4.6 um) prints no offset figure} -body {
+    set v [run_cycle {{^(xr_buf_a .* l=)4.6$} {\113.44}}]
     has $v offset_mv kickback_mv
 } -result {{no offset_mv} kickback_mv}
+
+test cycle-4 {a trip near +35 mV (buf_a's load body 6.4 um) is found to 0.2 mV} -body {
+    trip_found {{^(xr_buf_a .* l=)4.6$} {\16.4}}
+} -result {35.7 0 1}
+
+test cycle-5 {a trip near -35 mV (buf_b's load body 6.4 um) is found to 0.2 mV} -body {
+    trip_found {{^(xr_buf_b .* l=)4.6$} {\16.4}}
+} -result {-35.7 0 1}
+
+# The search's range: nine decisions place the estimate at an odd multiple
+# of 0.078 mV; an estimate in either end bin (beyond +-39.84 mV) means every
+# decision had one sign, and no figure is printed.
+test cycle-6 {an ideal trip at +39.80 mV, just inside the search range, is printed to 0.08 mV} -body {
+    set v [run_cycle {} [ideal_trip 39.80]]
+    expr {abs([dict get $v offset_mv] - 39.80) <= 0.079}
+} -result 1
+
+test cycle-7 {an ideal trip at +39.86 mV, just past the search range, prints no offset figure} -body {
+    has [run_cycle {} [ideal_trip 39.86]] offset_mv
+} -result {{no offset_mv}}
+
+test cycle-8 {an ideal trip at -39.80 mV, just inside the search range, is printed to 0.08 mV} -body {
+    set v [run_cycle {} [ideal_trip -39.80]]
+    expr {abs([dict get $v offset_mv] + 39.80) <= 0.079}
+} -result 1
+
+test cycle-9 {an ideal trip at -39.86 mV, just past the search range, prints no offset figure} -body {
+    has [run_cycle {} [ideal_trip -39.86]] offset_mv
+} -result {{no offset_mv}}
+
+test cycle-10 {an ideal trip at 12.345 mV is found to 0.08 mV} -body {
+    set v [run_cycle {} [ideal_trip 12.345]]
+    expr {abs([dict get $v offset_mv] - 12.345) <= 0.079}
+} -result 1
+
+# Worst of two: t_decide_ns is the slower of the two 1 mV decisions (tp:
+# outp rising, tn: outn rising) and kickback_mv the larger of the two pins'
+# peaks (kp, kn). A heavier output load and a larger source resistance on
+# one side make that side the worse, in each order.
+proc same {a b} { expr {abs($a - $b) <= 1e-5 * abs($b)} }
+proc worse_picked {v} {
+    list [same [dict get $v t_decide_ns] [expr {1e9 * max([dict get $v tp], [dict get $v tn])}]] \
+        [expr {[dict get $v tp] > [dict get $v tn] ? "tp" : "tn"}] \
+        [same [dict get $v kickback_mv] [expr {1e3 * max([dict get $v kp], [dict get $v kn])}]] \
+        [expr {[dict get $v kp] > [dict get $v kn] ? "kp" : "kn"}]
+}
+test cycle-11 {outp side slower and more disturbed: the outp and inp figures are the ones printed} -body {
+    worse_picked [run_cycle {} {{^c_outp outp  0 10f$} {c_outp outp  0 60f} {^rsrc_p src_p inp 1k$} {rsrc_p src_p inp 3k}}]
+} -result {1 tp 1 kp}
+
+test cycle-12 {outn side slower and more disturbed: the outn and inn figures are the ones printed} -body {
+    worse_picked [run_cycle {} {{^c_outn outn  0 10f$} {c_outn outn  0 60f} {^rsrc_n src_n inn 1k$} {rsrc_n src_n inn 3k}}]
+} -result {1 tn 1 kn}
 
 cleanupTests
