@@ -29,13 +29,13 @@ what is not built or not met yet, a row each, with its reason.
 
 | path | what |
 |---|---|
-| designs/quantizer/quantizer.spice | schematic of the quantizer (first cut, sized in docs/sizing.md) |
+| designs/quantizer/quantizer.spice | schematic of the quantizer (first cut, sized in doc/sizing.md) |
 | layout/quantizer.tcl, layout/lib.tcl | the Magic Tcl layout generator; it reads the sizes from the schematic |
 | benches/cycle.sp, benches/track.sp | ngspice benches that signoff runs on the extracted netlist |
 | signoff/quantizer.toml | sign-off configuration; includes the locked specification |
 | bin/sucsize, lib/sucsize/ | the tool (so far: the track-and-hold bound of thesis section 5.2) |
 | tests/ | tcltest files; `tests/all.tcl` runs them all |
-| docs/ | datasheet (quantizer.md), sizing notes (sizing.md), design-review table (review.md) |
+| doc/ | datasheet (quantizer.md), sizing notes (sizing.md), design-review table (review.md) |
 
 ## Dependencies
 

@@ -7,7 +7,7 @@ the schematic later; until then these notes are the record of each size.
 Operating-point figures below come from an ngspice `.op` of the schematic at
 tt, 27 C, inputs at 0.9 V, `trk` high (commit of this file); the bench figures
 from `signoff sim signoff/quantizer.toml BENCH --schematic` at the same
-commit. The datasheet (docs/quantizer.md) gives the figures after extraction.
+commit. The quantizer datasheet gives the figures after extraction.
 
 Design targets (20 % margin on each binding row, fixed before any fault is
 tried): decision time <= 1.6 ns, offset sigma <= 4 mV, track bandwidth >=
@@ -114,7 +114,7 @@ extracted netlist where each finger is its own device.
   xm_lat_ina/b (4 fingers of 2/0.35 um), cross-coupled xm_lat_pa/pb (2 of
   2/0.35 um) and xm_lat_na/nb (2 of 1/0.35 um), and four reset NMOS that pull xa, xb, la, lb to vss while
   `lat` is low. Reset to the rails each cycle leaves no memory of the last
-  decision (second review, case 1).
+  decision (design-review table, case S1).
 - t_d = t_0 + tau_reg ln(V_swing / (A_b A_p x 1 mV)); A_b A_p = 8.4 puts
   8.4 mV on the latch for 1 mV in. tau_reg = C_node / gm: on the schematic
   the nodes are light and the first cut (cross-coupled pairs of one finger)

@@ -5,7 +5,7 @@ sky130A, 1.8 V, -40 to 125 C. Schematic designs/quantizer/quantizer.spice,
 layout built by `make layout` from layout/quantizer.tcl.
 
 **Run that made every figure below:** `signoff run signoff/quantizer.toml`
-at commit 8c16386 (the design and layout of this commit; the docs were
+at commit 8c16386 (the design and layout of this commit; the documents were
 written after it), on the netlist that signoff extracted from the built
 layout with Magic (capacitance only: signoff extracts wire resistance only
 with parasitics = "rc", which this configuration does not set). Verdict:
@@ -72,7 +72,7 @@ it was 11.5 mV at tt.
   ss_hot (4.06 mV against 4 mV), track bandwidth at ss_hot (1.16 GHz against
   1.2 GHz) and supply current at ff_hot (1.94 mA against 1.6 mA, 2.8 % under
   the 2 mA row). Bandwidth and current trade through the buffer load R
-  (docs/sizing.md, Buffer); offset through the buffer gain A_b, which falls
+  (the sizing notes, section Buffer); offset through the buffer gain A_b, which falls
   as R falls. The sizing tool is to resolve this with the tables; the first
   cut is hand-sized.
 - input_noise and loop_notch are not measured: their benches are not built
