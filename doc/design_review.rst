@@ -1,0 +1,245 @@
+Design-review table
+===================
+
+One row per finding: the design review of the plan, *Design review of the
+plan* (R1 to R10); the second review of the plan (S1 to S4, found by
+reading the plan and the specification, each then checked against the plan
+as written); the same document's section *Review of the budgets after the
+first cut* (B1 to B4); and this repair of the sign-off cost (P1). Each row
+names the test or run that covers the fix, or says open with the part of
+the work that will close it. "The plan" is *sucsize: architecture*.
+
+Severity, by what the finding does if it is left: **high**, a correct
+design fails sign-off or a faulty one passes, or CI cannot end within its
+60 minutes on two cores; **medium**, a figure is off by more than its
+design margin, or a check cannot run as planned; **low**, cost or clarity
+only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 24 7 22 22 15
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - R1 lookup grid misses VDS = 0
+     - the T&H switch, latch resets and inverters sit at VDS = 0 in the
+       tool check's .op; the VDS axis began at 50 mV, so every run errors
+       on a correct design and the lookup_gds_for_gm fault is never caught
+     - high
+     - VDS axis 0, 10, 25, 50 mV, then 0.1 V steps; VSB to 1.2 V;
+       terminals oriented before lookup; VDS under 10 mV in magnitude
+       compared on gds and cgg only
+     - a switch at VDS = 0 and an inverter at a rail in the tool check's
+       cases
+     - open: comes with the characterisation tables and lookup (VDS axis
+       from 0, oriented terminals)
+   * - R2 one reference width
+     - gm/W of nfet_01v8 at W = 1 um is 18 % below W = 5 um (tt,
+       L = 0.35 um), so narrow fingers fail the 15 % tool check on a
+       correct design
+     - high
+     - a finger-width axis (0.42, 1, 2, 5 um); the sizer picks finger
+       widths from it
+     - tool check on devices of each table width and one between
+     - open: comes with the tables' finger-width axis; the first-cut
+       schematic already uses only finger widths 1, 2 and 5 um
+   * - R3 cgg without overlap
+     - ngspice's cgg leaves out cgso + cgdo: at L = 0.35 um the gate
+       presents about 21 % more, so regeneration time, hold-node loading
+       and fT come out 21 % optimistic, the whole design margin
+     - medium
+     - tables keep cgg (what the specification's check compares) and
+       cgg_total (what sizing uses)
+     - cgg_total against an AC gate-admittance run at L = 0.35 um, within
+       5 %
+     - open: comes with the tables
+   * - R4 buffer gain left out of the chain
+     - with C_hold taken from the noise row directly, the buffer alone
+       needs 2.5 mA against the 2 mA row; the latch equation leaves out
+       ln A_b (about 0.4 ns), so the latch comes out oversized
+     - medium
+     - size in signal order; refer noise, offset and latch imbalance
+       through A_b and A_p; the buffer pair and loads get their own budget
+       lines
+     - sizing cases at A_b = 1 and A_b = 8; for the first cut, the sizing
+       notes, section Offset budget, refer the preamplifier and latch
+       offsets through A_b = 2.66 and A_b A_p = 8.4 (schematic .op, tt)
+     - first cut sized from first-order equations; tool open: the sizing
+       procs and their cases come with the sizing tool
+   * - R5 buffer_r_double would pass
+     - an NMOS pair with loads to vdd goes into triode at 2 R: gain 9 to
+       0.24, the bandwidth rises and the fault passes; a body twice as
+       long is only 1.32 R because of the head resistance
+     - high
+     - pfet_01v8_lvt pair with res_high_po loads to vss (hold node at
+       I R); the patch puts an identical resistor in series; the track
+       bench prints the DC gain
+     - signoff's faults check on buffer_r_double; benches/track.sp prints
+       gain_db beside f3db_ghz
+     - design done: hold node 0.44 V at tt, pair saturated at 2 R (0.88 V
+       drain, 1.49 V source); fault open: the patch and its signoff faults
+       run come with the completed quantizer
+   * - R6 noise bench low when hot
+     - trnoise amplitudes written once ignore 125 C, so 0.55 mV can print
+       under 0.5 mV; a P(1) of 0 or 1 gives an infinite or zero sigma;
+       188 decisions a point fail a 0.45 mV design in 96 % of landings
+       over 40 samples
+     - high
+     - sources sized inside each run at its own corner, temperature and
+       sample; sigma from the sampled latch-input voltage; P(1) a
+       cross-check; counts of 0 or N print no figure
+     - counts 0 and N; the estimator against numpy on the same samples
+     - open: comes with the noise bench (benches/noise.sp)
+   * - R7 unwindowed FFT
+     - an ideal (1+z^-2)^2 loop at -6 dBFS, N = 2048, gives a 26.5 dB
+       notch at k = 511 or 513 without a window (18 of 40 tone and phase
+       choices under 30 dB), 53.9 dB or more with Hann
+     - high
+     - Hann window in the Tcl FFT and the numpy checker, main lobe left
+       out, k = 509 (3k and 5k alias outside the band), power-of-two N
+       after start-up
+     - a synthetic ideal-loop bit stream at k = N/4 - 1 gives at least
+       50 dB
+     - open: comes with the closed-loop bench and FFT
+   * - R8 passive corners outside the tool
+     - at ss_hot R C rises 1.38 times (res_high_po, its head and MIM at
+       their high corner and 125 C), so a design predicted at 1.2 GHz
+       measures about 0.94 GHz; at ff_cold the hold-node common mode moves
+       about 0.2 V
+     - medium
+     - passive tables at res and cap corners and temperatures, paired with
+       the MOS corner; bandwidth and common mode sized at ss_hot and
+       ff_cold
+     - predicted R and C against an ngspice .op and AC run of the kit
+       device at ss_hot; signoff simulates the specification's seven
+       corners (res and cap high at ss, low at ff) on the extracted
+       netlist
+     - sign-off side done; tool open: the passive tables come with the
+       characterisation
+   * - R9 intent gated at tt only
+     - a latch sized for its gm at ss_hot has 19 to 25 % less gm there
+       than at tt for the same current, so a tt-only intent gate fails a
+       correct design
+     - high
+     - intent recorded per sizing corner and gated against the .op at
+       that corner
+     - the intent table of the quantizer, one row per corner
+     - open: comes with the tool check
+   * - R10 CI over 60 minutes on 2 cores
+     - lower bound 8,100 core-s, 67 minutes on 2 cores before DRC, LVS
+       and extraction; per-sample mismatch processes would add 2 hours
+     - high
+     - a core-second budget per stage (the plan, section 8); mismatch
+       pairs in one deck; CI prints each stage's core-seconds
+     - .ci/run's stage table
+     - measured: .ci/run prints each stage's core-seconds (test, layout,
+       signoff); the first cut's figure and its repair are P1 and B1 to
+       B4
+   * - S1 decision time never measured after an opposite decision
+     - latch or preamp memory hidden: the trip search and the +-1 mV runs
+       held the input constant
+     - high
+     - benches/cycle.sp: trip - 50 mV, trip + 1 mV, trip + 50 mV,
+       trip - 1 mV at full clock rate; t_decide_ns printed only when all
+       four decisions are right, so a quantizer that repeats its last
+       decision prints no figure and the row fails; the latch resets xa,
+       xb, la and lb to vss every cycle
+     - with the four reset NMOS deleted from a copy of the schematic,
+       ``signoff sim signoff/quantizer.toml cycle --schematic --corner tt
+       --samples 0`` printed no t_decide_ns (and no idd_ma);
+       tests/cycle_bench.test runs the same case
+     - fixed
+   * - S2 a dead loop passes loop_notch
+     - a constant bit stream passes: notch_db is a ratio of two noise
+       densities and needs no tone
+     - high
+     - notch_db printed only when the record holds the input tone within
+       1 dB of -6 dBFS
+     - an all-ones record, a test that must fail
+     - open: comes with the loop bench; the rule is in the loop_notch row
+       of signoff/pending
+   * - S3 the latch's own noise can't come from .noise as planned
+     - in reset the latch devices carry no current, and when latched the
+       operating point is not a decision's
+     - medium
+     - latch trnoise sources sized at its enabled, balanced bias; the
+       latch difference sampled at a fixed time after the ``lat`` edge and
+       referred through the gain at that instant
+     - comes with the noise bench
+     - open: comes with the noise bench; the rule is in the input_noise
+       rows of signoff/pending
+   * - S4 trk and lat timing undefined
+     - the plan gave only "lat rises after trk falls", so the
+       decision-time row had no capture instant
+     - medium
+     - one phase table: trk 0 to 2.3 ns, lat 2.5 to 4.9 ns, capture at
+       4.6 ns; 2.1 ns from lat rising to capture and 2.5 ns to the next
+       trk rise
+     - the same table in the sizing notes (section Phase table), the
+       header of benches/cycle.sp and the datasheet (section Pins and
+       conditions)
+     - fixed
+   * - B1 bench budgets left out each run's fixed part
+     - a 47-run AC bench given 150 core-s has 3.2 core-s a run, less than
+       the fixed part (4.3 core-s for one track run alone); a 15 core-s
+       cycle run buys 12 cycles at 0.9 core-s, not 16
+     - medium
+     - every budget line is runs x (fixed part + cycles x c); the budget
+       document prints the measured fixed part
+     - doc/budget.md, fixed part and per-cycle cost measured for each
+       bench
+     - fixed in the plan (sections 4.4 and 8); the measurement comes with
+       the repair
+   * - B2 loop budget on a cost per cycle the netlist does not give
+     - 2,112 loop cycles in 600 core-s need 0.28 core-s a cycle while the
+       quantizer costs 0.9, more with wire resistance; a loop run takes
+       32 minutes, past signoff's 30 minutes for one run
+     - high
+     - c, the cost per cycle of the extracted quantizer with wire
+       resistance, is a design figure with a 0.3 core-s ceiling; the loop
+       bench sets ``minutes`` to what it measures; on two cores its three
+       runs take two rounds
+     - doc/budget.md, c measured with and without wire resistance
+     - fixed in the plan (sections 4.4 and 8); c is measured with the
+       repair; the 0.3 core-s ceiling is for the re-sized quantizer
+   * - B3 noise bench bought too few decisions
+     - 17 core-s after the fixed part is about 20 decisions, a 17 % error
+       on sigma: a design at its 0.4 mV target prints over 0.5 mV in some
+       of the 47 runs; P(1) at +-1 sigma gives counts of 0 or N in a third
+       of the runs or more
+     - high
+     - the sampled latch difference gates, over at least 100 decisions
+       (7 %); P(1) is printed as a cross-check and gates nothing; the
+       budget line counts 110 cycles
+     - comes with the noise bench (open)
+     - open: comes with the noise bench
+   * - B4 half the summed core-s is a lower bound on two cores
+     - a replay of the planned runs two at a time, loop last, gives 58
+       minutes where half the sum gives 53: the last loop run leaves a
+       core idle, and two runs side by side are slower than one alone
+     - medium
+     - .ci/run prints serial time + parallel core-s / 2 + the longest
+       run / 2, labelled as a bound; only a measured run pinned to two
+       cores removes ``sucsize:ci_time``
+     - .ci/run prints the two-core bound; doc/budget.md records a run of
+       .ci/run pinned to two cores
+     - fixed in the plan (sections 7 and 8); the bound and the two-core
+       run come with the repair
+   * - P1 the cycle bench alone overran the CI budget
+     - the first cut's cycle bench cost 48 to 63 core-s a run alone: 12
+       bisection steps each restarted the transient (14 transients, 39
+       clock cycles at a 10 ps maximum step), so the 127 cycle runs of a
+       sign-off took 12,928 core-s on 8 cores, about 51 minutes of cycle
+       runs alone on 2 cores
+     - high
+     - successive-approximation trip search driven by the sampled
+       decision inside one transient, 50 ps maximum step, about 17 cycles
+       a run
+     - doc/budget.md comparison table (old and new bench on the same
+       extracted netlist at tt and ss_hot) and tests/cycle_bench.test
+       (trip near -35 mV and near +35 mV found to 0.2 mV)
+     - fixed
