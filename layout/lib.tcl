@@ -26,14 +26,14 @@
 #     channel to the next ("crossed"), so both see the same neighbours;
 #   - supplies leave each ring at both sides to mirrored edge columns.
 
-namespace eval q {
+namespace eval layoutlib {
     # Everything is drawn in Magic internal units: 1 unit = 0.005 um.
-    variable upm 200
+    variable units_per_um 200
 
     # Rule-derived dimensions (um). Magic's via areas already include the
     # metal enclosure of the cut (periphery rules via.4a, via2.4, via3.4).
-    variable r
-    array set r {
+    variable rules
+    array set rules {
         m1_vert     0.26
         via1        0.26
         via2        0.28
@@ -81,17 +81,20 @@ namespace eval q {
     variable porthi    ;# net -> highest via on its column
 }
 
-proc q::u {x} {
-    variable upm
-    return [expr {int(round($x * $upm))}]
+# A length in um as a whole number of Magic internal units: Magic draws on
+# an integer grid, so every length is rounded here and nowhere else.
+proc layoutlib::internal_units {um} {
+    variable units_per_um
+    return [expr {int(round($um * $units_per_um))}]
 }
 
-proc q::ru {name} {
-    variable r
-    return [q::u $r($name)]
+# The rule-derived dimension NAME (see the rules array) in internal units.
+proc layoutlib::rule {name} {
+    variable rules
+    return [layoutlib::internal_units $rules($name)]
 }
 
-proc q::rect {layer x0 y0 x1 y1} {
+proc layoutlib::rect {layer x0 y0 x1 y1} {
     if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
     if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
     box values $x0 $y0 $x1 $y1
@@ -102,7 +105,7 @@ proc q::rect {layer x0 y0 x1 y1} {
 
 # A SPICE value with an optional scale suffix, returned in um for lengths
 # written in metres, else as written (the schematic writes w and l in um).
-proc q::num {v} {
+proc layoutlib::spice_value {v} {
     set v [string tolower $v]
     if {[regexp {^([-+0-9.e]+)u$} $v -> n]} {return $n}
     if {[regexp {^([-+0-9.e]+)n$} $v -> n]} {return [expr {$n * 1e-3}]}
@@ -114,7 +117,7 @@ proc q::num {v} {
 
 # Reads subckt CELL from PATH: devices keyed by instance name, each a dict
 # of kind (mos/res/cap), model, nodes and params (w l m as written).
-proc q::read_netlist {path cell} {
+proc layoutlib::read_netlist {path cell} {
     variable dev
     variable pins
     set fh [open $path]
@@ -152,7 +155,7 @@ proc q::read_netlist {path cell} {
         set par [dict create]
         foreach t [lrange $toks 1 end] {
             if {[regexp {^([^=]+)=(.+)$} $t -> k v]} {
-                dict set par [string tolower $k] [q::num $v]
+                dict set par [string tolower $k] [layoutlib::spice_value $v]
             } else {
                 lappend pos $t
             }
@@ -176,12 +179,12 @@ proc q::read_netlist {path cell} {
     return [dict keys $dev]
 }
 
-proc q::param {name key} {
+proc layoutlib::param {name key} {
     variable dev
     return [dict get $dev $name params $key]
 }
 
-proc q::node {name idx} {
+proc layoutlib::node {name idx} {
     variable dev
     return [lindex [dict get $dev $name nodes] $idx]
 }
@@ -189,7 +192,7 @@ proc q::node {name idx} {
 # ---------------------------------------------------------------- gencells
 
 # Rectangles of a saved .mag, by layer, in internal units.
-proc q::read_mag {file} {
+proc layoutlib::read_mag {file} {
     set fh [open $file]
     set layers [dict create]
     set cur ""
@@ -203,7 +206,7 @@ proc q::read_mag {file} {
     return $layers
 }
 
-proc q::bbox_of {layers skip} {
+proc layoutlib::bbox_of {layers skip} {
     set bb {}
     dict for {lay rects} $layers {
         if {[lsearch -exact $skip $lay] >= 0} continue
@@ -220,15 +223,15 @@ proc q::bbox_of {layers skip} {
 
 # Generates (once per size) a kit device, writes it beside the top cell so
 # that the saved .mag hierarchy is complete, and reads back its terminals.
-proc q::gencell {gencell args} {
+proc layoutlib::gencell {gencell args} {
     variable cells
     set key [list $gencell {*}$args]
     if {[info exists cells($key)]} {return $cells($key)}
     set g [magic::gencell_makecell sky130::$gencell {*}$args]
     writeall force $g
-    set lay [q::read_mag $g.mag]
+    set lay [layoutlib::read_mag $g.mag]
     set info [dict create name $g layers $lay \
-        bbox [q::bbox_of $lay {checkpaint nwell properties}]]
+        bbox [layoutlib::bbox_of $lay {checkpaint nwell properties}]]
     set cells($key) $info
     return $info
 }
@@ -242,11 +245,11 @@ proc q::gencell {gencell args} {
 # (the kit's source): "+10" keeps its met1 to the bottom end, where the
 # vertical leaves, so that a drain drawn there has li but little met1
 # beside the full met1 of the outer stripes.
-proc q::mos_cell {model w l nf {midvia 100}} {
+proc layoutlib::mos_cell {model w l nf {midvia 100}} {
     variable cells
     set key [list terms $model $w $l $nf $midvia]
     if {[info exists cells($key)]} {return $cells($key)}
-    set c [q::gencell $model w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 \
+    set c [layoutlib::gencell $model w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 \
         viasrc $midvia viadrn 100 viagate 100]
     set lay [dict get $c layers]
     set sd {}
@@ -263,7 +266,8 @@ proc q::mos_cell {model w l nf {midvia 100}} {
     foreach rc $sd {
         lassign $rc x0 y0 x1 y1
         set role [expr {$i % 2 == 0 ? "d" : "s"}]
-        lappend terms [list bot [expr {($x0 + $x1) / 2}] [expr {$y0 + [q::u 0.10]}] $role]
+        lappend terms [list bot [expr {($x0 + $x1) / 2}] \
+            [expr {$y0 + [layoutlib::internal_units 0.10]}] $role]
         incr i
     }
     foreach rc $gates {
@@ -276,14 +280,14 @@ proc q::mos_cell {model w l nf {midvia 100}} {
 }
 
 # The kit names a high-resistance poly resistor by its width class.
-proc q::res_cell {model w l} {
+proc layoutlib::res_cell {model w l} {
     if {$model eq "sky130_fd_pr__res_high_po"} {
         set model ${model}_[string map {. p} [format %.2f $w]]
     }
     variable cells
     set key [list terms $model $w $l]
     if {[info exists cells($key)]} {return $cells($key)}
-    set c [q::gencell $model w $w l $l guard 0]
+    set c [layoutlib::gencell $model w $w l $l guard 0]
     set ends [lsort -integer -index 1 [dict get $c layers xpolycontact]]
     lassign [lindex $ends end] x0 y0 x1 y1
     set terms [list [list top [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}] a]]
@@ -302,18 +306,19 @@ proc q::res_cell {model w l} {
 # Under the kit's min_allc (0.26 um) a multi-finger gencell alternates its
 # gate contacts top and bottom, which the bottom channel cannot take, so
 # such a device is drawn as single fingers instead.
-proc q::mos {name {nf ""} {flip 0}} {
+proc layoutlib::mos {name {nf ""} {flip 0}} {
     variable used
     variable dev
-    set m [q::param $name m]
+    set m [layoutlib::param $name m]
     if {$nf eq ""} {set nf $m}
-    set l [q::param $name l]
+    set l [layoutlib::param $name l]
     set per [expr {$l < 0.26 ? 1 : $nf}]
     set model [dict get $dev $name model]
-    set nets [dict create d [q::node $name 0] g [q::node $name 1] s [q::node $name 2]]
+    set nets [dict create d [layoutlib::node $name 0] g [layoutlib::node $name 1] \
+        s [layoutlib::node $name 2]]
     set out {}
     for {set left $nf} {$left > 0} {incr left -$per} {
-        set c [q::mos_cell $model [q::param $name w] $l $per]
+        set c [layoutlib::mos_cell $model [layoutlib::param $name w] $l $per]
         lappend out [dict create cell $c flip $flip nets $nets gap inst_gap]
     }
     if {![info exists used($name)]} {set used($name) 0}
@@ -326,15 +331,16 @@ proc q::mos {name {nf ""} {flip 0}} {
 # single fingers and no drain sidewall along the gates. The kit draws
 # drain - source - drain, so the roles are swapped (LVS sees source and
 # drain alike). NU units, each its own item; FLIP mirrors them.
-proc q::mos_units {name nu {flip 0}} {
+proc layoutlib::mos_units {name nu {flip 0}} {
     variable used
     variable dev
-    set l [q::param $name l]
+    set l [layoutlib::param $name l]
     if {$l < 0.26} {
         error "quantizer layout: $name l=$l too short for two-finger units"
     }
-    set c [q::mos_cell [dict get $dev $name model] [q::param $name w] $l 2 +10]
-    set nets [dict create d [q::node $name 2] g [q::node $name 1] s [q::node $name 0]]
+    set c [layoutlib::mos_cell [dict get $dev $name model] [layoutlib::param $name w] $l 2 +10]
+    set nets [dict create d [layoutlib::node $name 2] g [layoutlib::node $name 1] \
+        s [layoutlib::node $name 0]]
     if {![info exists used($name)]} {set used($name) 0}
     incr used($name) [expr {2 * $nu}]
     return [lrepeat $nu [dict create cell $c flip $flip nets $nets gap inst_gap]]
@@ -342,14 +348,14 @@ proc q::mos_units {name nu {flip 0}} {
 
 # Device NAME cut into gencells of shared diffusion that each fit in MAXW
 # (internal units), for rows folded to the block's width.
-proc q::mos_chunks {name maxw} {
+proc layoutlib::mos_chunks {name maxw} {
     variable dev
-    set m [q::param $name m]
+    set m [layoutlib::param $name m]
     set model [dict get $dev $name model]
-    set w [q::param $name w]
-    set l [q::param $name l]
-    set w1 [q::item_w [dict create cell [q::mos_cell $model $w $l 1]]]
-    set w2 [q::item_w [dict create cell [q::mos_cell $model $w $l 2]]]
+    set w [layoutlib::param $name w]
+    set l [layoutlib::param $name l]
+    set w1 [layoutlib::item_w [dict create cell [layoutlib::mos_cell $model $w $l 1]]]
+    set w2 [layoutlib::item_w [dict create cell [layoutlib::mos_cell $model $w $l 2]]]
     set pitch [expr {$w2 - $w1}]
     set k [expr {max(1, 1 + ($maxw - $w1) / $pitch)}]
     set n [expr {($m + $k - 1) / $k}]
@@ -357,19 +363,19 @@ proc q::mos_chunks {name maxw} {
     for {set i 0} {$i < $n} {incr i} {
         # near-equal chunks, the larger ones first
         set nf [expr {$m / $n + ($i < $m % $n ? 1 : 0)}]
-        lappend out [q::mos $name $nf]
+        lappend out [layoutlib::mos $name $nf]
     }
     return $out
 }
 
 # Packs item lists left to right into rows no wider than MAXW; an item
 # list is never split across rows.
-proc q::pack {maxw args} {
+proc layoutlib::pack {maxw args} {
     set rows {}
     set cur {}
     foreach items $args {
         set try [concat $cur $items]
-        if {$cur ne {} && [q::row_width $try] > $maxw} {
+        if {$cur ne {} && [layoutlib::row_width $try] > $maxw} {
             lappend rows $cur
             set cur $items
         } else {
@@ -383,60 +389,61 @@ proc q::pack {maxw args} {
 # A dummy finger shaped like device NAME, every terminal on NET, so that it
 # is a shorted device that LVS drops and the edge fingers of the real pair
 # see the same neighbourhood as the inner ones.
-proc q::dummy {name net {flip 0}} {
+proc layoutlib::dummy {name net {flip 0}} {
     variable dev
     set model [dict get $dev $name model]
-    set c [q::mos_cell $model [q::param $name w] [q::param $name l] 1]
+    set c [layoutlib::mos_cell $model [layoutlib::param $name w] [layoutlib::param $name l] 1]
     set nets [dict create d $net g $net s $net]
     return [list [dict create cell $c flip $flip nets $nets gap inst_gap]]
 }
 
-proc q::res {name {flip 0}} {
+proc layoutlib::res {name {flip 0}} {
     variable used
     variable dev
-    set c [q::res_cell [dict get $dev $name model] [q::param $name w] [q::param $name l]]
-    set m [q::param $name m]
+    set c [layoutlib::res_cell [dict get $dev $name model] \
+        [layoutlib::param $name w] [layoutlib::param $name l]]
+    set m [layoutlib::param $name m]
     set used($name) $m
-    set nets [dict create a [q::node $name 0] b [q::node $name 1]]
+    set nets [dict create a [layoutlib::node $name 0] b [layoutlib::node $name 1]]
     return [lrepeat $m [dict create cell $c flip $flip nets $nets gap res_gap]]
 }
 
-proc q::item_w {it} {
+proc layoutlib::item_w {it} {
     lassign [dict get $it cell bbox] x0 y0 x1 y1
     return [expr {$x1 - $x0}]
 }
 
-proc q::item_h {it} {
+proc layoutlib::item_h {it} {
     lassign [dict get $it cell bbox] x0 y0 x1 y1
     return [expr {$y1 - $y0}]
 }
 
-# A row from item lists (q::mos, q::dummy, q::res each give a list).
-proc q::row {args} {
+# A row from item lists (layoutlib::mos, layoutlib::dummy, layoutlib::res each give a list).
+proc layoutlib::row {args} {
     return [concat {*}$args]
 }
 
-proc q::row_width {items} {
+proc layoutlib::row_width {items} {
     set w 0
     set first 1
     foreach it $items {
-        if {!$first} {incr w [q::ru [dict get $it gap]]}
+        if {!$first} {incr w [layoutlib::rule [dict get $it gap]]}
         set first 0
-        incr w [q::item_w $it]
+        incr w [layoutlib::item_w $it]
     }
     return $w
 }
 
-proc q::row_height {items} {
+proc layoutlib::row_height {items} {
     set h 0
-    foreach it $items {set h [expr {max($h, [q::item_h $it])}]}
+    foreach it $items {set h [expr {max($h, [layoutlib::item_h $it])}]}
     return $h
 }
 
 # Nets reached from the top (gates, resistor heads) and the bottom.
 
 # {a TWIN} or {b TWIN} for a net of a differential pair, else {}.
-proc q::twin {net} {
+proc layoutlib::twin {net} {
     variable pairs
     foreach pr $pairs {
         lassign $pr a b
@@ -448,7 +455,7 @@ proc q::twin {net} {
 
 # Where ITEMS put their terminals when laid left to right from X with
 # bottoms on Y: a list of {side x y net}, and the instance origins.
-proc q::row_terms {items x y} {
+proc layoutlib::row_terms {items x y} {
     set out {}
     set orig {}
     foreach it $items {
@@ -462,14 +469,14 @@ proc q::row_terms {items x y} {
             set px [expr {$flip ? $ox - $tx : $ox + $tx}]
             lappend out [list $side $px [expr {$oy + $ty}] [dict get $it nets $role]]
         }
-        set x [expr {$x + $cx1 - $cx0 + [q::ru [dict get $it gap]]}]
+        set x [expr {$x + $cx1 - $cx0 + [layoutlib::rule [dict get $it gap]]}]
     }
     return [list $out $orig]
 }
 
 # Places ITEMS left to right from X, bottoms on Y; returns the terminals.
-proc q::place_row {items x y} {
-    lassign [q::row_terms $items $x $y] terms orig
+proc layoutlib::place_row {items x y} {
+    lassign [layoutlib::row_terms $items $x $y] terms orig
     foreach o $orig {
         lassign $o g ox oy flip
         if {$flip} {
@@ -482,8 +489,8 @@ proc q::place_row {items x y} {
 }
 
 # Left edge of a row centred on the axis.
-proc q::row_x {items} {
-    return [expr {-([q::row_width $items] / 2)}]
+proc layoutlib::row_x {items} {
+    return [expr {-([layoutlib::row_width $items] / 2)}]
 }
 
 # The tracks of one channel, nearest the row first, as slots:
@@ -496,7 +503,7 @@ proc q::row_x {items} {
 # only. A crossed pair's order alternates over the channels it meets, so
 # the longer verticals fall to each net in turn.
 #   {gap}          no track: spacing only
-proc q::chan_plan {terms side tie} {
+proc layoutlib::chan_plan {terms side tie} {
     variable supplies
     variable crossed_n
     variable quiet
@@ -516,7 +523,7 @@ proc q::chan_plan {terms side tie} {
         if {[lsearch -exact $supplies $net] >= 0} {
             error "quantizer layout: $net terminal inside a $tie ring has no track to reach"
         }
-        set tw [q::twin $net]
+        set tw [layoutlib::twin $net]
         if {$tw eq {} || ![dict exists $xs [lindex $tw 1]]} {
             lappend shared [list net $net]
             continue
@@ -565,31 +572,32 @@ proc q::chan_plan {terms side tie} {
 
 # A group: rows (listed bottom to top) inside one closed tap ring.
 # KIND ntap: nwell over all, n+ tap ring to vdd; ptap: p+ ring to vss.
-# Returns the planned size; q::group_place draws it. The channels are
+# Returns the planned size; layoutlib::group_place draws it. The channels are
 # planned here, once, with every row centred on the axis.
-proc q::group_plan {kind tienet rows} {
+proc layoutlib::group_plan {kind tienet rows} {
     set w 0
     set plan {}
     foreach items $rows {
-        set terms [lindex [q::row_terms $items [q::row_x $items] 0] 0]
-        set bot [q::chan_plan $terms bot $tienet]
-        set top [q::chan_plan $terms top $tienet]
-        set rh [q::row_height $items]
-        set w [expr {max($w, [q::row_width $items])}]
+        set terms [lindex [layoutlib::row_terms $items [layoutlib::row_x $items] 0] 0]
+        set bot [layoutlib::chan_plan $terms bot $tienet]
+        set top [layoutlib::chan_plan $terms top $tienet]
+        set rh [layoutlib::row_height $items]
+        set w [expr {max($w, [layoutlib::row_width $items])}]
         lappend plan [list $items $bot $top $rh]
     }
-    set pitch [q::ru track_pitch]
-    set rm [q::ru row_margin]
-    set cg [q::ru chan_gap]
+    set pitch [layoutlib::rule track_pitch]
+    set rm [layoutlib::rule row_margin]
+    set cg [layoutlib::rule chan_gap]
     set h 0
     foreach p $plan {
         lassign $p items bot top rh
         set nb [llength $bot]
         set nt [llength $top]
-        set h [expr {$h + 2 * $rm + $rh + max($nb - 1, 0) * $pitch + max($nt - 1, 0) * $pitch + 2 * $rm}]
+        set h [expr {$h + 2 * $rm + $rh + max($nb - 1, 0) * $pitch
+            + max($nt - 1, 0) * $pitch + 2 * $rm}]
     }
     set h [expr {$h + (max([llength $plan] - 1, 0)) * $cg}]
-    set edge [expr {[q::ru ring_margin] + [q::ru ring_w]}]
+    set edge [expr {[layoutlib::rule ring_margin] + [layoutlib::rule ring_w]}]
     return [dict create kind $kind tie $tienet plan $plan \
         inner_w $w inner_h $h \
         w [expr {$w + 2 * $edge}] h [expr {$h + 2 * $edge}]]
@@ -597,16 +605,16 @@ proc q::group_plan {kind tienet rows} {
 
 # Draws the group centred on the axis, WIDTH wide (outer), bottom at Y;
 # records tracks and verticals. Returns the outer box {x0 y0 x1 y1}.
-proc q::group_place {g width y} {
+proc layoutlib::group_place {g width y} {
     variable tracks
     variable ringtracks
     variable verts
     variable bands
-    set pitch [q::ru track_pitch]
-    set rm [q::ru row_margin]
-    set cg [q::ru chan_gap]
-    set rw [q::ru ring_w]
-    set edge [expr {[q::ru ring_margin] + $rw}]
+    set pitch [layoutlib::rule track_pitch]
+    set rm [layoutlib::rule row_margin]
+    set cg [layoutlib::rule chan_gap]
+    set rw [layoutlib::rule ring_w]
+    set edge [expr {[layoutlib::rule ring_margin] + $rw}]
     set hw [expr {$width / 2}]
     set tie [dict get $g tie]
     set cy [expr {$y + $edge}]
@@ -616,7 +624,7 @@ proc q::group_place {g width y} {
         set nt [llength $top]
         set by [expr {$cy + $rm + max($nb - 1, 0) * $pitch}]
         set ry [expr {$by + $rm}]
-        set terms [q::place_row $items [q::row_x $items] $ry]
+        set terms [layoutlib::place_row $items [layoutlib::row_x $items] $ry]
         lappend bands [list [dict get $g kind] $tie [expr {$ry + $rh / 2}] $hw]
         set ty [expr {$ry + $rh + $rm}]
         set cy [expr {$ty + max($nt - 1, 0) * $pitch + $rm + $cg}]
@@ -635,7 +643,8 @@ proc q::group_place {g width y} {
                 } else {
                     dict set ymap $n1 $yk
                     if {$n1 eq $tie} {
-                        lappend ringtracks [list $n1 $yk [expr {-$hw + $rw / 2}] [expr {$hw - $rw / 2}]]
+                        lappend ringtracks [list $n1 $yk \
+                            [expr {-$hw + $rw / 2}] [expr {$hw - $rw / 2}]]
                     }
                 }
                 incr k
@@ -657,7 +666,7 @@ proc q::group_place {g width y} {
     }
     set oy1 [expr {$cy - $cg + $edge}]
     set box [list [expr {-$hw}] $y $hw $oy1]
-    q::tap_ring [dict get $g kind] $box
+    layoutlib::tap_ring [dict get $g kind] $box
     return $box
 }
 
@@ -665,20 +674,20 @@ proc q::group_place {g width y} {
 # rings' supply on met3 over the rings' sides, the p-tap rings' supply
 # EDGE_GAP outside them, reached by met1 stubs; each ring joins them at
 # both sides in every row band (where no met2 track runs).
-proc q::edge_columns {} {
+proc layoutlib::edge_columns {} {
     variable bands
     variable edgex
     variable edgelo
     variable edgehi
-    set rw [q::ru ring_w]
-    set pw [q::ru pwr_col]
-    set sh [q::u 0.20]
+    set rw [layoutlib::rule ring_w]
+    set pw [layoutlib::rule pwr_col]
+    set sh [layoutlib::internal_units 0.20]
     foreach b $bands {
         lassign $b kind net y hw
         if {$kind eq "ntap"} {
             set x [expr {$hw - $rw / 2}]
         } else {
-            set x [expr {$hw + [q::ru edge_gap] + $pw / 2}]
+            set x [expr {$hw + [layoutlib::rule edge_gap] + $pw / 2}]
         }
         if {[info exists edgex($net)] && $edgex($net) != $x} {
             error "quantizer layout: $net rings of unequal width"
@@ -686,9 +695,10 @@ proc q::edge_columns {} {
         set edgex($net) $x
         foreach s {-1 1} {
             if {$kind ne "ntap"} {
-                q::rect m1 [expr {$s * ($hw - $rw / 2)}] [expr {$y - $sh}] [expr {$s * ($x + [q::u 0.25])}] [expr {$y + $sh}]
+                layoutlib::rect m1 [expr {$s * ($hw - $rw / 2)}] [expr {$y - $sh}] \
+                    [expr {$s * ($x + [layoutlib::internal_units 0.25])}] [expr {$y + $sh}]
             }
-            q::stack_m1_m3 [expr {$s * $x}] $y
+            layoutlib::stack_m1_m3 [expr {$s * $x}] $y
         }
         if {![info exists edgelo($net)] || $y < $edgelo($net)} {set edgelo($net) $y}
         if {![info exists edgehi($net)] || $y > $edgehi($net)} {set edgehi($net) $y}
@@ -696,22 +706,24 @@ proc q::edge_columns {} {
     foreach net [array names edgex] {
         foreach s {-1 1} {
             set x [expr {$s * $edgex($net)}]
-            q::rect m3 [expr {$x - $pw / 2}] [expr {$edgelo($net) - [q::u 0.30]}] \
-                [expr {$x + $pw / 2}] [expr {$edgehi($net) + [q::u 0.30]}]
+            layoutlib::rect m3 \
+                [expr {$x - $pw / 2}] [expr {$edgelo($net) - [layoutlib::internal_units 0.30]}] \
+                [expr {$x + $pw / 2}] [expr {$edgehi($net) + [layoutlib::internal_units 0.30]}]
         }
     }
 }
 
 # Closed tap ring on the outer box, with li and met1 over its whole length
 # so that it also serves as the group's supply rail.
-proc q::tap_ring {kind box} {
+proc layoutlib::tap_ring {kind box} {
     lassign $box x0 y0 x1 y1
-    set rw [q::ru ring_w]
+    set rw [layoutlib::rule ring_w]
     if {$kind eq "ntap"} {
         set diff nsd
         set cont nsc
-        set ne [q::ru nwell_ext]
-        q::rect nwell [expr {$x0 - $ne}] [expr {$y0 - $ne}] [expr {$x1 + $ne}] [expr {$y1 + $ne}]
+        set ne [layoutlib::rule nwell_ext]
+        layoutlib::rect nwell [expr {$x0 - $ne}] [expr {$y0 - $ne}] \
+            [expr {$x1 + $ne}] [expr {$y1 + $ne}]
     } else {
         set diff psd
         set cont psc
@@ -722,16 +734,16 @@ proc q::tap_ring {kind box} {
         [list $x0 $y0 [expr {$x0 + $rw}] $y1] \
         [list [expr {$x1 - $rw}] $y0 $x1 $y1]]
     foreach s $sides {
-        q::rect $diff {*}$s
-        q::rect li {*}$s
-        q::rect m1 {*}$s
+        layoutlib::rect $diff {*}$s
+        layoutlib::rect li {*}$s
+        layoutlib::rect m1 {*}$s
     }
     # contacts down the middle of the ring
-    set c [expr {($rw - [q::ru licon]) / 2}]
+    set c [expr {($rw - [layoutlib::rule licon]) / 2}]
     foreach s $sides {
         lassign $s a b cc d
-        q::rect $cont [expr {$a + $c}] [expr {$b + $c}] [expr {$cc - $c}] [expr {$d - $c}]
-        q::rect mcon [expr {$a + $c}] [expr {$b + $c}] [expr {$cc - $c}] [expr {$d - $c}]
+        layoutlib::rect $cont [expr {$a + $c}] [expr {$b + $c}] [expr {$cc - $c}] [expr {$d - $c}]
+        layoutlib::rect mcon [expr {$a + $c}] [expr {$b + $c}] [expr {$cc - $c}] [expr {$d - $c}]
     }
 }
 
@@ -744,12 +756,13 @@ proc q::tap_ring {kind box} {
 # the left and the bottom plate's via3 strip on the right; flipped, the
 # top plate faces right. Returns {cx cy plate}: centre of the top plate
 # contact and the met3 plate's box.
-proc q::cap_place {name xe y flip} {
+proc layoutlib::cap_place {name xe y flip} {
     variable dev
-    set c [q::gencell [dict get $dev $name model] w [q::param $name w] l [q::param $name l]]
+    set c [layoutlib::gencell [dict get $dev $name model] \
+        w [layoutlib::param $name w] l [layoutlib::param $name l]]
     set lay [dict get $c layers]
-    lassign [q::bbox_of [dict create metal3 [dict get $lay metal3]] {}] mx0 my0 mx1 my1
-    lassign [q::bbox_of [dict create m [dict get $lay mimcapcontact]] {}] tx0 ty0 tx1 ty1
+    lassign [layoutlib::bbox_of [dict create metal3 [dict get $lay metal3]] {}] mx0 my0 mx1 my1
+    lassign [layoutlib::bbox_of [dict create m [dict get $lay mimcapcontact]] {}] tx0 ty0 tx1 ty1
     set oy [expr {$y - $my0}]
     if {$flip} {
         set ox [expr {$xe + $mx0}]
@@ -767,16 +780,16 @@ proc q::cap_place {name xe y flip} {
 }
 
 # Via stack met1 -> met3 centred on X,Y (the met1 is the caller's).
-proc q::stack_m1_m3 {x y} {
-    set h1 [expr {[q::ru via1] / 2}]
-    set h2 [expr {[q::ru via2] / 2}]
-    set m [expr {[q::ru via2] / 2 + [q::u 0.06]}]
+proc layoutlib::stack_m1_m3 {x y} {
+    set h1 [expr {[layoutlib::rule via1] / 2}]
+    set h2 [expr {[layoutlib::rule via2] / 2}]
+    set m [expr {[layoutlib::rule via2] / 2 + [layoutlib::internal_units 0.06]}]
     # the met2 pad covers via1 by 0.085 um on all sides (m2.5)
-    set m2 [expr {max($m, $h1 + [q::u 0.085])}]
-    q::rect via1 [expr {$x - $h1}] [expr {$y - $h1}] [expr {$x + $h1}] [expr {$y + $h1}]
-    q::rect m2 [expr {$x - $m2}] [expr {$y - $m2}] [expr {$x + $m2}] [expr {$y + $m2}]
-    q::rect via2 [expr {$x - $h2}] [expr {$y - $h2}] [expr {$x + $h2}] [expr {$y + $h2}]
-    q::rect m3 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
+    set m2 [expr {max($m, $h1 + [layoutlib::internal_units 0.085])}]
+    layoutlib::rect via1 [expr {$x - $h1}] [expr {$y - $h1}] [expr {$x + $h1}] [expr {$y + $h1}]
+    layoutlib::rect m2 [expr {$x - $m2}] [expr {$y - $m2}] [expr {$x + $m2}] [expr {$y + $m2}]
+    layoutlib::rect via2 [expr {$x - $h2}] [expr {$y - $h2}] [expr {$x + $h2}] [expr {$y + $h2}]
+    layoutlib::rect m3 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
 }
 
 
@@ -784,7 +797,7 @@ proc q::stack_m1_m3 {x y} {
 
 # Nets seen in more than one channel, or tied to a capacitor, get a spine
 # column; supplies have their edge columns instead.
-proc q::spine_nets {} {
+proc layoutlib::spine_nets {} {
     variable tracks
     variable m4wires
     variable supplies
@@ -801,8 +814,8 @@ proc q::spine_nets {} {
 
 # Packs intervals {name lo hi} into slots; nets whose spans (with 1 um
 # clearance) do not overlap share a slot. Returns name -> slot index.
-proc q::slot_pack {spans} {
-    set clear [q::u 1.0]
+proc layoutlib::slot_pack {spans} {
+    set clear [layoutlib::internal_units 1.0]
     set slots {}
     set out [dict create]
     foreach e $spans {
@@ -834,19 +847,19 @@ proc q::slot_pack {spans} {
 # Column x (a list: one or two) for each spine net: shared nets on and
 # about the axis, the a net of a pair PAIR_GAP further left and its b twin
 # at the mirror image.
-proc q::spine_place {nets} {
+proc layoutlib::spine_place {nets} {
     variable colx
     variable tracks
     variable m4wires
     array unset colx
     set lo [dict create]
     set hi [dict create]
-    foreach t $tracks {q::span lo hi [lindex $t 0] [lindex $t 1]}
-    foreach t $m4wires {q::span lo hi [lindex $t 0] [lindex $t 2]}
+    foreach t $tracks {layoutlib::span lo hi [lindex $t 0] [lindex $t 1]}
+    foreach t $m4wires {layoutlib::span lo hi [lindex $t 0] [lindex $t 2]}
     set shared {}
     set anets {}
     foreach n $nets {
-        set tw [q::twin $n]
+        set tw [layoutlib::twin $n]
         if {$tw ne {} && [lsearch -exact $nets [lindex $tw 1]] >= 0} {
             if {[lindex $tw 0] eq "a"} {
                 set b [lindex $tw 1]
@@ -857,28 +870,29 @@ proc q::spine_place {nets} {
             lappend shared [list $n [dict get $lo $n] [dict get $hi $n]]
         }
     }
-    set step [q::ru col_pitch]
-    set wcol [q::ru m3_col]
+    set step [layoutlib::rule col_pitch]
+    set wcol [layoutlib::rule m3_col]
     # a shared net's column is its own mirror image: one on the axis, or
     # two at +-x, so that it sits as near an a column as the b twin's
-    lassign [q::slot_pack $shared] sslot ns
+    lassign [layoutlib::slot_pack $shared] sslot ns
     dict for {n k} $sslot {
         set colx($n) [expr {$k == 0 ? 0 : [list [expr {-$k * $step}] [expr {$k * $step}]]}]
     }
     set half [expr {$ns > 0 ? ($ns - 1) * $step + $wcol / 2 : 0}]
-    lassign [q::slot_pack $anets] aslot na
+    lassign [layoutlib::slot_pack $anets] aslot na
     dict for {n k} $aslot {
         # pair columns twice the shared pitch apart: side by side over
         # the latch, la beside la_n or xa beside outn would couple a
         # node to its own inverter's output
-        set x [expr {$half + [q::ru pair_gap] + $wcol / 2 + $k * [q::ru pair_pitch]}]
+        set x [expr {$half + [layoutlib::rule pair_gap] + $wcol / 2
+            + $k * [layoutlib::rule pair_pitch]}]
         set colx($n) [expr {-$x}]
-        set colx([lindex [q::twin $n] 1]) $x
+        set colx([lindex [layoutlib::twin $n] 1]) $x
     }
 }
 
 # Draws every recorded track, vertical and column.
-proc q::route {} {
+proc layoutlib::route {} {
     variable portlo
     variable porthi
     variable tracks
@@ -886,25 +900,26 @@ proc q::route {} {
     variable verts
     variable m4wires
     variable colx
-    set hw [expr {[q::ru m1_vert] / 2}]
-    set ht [expr {[q::ru m2_track] / 2}]
-    set h1 [expr {[q::ru via1] / 2}]
-    set h2 [expr {[q::ru via2] / 2}]
-    set h3 [expr {[q::ru via3] / 2}]
-    set ext [q::ru track_ext]
+    set hw [expr {[layoutlib::rule m1_vert] / 2}]
+    set ht [expr {[layoutlib::rule m2_track] / 2}]
+    set h1 [expr {[layoutlib::rule via1] / 2}]
+    set h2 [expr {[layoutlib::rule via2] / 2}]
+    set h3 [expr {[layoutlib::rule via3] / 2}]
+    set ext [layoutlib::rule track_ext]
     set lo [dict create]
     set hi [dict create]
     # met1 verticals with their via1 on the track; the vertical runs past
     # the via so that met1 covers the cut by 0.085 um along it (via.5a)
     foreach v $verts {
         lassign $v net x y0 yt
-        set e [expr {$h1 + [q::u 0.04]}]
+        set e [expr {$h1 + [layoutlib::internal_units 0.04]}]
         if {$yt < $y0} {
-            q::rect m1 [expr {$x - $hw}] [expr {$yt - $e}] [expr {$x + $hw}] $y0
+            layoutlib::rect m1 [expr {$x - $hw}] [expr {$yt - $e}] [expr {$x + $hw}] $y0
         } else {
-            q::rect m1 [expr {$x - $hw}] $y0 [expr {$x + $hw}] [expr {$yt + $e}]
+            layoutlib::rect m1 [expr {$x - $hw}] $y0 [expr {$x + $hw}] [expr {$yt + $e}]
         }
-        q::rect via1 [expr {$x - $h1}] [expr {$yt - $h1}] [expr {$x + $h1}] [expr {$yt + $h1}]
+        layoutlib::rect via1 [expr {$x - $h1}] [expr {$yt - $h1}] \
+            [expr {$x + $h1}] [expr {$yt + $h1}]
     }
     foreach t $tracks {
         lassign $t net y x0 x1
@@ -912,42 +927,46 @@ proc q::route {} {
         set x1 [expr {$x1 + $ext}]
         if {[info exists colx($net)]} {
             foreach cx $colx($net) {
-                set x0 [expr {min($x0, $cx - $h2 - [q::u 0.10])}]
-                set x1 [expr {max($x1, $cx + $h2 + [q::u 0.10])}]
-                q::rect via2 [expr {$cx - $h2}] [expr {$y - $h2}] [expr {$cx + $h2}] [expr {$y + $h2}]
+                set x0 [expr {min($x0, $cx - $h2 - [layoutlib::internal_units 0.10])}]
+                set x1 [expr {max($x1, $cx + $h2 + [layoutlib::internal_units 0.10])}]
+                layoutlib::rect via2 [expr {$cx - $h2}] [expr {$y - $h2}] \
+                    [expr {$cx + $h2}] [expr {$y + $h2}]
             }
-            q::span lo hi $net $y
+            layoutlib::span lo hi $net $y
         }
-        q::rect m2 $x0 [expr {$y - $ht}] $x1 [expr {$y + $ht}]
+        layoutlib::rect m2 $x0 [expr {$y - $ht}] $x1 [expr {$y + $ht}]
     }
     # supply tracks end on the ring's met1 at both sides
     foreach t $ringtracks {
         lassign $t net y x0 x1
         # met2 past the cut by 0.085 um along the track (m2.5)
-        set e [expr {$h1 + [q::u 0.06]}]
-        q::rect m2 [expr {$x0 - $e}] [expr {$y - $ht}] [expr {$x1 + $e}] [expr {$y + $ht}]
+        set e [expr {$h1 + [layoutlib::internal_units 0.06]}]
+        layoutlib::rect m2 [expr {$x0 - $e}] [expr {$y - $ht}] [expr {$x1 + $e}] [expr {$y + $ht}]
         foreach x [list $x0 $x1] {
-            q::rect via1 [expr {$x - $h1}] [expr {$y - $h1}] [expr {$x + $h1}] [expr {$y + $h1}]
+            layoutlib::rect via1 [expr {$x - $h1}] [expr {$y - $h1}] \
+                [expr {$x + $h1}] [expr {$y + $h1}]
         }
     }
     foreach t $m4wires {
         lassign $t net x0 y yw
         set cx [lindex $colx($net) 0]
         set h [expr {$yw / 2}]
-        set e [expr {$h3 + [q::u 0.05]}]
-        q::rect m4 [expr {min($x0, $cx - $e)}] [expr {$y - $h}] [expr {max($x0, $cx + $e)}] [expr {$y + $h}]
-        q::rect via3 [expr {$cx - $h3}] [expr {$y - $h3}] [expr {$cx + $h3}] [expr {$y + $h3}]
-        q::span lo hi $net $y
+        set e [expr {$h3 + [layoutlib::internal_units 0.05]}]
+        layoutlib::rect m4 [expr {min($x0, $cx - $e)}] [expr {$y - $h}] \
+            [expr {max($x0, $cx + $e)}] [expr {$y + $h}]
+        layoutlib::rect via3 [expr {$cx - $h3}] [expr {$y - $h3}] \
+            [expr {$cx + $h3}] [expr {$y + $h3}]
+        layoutlib::span lo hi $net $y
     }
     # met3 columns, 0.3 um past the last via so that met3 covers via3 by
     # 0.09 um along the column (via3.5)
-    set w [expr {[q::ru m3_col] / 2}]
+    set w [expr {[layoutlib::rule m3_col] / 2}]
     foreach net [array names colx] {
         if {![dict exists $lo $net]} continue
-        set y0 [expr {[dict get $lo $net] - [q::u 0.30]}]
-        set y1 [expr {[dict get $hi $net] + [q::u 0.30]}]
+        set y0 [expr {[dict get $lo $net] - [layoutlib::internal_units 0.30]}]
+        set y1 [expr {[dict get $hi $net] + [layoutlib::internal_units 0.30]}]
         foreach cx $colx($net) {
-            q::rect m3 [expr {$cx - $w}] $y0 [expr {$cx + $w}] $y1
+            layoutlib::rect m3 [expr {$cx - $w}] $y0 [expr {$cx + $w}] $y1
         }
         set portlo($net) [dict get $lo $net]
         set porthi($net) [dict get $hi $net]
@@ -956,7 +975,7 @@ proc q::route {} {
 
 # Port label on the net's column if it has one (a supply: its left edge
 # column), else on its first track.
-proc q::port_label {net index} {
+proc layoutlib::port_label {net index} {
     variable colx
     variable tracks
     variable edgex
@@ -989,7 +1008,7 @@ proc q::port_label {net index} {
     port make $index
 }
 
-proc q::span {lov hiv net y} {
+proc layoutlib::span {lov hiv net y} {
     upvar $lov lo $hiv hi
     if {![dict exists $lo $net] || $y < [dict get $lo $net]} {dict set lo $net $y}
     if {![dict exists $hi $net] || $y > [dict get $hi $net]} {dict set hi $net $y}
@@ -998,13 +1017,13 @@ proc q::span {lov hiv net y} {
 # Met4 strap over a supply column, tied to it by via3 every 2 um, broken
 
 # Every schematic finger drawn exactly once.
-proc q::check_all_drawn {} {
+proc layoutlib::check_all_drawn {} {
     variable dev
     variable used
     foreach name [dict keys $dev] {
         set kind [dict get $dev $name kind]
         if {$kind eq "cap"} continue
-        set m [q::param $name m]
+        set m [layoutlib::param $name m]
         if {![info exists used($name)] || $used($name) != $m} {
             set got [expr {[info exists used($name)] ? $used($name) : 0}]
             error "quantizer layout: $name has m=$m in the schematic, $got fingers drawn"

@@ -33,14 +33,14 @@ file delete -force quantizer.gds
 
 if {[catch {
 
-q::read_netlist [file join $root designs quantizer quantizer.spice] quantizer
+layoutlib::read_netlist [file join $root designs quantizer quantizer.spice] quantizer
 # differential pairs, the A net first: drawn left of the axis, the B net
 # its mirror image (outn follows la, outp follows lb)
-set q::pairs {{inp inn} {buf_a buf_b} {hold_a hold_b} {pre_a pre_b}
+set layoutlib::pairs {{inp inn} {buf_a buf_b} {hold_a hold_b} {pre_a pre_b}
     {xa xb} {la lb} {la_n lb_n} {outn outp}}
 # the buffer outputs carry the track-and-hold pole: their tracks keep an
 # empty track from every neighbour
-set q::quiet {buf_a}
+set layoutlib::quiet {buf_a}
 snap internal
 
 # ---- rows (each group's rows listed bottom to top)
@@ -49,9 +49,9 @@ snap internal
 # the block's width alone, and so that the p-diffusion in the middle of a
 # row stays within 15 um of its n-tap ring (LU.3): at 30 um the 56-finger
 # buffer tail broke that rule.
-set row_max [q::u 26.0]
+set row_max [layoutlib::internal_units 26.0]
 
-# Interdigitated pair in two-finger units (q::mos_units: drain in the
+# Interdigitated pair in two-finger units (layoutlib::mos_units: drain in the
 # middle, shared by two fingers), a row running A B A B ... A B and the
 # next B A B A ... B A, so that over a pair of rows both devices have
 # their centroid on the axis; the right half of every row is flipped,
@@ -62,20 +62,21 @@ set row_max [q::u 26.0]
 # the count allows, so that the crossed tracks swap order evenly.
 # Returns the rows bottom to top.
 proc interdigit {a b dummynet maxw} {
-    set ma [q::param $a m]
-    set mb [q::param $b m]
+    set ma [layoutlib::param $a m]
+    set mb [layoutlib::param $b m]
     if {$ma != $mb} {
         error "quantizer layout: $a/$b interdigitated pair needs equal m ($ma, $mb)"
     }
     set nu [expr {$ma / 2}]
     set odd [expr {$ma % 2}]
-    set gap [q::ru inst_gap]
-    set dw [expr {[q::item_w [lindex [q::dummy $a $dummynet] 0]] + $gap}]
+    set gap [layoutlib::rule inst_gap]
+    set dw [expr {[layoutlib::item_w [lindex [layoutlib::dummy $a $dummynet] 0]] + $gap}]
     set room [expr {$maxw + $gap - 2 * $dw - $odd * 2 * $dw}]
     set rows {}
     if {$nu > 0} {
-        set c [q::mos_cell [dict get $q::dev $a model] [q::param $a w] [q::param $a l] 2 +10]
-        set uw [expr {[q::item_w [dict create cell $c]] + $gap}]
+        set c [layoutlib::mos_cell [dict get $layoutlib::dev $a model] \
+            [layoutlib::param $a w] [layoutlib::param $a l] 2 +10]
+        set uw [expr {[layoutlib::item_w [dict create cell $c]] + $gap}]
         set kmax [expr {max(2, $room / $uw / 2 * 2)}]
         set nrows [expr {(2 * $nu + $kmax - 1) / $kmax}]
         if {$nrows % 2 && $nrows < $nu} {incr nrows}
@@ -86,14 +87,14 @@ proc interdigit {a b dummynet maxw} {
         set p [expr {$nu / $nrows + ($r < $nu % $nrows ? 1 : 0)}]
         set first [expr {$r % 2 == 0 ? $a : $b}]
         set other [expr {$r % 2 == 0 ? $b : $a}]
-        set row [q::dummy $a $dummynet]
-        if {$odd && $r == 0} {lappend row {*}[q::mos $a 1 0]}
+        set row [layoutlib::dummy $a $dummynet]
+        if {$odd && $r == 0} {lappend row {*}[layoutlib::mos $a 1 0]}
         for {set j 0} {$j < 2 * $p} {incr j} {
             set dev [expr {$j % 2 == 0 ? $first : $other}]
-            lappend row {*}[q::mos_units $dev 1 [expr {$j >= $p}]]
+            lappend row {*}[layoutlib::mos_units $dev 1 [expr {$j >= $p}]]
         }
-        if {$odd && $r == 0} {lappend row {*}[q::mos $b 1 1]}
-        lappend row {*}[q::dummy $a $dummynet 1]
+        if {$odd && $r == 0} {lappend row {*}[layoutlib::mos $b 1 1]}
+        lappend row {*}[layoutlib::dummy $a $dummynet 1]
         lappend rows $row
     }
     return $rows
@@ -103,54 +104,62 @@ proc interdigit {a b dummynet maxw} {
 # the row under it the complement, each device split evenly between the
 # rows; a shorted dummy at every row end.
 proc centroid_rows {a b dummynet} {
-    set ma [q::param $a m]
-    set mb [q::param $b m]
+    set ma [layoutlib::param $a m]
+    set mb [layoutlib::param $b m]
     if {$ma != $mb} {
         error "quantizer layout: $a/$b common centroid needs equal m ($ma, $mb)"
     }
     set n [expr {$ma}]   ;# fingers per row, both devices together
-    set top [q::dummy $a $dummynet]
-    set bot [q::dummy $a $dummynet]
+    set top [layoutlib::dummy $a $dummynet]
+    set bot [layoutlib::dummy $a $dummynet]
     for {set i 0} {$i < $n} {incr i} {
         set first [expr {($i % 4 == 0 || $i % 4 == 3) ? $a : $b}]
         set other [expr {$first eq $a ? $b : $a}]
         set f [expr {2 * $i >= $n}]
-        lappend top {*}[q::mos $first 1 $f]
-        lappend bot {*}[q::mos $other 1 $f]
+        lappend top {*}[layoutlib::mos $first 1 $f]
+        lappend bot {*}[layoutlib::mos $other 1 $f]
     }
-    lappend top {*}[q::dummy $a $dummynet 1]
-    lappend bot {*}[q::dummy $a $dummynet 1]
+    lappend top {*}[layoutlib::dummy $a $dummynet 1]
+    lappend bot {*}[layoutlib::dummy $a $dummynet 1]
     return [list $bot $top]
 }
 
-set g_in_p [q::group_plan ntap vdd [concat \
-    [q::pack $row_max [q::mos xm_bias] [q::mos xm_pre_tail] \
-        {*}[q::mos_chunks xm_buf_tail $row_max]] \
+set g_in_p [layoutlib::group_plan ntap vdd [concat \
+    [layoutlib::pack $row_max [layoutlib::mos xm_bias] [layoutlib::mos xm_pre_tail] \
+        {*}[layoutlib::mos_chunks xm_buf_tail $row_max]] \
     [interdigit xm_buf_a xm_buf_b vdd $row_max]]]
 
-set g_th [q::group_plan ptap vss [list \
-    [q::row [q::res xr_pre_a] [q::res xr_buf_a] [q::res xr_buf_b 1] [q::res xr_pre_b 1]] \
-    [q::row [q::mos xm_sw_a] [q::mos xm_swd_a] [q::mos xm_swd_b "" 1] [q::mos xm_sw_b "" 1]]]]
+set g_th [layoutlib::group_plan ptap vss [list \
+    [layoutlib::row [layoutlib::res xr_pre_a] [layoutlib::res xr_buf_a] \
+        [layoutlib::res xr_buf_b 1] [layoutlib::res xr_pre_b 1]] \
+    [layoutlib::row [layoutlib::mos xm_sw_a] [layoutlib::mos xm_swd_a] \
+        [layoutlib::mos xm_swd_b "" 1] [layoutlib::mos xm_sw_b "" 1]]]]
 
-set g_pre [q::group_plan ntap vdd [centroid_rows xm_pre_a xm_pre_b vdd]]
+set g_pre [layoutlib::group_plan ntap vdd [centroid_rows xm_pre_a xm_pre_b vdd]]
 
-set g_lat_p [q::group_plan ntap vdd [list \
-    [q::row [q::mos xm_lat_ina] [q::mos xm_lat_tail] [q::mos xm_lat_inb "" 1]] \
-    [q::row [q::mos xm_oa2_p] [q::mos xm_oa1_p] [q::mos xm_lat_pa] \
-          [q::mos xm_lat_pb "" 1] [q::mos xm_ob1_p "" 1] [q::mos xm_ob2_p "" 1]]]]
+set g_lat_p [layoutlib::group_plan ntap vdd [list \
+    [layoutlib::row [layoutlib::mos xm_lat_ina] [layoutlib::mos xm_lat_tail] \
+        [layoutlib::mos xm_lat_inb "" 1]] \
+    [layoutlib::row [layoutlib::mos xm_oa2_p] [layoutlib::mos xm_oa1_p] \
+        [layoutlib::mos xm_lat_pa] [layoutlib::mos xm_lat_pb "" 1] \
+        [layoutlib::mos xm_ob1_p "" 1] [layoutlib::mos xm_ob2_p "" 1]]]]
 
-set g_lat_n [q::group_plan ptap vss [list \
-    [q::row [q::mos xm_rst_xa] [q::mos xm_rst_la] [q::mos xm_lat_na] \
-          [q::mos xm_lat_nb "" 1] [q::mos xm_rst_lb "" 1] [q::mos xm_rst_xb "" 1]] \
-    [q::row [q::mos xm_oa2_n] [q::mos xm_oa1_n] [q::mos xm_ob1_n "" 1] [q::mos xm_ob2_n "" 1]]]]
+set g_lat_n [layoutlib::group_plan ptap vss [list \
+    [layoutlib::row [layoutlib::mos xm_rst_xa] [layoutlib::mos xm_rst_la] \
+        [layoutlib::mos xm_lat_na] [layoutlib::mos xm_lat_nb "" 1] \
+        [layoutlib::mos xm_rst_lb "" 1] [layoutlib::mos xm_rst_xb "" 1]] \
+    [layoutlib::row [layoutlib::mos xm_oa2_n] [layoutlib::mos xm_oa1_n] \
+        [layoutlib::mos xm_ob1_n "" 1] [layoutlib::mos xm_ob2_n "" 1]]]]
 
-set g_clk_p [q::group_plan ntap vdd [list \
-    [q::row [q::mos xm_latb_p] [q::mos xm_trkb_p] [q::mos xm_trkd_p] [q::mos xm_trkx_p]]]]
+set g_clk_p [layoutlib::group_plan ntap vdd [list \
+    [layoutlib::row [layoutlib::mos xm_latb_p] [layoutlib::mos xm_trkb_p] \
+        [layoutlib::mos xm_trkd_p] [layoutlib::mos xm_trkx_p]]]]
 
-set g_clk_n [q::group_plan ptap vss [list \
-    [q::row [q::mos xm_latb_n] [q::mos xm_trkb_n] [q::mos xm_trkd_n] [q::mos xm_trkx_n]]]]
+set g_clk_n [layoutlib::group_plan ptap vss [list \
+    [layoutlib::row [layoutlib::mos xm_latb_n] [layoutlib::mos xm_trkb_n] \
+        [layoutlib::mos xm_trkd_n] [layoutlib::mos xm_trkx_n]]]]
 
-q::check_all_drawn
+layoutlib::check_all_drawn
 
 # ---- placement: one column of groups centred on the axis, all as wide
 # as the widest so that the ring sides line up under the edge columns
@@ -168,49 +177,51 @@ foreach gname $groups {
 }
 set width [expr {($width + 1) / 2 * 2}]
 set y 0
-set gap [q::ru group_gap]
+set gap [layoutlib::rule group_gap]
 foreach gname $groups {
-    set box($gname) [q::group_place [set $gname] $width $y]
+    set box($gname) [layoutlib::group_place [set $gname] $width $y]
     set y [expr {[lindex $box($gname) 3] + $gap}]
 }
-q::edge_columns
+layoutlib::edge_columns
 
 # ---- hold capacitors, hold_a's left of the left vss column and hold_b's
 # its mirror image on the right, level with the middle of the hold
 # tracks; the met3 bottom plate abuts the vss column and the top plate
 # reaches its spine column over met4.
 foreach {cname net} {xc_hold_a hold_a xc_hold_b hold_b} {
-    if {[q::node $cname 1] ne "vss"} {
+    if {[layoutlib::node $cname 1] ne "vss"} {
         error "quantizer layout: $cname bottom plate is not on vss"
     }
 }
 set hlo {}
 set hhi {}
-foreach t $q::tracks {
+foreach t $layoutlib::tracks {
     lassign $t n ty
     if {$n ne "hold_a" && $n ne "hold_b"} continue
     if {$hlo eq {} || $ty < $hlo} {set hlo $ty}
     if {$hhi eq {} || $ty > $hhi} {set hhi $ty}
 }
-set holdw [q::u 0.5]
-set xvss [expr {$q::edgex(vss) + [q::ru pwr_col] / 2 - [q::u 0.1]}]
+set holdw [layoutlib::internal_units 0.5]
+set xvss [expr {$layoutlib::edgex(vss) + [layoutlib::rule pwr_col] / 2
+    - [layoutlib::internal_units 0.1]}]
 foreach {cname side} {xc_hold_a -1 xc_hold_b 1} {
-    set c [q::gencell [dict get $q::dev $cname model] w [q::param $cname w] l [q::param $cname l]]
-    lassign [q::bbox_of [dict create m [dict get $c layers metal3]] {}] mx0 my0 mx1 my1
+    set c [layoutlib::gencell [dict get $layoutlib::dev $cname model] \
+        w [layoutlib::param $cname w] l [layoutlib::param $cname l]]
+    lassign [layoutlib::bbox_of [dict create m [dict get $c layers metal3]] {}] mx0 my0 mx1 my1
     set py [expr {($hlo + $hhi - ($my1 - $my0)) / 2}]
-    lassign [q::cap_place $cname [expr {$side * $xvss}] $py [expr {$side < 0}]] cx cy plate
-    lappend q::m4wires [list [q::node $cname 0] $cx $cy $holdw]
+    lassign [layoutlib::cap_place $cname [expr {$side * $xvss}] $py [expr {$side < 0}]] cx cy plate
+    lappend layoutlib::m4wires [list [layoutlib::node $cname 0] $cx $cy $holdw]
 }
 
 # ---- spine: shared columns on the axis, pair columns mirrored about it
-set nets [q::spine_nets]
-q::spine_place $nets
-q::route
+set nets [layoutlib::spine_nets]
+layoutlib::spine_place $nets
+layoutlib::route
 
 # ---- ports, in the subckt's order
 set i 1
-foreach p $q::pins {
-    q::port_label $p $i
+foreach p $layoutlib::pins {
+    layoutlib::port_label $p $i
     incr i
 }
 
