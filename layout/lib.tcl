@@ -1,30 +1,9 @@
-# Layout helpers for the sucsize quantizer, sourced by layout/quantizer.tcl
-# inside Magic (sky130A tech, magscale 1 2). Device geometry comes only from
-# the kit's generators; every size comes from the schematic, so a resized
-# device redraws without touching this file.
-#
-# Scheme: devices sit in rows, gate contacts on top, source/drain met1
-# stripes at the bottom. Above each row runs a gate channel and below it a
-# source/drain channel of met2 tracks. A met1 vertical joins every
-# terminal to its track; a met3 column per net in the spine joins the
-# tracks of one net in different channels (nets whose spans do not
-# overlap share a column's x). Met1 never crosses met1, met2 never crosses
-# met2 and met3 never crosses met3, so no net can short to another
-# whatever the sizes are.
-#
-# Symmetry: the block is drawn about a vertical axis at x = 0. Every group
-# and row is centred on it, B devices are the mirror images of their A
-# twins, and the routing is mirrored too, because after extraction a
-# capacitance that one half has and the other lacks is an offset:
-#   - shared nets (tails, clocks, bias) have their columns on the axis;
-#     the columns of an a/b pair are mirror images either side of them;
-#   - where a channel holds an a net only left of the axis and its b twin
-#     only right of it, the two share one track height ("split");
-#   - where both reach across the axis (interdigitated and common-centroid
-#     pairs, the latch's cross-coupling) each gets a full track, the pair
-#     fenced by supply tracks on both sides and its order swapped from one
-#     channel to the next ("crossed"), so both see the same neighbours;
-#   - supplies leave each ring at both sides to mirrored edge columns.
+# Layout library: rows, channels, rings and routing
+# Sourced by layout/quantizer.tcl inside Magic (sky130A, magscale 1 2).
+# How the layout is organised and why (rows and channels, the spine,
+# symmetry about the axis): the layout notes (doc/layout.md). Device
+# geometry comes only from the kit's generators and every size from the
+# schematic, so a resized device redraws without a change here.
 
 namespace eval layoutlib {
     # Everything is drawn in Magic internal units: 1 unit = 0.005 um.
@@ -82,7 +61,7 @@ namespace eval layoutlib {
 }
 
 # A length in um as a whole number of Magic internal units: Magic draws on
-# an integer grid, so every length is rounded here and nowhere else.
+# an integer grid, so every length given in um is rounded here.
 proc layoutlib::internal_units {um} {
     variable units_per_um
     return [expr {int(round($um * $units_per_um))}]
@@ -418,7 +397,8 @@ proc layoutlib::item_h {it} {
     return [expr {$y1 - $y0}]
 }
 
-# A row from item lists (layoutlib::mos, layoutlib::dummy, layoutlib::res each give a list).
+# A row from item lists (layoutlib::mos, layoutlib::dummy and
+# layoutlib::res each give a list).
 proc layoutlib::row {args} {
     return [concat {*}$args]
 }
@@ -439,8 +419,6 @@ proc layoutlib::row_height {items} {
     foreach it $items {set h [expr {max($h, [layoutlib::item_h $it])}]}
     return $h
 }
-
-# Nets reached from the top (gates, resistor heads) and the bottom.
 
 # {a TWIN} or {b TWIN} for a net of a differential pair, else {}.
 proc layoutlib::twin {net} {
@@ -497,12 +475,12 @@ proc layoutlib::row_x {items} {
 #   {net N}        one track of net N
 #   {split A B}    A left of the axis and B right of it at one height
 #   {shield T}     a supply track with no terminal, ring side to ring side
+#   {gap}          no track: spacing only
 # Shared nets come first, then split pairs (mirror images already), then
 # the group's supply, then the crossed pairs and a second supply track, so
 # that a crossed pair sees supply on both sides and nothing of one half
 # only. A crossed pair's order alternates over the channels it meets, so
 # the longer verticals fall to each net in turn.
-#   {gap}          no track: spacing only
 proc layoutlib::chan_plan {terms side tie} {
     variable supplies
     variable crossed_n
@@ -1013,8 +991,6 @@ proc layoutlib::span {lov hiv net y} {
     if {![dict exists $lo $net] || $y < [dict get $lo $net]} {dict set lo $net $y}
     if {![dict exists $hi $net] || $y > [dict get $hi $net]} {dict set hi $net $y}
 }
-
-# Met4 strap over a supply column, tied to it by via3 every 2 um, broken
 
 # Every schematic finger drawn exactly once.
 proc layoutlib::check_all_drawn {} {

@@ -1,28 +1,10 @@
-# Layout of the clocked quantizer (subckt quantizer), sky130A.
+# Quantizer layout: groups, hold capacitors, spine and ports
+# Draws subckt quantizer of designs/quantizer/quantizer.spice in sky130A.
 # Run by `make layout` from build/layout:
 #   magic -dnull -noconsole -rcfile $MAGICRC ../../layout/quantizer.tcl
 # Writes quantizer.mag (with the kit device cells beside it) and
-# quantizer.gds, then quits.
-#
-# Floorplan, bottom (input side) to top (output side), every group centred
-# on the block's vertical axis and every B device the mirror image of its
-# A twin (see the symmetry notes in lib.tcl):
-#   g_in_p   buffer tail, bias mirror, preamp tail; buffer pair in
-#            two-finger units, drain in the middle, ABAB over BABA, the
-#            right half of each row flipped
-#   g_th     resistor loads; track-and-hold switches with their half-size
-#            charge-return dummies
-#   (outside the supply columns, level with the hold columns: hold_a's
-#   MIM on the left, hold_b's the mirror image on the right)
-#   g_clk_n, g_clk_p  the phase buffers, kept out of the latch's rings so
-#            that no clock runs beside one half of the latch only, and
-#            next to the switches they drive
-#   g_pre    preamp pair, ABBA over BAAB, own n-tap ring
-#   g_lat_p  latch input pair and tail; latch PMOS and first and second
-#            output inverter PMOS
-#   g_lat_n  latch NMOS and resets; output inverter NMOS
-# The latch nets stay inside g_lat_p/g_lat_n, on short columns next to
-# the axis, so that their capacitance is the devices' and little more.
+# quantizer.gds, then quits. Where each group sits and why: the layout
+# notes (doc/layout.md), section Floorplan.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -168,8 +150,8 @@ cellname create quantizer
 load quantizer
 snap internal
 
-# the phase buffers sit between the track-and-hold and the preamp, so that
-# trk_d and trk_x stay short and no clock column but lat_b crosses the latch
+# signal order from the input side up; the phase buffers last, in rings of
+# their own, so that no clock runs beside one half of the latch only
 set groups {g_in_p g_th g_pre g_lat_p g_lat_n g_clk_p g_clk_n}
 set width 0
 foreach gname $groups {

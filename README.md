@@ -35,7 +35,7 @@ what is not built or not met yet, a row each, with its reason.
 | signoff/quantizer.toml | sign-off configuration; includes the locked specification |
 | bin/sucsize, lib/sucsize/ | the tool (so far: the track-and-hold bound of thesis section 5.2) |
 | tests/ | tcltest files; `tests/all.tcl` runs them all |
-| doc/ | datasheet (quantizer.md), sizing notes (sizing.md), design-review table (design_review.rst) |
+| doc/ | datasheet (quantizer.md), sizing notes (sizing.md), layout notes (layout.md), design-review table (design_review.rst) |
 
 ## Dependencies
 

@@ -1,0 +1,183 @@
+# Quantizer layout notes
+
+How the layout of the clocked quantizer is organised, and why. The layout
+is drawn whole by a Magic Tcl generator, layout/quantizer.tcl, on the layout
+library layout/lib.tcl (namespace `layoutlib`), in the sky130A technology
+at magscale 1 2. `make layout` runs it in build/layout and writes
+build/layout/quantizer.gds and quantizer.mag; neither is committed. These
+notes are written from the generator's source at the commit of this file;
+the figures of the drawn block (area, DRC, LVS) are in the quantizer
+datasheet, with the run that made them.
+
+## What the generator draws from
+
+- **Sizes from the schematic only.** The generator reads subckt `quantizer`
+  from designs/quantizer/quantizer.spice and draws each transistor as its
+  `m` fingers of width `w` and length `l`, each resistor and capacitor at
+  its `w` and `l`. A resized schematic redraws without a change to the
+  layout sources. At the end the generator counts the fingers it placed
+  per device and stops with an error if any device of the schematic is not
+  drawn exactly once, so a device that the floorplan forgets cannot pass
+  as a smaller one.
+- **Device geometry from the kit only.** Every transistor, resistor and
+  capacitor is a kit generator cell (`magic::gencell` for the MOSFETs,
+  cap_mim_m3_1, res_high_po), one cell per size. There is no standard cell
+  and no kit macro; rings, taps, wells and all routing are painted by the
+  generator.
+- **Transistors without their own guard ring**, gate contacts on top only,
+  so that the bottom of every row is free for source and drain. A
+  multi-finger device shorter than the kit's 0.26 um contact limit gets
+  its gate contacts alternately top and bottom from the kit, which the
+  bottom channel cannot take; such a device is drawn as single fingers.
+- **Rows no wider than 26 um.** Long devices (the buffer tail) are folded
+  into several rows so that they do not set the block's width alone, and
+  so that p-diffusion in the middle of a row stays within 15 um of its
+  n-tap ring (latch-up rule LU.3); at 30 um the tail of an earlier size
+  broke that rule.
+
+## Floorplan
+
+One column of groups, centred on the block's vertical axis, from the input
+side at the bottom to the output side at the top. Each group is a set of
+rows inside one closed tap ring: an n-tap ring to vdd around the PMOS
+groups (with the n-well under the whole group), a p-tap ring to vss around
+the NMOS groups. The ring carries li and met1 over its whole length, so it
+is also the group's supply rail. Every group is drawn as wide as the
+widest, so that the ring sides line up under the supply columns at the
+block's edges; groups are 2.5 um apart.
+
+| group (bottom to top) | ring | devices | why |
+|---|---|---|---|
+| g_in_p | n-tap, vdd | bias mirror, preamplifier tail and buffer tail (folded), then the buffer pair xm_buf_a/b in two-finger units | the input side; the pair is interdigitated (section Matched devices) |
+| g_th | p-tap, vss | resistor loads of the buffer and the preamplifier; track-and-hold switches with their half-size charge-return dummies | the input side, next to the buffer, in signal order |
+| g_pre | n-tap, vdd | preamplifier pair xm_pre_a/b, common centroid | the architecture (*sucsize: architecture*, section 4.3) asks for a closed guard ring around this pair |
+| g_lat_p | n-tap, vdd | latch input pair and tail; latch cross-coupled PMOS; PMOS of both output inverters | with g_lat_n, the whole latch in two rings |
+| g_lat_n | p-tap, vss | latch cross-coupled NMOS and the four reset NMOS; NMOS of both output inverters | |
+| g_clk_p, g_clk_n | n-tap and p-tap | the phase buffers (lat_b, trk_b, trk_d, trk_x) | out of the latch's rings, so that no clock runs beside one half of the latch only |
+
+The phase buffers sit at the top, above the latch. Their nets are shared
+nets, so their columns lie on the axis or in mirrored pairs about it
+(section Symmetry), and trk_d and trk_x pass the preamplifier and latch
+groups on both sides alike on their way down to the switches in g_th. The
+source comments before this document said that the phase buffers sat
+between the track-and-hold and the preamplifier, next to the switches; the
+generator has placed them at the top since the mirror-symmetric layout
+(commit 71a6f7e), and these notes describe the generator as it is.
+
+The latch nets (xa, xb, la, lb, la_n, lb_n, outp, outn) stay inside
+g_lat_p and g_lat_n, on short columns near the axis, so that their
+capacitance is the devices' and little more: the decision time is set by
+the capacitance on these nodes (the sizing notes, section Latch).
+
+**Hold capacitors.** The two MIM capacitors sit outside the vss supply
+columns, hold_a's on the left and hold_b's its mirror image on the right,
+level with the middle of the hold tracks. The met3 bottom plate abuts the
+vss column (the generator stops if the schematic puts the bottom plate on
+another net), and the top plate reaches the hold net's column over met4.
+
+**Supplies.** Supplies leave each ring at both sides, in every row band
+(where no met2 track runs), to met3 columns at the block's two edges,
+mirror images of each other: vdd's over the sides of the n-tap rings, vss's
+1 um outside the p-tap rings, reached by met1 stubs. There are no met4
+supply straps, although the architecture (*sucsize: architecture*, section
+4.3) plans them: the met1 of the rings and the met3 edge columns carry the
+supplies.
+
+## Rows, channels and the spine
+
+The routing is planned so that no net can short to another whatever the
+sizes are, and so that the generator needs no router:
+
+- Devices sit in rows, gate contacts on top, source and drain met1 stripes
+  at the bottom.
+- Above each row runs a gate channel and below it a source-and-drain
+  channel, each a stack of horizontal met2 tracks at a 0.48 um pitch, one
+  track per net in that channel.
+- A met1 vertical joins every terminal to its net's track.
+- A met3 column per net, in the spine around the axis, joins the tracks of
+  that net in different channels and groups. Nets whose vertical spans do
+  not overlap (with 1 um clearance) share a column's x.
+- Met1 never crosses met1, met2 never crosses met2 and met3 never crosses
+  met3, so every crossing is between two layers and no two nets touch.
+
+A net seen in only one channel needs no column; a net in more than one
+channel, or tied to a capacitor, gets one. Each channel lists its tracks
+nearest the row first: nets shared by both halves, then split pairs, then
+the group's supply, then crossed pairs fenced by a second supply track
+(section Symmetry).
+
+## Symmetry
+
+The block is drawn about a vertical axis at x = 0. Every group and row is
+centred on it, each B device is the mirror image of its A twin, and the
+routing is mirrored too, because after extraction a capacitance that one
+half has and the other lacks is an offset. The quantizer datasheet
+(section Per corner) records the systematic offset after extraction: 11.5
+mV at tt before the layout was made mirror-symmetric, 0.127 mV at tt in
+the datasheet's run.
+
+- **Shared nets** (tails, clocks, bias) have their columns on the axis, or
+  as a mirrored pair of columns either side of it; the columns of an a/b
+  pair are mirror images further out. Pair columns are set twice the
+  shared pitch apart (1.6 um), because side by side over the latch la
+  beside la_n, or xa beside outn, would couple a node to its own
+  inverter's output.
+- **Split pairs.** Where a channel holds an a net only left of the axis
+  and its b twin only right of it, the two share one track height.
+- **Crossed pairs.** Where both nets reach across the axis (the
+  interdigitated and common-centroid pairs, the latch's cross-coupling),
+  each gets a full track; the pair is fenced by supply tracks on both
+  sides and its order is swapped from one channel to the next, so that
+  both nets see the same neighbours and the longer verticals fall to each
+  net in turn.
+- **Quiet tracks.** The buffer outputs buf_a and buf_b carry the
+  track-and-hold pole, so their tracks keep an empty track on either side
+  and see their neighbours at twice the pitch. A quiet pair needs no
+  supply track before it: the group's supply track alone closes the
+  channel beyond it. The sizing notes, section Buffer, give what the
+  buffer's wiring cost before and after.
+- **Supplies** leave each ring at both sides to the mirrored edge columns.
+
+## Matched devices
+
+- **Buffer pair** (g_in_p): interdigitated in two-finger units, source -
+  gate - drain - gate - source, so that one drain region serves two
+  fingers: half the drain junction of single fingers and no drain sidewall
+  along the gates, which keeps the buffer output light. One row runs
+  A B A B ... and the next B A B A ..., so that over each pair of rows both
+  devices have their centroid on the axis; the right half of every row is
+  flipped, which makes each row its own mirror image with A and B swapped.
+  An odd finger count leaves one single finger per device at the ends of
+  the first row. The generator uses an even number of rows where the count
+  allows, so that the crossed tracks swap order evenly.
+- **Preamplifier pair** (g_pre): common centroid over two rows, the top
+  row A B B A A B B A ..., the row below its complement, each device split
+  evenly between the rows.
+- **Dummies.** Every row of a matched pair ends in a dummy finger at both
+  ends, shaped like the pair's fingers, with every terminal on the ring's
+  supply (vdd for the PMOS pairs), so that it is off, LVS drops it as a
+  shorted device, and the edge fingers of the pair see the same
+  neighbourhood as the inner ones.
+- **Latch and output inverters**: the B devices are the A devices'
+  mirror images in the same rows.
+
+## Ports
+
+Every port of the subckt is labelled on metal in the top cell, in the
+subckt's pin order: on its met3 column where the net has one (a supply on
+its left edge column), else on its first met2 track.
+
+## What is checked and what is not
+
+- The generator itself stops on a device that it has no drawing rule for,
+  on a finger count that does not match the schematic, on a matched pair
+  of unequal finger counts, on supply rings of unequal width, and on a
+  supply terminal inside a ring of the other supply.
+- DRC, LVS and extraction are signoff's, on the built GDS; the quantizer
+  datasheet gives the run and its verdict.
+- The layout check of the architecture (section 4.3: centroids of each
+  matched pair within 0.01 um, dummies at every matched row end with their
+  gate on the off rail, a closed tap ring around each matched group) is not
+  built yet; it stands on signoff/pending as `sucsize:layout_check`. Until
+  it is, the centroid, dummy and ring rules above hold by the generator's
+  construction and are checked by no separate program.
