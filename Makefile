@@ -1,8 +1,11 @@
-# sucsize flow. `make` sizes, draws and signs off the quantizer; `make test`
-# runs the tool's tests. Everything generated lands in build/.
+# Flow: layout, tests and sign-off
+# `make` draws and signs off the quantizer; `make test` runs the tool's
+# tests. Everything generated lands in build/. PDK_ROOT names the
+# directory of the sky130A kit; the layout rule stops with a message when
+# it is not set, rather than look for the kit in one machine's place.
 SHELL    := /bin/bash
-PDK_ROOT ?= /opt/pdk
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC   = $(if $(PDK_ROOT),$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc,$(error \
+              PDK_ROOT is not set: it names the directory that holds sky130A))
 TCLSH    ?= tclsh
 
 .PHONY: all layout test signoff clean

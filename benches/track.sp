@@ -1,4 +1,4 @@
-* track.sp: track-and-hold bandwidth of the quantizer, track phase held
+* Track bench: track-and-hold bandwidth, track phase held
 * Figures: f3db_ghz, the -3 dB frequency of the differential hold-capacitor
 * voltage over the differential input-pin voltage; gain_db, the same ratio at
 * 1 MHz (the buffer's gain A_b, printed so that a load change shows up).

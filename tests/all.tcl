@@ -1,3 +1,4 @@
+# Test runner: every tests/*.test file
 # Runs every tests/*.test in its own tclsh and adds up the counts that
 # tcltest's cleanupTests prints. Own loop rather than tcltest runAllTests:
 # runAllTests resets its totals when it prints them, and this file must end

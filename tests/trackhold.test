@@ -1,5 +1,6 @@
-# Track-and-hold bound, thesis "Undersampling bandpass modulator
-# architectures", section 5.2, equation 5-10. Fixed inputs; no time-outs.
+# Tests of the track-and-hold bound
+# Thesis "Undersampling bandpass modulator architectures", section 5.2,
+# equation 5-10. Fixed inputs; no time-outs.
 package require tcltest 2.5
 namespace import ::tcltest::*
 configure {*}$argv

@@ -1,8 +1,8 @@
-* Clocked quantizer for a 200 MHz fs/4 bandpass delta-sigma loop, sky130, 1.8 V.
-* First cut, hand-sized from the first-order equations of the sizing notes
-* (doc/sizing.md); the sizing tool will regenerate this file. Every
-* transistor is a set of parallel fingers: w is the finger width, m the
-* finger count, as drawn.
+* Clocked quantizer (first cut), sky130, 1.8 V
+* For a 200 MHz fs/4 bandpass delta-sigma loop. Hand-sized from the
+* first-order equations of the sizing notes (doc/sizing.md); the sizing tool
+* will regenerate this file. Every transistor is a set of parallel fingers:
+* w is the finger width, m the finger count, as drawn.
 *
 * inp/inn -> buffer (pfet_01v8_lvt pair, res_high_po loads to vss)
 *         -> track-and-hold (NMOS switches, MIM hold capacitors to vss)

@@ -1,4 +1,5 @@
-# sucsize: one package, one source line per module as modules land.
+# Package index of sucsize
+# One package, one source line per module as modules land.
 package ifneeded sucsize 0.1 [string map [list @dir@ [list $dir]] {
     source [file join @dir@ size trackhold.tcl]
     package provide sucsize 0.1

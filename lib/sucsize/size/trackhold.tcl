@@ -1,8 +1,9 @@
-# Track-and-hold bandwidth bound: thesis "Undersampling bandpass modulator
-# architectures", section 5.2, equation 5-10. An excess loop delay of up to
-# theta degrees at input frequency f asks for BW = 2 pi f / tan(theta) rad/s
-# in the S&H; tau = 1/BW, and with C_hold on the hold node the series
-# resistance must stay below R_max = tau / C_hold.
+# Track-and-hold bandwidth bound
+# Thesis "Undersampling bandpass modulator architectures", section 5.2,
+# equation 5-10. An excess loop delay of up to theta degrees at input
+# frequency f asks for BW = 2 pi f / tan(theta) rad/s in the S&H; tau =
+# 1/BW, and with C_hold on the hold node the series resistance must stay
+# below R_max = tau / C_hold.
 package require Tcl 8.6
 
 namespace eval ::sucsize::size {
