@@ -650,8 +650,8 @@ proc layoutlib::group_place {g width y} {
 
 # Supply columns at both edges of the block, mirror images: the n-tap
 # rings' supply on met3 over the rings' sides, the p-tap rings' supply
-# EDGE_GAP outside them, reached by met1 stubs; each ring joins them at
-# both sides in every row band (where no met2 track runs).
+# EDGE_GAP outside them, reached by short met1 pieces; each ring joins
+# them at both sides in every row band (where no met2 track runs).
 proc layoutlib::edge_columns {} {
     variable bands
     variable edgex

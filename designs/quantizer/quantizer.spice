@@ -19,7 +19,9 @@ xm_bias      ibias   ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=2 mul
 xm_buf_tail  buf_src ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=64 mult=64
 xm_pre_tail  pre_src ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=4 mult=4
 
-* ---- input buffer (thesis Figure 5-7 role): the hold node sits at I R
+* ---- input buffer: the hold node sits at I R (the buffer's role in the
+* thesis "Undersampling bandpass modulator architectures", section 5.2,
+* Figure 5-7)
 xm_buf_a  buf_a inp buf_src vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=24 mult=24
 xm_buf_b  buf_b inn buf_src vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=24 mult=24
 xr_buf_a  buf_a vss vss sky130_fd_pr__res_high_po w=2.85 l=4.6

@@ -33,7 +33,7 @@ what is not built or not met yet, a row each, with its reason.
 | layout/quantizer.tcl, layout/lib.tcl | the Magic Tcl layout generator; it reads the sizes from the schematic |
 | benches/cycle.sp, benches/track.sp | ngspice benches that signoff runs on the extracted netlist |
 | signoff/quantizer.toml | sign-off configuration; includes the locked specification |
-| bin/sucsize, lib/sucsize/ | the tool (so far: the track-and-hold bound of thesis section 5.2) |
+| bin/sucsize, lib/sucsize/ | the tool (so far: the track-and-hold bound of the thesis *Undersampling bandpass modulator architectures*, section 5.2) |
 | tests/ | tcltest files; `tests/all.tcl` runs them all |
 | doc/ | datasheet (quantizer.md), sizing notes (sizing.md), layout notes (layout.md), design-review table (design_review.rst) |
 

@@ -78,7 +78,7 @@ another net), and the top plate reaches the hold net's column over met4.
 **Supplies.** Supplies leave each ring at both sides, in every row band
 (where no met2 track runs), to met3 columns at the block's two edges,
 mirror images of each other: vdd's over the sides of the n-tap rings, vss's
-1 um outside the p-tap rings, reached by met1 stubs. There are no met4
+1 um outside the p-tap rings, reached by short pieces of met1. There are no met4
 supply straps, although the architecture (*sucsize: architecture*, section
 4.3) plans them: the met1 of the rings and the met3 edge columns carry the
 supplies.

@@ -7,7 +7,9 @@ the schematic later; until then these notes are the record of each size.
 Operating-point figures below come from an ngspice `.op` of the schematic at
 tt, 27 C, inputs at 0.9 V, `trk` high (commit of this file); the bench figures
 from `signoff sim signoff/quantizer.toml BENCH --schematic` at the same
-commit. The quantizer datasheet gives the figures after extraction.
+commit. The quantizer datasheet gives the figures after extraction. "The
+thesis" below is *Undersampling bandpass modulator architectures* (doctoral
+thesis, 2007), cited by section and figure.
 
 Design targets (20 % margin on each binding row, fixed before any fault is
 tried): decision time <= 1.6 ns, offset sigma <= 4 mV, track bandwidth >=
