@@ -16,9 +16,10 @@ datasheet, with the run that made them.
   `m` fingers of width `w` and length `l`, each resistor and capacitor at
   its `w` and `l`. A resized schematic redraws without a change to the
   layout sources. At the end the generator counts the fingers it placed
-  per device and stops with an error if any device of the schematic is not
-  drawn exactly once, so a device that the floorplan forgets cannot pass
-  as a smaller one.
+  per device and stops with an error if any transistor or resistor of the
+  schematic is not drawn exactly once (the two hold capacitors are placed
+  by name), so a device that the floorplan forgets cannot pass as a
+  smaller one.
 - **Device geometry from the kit only.** Every transistor, resistor and
   capacitor is a kit generator cell (`magic::gencell` for the MOSFETs,
   cap_mim_m3_1, res_high_po), one cell per size. There is no standard cell
@@ -77,11 +78,11 @@ another net), and the top plate reaches the hold net's column over met4.
 
 **Supplies.** Supplies leave each ring at both sides, in every row band
 (where no met2 track runs), to met3 columns at the block's two edges,
-mirror images of each other: vdd's over the sides of the n-tap rings, vss's
-1 um outside the p-tap rings, reached by short pieces of met1. There are no met4
-supply straps, although the architecture (*sucsize: architecture*, section
-4.3) plans them: the met1 of the rings and the met3 edge columns carry the
-supplies.
+mirror images of each other: vdd's over the sides of the n-tap rings,
+vss's 1 um outside the p-tap rings, reached by short pieces of met1. There
+are no met4 supply straps, although the architecture (*sucsize:
+architecture*, section 4.3) plans them: the met1 of the rings and the met3
+edge columns carry the supplies.
 
 ## Rows, channels and the spine
 
@@ -112,9 +113,9 @@ The block is drawn about a vertical axis at x = 0. Every group and row is
 centred on it, each B device is the mirror image of its A twin, and the
 routing is mirrored too, because after extraction a capacitance that one
 half has and the other lacks is an offset. The quantizer datasheet
-(section Per corner) records the systematic offset after extraction: 11.5
-mV at tt before the layout was made mirror-symmetric, 0.127 mV at tt in
-the datasheet's run.
+(section Per corner) records the systematic offset after extraction:
+11.5 mV at tt before the layout was made mirror-symmetric, 0.127 mV at tt
+in the datasheet's run.
 
 - **Shared nets** (tails, clocks, bias) have their columns on the axis, or
   as a mirrored pair of columns either side of it; the columns of an a/b
