@@ -28,6 +28,43 @@ Phase table (5 ns period, 50 % crossings, 50 ps edges): trk rises 0.00 ns,
 falls 2.30 ns; lat rises 2.50 ns, falls 4.90 ns; DAC capture 4.60 ns (2.10 ns
 after lat rises); next trk rise 5.00 ns (2.50 ns after lat rises).
 
+## Benches
+
+Both benches drive each input pin through 1 kohm from an ideal source at a
+0.9 V common mode and load each output with 10 fF. signoff runs them on the
+netlist that it extracts from the built layout, at every corner of the
+specification and for every mismatch sample that a row asks for.
+
+### Cycle bench (benches/cycle.sp)
+
+One transient of 17 clock cycles with the phase table above and a 50 ps
+maximum step. The input changes only at cycle boundaries, in a 50 ps step
+as `trk` rises, and every figure comes from the same run:
+
+| cycles | differential input | figure |
+|---|---|---|
+| 1 to 9 | successive approximation from 0 mV: after decision k the input moves by 40 mV / 2^k against the decision | `offset_mv`, the input-referred trip point: the estimate after nine decisions, within 0.08 mV of the trip; none when all nine decisions had one sign (a trip beyond +-39.84 mV, past the search range) |
+| 10 and 11 | held at the trip found | `kickback_mv`: the larger at either pin of the peak of v(pin) - v(source) from 2 ns into cycle 10 (after the last 0.08 mV search step has settled) to the end of cycle 11: one `lat` edge, one `trk` rising edge and the whole of cycle 11 |
+| 12 to 15 | trip - 50 mV, trip + 1 mV, trip + 50 mV, trip - 1 mV | `t_decide_ns`: the worse of the two 1 mV decisions, `lat` 50 % to the rising output's 50 %; each 1 mV decision comes right after a large one of the other sign, so latch or preamplifier memory shows as a wrong or slow decision (second review, case S1). Printed only when all four decisions are right at their capture instants |
+| 16 and 17 | trip + 50 mV, trip - 50 mV | `idd_ma`: mean current out of vdd over the two cycles, the decision toggling; printed only when both decisions are right. The 50 uA reference is drawn from vdd through the block's bias diode, so it is in this current once |
+
+The search is made of ideal elements of the bench (three sample-and-hold
+nodes: the sign of each decision, the next estimate and the estimate that
+drives the source), never of the block. It keeps the trip search inside one
+transient: the first cut's bench bisected with 12 transients, each started
+from a new operating point and run for two cycles at a constant input, and
+paid the fixed part of a run 14 times. The two trips are not quite the same
+measurement: here the cycle before each decision had another input, there
+it had the same one. The budget document (doc/budget.md) compares the two
+benches on one extracted netlist.
+
+### Track bench (benches/track.sp)
+
+AC analysis with `trk` held high and `lat` low: `f3db_ghz`, the -3 dB
+frequency of the differential hold-capacitor voltage over the differential
+input-pin voltage, and `gain_db`, the same ratio at 1 MHz (the buffer gain
+A_b), printed beside it so that a change of the buffer load shows.
+
 ## Specification table
 
 Limits are the specification's (signoff/quantizer.limits.toml). Margin is
