@@ -136,9 +136,10 @@ only.
      - a core-second budget per stage (the plan, section 8); mismatch
        pairs in one deck; CI prints each stage's core-seconds
      - .ci/run's stage table
-     - measured: .ci/run prints each stage's core-seconds (test, layout,
-       signoff); the first cut's figure and its repair are P1 and B1 to
-       B4
+     - today's sign-off fits: 13.2 minutes on two cores (the budget
+       document, two-core CI run); the planned noise and loop benches do
+       not fit at today's cost per cycle, so the budget stays open on c
+       (B2)
    * - S1 decision time never measured after an opposite decision
      - latch or preamp memory hidden: the trip search and the +-1 mV runs
        held the input constant
@@ -179,9 +180,8 @@ only.
      - one phase table: trk 0 to 2.3 ns, lat 2.5 to 4.9 ns, capture at
        4.6 ns; 2.1 ns from lat rising to capture and 2.5 ns to the next
        trk rise
-     - the same table in the sizing notes (section Phase table), the
-       header of benches/cycle.sp and the datasheet (section Pins and
-       conditions)
+     - the same table in the sizing notes (section Phase table) and the
+       datasheet (section Pins and conditions); benches/cycle.sp uses it
      - fixed
    * - B1 bench budgets left out each run's fixed part
      - a 47-run AC bench given 150 core-s has 3.2 core-s a run, less than
@@ -190,10 +190,10 @@ only.
      - medium
      - every budget line is runs x (fixed part + cycles x c); the budget
        document prints the measured fixed part
-     - doc/budget.md, fixed part and per-cycle cost measured for each
-       bench
-     - fixed in the plan (sections 4.4 and 8); the measurement comes with
-       the repair
+     - the budget document, sections Fixed part and cost per cycle, and
+       Stages: cycle bench 1.0 core-s fixed and 0.87 a cycle, track bench
+       about 1 core-s a run
+     - fixed; the noise and loop benches measure theirs when built
    * - B2 loop budget on a cost per cycle the netlist does not give
      - 2,112 loop cycles in 600 core-s need 0.28 core-s a cycle while the
        quantizer costs 0.9, more with wire resistance; a loop run takes
@@ -203,9 +203,10 @@ only.
        resistance, is a design figure with a 0.3 core-s ceiling; the loop
        bench sets ``minutes`` to what it measures; on two cores its three
        runs take two rounds
-     - doc/budget.md, c measured with and without wire resistance
-     - fixed in the plan (sections 4.4 and 8); c is measured with the
-       repair; the 0.3 core-s ceiling is for the re-sized quantizer
+     - the budget document: c = 0.87 core-s capacitance only and 15.1
+       with wire resistance (the supply mesh: 84 % of 7,580 resistors)
+     - measured; open: c <= 0.3 with wire resistance is for the re-sized
+       quantizer
    * - B3 noise bench bought too few decisions
      - 17 core-s after the fixed part is about 20 decisions, a 17 % error
        on sigma: a design at its 0.4 mV target prints over 0.5 mV in some
@@ -225,21 +226,23 @@ only.
      - .ci/run prints serial time + parallel core-s / 2 + the longest
        run / 2, labelled as a bound; only a measured run pinned to two
        cores removes ``sucsize:ci_time``
-     - .ci/run prints the two-core bound; doc/budget.md records a run of
-       .ci/run pinned to two cores
-     - fixed in the plan (sections 7 and 8); the bound and the two-core
-       run come with the repair
+     - .ci/run prints the two-core bound (.ci/times, tests/ci_times.test);
+       the budget document records a run of .ci/run pinned to two cores:
+       791 s measured, 797 s bound
+     - fixed
    * - P1 the cycle bench alone overran the CI budget
-     - the first cut's cycle bench cost 48 to 63 core-s a run alone: 12
+     - the first cut's cycle bench cost 48 to 64 core-s a run alone: 12
        bisection steps each restarted the transient (14 transients, 39
        clock cycles at a 10 ps maximum step), so the 127 cycle runs of a
-       sign-off took 12,928 core-s on 8 cores, about 51 minutes of cycle
-       runs alone on 2 cores
+       sign-off took about 51 minutes alone on 2 cores (12,928 core-s
+       for the whole sign-off on 8 cores in the issue's run; 9,256 core-s
+       in the budget document's)
      - high
      - successive-approximation trip search driven by the sampled
-       decision inside one transient, 50 ps maximum step, about 17 cycles
-       a run
-     - doc/budget.md comparison table (old and new bench on the same
-       extracted netlist at tt and ss_hot) and tests/cycle_bench.test
-       (trip near -35 mV and near +35 mV found to 0.2 mV)
+       decision inside one transient, 50 ps maximum step, 17 cycles a
+       run: 15.4 to 18.6 core-s a run alone
+     - the budget document (doc/budget.md): cost table, comparison of both
+       benches on one extracted netlist at tt and ss_hot, the two-core CI
+       run; tests/cycle_bench.test (trips near +35 mV and -35 mV found to
+       0.2 mV, the search range's ends, both orders of each worst pick)
      - fixed

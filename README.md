@@ -14,7 +14,9 @@ samples against a locked specification (signoff/quantizer.limits.toml).
 
 CI (`.ci/run`) installs what it uses, runs `make test`, builds the layout from
 source, runs `signoff run signoff/quantizer.toml` whole, prints
-signoff/pending and each stage's core-seconds.
+signoff/pending, each stage's core-seconds, each bench's runs and the
+two-core bound of the budget (`.ci/times`; doc/budget.md says what each part
+costs).
 
 ## Sign-off
 
@@ -34,13 +36,14 @@ what is not built or not met yet, a row each, with its reason.
 | benches/cycle.sp, benches/track.sp | ngspice benches that signoff runs on the extracted netlist |
 | signoff/quantizer.toml | sign-off configuration; includes the locked specification |
 | bin/sucsize, lib/sucsize/ | the tool (so far: the track-and-hold bound of the thesis *Undersampling bandpass modulator architectures*, section 5.2) |
-| tests/ | tcltest files; `tests/all.tcl` runs them all |
-| doc/ | datasheet (quantizer.md), sizing notes (sizing.md), layout notes (layout.md), design-review table (design_review.rst) |
+| tests/ | tcltest files; `tests/all.tcl` runs them all; tests/cases/ holds test inputs written here |
+| doc/ | datasheet (quantizer.md), sizing notes (sizing.md), layout notes (layout.md), sign-off budget (budget.md), design-review table (design_review.rst) |
 
 ## Dependencies
 
 All on the machine or from Debian: ngspice 45, Magic 8.3, netgen, the sky130A
-kit under $PDK_ROOT, tclsh 8.6 with tcllib, GNU make, GNU time, and `signoff`.
+kit under $PDK_ROOT, tclsh 8.6 with tcllib, GNU make, GNU time, GNU awk or
+mawk and coreutils' stat (for `.ci/times`), and `signoff`.
 `.ci/run` installs the Debian packages that are missing (tcl, tcllib, time,
 make) and stops with a message when a machine tool or the kit is missing.
 

@@ -5,13 +5,21 @@ sky130A, 1.8 V, -40 to 125 C. Schematic designs/quantizer/quantizer.spice,
 layout built by `make layout` from layout/quantizer.tcl.
 
 **Run that made every figure below:** `signoff run signoff/quantizer.toml`
-at commit 8c16386 (the design and layout of this commit; the documents were
-written after it), on the netlist that signoff extracted from the built
-layout with Magic (capacitance only: signoff extracts wire resistance only
-with parasitics = "rc", which this configuration does not set). Verdict:
+inside `.ci/run`, on a fresh clone of commit b363c86 pinned to two cores
+(the two-core CI run of the budget document). The design and layout are
+those of 8c16386 (later commits changed benches, documents and the layout
+generator's names, and the generator draws the same GDS); the cycle bench
+is the repaired one (section Benches). signoff extracted the netlist from
+the built layout with Magic, capacitance only: it extracts wire resistance
+only with parasitics = "rc", which this configuration does not set yet
+(the budget document gives the figures and cost with it at tt). Verdict:
 **SIGNOFF OPEN**: drc, lvs, pex and lock passed; spec open with exactly the
 three rows on signoff/pending (input_noise, input_noise_mc, loop_notch),
-which have no bench yet. Not signed off: only SIGNOFF PASS is.
+which have no bench yet. Not signed off: only SIGNOFF PASS is. The figures of
+the first cut's bisection bench on the same design (`signoff run` at
+cb4bd4e) differ from these by at most 1.2 % in decision time,
+3.5 % in kickback, 0.02 % in current and 0.11 mV in any one sample's trip
+point (budget document, section The cycle bench).
 
 ## Pins and conditions
 
@@ -74,16 +82,16 @@ The design target column is the plan's 20 % margin.
 | row | figure, condition | corner or sample | limit | target | measured (worst) | margin | status |
 |---|---|---|---|---|---|---|---|
 | decision_time | lat 50 % to the rising output's 50 %, 1 mV past the trip, each right after a 50 mV decision of the other sign | ss_hot | <= 2.0 ns | 1.6 ns | 1.276 ns | 36 % | met |
-| decision_time_mc | the same, 40 mismatch samples | tt sample 20 | <= 2.0 ns | 1.6 ns | 0.988 ns | 51 % | met |
-| offset_sigma | sigma of the input-referred trip point, 40 samples | ss_hot | <= 5.0 mV | 4.0 mV | 4.064 mV | 19 % | met; 1.6 % over the target |
+| decision_time_mc | the same, 40 mismatch samples | tt sample 10 | <= 2.0 ns | 1.6 ns | 0.986 ns | 51 % | met |
+| offset_sigma | sigma of the input-referred trip point, 40 samples | ss_hot | <= 5.0 mV | 4.0 mV | 4.067 mV | 19 % | met; 1.7 % over the target |
 | track_bandwidth | -3 dB, input pins to hold capacitors, track | ss_hot | >= 1.0 GHz | 1.2 GHz | 1.160 GHz | 16 % | met; 3.3 % under the target |
 | track_bandwidth_mc | the same, 40 samples | tt sample 12 | >= 1.0 GHz | 1.2 GHz | 1.580 GHz | 58 % | met |
 | input_noise | input-referred rms noise | all | <= 0.5 mV | 0.4 mV | not measured | - | pending: no noise bench |
 | input_noise_mc | the same, 40 samples | tt | <= 0.5 mV | 0.4 mV | not measured | - | pending: no noise bench |
-| supply_current | mean vdd current, 10 cycles, decision toggling | ff_hot | <= 2.0 mA | 1.6 mA | 1.945 mA | 2.8 % | met; 22 % over the target |
+| supply_current | mean vdd current, 2 cycles, decision toggling | ff_hot | <= 2.0 mA | 1.6 mA | 1.945 mA | 2.8 % | met; 22 % over the target |
 | supply_current_mc | the same, 40 samples | tt sample 35 | <= 2.0 mA | 1.6 mA | 1.718 mA | 14 % | met; over the target |
-| kickback | peak disturbance at either pin through 1 kohm | ff_cold | <= 10 mV | 8 mV | 3.895 mV | 61 % | met |
-| kickback_mc | the same, 40 samples | tt sample 3 | <= 10 mV | 8 mV | 3.106 mV | 69 % | met |
+| kickback | peak disturbance at either pin through 1 kohm, input constant | ff_cold | <= 10 mV | 8 mV | 3.817 mV | 62 % | met |
+| kickback_mc | the same, 40 samples | tt sample 17 | <= 10 mV | 8 mV | 3.071 mV | 69 % | met |
 | loop_notch | closed fs/4 loop, notch depth | tt, ss_hot, ff_cold | >= 30 dB | - | not measured | - | pending: no loop bench |
 | area (stretch) | bounding box | layout | <= 20000 um2 | - | 6429 um2 | 68 % | met |
 | loop_sqnr (stretch) | SQNR, OSR 64 | tt, ss_hot, ff_cold | >= 80 dB | - | not measured | - | stretch, printed only |
@@ -92,16 +100,17 @@ The design target column is the plan's 20 % margin.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|---|
-| t_decide_ns (ns) | 0.969 | 1.276 | 0.988 | 1.06 | 0.753 | 1.02 | 0.973 |
+| t_decide_ns (ns) | 0.968 | 1.276 | 0.988 | 1.05 | 0.750 | 1.02 | 0.971 |
 | f3db_ghz (GHz) | 1.60 | 1.16 | 1.51 | 1.64 | 2.10 | 1.66 | 1.51 |
 | gain_db (dB), buffer gain A_b | 8.41 | 8.45 | 9.95 | 6.56 | 8.36 | 8.32 | 8.12 |
 | idd_ma (mA) | 1.64 | 1.67 | 1.32 | 1.94 | 1.66 | 1.42 | 1.82 |
-| kickback_mv (mV) | 3.01 | 2.00 | 2.39 | 3.06 | 3.90 | 2.32 | 3.34 |
-| offset_mv (mV), systematic | 0.127 | 0.127 | 0.049 | 0.381 | 0.127 | 0.107 | 0.186 |
+| kickback_mv (mV) | 2.96 | 2.01 | 2.38 | 2.95 | 3.82 | 2.33 | 3.30 |
+| offset_mv (mV), systematic | 0.077 | 0.077 | 0.077 | 0.390 | 0.077 | 0.077 | 0.234 |
 
-The systematic offset is what the layout's remaining asymmetry leaves (the
-bisection's step is 0.02 mV); before the layout was made mirror-symmetric
-it was 11.5 mV at tt.
+The systematic offset is what the layout's remaining asymmetry leaves; the
+search gives it to within 0.08 mV (0.077 mV is the estimate for any trip
+between 0 and 0.156 mV). Before the layout was made mirror-symmetric it was
+11.5 mV at tt.
 
 ## What the first cut misses and why
 

@@ -1,0 +1,200 @@
+# Sign-off budget
+
+CI must end within 60 minutes on a machine of two cores: 7,200 core-s at
+most, planned at 6,350 (the plan, *sucsize: architecture*, section 8). This
+document records what each part of the sign-off costs, measured, and what
+sets that cost. Every figure names the run that made it.
+
+Terms. A **core-second** (core-s) is user plus system time of a process and
+its children (`/usr/bin/time`). signoff runs each simulation as one ngspice
+process with one thread (`set num_threads=1`), as many side by side as the
+cores it is given. A run's cost is a **fixed part** (model load, netlist
+expansion, operating point) plus a part per 5 ns clock cycle, **c**, the
+cost per cycle of the extracted quantizer. "Alone" means one run on an
+otherwise idle machine (load average about 1); eight runs side by side on
+eight cores each run slower than one alone.
+
+Machine of every measurement below: this project's development machine of
+20 December 2026, 8 cores (Intel Xeon at 2.00 GHz, one thread per core),
+24 GiB. The same command alone varied by up to 15 % between runs at
+different times of that day (the first cut's cycle run: 63.9 core-s at
+02:25, 56.2 at 02:55); the issue that asked for this repair measured 48
+core-s for it on the machine it was run on.
+
+## The cycle bench: first cut and repair
+
+The first cut's cycle bench found the trip point by bisection, restarting
+the transient for each of 12 steps (two cycles each, from a new operating
+point), then ran 4 decision cycles and 11 current cycles: 14 transients, 39
+cycles, 10 ps maximum step. The repaired bench (datasheet, section
+Benches) runs one transient of 17 cycles at a 50 ps maximum step; its trip
+search is a successive approximation driven by the decision sampled inside
+that transient.
+
+Cost of one run alone, `signoff sim signoff/quantizer.toml cycle --corner
+CORNER --samples 0` (user + system, fixed part and signoff's own work
+included), on the capacitance-only netlist extracted from the layout of
+8c16386 (the layout of every later commit here draws the same GDS):
+
+| bench | commit | corner | core-s | machine load |
+|---|---|---|---|---|
+| first cut (39 cycles, 10 ps) | cb4bd4e | tt | 63.9 | alone, load average 0.8 |
+| first cut | cb4bd4e | tt | 56.2 | alone, load average 1.4 |
+| repaired (17 cycles, 50 ps) | 9416e13 | tt | 15.4 | alone, load average 1.3 |
+| repaired | 9416e13 | tt | 16.4 | alone, load average 1.3 |
+| repaired | 9416e13 | ss_hot | 18.6 | alone, load average 1.2 |
+
+The issue's limit for one run alone is 20 core-s: met, with 18 % to spare
+at ss_hot.
+
+Figures of both benches on that same extracted netlist (cells.spice of the
+two runs compared equal). First cut: `signoff run signoff/quantizer.toml`
+at cb4bd4e; repaired: the `signoff sim` runs of the table above.
+
+| figure | corner | first cut (cb4bd4e) | repaired (9416e13) | difference | allowed |
+|---|---|---|---|---|---|
+| offset_mv | tt | 0.1270 mV | 0.0775 mV | -0.050 mV | 0.1 mV |
+| t_decide_ns | tt | 0.96869 ns | 0.96831 ns | -0.04 % | 2 % |
+| idd_ma | tt | 1.64440 mA | 1.64443 mA | +0.002 % | 1 % |
+| kickback_mv | tt | 3.0088 mV | 2.9609 mV | -1.6 % | 5 % |
+| offset_mv | ss_hot | 0.1270 mV | 0.0775 mV | -0.050 mV | 0.1 mV |
+| t_decide_ns | ss_hot | 1.27569 ns | 1.27587 ns | +0.01 % | 2 % |
+| idd_ma | ss_hot | 1.67353 mA | 1.67378 mA | +0.01 % | 1 % |
+| kickback_mv | ss_hot | 2.0026 mV | 2.0109 mV | +0.4 % | 5 % |
+
+Why the trips differ by 0.05 mV: the first cut held the input for two
+cycles before each decision it read (a static trip, to 0.02 mV); the search
+changes the input every cycle (by 0.16 mV before its ninth decision). Its
+ninth decision, at +0.1245 mV, came out high although the static trip is
++0.127 mV, so the cycle before a decision moves the trip by a few
+microvolts at least. A probe with a tenth search step (one more cycle; not
+kept) put the trip at 0.0858 mV, between 0.047 and 0.125 mV. Both are well
+inside the 0.2 mV resolution that the offset row needs (5 % of the 4 mV
+design target).
+
+What was tried on the way (each on the same netlist at tt):
+
+| attempt | result |
+|---|---|
+| the search state integrated by a current pulse into a capacitor (the 50 ps boundary ramp of the first cut's patterns) | steps 1 % too large at every other boundary (the pulse's edges fell between time points), estimate 0.046 mV; replaced |
+| three sample-and-hold nodes, each relaxing to its target through 0.1 S into 1 pF (10 ps) inside its window | steps exact to 0.05 %, estimate 0.0775 mV; kept |
+| ten search steps, 18 cycles | estimate 0.0858 mV, one more cycle (0.87 core-s); not kept, since nine steps give 0.16 mV as the plan asks |
+| kickback window running into the first decision step at 55 ns | 10.3 mV, read from the input's own step; the window ends at 54.97 ns |
+
+## Fixed part and cost per cycle, c
+
+The repaired deck as signoff wrote it for tt (run.sp and cells.spice of
+the runs above), run by ngspice alone with signoff's start-up file
+(`SPICE_USERINIT_DIR`, one thread), stopped after 1 cycle and after 17;
+c = (T17 - T1) / 16 and the fixed part = T1 - c. The resistive netlist
+comes from a scratch copy of the configuration with `parasitics = "rc"`
+on the cell (`signoff extract`, then `signoff sim`), at the same commit.
+
+| netlist | MOS fingers | capacitors | resistors | nodes | T1 core-s | T17 core-s | fixed part | c (core-s per cycle) |
+|---|---|---|---|---|---|---|---|---|
+| capacitance only (as signed off today) | 210 | 178 | 0 | 28 | 2.02, 1.78 | 15.71, 15.79 | 1.0 | 0.87 |
+| with wire resistance | 210 | 703 | 7,580 | 1,161 | 17.5 | 258.8 | 2.4 | 15.1 |
+
+(The resistive 17-cycle run ran while a two-core CI run used two other
+cores.) Beside them: the repaired bench's figures at tt move with wire
+resistance to t_decide_ns 1.0604 ns (+9.5 %), kickback_mv 3.145 mV, idd_ma
+1.6035 mA; the trip estimate stays 0.077 mV.
+
+**What sets c today.**
+- Capacitance only, c = 0.87: device evaluation. ngspice's own count
+  (`rusage all`, the 17-cycle run) gave 8,600 iterations over 2,817 time
+  points (166 a cycle, 100 of them forced by the 50 ps maximum step), and
+  the matrix load, that is the BSIM4 evaluation of 210 transistor fingers,
+  took 85 % of the time. 118 of the 210 fingers are the buffer: its tail
+  mirror has 64 fingers and its pair 48, four devices in the schematic.
+  The re-sized quantizer's lower current needs fewer fingers, and a finger
+  may be wider than the widest table point.
+- With wire resistance, c = 15.1: the matrix. Factorisation took 67 % of
+  the run (174 of 258 s), the load 19 % and the solve 11 %, for 9,796
+  iterations over 3,257 time points, so each iteration cost 17 times as
+  much as on the capacitance-only netlist. 6,336 of the 7,580 resistors
+  (84 %) are the supplies: vdd has 4,913 resistors on 373 nodes and vss
+  1,423 on 113; the largest signal net, buf_src, has 321. 404 resistors
+  are above 1 Gohm. The supply mesh of the layout, not the devices, sets
+  c once wire resistance is extracted.
+
+The plan (section 8) needs c <= 0.3 core-s with wire resistance for the
+whole sign-off to fit: the netlist above is 50 times over it. The
+configuration still extracts capacitance only, as the plan allows until
+the quantizer is completed; the re-sized quantizer has to bring both the
+fingers and the supply mesh down before `parasitics = "rc"` is set.
+
+## Stages (the plan's section 8)
+
+The plan's stage table with what was measured. Measured column: the
+two-core CI run below (b363c86). For the benches, "run wall-s" is the sum
+of the wall seconds of each bench's runs as `.ci/times` reads them from the
+run folders; with two runs on two cores and one thread a run, a run's wall
+seconds are close to its core-seconds. Budget column: the plan's formula,
+runs x (fixed part + cycles x c); at c = 0.87 (capacitance only, measured
+above) where it has a c term.
+
+| stage | runs | fixed part (core-s) | cycles a run | measured | budget (plan) | budget at c = 0.87 |
+|---|---|---|---|---|---|---|
+| tests (`make test`) | 3 files, 56 cases | - | - | 56 core-s | 900, with the tables, passives, mismatch and tool check (not built yet) | 900 |
+| layout (`make layout`) | 1 | - | - | 2 core-s | 100, with DRC, LVS and extraction | 100 |
+| DRC, LVS, extraction (inside the sign-off) | 1 each | - | - | 17 s wall (11 + 3 + 3, signoff's report) | in the 100 above | |
+| cycle bench | 127 (7 corners, 3 x 40 samples) | 1.0 | 17 | 1,398 run wall-s, 11.0 a run (8.4 to 23.9) | 508 + 2,032 c | 2,276 |
+| track bench | 47 (7 corners, 40 samples) | about 1 (AC, no cycles) | - | 48 run wall-s | 212 | 212 |
+| noise bench | 47 | not built | 110 | - | 282 + 5,170 c | 4,780 |
+| loop bench | 3 | not built | 2,112 | - | 12 + 6,336 c | 5,524 |
+| faults | about 16 | not built | - | - | 100 + 112 c | 197 |
+| sign-off stage, whole | | | | 1,455 core-s, 731 s wall | | |
+| total | | | | 1,513 core-s (stage sum) | 2,114 + 13,650 c | 13,989 |
+
+Today's sign-off fits easily: 13.2 minutes on two cores. The plan's total
+does not: with the noise and loop benches at today's c it comes to about
+14,000 core-s, twice the 7,200 that 60 minutes on two cores allow, and with
+wire resistance (c = 15.1) to about 200,000. The plan meets 6,350 core-s at
+c = 0.31, which is why c <= 0.3 with wire resistance is the re-sized
+quantizer's design figure.
+
+The first cut's sign-off, measured again on this machine at cb4bd4e (fresh
+clone, 8 cores, `/usr/bin/time signoff run signoff/quantizer.toml`, with
+this repair's own simulations running beside it on the same cores for part
+of the time, load average up to 10): 9,256 core-s, 1,270 s wall; its 127
+cycle runs took 100 s wall each at most. The issue that asked for this
+repair measured 12,928 core-s (1,665 s wall) for the same stage on 8 cores,
+and the first cut's closing note 3,137 core-s (395 s wall on 8 cores, load
+not recorded). On this machine one first-cut cycle run alone costs 56 to
+64 core-s, so 127 of them cannot add up to 3,137: that figure came from a
+faster machine or a count that missed runs, and this document does not use
+it.
+
+Over the whole sign-off, the two benches were compared on the same
+extracted netlist (cells.spice of both runs equal), every figure of every
+corner and sample: first cut's bench at cb4bd4e (the run just above),
+repaired bench in the two-core CI run (b363c86). Largest differences:
+decision time 1.2 % (tt sample 12), kickback 3.5 % (ff_hot), supply
+current 0.02 %, track bandwidth 0 (the track bench is unchanged), offset
+sigma 0.24 % (ff_cold); the trip point of one sample, over all 127 cycle
+runs, moved by -0.107 mV to +0.088 mV (mean -0.003 mV), and one sample (tt
+sample 7: 2.529 mV against 2.422 mV) moved by more than 0.1 mV. That is the
+search's 0.08 mV resolution plus the cycle-before effect above; it changes
+the offset sigma by 0.003 mV at ss_hot.
+
+## Two-core CI run
+
+`.ci/run` on a fresh clone of b363c86 with a copy of shared/ beside it,
+`CI=true`, an empty HOME, `taskset -c 0,1 bash .ci/run` (signoff takes its
+core count from the affinity, so it ran two simulations at a time), on this
+machine with nothing else on those two cores (one resistive timing run of
+the section above ran on another core during part of it). Exit 0, 56
+passed, 0 failed, SIGNOFF OPEN with exactly the three pending spec rows.
+
+| stage | core-s | wall-s |
+|---|---|---|
+| test | 56 | 55 |
+| layout | 2 | 2 |
+| signoff | 1,455 | 731 |
+| whole `.ci/run` (`/usr/bin/time`) | 1,515 | 791 |
+
+The two-core bound that `.ci/run` printed, serial 58 + sign-off 1,455 / 2 +
+longest run 23.9 / 2 = 797 s (13.3 minutes), and the measured 791 s agree
+within 1 %. 791 s is 13.2 minutes of the 60 that CI may take on two cores;
+the pending row `sucsize:ci_time` is removed on this run.
