@@ -65,13 +65,14 @@ set noaskquit
 tran 50p 85n
 let vh = 0.5*v(vdd)[0]
 
-* ---- trip point: the estimate after nine decisions, +-0.08 mV
+* ---- trip point: the estimate after nine decisions, +-0.08 mV; +-39.92 mV
+* means that all nine had one sign, a trip beyond the search's +-39.84 mV
 meas tran trip find v(st) at=52.5n
 if abs(trip) lt 0.0399
   let offset_mv = 1000*trip
   print offset_mv
 else
-  echo "trip point outside +-40 mV: no offset figure"
+  echo "every search decision had one sign, trip beyond +-39.84 mV: no offset figure"
 end
 
 * ---- kickback: input constant from 45 ns; the last search step (0.08 mV)
