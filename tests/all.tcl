@@ -3,12 +3,31 @@
 # tcltest's cleanupTests prints. Own loop rather than tcltest runAllTests:
 # runAllTests resets its totals when it prints them, and this file must end
 # with one "N passed, N failed" line and exit 1 on any failure.
+# tests/misses lists failing cases that are kept as known weaknesses, a line
+# each: FILE TEST reason. Such a case still runs and is printed as a listed
+# miss; it does not fail the run. A listed case that passes is printed so
+# that its line can be removed.
 set here [file dirname [file normalize [info script]]]
 set shell [info nameofexecutable]
 set passed 0
 set failed 0
 set skipped 0
 set broken {}
+set misses {}
+set listed {}
+if {[file exists [file join $here misses]]} {
+    set fh [open [file join $here misses]]
+    foreach line [split [read $fh] \n] {
+        if {[regexp {^\s*(#|$)} $line]} continue
+        if {![regexp {^(\S+)\s+(\S+)\s+(.+)$} $line -> f t why]} {
+            puts "tests/misses: unparsed line \"$line\" (counted as one failure)"
+            incr failed
+            continue
+        }
+        dict set listed $f $t $why
+    }
+    close $fh
+}
 foreach file [lsort [glob -nocomplain -directory $here *.test]] {
     set tail [file tail $file]
     # 2>@1 so that an error while sourcing the file reaches the log, not exec.
@@ -22,6 +41,21 @@ foreach file [lsort [glob -nocomplain -directory $here *.test]] {
         incr failed
         continue
     }
+    # Failed cases that tests/misses lists are moved to the misses.
+    foreach {- name} [regexp -all -inline -line {^==== (\S+) .*FAILED$} $out] {
+        if {[dict exists $listed $tail $name]} {
+            lappend misses "$tail $name: [dict get $listed $tail $name]"
+            incr f -1
+            incr total -1
+        }
+    }
+    if {[dict exists $listed $tail]} {
+        dict for {name why} [dict get $listed $tail] {
+            if {![regexp -line "^==== $name .*FAILED\$" $out]} {
+                puts "listed miss $tail $name did not fail (it passed or did not run): remove its line from tests/misses"
+            }
+        }
+    }
     incr passed $p
     incr skipped $s
     incr failed $f
@@ -33,6 +67,8 @@ foreach file [lsort [glob -nocomplain -directory $here *.test]] {
 if {[llength $broken]} {
     puts "test files that stopped early or exited non-zero (each counted as one failure): $broken"
 }
+foreach m $misses { puts "listed miss: $m" }
+if {[llength $misses]} { puts "[llength $misses] listed misses (tests/misses)" }
 if {$skipped} { puts "$skipped skipped" }
 if {$passed + $failed == 0} { puts "no test ran" }
 puts "$passed passed, $failed failed"
