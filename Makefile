@@ -1,5 +1,6 @@
-# Flow: layout, tests and sign-off
-# `make` draws and signs off the quantizer; `make test` runs the tool's
+# Flow: tables, layout, tests and sign-off
+# `make` draws and signs off the quantizer; `make test` builds the tables if
+# they are missing or older than their generator, then runs the tool's
 # tests. Everything generated lands in build/. PDK_ROOT names the
 # directory of the sky130A kit; the layout rule stops with a message when
 # it is not set, rather than look for the kit in one machine's place.
@@ -8,7 +9,11 @@ MAGICRC   = $(if $(PDK_ROOT),$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
               PDK_ROOT is not set: it names the directory that holds sky130A))
 TCLSH    ?= tclsh
 
-.PHONY: all layout test signoff clean
+KIT       = $(if $(PDK_ROOT),$(PDK_ROOT)/sky130A,$(error \
+              PDK_ROOT is not set: it names the directory that holds sky130A))
+TABLE_SRC = bin/sucsize lib/sucsize/characterise.tcl lib/sucsize/ngspice.tcl lib/sucsize/table.tcl
+
+.PHONY: all layout tables test signoff clean
 
 all: layout signoff
 
@@ -20,7 +25,18 @@ build/layout/quantizer.gds: layout/quantizer.tcl layout/lib.tcl designs/quantize
 	  || { tail -n 30 magic.log; exit 1; }
 	test -s $@
 
-test:
+# MOS tables: 60 sets (4 devices x 5 corners x 3 temperatures), one ngspice
+# process each, nproc at once (architecture section 3.1). The stamp is
+# written only when every set was built.
+tables: build/tables/mos.done
+
+build/tables/mos.done: $(TABLE_SRC)
+	@test -d $(KIT) || { echo "no kit at $(KIT)"; exit 1; }
+	rm -f $@
+	$(TCLSH) bin/sucsize characterise -out build/tables
+	touch $@
+
+test: tables
 	$(TCLSH) tests/all.tcl
 
 signoff: layout

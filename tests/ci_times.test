@@ -36,7 +36,7 @@ proc times {runs stages} {
     file delete -force $work
     list $code $out
 }
-set stages "test\t70\t65\t0\nlayout\t1\t1\t0\nsignoff\t2500\t400\t0\n"
+set stages "tables\t600\t310\t0\ntest\t70\t65\t0\nlayout\t1\t1\t0\nsignoff\t2500\t400\t0\n"
 
 # the figures of one output line
 proc line_of {out pattern} {
@@ -46,15 +46,15 @@ proc line_of {out pattern} {
     return "no line $pattern"
 }
 
-test times-1 {longest run second in folder order: bound = 71 + 2500/2 + 30/2 = 1336 s} -body {
+test times-1 {longest run second in folder order: bound = 71 + (600 + 2500)/2 + 30/2 = 1636 s} -body {
     lassign [times {{cycle tt 10} {cycle tt_sample_1 30} {track tt 2}} $stages] code out
     list $code [line_of $out {^cycle }] [line_of $out {^two-core}]
-} -result {0 {2 40 30.0} {1336 22.3 71 2500 2 30.0 2}}
+} -result {0 {2 40 30.0} {1636 27.3 71 600 2500 2 30.0 2}}
 
 test times-2 {longest run first in folder order: the same bound} -body {
     lassign [times {{cycle tt 30} {cycle tt_sample_1 10} {track tt 2}} $stages] code out
     list $code [line_of $out {^cycle }] [line_of $out {^two-core}]
-} -result {0 {2 40 30.0} {1336 22.3 71 2500 2 30.0 2}}
+} -result {0 {2 40 30.0} {1636 27.3 71 600 2500 2 30.0 2}}
 
 test times-3 {the longest run in another bench is the one taken} -body {
     lassign [times {{cycle tt 10} {track tt 50}} $stages] code out
@@ -64,7 +64,7 @@ test times-3 {the longest run in another bench is the one taken} -body {
 test times-4 {the stage sum} -body {
     lassign [times {{cycle tt 10}} $stages] code out
     list $code [line_of $out {^sum }]
-} -result {0 2571}
+} -result {0 3171}
 
 test times-5 {a run folder with no log fails} -body {
     lassign [times {{cycle tt 10} {cycle ss_hot ""}} $stages] code out
@@ -77,13 +77,18 @@ test times-6 {no run folder at all fails} -body {
 } -result {2 1}
 
 test times-7 {a garbled stage line fails} -body {
-    lassign [times {{cycle tt 10}} "test\t70\t65\t0\nlayout\tone\t1\t0\nsignoff\t2500\t400\t0\n"] code out
-    list $code [regexp {stage line 2 does not parse} $out]
+    lassign [times {{cycle tt 10}} "tables\t600\t310\t0\ntest\t70\t65\t0\nlayout\tone\t1\t0\nsignoff\t2500\t400\t0\n"] code out
+    list $code [regexp {stage line 3 does not parse} $out]
 } -result {2 1}
 
 test times-8 {a stage file without the sign-off stage fails} -body {
-    lassign [times {{cycle tt 10}} "test\t70\t65\t0\nlayout\t1\t1\t0\n"] code out
+    lassign [times {{cycle tt 10}} "tables\t600\t310\t0\ntest\t70\t65\t0\nlayout\t1\t1\t0\n"] code out
     list $code [regexp {no signoff stage} $out]
+} -result {2 1}
+
+test times-9 {a stage file without the tables stage fails} -body {
+    lassign [times {{cycle tt 10}} "test\t70\t65\t0\nlayout\t1\t1\t0\nsignoff\t2500\t400\t0\n"] code out
+    list $code [regexp {no tables stage} $out]
 } -result {2 1}
 
 cleanupTests

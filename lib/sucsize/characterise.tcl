@@ -139,12 +139,13 @@ proc ::sucsize::characterise::convert {device g raw} {
             lappend cols($q) $i
         }
     }
-    # Magnitudes for PMOS: the drain current and threshold change sign with
-    # polarity; conductances and capacitances (dQ/dV) do not.
+    # PMOS needs no sign change: ngspice's BSIM4 reports a PMOS's id and vth
+    # in the device's own frame, positive for a PMOS that conducts with
+    # VGS, VDS < 0 (tests/characterise.test, set-2, reads one against a
+    # direct operating point). Conductances and capacitances (dQ/dV) are
+    # the same for either polarity.
     set head [concat $cols(id) $cols(gm) $cols(gds) $cols(gmbs) $cols(vth) $cols(cgg)]
     set tail [concat $cols(cgs) $cols(cgd) $cols(cdd)]
-    set nid [llength $cols(id)]
-    set vth0 [expr {4 * $nid}]
     set data {}
     foreach plot $plots {
         if {[dict get $plot vars] ne $vars} { Fail raw "raw file $raw: the sweeps save different vectors" }
@@ -156,14 +157,10 @@ proc ::sucsize::characterise::convert {device g raw} {
         for {set p 0} {$p < $npts} {incr p} {
             set row [lrange $all [expr {$p * $nv}] [expr {($p + 1) * $nv - 1}]]
             if {abs($pol * [lindex $row 0] - [lindex $vgs $p]) > 1e-6} {
-                Fail raw "raw file $raw: sweep point $p is at [lindex $row 0] V, the grid asks [lindex $vgs $p] V"
+                Fail raw [format "raw file %s: sweep point %d is at %.6g V, the grid asks %.6g V" \
+                    $raw $p [lindex $row 0] [lindex $vgs $p]]
             }
             set h [lmap i $head {lindex $row $i}]
-            if {$pol < 0} {
-                set h [lreplace $h 0 [expr {$nid - 1}] {*}[lmap x [lrange $h 0 [expr {$nid - 1}]] {expr {-$x}}]]
-                set h [lreplace $h $vth0 [expr {$vth0 + $nid - 1}] \
-                    {*}[lmap x [lrange $h $vth0 [expr {$vth0 + $nid - 1}]] {expr {-$x}}]]
-            }
             lappend rows {*}$h {*}[lmap a $cols(cgg) b $cols(cgso) c $cols(cgdo) {
                     expr {[lindex $row $a] + [lindex $row $b] + [lindex $row $c]}}] \
                 {*}[lmap i $tail {lindex $row $i}]

@@ -156,7 +156,8 @@ proc ::sucsize::ngspice::pool {jobs cores} {
             set P(queue) [lassign $P(queue) i]
             Start $i
         }
-        vwait [namespace current]::P(done)
+        # A job that could not start never runs: wait only for running ones.
+        if {$P(running)} { vwait [namespace current]::P(done) }
     }
     set result $P(result)
     array unset P
