@@ -10,10 +10,11 @@ samples against a locked specification (signoff/quantizer.limits.toml).
 ## Two commands
 
     make         # draw the quantizer (build/layout/quantizer.gds) and sign it off
-    make test    # the tool's tests; ends with a line 'N passed, N failed'
+    make test    # build the tables if needed, then the tool's tests; ends
+                 # with a line 'N passed, N failed'
 
-CI (`.ci/run`) installs what it uses, runs `make test`, builds the layout from
-source, runs `signoff run signoff/quantizer.toml` whole, prints
+CI (`.ci/run`) installs what it uses, builds the characterisation tables from
+source (`make tables`), runs `make test`, builds the layout from source, runs `signoff run signoff/quantizer.toml` whole, prints
 signoff/pending, each stage's core-seconds, each bench's runs and the
 two-core bound of the budget (`.ci/times`; doc/budget.md says what each part
 costs).
@@ -35,18 +36,22 @@ what is not built or not met yet, a row each, with its reason.
 | layout/quantizer.tcl, layout/lib.tcl | the Magic Tcl layout generator; it reads the sizes from the schematic |
 | benches/cycle.sp, benches/track.sp | ngspice benches that signoff runs on the extracted netlist |
 | signoff/quantizer.toml | sign-off configuration; includes the locked specification |
-| bin/sucsize, lib/sucsize/ | the tool (so far: the track-and-hold bound of the thesis *Undersampling bandpass modulator architectures*, section 5.2) |
+| bin/sucsize, lib/sucsize/ | the tool: characterisation tables (`sucsize characterise`, doc/tables.md) and the track-and-hold bound of the thesis *Undersampling bandpass modulator architectures*, section 5.2 |
 | tests/ | tcltest files; `tests/all.tcl` runs them all; tests/cases/ holds test inputs written here |
-| doc/ | datasheet (quantizer.md), sizing notes (sizing.md), layout notes (layout.md), sign-off budget (budget.md), design-review table (design_review.rst) |
+| doc/ | datasheet (quantizer.md), tables (tables.md), sizing notes (sizing.md), layout notes (layout.md), sign-off budget (budget.md), design-review table (design_review.rst) |
 
 ## Dependencies
 
 All on the machine or from Debian: ngspice 45, Magic 8.3, netgen, the sky130A
 kit under $PDK_ROOT, tclsh 8.6 with tcllib, GNU make, GNU time, GNU awk or
-mawk and coreutils' stat (for `.ci/times`), and `signoff`.
-`.ci/run` installs the Debian packages that are missing (tcl, tcllib, time,
-make) and stops with a message when a machine tool or the kit is missing.
+mawk and coreutils' stat (for `.ci/times`), `signoff`, python3 (its
+standard tomllib reads the specification) and gnuplot
+(Debian gnuplot-nox, the table plots). `.ci/run` installs the Debian
+packages that are missing (tcl, tcllib, time, make, python3, gnuplot-nox)
+and stops with a message when a machine tool or the kit is missing.
 
+    make tables                                     # 60 MOS table sets in build/tables
+    bin/sucsize characterise -set nfet_01v8 tt 27   # one set
     bin/sucsize trackhold --thesis                  # thesis section 5.2 example
     bin/sucsize trackhold -f 2e9 -c 150e-15 -theta 20
     bin/sucsize trackhold --fmax -bw 1e9 -theta 20  # highest input frequency
