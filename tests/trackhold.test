@@ -164,11 +164,13 @@ test cli-5 {unknown subcommand exits 2} -body {
     cli frobnicate
 } -result {2 {sucsize: unknown subcommand 'frobnicate'
 run 'sucsize help' for usage}}
+# characterise is built: with no options it rebuilds all 60 sets into
+# build/tables at nproc processes, so it is not called here.
 test cli-6 {subcommands not built yet exit 2} -body {
-    lmap sub {characterise lookup size netlist check report} {
+    lmap sub {lookup size netlist check report} {
         lindex [cli $sub] 0
     }
-} -result {2 2 2 2 2 2}
+} -result {2 2 2 2 2}
 test cli-7 {no subcommand exits 2} -body {
     lindex [cli] 0
 } -result 2
