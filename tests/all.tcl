@@ -42,7 +42,12 @@ foreach file [lsort [glob -nocomplain -directory $here *.test]] {
         continue
     }
     # Failed cases that tests/misses lists are moved to the misses.
-    foreach {- name} [regexp -all -inline -line {^==== (\S+) .*FAILED$} $out] {
+    # tcltest prints two lines for a failed case, "==== NAME DESCRIPTION
+    # FAILED" and "==== NAME FAILED": each name is taken once, or a listed
+    # case would be subtracted twice and hide an unlisted failure.
+    set names {}
+    foreach {- name} [regexp -all -inline -line {^==== (\S+) .*FAILED$} $out] { lappend names $name }
+    foreach name [lsort -unique $names] {
         if {[dict exists $listed $tail $name]} {
             lappend misses "$tail $name: [dict get $listed $tail $name]"
             incr f -1
