@@ -5,5 +5,6 @@ package ifneeded sucsize 0.1 [string map [list @dir@ [list $dir]] {
     source [file join @dir@ ngspice.tcl]
     source [file join @dir@ table.tcl]
     source [file join @dir@ characterise.tcl]
+    source [file join @dir@ acgate.tcl]
     package provide sucsize 0.1
 }]
