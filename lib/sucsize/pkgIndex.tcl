@@ -6,5 +6,6 @@ package ifneeded sucsize 0.1 [string map [list @dir@ [list $dir]] {
     source [file join @dir@ table.tcl]
     source [file join @dir@ characterise.tcl]
     source [file join @dir@ acgate.tcl]
+    source [file join @dir@ plot.tcl]
     package provide sucsize 0.1
 }]
