@@ -13,7 +13,7 @@ KIT       = $(if $(PDK_ROOT),$(PDK_ROOT)/sky130A,$(error \
               PDK_ROOT is not set: it names the directory that holds sky130A))
 TABLE_SRC = bin/sucsize lib/sucsize/characterise.tcl lib/sucsize/ngspice.tcl lib/sucsize/table.tcl
 
-.PHONY: all layout tables test signoff clean
+.PHONY: all layout tables test signoff clean bench-tables
 
 all: layout signoff
 
@@ -41,6 +41,20 @@ test: tables
 
 signoff: layout
 	signoff run signoff/quantizer.toml
+
+# Benchmark of the characteriser: all 60 sets rebuilt into a scratch folder
+# (BENCH_TABLES_DIR, never build/tables), the characteriser's summary
+# printed (processes, points, core-seconds, wall seconds, wall/floor), its
+# per-set rows kept in BENCH_TABLES_DIR.tsv and the scratch folder removed.
+# Fails when any set fails. BENCH_TABLES_OPTS passes options on, e.g. a subset:
+#   make bench-tables BENCH_TABLES_OPTS='-devices nfet_01v8 -corners tt -temps 27'
+BENCH_TABLES_DIR  ?= build/bench-tables
+BENCH_TABLES_OPTS ?=
+bench-tables:
+	rm -rf $(BENCH_TABLES_DIR) $(BENCH_TABLES_DIR).tsv
+	bin/sucsize characterise -out $(BENCH_TABLES_DIR) $(BENCH_TABLES_OPTS); \
+	  rc=$$?; cp $(BENCH_TABLES_DIR)/bench.tsv $(BENCH_TABLES_DIR).tsv 2>/dev/null; \
+	  rm -rf $(BENCH_TABLES_DIR); exit $$rc
 
 clean:
 	rm -rf build
