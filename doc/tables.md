@@ -1,0 +1,202 @@
+# MOS characterisation tables
+
+The sizing tool reads transistor behaviour from tables, not from equations:
+`sucsize characterise` sweeps each device of the kit in ngspice and stores
+the operating-point quantities on a fixed grid (plan: *sucsize:
+architecture*, section 3.1; grid and quantities fixed by the design review
+of that plan, findings R1, R2 and R3). The tables are generated, never
+committed: `make tables` builds all of them into build/tables, and CI does
+the same before the tests.
+
+    make tables                                      # 60 sets into build/tables
+    bin/sucsize characterise -set nfet_01v8 tt 27    # one set
+    bin/sucsize plot                                 # gm/ID, gm/gds, fT PNGs into build/plots
+
+## What a set holds
+
+One file per set, `build/tables/<device>/<corner>_<temp>.tbl`:
+
+| item | values |
+|---|---|
+| devices | nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt |
+| corners | tt, ss, ff, sf, fs |
+| temperatures | -40, 27, 125 C |
+| sets | 4 x 5 x 3 = 60 |
+| models | the kit's continuous FET models, `$PDK_ROOT/sky130A/libs.tech/combined/continuous` (the files `signoff` includes; not the binned library) |
+| instance | `sky130_fd_pr__<device> w=W l=L nf=1`, source grounded; one finger of width W |
+
+### Grid
+
+| axis | values | unit | why |
+|---|---|---|---|
+| W (finger width) | 0.42, 1, 2, 5 | um | narrow-width effects (R2: gm/W at W 1 um is 18 % below W 5 um) |
+| L | 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 | um | 0.35 um is the shortest the specification allows |
+| VSB | 0 to 1.2 in 0.2 steps | V | hold-node body bias up to 1.2 V (R1) |
+| VDS | 0, 0.01, 0.025, 0.05, then 0.1 to 1.8 in 0.1 steps | V | switches and inverters at VDS = 0 (R1) |
+| VGS | 0 to 1.8 in 0.025 steps (73 points) | V | |
+
+4 x 8 x 7 x 22 x 73 = 359,744 grid points a set, 10 quantities each.
+
+### Quantities
+
+| name | unit | ngspice source | meaning |
+|---|---|---|---|
+| id | A | @m[id] | drain current |
+| gm | S | @m[gm] | dId/dVGS |
+| gds | S | @m[gds] | dId/dVDS |
+| gmb | S | @m[gmbs] | dId/dVBS |
+| vth | V | @m[vth] | threshold voltage |
+| cgg | F | @m[cgg] | intrinsic gate capacitance (BSIM4 cggb; no overlap) |
+| cgg_total | F | @m[cgg] + @m[cgso] + @m[cgdo] | what the gate presents to its driver (R3) |
+| cgs | F | @m[cgs] | BSIM4 cgsb (a transcapacitance; negative in strong inversion) |
+| cgd | F | @m[cgd] | BSIM4 cgdb |
+| cdd | F | @m[cdd] | BSIM4 cddb |
+
+Derived on reading (plots, lookup): gm/ID (1/V), ID/W (A/um), gm/gds (V/V),
+fT = gm / (2 pi cgg_total) (Hz).
+
+### PMOS: magnitudes
+
+PMOS tables use the same axes as NMOS, as magnitudes: the deck applies
+-VGS, -VDS and +VSB to the device, and the axis values are |VGS|, |VDS|,
+|VSB|. Stored id and vth are positive for a PMOS that conducts: ngspice's
+BSIM4 already reports a PMOS's @m[id] and @m[vth] positive, and the
+characteriser stores them as given (the first converter negated them and
+stored -|id|, -|vth|; main's commit d855f90 removed the negation).
+tests/pmos_sign.test characterises a small pfet_01v8 set and compares its
+id with |i(vd)| of an ngspice .op of the same instance (within 1e-4) and
+its vth with the .op's vth; it also checks that |vth| rises from VSB 0 to
+0.6 V. Conductances and capacitances need no sign rule.
+
+### cgg and cgg_total (design review R3)
+
+BSIM4's cgg leaves out the overlap capacitances cgso and cgdo, which load
+the gate's driver as much as the channel charge does; sizing uses
+cgg_total, and the specification's check compares against cgg. The second
+simulation, tests/cgg.test, measures the gate capacitance another way: an
+ngspice AC run at 1 MHz with a 1 V AC source on each gate and drain and body
+on ideal DC sources, C = Im(Ig) / (2 pi f x 1 V). 28 points a device: tt,
+27 C, L 0.35 um, W 1 and 5 um, VSB 0, VDS 0 and 0.9 V, VGS 0, 0.3, 0.5,
+0.7, 0.9, 1.2, 1.8 V (grid points; no interpolation). The error is
+(table - AC) / AC.
+
+Run: `tclsh tests/cgg.test`, branch plots at commit f3fb028, on the sets in
+build/tables at that time.
+
+| figure | condition | device | limit | measured (worst point) | margin |
+|---|---|---|---|---|---|
+| cgg_total error | 28 points | nfet_01v8 | within 5 % | +1.76 % (W 1 um, VGS 1.8 V, VDS 0.9 V) | 3.24 % |
+| cgg_total error | 28 points | pfet_01v8 | within 5 % | +2.62 % (W 1 um, VGS 1.8 V, VDS 0.9 V) | 2.38 % |
+| cgg_total error | 28 points | nfet_01v8_lvt | within 5 % | +1.61 % (W 1 um, VGS 1.2 V, VDS 0.9 V) | 3.39 % |
+| cgg_total error | 28 points | pfet_01v8_lvt | within 5 % | +2.94 % (W 1 um, VGS 1.2 V, VDS 0.9 V) | 2.06 % |
+
+At VDS = 0 and in cutoff the two agree to the last printed digit; the
+error grows in saturation, where the table's cgg_total reads high by up
+to 3 %.
+
+The intrinsic cgg alone, against the same AC runs (the R3 case):
+
+| device | worst | least | every point more than 5 % low? |
+|---|---|---|---|
+| nfet_01v8 | -39.1 % (W 5 um, VGS 0, VDS 0.9 V) | -16.0 % (W 1 um, VGS 1.8 V, VDS 0) | yes |
+| nfet_01v8_lvt | -41.8 % (W 5 um, VGS 0, VDS 0.9 V) | -17.1 % (W 5 um, VGS 1.8 V, VDS 0) | yes |
+| pfet_01v8 | -16.3 % (W 1 um, VGS 0.3 V, VDS 0) | -3.9 % (W 1 um, VGS 1.8 V, VDS 0.9 V) | no |
+| pfet_01v8_lvt | -5.1 % (W 1 um, VGS 0, VDS 0.9 V) | -0.03 % (W 5 um, VGS 0.9 V, VDS 0.9 V) | no |
+
+So a table that dropped the overlap terms would fail the 5 % check on
+every device, but for pfet_01v8_lvt only at its cutoff points and by
+0.1 %: there the overlap is a small share of the gate capacitance, and the
+check separates cgg from cgg_total barely. The review's "about 21 %" is an
+NMOS figure; for the PMOS devices the overlap is 0 to 16 %.
+
+### File format
+
+A text header (`sucsize-table 1`, then one `key value` line each: kit,
+device, corner, temperature, generator and its version, model folder,
+axes, layout, quantities, units, encoding, value count, and `axis NAME`
+lines), the line `end`, then the values as little-endian 32-bit floats in
+the order of the `layout` line (vsb, vds, vgs, quantity, w, l; the last
+varying fastest). About 14 MB a set. `::sucsize::table::read FILE` refuses
+a file whose header lacks a key, whose counts disagree or whose data is
+short or long; `::sucsize::table::value T Q IDX` gives one stored value.
+
+## Plots
+
+`sucsize plot [-tables DIR] [-out DIR] [-devices L]` draws, for each
+device, gm/ID against ID/W, gm/gds against gm/ID and fT against gm/ID, the
+five corners as five colours, at 27 C, |VDS| 0.9 V, VSB 0, W 1 um, with L
+0.35 um (solid) and 1 um (dashed). Every point is a grid point read
+directly (VGS over its 73 values); no interpolation. A point whose id, gm,
+gds or cgg_total is zero or negative is left out and counted in the
+printed summary. Data files and gnuplot scripts go to build/plots (not
+committed); a missing gnuplot, a gnuplot error or warning, or a missing
+PNG is an error. tests/plot.test compares three rows of the nfet_01v8 tt,
+L 0.35 um data with a hand calculation from the stored values.
+
+The two figures below were made by `bin/sucsize plot` (gnuplot 6.0.2,
+pngcairo) at commit f3fb028 of branch plots (plot code of commit 79dfd7d),
+from the NMOS sets in build/tables (the NMOS conversion is the same from
+commit 547ef39 to d855f90). The run printed `nfet_01v8: 730 grid points
+(5 corners x 2 L x VGS), 730 plotted, 0 left out`, and the same for the
+other three devices.
+
+![nfet_01v8: gm/ID against ID/W, five corners, L 0.35 and 1 um](tables_nfet_01v8_gmid_idw.png)
+
+![nfet_01v8: fT against gm/ID, five corners, L 0.35 and 1 um](tables_nfet_01v8_ft_gmid.png)
+
+Read from the data files of that run (nfet_01v8, tt, 27 C, W 1 um, |VDS|
+0.9 V):
+
+| VGS (V) | L (um) | gm/ID (1/V) | ID/W (A/um) | fT (GHz) | gm/gds |
+|---|---|---|---|---|---|
+| 0.5 | 0.35 | 23.8 | 3.85e-8 | 0.083 | 69.9 |
+| 0.9 | 0.35 | 7.14 | 2.17e-5 | 10.0 | 53.6 |
+| 1.8 | 0.35 | 1.23 | 2.61e-4 | 19.5 | 7.68 |
+| 0.9 | 1 | 6.16 | 1.10e-5 | 1.81 | 81.5 |
+
+The weak-inversion plateau of gm/ID is 26.8 /V at L 0.35 um and 29.5 /V at
+L 1 um (VGS 0). gm/ID against ID/W hardly moves with the corner (the five
+curves of one L lie within a line width over most of the range), as a
+gm/ID chart should. At a fixed VGS the corners differ more: at VGS 0.9 V,
+L 0.35 um, fT is 8.75 GHz at ss and 11.4 GHz at ff against 10.0 GHz at tt,
+while the fT curves drawn against gm/ID lie close together (second figure).
+
+Seen in build/plots/pfet_01v8_gmgds_gmid.png (not committed): for
+pfet_01v8 at L 0.35 um, gm/ID stays between 16.6 and 16.3 /V from VGS 0.725
+to 0.825 V (tt: 16.57, 16.39, 16.33, 16.31, 16.28 /V), so gm/gds drawn
+against gm/ID shows a step there in every corner (the flat stretch sits
+about 50 mV earlier at fs and 50 mV later at sf). In every curve of the run
+gm/ID still falls with VGS at each grid step above VGS 0.3 V (checked on
+the data files with awk), but an inverse lookup from gm/ID to VGS is poorly
+conditioned in that range. Not investigated further.
+
+## Benchmark
+
+**To be filled in by the lead, from a run on a quiet machine.** Nothing
+below is measured yet.
+
+    make bench-tables
+
+rebuilds all 60 sets into a scratch folder (build/bench-tables, removed
+afterwards; never build/tables), prints the characteriser's summary, keeps
+its per-set rows in build/bench-tables.tsv, and fails when any set fails.
+`BENCH_TABLES_OPTS` passes options on (`-jobs N`, a subset with
+`-devices`, `-corners`, `-temps`).
+
+| figure | value |
+|---|---|
+| commit | _(to fill)_ |
+| machine, cores, processes at once (-jobs) | _(to fill)_ |
+| sets, processes | _(to fill)_ |
+| points (a set, in all) | _(to fill)_ |
+| core-seconds (sum over sets) | _(to fill)_ |
+| wall seconds | _(to fill)_ |
+| slowest set, wall seconds | _(to fill)_ |
+| floor (slowest set x sets / processes at once) and wall / floor | _(to fill)_ |
+
+The target itself was run here on one set only (tests/bench_tables.test
+runs it on a three-point grid): `make bench-tables
+BENCH_TABLES_OPTS='-devices nfet_01v8 -corners tt -temps 27 -jobs 1'` at
+commit f3fb028 of branch plots printed 1 set, 359,744 points, 9.5
+core-seconds, 9.5 s wall, wall / floor 1.00, with other workers' jobs on
+the machine (load average about 3 on 8 cores).
