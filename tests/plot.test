@@ -252,7 +252,7 @@ test all-1 {all four devices from build/tables: 12 PNGs, no point left out} -bod
     lassign [plot_cli -tables [file join $root build tables] -out [file join $work out_all]] code out
     list $code [regexp -all {730 plotted, 0 left out} $out] \
         [llength [glob -nocomplain -directory [file join $work out_all] *.png]] \
-        [lindex [split $out \n] end]
+        [string trim [lindex [split $out \n] end]]
 } -match glob -result {0 4 12 *pfet_01v8_lvt_ft_gmid.png}
 
 file delete -force $work
