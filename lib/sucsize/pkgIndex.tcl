@@ -8,5 +8,6 @@ package ifneeded sucsize 0.1 [string map [list @dir@ [list $dir]] {
     source [file join @dir@ acgate.tcl]
     source [file join @dir@ plot.tcl]
     source [file join @dir@ passive.tcl]
+    source [file join @dir@ mismatch.tcl]
     package provide sucsize 0.1
 }]
