@@ -13,7 +13,7 @@ KIT       = $(if $(PDK_ROOT),$(PDK_ROOT)/sky130A,$(error \
               PDK_ROOT is not set: it names the directory that holds sky130A))
 TABLE_SRC = bin/sucsize lib/sucsize/characterise.tcl lib/sucsize/ngspice.tcl lib/sucsize/table.tcl
 
-.PHONY: all layout tables test signoff clean bench-tables
+.PHONY: all layout tables test signoff clean bench-tables passives mismatch
 
 all: layout signoff
 
@@ -38,6 +38,20 @@ build/tables/mos.done: $(TABLE_SRC)
 
 test: tables
 	$(TCLSH) tests/all.tcl
+
+# Passive tables (res_high_po, cap_mim_m3_1 at res/cap low, nom, high; three
+# ngspice processes) and mismatch coefficients (A_VT, A_beta; twelve
+# processes). TABLES names the tables root, for a build elsewhere; JOBS, when
+# set, bounds the ngspice processes at once (default: nproc).
+TABLES  ?= build/tables
+JOBS    ?=
+PASSIVE_TABLES = $(foreach d,res_high_po cap_mim_m3_1,$(foreach c,low nom high,$(TABLES)/passive/$(d)_$(c).tsv))
+passives: $(PASSIVE_TABLES)
+$(PASSIVE_TABLES) &: lib/sucsize/passive.tcl lib/sucsize/ngspice.tcl signoff/quantizer.limits.toml
+	$(TCLSH) bin/sucsize characterise -passives -out $(TABLES) $(if $(JOBS),-jobs $(JOBS))
+mismatch: $(TABLES)/mismatch.tsv
+$(TABLES)/mismatch.tsv: lib/sucsize/mismatch.tcl lib/sucsize/ngspice.tcl
+	$(TCLSH) bin/sucsize characterise -mismatch -out $(TABLES) $(if $(JOBS),-jobs $(JOBS))
 
 signoff: layout
 	signoff run signoff/quantizer.toml
