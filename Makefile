@@ -27,8 +27,9 @@ build/layout/quantizer.gds: layout/quantizer.tcl layout/lib.tcl designs/quantize
 
 # MOS tables: 60 sets (4 devices x 5 corners x 3 temperatures), one ngspice
 # process each, nproc at once (architecture section 3.1). The stamp is
-# written only when every set was built.
-tables: build/tables/mos.done
+# written only when every set was built. Then the passive tables and the
+# mismatch coefficients (below).
+tables: build/tables/mos.done passives mismatch
 
 build/tables/mos.done: $(TABLE_SRC)
 	@test -d $(KIT) || { echo "no kit at $(KIT)"; exit 1; }
