@@ -33,10 +33,13 @@ only.
      - VDS axis 0, 10, 25, 50 mV, then 0.1 V steps; VSB to 1.2 V;
        terminals oriented before lookup; VDS under 10 mV in magnitude
        compared on gds and cgg only
-     - a switch at VDS = 0 and an inverter at a rail in the tool check's
-       cases
-     - open: comes with the characterisation tables and lookup (VDS axis
-       from 0, oriented terminals)
+     - tables: the characteriser's VDS and VSB axes and stored values at
+       VDS = 0 (characterisation tests set-3, grid-2); lookup: a device at
+       VDS = 0 and at VDS = -1e-9 V, NMOS and PMOS (lookup tests); tool
+       check: a switch at VDS = 0 and an inverter at a rail in its cases
+     - tables and lookup done (VDS axis from 0, VSB to 1.2 V, terminals
+       oriented before lookup); open: the tool check's cases come with the
+       tool check
    * - R2 one reference width
      - gm/W of nfet_01v8 at W = 1 um is 18 % below W = 5 um (tt,
        L = 0.35 um), so narrow fingers fail the 15 % tool check on a
@@ -44,9 +47,14 @@ only.
      - high
      - a finger-width axis (0.42, 1, 2, 5 um); the sizer picks finger
        widths from it
-     - tool check on devices of each table width and one between
-     - open: comes with the tables' finger-width axis; the first-cut
-       schematic already uses only finger widths 1, 2 and 5 um
+     - the finger-width axis (characterisation test grid-1); gm/W read
+       from the tables (nfet_01v8, tt, 27 C, L 0.35 um, VGS 0.8 V,
+       VDS 0.9 V, the tables of `make tables` at 3724690): 98.5 uS/um at
+       W 1 um, 119.5 uS/um at 5 um, 17.6 % below, as the finding says;
+       tool check on devices of each table width and one between
+     - tables done (four finger widths; the first-cut schematic uses only
+       1, 2 and 5 um); open: the tool check's cases come with the tool
+       check
    * - R3 cgg without overlap
      - ngspice's cgg leaves out cgso + cgdo: at L = 0.35 um the gate
        presents about 21 % more, so regeneration time, hold-node loading
@@ -55,8 +63,13 @@ only.
      - tables keep cgg (what the specification's check compares) and
        cgg_total (what sizing uses)
      - cgg_total against an AC gate-admittance run at L = 0.35 um, within
-       5 %
-     - open: comes with the tables
+       5 % (Cgg tests: four devices, W 1 and 5 um, VDS 0 and 0.9 V, VGS
+       0 to 1.8 V; worst +1.8 % nfet_01v8, +2.6 % pfet_01v8, +1.6 %
+       nfet_01v8_lvt, +2.9 % pfet_01v8_lvt); the same tests show the
+       intrinsic cgg alone off by more than 5 % on every device (down to
+       -39 % on nfet_01v8), so dropping the overlap terms fails them
+     - done for the tables; the sizing that uses cgg_total comes with the
+       sizing procs
    * - R4 buffer gain left out of the chain
      - with C_hold taken from the noise row directly, the buffer alone
        needs 2.5 mA against the 2 mA row; the latch equation leaves out
@@ -115,11 +128,16 @@ only.
        the MOS corner; bandwidth and common mode sized at ss_hot and
        ff_cold
      - predicted R and C against an ngspice .op and AC run of the kit
-       device at ss_hot; signoff simulates the specification's seven
-       corners (res and cap high at ss, low at ff) on the extracted
-       netlist
-     - sign-off side done; tool open: the passive tables come with the
-       characterisation
+       device at ss_hot (passive tests second-R, second-C: res_high_po
+       2.85 x 4.6 um 793.59 ohm, +0.0003 %; cap_mim_m3_1 10 x 10 um
+       234.06 fF, -0.0002 %; and hand-R from the model formula);
+       signoff simulates the specification's seven corners (res and cap
+       high at ss, low at ff) on the extracted netlist
+     - sign-off side and passive tables done (res_high_po and
+       cap_mim_m3_1 at low, nom and high and at -40, 27 and 125 C, each
+       made with the MOS corner the specification pairs with it); open:
+       bandwidth and common mode sized at ss_hot and ff_cold come with the
+       sizing procs
    * - R9 intent gated at tt only
      - a latch sized for its gm at ss_hot has 19 to 25 % less gm there
        than at tt for the same current, so a tt-only intent gate fails a
