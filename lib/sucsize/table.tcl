@@ -52,25 +52,23 @@ proc ::sucsize::table::read {file} {
     variable magic
     variable required
     if {[catch {open $file rb} fh]} { Fail $file "cannot be opened" }
-    set bytes [::read $fh]
-    close $fh
-    if {[string length $bytes] == 0} { Fail $file "is empty" }
-    set pos 0
-    set header {}
-    set first 1
-    while 1 {
-        set nl [string first \n $bytes $pos]
-        if {$nl < 0} { Fail $file "header has no \"end\" line" }
-        set line [string range $bytes $pos [expr {$nl - 1}]]
-        set pos [expr {$nl + 1}]
-        if {$first} {
-            if {$line ne $magic} { Fail $file "is not a table file (first line \"[string range $line 0 40]\")" }
-            set first 0
-            continue
+    # The header is read with gets and the values with one read on the
+    # binary channel, so the values stay a byte array: string commands on
+    # the whole file turn 14 MB of bytes into characters and back (1.1 s a
+    # set, and twice the memory, when this reader did so).
+    try {
+        if {[gets $fh line] < 0} { Fail $file "is empty" }
+        if {$line ne $magic} { Fail $file "is not a table file (first line \"[string range $line 0 40]\")" }
+        set header {}
+        while 1 {
+            if {[gets $fh line] < 0} { Fail $file "header has no \"end\" line" }
+            if {$line eq "end"} { break }
+            if {[catch {llength $line} len] || $len != 2} { Fail $file "unparsed header line \"[string range $line 0 60]\"" }
+            dict set header {*}$line
         }
-        if {$line eq "end"} { break }
-        if {[catch {llength $line} len] || $len != 2} { Fail $file "unparsed header line \"[string range $line 0 60]\"" }
-        dict set header {*}$line
+        set bytes [::read $fh]
+    } finally {
+        close $fh
     }
     foreach k $required {
         if {![dict exists $header $k]} { Fail $file "header has no \"$k\" line" }
@@ -95,7 +93,7 @@ proc ::sucsize::table::read {file} {
     if {$n != [dict get $header values]} {
         Fail $file "header says [dict get $header values] values, axes give $n"
     }
-    set have [expr {[string length $bytes] - $pos}]
+    set have [string length $bytes]
     if {$have != 4 * $n} { Fail $file "data holds $have bytes, header asks [expr {4 * $n}]" }
     set layout [dict get $header layout]
     if {[lsort $layout] ne [lsort [list quantity {*}[dict get $header axes]]]} {
@@ -110,7 +108,7 @@ proc ::sucsize::table::read {file} {
         set step [expr {$step * $len}]
     }
     dict set header stride $s
-    dict set header data [string range $bytes $pos end]
+    dict set header data $bytes
     return $header
 }
 
