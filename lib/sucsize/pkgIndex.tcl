@@ -7,5 +7,6 @@ package ifneeded sucsize 0.1 [string map [list @dir@ [list $dir]] {
     source [file join @dir@ characterise.tcl]
     source [file join @dir@ acgate.tcl]
     source [file join @dir@ plot.tcl]
+    source [file join @dir@ lookup.tcl]
     package provide sucsize 0.1
 }]
