@@ -61,7 +61,8 @@ proc ::sucsize::table::read {file} {
         if {$line ne $magic} { Fail $file "is not a table file (first line \"[string range $line 0 40]\")" }
         set header {}
         while 1 {
-            if {[gets $fh line] < 0} { Fail $file "header has no \"end\" line" }
+            # A line cut by the end of the file is no header line either.
+            if {[gets $fh line] < 0 || ([eof $fh] && $line ne "end")} { Fail $file "header has no \"end\" line" }
             if {$line eq "end"} { break }
             if {[catch {llength $line} len] || $len != 2} { Fail $file "unparsed header line \"[string range $line 0 60]\"" }
             dict set header {*}$line
