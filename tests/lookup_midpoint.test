@@ -26,7 +26,7 @@ set points {
 }
 
 # Relative error a quantity may have. Set against these errors, measured
-# by this file (tclsh tests/lookup_midpoint.test, branch lookup on fd4af11)
+# by this file (tclsh tests/lookup_midpoint.test, branch lookup on main 554efe3)
 # on build/tables as rebuilt on 20 Dec 2026 with PMOS id and vth stored
 # positive, tt, 27 C:
 #   nfet_01v8: id -4.19 %, gm -3.61 %, gds +3.63 %, vth +0.32 %, cgg_total -0.18 %
