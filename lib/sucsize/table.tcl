@@ -52,22 +52,22 @@ proc ::sucsize::table::read {file} {
     variable magic
     variable required
     if {[catch {open $file rb} fh]} { Fail $file "cannot be opened" }
-    # The header is read with gets and the data with one read on the binary
-    # channel: string commands on the whole file would turn 14 MB of bytes
-    # into characters, which costs about a second a set.
+    # The header is read with gets and the values with one read on the
+    # binary channel, so the values stay a byte array: string commands on
+    # the whole file turn 14 MB of bytes into characters and back (1.1 s a
+    # set, and twice the memory, when this reader did so).
     try {
-        set header {}
         if {[gets $fh line] < 0} { Fail $file "is empty" }
         if {$line ne $magic} { Fail $file "is not a table file (first line \"[string range $line 0 40]\")" }
+        set header {}
         while 1 {
-            if {[gets $fh line] < 0} { Fail $file "header has no \"end\" line" }
+            # A line cut by the end of the file is no header line either.
+            if {[gets $fh line] < 0 || ([eof $fh] && $line ne "end")} { Fail $file "header has no \"end\" line" }
             if {$line eq "end"} { break }
-            if {[catch {llength $line} len] || $len != 2} {
-                Fail $file "unparsed header line \"[string range $line 0 60]\""
-            }
+            if {[catch {llength $line} len] || $len != 2} { Fail $file "unparsed header line \"[string range $line 0 60]\"" }
             dict set header {*}$line
         }
-        set data [::read $fh]
+        set bytes [::read $fh]
     } finally {
         close $fh
     }
@@ -94,7 +94,7 @@ proc ::sucsize::table::read {file} {
     if {$n != [dict get $header values]} {
         Fail $file "header says [dict get $header values] values, axes give $n"
     }
-    set have [string length $data]
+    set have [string length $bytes]
     if {$have != 4 * $n} { Fail $file "data holds $have bytes, header asks [expr {4 * $n}]" }
     set layout [dict get $header layout]
     if {[lsort $layout] ne [lsort [list quantity {*}[dict get $header axes]]]} {
@@ -109,7 +109,7 @@ proc ::sucsize::table::read {file} {
         set step [expr {$step * $len}]
     }
     dict set header stride $s
-    dict set header data $data
+    dict set header data $bytes
     return $header
 }
 
