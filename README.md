@@ -36,7 +36,7 @@ what is not built or not met yet, a row each, with its reason.
 | layout/quantizer.tcl, layout/lib.tcl | the Magic Tcl layout generator; it reads the sizes from the schematic |
 | benches/cycle.sp, benches/track.sp | ngspice benches that signoff runs on the extracted netlist |
 | signoff/quantizer.toml | sign-off configuration; includes the locked specification |
-| bin/sucsize, lib/sucsize/ | the tool: characterisation tables (`sucsize characterise`, doc/tables.md) and the track-and-hold bound of the thesis *Undersampling bandpass modulator architectures*, section 5.2 |
+| bin/sucsize, lib/sucsize/ | the tool: characterisation tables of the four MOS devices, passive tables and mismatch coefficients (`sucsize characterise`), the interpolating lookup (`sucsize lookup`), table plots (`sucsize plot`; all in doc/tables.md) and the track-and-hold bound of the thesis *Undersampling bandpass modulator architectures*, section 5.2 |
 | tests/ | tcltest files; `tests/all.tcl` runs them all; tests/cases/ holds test inputs written here |
 | doc/ | datasheet (quantizer.md), tables (tables.md), sizing notes (sizing.md), layout notes (layout.md), sign-off budget (budget.md), design-review table (design_review.rst) |
 
@@ -50,8 +50,12 @@ standard tomllib reads the specification) and gnuplot
 packages that are missing (tcl, tcllib, time, make, python3, gnuplot-nox)
 and stops with a message when a machine tool or the kit is missing.
 
-    make tables                                     # 60 MOS table sets in build/tables
+    make tables                                     # 60 MOS sets, passives, mismatch
     bin/sucsize characterise -set nfet_01v8 tt 27   # one set
+    bin/sucsize lookup nfet_01v8 gmid -corner tt -temp 27 -w 1 -L 0.35 -vgs 0.8 -vds 0.9 -vsb 0
+    bin/sucsize lookup vgs nfet_01v8 -gmid 12 -corner tt -temp 27 -w 1 -L 0.5 -vds 0.6 -vsb 0
+    bin/sucsize plot                                # gm/ID, gm/gds, fT PNGs in build/plots
+    make bench-tables                               # the 60 sets again, timed
     bin/sucsize trackhold --thesis                  # thesis section 5.2 example
     bin/sucsize trackhold -f 2e9 -c 150e-15 -theta 20
     bin/sucsize trackhold --fmax -bw 1e9 -theta 20  # highest input frequency

@@ -170,10 +170,112 @@ gm/ID still falls with VGS at each grid step above VGS 0.3 V (checked on
 the data files with awk), but an inverse lookup from gm/ID to VGS is poorly
 conditioned in that range. Not investigated further.
 
-## Benchmark
+## Lookup
 
-**To be filled in by the lead, from a run on a quiet machine.** Nothing
-below is measured yet.
+`::sucsize::lookup::lookup DEV QTY -corner C -temp T -w W -L L -vgs V -vds V
+-vsb V ?-nf N?` (command line `sucsize lookup DEV QTY ...`) interpolates any
+stored quantity or a derived one (gmid = gm/id, gmgds = gm/gds, idw = id/W,
+cggw = cgg_total/W, ft = gm / (2 pi cgg_total)) over W, L, VSB, VDS and VGS,
+multilinear on the 32 grid points around the request. gm, gds and |id| are
+interpolated in their logarithms, with weights in log W and log L (power
+law) where all 32 values are above zero, linearly otherwise (id and gm are
+exactly 0 at VDS = 0). Terminal voltages are given as the device shows them
+in a simulation: a PMOS has its three voltages negated, then a device at
+VDS < 0 has drain and source swapped (VGS' = VGS - VDS, VSB' = VSB + VDS,
+VDS' = -VDS), so the switch of the design review's R1 case at VDS =
+-1e-9 V is on the grid. A request off the grid beyond a rounding allowance
+(1 uV on a voltage, 1e-9 relative on W and L) is an error naming the axis
+and its range; an unknown device, quantity, corner or kit is an error
+naming what is known. Temperatures between -40, 27 and 125 C are
+interpolated linearly (in logarithms for id, gm and gds); the corner never
+is. `-gmid G` (no -vgs) looks up at the VGS where gm/ID = G on the branch
+from peak gm/ID upward; `lookup_vgs DEV -gmid G` and `-idw J` return that
+VGS; `lookup_worst DEV QTY -corners L -pick min|max` returns the corner and
+value.
+
+One set is loaded at a time. `bin/sucsize lookup --memory nfet_01v8 tt 27`
+at 2bb21be: **14,196 kB** resident for one loaded set (VmRSS 6,580 kB
+before, 20,776 kB after; the file is 14,390,791 bytes). A forward lookup
+took about 0.6 ms and a gm/ID inverse about 10 ms on this machine (the
+lookup branch's own timing at 7a322f2).
+
+Second simulation (lookup midpoint tests, an ngspice .op of the kit device
+at a point off the grid in every axis: W 1.5 um, L 0.6 um, |VGS| 0.8125 V,
+|VDS| 0.65 V, |VSB| 0.3 V, tt, 27 C; limit 15 %, the tool check's):
+
+| device | id | gm | gds | vth | cgg_total |
+|---|---|---|---|---|---|
+| nfet_01v8 | -4.19 % | -3.61 % | +3.63 % | +0.32 % | -0.18 % |
+| pfet_01v8 | +10.40 % | +10.51 % | +6.34 % | -0.99 % | +0.95 % |
+
+Listed miss (tests/misses): pfet_01v8 gds with only L off the grid (L
+0.6 um, W 1 um, VGS -0.8 V, VDS -0.6 V, VSB -0.2 V, weak inversion) is
+27.6 % above ngspice's; the L cell from 0.5 to 0.75 um is too coarse for
+gds there (39 % with weights linear in L). A finer L axis would close it;
+until then a PMOS sized at an L between table points in weak inversion
+gets its gds from the nearer table L with that error in mind.
+
+## Passive tables (design review R8)
+
+`sucsize characterise -passives` (`make passives`, three ngspice
+processes) writes build/tables/passive/{res_high_po,cap_mim_m3_1}_{low,nom,high}.tsv.
+Each deck loads the passive corner with the MOS corner that the
+specification pairs with it (high with ss, nom with tt, low with ff): the
+resistor's body width takes the poly-width parameter from the FET corner,
+which moves R by 3.4 % at W 0.35 um between tt and ss (0.4 % at 2.85 um).
+res_high_po, at the kit's widths 0.35, 0.69, 1.41, 2.85 and 5.73 um and at
+-40, 27 and 125 C: R = head + per_um x L, from an .op at L 0.5 and 50 um,
+with the straight line checked at 4.6 and 20 um (residual below 1e-6 %),
+and the capacitance to the body from an AC run. cap_mim_m3_1: area, edge
+and offset terms from an AC run at several sizes (the model has no
+temperature term; the three temperatures give the same figures).
+`::sucsize::passive::r_high_po W L -corner ss_hot` (or `-res high -temp
+125`) and `c_mim W L -corner ...` read them; `-corner` takes the
+specification's corner names from its limits file.
+
+Second simulation and hand calculation (passive tests second-R, second-C,
+hand-R, at ss_hot: ss models, res high, cap high, 125 C):
+
+| figure | condition | table | direct ngspice | error |
+|---|---|---|---|---|
+| R of res_high_po | W 2.85 um, L 4.6 um (the quantizer's buffer load) | 793.590 ohm | 793.588 ohm (.op) | +0.0003 % |
+| C of cap_mim_m3_1 | 10 x 10 um | 234.0609 fF | 234.0612 fF (AC, 10 MHz) | -0.0002 % |
+
+The hand calculation of the same R from the model formula and the kit's
+parameter values gives 793.590 ohm.
+
+## Mismatch coefficients
+
+`sucsize characterise -mismatch` (`make mismatch`) writes
+build/tables/mismatch.tsv: for each device and each of three sizes (1/0.5,
+2/1, 5/2 um, nf = 1), one ngspice process with 100 pairs, the kit's
+per-instance mismatch draws on (fixed seed per deck), one .op at |VGS|
+1.5 V, |VDS| 1.2 V; dVT from the two devices' vth, dbeta/beta = dId/Id +
+(gm/Id) dVT, sigma over the 100 pairs, and A_VT, A_beta fitted through the
+three sizes (sigma of a pair's difference = A / sqrt(W L)). Twelve
+processes, 26 core-s (the passive branch's run at a0665fb).
+
+From `make tables` at 3724690 (seed 1), against the hand calculation from
+the model's formula (the threshold draw's coefficient times its geometry
+factors, times sqrt 2 for a pair, over sqrt(W L)):
+
+| device | A_VT fit (mV um) | A_VT hand (mV um) | difference | A_beta (% um) |
+|---|---|---|---|---|
+| nfet_01v8 | 5.08 | 5.64 | -10.0 % | 0.15 |
+| nfet_01v8_lvt | 7.37 | 7.72 | -4.5 % | 0.26 |
+| pfet_01v8 | 8.08 | 8.28 | -2.4 % | 0.10 |
+| pfet_01v8_lvt | 14.61 | 15.40 | -5.2 % | 0.42 |
+
+The differences are the spread of 100 pairs (a run at seed 101 gave +0.6,
+-4.3, -10.7 and +2.6 %). The kit's continuous models draw mismatch in the
+threshold only, so A_beta is what the threshold draw does to the current
+beyond gm/ID x dVT (its correlation with dVT is 0.998 to 1.000 in
+magnitude), not a beta draw of its own. The kit scales nfet_01v8's draw
+with the size (1.51 times at 1/0.5 um against 1.04 at 5/2 um), so one A_VT
+under-states a small nfet_01v8 by about 22 %; sizing reads the per-size
+sigmas of the file.
+
+## Benchmark
 
     make bench-tables
 
@@ -183,20 +285,27 @@ its per-set rows in build/bench-tables.tsv, and fails when any set fails.
 `BENCH_TABLES_OPTS` passes options on (`-jobs N`, a subset with
 `-devices`, `-corners`, `-temps`).
 
+Run: `make bench-tables` at 2bb21be, on this project's development machine
+(8 cores, Intel Xeon at 2.00 GHz, load average 1.3 at the start, nothing
+else running).
+
 | figure | value |
 |---|---|
-| commit | _(to fill)_ |
-| machine, cores, processes at once (-jobs) | _(to fill)_ |
-| sets, processes | _(to fill)_ |
-| points (a set, in all) | _(to fill)_ |
-| core-seconds (sum over sets) | _(to fill)_ |
-| wall seconds | _(to fill)_ |
-| slowest set, wall seconds | _(to fill)_ |
-| floor (slowest set x sets / processes at once) and wall / floor | _(to fill)_ |
+| processes at once (-jobs, default nproc) | 8 |
+| sets, processes | 60, 60 |
+| points | 359,744 a set, 21,584,640 in all (10 quantities each) |
+| core-seconds (sum over sets) | 622.4 (10.4 a set) |
+| wall seconds | 81.6 |
+| slowest set, wall seconds | 12.2 |
+| floor (slowest set x sets / processes at once) | 91.6 s |
+| wall / floor | 0.89 |
 
-The target itself was run here on one set only (tests/bench_tables.test
-runs it on a three-point grid): `make bench-tables
-BENCH_TABLES_OPTS='-devices nfet_01v8 -corners tt -temps 27 -jobs 1'` at
-commit f3fb028 of branch plots printed 1 set, 359,744 points, 9.5
-core-seconds, 9.5 s wall, wall / floor 1.00, with other workers' jobs on
-the machine (load average about 3 on 8 cores).
+The ratio is below 1 because the floor as defined takes the slowest set
+for every set: the mean set took 10.4 core-s, 15 % less than the slowest.
+Against the mean (622.4 core-s / 8 = 77.8 s) the wall time is 1.05 times
+the least it could be. A set costs about 9 core-s of ngspice and 2 of
+conversion in Tcl. The ngspice part, measured on one set (nfet_01v8, tt,
+27 C, at 547ef39) with its deck cut down: 9 s whole, 7.5 s without the
+raw-file writes, 4.4 s without the saved device parameters as well, so
+the sweep itself is about half. The two-core CI run (the budget document)
+gives the stage's time on two cores.
