@@ -401,23 +401,13 @@ proc ::sucsize::mismatch::load {{file {}}} {
     variable columns
     if {$file eq ""} { set file [default_file] }
     if {[catch {open $file} fh]} { Fail table "mismatch table $file cannot be read (made by sucsize characterise -mismatch)" }
-    set lines [split [::read $fh] \n]
+    set text [::read $fh]
     close $fh
-    if {[lindex $lines end] eq ""} { set lines [lrange $lines 0 end-1] }
-    if {![llength $lines]} { Fail table "mismatch table $file is empty" }
-    if {[lindex $lines 0] ne "# sucsize mismatch table 1"} {
-        Fail table "mismatch table $file: first line \"[string range [lindex $lines 0] 0 40]\" is not \"# sucsize mismatch table 1\""
+    if {[catch {::sucsize::table::text_header $text "# sucsize mismatch table 1" "mismatch table $file"} got]} {
+        Fail table $got
     }
-    set header {}
-    set k 1
-    for {} {$k < [llength $lines]} {incr k} {
-        set line [lindex $lines $k]
-        if {[string index $line 0] ne "#"} break
-        if {![regexp {^# ([a-zA-Z_]+): (.*)$} $line -> key value]} {
-            Fail table "mismatch table $file: unparsed header line \"[string range $line 0 60]\""
-        }
-        dict set header $key $value
-    }
+    lassign $got header lines
+    set k 0
     foreach key {generator kit corner temp_C pairs seed} {
         if {![dict exists $header $key]} { Fail table "mismatch table $file: header has no \"$key\" line" }
     }

@@ -537,23 +537,13 @@ proc ::sucsize::passive::load {dir device label} {
         return [lindex [dict get $cache $file] 1]
     }
     set fh [open $file]
-    set lines [split [read $fh] \n]
+    set text [read $fh]
     close $fh
-    if {[lindex $lines end] eq ""} { set lines [lrange $lines 0 end-1] }
-    if {![llength $lines]} { Fail table "passive table $file is empty" }
-    if {[lindex $lines 0] ne "# sucsize passive table 1"} {
-        Fail table "passive table $file: first line \"[string range [lindex $lines 0] 0 40]\" is not \"# sucsize passive table 1\""
+    if {[catch {::sucsize::table::text_header $text "# sucsize passive table 1" "passive table $file"} got]} {
+        Fail table $got
     }
-    set header {}
-    set k 1
-    for {} {$k < [llength $lines]} {incr k} {
-        set line [lindex $lines $k]
-        if {[string index $line 0] ne "#"} break
-        if {![regexp {^# ([a-zA-Z_]+): (.*)$} $line -> key value]} {
-            Fail table "passive table $file: unparsed header line \"[string range $line 0 60]\""
-        }
-        dict set header $key $value
-    }
+    lassign $got header lines
+    set k 0
     set cols [expr {$device eq "res_high_po" ? $res_columns : $cap_columns}]
     set required {generator kit device corner process sw_polycd_m temperatures_C}
     lappend required {*}[expr {$device eq "res_high_po" ? {widths_um length_range_um} : {side_range_um}}]

@@ -129,3 +129,31 @@ proc ::sucsize::table::value {table q idx} {
     binary scan [dict get $table data] @[expr {4 * [offset $table $q $idx]}]r v
     return $v
 }
+
+# Text tables (passive tables, mismatch coefficients): a first line MAGIC,
+# "# key: value" header lines, then a tab-separated column line and rows.
+# TEXT is the file's content; WHAT names the file in errors ("passive
+# table FILE"). Returns {HEADER LINES}: the header dict and the lines from
+# the column line on. Refuses an empty file, another first line and a
+# header line that does not parse.
+proc ::sucsize::table::text_header {text magic what} {
+    set lines [split $text \n]
+    if {[lindex $lines end] eq ""} { set lines [lrange $lines 0 end-1] }
+    if {![llength $lines]} { return -code error -errorcode {SUCSIZE TABLE} "$what is empty" }
+    if {[lindex $lines 0] ne $magic} {
+        return -code error -errorcode {SUCSIZE TABLE} \
+            "$what: first line \"[string range [lindex $lines 0] 0 40]\" is not \"$magic\""
+    }
+    set header {}
+    set k 1
+    for {} {$k < [llength $lines]} {incr k} {
+        set line [lindex $lines $k]
+        if {[string index $line 0] ne "#"} break
+        if {![regexp {^# ([a-zA-Z_]+): (.*)$} $line -> key value]} {
+            return -code error -errorcode {SUCSIZE TABLE} \
+                "$what: unparsed header line \"[string range $line 0 60]\""
+        }
+        dict set header $key $value
+    }
+    list $header [lrange $lines $k end]
+}
