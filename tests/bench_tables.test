@@ -9,7 +9,9 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
+# The kit's place comes from PDK_ROOT, as in the Makefile; unset, the file
+# stops here and counts as a failure.
+if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set: it names the folder that holds sky130A" }
 set work [file join $root build test bench_tables_[pid]]
 file delete -force $work
 file mkdir $work

@@ -17,7 +17,9 @@ configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require sucsize 0.1
-if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
+# The kit's place comes from PDK_ROOT, as in the Makefile; unset, the file
+# stops here and counts as a failure.
+if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set: it names the folder that holds sky130A" }
 
 set work [file join $root build test cgg_[pid]]
 file delete -force $work

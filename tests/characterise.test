@@ -9,7 +9,9 @@ configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require sucsize 0.1
-if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
+# The kit's place comes from PDK_ROOT, as in the Makefile; unset, the file
+# stops here and counts as a failure.
+if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set: it names the folder that holds sky130A" }
 if {![info exists ::env(TMPDIR)]} { set ::env(TMPDIR) /tmp }
 
 set scratch [file join $::env(TMPDIR) sucsize-characterise.[pid]]
@@ -155,8 +157,9 @@ test set-4 {the header names kit, device, corner, temperature, grid and generato
 proc broken_kit {dir} {
     set models [file join $dir sky130A libs.tech combined continuous]
     file mkdir $models
-    foreach f [glob -directory /opt/pdk/sky130A/libs.tech/combined/continuous -tails *.spice] {
-        file copy -force [file join /opt/pdk/sky130A/libs.tech/combined/continuous $f] $models
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
+    foreach f [glob -directory $kit -tails *.spice] {
+        file copy -force [file join $kit $f] $models
     }
     set fh [open [file join $models models_fet.spice] w]
     puts $fh "* deliberately broken copy for a test\n.model nshort_model.0 nmos level = 54 version = 4.5 +++"

@@ -136,7 +136,7 @@ test grid-3 {synthetic: a grid point in an unusual layout gives the stored value
 
 # ---- midpoints
 
-# By hand from the function (W 1.5, L 0.75, VSB 0.2, VDS 0.15, VGS 0.25 V):
+# Hand calculation from the function (W 1.5, L 0.75, VSB 0.2, VDS 0.15, VGS 0.25 V):
 #   id  = 1e-6 x 1.5 / 0.75 x exp(2.5 - 0.4 + 0.45) = 2e-6 x exp(2.55) = 2.5614208e-5 A
 #   gm  = 1e-5 x 1.5 / sqrt(0.75) x exp(2 - 0.2 + 0.15)                = 1.2174044e-4 S
 #   gds = 1e-7 x 1.5^0.8 / 0.75^2 x exp(1.25 + 0.2 - 0.6)             = 5.753085e-7 S
@@ -156,7 +156,7 @@ test mid-1 {synthetic: midpoint in every axis against the hand calculation} -bod
 # 1/2, so id = 1/2 x (mean of the 16 corners at VDS = 0.1 V) + 1/2 x 0:
 #   mean over W {1 2}, L {0.5 1}, VSB {0 0.4}, VGS {0.2 0.3} of
 #   1e-6 W / L exp(10 VGS - 2 VSB + 0.3)  -> id = 1.511747e-5 A
-test mid-2 {synthetic: cell at VDS = 0 blended linearly, by hand} -body {
+test mid-2 {synthetic: cell at VDS = 0 blended linearly, against the calculation above} -body {
     near [lookup nfet_01v8 id {*}$Y -w 1.5 -L 0.75 -vsb 0.2 -vds 0.05 -vgs 0.25] 1.511747e-5 1e-6
 } -result 1
 
@@ -174,7 +174,7 @@ test mid-3 {synthetic: off-centre point, against the function} -body {
 # VDS 0.45 (0.3..0.6), VGS 0.8125 (0.8..0.825) at their cells' centres, so
 # each neighbour weighs 1/8: gm is the geometric mean of the eight stored
 # values, cgg_total their arithmetic mean.
-test mid-4 {slice: midpoint from its eight stored neighbours, by hand} -body {
+test mid-4 {slice: midpoint against the mean of its eight stored neighbours, computed in the test} -body {
     set lg 0.0
     set c 0.0
     foreach vsb {0 0.2} { foreach vds {0.3 0.6} { foreach vgs {0.8 0.825} {
@@ -191,7 +191,7 @@ test mid-4 {slice: midpoint from its eight stored neighbours, by hand} -body {
 # logarithms) the W and L weights are in log W and log L:
 #   W: ln(1.5/1) / ln(2/1)        = 0.5849625 on W = 2
 #   L: ln(0.425/0.35) / ln(0.5/0.35) = 0.5443500 on L = 0.5
-test mid-5 {slice: midpoint from its 32 stored neighbours, by hand} -body {
+test mid-5 {slice: midpoint against the weighted mean of its 32 stored neighbours, computed in the test} -body {
     set gw 0.5849625
     set gl 0.5443500
     set lg 0.0
@@ -211,20 +211,20 @@ test mid-5 {slice: midpoint from its 32 stored neighbours, by hand} -body {
 
 # Slice, cell VDS 0..10 mV: id is 0 at VDS = 0, so id is blended linearly;
 # at VDS = 5 mV with the rest on the grid, id = 1/2 x id(VDS = 10 mV).
-test mid-6 {slice: id in the first VDS cell is linear, by hand} -body {
+test mid-6 {slice: id in the first VDS cell is half the stored value at 10 mV} -body {
     set want [expr {[stored id 1 0.5 0 0.01 0.6] / 2}]
     near [lookup nfet_01v8 id {*}$S -w 1 -L 0.5 -vsb 0 -vds 0.005 -vgs 0.6] $want 1e-9
 } -result 1
 
 # ---- temperature
 
-# By hand, at the midpoint of mid-1: the tables at 27 and 125 C differ by
+# Hand calculation at the midpoint of mid-1: the tables at 27 and 125 C differ by
 # exp(0.5) in id and by -0.1 V in vth; linear in temperature (in logarithms
 # for id) at 76 C, half way:
 #   id  = 2.5614208e-5 x exp(0.25) = 3.2889294e-5 A;  vth = 0.513425 - 0.05 = 0.463425 V
 # and at -6.5 C, half way from -40 to 27 C:
 #   id  = 2.5614208e-5 x exp(0.5 x -33.5 / 98) = 2.1589969e-5 A; vth = 0.5476087 V
-test temp-1 {temperature half way between table temperatures, by hand} -body {
+test temp-1 {temperature half way between table temperatures, against the calculation above} -body {
     set at {-tables $syn -corner tt -w 1.5 -L 0.75 -vsb 0.2 -vds 0.15 -vgs 0.25}
     set at [subst $at]
     list [near [lookup nfet_01v8 id {*}$at -temp 76] 3.2889294e-5] \
