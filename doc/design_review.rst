@@ -154,10 +154,10 @@ only.
      - a core-second budget per stage (the plan, section 8); mismatch
        pairs in one deck; CI prints each stage's core-seconds
      - .ci/run's stage table
-     - today's sign-off fits: 13.2 minutes on two cores (the budget
-       document, two-core CI run); the planned noise and loop benches do
-       not fit at today's cost per cycle, so the budget stays open on c
-       (B2)
+     - today's CI fits: 23.8 minutes on two cores with the tables (the
+       budget document, two-core CI run with the tables; 13.2 minutes
+       before them); the planned noise and loop benches do not fit at
+       today's cost per cycle, so the budget stays open on c (B2)
    * - S1 decision time never measured after an opposite decision
      - latch or preamp memory hidden: the trip search and the +-1 mV runs
        held the input constant
@@ -245,8 +245,9 @@ only.
        run / 2, labelled as a bound; only a measured run pinned to two
        cores removes ``sucsize:ci_time``
      - .ci/run prints the two-core bound (.ci/times, tests/ci_times.test);
-       the budget document records a run of .ci/run pinned to two cores:
-       791 s measured, 797 s bound
+       the budget document records runs of .ci/run pinned to two cores:
+       791 s measured, 797 s bound (b363c86); with the tables stage,
+       1,426 s measured, 1,436 s bound (b2d224b)
      - fixed
    * - P1 the cycle bench alone overran the CI budget
      - the first cut's cycle bench cost 48 to 64 core-s a run alone: 12

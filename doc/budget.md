@@ -127,7 +127,8 @@ fingers and the supply mesh down before `parasitics = "rc"` is set.
 ## Stages (the plan's section 8)
 
 The plan's stage table with what was measured. Measured column: the
-two-core CI run below (b363c86). For the benches, "run wall-s" is the sum
+two-core CI run at b363c86 (section below) for the sign-off rows, and the
+two-core run at b2d224b for the tables and tests rows. For the benches, "run wall-s" is the sum
 of the wall seconds of each bench's runs as `.ci/times` reads them from the
 run folders; with two runs on two cores and one thread a run, a run's wall
 seconds are close to its core-seconds. Budget column: the plan's formula,
@@ -136,7 +137,8 @@ above) where it has a c term.
 
 | stage | runs | fixed part (core-s) | cycles a run | measured | budget (plan) | budget at c = 0.87 |
 |---|---|---|---|---|---|---|
-| tests (`make test`) | 3 files, 56 cases | - | - | 56 core-s | 900, with the tables, passives, mismatch and tool check (not built yet) | 900 |
+| tables (`make tables`: 60 MOS sets, passives, mismatch) | 60 + 3 + 12 ngspice processes | - | - | 653 core-s, 331 s wall (two-core run at b2d224b) | 900 with the tests, tool check (not built yet) | 900 |
+| tests (`make test`) | 15 files, 336 cases | - | - | 107 core-s, 94 s wall (same run) | in the 900 above | |
 | layout (`make layout`) | 1 | - | - | 2 core-s | 100, with DRC, LVS and extraction | 100 |
 | DRC, LVS, extraction (inside the sign-off) | 1 each | - | - | 17 s wall (11 + 3 + 3, signoff's report) | in the 100 above | |
 | cycle bench | 127 (7 corners, 3 x 40 samples) | 1.0 | 17 | 1,398 run wall-s, 11.0 a run (8.4 to 23.9) | 508 + 2,032 c | 2,276 |
@@ -147,7 +149,8 @@ above) where it has a c term.
 | sign-off stage, whole | | | | 1,455 core-s, 731 s wall | | |
 | total | | | | 1,513 core-s (stage sum) | 2,114 + 13,650 c | 13,989 |
 
-Today's sign-off fits easily: 13.2 minutes on two cores. The plan's total
+Today's CI fits: 23.8 minutes on two cores with the tables (run at
+b2d224b below), 13.2 minutes before them. The plan's total
 does not: with the noise and loop benches at today's c it comes to about
 14,000 core-s, twice the 7,200 that 60 minutes on two cores allow, and with
 wire resistance (c = 15.1) to about 200,000. The plan meets 6,350 core-s at
@@ -198,3 +201,35 @@ The two-core bound that `.ci/run` printed, serial 58 + sign-off 1,455 / 2 +
 longest run 23.9 / 2 = 797 s (13.3 minutes), and the measured 791 s agree
 within 1 %. 791 s is 13.2 minutes of the 60 that CI may take on two cores;
 the pending row `sucsize:ci_time` is removed on this run.
+
+## Two-core CI run with the tables (issue 3)
+
+`.ci/run` on a fresh clone of b2d224b with a copy of shared/ beside it,
+`CI=true`, an empty HOME, `taskset -c 0,1`, on the same machine, with at
+most short test runs of this issue on the other six cores. Exit 0, 336
+passed, 0 failed, one listed miss (the lookup's pfet_01v8 gds between
+table lengths, the tables document), SIGNOFF OPEN with exactly the three
+pending spec rows.
+
+| stage | core-s | wall-s |
+|---|---|---|
+| tables | 653 | 331 |
+| test | 107 | 94 |
+| layout | 2 | 2 |
+| signoff | 1,978 | 996 |
+| whole `.ci/run` (`/usr/bin/time`) | 2,741 | 1,426 |
+
+1,426 s is 23.8 minutes of the 60. The bound that `.ci/run` printed, serial
+109 + (tables 653 + sign-off 1,978) / 2 + longest run 23.3 / 2 = 1,436 s,
+is within 1 % of it. The tables stage is 60 sets of about 10.4 core-s each
+(the characteriser printed 623.7 core-s for them, 2 at once, 316.5 s wall)
+plus the passive and mismatch decks and the make rules.
+
+The sign-off stage cost 1,978 core-s here against 1,455 at b363c86, with
+the same benches, layout and netlists: the 127 cycle runs summed 1,919 run
+wall-s against 1,398 (+37 %), the 47 track runs 55 against 48. Nothing in
+the sign-off's inputs changed between the two runs; the machine ran them
+at different times of the day, and this document's opening paragraph
+records a 15 % spread of the same command between times of one day. The
+cause of the larger spread here was not found. c was not measured again:
+this issue changes no design or bench.

@@ -253,7 +253,10 @@ per-instance mismatch draws on (fixed seed per deck), one .op at |VGS|
 1.5 V, |VDS| 1.2 V; dVT from the two devices' vth, dbeta/beta = dId/Id +
 (gm/Id) dVT, sigma over the 100 pairs, and A_VT, A_beta fitted through the
 three sizes (sigma of a pair's difference = A / sqrt(W L)). Twelve
-processes, 26 core-s (the passive branch's run at a0665fb).
+processes, 26 core-s (the passive branch's run at a0665fb). One process a
+device and size rather than one a device, because ngspice's subcircuit
+expansion grows faster than the instance count: 600 instances in one deck
+took 13.7 s to expand, 200 about 2.4 s (same run).
 
 From `make tables` at 3724690 (seed 1), against the hand calculation from
 the model's formula (the threshold draw's coefficient times its geometry
@@ -308,4 +311,5 @@ conversion in Tcl. The ngspice part, measured on one set (nfet_01v8, tt,
 27 C, at 547ef39) with its deck cut down: 9 s whole, 7.5 s without the
 raw-file writes, 4.4 s without the saved device parameters as well, so
 the sweep itself is about half. The two-core CI run (the budget document)
-gives the stage's time on two cores.
+gives the stage's time on two cores: 623.7 core-s and 316.5 s wall for
+the 60 sets, 2 at once (fresh clone of b2d224b, `taskset -c 0,1`).
