@@ -222,7 +222,7 @@ proc make_raw {file names values} {
     puts -nonewline $fh "Binary:\n[binary format q* $values]"
     close $fh
 }
-# Three nfet_01v8 pairs, by hand: dVT = 1, -2, 4 mV (sigma 3 mV);
+# Three nfet_01v8 pairs, with the hand calculation: dVT = 1, -2, 4 mV (sigma 3 mV);
 # id = 100 uA (1 +- r/2) with r = -10 dVT + e, e = +0.5, 0, -0.5 %;
 # gm = 1 mS, so gm/id = 10 /V and dbeta/beta = r + 10 dVT = e
 # (sigma 0.5 %; the sign the other way round would give sigma 7.3 %);

@@ -99,7 +99,7 @@ proc fake_gnuplot {name body} {
 
 tiny_tables [file join $work tiny] nfet_01v8
 
-# ---- ratios of one point, by hand
+# ---- ratios of one point, against a hand calculation
 # id 1 uA, gm 20 uS, gds 0.1 uS, cgg_total 2 fF, W 1 um:
 #   ID/W 1e-6 A/um, gm/ID 20 /V, gm/gds 200, fT = 20e-6 / (2 pi 2e-15) = 1.59155e9 Hz.
 test ratios-1 {one point against the hand calculation} -body {
@@ -144,10 +144,10 @@ test tiny-1 {counts: 40 grid points, 11 left out (10 with id 0, 1 with gm 0)} -b
     lassign [plot_cli -tables [file join $work tiny] -out [file join $work out_tiny] -devices nfet_01v8] code out
     list $code [lindex [split $out \n] 0] [llength [glob -nocomplain -directory [file join $work out_tiny] *.png]]
 } -result {0 {nfet_01v8: 40 grid points (5 corners x 2 L x VGS), 29 plotted, 11 left out (10 with id <= 0, 1 with gm <= 0)} 3}
-# ss (k = 1), L 0.35 um, VGS 0.5 V, by hand:
+# ss (k = 1), L 0.35 um, VGS 0.5 V, hand calculation:
 #   id = 1.1 x 1e-6 x 0.25 / 0.35 = 7.85714e-7 A; gm = 1.1 x 2e-6 x 0.5 / 0.35 = 3.14286e-6 S
 #   gm/ID = 4.0 /V; gm/gds = 3.14286e-6 / 1.5e-8 = 209.524; fT = 3.14286e-6 / (2 pi 1.5e-15) = 3.33467e8 Hz
-test tiny-2 {data file of ss, L 0.35 um: VGS 0 left out; first row by hand} -body {
+test tiny-2 {data file of ss, L 0.35 um: VGS 0 left out; first row against the calculation above} -body {
     set rows [data_rows [file join $work out_tiny nfet_01v8_ss_L0.35.dat]]
     lassign [lindex $rows 0] vgs id gm gds cgg idw gmid gmgds ft ftghz
     list [llength $rows] $vgs [near $id 7.85714e-7] [near $gmid 4.0] [near $gmgds 209.524] \
@@ -216,7 +216,7 @@ test gnuplot-5 {a gnuplot that writes something other than a PNG fails} -body {
 
 # ---- the tables of build/tables
 # nfet_01v8, tt, 27 C, W 1 um, L 0.35 um, VDS 0.9 V, VSB 0; stored values
-# (tables of commit 547ef39, 32-bit floats) and the ratios by hand:
+# (tables of commit 547ef39, 32-bit floats) and the ratios worked out from them:
 #   VGS 0.3 V: id 2.333328e-10 A, gm 6.186186e-9 S, gds 8.583805e-11 S, cgg_total 1.368096e-15 F
 #     gm/ID = 6.186186e-9 / 2.333328e-10 = 26.5123 /V; gm/gds = 72.0681
 #     fT = 6.186186e-9 / (2 pi x 1.368096e-15 = 8.59600e-15) = 7.19659e5 Hz
