@@ -310,10 +310,7 @@ proc ::sucsize::mismatch::main {argv} {
         set d [dict get $p device]
         set run [dict get $p dir]
         if {[catch {
-            if {[dict get $r exit] ne "0"} { Fail run "ngspice exited [dict get $r exit]" }
-            file copy -force [file join $run job.log] [file join $run run.log]
-            ::sucsize::ngspice::check_log $run
-            set t [::sucsize::ngspice::read_time $run]
+            set t [::sucsize::ngspice::finished $r]
             set s [analyse $d $npairs [dict get $p size] [dict get $p raw]]
         } msg]} {
             lappend failed "$d [join [dict get $p size] /] um: $msg (run folder $run)"
@@ -357,12 +354,6 @@ proc ::sucsize::mismatch::main {argv} {
     return 0
 }
 
-proc ::sucsize::mismatch::commit {} {
-    variable root
-    if {[catch {exec git -C $root rev-parse --short HEAD 2>/dev/null} c]} { return unknown }
-    return $c
-}
-
 # Writes the table (whole, or not at all: beside its place, then renamed).
 proc ::sucsize::mismatch::write {file rows pairs seed kit} {
     variable version
@@ -375,7 +366,7 @@ proc ::sucsize::mismatch::write {file rows pairs seed kit} {
     file mkdir [file dirname $file]
     set fh [open $file.part[pid] w]
     foreach h [list "sucsize mismatch table 1" \
-        "generator: sucsize characterise -mismatch (mismatch.tcl $version, source commit [commit]); do not edit" \
+        "generator: sucsize characterise -mismatch (mismatch.tcl $version, source commit [::sucsize::table::source_commit]); do not edit" \
         "kit: $kit" "models: [::sucsize::ngspice::model_dir $kit]" "corner: $corner" "temp_C: $temp" \
         "bias: |VGS| $vgs V, |VDS| $vds V, source and body at 0 V" \
         "sizes_um: $areas" "pairs: $pairs" "seed: $seed (base; deck K of device D: base + [llength $areas] D + K, D and K from 0 in the orders $::sucsize::mismatch::devices and sizes_um)" \

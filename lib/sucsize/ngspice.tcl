@@ -6,7 +6,7 @@
 package require Tcl 8.6
 
 namespace eval ::sucsize::ngspice {
-    namespace export model_lines run pool read_raw raw_column cores
+    namespace export model_lines run pool read_raw cores
     # The kits this tool knows, and the folder of continuous models in each.
     variable kits {sky130A libs.tech/combined/continuous}
     variable mos_corners {tt ss ff sf fs}
@@ -134,6 +134,18 @@ proc ::sucsize::ngspice::read_time {dir} {
         Fail run "unreadable run.time in $dir: $t"
     }
     return $last
+}
+
+# After the pool has run a deck that `prepare` wrote: an error unless the
+# job exited 0 and its log holds no ngspice error; returns {wall user
+# system} from run.time. The pool writes the job's output to job.log, which
+# is copied to run.log where check_log reads it.
+proc ::sucsize::ngspice::finished {result} {
+    set run [dict get $result dir]
+    if {[dict get $result exit] ne "0"} { Fail run "ngspice exited [dict get $result exit]" }
+    file copy -force [file join $run job.log] [file join $run run.log]
+    check_log $run
+    read_time $run
 }
 
 # Worker pool. JOBS is a list of dicts {dir DIR argv ARGV}: each ARGV runs in
@@ -280,17 +292,4 @@ proc ::sucsize::ngspice::ReadRaw {fh file} {
     }
     if {![llength $plots]} { Fail raw "raw file $file is empty" }
     return $plots
-}
-
-# The values of variable NAME in PLOT (a dict from read_raw), as a list.
-proc ::sucsize::ngspice::raw_column {plot name} {
-    set k [lsearch -exact [dict get $plot vars] $name]
-    if {$k < 0} { Fail raw "no variable \"$name\" in plot [dict get $plot plotname]" }
-    set nvars [llength [dict get $plot vars]]
-    binary scan [dict get $plot data] q* all
-    set out {}
-    for {set p 0} {$p < [dict get $plot npoints]} {incr p} {
-        lappend out [lindex $all [expr {$p * $nvars + $k}]]
-    }
-    return $out
 }

@@ -369,13 +369,6 @@ proc ::sucsize::passive::table_file {dir device label} {
     file join $dir ${device}_$label.tsv
 }
 
-# The source commit, for the table headers; "unknown" outside a checkout.
-proc ::sucsize::passive::commit {} {
-    variable root
-    if {[catch {exec git -C $root rev-parse --short HEAD 2>/dev/null} c]} { return unknown }
-    return $c
-}
-
 # Writes the two tables of LABEL under DIR from FIT (fit_run's dict). Both
 # are written beside their place and renamed in only when both are whole.
 proc ::sucsize::passive::write_tables {dir label process kit fit} {
@@ -391,7 +384,7 @@ proc ::sucsize::passive::write_tables {dir label process kit fit} {
     variable freq_hz
     file mkdir $dir
     set common [list \
-        "generator: sucsize characterise -passives (passive.tcl $version, source commit [commit]); do not edit" \
+        "generator: sucsize characterise -passives (passive.tcl $version, source commit [::sucsize::table::source_commit]); do not edit" \
         "kit: $kit" "models: [::sucsize::ngspice::model_dir $kit]" \
         "corner: $label" "res: $label" "cap: $label" "process: $process" \
         "sw_polycd_m: [polycd $process $kit]" "temperatures_C: $temps"]
@@ -471,10 +464,7 @@ proc ::sucsize::passive::main {argv} {
         set label [dict get $p label]
         set run [dict get $p dir]
         if {[catch {
-            if {[dict get $r exit] ne "0"} { Fail run "ngspice exited [dict get $r exit]" }
-            file copy -force [file join $run job.log] [file join $run run.log]
-            ::sucsize::ngspice::check_log $run
-            set t [::sucsize::ngspice::read_time $run]
+            set t [::sucsize::ngspice::finished $r]
             set fit [fit_run $run]
             set files [write_tables $dir $label [dict get $p process] $kit $fit]
         } msg]} {

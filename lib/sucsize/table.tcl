@@ -10,7 +10,9 @@
 package require Tcl 8.6
 
 namespace eval ::sucsize::table {
-    namespace export write read value offset
+    namespace export write read value offset text_header source_commit
+    # The repository root, for the commit that table headers name.
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable magic "sucsize-table 1"
     variable required {kit device corner temp generator axes layout quantities units encoding values}
 }
@@ -156,4 +158,12 @@ proc ::sucsize::table::text_header {text magic what} {
         dict set header $key $value
     }
     list $header [lrange $lines $k end]
+}
+
+# The commit of the source that writes a table, for its header; "unknown"
+# outside a git checkout.
+proc ::sucsize::table::source_commit {} {
+    variable root
+    if {[catch {exec git -C $root rev-parse --short HEAD 2>/dev/null} c]} { return unknown }
+    return $c
 }
