@@ -91,14 +91,12 @@ proc ::sucsize::passive::spec_corners {{file {}}} {
     if {[dict exists $corner_cache $file] && [lindex [dict get $corner_cache $file] 0] eq $stamp} {
         return [lindex [dict get $corner_cache $file] 1]
     }
-    if {[auto_execok python3] eq ""} { Fail tool "python3 is not on this machine (it reads the TOML limits file)" }
-    set py {import sys, json, tomllib
-with open(sys.argv[1], "rb") as f:
-    json.dump(tomllib.load(f), sys.stdout)}
-    if {[catch {exec python3 -c $py $file 2>@1} text]} {
-        Fail limits "limits file $file is not TOML: [lindex [split [string trim $text] \n] end]"
+    if {[catch {::sucsize::spec::load $file} doc opts]} {
+        if {[lindex [dict get $opts -errorcode] 0] eq "SUCSIZE"} {
+            Fail [lindex [dict get $opts -errorcode] 2] $doc
+        }
+        return -options $opts $doc
     }
-    set doc [::json::json2dict $text]
     if {![dict exists $doc corner] || ![llength [dict get $doc corner]]} {
         Fail limits "limits file $file has no \[\[corner\]\] entries"
     }

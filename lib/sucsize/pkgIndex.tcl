@@ -3,6 +3,12 @@
 package ifneeded sucsize 0.1 [string map [list @dir@ [list $dir]] {
     source [file join @dir@ size trackhold.tcl]
     source [file join @dir@ sizes.tcl]
+    source [file join @dir@ spec.tcl]
+    source [file join @dir@ size device.tcl]
+    source [file join @dir@ size buffer.tcl]
+    source [file join @dir@ size preamp.tcl]
+    source [file join @dir@ size latch.tcl]
+    source [file join @dir@ size quantizer.tcl]
     source [file join @dir@ ngspice.tcl]
     source [file join @dir@ table.tcl]
     source [file join @dir@ characterise.tcl]

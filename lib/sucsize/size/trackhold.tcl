@@ -148,3 +148,55 @@ proc ::sucsize::size::trackhold_thesis_report {} {
          [format %.1f $rmax_gap_pct] % lower than [format %.1f $rmax_ohm] ohm;\
          sucsize uses [format %.1f $rmax_ohm] ohm"] \n
 }
+
+# ---------------------------------------------------------------------------
+# Track-and-hold sized against the buffer (design review R4, R8): the
+# switch, the hold capacitor and the track bandwidth at one specification
+# corner, from the tables and the passive tables.
+#
+# Half circuit in track: the buffer output (R_out = R_load || r_o) drives
+# C_buf, the switch (R_on = 1/gds at VDS = 0) drives the hold node C_hold.
+# The -3 dB frequency is taken from the sum of the two open-circuit time
+# constants, tau = R_out (C_buf + C_hold) + R_on C_hold, a bound that lies
+# below the true two-pole bandwidth. The input pins are the reference of
+# the specification's figure, so the 1 kohm drive is not in it.
+#
+# C_buf: pair drains (junction per um and overlap), half the load's body,
+# the switch's drain junction and half its channel, wiring. C_hold: the
+# MIM, the switch's other half and junction, the dummy switch (both ends
+# on the hold node: overlap and junctions), the preamplifier's gate
+# (cgg_total, and its gate-drain overlap times A_p), wiring.
+proc ::sucsize::size::trackhold_op {name p buf pre_gate} {
+    set c [corner $name]
+    set vdd [dict get $c vdd]
+    dict with p {}
+    set v_hold [dict get $buf v_out]
+    lassign [dict values [dict filter $sw key w l m]] sw_w sw_l sw_m
+    lassign [dict values [dict filter $swd key w l m]] d_w d_l d_m
+    set swo [mos nfet_01v8 $name $sw_w $sw_l $sw_m -vgs [expr {$vdd - $v_hold}] -vds 0 -vsb $v_hold]
+    set r_on [expr {1.0 / [dict get $swo gds]}]
+    # dummy: gate low in track, both ends on the hold node; its VGS is
+    # -v_hold, below the tables' axis, so it is read at VGS 0 (off either
+    # way: what is left is overlap, the same at both)
+    set dmo [mos nfet_01v8 $name $d_w $d_l $d_m -vgs 0 -vds 0 -vsb $v_hold]
+    set c_mim [mim $name [dict get $hold_c w] [dict get $hold_c l]]
+    set pair [dict get $buf pair]
+    lassign [dict values [dict filter $buf_pair key w l m]] pw pl pm
+    set c_buf [expr {$cj_pfet * $pw * $pm + [cov $pair]
+        + [dict get $buf cpar_load] / 2.0
+        + $cj_nfet * $sw_w * $sw_m + [dict get $swo cgg_total] / 2.0 + $wire_buf}]
+    set c_hold [expr {$c_mim + [dict get $swo cgg_total] / 2.0 + $cj_nfet * $sw_w * $sw_m
+        + 2 * [cov $dmo] + 2 * $cj_nfet * $d_w * $d_m + $pre_gate + $wire_hold}]
+    set r_out [dict get $buf r_out]
+    set tau [expr {$r_out * ($c_buf + $c_hold) + $r_on * $c_hold}]
+    set pi [expr {acos(-1)}]
+    dict create r_on $r_on c_mim $c_mim c_buf $c_buf c_hold $c_hold tau $tau \
+        bw [expr {1.0 / (2 * $pi * $tau)}] switch $swo
+}
+
+# kT/C noise of the sampled difference referred to the input (V rms): two
+# hold nodes of C_hold each, through the buffer gain.
+proc ::sucsize::size::ktc_in {name c_hold a_b} {
+    set t [expr {[dict get [corner $name] temp] + 273.15}]
+    expr {sqrt(2 * 1.380649e-23 * $t / $c_hold) / $a_b}
+}

@@ -1,0 +1,64 @@
+# Input buffer (thesis "Undersampling bandpass modulator architectures",
+# section 5.2, Figure 5-7; design review R4, R5): a pfet_01v8_lvt pair with
+# res_high_po loads to vss, fed by a PMOS tail that mirrors the reference
+# current. The hold node sits at I R. Everything here is at one
+# specification corner, from the tables.
+package require Tcl 8.6
+
+namespace eval ::sucsize::size {}
+
+# DC operating point and small-signal figures of the buffer at corner NAME.
+# P holds the sizes: bias, buf_tail, buf_pair ({w l m} each), buf_r ({w l})
+# and the targets vcm_in, i_ref. Returns a dict:
+#   r_load cpar_load   load resistance (ohm) and its body capacitance (F)
+#   vsg_ref            reference diode |VGS| (V)
+#   i_tail v_src v_out tail current (A), pair source and drain voltages (V)
+#   vsd_tail vsd_pair  headroom of the tail and of the pair (V)
+#   pair tail          device operating points (lookup dicts), pair is one side
+#   gm gds r_out a_b   pair gm and gds (S), R || r_o (ohm), gain gm R_out
+# The tail current depends on its VSD, which depends on the pair's VSG at
+# that current: the two are solved together, tail current from the tables
+# at each step (the mirror is not assumed ideal: its VSD sets the current).
+proc ::sucsize::size::buffer_op {name p {r_scale 1.0}} {
+    set c [corner $name]
+    set vdd [dict get $c vdd]
+    set vcm [dict get $p vcm_in]
+    dict with p {}
+    lassign [res $name [dict get $buf_r w] [dict get $buf_r l]] r cpar
+    set r [expr {$r * $r_scale}]
+    set vsg_ref [diode pfet_01v8_lvt $name {*}[dict values [dict filter $bias key w l m]] $i_ref]
+    lassign [dict values [dict filter $buf_pair key w l m]] pw pl pm
+    lassign [dict values [dict filter $buf_tail key w l m]] tw tl tm
+    set i [expr {$i_ref * $tm / double([dict get $bias m])}]
+    set v_src [expr {$vcm + 0.5}]
+    for {set k 0} {$k < 60} {incr k} {
+        set v_out [expr {$i / 2.0 * $r}]
+        # pair VSG at this current: its VSD and body bias depend on v_src
+        for {set n 0} {$n < 4} {incr n} {
+            set vds [expr {-max($v_src - $v_out, 0.011)}]
+            set vsg [expr {-[vgs_for pfet_01v8_lvt $name $pw $pl $pm [expr {$i / 2.0}] \
+                -vds $vds -vsb [expr {$v_src - $vdd}]]}]
+            set v_src [expr {$vcm + $vsg}]
+        }
+        set vsd_tail [expr {$vdd - $v_src}]
+        if {$vsd_tail < 0.011} {
+            error "buffer at $name: the pair's source ($v_src V) leaves the tail no headroom"
+        }
+        set i_new [q pfet_01v8_lvt id $name $tw $tl $tm -vgs [expr {-$vsg_ref}] -vds [expr {-$vsd_tail}] -vsb 0]
+        if {abs($i_new - $i) < 1e-5 * $i} { set i $i_new; break }
+        set i [expr {0.5 * $i + 0.5 * $i_new}]
+    }
+    if {$k >= 60} { error "buffer at $name: tail current did not settle in 60 steps" }
+    set v_out [expr {$i / 2.0 * $r}]
+    set vsd_pair [expr {$v_src - $v_out}]
+    set pair [mos pfet_01v8_lvt $name $pw $pl $pm -vgs [expr {$vcm - $v_src}] \
+        -vds [expr {-$vsd_pair}] -vsb [expr {$v_src - $vdd}]]
+    set tail [mos pfet_01v8_lvt $name $tw $tl $tm -vgs [expr {-$vsg_ref}] -vds [expr {-$vsd_tail}] -vsb 0]
+    set gm [dict get $pair gm]
+    set gds [dict get $pair gds]
+    set r_out [expr {1.0 / (1.0 / $r + $gds)}]
+    dict create r_load $r cpar_load $cpar vsg_ref $vsg_ref i_tail $i v_src $v_src \
+        v_out $v_out vsd_tail $vsd_tail vsd_pair $vsd_pair pair $pair tail $tail \
+        gm $gm gds $gds r_out $r_out a_b [expr {$gm * $r_out}] \
+        gmgds_pair [expr {$gm / $gds}] gmgds_tail [expr {[dict get $tail gm] / [dict get $tail gds]}]
+}

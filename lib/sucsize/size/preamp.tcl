@@ -1,0 +1,51 @@
+# PMOS-input preamplifier (thesis "Undersampling bandpass modulator
+# architectures", section 5.2, Figure 5-9: the hold node sits low, so the
+# comparator's input stage is PMOS). A pfet_01v8_lvt pair with its gates on
+# the hold nodes, a PMOS tail mirrored from the reference, res_high_po
+# loads to vss: the output sits at I R, low, as the latch's PMOS input wants.
+package require Tcl 8.6
+
+namespace eval ::sucsize::size {}
+
+# Operating point at corner NAME with the hold node at V_HOLD. P holds
+# pre_pair, pre_tail, bias ({w l m}), pre_r ({w l}), i_ref, and the latch
+# input's gate capacitance is added by the caller. Returns a dict:
+#   i_tail v_src v_out vsd_pair vsd_tail, pair tail (operating points),
+#   r_load cpar_load, gm gds r_out a_p, gate (what the hold node sees: the
+#   pair's cgg_total plus its gate-drain overlap times A_p, the Miller part)
+proc ::sucsize::size::preamp_op {name p v_hold} {
+    set c [corner $name]
+    set vdd [dict get $c vdd]
+    dict with p {}
+    lassign [res $name [dict get $pre_r w] [dict get $pre_r l]] r cpar
+    set vsg_ref [diode pfet_01v8_lvt $name {*}[dict values [dict filter $bias key w l m]] $i_ref]
+    lassign [dict values [dict filter $pre_pair key w l m]] pw pl pm
+    lassign [dict values [dict filter $pre_tail key w l m]] tw tl tm
+    set i [expr {$i_ref * $tm / double([dict get $bias m])}]
+    set v_src [expr {$v_hold + 0.5}]
+    for {set k 0} {$k < 60} {incr k} {
+        set v_out [expr {$i / 2.0 * $r}]
+        for {set n 0} {$n < 4} {incr n} {
+            set vds [expr {-max($v_src - $v_out, 0.011)}]
+            set vsg [expr {-[vgs_for pfet_01v8_lvt $name $pw $pl $pm [expr {$i / 2.0}] \
+                -vds $vds -vsb [expr {$v_src - $vdd}]]}]
+            set v_src [expr {$v_hold + $vsg}]
+        }
+        set vsd_tail [expr {$vdd - $v_src}]
+        set i_new [q pfet_01v8_lvt id $name $tw $tl $tm -vgs [expr {-$vsg_ref}] -vds [expr {-$vsd_tail}] -vsb 0]
+        if {abs($i_new - $i) < 1e-5 * $i} { set i $i_new; break }
+        set i [expr {0.5 * $i + 0.5 * $i_new}]
+    }
+    if {$k >= 60} { error "preamplifier at $name: tail current did not settle in 60 steps" }
+    set v_out [expr {$i / 2.0 * $r}]
+    set vsd_pair [expr {$v_src - $v_out}]
+    set pair [mos pfet_01v8_lvt $name $pw $pl $pm -vgs [expr {$v_hold - $v_src}] \
+        -vds [expr {-$vsd_pair}] -vsb [expr {$v_src - $vdd}]]
+    set gm [dict get $pair gm]
+    set r_out [expr {1.0 / (1.0 / $r + [dict get $pair gds])}]
+    set a_p [expr {$gm * $r_out}]
+    dict create i_tail $i v_src $v_src v_out $v_out vsd_pair $vsd_pair vsd_tail $vsd_tail \
+        pair $pair r_load $r cpar_load $cpar gm $gm gds [dict get $pair gds] r_out $r_out a_p $a_p \
+        gmgds_pair [expr {$gm / [dict get $pair gds]}] \
+        gate [expr {[dict get $pair cgg_total] + $a_p * [cov $pair]}]
+}

@@ -1,0 +1,389 @@
+# Quantizer sizing: the blocks composed in signal order (design review R4),
+# from the locked specification, the margins and choices of
+# designs/quantizer/targets.tcl and the tables.
+package require Tcl 8.6
+
+namespace eval ::sucsize::size {
+    variable quantizer_corners {tt ss_hot ss_cold ff_hot ff_cold sf fs}
+}
+
+# targets FILE: dict NAME -> value, and the why of each in "why NAME".
+proc ::sucsize::size::read_targets {file} {
+    if {![file readable $file]} { error "targets file $file cannot be read" }
+    set fh [open $file]
+    set text [read $fh]
+    close $fh
+    set i [interp create -safe]
+    set ::sucsize::size::Targets {}
+    try {
+        foreach c [interp eval $i {info commands}] {
+            if {$c ne "rename"} { interp eval $i [list rename $c {}] }
+        }
+        interp eval $i {rename rename {}}
+        interp alias $i target {} ::sucsize::size::Target $file
+        if {[catch {interp eval $i $text} msg opts]} {
+            error "$file: $msg" {} {SUCSIZE TARGETS}
+        }
+    } finally {
+        interp delete $i
+    }
+    return $::sucsize::size::Targets
+}
+
+proc ::sucsize::size::Target {file args} {
+    if {[llength $args] != 4} { error "target takes NAME VALUE UNIT WHY, got: $args" {} {SUCSIZE TARGETS} }
+    lassign $args name value unit why
+    if {![regexp {^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$} $value]} {
+        error "target $name: \"$value\" is not a number" {} {SUCSIZE TARGETS}
+    }
+    if {[dict exists $::sucsize::size::Targets $name]} { error "target $name is given twice" {} {SUCSIZE TARGETS} }
+    dict set ::sucsize::size::Targets $name $value
+    dict set ::sucsize::size::Targets why:$name "$why ($unit)"
+    return
+}
+
+# Offset sigma of a pair of DEV, M fingers of W x L each side (V): the
+# mismatch table's sigma at the size nearest in finger area (log), scaled
+# by sqrt(area / (W L M)); the kit draws each finger alone (mult = m).
+proc ::sucsize::size::sigma_pair {dev w l m} {
+    set t [::sucsize::mismatch::load]
+    set best {}
+    foreach s [dict get $t $dev sizes] {
+        set a [expr {[dict get $s w_um] * [dict get $s l_um]}]
+        set d [expr {abs(log($a / ($w * $l)))}]
+        if {$best eq "" || $d < [lindex $best 0]} { set best [list $d $a [dict get $s sigma_dvt_mV]] }
+    }
+    lassign $best - a s
+    expr {1e-3 * $s * sqrt($a / ($w * $l * $m))}
+}
+
+# Every figure of design P at corner NAME: the blocks' operating points,
+# track bandwidth, gains, hold-node common mode, noise, decision time,
+# static current and the offset sigma referred to the input.
+proc ::sucsize::size::evaluate {name p} {
+    set b [buffer_op $name $p]
+    set pr [preamp_op $name $p [dict get $b v_out]]
+    set th [trackhold_op $name $p $b [dict get $pr gate]]
+    set lo [latch_op $name $p [dict get $pr v_out]]
+    set a_b [dict get $b a_b]
+    set a_p [dict get $pr a_p]
+    set lt [latch_time $name $p $lo [expr {$a_b * $a_p}]]
+    dict with p {}
+    # offset: buffer pair, buffer loads (dR/R x V_out / A_b), preamp pair
+    # and loads through A_b, latch input pair through A_b A_p
+    set s_bp [sigma_pair pfet_01v8_lvt {*}[dict values [dict filter $buf_pair key w l m]]]
+    set s_br [expr {1e-2 * $a_res / sqrt([dict get $buf_r w] * [dict get $buf_r l]) * [dict get $b v_out] / $a_b}]
+    set s_pp [expr {[sigma_pair pfet_01v8_lvt {*}[dict values [dict filter $pre_pair key w l m]]] / $a_b}]
+    set s_pr [expr {1e-2 * $a_res / sqrt([dict get $pre_r w] * [dict get $pre_r l]) * [dict get $pr v_out] / ($a_p * $a_b)}]
+    set s_li [expr {[sigma_pair pfet_01v8_lvt {*}[dict values [dict filter $lat_in key w l m]]] / ($a_b * $a_p)}]
+    set offset [expr {sqrt($s_bp**2 + $s_br**2 + $s_pp**2 + $s_pr**2 + $s_li**2)}]
+    # noise: kT/C of the held difference, and the buffer pair's channel
+    # noise over the track bandwidth (noise bandwidth pi/2 f3dB), both
+    # referred to the input
+    set t [expr {[dict get [corner $name] temp] + 273.15}]
+    set k 1.380649e-23
+    set ktc [ktc_in $name [dict get $th c_hold] $a_b]
+    set vb2 [expr {2 * 4 * $k * $t * ($gamma / [dict get $b gm] + 1.0 / ([dict get $b gm]**2 * [dict get $b r_load]))
+        * acos(-1) / 2 * [dict get $th bw]}]
+    set noise [expr {sqrt($ktc**2 + $vb2)}]
+    set i_static [expr {[dict get $b i_tail] + [dict get $pr i_tail] + $i_ref}]
+    dict create corner $name buffer $b preamp $pr trackhold $th latch $lo latch_time $lt \
+        bw [dict get $th bw] a_b $a_b a_p $a_p v_hold [dict get $b v_out] v_pre [dict get $pr v_out] \
+        t_d [dict get $lt t_d] i_total [expr {$i_static + $i_switching}] \
+        offset $offset offset_parts [list buffer_pair $s_bp buffer_loads $s_br preamp_pair $s_pp \
+            preamp_loads $s_pr latch_pair $s_li] \
+        noise $noise ktc $ktc tau_pre [expr {[dict get $pr r_out] * ([dict get $pr cpar_load] / 2.0
+            + $wire_pre + [dict get $lo in cgg_total] + $cj_pfet * [dict get $pre_pair w] * [dict get $pre_pair m])}]
+}
+
+# The front end (buffer, track-and-hold, preamplifier) alone at corner NAME:
+# what the buffer search needs, without the latch's slower solve.
+proc ::sucsize::size::front {name p} {
+    set b [buffer_op $name $p]
+    set pr [preamp_op $name $p [dict get $b v_out]]
+    set th [trackhold_op $name $p $b [dict get $pr gate]]
+    dict create buffer $b preamp $pr trackhold $th bw [dict get $th bw] v_hold [dict get $b v_out] \
+        i_static [expr {[dict get $b i_tail] + [dict get $pr i_tail] + [dict get $p i_ref]}]
+}
+
+# Design targets from the specification's rows and the margin: a max row
+# is sized to limit (1 - margin), a min row to limit (1 + margin).
+proc ::sucsize::size::row_targets {margin} {
+    set out {}
+    foreach row {decision_time offset_sigma track_bandwidth input_noise supply_current kickback} {
+        lassign [::sucsize::spec::limit $row] sense limit
+        set t [expr {$sense eq "max" ? $limit * (1 - $margin) : $limit * (1 + $margin)}]
+        dict set out $row [dict create sense $sense limit $limit target $t \
+            unit [dict get [::sucsize::spec::row $row] unit]]
+    }
+    return $out
+}
+
+# SI value of a row's target: the specification's units are ns, mV, GHz, mA.
+proc ::sucsize::size::si {rows row} {
+    set scale [dict get {ns 1e-9 mV 1e-3 GHz 1e9 mA 1e-3} [dict get $rows $row unit]]
+    expr {[dict get $rows $row target] * $scale}
+}
+
+proc ::sucsize::size::Unmet {row msg} {
+    return -level 2 -code error -errorcode [list SUCSIZE SIZE $row] "sizing cannot meet $row: $msg"
+}
+
+# size quantizer: the whole chain in signal order. Returns {p figures}
+# where p holds every device size and figures the per-corner evaluation.
+proc ::sucsize::size::quantizer {targets_file} {
+    variable quantizer_corners
+    set T [read_targets $targets_file]
+    set p [dict remove $T {*}[dict keys $T why:*]]
+    set rows [row_targets [dict get $p margin]]
+    set bw_t [si $rows track_bandwidth]
+    set i_t [si $rows supply_current]
+    set off_t [si $rows offset_sigma]
+    set td_t [si $rows decision_time]
+    set noise_t [si $rows input_noise]
+    # the excess-loop-delay bound (thesis section 5.2, equation 5-10) at
+    # the highest IF must not ask for more than the row's target
+    set bw_eq [dict get [trackhold_bound -f [dict get $p f_if_max] -c 1e-12 -theta [dict get $p theta]] bw_hz]
+    set bw_t [expr {max($bw_t, $bw_eq)}]
+    # fixed choices (each named in the sizes file): the reference diode,
+    # the preamplifier tail (100 uA), minimum-size reset and inverters
+    dict set p bias {w 5 l 0.5 m 2}
+    dict set p pre_tail {w 5 l 0.5 m 4}
+    dict set p pre_pair {w 2 l 0.35 m 8}
+    dict set p hold_c {w 2 l 2}
+    dict set p pre_r {w 0.35 l 9.1}
+    dict set p rst {w 1 l 0.35 m 1}
+    dict set p inv1_p {w 2 l 0.35 m 1}
+    dict set p inv1_n {w 1 l 0.35 m 1}
+    # ---- buffer and track-and-hold (R4: first in the signal order)
+    set best {}
+    set tried {}
+    foreach pm {16 20 24 28} {
+        dict set p buf_pair [list w 5 l 0.35 m $pm]
+        dict set p buf_r {w 2.85 l 4.6}
+        dict set p sw {w 2 l 0.35 m 3}
+        dict set p swd {w 1 l 0.35 m 3}
+        # tail: the most fingers whose current at ff_hot, the corner of the
+        # largest current, keeps the supply-current target
+        set tm {}
+        for {set m 80} {$m >= 20} {incr m -2} {
+            dict set p buf_tail [list w 5 l 0.5 m $m]
+            set f [front ff_hot $p]
+            if {[dict get $f i_static] + [dict get $p i_switching] <= $i_t} { set tm $m; break }
+        }
+        if {$tm eq ""} { lappend tried "pair $pm: no tail meets supply_current"; continue }
+        # switch: fingers until R_on C_hold is at most a third of the tau target
+        foreach sm {3 4 5 6 8} {
+            dict set p sw [list w 2 l 0.35 m $sm]
+            dict set p swd [list w 1 l 0.35 m $sm]
+            set th [dict get [front ss_hot $p] trackhold]
+            if {[dict get $th r_on] * [dict get $th c_hold] <= 1.0 / (2 * acos(-1) * $bw_t) / 3} break
+        }
+        # load: the longest body (highest gain) that keeps the bandwidth at
+        # ss_hot and the hold node inside its window at every corner
+        set rl {}
+        for {set l 8.0} {$l >= 2.0} {set l [expr {$l - 0.1}]} {
+            set l [format %.1f $l]
+            dict set p buf_r [list w 2.85 l $l]
+            if {[dict get [front ss_hot $p] bw] < $bw_t} continue
+            set ok 1
+            foreach c $quantizer_corners {
+                set vh [dict get [buffer_op $c $p] v_out]
+                if {$vh > [dict get $p v_hold_max] || $vh < [dict get $p v_hold_min]} { set ok 0; break }
+            }
+            if {$ok} { set rl $l; break }
+        }
+        if {$rl eq ""} { lappend tried "pair $pm, tail $tm, switch $sm: no load meets track_bandwidth and the hold window"; continue }
+        # offset at the row's corners, with the latch as the first cut has it
+        set cand $p
+        dict set cand lat_tail {w 2 l 0.35 m 8}
+        dict set cand lat_in {w 2 l 0.35 m 4}
+        dict set cand lat_p {w 2 l 0.35 m 2}
+        dict set cand lat_n {w 1 l 0.35 m 2}
+        set off 0
+        foreach c {tt ss_hot ff_cold} {
+            set off [expr {max($off, [dict get [evaluate $c $cand] offset])}]
+        }
+        lappend tried [format "pair %d, tail %d, switch %d, load l %s um: offset %.2f mV" $pm $tm $sm $rl [expr {$off * 1e3}]]
+        if {$off <= $off_t && ($best eq "" || $off < [lindex $best 0])} { set best [list $off $cand] }
+    }
+    if {$best eq ""} { Unmet offset_sigma "no buffer meets [format %.2f [expr {$off_t*1e3}]] mV with the bandwidth and current targets: [join $tried {; }]" }
+    set p [lindex $best 1]
+    # ---- preamplifier load: output common mode v_pre at tt
+    set pr [preamp_op tt $p [dict get [buffer_op tt $p] v_out]]
+    set r_want [expr {[dict get $p v_pre] / ([dict get $pr i_tail] / 2.0)}]
+    set lo 1.0
+    set hi 20.0
+    for {set k 0} {$k < 30} {incr k} {
+        set l [expr {($lo + $hi) / 2}]
+        if {[lindex [res tt 0.35 $l] 0] < $r_want} { set lo $l } else { set hi $l }
+    }
+    dict set p pre_r [list w 0.35 l [format %.2f $l]]
+    # ---- latch: the smallest that meets the decision-time target at every
+    # corner (minimum clock load and kickback for the row)
+    set latches {
+        {lat_tail {w 2 l 0.35 m 4} lat_in {w 2 l 0.35 m 4} lat_p {w 2 l 0.35 m 1} lat_n {w 1 l 0.35 m 1}}
+        {lat_tail {w 2 l 0.35 m 6} lat_in {w 2 l 0.35 m 4} lat_p {w 2 l 0.35 m 2} lat_n {w 1 l 0.35 m 1}}
+        {lat_tail {w 2 l 0.35 m 8} lat_in {w 2 l 0.35 m 4} lat_p {w 2 l 0.35 m 2} lat_n {w 1 l 0.35 m 2}}
+        {lat_tail {w 2 l 0.35 m 12} lat_in {w 2 l 0.35 m 6} lat_p {w 2 l 0.35 m 3} lat_n {w 1 l 0.35 m 3}}
+    }
+    set chosen {}
+    foreach lat $latches {
+        set q [dict merge $p $lat]
+        set figs {}
+        set ok 1
+        foreach c $quantizer_corners {
+            set e [evaluate $c $q]
+            dict set figs $c $e
+            if {[dict get $e t_d] > $td_t} { set ok 0; break }
+        }
+        if {$ok} { set chosen $q; break }
+    }
+    if {$chosen eq ""} { Unmet decision_time "no latch of [llength $latches] candidates decides within [format %.2f [expr {$td_t*1e9}]] ns at every corner" }
+    set p $chosen
+    # ---- every row at every corner
+    dict for {c e} $figs {
+        if {[dict get $e bw] < $bw_t} { Unmet track_bandwidth [format "%.3f GHz at %s" [expr {[dict get $e bw]/1e9}] $c] }
+        if {[dict get $e i_total] > $i_t} { Unmet supply_current [format "%.3f mA at %s" [expr {[dict get $e i_total]*1e3}] $c] }
+        if {[dict get $e noise] > $noise_t} { Unmet input_noise [format "%.3f mV at %s" [expr {[dict get $e noise]*1e3}] $c] }
+        if {$c in {tt ss_hot ff_cold} && [dict get $e offset] > $off_t} { Unmet offset_sigma [format "%.2f mV at %s" [expr {[dict get $e offset]*1e3}] $c] }
+        if {[dict get $e tau_pre] > [dict get $p tau_pre_max]} { Unmet decision_time [format "preamplifier time constant %.0f ps at %s" [expr {[dict get $e tau_pre]*1e12}] $c] }
+    }
+    list $p $figs $rows $tried
+}
+
+# The sizes file entries of design P (every device of the quantizer's
+# topology) with the equation and source of each, and the sizing intent
+# at ss_hot and ff_cold (design review R9): what the sizing predicted of
+# each biased device there, whole device.
+proc ::sucsize::size::quantizer_sizes {p figs rows} {
+    set th "thesis Undersampling bandpass modulator architectures, section 5.2"
+    set f [dict get $figs ss_hot]
+    set fc [dict get $figs ff_cold]
+    set bwt [format %.2f [dict get $rows track_bandwidth target]]
+    set it [format %.2f [dict get $rows supply_current target]]
+    set ot [format %.2f [dict get $rows offset_sigma target]]
+    set tdt [format %.2f [dict get $rows decision_time target]]
+    set D {}
+    proc Put {name model sz eq src} {
+        upvar 1 D D
+        dict set D $name [dict create model $model w [dict get $sz w] l [dict get $sz l] \
+            m [expr {[dict exists $sz m] ? [dict get $sz m] : 1}] eq $eq src $src]
+    }
+    Put xm_bias pfet_01v8_lvt [dict get $p bias] "reference diode: 2 fingers of 5/0.5 carry i_ref = 50 uA, 25 uA a finger" "quantizer targets (i_ref); tail fingers mirror it"
+    Put xm_buf_tail pfet_01v8_lvt [dict get $p buf_tail] [format "most fingers with I_static + i_switching <= %s mA at ff_hot (tail current from the tables at its own VSD, buffer pair and tail solved together): %.3f mA" $it [expr {[dict get $figs ff_hot i_total]*1e3}]] "supply_current row less the 20 % margin (architecture section 4.2); design review R4"
+    Put xm_pre_tail pfet_01v8_lvt [dict get $p pre_tail] "4 mirror fingers: 100 uA for the preamplifier" "$th, Figure 5-9"
+    foreach s {a b} {
+        Put xm_buf_$s pfet_01v8_lvt [dict get $p buf_pair] [format "pair fingers of the buffer candidates 16..28 with the lowest offset sigma (%.2f mV at ss_hot, target %s mV) that meets bandwidth and current; A_b = gm (R || r_o) = %.2f at ss_hot" [expr {[dict get $f offset]*1e3}] $ot [dict get $f a_b]] "$th, Figure 5-7; design review R4, R5"
+        Put xr_buf_$s res_high_po [dict get $p buf_r] [format "longest body with f3dB >= %s GHz at ss_hot (tau = R_out (C_buf + C_hold) + R_on C_hold: %.3f GHz) and the hold node between v_hold_min and v_hold_max at every corner (%.3f V at ss_hot, %.3f V at ff_cold)" $bwt [expr {[dict get $f bw]/1e9}] [dict get $f v_hold] [dict get $fc v_hold]] "track_bandwidth row with margin; passive tables at ss_hot and ff_cold (design review R8)"
+        Put xm_sw_$s nfet_01v8 [dict get $p sw] [format "fewest fingers with R_on C_hold <= tau_target / 3 at ss_hot: R_on %.0f ohm, C_hold %.1f fF" [dict get $f trackhold r_on] [expr {[dict get $f trackhold c_hold]*1e15}]] "$th, equation 5-10"
+        Put xm_swd_$s nfet_01v8 [dict get $p swd] "half the switch's finger width, the switch's count: takes back the channel charge the switch leaves on the hold node" "quantizer sizing notes (first cut), section Track-and-hold"
+        Put xc_hold_$s cap_mim_m3_1 [dict get $p hold_c] [format "smallest MIM drawn: kT/C on the whole hold node (%.1f fF) is %.3f mV at the input at ss_hot, within the noise target" [expr {[dict get $f trackhold c_hold]*1e15}] [expr {[dict get $f ktc]*1e3}]] "input_noise row with margin"
+        Put xm_pre_$s pfet_01v8_lvt [dict get $p pre_pair] [format "8 fingers of 2/0.35: A_p = %.2f at ss_hot; its gate (%.1f fF with the Miller part) is in C_hold" [dict get $f a_p] [expr {[dict get $f preamp gate]*1e15}]] "$th, Figure 5-9"
+        Put xr_pre_$s res_high_po [dict get $p pre_r] [format "R = v_pre / (I_pre / 2) at tt: output common mode %.3f V" [dict get $figs tt v_pre]] "quantizer targets (v_pre); passive tables at tt"
+    }
+    Put xm_lat_tail pfet_01v8_lvt [dict get $p lat_tail] [format "smallest latch of the candidate list with t_d = t_0 + tau ln(V_swing / (A_b A_p 1 mV)) <= %s ns at every corner: %.3f ns at ss_hot" $tdt [expr {[dict get $f t_d]*1e9}]] "architecture section 3.3 (latch); decision_time row with margin"
+    foreach s {a b} {
+        Put xm_lat_in$s pfet_01v8_lvt [dict get $p lat_in] [format "latch input pair: its offset referred through A_b A_p (%.2f) is %.2f mV" [expr {[dict get $f a_b]*[dict get $f a_p]}] [expr {[dict get $f offset_parts latch_pair]*1e3}]] "the same latch candidate"
+        Put xm_lat_p$s pfet_01v8_lvt [dict get $p lat_p] [format "cross-coupled PMOS: gm of the balanced latch %.3f mS, C_node %.1f fF, tau %.1f ps at ss_hot" [expr {[dict get $f latch gm]*1e3}] [expr {[dict get $f latch_time c_node]*1e15}] [expr {[dict get $f latch_time tau]*1e12}]] "the same latch candidate"
+        Put xm_lat_n$s nfet_01v8 [dict get $p lat_n] "cross-coupled NMOS: the same latch candidate" "the same latch candidate"
+    }
+    foreach n {xa xb la lb} {
+        Put xm_rst_$n nfet_01v8 [dict get $p rst] "one minimum finger: pulls its node to vss within the 0.1 ns after lat falls" "quantizer sizing notes (first cut), section Latch"
+    }
+    foreach s {a b} {
+        Put xm_o${s}1_p pfet_01v8_lvt [dict get $p inv1_p] "first output inverter, one finger: the latch node's load" "quantizer sizing notes (first cut), section Latch"
+        Put xm_o${s}1_n nfet_01v8 [dict get $p inv1_n] "first output inverter, one finger" "quantizer sizing notes (first cut), section Latch"
+        Put xm_o${s}2_p pfet_01v8_lvt {w 2 l 0.35 m 2} "second output inverter, two fingers: drives the 10 fF output load" "quantizer datasheet (pins: 10 fF load)"
+        Put xm_o${s}2_n nfet_01v8 {w 1 l 0.35 m 2} "second output inverter, two fingers" "quantizer datasheet (pins: 10 fF load)"
+    }
+    set lb [expr {max(1, [dict get $p lat_tail m] / 2)}]
+    Put xm_latb_p pfet_01v8_lvt [list w 2 l 0.35 m $lb] "lat_b inverter: half the latch tail's fingers (the first cut's ratio, 4 for 8)" "quantizer sizing notes (first cut), section Latch"
+    Put xm_latb_n nfet_01v8 [list w 1 l 0.35 m $lb] "lat_b inverter, NMOS half" "the same"
+    foreach {n pm} {trkb 1 trkd 2 trkx 1} {
+        Put xm_${n}_p pfet_01v8_lvt [list w 2 l 0.35 m $pm] "track-phase buffer, as the first cut" "quantizer sizing notes (first cut)"
+        Put xm_${n}_n nfet_01v8 [list w 1 l 0.35 m $pm] "track-phase buffer, as the first cut" "quantizer sizing notes (first cut)"
+    }
+    rename Put {}
+    # intent: track phase at ss_hot and ff_cold
+    set I {}
+    foreach c {ss_hot ff_cold} {
+        set e [dict get $figs $c]
+        set bp [dict get $e buffer pair]
+        lappend I [dict create device xm_buf_a corner $c phase track id [G [dict get $bp id]] gm [G [dict get $bp gm]]]
+        lappend I [dict create device xm_buf_tail corner $c phase track id [G [dict get $e buffer i_tail]]]
+        set pp [dict get $e preamp pair]
+        lappend I [dict create device xm_pre_a corner $c phase track id [G [dict get $pp id]] gm [G [dict get $pp gm]]]
+        lappend I [dict create device xm_sw_a corner $c phase track gds [G [dict get $e trackhold switch gds]]]
+        lappend I [dict create device xm_lat_na corner $c phase decide id [G [dict get $e latch n id]] gm [G [dict get $e latch n gm]]]
+        lappend I [dict create device xm_lat_pa corner $c phase decide id [G [dict get $e latch p id]] gm [G [dict get $e latch p gm]]]
+    }
+    dict create devices $D intent $I
+}
+
+proc ::sucsize::size::G {x} { format %.4g $x }
+
+# Text report of a sizing: targets, per-corner figures, candidates tried.
+proc ::sucsize::size::quantizer_report {p figs rows tried} {
+    set out {}
+    lappend out "sucsize size quantizer: predicted figures (tables, passive tables, targets file)" ""
+    lappend out [format "%-16s %-6s %9s %9s" row sense limit target]
+    dict for {r d} $rows {
+        lappend out [format "%-16s %-6s %9s %9.3f %s" $r [dict get $d sense] [dict get $d limit] [dict get $d target] [dict get $d unit]]
+    }
+    lappend out "" "kickback is not predicted by the tool: the cycle bench measures it (signoff)."
+    lappend out "" [format "%-8s %8s %8s %8s %8s %8s %7s %7s %6s %6s %7s" corner f3dB_GHz t_d_ns I_mA off_mV noise_mV v_hold v_pre A_b A_p tau_pre]
+    dict for {c e} $figs {
+        lappend out [format "%-8s %8.3f %8.3f %8.3f %8.3f %8.3f %7.3f %7.3f %6.2f %6.2f %5.0fps" $c \
+            [expr {[dict get $e bw]/1e9}] [expr {[dict get $e t_d]*1e9}] [expr {[dict get $e i_total]*1e3}] \
+            [expr {[dict get $e offset]*1e3}] [expr {[dict get $e noise]*1e3}] [dict get $e v_hold] \
+            [dict get $e v_pre] [dict get $e a_b] [dict get $e a_p] [expr {[dict get $e tau_pre]*1e12}]]
+    }
+    lappend out "" "offset parts at ss_hot (mV, referred to the input):"
+    foreach {k v} [dict get $figs ss_hot offset_parts] { lappend out [format "  %-14s %.3f" $k [expr {$v*1e3}]] }
+    lappend out "" "buffer candidates:" {*}[lmap t $tried {string cat "  " $t}]
+    join $out \n
+}
+
+# sucsize size quantizer [-targets F] [-tables D] [-out F] [-report F]
+proc ::sucsize::size::main {argv} {
+    variable tables
+    set argv [lassign $argv what]
+    if {$what ne "quantizer"} {
+        return -code error -errorcode {SUCSIZE ARG what} "size: unknown block \"$what\"; this tool sizes: quantizer"
+    }
+    set o [dict create -targets designs/quantizer/targets.tcl -tables build/tables \
+        -out build/size/sizes.tcl -report build/size/report.txt]
+    if {[llength $argv] % 2} { return -code error -errorcode {SUCSIZE ARG opts} "size quantizer: options come in pairs: $argv" }
+    foreach {k v} $argv {
+        if {![dict exists $o $k]} {
+            return -code error -errorcode {SUCSIZE ARG opts} "size quantizer: unknown option \"$k\"; expected [join [dict keys $o] {, }]"
+        }
+        dict set o $k $v
+    }
+    set tables [dict get $o -tables]
+    if {![file isdirectory $tables]} {
+        return -code error -errorcode {SUCSIZE SIZE tables} "size quantizer: no tables at $tables (make tables)"
+    }
+    lassign [quantizer [dict get $o -targets]] p figs rows tried
+    set sizes [quantizer_sizes $p $figs $rows]
+    file mkdir [file dirname [dict get $o -out]]
+    ::sucsize::sizes::write [dict get $o -out] [join {
+        "Quantizer device sizes: GENERATED by `sucsize size quantizer` (lib/sucsize/size/*.tcl)"
+        "from the locked specification (signoff/quantizer.limits.toml), the margins and"
+        "choices of designs/quantizer/targets.tcl and the tables that `make tables` builds."
+        "Do not edit: `make sizes` writes build/size/sizes.tcl and signoff's rebuilt check"
+        "fails when this committed copy differs. The schematic writer (sucsize netlist) and"
+        "the layout generator read it; nothing else holds a size."
+        ""
+        "device NAME MODEL w W l L m M: finger width and length in um, M fingers;"
+        "eq: the equation or rule that set the size; src: where it comes from."
+        "intent: what the sizing predicted of the device at that corner and clock phase"
+        "(whole device; id in A, gm and gds in S), gated by `sucsize check tool`."} \n] $sizes
+    set report [quantizer_report $p $figs $rows $tried]
+    file mkdir [file dirname [dict get $o -report]]
+    set fh [open [dict get $o -report] w]
+    puts $fh $report
+    close $fh
+    return $report
+}
