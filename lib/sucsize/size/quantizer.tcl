@@ -129,6 +129,18 @@ proc ::sucsize::size::Unmet {row msg} {
     return -level 2 -code error -errorcode [list SUCSIZE SIZE $row] "sizing cannot meet $row: $msg"
 }
 
+# Load body of K tenths of a um: bandwidth at ss_hot and the hold node's
+# ceiling at every corner met?
+proc ::sucsize::size::LoadOk {p k bw_t} {
+    variable quantizer_corners
+    dict set p buf_r [list w 2.85 l [format %.1f [expr {$k / 10.0}]]]
+    if {[dict get [front ss_hot $p] bw] < $bw_t} { return 0 }
+    foreach c $quantizer_corners {
+        if {[dict get [buffer_op $c $p] v_out] > [dict get $p v_hold_max]} { return 0 }
+    }
+    return 1
+}
+
 # size quantizer: the whole chain in signal order. Returns {p figures}
 # where p holds every device size and figures the per-corner evaluation.
 proc ::sucsize::size::quantizer {targets_file} {
@@ -181,17 +193,24 @@ proc ::sucsize::size::quantizer {targets_file} {
         }
         # load: the longest body (highest gain) that keeps the bandwidth at
         # ss_hot and the hold node inside its window at every corner
-        set rl {}
-        for {set l 8.0} {$l >= 2.0} {set l [expr {$l - 0.1}]} {
-            set l [format %.1f $l]
-            dict set p buf_r [list w 2.85 l $l]
-            if {[dict get [front ss_hot $p] bw] < $bw_t} continue
-            set ok 1
-            foreach c $quantizer_corners {
-                set vh [dict get [buffer_op $c $p] v_out]
-                if {$vh > [dict get $p v_hold_max] || $vh < [dict get $p v_hold_min]} { set ok 0; break }
+        # the bandwidth falls and the hold node rises as the body grows: the
+        # longest body that keeps both is found by bisection over 0.1 um steps
+        # from 2 to 8 um, then the floor of the hold window is checked there
+        set lo 20
+        set hi 80
+        if {![LoadOk $p $lo $bw_t]} {
+            set rl {}
+        } else {
+            while {$hi - $lo > 1} {
+                set mid [expr {($lo + $hi) / 2}]
+                if {[LoadOk $p $mid $bw_t]} { set lo $mid } else { set hi $mid }
             }
-            if {$ok} { set rl $l; break }
+            if {[LoadOk $p $hi $bw_t]} { set lo $hi }
+            set rl [format %.1f [expr {$lo / 10.0}]]
+            dict set p buf_r [list w 2.85 l $rl]
+            foreach c $quantizer_corners {
+                if {[dict get [buffer_op $c $p] v_out] < [dict get $p v_hold_min]} { set rl {}; break }
+            }
         }
         if {$rl eq ""} { lappend tried "pair $pm, tail $tm, switch $sm: no load meets track_bandwidth and the hold window"; continue }
         # offset at the row's corners, with the latch as the first cut has it
