@@ -13,7 +13,7 @@ KIT       = $(if $(PDK_ROOT),$(PDK_ROOT)/sky130A,$(error \
               PDK_ROOT is not set: it names the directory that holds sky130A))
 TABLE_SRC = bin/sucsize lib/sucsize/characterise.tcl lib/sucsize/ngspice.tcl lib/sucsize/table.tcl
 
-.PHONY: all layout tables test signoff clean bench-tables passives mismatch
+.PHONY: all layout tables test signoff clean bench-tables passives mismatch check-tool
 
 all: layout signoff
 
@@ -53,6 +53,15 @@ $(PASSIVE_TABLES) &: lib/sucsize/passive.tcl lib/sucsize/ngspice.tcl signoff/qua
 mismatch: $(TABLES)/mismatch.tsv
 $(TABLES)/mismatch.tsv: lib/sucsize/mismatch.tcl lib/sucsize/ngspice.tcl
 	$(TCLSH) bin/sucsize characterise -mismatch -out $(TABLES) $(if $(JOBS),-jobs $(JOBS))
+
+# Tool check (architecture section 3.4): every MOS of the schematic, gm, gds
+# and cgg from the tables against an ngspice .op at 5 corners x 3
+# temperatures (15 runs), and the sizes file's intent lines. It reads
+# build/tables and does not depend on the tables target: signoff's fault
+# check runs it in a copy of the project, which must not rebuild them; a
+# missing table stops it with exit 2. JOBS bounds the ngspice processes.
+check-tool:
+	$(TCLSH) bin/sucsize check tool $(if $(JOBS),-jobs $(JOBS))
 
 signoff: layout
 	signoff run signoff/quantizer.toml
