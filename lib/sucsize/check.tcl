@@ -315,10 +315,10 @@ proc ::sucsize::check::Param {name model q} {
     return "@m.xq.$name.m$prefix$model\[$q\]"
 }
 
-# Names that a run prints for schematic SCH and nodes BALANCE: node
-# voltages first (they exist only after a converged .op), then each MOS's
-# id, gm, gds and cgg.
-proc ::sucsize::check::Printed {sch balance} {
+# Names that a run prints for schematic SCH: node voltages first (they
+# exist only after a converged .op), the latch nodes BALANCE too in the
+# decide PHASE, then each MOS's id, gm, gds and cgg.
+proc ::sucsize::check::Printed {sch balance phase} {
     set pins [dict get $sch pins]
     set nodes {}
     set params {}
@@ -327,7 +327,9 @@ proc ::sucsize::check::Printed {sch balance} {
         foreach net [dict get $d nodes] { lappend nodes [Net $pins $net] }
         lappend params [lmap q {id gm gds cgg} { Param $name [dict get $d model] $q }]
     }
-    foreach net $balance { lappend nodes [Net $pins $net] }
+    if {$phase eq "decide"} {
+        foreach net $balance { lappend nodes [Net $pins $net] }
+    }
     set nodes [lsearch -all -inline -not -exact [lsort -unique $nodes] ""]
     list $nodes $params
 }
@@ -353,9 +355,9 @@ proc ::sucsize::check::deck {sch schfile cell process temp res cap phase balance
         "i_bias ibias vss dc $ibias" \
         "xq [join $pins] $cell" \
         .control \
-        "* a failed .op leaves no node vector: the first print then fails the run" \
+        "* a failed .op exits non-zero and leaves no node vector to print" \
         op
-    lassign [Printed $sch $balance] nodes params
+    lassign [Printed $sch $balance $phase] nodes params
     set redirect >
     foreach v $nodes {
         lappend lines "print $v $redirect op.txt"
@@ -383,10 +385,10 @@ proc ::sucsize::check::run_all {runs sch schfile cell balance out jobs} {
         lappend keys $key
     }
     set results [::sucsize::ngspice::pool $jobsl $jobs]
-    lassign [Printed $sch $balance] nodes params
-    set want [concat $nodes {*}$params]
     set out {}
     foreach key $keys res $results {
+        lassign [Printed $sch $balance [dict get $runs $key phase]] nodes params
+        set want [concat $nodes {*}$params]
         if {[catch {::sucsize::ngspice::finished $res} t]} {
             Fail run "run $key: $t (deck and log in [dict get $res dir])"
         }
@@ -483,6 +485,8 @@ proc ::sucsize::check::intent_rows {sizes ops keys corners} {
 # Report
 
 proc ::sucsize::check::Eng {v} { format %.4g $v }
+proc ::sucsize::check::Runs {n} { expr {$n == 1 ? "1 run" : "$n runs"} }
+proc ::sucsize::check::Misses {n} { expr {$n == 1 ? "1 miss" : "$n misses"} }
 proc ::sucsize::check::Pct {e} { format %+.2f [expr {100.0 * $e}] }
 
 proc ::sucsize::check::Where {r} {
@@ -502,11 +506,25 @@ proc ::sucsize::check::write_report {file rows header} {
         if {[dict exists $r refused]} {
             set rule "cannot run: the lookup refused it: [dict get $r refused]"
         } elseif {$rule eq ""} { set rule compared } elseif {!$c} { set rule "not compared: $rule" }
+        # (if, not expr's ?: which would turn "+0.08" back into 0.08)
+        set pred -
+        set err -
+        if {$c} {
+            set pred [Eng [dict get $r predicted]]
+            set err [Pct [dict get $r error]]
+        }
+        if {[dict exists $r refused]} {
+            set verdict "cannot run"
+        } elseif {!$c} {
+            set verdict -
+        } elseif {[dict get $r pass]} {
+            set verdict pass
+        } else {
+            set verdict miss
+        }
         puts $fh [join [list [dict get $r check] [dict get $r device] [dict get $r model] \
             [dict get $r corner] [dict get $r temp] [dict get $r phase] [dict get $r quantity] \
-            [expr {$c ? [Eng [dict get $r predicted]] : "-"}] [Eng [dict get $r simulated]] \
-            [expr {$c ? [Pct [dict get $r error]] : "-"}] $rule \
-            [expr {[dict exists $r refused] ? "cannot run" : !$c ? "-" : [dict get $r pass] ? "pass" : "miss"}]] \t]
+            $pred [Eng [dict get $r simulated]] $err $rule $verdict] \t]
     }
     close $fh
     file rename -force $file.new $file
@@ -609,7 +627,13 @@ proc ::sucsize::check::main {argv} {
     foreach p [dict get $o -corners] {
         lappend plines "$p with res [dict get $pairs $p res], cap [dict get $pairs $p cap]"
     }
-    puts "passives as the limits file [dict get $o -limits] pairs them with the process: [join $plines {; }]"
+    if {[llength $plines]} {
+        puts "device check passives, as the limits file [dict get $o -limits] pairs them with the process: [join $plines {; }]"
+    }
+    dict for {c k} $ikeys {
+        set r [dict get $runs $k]
+        puts "intent run [join $c { }]: [dict get $r process], [dict get $r temp] C, res [dict get $r res], cap [dict get $r cap] (limits file corner [lindex $c 0]), [lindex $c 1] phase"
+    }
     puts "compared: gm, gds, cgg (intrinsic, not cgg_total) predicted from the tables at finger W, L and terminal voltages, one finger times m; miss when |predicted/simulated - 1| > [expr {100 * $tolerance}] %"
 
     file mkdir $out
@@ -641,6 +665,7 @@ proc ::sucsize::check::main {argv} {
         if {[dict get $r check] ne "device" || [dict get $r rule] eq "" || [dict get $r quantity] ne "cgg"} continue
         dict lappend ruled [list [dict get $r device] [dict get $r rule]] "[dict get $r corner] [dict get $r temp]"
     }
+    if {![llength $dev_runs]} { puts "device check: not run (-corners or -temps is empty)" }
     if {[dict size $ruled]} { puts "rules (design review R1), device: rule: where it applied" }
     dict for {k where} $ruled {
         lassign $k dev why
@@ -682,11 +707,11 @@ proc ::sucsize::check::main {argv} {
     set header [list "sucsize check tool $argv" "commit $commit; schematic $schfile; sizes [dict get $o -sizes]; tables $tables" \
         "error_pct = 100 (predicted / simulated - 1); miss when |error| > [expr {100 * $tolerance}] %; rule: design review R1 and R9"]
     write_report [file join $out report.tsv] $rows $header
-    puts [format "ngspice: %d runs, %d at once, %.1f core-s (ngspice user + system); check %.1f s wall in all; rows in %s" \
-        [dict size $ops] $jobs $core $wall [file join $out report.tsv]]
+    puts [format "ngspice: %s, %d at once, %.1f core-s (ngspice user + system); check %.1f s wall in all; rows in %s" \
+        [Runs [dict size $ops]] $jobs $core $wall [file join $out report.tsv]]
     set ndc [llength [lmap r $compared { if {[dict get $r check] ne "device"} continue; set r }]]
-    set what [format "%d device comparisons (%d runs), %d intent comparisons (%d intent lines)" \
-        $ndc [llength $dev_runs] [expr {[llength $compared] - $ndc}] $nintent]
+    set what [format "%d device comparisons (%s), %d intent comparisons (%d intent lines)" \
+        $ndc [Runs [llength $dev_runs]] [expr {[llength $compared] - $ndc}] $nintent]
     set refused [lmap r $rows { if {![dict exists $r refused]} continue; set r }]
     if {[llength $refused]} {
         # One line per device and refused axis: the runs and the range of
@@ -723,13 +748,13 @@ proc ::sucsize::check::main {argv} {
         # A miss is a verdict whatever else could not be compared: exit 1.
         # Without one, the check has no verdict: exit 2.
         if {[llength $misses]} {
-            puts "tool check: FAIL, [llength $misses] misses beyond [expr {100 * $tolerance}] % in $what; incomplete: $outside"
+            puts "tool check: FAIL, [Misses [llength $misses]] beyond [expr {100 * $tolerance}] % in $what; incomplete: $outside"
             return 1
         }
         Fail grid "$outside; no miss beyond [expr {100 * $tolerance}] % among the $what that could be made"
     }
     if {[llength $misses]} {
-        puts "tool check: FAIL, [llength $misses] misses beyond [expr {100 * $tolerance}] % in $what"
+        puts "tool check: FAIL, [Misses [llength $misses]] beyond [expr {100 * $tolerance}] % in $what"
         return 1
     }
     puts "tool check: PASS, no miss beyond [expr {100 * $tolerance}] % in $what"
