@@ -277,6 +277,11 @@ test cli-intent-corner {an intent line at a corner the limits file lacks: exit 2
     list [lindex $r 0] [regexp {corner nokit_hot, which the limits file .* lacks} [lindex $r 1]] \
         [file exists [file join $tmp icorner]]
 } -result {2 1 0}
+test cli-intent-res {an intent line for a resistor: exit 2 before any run} -body {
+    set r [cli check tool {*}$rules -out [file join $tmp ires] -corners "" \
+        -sizes [sizes_with ires "intent xc_held tt track id 1e-6"]]
+    list [lindex $r 0] [regexp {intent for xc_held, which is not a MOS} [lindex $r 1]]
+} -result {2 1}
 test cli-balance {decide phase: a latch pair more than 1 mV apart stops the check (exit 2)} -body {
     set r [cli check tool {*}$rules -out [file join $tmp balance] -corners "" -balance {n_042 n_5} \
         -sizes [sizes_with balance "intent xm_bias tt decide id 50e-6"]]

@@ -27,15 +27,18 @@
 # more than 1 mV apart, since the intent figures belong to that point.
 #
 # error = predicted / simulated - 1; a miss is |error| > 15 %. Exit 0 when
-# nothing misses, 1 on any miss, 2 when the check cannot run (an error
-# whose code starts SUCSIZE CHECK, or any other error of a lookup, a
-# parser or a run).
+# nothing misses, 1 on any miss, 2 when the check cannot reach a verdict:
+# no ngspice, a missing table, a failed run, an unparsed or short .op
+# print-out, a schematic or sizes file it cannot read, or a device
+# operating point outside the tables' grid with no miss elsewhere (a miss
+# is a verdict, so misses give 1 even then; the devices outside are
+# listed either way).
 package require Tcl 8.6
 
 namespace eval ::sucsize::check {
     namespace export compare passes worst by_error read_op read_schematic rule
     variable tolerance 0.15
-    # Division rounds: 0.115 / 0.1 - 1 is 0.15000000000000002. An error
+    # Division rounds: 8.05 / 7 - 1 is 0.15000000000000013. An error
     # within this relative allowance of the tolerance counts as on it.
     variable rounding 1e-9
     # Design review R1: below this |VDS| gm/ID is undefined (switches,
@@ -43,7 +46,6 @@ namespace eval ::sucsize::check {
     # device is in cutoff.
     variable vds_floor 0.01
     variable cutoff_a_per_um 1e-9
-    variable quantities {gm gds cgg}
     variable processes {tt ss ff sf fs}
     variable temps {-40 27 125}
     variable mos_models {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt}
@@ -55,7 +57,6 @@ namespace eval ::sucsize::check {
     variable ibias 50e-6
     variable phases {track {trk 1.8 lat 0} decide {trk 0 lat 1.8}}
     variable balance_tol 1e-3
-    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
 proc ::sucsize::check::Fail {code msg} {
@@ -534,10 +535,8 @@ proc ::sucsize::check::write_report {file rows header} {
 # Command line: sucsize check tool [options]. Returns the exit code (0 no
 # miss, 1 a miss); errors when the check cannot run.
 proc ::sucsize::check::main {argv} {
-    variable root
     variable processes
     variable temps
-    variable phases
     variable tolerance
     if {[lindex $argv 0] ne "tool"} {
         Fail usage "check takes the check's name first: 'check tool' (the only one built)"
@@ -590,6 +589,9 @@ proc ::sucsize::check::main {argv} {
     set ikeys [dict create]
     foreach e [dict get $sizes intent] {
         set c [dict get $e corner]
+        if {[dict get $sch devices [dict get $e device] kind] ne "mos"} {
+            Fail input "intent for [dict get $e device], which is not a MOS: the check reads id, gm and gds of MOS only"
+        }
         if {![dict exists $corners $c]} {
             Fail input "intent for [dict get $e device] at corner $c, which the limits file [dict get $o -limits] lacks (it has [join [dict keys $corners] {, }])"
         }
@@ -619,7 +621,6 @@ proc ::sucsize::check::main {argv} {
     }
 
     set commit [::sucsize::table::source_commit]
-    set ndev [llength $models]
     set nmos [llength [lmap {n d} [dict get $sch devices] { if {[dict get $d kind] ne "mos"} continue; set n }]]
     puts "tool check: $cell of $schfile ($nmos MOS), sizes [dict get $o -sizes], tables $tables, commit $commit"
     puts "stimulus: vdd 1.8 V, inp = inn = 0.9 V, 50 uA drawn out of ibias; device check in the track phase (trk 1.8 V, lat 0 V)"
@@ -697,11 +698,9 @@ proc ::sucsize::check::main {argv} {
     }
     set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
     set core 0.0
-    set nwall 0.0
     dict for {key r} $ops {
         lassign [dict get $r time] w u s
         set core [expr {$core + $u + $s}]
-        set nwall [expr {max($nwall, $w)}]
     }
     set nintent [llength [dict get $sizes intent]]
     set header [list "sucsize check tool $argv" "commit $commit; schematic $schfile; sizes [dict get $o -sizes]; tables $tables" \
@@ -722,7 +721,9 @@ proc ::sucsize::check::main {argv} {
             set k [list [dict get $r device] [dict get $r corner] [dict get $r temp]]
             if {$k ni $seen} { lappend seen $k }
             if {![regexp {: (\w+) = (\S+) \S+ .*outside the table's \w+ axis (\S+ \.\. \S+ \S+)} [dict get $r refused] -> axis v range]} {
-                set axis ? ; set v 0 ; set range ?
+                # Not the lookup's range message: printed as it came.
+                puts "OUTSIDE [dict get $r device] ([dict get $r model]) [Where $r]: [dict get $r refused]"
+                continue
             }
             set g [list [dict get $r device] $axis]
             set where "[dict get $r corner] [dict get $r temp]"
