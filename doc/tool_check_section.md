@@ -133,3 +133,7 @@ check-tool"`, `says = "tool check: FAIL"`): `signoff run
 signoff/quantizer.toml --only faults` (11 s, two cores) gave `error
 lookup_gds_for_gm: the command fails without the fault` and SIGNOFF FAIL.
 The entry goes in when the clean check passes.
+
+Not done here: `make check-tool` is not yet a stage of .ci/run. As a
+stage it would fail CI on the first cut (exit 2, above); the pending row
+`sucsize:tool_check` says so until the grid question is settled.
