@@ -441,7 +441,9 @@ proc ::sucsize::check::device_rows {sch op process temp tables} {
             # shows every such device, then exits 2.
             if {[catch {::sucsize::lookup::lookup $model $q -corner $process -temp $temp \
                     -w $w -L $l -vgs $vgs -vds $vds -vsb $vsb -nf 1 -tables $tables} one opts]} {
-                if {[lrange [dict get $opts -errorcode] 0 1] ne {SUCSIZE LOOKUP}} {
+                # Only an off-grid request; any other refusal (a table
+                # that does not match its request) stops the check here.
+                if {[lrange [dict get $opts -errorcode] 0 2] ne {SUCSIZE LOOKUP range}} {
                     return -options $opts $one
                 }
                 dict set row compared 0
