@@ -46,6 +46,8 @@ namespace eval ::sucsize::check {
     # device is in cutoff.
     variable vds_floor 0.01
     variable cutoff_a_per_um 1e-9
+    # the tables' VSB axis end (V): architecture section 3.1
+    variable vsb_max 1.2
     variable processes {tt ss ff sf fs}
     variable temps {-40 27 125}
     variable mos_models {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt}
@@ -404,8 +406,49 @@ proc ::sucsize::check::V {op pins net} {
     expr {$n eq "" ? 0.0 : [dict get $op $n]}
 }
 
+# Listed misses of the tool check: a line each, DEVICE QUANTITY REASON;
+# # comments. A dict {DEVICE QUANTITY} -> REASON. A missing file is an
+# empty list unless it was named (-misses); an unparsed line stops the check.
+proc ::sucsize::check::read_misses {file named} {
+    if {![file exists $file]} {
+        if {$named} { Fail input "listed-miss file $file cannot be read" }
+        return {}
+    }
+    set fh [open $file]
+    set text [read $fh]
+    close $fh
+    set out {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {[regexp {^\s*(#|$)} $line]} continue
+        if {![regexp {^(\S+)\s+(gm|gds|cgg|id)\s+(\S.*)$} $line -> dev q why]} {
+            Fail input "$file line $n: \"$line\" is not DEVICE gm|gds|cgg|id REASON"
+        }
+        dict set out [list $dev $q] $why
+    }
+    return $out
+}
+
+# Terminal voltages in the tables' oriented NMOS frame (as the lookup turns
+# them): {pol VGS' VDS' VSB'}, pol -1 for a PMOS.
+proc ::sucsize::check::Oriented {model vgs vds vsb} {
+    set pol [expr {[string match p* $model] ? -1 : 1}]
+    set g [expr {$pol * $vgs}]
+    set d [expr {$pol * $vds}]
+    set b [expr {$pol * $vsb}]
+    if {$d < 0} {
+        set g [expr {$g - $d}]
+        set b [expr {$b + $d}]
+        set d [expr {-$d}]
+    }
+    list $pol $g $d $b
+}
+
 # Device check rows of one run: for each MOS, one row per quantity.
 proc ::sucsize::check::device_rows {sch op process temp tables} {
+    variable vsb_max
+    variable cutoff_a_per_um
     set pins [dict get $sch pins]
     set rows {}
     # Grouped by model, so that the lookup's one resident table set is
@@ -426,6 +469,20 @@ proc ::sucsize::check::device_rows {sch op process temp tables} {
         set m [dict get $d m]
         set id [dict get $op [Param $name $model id]]
         lassign [rule $id $vds $w $m] why compared
+        # A device held off past the tables' ends (gate below its source,
+        # as a dummy switch in track; or a latch PMOS whose source is reset
+        # to vss, 1.8 V under its body) is compared on cgg alone, read at
+        # the nearest grid point: VGS' 0, VSB' 1.2 V. Its gm and gds are
+        # those of an off device and are not compared.
+        lassign [Oriented $model $vgs $vds $vsb] pol ovgs ovds ovsb
+        if {$ovgs < 0 || ($ovsb > $vsb_max && abs($id) < $cutoff_a_per_um * $w * $m)} {
+            set why [format "held off past the grid (VGS' %.3f V, VSB' %.3f V): cgg only, read at VGS' %.3f V, VSB' %.3f V" \
+                $ovgs $ovsb [expr {max($ovgs, 0.0)}] [expr {min($ovsb, $vsb_max)}]]
+            set compared {cgg}
+            set vgs [expr {$pol * max($ovgs, 0.0)}]
+            set vds [expr {$pol * $ovds}]
+            set vsb [expr {$pol * min($ovsb, $vsb_max)}]
+        }
         foreach q {gm gds cgg} {
             set sim [dict get $op [Param $name $model $q]]
             set row [dict create check device device $name model $model corner $process temp $temp \
@@ -546,7 +603,8 @@ proc ::sucsize::check::main {argv} {
     set argv [lrange $argv 1 end]
     set o [dict create -schematic designs/quantizer/quantizer.spice -sizes designs/quantizer/sizes.tcl \
         -tables build/tables -out build/check-tool -jobs {} -corners $processes -temps $temps \
-        -limits signoff/quantizer.limits.toml -cell quantizer -balance {la lb}]
+        -limits signoff/quantizer.limits.toml -cell quantizer -balance {la lb} \
+        -misses designs/quantizer/check_tool.misses]
     if {[llength $argv] % 2} { Fail usage "options come in pairs, got: $argv" }
     foreach {k v} $argv {
         if {![dict exists $o $k]} { Fail usage "unknown option \"$k\"; expected [join [dict keys $o] {, }]" }
@@ -678,6 +736,26 @@ proc ::sucsize::check::main {argv} {
 
     set compared [lmap r $rows { if {![dict get $r compared]} continue; set r }]
     set misses [by_error [lmap r $compared { if {[dict get $r pass]} continue; set r }]]
+    # Listed misses: known weaknesses of the prediction, each with its
+    # reason, printed as LISTED and not failing; every other miss fails.
+    set listed [read_misses [dict get $o -misses] [expr {"-misses" in $argv}]]
+    set known {}
+    set unlisted {}
+    foreach r $misses {
+        set k [list [dict get $r device] [dict get $r quantity]]
+        if {[dict exists $listed $k]} { lappend known $r } else { lappend unlisted $r }
+    }
+    foreach r $known {
+        puts [format "%-6s %-14s %-22s %-8s %12s %12s %8s%%  (%s)" LISTED [dict get $r device] [Where $r] \
+            [dict get $r quantity] [Eng [dict get $r predicted]] [Eng [dict get $r simulated]] [Pct [dict get $r error]] \
+            [dict get $listed [list [dict get $r device] [dict get $r quantity]]]]
+    }
+    dict for {k why} $listed {
+        if {![llength [lmap r $known { if {[list [dict get $r device] [dict get $r quantity]] ne $k} continue; set r }]]} {
+            puts "listed in [dict get $o -misses] but no miss: [join $k { }] (remove its line)"
+        }
+    }
+    set misses $unlisted
     if {[llength $misses]} {
         puts [format "%-6s %-14s %-22s %-8s %12s %12s %9s" MISS device corner quantity predicted simulated error]
         foreach r $misses {
@@ -760,6 +838,6 @@ proc ::sucsize::check::main {argv} {
         puts "tool check: FAIL, [Misses [llength $misses]] beyond [expr {100 * $tolerance}] % in $what"
         return 1
     }
-    puts "tool check: PASS, no miss beyond [expr {100 * $tolerance}] % in $what"
+    puts "tool check: PASS, no miss beyond [expr {100 * $tolerance}] % in $what[expr {[llength $known] ? ", [llength $known] listed misses ([dict get $o -misses])" : ""}]"
     return 0
 }
