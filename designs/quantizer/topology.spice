@@ -1,8 +1,15 @@
-* Clocked quantizer (first cut), sky130, 1.8 V
-* For a 200 MHz fs/4 bandpass delta-sigma loop. Hand-sized from the
-* first-order equations of the sizing notes (doc/sizing.md); the sizing tool
-* will regenerate this file. Every transistor is a set of parallel fingers:
-* w is the finger width, m the finger count, as drawn.
+* Clocked quantizer: topology (devices, nets and models; no sizes)
+* The devices of subckt quantizer with their nets and kit models. The sizes
+* live only in designs/quantizer/sizes.tcl (architecture section 1);
+* `sucsize netlist` joins the two into the schematic netlist
+* designs/quantizer/quantizer.spice, which is generated and not edited.
+* Edit connectivity here and sizes there. This leading comment block
+* describes this file and is not copied into the schematic; every line
+* below it is, each device with its w, l and m added.
+
+* Clocked quantizer, sky130, 1.8 V, for a 200 MHz fs/4 bandpass
+* delta-sigma loop. Every transistor is a set of parallel fingers: w is the
+* finger width, m the finger count, as drawn.
 *
 * inp/inn -> buffer (pfet_01v8_lvt pair, res_high_po loads to vss)
 *         -> track-and-hold (NMOS switches, MIM hold capacitors to vss)
@@ -14,7 +21,7 @@
 
 .subckt quantizer inp inn outp outn trk lat ibias vdd vss
 
-* ---- bias: one 50 uA reference, 25 uA per 5/0.5 finger
+* ---- bias: one 50 uA reference, mirrored to the buffer and preamplifier tails
 xm_bias ibias   ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt
 xm_buf_tail buf_src ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt
 xm_pre_tail pre_src ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt

@@ -3,6 +3,7 @@
 package ifneeded sucsize 0.1 [string map [list @dir@ [list $dir]] {
     source [file join @dir@ size trackhold.tcl]
     source [file join @dir@ sizes.tcl]
+    source [file join @dir@ netlist.tcl]
     source [file join @dir@ ngspice.tcl]
     source [file join @dir@ table.tcl]
     source [file join @dir@ characterise.tcl]
