@@ -2,8 +2,10 @@
 # Sourced by layout/quantizer.tcl inside Magic (sky130A, magscale 1 2).
 # How the layout is organised and why (rows and channels, the spine,
 # symmetry about the axis): the layout notes (doc/layout.md). Device
-# geometry comes only from the kit's generators and every size from the
-# schematic, so a resized device redraws without a change here.
+# geometry comes only from the kit's generators, every size from the sizes
+# file (designs/NAME/sizes.tcl, the one file that holds a size) and the
+# connectivity from the schematic, so a resized device redraws without a
+# change here.
 
 namespace eval layoutlib {
     # Everything is drawn in Magic internal units: 1 unit = 0.005 um.
@@ -39,7 +41,7 @@ namespace eval layoutlib {
         edge_gap    1.00
     }
 
-    variable dev       ;# netlist devices: name -> dict
+    variable dev       ;# netlist devices: name -> dict (params: the sizes file's w l m)
     variable pins      ;# subckt pin order
     variable cells     ;# gencell cache: key -> dict
     variable used      ;# fingers placed per device, to prove all were drawn
@@ -96,6 +98,7 @@ proc layoutlib::spice_value {v} {
 
 # Reads subckt CELL from PATH: devices keyed by instance name, each a dict
 # of kind (mos/res/cap), model, nodes and params (w l m as written).
+# layoutlib::take_sizes then puts the sizes file's w l m in params.
 proc layoutlib::read_netlist {path cell} {
     variable dev
     variable pins
@@ -156,6 +159,51 @@ proc layoutlib::read_netlist {path cell} {
     }
     if {![info exists pins]} {error "quantizer layout: no subckt $cell in $path"}
     return [dict keys $dev]
+}
+
+# Joins the sizes file's entries (SIZES as ::sucsize::sizes::read returns
+# them, read from SFILE) to the netlist's devices: every device's w, l and
+# m are taken from SIZES from here on. The netlist's own values are only
+# compared: a netlist whose size, model or device list differs from the
+# sizes file was written from other sizes (a stale netlist), and drawing it
+# would pair the schematic of one design with the layout of another, so
+# every such device is named and the run stops.
+proc layoutlib::take_sizes {sizes sfile} {
+    variable dev
+    set bad {}
+    set sized [dict get $sizes devices]
+    dict for {name d} $dev {
+        if {![dict exists $sized $name]} {
+            lappend bad "device $name is in the netlist but has no size in $sfile"
+            continue
+        }
+        set s [dict get $sized $name]
+        if {[dict get $d model] ne "sky130_fd_pr__[dict get $s model]"} {
+            lappend bad "device $name: model [dict get $d model] in the netlist, [dict get $s model] in $sfile"
+            continue
+        }
+        set p [dict get $d params]
+        set keys {w l}
+        if {[dict get $d kind] eq "mos"} {lappend keys m mult}
+        foreach k $keys {
+            set want [dict get $s [expr {$k eq "mult" ? "m" : $k}]]
+            if {![dict exists $p $k]} {
+                lappend bad "device $name: the netlist gives no $k ($sfile: $want)"
+            } elseif {![string is double -strict [dict get $p $k]]
+                    || abs([dict get $p $k] - $want) > 1e-9 * abs($want)} {
+                lappend bad "device $name: $k=[dict get $p $k] in the netlist, $want in $sfile"
+            }
+        }
+        dict set dev $name params [dict create w [dict get $s w] l [dict get $s l] m [dict get $s m]]
+    }
+    dict for {name s} $sized {
+        if {![dict exists $dev $name]} {
+            lappend bad "device $name is sized in $sfile but is not in the netlist"
+        }
+    }
+    if {[llength $bad]} {
+        error "quantizer layout: the netlist does not match $sfile (stale netlist? run sucsize netlist):\n  [join $bad "\n  "]"
+    }
 }
 
 proc layoutlib::param {name key} {
@@ -280,8 +328,9 @@ proc layoutlib::res_cell {model w l} {
 # ---------------------------------------------------------------- row items
 
 # Items: the instances that draw one schematic device (or NF of its
-# fingers), as a list. Built from the schematic so the size is the
-# schematic's; terminal roles map to nets through the device's nodes.
+# fingers), as a list. Built from the sizes file's size (through
+# layoutlib::take_sizes); terminal roles map to nets through the device's
+# nodes in the schematic.
 # Under the kit's min_allc (0.26 um) a multi-finger gencell alternates its
 # gate contacts top and bottom, which the bottom channel cannot take, so
 # such a device is drawn as single fingers instead.
@@ -992,7 +1041,7 @@ proc layoutlib::span {lov hiv net y} {
     if {![dict exists $hi $net] || $y > [dict get $hi $net]} {dict set hi $net $y}
 }
 
-# Every schematic finger drawn exactly once.
+# Every finger of the sizes file drawn exactly once.
 proc layoutlib::check_all_drawn {} {
     variable dev
     variable used
@@ -1002,7 +1051,7 @@ proc layoutlib::check_all_drawn {} {
         set m [layoutlib::param $name m]
         if {![info exists used($name)] || $used($name) != $m} {
             set got [expr {[info exists used($name)] ? $used($name) : 0}]
-            error "quantizer layout: $name has m=$m in the schematic, $got fingers drawn"
+            error "quantizer layout: $name has m=$m in the sizes file, $got fingers drawn"
         }
     }
 }

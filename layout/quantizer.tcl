@@ -1,5 +1,9 @@
 # Quantizer layout: groups, hold capacitors, spine and ports
-# Draws subckt quantizer of designs/quantizer/quantizer.spice in sky130A.
+# Draws subckt quantizer in sky130A: its devices and nets from the schematic
+# designs/quantizer/quantizer.spice, every w, l and m from
+# designs/quantizer/sizes.tcl, the one file that holds a size (read with the
+# tool's own reader, lib/sucsize/sizes.tcl). A schematic whose sizes differ
+# from sizes.tcl stops the run (layoutlib::take_sizes).
 # Run by `make layout` from build/layout:
 #   magic -dnull -noconsole -rcfile $MAGICRC ../../layout/quantizer.tcl
 # Writes quantizer.mag (with the kit device cells beside it) and
@@ -15,7 +19,10 @@ file delete -force quantizer.gds
 
 if {[catch {
 
+source [file join $root lib sucsize sizes.tcl]
+set sizes [::sucsize::sizes::read [file join $root designs quantizer sizes.tcl]]
 layoutlib::read_netlist [file join $root designs quantizer quantizer.spice] quantizer
+layoutlib::take_sizes $sizes designs/quantizer/sizes.tcl
 # differential pairs, the A net first: drawn left of the axis, the B net
 # its mirror image (outn follows la, outp follows lb)
 set layoutlib::pairs {{inp inn} {buf_a buf_b} {hold_a hold_b} {pre_a pre_b}
@@ -215,7 +222,7 @@ puts "quantizer layout: written, [llength $nets] spine columns"
 } err]} {
     puts stderr "quantizer layout: FAILED: $err"
     puts stderr $::errorInfo
-    quit -noprompt
+    # exit, not quit: Magic's quit ends the process with status 0
     exit 1
 }
 quit -noprompt
