@@ -1,7 +1,8 @@
-# Flow: tables, layout, tests and sign-off
-# `make` draws and signs off the quantizer; `make test` builds the tables if
-# they are missing or older than their generator, then runs the tool's
-# tests. Everything generated lands in build/. PDK_ROOT names the
+# Flow: tables, netlist, layout, tests and sign-off
+# `make` writes the quantizer's schematic from its sizes, draws it and signs
+# it off; `make test` builds the tables if they are missing or older than
+# their generator, then runs the tool's tests. Everything generated lands
+# in build/. PDK_ROOT names the
 # directory of the sky130A kit; the layout rule stops with a message when
 # it is not set, rather than look for the kit in one machine's place.
 SHELL    := /bin/bash
@@ -13,13 +14,27 @@ KIT       = $(if $(PDK_ROOT),$(PDK_ROOT)/sky130A,$(error \
               PDK_ROOT is not set: it names the directory that holds sky130A))
 TABLE_SRC = bin/sucsize lib/sucsize/characterise.tcl lib/sucsize/ngspice.tcl lib/sucsize/table.tcl
 
-.PHONY: all layout tables test signoff clean bench-tables passives mismatch
+.PHONY: all netlist layout tables test signoff clean bench-tables passives mismatch
 
-all: layout signoff
+all: netlist layout signoff
+
+# The schematic netlist, written from the committed topology and sizes
+# (sucsize netlist). signoff's rebuilt check compares it with the committed
+# designs/quantizer/quantizer.spice, so a schematic that was not written
+# again after a change of sizes.tcl or topology.spice fails sign-off.
+netlist: build/size/quantizer.spice
+
+build/size/quantizer.spice: designs/quantizer/topology.spice designs/quantizer/sizes.tcl \
+                            lib/sucsize/netlist.tcl lib/sucsize/sizes.tcl bin/sucsize
+	$(TCLSH) bin/sucsize netlist -topology designs/quantizer/topology.spice \
+	  -sizes designs/quantizer/sizes.tcl -out $@
 
 layout: build/layout/quantizer.gds
 
-build/layout/quantizer.gds: layout/quantizer.tcl layout/lib.tcl designs/quantizer/quantizer.spice
+# Connectivity from the schematic, every size from sizes.tcl (read with the
+# tool's reader); the generator stops when the two disagree.
+build/layout/quantizer.gds: layout/quantizer.tcl layout/lib.tcl designs/quantizer/quantizer.spice \
+                            designs/quantizer/sizes.tcl lib/sucsize/sizes.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/quantizer.tcl </dev/null > magic.log 2>&1 \
 	  || { tail -n 30 magic.log; exit 1; }
@@ -54,7 +69,7 @@ mismatch: $(TABLES)/mismatch.tsv
 $(TABLES)/mismatch.tsv: lib/sucsize/mismatch.tcl lib/sucsize/ngspice.tcl
 	$(TCLSH) bin/sucsize characterise -mismatch -out $(TABLES) $(if $(JOBS),-jobs $(JOBS))
 
-signoff: layout
+signoff: netlist layout
 	signoff run signoff/quantizer.toml
 
 # Benchmark of the characteriser: all 60 sets rebuilt into a scratch folder
