@@ -22,6 +22,9 @@ namespace eval ::sucsize::netlist {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable prefix sky130_fd_pr__
     variable nodes {mos 4 res 3 cap 2}
+    variable what {mos {a MOS has 4 (drain, gate, source, body)}
+        res {a res_high_po has 3 (two ends and body)}
+        cap {a cap_mim_m3_1 has 2 (the two plates)}}
 }
 
 proc ::sucsize::netlist::Fail {msg} {
@@ -48,6 +51,7 @@ proc ::sucsize::netlist::Shown {file} {
 proc ::sucsize::netlist::read_topology {file} {
     variable prefix
     variable nodes
+    variable what
     if {![file isfile $file] || ![file readable $file]} { Fail "topology file $file cannot be read" }
     set fh [open $file]
     set text [read $fh]
@@ -134,7 +138,7 @@ proc ::sucsize::netlist::read_topology {file} {
         set want [dict get $nodes $kind]
         set nets [lrange $toks 1 end-1]
         if {[llength $nets] != $want} {
-            Fail "$file line $n: device $name ($short) has [llength $nets] nodes, a $kind device has $want"
+            Fail "$file line $n: device $name has [llength $nets] nodes; [dict get $what $kind]"
         }
         dict set devices $name [dict create model $short kind $kind nodes $nets line $n]
         foreach p [lrange $phys 0 end-1] { lappend lines [list text $p] }

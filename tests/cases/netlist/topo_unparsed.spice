@@ -1,0 +1,7 @@
+* Test input for tests/netlist.test (written here): a line that is neither a comment, a card nor a device.
+
+.subckt tiny in out vdd vss
+xm_n out in vss vss sky130_fd_pr__nfet_01v8
+=== merge left here ===
+xm_p out in vdd vdd sky130_fd_pr__pfet_01v8_lvt
+.ends tiny

@@ -1,0 +1,3 @@
+# Test input for tests/sizes.test: comments only, no device.
+
+# nothing sized here

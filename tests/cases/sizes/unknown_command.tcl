@@ -1,0 +1,3 @@
+# Test input for tests/sizes.test: a command other than device and intent.
+device xm_a nfet_01v8 w 1 l 0.35 m 1 eq {e} src {s}
+puts hello
