@@ -2,9 +2,9 @@
 # `make` writes the quantizer's schematic from its sizes, draws it and signs
 # it off; `make test` builds the tables if they are missing or older than
 # their generator, then runs the tool's tests. Everything generated lands
-# in build/. PDK_ROOT names the
-# directory of the sky130A kit; the layout rule stops with a message when
-# it is not set, rather than look for the kit in one machine's place.
+# in build/. PDK_ROOT names the directory of the sky130A kit; the layout
+# rule stops with a message when it is not set, rather than look for the
+# kit in one machine's place.
 SHELL    := /bin/bash
 MAGICRC   = $(if $(PDK_ROOT),$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc,$(error \
               PDK_ROOT is not set: it names the directory that holds sky130A))

@@ -11,15 +11,30 @@ datasheet, with the run that made them.
 
 ## What the generator draws from
 
-- **Sizes from the schematic only.** The generator reads subckt `quantizer`
-  from designs/quantizer/quantizer.spice and draws each transistor as its
-  `m` fingers of width `w` and length `l`, each resistor and capacitor at
-  its `w` and `l`. A resized schematic redraws without a change to the
-  layout sources. At the end the generator counts the fingers it placed
-  per device and stops with an error if any transistor or resistor of the
-  schematic is not drawn exactly once (the two hold capacitors are placed
-  by name), so a device that the floorplan forgets cannot pass as a
-  smaller one.
+- **Sizes from sizes.tcl, nets from the schematic.** Device sizes live
+  only in designs/quantizer/sizes.tcl (*sucsize: architecture*, section
+  1), which the schematic writer and the layout both read. The generator
+  sources the tool's own reader (lib/sucsize/sizes.tcl) inside Magic's
+  Tcl, reads sizes.tcl with `::sucsize::sizes::read`, and takes every
+  `w`, `l` and `m` from it; from the schematic,
+  designs/quantizer/quantizer.spice (subckt `quantizer`, written by
+  `sucsize netlist` from sizes.tcl and designs/quantizer/topology.spice),
+  it takes only the devices, their models and their nets. Each
+  transistor is drawn as its `m` fingers of width `w` and length `l`,
+  each resistor and capacitor at its `w` and `l`. Before it draws, the
+  generator compares the schematic's own `w`, `l`, `m` and `mult` and
+  its models with sizes.tcl, device by device (numbers equal within
+  1e-9 relative), and stops with an error that names every device that
+  differs, every schematic device that sizes.tcl does not size and every
+  sized device that the schematic lacks: such a schematic was written
+  from other sizes, and LVS would compare the layout with a schematic of
+  another design. A resized design (new sizes.tcl, schematic written
+  again) redraws without a change to the layout sources; `make layout`
+  redraws when sizes.tcl changes. At the end the generator counts the
+  fingers it placed per device and stops with an error if any transistor
+  or resistor is not drawn exactly once (the two hold capacitors are
+  placed by name), so a device that the floorplan forgets cannot pass as
+  a smaller one.
 - **Device geometry from the kit only.** Every transistor, resistor and
   capacitor is a kit generator cell (`magic::gencell` for the MOSFETs,
   cap_mim_m3_1, res_high_po), one cell per size. There is no standard cell
@@ -171,7 +186,10 @@ its left edge column), else on its first met2 track.
 ## What is checked and what is not
 
 - The generator itself stops on a device that it has no drawing rule for,
-  on a finger count that does not match the schematic, on a matched pair
+  on a schematic whose sizes, models or devices differ from sizes.tcl
+  (tests/layout_sizes.test runs Magic on edited copies: each case stops
+  and names the device), on a finger count that does not match sizes.tcl,
+  on a matched pair
   of unequal finger counts, on supply rings of unequal width, and on a
   supply terminal inside a ring of the other supply.
 - DRC, LVS and extraction are signoff's, on the built GDS; the quantizer

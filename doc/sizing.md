@@ -1,9 +1,13 @@
 # Quantizer first cut: sizing notes
 
-The first cut of designs/quantizer/quantizer.spice is sized from first-order
-equations, in signal order (buffer, track-and-hold, preamplifier, latch) with
-the buffer gain referred (design review R4). The sizing tool will regenerate
-the schematic later; until then these notes are the record of each size.
+The first cut of the quantizer is sized from first-order equations, in
+signal order (buffer, track-and-hold, preamplifier, latch) with the buffer
+gain referred (design review R4). Its sizes were written by hand in the
+schematic; they now stand, transcribed, in designs/quantizer/sizes.tcl, the
+one file that holds a size, from which `sucsize netlist` writes the
+schematic designs/quantizer/quantizer.spice. The sizing tool will write
+sizes.tcl later; until then these notes are the record of why each size is
+what it is.
 Operating-point figures below come from an ngspice `.op` of the schematic at
 tt, 27 C, inputs at 0.9 V, `trk` high (commit of this file); the bench figures
 from `signoff sim signoff/quantizer.toml BENCH --schematic` at the same
