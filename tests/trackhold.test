@@ -165,12 +165,15 @@ test cli-5 {unknown subcommand exits 2} -body {
 } -result {2 {sucsize: unknown subcommand 'frobnicate'
 run 'sucsize help' for usage}}
 # characterise is built: with no options it rebuilds all 60 sets into
-# build/tables at nproc processes, so it is not called here.
-test cli-6 {subcommands not built yet exit 2} -body {
-    lmap sub {lookup size netlist check report} {
+# build/tables at nproc processes, so it is not called here. netlist is
+# built: with no options it writes build/size/quantizer.spice, so it is not
+# called here either (tests/netlist.test runs it). lookup without its
+# arguments is a usage error.
+test cli-6 {subcommands not built yet, and lookup without arguments, exit 2} -body {
+    lmap sub {lookup size check report} {
         lindex [cli $sub] 0
     }
-} -result {2 2 2 2 2}
+} -result {2 2 2 2}
 test cli-7 {no subcommand exits 2} -body {
     lindex [cli] 0
 } -result 2
