@@ -9,6 +9,7 @@ package ifneeded sucsize 0.1 [string map [list @dir@ [list $dir]] {
     source [file join @dir@ size preamp.tcl]
     source [file join @dir@ size latch.tcl]
     source [file join @dir@ size quantizer.tcl]
+    source [file join @dir@ netlist.tcl]
     source [file join @dir@ ngspice.tcl]
     source [file join @dir@ table.tcl]
     source [file join @dir@ characterise.tcl]
