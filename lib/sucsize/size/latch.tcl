@@ -87,6 +87,13 @@ proc ::sucsize::size::LatchStack {name vdd v_in i nw nl nm pw pl pm iw il im} {
     dict create v_m $v_m v_x $v_x v_s $v_s
 }
 
+# t_d = t_0 + tau ln(V_swing / (A 1 mV)), A = A_b A_p the gain from the
+# input to the latch (architecture section 3.3). An input that reaches the
+# latch at V_swing or more needs no regeneration: t_0 alone.
+proc ::sucsize::size::decision_time {t0 tau v_swing a_total} {
+    expr {$t0 + $tau * max(0.0, log($v_swing / ($a_total * 1e-3)))}
+}
+
 # Decision time at corner NAME: the latch node la carries the gates of the
 # other side's cross-coupled pair and the first output inverter, the drains
 # of its own cross-coupled pair and reset device, and wiring.
@@ -108,6 +115,6 @@ proc ::sucsize::size::latch_time {name p lop a_total} {
         + $cj_nfet * ([dict get $lat_n w] * [dict get $lat_n m] + $rw * $rm)
         + $cj_pfet * [dict get $lat_p w] * [dict get $lat_p m] + $wire_latch}]
     set tau [expr {$c_node / [dict get $lop gm]}]
-    set td [expr {$t0_latch + $tau * log($v_swing / ($a_total * 1e-3))}]
+    set td [decision_time $t0_latch $tau $v_swing $a_total]
     dict create c_node $c_node tau $tau t_d $td
 }

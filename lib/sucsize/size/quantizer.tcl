@@ -45,8 +45,10 @@ proc ::sucsize::size::Target {file args} {
 # Offset sigma of a pair of DEV, M fingers of W x L each side (V): the
 # mismatch table's sigma at the size nearest in finger area (log), scaled
 # by sqrt(area / (W L M)); the kit draws each finger alone (mult = m).
-proc ::sucsize::size::sigma_pair {dev w l m} {
-    set t [::sucsize::mismatch::load]
+proc ::sucsize::size::sigma_pair {dev w l m {file {}}} {
+    variable tables
+    if {$file eq ""} { set file [file join $tables mismatch.tsv] }
+    set t [::sucsize::mismatch::load $file]
     set best {}
     foreach s [dict get $t $dev sizes] {
         set a [expr {[dict get $s w_um] * [dict get $s l_um]}]
@@ -55,6 +57,28 @@ proc ::sucsize::size::sigma_pair {dev w l m} {
     }
     lassign $best - a s
     expr {1e-3 * $s * sqrt($a / ($w * $l * $m))}
+}
+
+# The item of ITEMS ({key value} pairs) with the least key; the first of
+# equal keys; "" for no items.
+proc ::sucsize::size::least {items} {
+    set best {}
+    foreach it $items {
+        if {$best eq "" || [lindex $it 0] < [lindex $best 0]} { set best $it }
+    }
+    return $best
+}
+
+# Offset sigma referred to the input (design review R4): the buffer's own
+# pair and loads at the input; the preamplifier's pair and loads (given at
+# the hold node) through A_b; the latch input pair (at the latch) through
+# A_b A_p. Returns {total buffer_pair buffer_loads preamp_pair preamp_loads
+# latch_pair}, each referred to the input, V.
+proc ::sucsize::size::refer_offset {s_bp s_br s_pp_hold s_pr_hold s_li_latch a_b a_p} {
+    set s_pp [expr {$s_pp_hold / $a_b}]
+    set s_pr [expr {$s_pr_hold / $a_b}]
+    set s_li [expr {$s_li_latch / ($a_b * $a_p)}]
+    list [expr {sqrt($s_bp**2 + $s_br**2 + $s_pp**2 + $s_pr**2 + $s_li**2)}] $s_bp $s_br $s_pp $s_pr $s_li
 }
 
 # Every figure of design P at corner NAME: the blocks' operating points,
@@ -73,10 +97,11 @@ proc ::sucsize::size::evaluate {name p} {
     # and loads through A_b, latch input pair through A_b A_p
     set s_bp [sigma_pair pfet_01v8_lvt {*}[dict values [dict filter $buf_pair key w l m]]]
     set s_br [expr {1e-2 * $a_res / sqrt([dict get $buf_r w] * [dict get $buf_r l]) * [dict get $b v_out] / $a_b}]
-    set s_pp [expr {[sigma_pair pfet_01v8_lvt {*}[dict values [dict filter $pre_pair key w l m]]] / $a_b}]
-    set s_pr [expr {1e-2 * $a_res / sqrt([dict get $pre_r w] * [dict get $pre_r l]) * [dict get $pr v_out] / ($a_p * $a_b)}]
-    set s_li [expr {[sigma_pair pfet_01v8_lvt {*}[dict values [dict filter $lat_in key w l m]]] / ($a_b * $a_p)}]
-    set offset [expr {sqrt($s_bp**2 + $s_br**2 + $s_pp**2 + $s_pr**2 + $s_li**2)}]
+    set parts [refer_offset $s_bp $s_br \
+        [sigma_pair pfet_01v8_lvt {*}[dict values [dict filter $pre_pair key w l m]]] \
+        [expr {1e-2 * $a_res / sqrt([dict get $pre_r w] * [dict get $pre_r l]) * [dict get $pr v_out] / $a_p}] \
+        [sigma_pair pfet_01v8_lvt {*}[dict values [dict filter $lat_in key w l m]]] $a_b $a_p]
+    lassign $parts offset s_bp s_br s_pp s_pr s_li
     # noise: kT/C of the held difference, and the buffer pair's channel
     # noise over the track bandwidth (noise bandwidth pi/2 f3dB), both
     # referred to the input
@@ -109,12 +134,13 @@ proc ::sucsize::size::front {name p} {
 # Design targets from the specification's rows and the margin: a max row
 # is sized to limit (1 - margin), a min row to limit (1 + margin).
 proc ::sucsize::size::row_targets {margin} {
+    variable limits
     set out {}
     foreach row {decision_time offset_sigma track_bandwidth input_noise supply_current kickback} {
-        lassign [::sucsize::spec::limit $row] sense limit
+        lassign [::sucsize::spec::limit $row $limits] sense limit
         set t [expr {$sense eq "max" ? $limit * (1 - $margin) : $limit * (1 + $margin)}]
         dict set out $row [dict create sense $sense limit $limit target $t \
-            unit [dict get [::sucsize::spec::row $row] unit]]
+            unit [dict get [::sucsize::spec::row $row $limits] unit]]
     }
     return $out
 }
@@ -168,7 +194,7 @@ proc ::sucsize::size::quantizer {targets_file} {
     dict set p inv1_p {w 2 l 0.35 m 1}
     dict set p inv1_n {w 1 l 0.35 m 1}
     # ---- buffer and track-and-hold (R4: first in the signal order)
-    set best {}
+    set fits {}
     set tried {}
     foreach pm {16 20 24 28} {
         dict set p buf_pair [list w 5 l 0.35 m $pm]
@@ -224,8 +250,9 @@ proc ::sucsize::size::quantizer {targets_file} {
             set off [expr {max($off, [dict get [evaluate $c $cand] offset])}]
         }
         lappend tried [format "pair %d, tail %d, switch %d, load l %s um: offset %.2f mV" $pm $tm $sm $rl [expr {$off * 1e3}]]
-        if {$off <= $off_t && ($best eq "" || $off < [lindex $best 0])} { set best [list $off $cand] }
+        if {$off <= $off_t} { lappend fits [list $off $cand] }
     }
+    set best [least $fits]
     if {$best eq ""} { Unmet offset_sigma "no buffer meets [format %.2f [expr {$off_t*1e3}]] mV with the bandwidth and current targets: [join $tried {; }]" }
     set p [lindex $best 1]
     # ---- preamplifier load: output common mode v_pre at tt
@@ -372,7 +399,7 @@ proc ::sucsize::size::main {argv} {
         return -code error -errorcode {SUCSIZE ARG what} "size: unknown block \"$what\"; this tool sizes: quantizer"
     }
     set o [dict create -targets designs/quantizer/targets.tcl -tables build/tables \
-        -out build/size/sizes.tcl -report build/size/report.txt]
+        -out build/size/sizes.tcl -report build/size/report.txt -limits {}]
     if {[llength $argv] % 2} { return -code error -errorcode {SUCSIZE ARG opts} "size quantizer: options come in pairs: $argv" }
     foreach {k v} $argv {
         if {![dict exists $o $k]} {
@@ -381,6 +408,7 @@ proc ::sucsize::size::main {argv} {
         dict set o $k $v
     }
     set tables [dict get $o -tables]
+    variable limits [dict get $o -limits]
     if {![file isdirectory $tables]} {
         return -code error -errorcode {SUCSIZE SIZE tables} "size quantizer: no tables at $tables (make tables)"
     }

@@ -1,0 +1,2 @@
+target margin 0.20 1 {ok}
+set x 1

@@ -1,0 +1,1 @@
+target margin 0.20 {missing why}

@@ -1,0 +1,2 @@
+target margin 0.20 1 {first}
+target margin 0.25 1 {second}

@@ -1,0 +1,175 @@
+# Tests of the sizing procs (lib/sucsize/size/*.tcl): each block against a
+# hand calculation at one point, the first cut's recorded ngspice and
+# sign-off figures as second simulations, the signal-order referral at
+# A_b = 1 and A_b = 8 (design review R4), the picks in both orders, a
+# requirement just past what the tables can meet, and garbled inputs.
+# Reads the tables of build/tables (make tables).
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require sucsize 0.1
+if {![info exists ::env(PDK_ROOT)]} { error "size.test: PDK_ROOT is not set (the lookup names the kit's tables)" }
+set cases [file join $root tests cases size]
+set ::sucsize::size::tables [file join $root build tables]
+set ::sucsize::size::limits {}
+
+proc near {got want rel} { expr {abs($got - $want) <= $rel * abs($want)} }
+proc err {script} {
+    if {[catch {uplevel 1 $script} msg opts]} { return [list [dict get $opts -errorcode] $msg] }
+    return [list ok $msg]
+}
+
+# The first cut's sizes (quantizer sizing notes) with the targets file.
+set T [::sucsize::size::read_targets [file join $root designs quantizer targets.tcl]]
+set first [dict remove $T {*}[dict keys $T why:*]]
+set first [dict merge $first {
+    bias {w 5 l 0.5 m 2} buf_tail {w 5 l 0.5 m 64} buf_pair {w 5 l 0.35 m 24} buf_r {w 2.85 l 4.6}
+    sw {w 2 l 0.35 m 3} swd {w 1 l 0.35 m 3} hold_c {w 2 l 2}
+    pre_pair {w 2 l 0.35 m 8} pre_tail {w 5 l 0.5 m 4} pre_r {w 0.35 l 9.1}
+    lat_tail {w 2 l 0.35 m 8} lat_in {w 2 l 0.35 m 4} lat_p {w 2 l 0.35 m 2} lat_n {w 1 l 0.35 m 2}
+    rst {w 1 l 0.35 m 1} inv1_p {w 2 l 0.35 m 1} inv1_n {w 1 l 0.35 m 1}}]
+set buf_tt [::sucsize::size::buffer_op tt $first]
+
+# ---- buffer (thesis section 5.2, Figure 5-7)
+test buffer-1 {hold node = I/2 R and A_b = gm (R || r_o), recomputed by hand from the returned parts} -body {
+    dict with buf_tt {}
+    list [near $v_out [expr {$i_tail / 2 * $r_load}] 1e-9] \
+         [near $r_out [expr {1.0 / (1.0 / $r_load + $gds)}] 1e-9] \
+         [near $a_b [expr {$gm * $r_out}] 1e-9]
+} -result {1 1 1}
+test buffer-2 {the load R from the kit's formula by hand: 345.8/(w + 0.156) + 325 (l + 0.247)/w at tt, 27 C} -body {
+    # 345.8 / 3.006 = 115.04 ohm; 325 x 4.847 / 2.85 = 552.7 ohm; sum 667.8
+    near [dict get $buf_tt r_load] 667.8 0.01
+} -result 1
+test buffer-3 {second simulation: the first cut's ngspice .op at tt gave 1.32 mA in the tail and gm 4.84 mS a side (quantizer sizing notes)} -body {
+    list [near [dict get $buf_tt i_tail] 1.32e-3 0.02] [near [dict get $buf_tt gm] 4.84e-3 0.02]
+} -result {1 1}
+test buffer-4 {the tail current follows its VSD: fewer volts across it at ss_cold than at ff_hot, and less current} -body {
+    set c [::sucsize::size::buffer_op ss_cold $first]
+    set h [::sucsize::size::buffer_op ff_hot $first]
+    list [expr {[dict get $c vsd_tail] < [dict get $h vsd_tail]}] [expr {[dict get $c i_tail] < [dict get $h i_tail]}]
+} -result {1 1}
+
+# ---- track-and-hold (thesis section 5.2, equation 5-10)
+test trackhold-1 {tau = R_out (C_buf + C_hold) + R_on C_hold and f3dB = 1/(2 pi tau), by hand from the parts} -body {
+    set th [::sucsize::size::trackhold_op tt $first $buf_tt 20e-15]
+    dict with th {}
+    set t [expr {[dict get $buf_tt r_out] * ($c_buf + $c_hold) + $r_on * $c_hold}]
+    list [near $tau $t 1e-9] [near $bw [expr {1 / (2 * acos(-1) * $t)}] 1e-9]
+} -result {1 1}
+test trackhold-2 {second simulation: the first cut's track bandwidth from signoff on its extracted layout, 1.60 GHz at tt and 1.16 GHz at ss_hot (quantizer datasheet), within 5 %} -body {
+    set out {}
+    foreach {c meas} {tt 1.60e9 ss_hot 1.16e9} {
+        set f [::sucsize::size::front $c $first]
+        lappend out [near [dict get $f bw] $meas 0.05]
+    }
+    set out
+} -result {1 1}
+test trackhold-3 {kT/C referred to the input by hand: sqrt(2 k 398.15 K / 69.4 fF) / 2.52 = 0.1579 mV at ss_hot} -body {
+    near [::sucsize::size::ktc_in ss_hot 69.4e-15 2.52] 1.5794e-4 1e-3
+} -result 1
+test trackhold-4 {kT/C at -40 C is below that at 125 C for the same C (temperature of the corner is used)} -body {
+    expr {[::sucsize::size::ktc_in ff_cold 69.4e-15 2.52] < [::sucsize::size::ktc_in ss_hot 69.4e-15 2.52]}
+} -result 1
+
+# ---- preamplifier (thesis section 5.2, Figure 5-9)
+test preamp-1 {A_p = gm (R || r_o) by hand, and output at I/2 R} -body {
+    set pr [::sucsize::size::preamp_op tt $first [dict get $buf_tt v_out]]
+    dict with pr {}
+    list [near $a_p [expr {$gm / (1.0 / $r_load + $gds)}] 1e-9] [near $v_out [expr {$i_tail / 2 * $r_load}] 1e-9]
+} -result {1 1}
+test preamp-2 {second simulation: the first cut's .op gave A_p = 3.15 at tt (quantizer sizing notes)} -body {
+    near [dict get [::sucsize::size::preamp_op tt $first [dict get $buf_tt v_out]] a_p] 3.15 0.03
+} -result 1
+
+# ---- latch
+test latch-1 {balanced latch: the cross-coupled NMOS carries the half current at VGS = VDS = V_m} -body {
+    set lo [::sucsize::size::latch_op tt $first 0.5]
+    set vm [dict get $lo v_m]
+    near [::sucsize::size::q nfet_01v8 id tt 1 0.35 2 -vgs $vm -vds $vm -vsb 0] [dict get $lo i_half] 0.01
+} -result 1
+test latch-2 {t_d by hand at A_b = 1, A_p = 3: 0.285 ns + 200 ps ln(0.9 V / 3 mV) = 1.42576 ns} -body {
+    near [::sucsize::size::decision_time 0.285e-9 200e-12 0.9 3] 1.42576e-9 1e-5
+} -result 1
+test latch-3 {t_d by hand at A_b = 8, A_p = 3: 0.285 ns + 200 ps ln(37.5) = 1.00987 ns; 8 x the gain saves tau ln 8} -body {
+    set a [::sucsize::size::decision_time 0.285e-9 200e-12 0.9 3]
+    set b [::sucsize::size::decision_time 0.285e-9 200e-12 0.9 24]
+    list [near $b 1.00987e-9 1e-5] [near [expr {$a - $b}] [expr {200e-12 * log(8)}] 1e-9]
+} -result {1 1}
+test latch-4 {an input that reaches the latch at V_swing or more decides in t_0} -body {
+    list [::sucsize::size::decision_time 0.285e-9 200e-12 0.9 900] [::sucsize::size::decision_time 0.285e-9 200e-12 0.9 2000]
+} -result {2.85e-10 2.85e-10}
+test latch-5 {second simulation: the first cut's decision time from signoff on its extracted layout, 0.968 ns at tt and 0.750 ns at ff_cold (quantizer datasheet), within 5 % (t_0 was fitted at ss_hot)} -body {
+    set out {}
+    foreach {c meas} {tt 0.968e-9 ff_cold 0.750e-9} {
+        lappend out [near [dict get [::sucsize::size::evaluate $c $first] t_d] $meas 0.05]
+    }
+    set out
+} -result {1 1}
+
+# ---- offset referral in signal order (design review R4)
+test refer-1 {A_b = 1, A_p = 3 by hand: sqrt(2^2 + 1^2 + 6^2 + 3^2 + (9/3)^2) = 7.6811 mV} -body {
+    near [lindex [::sucsize::size::refer_offset 2e-3 1e-3 6e-3 3e-3 9e-3 1 3] 0] 7.6811e-3 1e-4
+} -result 1
+test refer-2 {A_b = 8, A_p = 3 by hand: sqrt(4 + 1 + 0.75^2 + 0.375^2 + (9/24)^2) = 2.4174 mV} -body {
+    near [lindex [::sucsize::size::refer_offset 2e-3 1e-3 6e-3 3e-3 9e-3 8 3] 0] 2.4174e-3 1e-4
+} -result 1
+test refer-3 {the buffer's own pair and loads are not divided by A_b} -body {
+    lmap x [lrange [::sucsize::size::refer_offset 2e-3 1e-3 0 0 0 8 3] 1 2] { expr {$x * 1e3} }
+} -result {2.0 1.0}
+
+# ---- mismatch per size
+test sigma-1 {pfet_01v8_lvt 5/0.35 x 28: the 2/1 size is nearest in log area; 9.90499 mV sqrt(2 / (1.75 x 28)) = 2.0011 mV} -body {
+    near [::sucsize::size::sigma_pair pfet_01v8_lvt 5 0.35 28] 2.0011e-3 1e-4
+} -result 1
+test sigma-2 {the nearest size is picked whatever the order of the table's rows} -body {
+    set a [::sucsize::size::sigma_pair pfet_01v8_lvt 5 0.35 28]
+    set b [::sucsize::size::sigma_pair pfet_01v8_lvt 5 0.35 28 [file join $cases mismatch_reversed.tsv]]
+    expr {$a == $b}
+} -result 1
+
+# ---- picks
+test least-1 {least key, unequal values in one order} -body {
+    lindex [::sucsize::size::least {{3.9 a} {3.5 b} {3.7 c}}] 1
+} -result b
+test least-2 {least key, the same values in the other order} -body {
+    lindex [::sucsize::size::least {{3.7 c} {3.5 b} {3.9 a}}] 1
+} -result b
+test least-3 {no candidate: empty} -body { ::sucsize::size::least {} } -result {}
+
+# ---- targets from the specification
+test targets-1 {max rows to limit (1 - 0.2), min rows to limit (1 + 0.2)} -body {
+    set r [::sucsize::size::row_targets 0.2]
+    list [dict get $r decision_time target] [dict get $r track_bandwidth target] [dict get $r supply_current target]
+} -result {1.6 1.2 1.6}
+test targets-2 {an unknown row is an error that names the file's rows} -body {
+    lindex [err { ::sucsize::spec::row no_such_row }] 1
+} -match glob -result {the specification has no row "no_such_row"; it has decision_time, *}
+test targets-3 {a targets file with another command fails} -body {
+    lindex [err { ::sucsize::size::read_targets [file join $cases targets_command.tcl] }] 1
+} -match glob -result {*invalid command name "set"*}
+test targets-4 {a target that is not a number fails} -body {
+    lindex [err { ::sucsize::size::read_targets [file join $cases targets_number.tcl] }] 1
+} -match glob -result {*"0.2x" is not a number*}
+test targets-5 {a target given twice fails} -body {
+    lindex [err { ::sucsize::size::read_targets [file join $cases targets_twice.tcl] }] 1
+} -match glob -result {*margin is given twice*}
+test targets-6 {a target line without its reason fails} -body {
+    lindex [err { ::sucsize::size::read_targets [file join $cases targets_short.tcl] }] 1
+} -match glob -result {*target takes NAME VALUE UNIT WHY*}
+test targets-7 {a missing targets file fails} -body {
+    lindex [err { ::sucsize::size::read_targets [file join $cases no_such.tcl] }] 1
+} -match glob -result {targets file * cannot be read}
+
+# ---- a requirement just past what the tables can meet
+test just-past-1 {offset_sigma at 4.4 mV (target 3.52 mV, just under the 3.538 mV the best buffer reaches): a clear error naming the row} -body {
+    set ::sucsize::size::limits [file join $cases limits_offset_tight.toml]
+    set r [err { ::sucsize::size::quantizer [file join $root designs quantizer targets.tcl] }]
+    set ::sucsize::size::limits {}
+    list [lindex $r 0] [string match {sizing cannot meet offset_sigma: no buffer meets 3.52 mV*} [lindex $r 1]]
+} -result {{SUCSIZE SIZE offset_sigma} 1}
+
+cleanupTests
