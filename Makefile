@@ -12,11 +12,23 @@ TCLSH    ?= tclsh
 
 KIT       = $(if $(PDK_ROOT),$(PDK_ROOT)/sky130A,$(error \
               PDK_ROOT is not set: it names the directory that holds sky130A))
-TABLE_SRC = bin/sucsize lib/sucsize/characterise.tcl lib/sucsize/ngspice.tcl lib/sucsize/table.tcl
+# bin/sucsize is not among them: it dispatches to the characteriser and
+# gains other subcommands, which must not rebuild 60 table sets.
+TABLE_SRC = lib/sucsize/characterise.tcl lib/sucsize/ngspice.tcl lib/sucsize/table.tcl
 
 .PHONY: all netlist layout tables test signoff clean bench-tables passives mismatch check-tool sizes
 
-all: netlist layout signoff
+all: sizes netlist layout signoff
+
+# The quantizer sized again from the locked specification, the targets and
+# the tables (sucsize size quantizer, architecture section 3.3) into
+# build/size/sizes.tcl, with the predicted figures in build/size/report.txt.
+# signoff's rebuilt check compares it with the committed
+# designs/quantizer/sizes.tcl, so sizes that the tool no longer gives fail
+# sign-off. It runs every time: its inputs include the 60 table sets.
+sizes: tables
+	mkdir -p build/size
+	$(TCLSH) bin/sucsize size quantizer -out build/size/sizes.tcl -report build/size/report.txt
 
 # The schematic netlist, written from the committed topology and sizes
 # (sucsize netlist). signoff's rebuilt check compares it with the committed

@@ -49,12 +49,17 @@ proc line_of {out pattern} {
 test times-1 {longest run second in folder order: bound = 71 + (600 + 2500)/2 + 30/2 = 1636 s} -body {
     lassign [times {{cycle tt 10} {cycle tt_sample_1 30} {track tt 2}} $stages] code out
     list $code [line_of $out {^cycle }] [line_of $out {^two-core}]
-} -result {0 {2 40 30.0} {1636 27.3 71 600 2500 2 30.0 2}}
+} -result {0 {2 40 30.0} {1636 27.3 71 600 0 2500 2 30.0 2}}
 
 test times-2 {longest run first in folder order: the same bound} -body {
     lassign [times {{cycle tt 30} {cycle tt_sample_1 10} {track tt 2}} $stages] code out
     list $code [line_of $out {^cycle }] [line_of $out {^two-core}]
-} -result {0 {2 40 30.0} {1636 27.3 71 600 2500 2 30.0 2}}
+} -result {0 {2 40 30.0} {1636 27.3 71 600 0 2500 2 30.0 2}}
+
+test times-2b {the sizes stage is serial, the tool check's runs parallel: bound = (70 + 1 + 80) + (600 + 20 + 2500)/2 + 30/2 = 1726 s} -body {
+    lassign [times {{cycle tt 10} {cycle tt_sample_1 30}} "tables\t600\t310\t0\ntest\t70\t65\t0\nsizes\t80\t80\t0\ncheck\t20\t6\t0\nlayout\t1\t1\t0\nsignoff\t2500\t400\t0\n"] code out
+    list $code [line_of $out {^two-core}]
+} -result {0 {1726 28.8 151 600 20 2500 2 30.0 2}}
 
 test times-3 {the longest run in another bench is the one taken} -body {
     lassign [times {{cycle tt 10} {track tt 50}} $stages] code out

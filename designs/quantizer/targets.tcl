@@ -27,8 +27,8 @@ target gmgds_sat 5 1 {a device counts as saturated where gm/gds is at least this
 target tau_pre_max 0.37e-9 s {preamplifier output time constant ceiling: no slower than the first cut (this tool gives it 0.367 ns at ss_hot), which decided right after an opposite 50 mV decision at every corner (quantizer datasheet, cycle bench)}
 
 # ---- parasitics the schematic does not hold (layout wiring, drain junctions)
-target wire_buf 29.8e-15 F {wiring on buf_a, first cut extracted by signoff (Magic, capacitance only), main 3999882}
-target wire_hold 17.8e-15 F {wiring on hold_a, same extraction}
+target wire_buf_finger 1.31e-15 F {wiring on buf_a per buffer-pair finger: 36.6 fF over 28 fingers on the first re-sized layout (tail drawn at 48 fingers), extracted by signoff run (Magic, capacitance only) on a scratch copy of 9a67552; the first cut had 29.8 fF over 24}
+target wire_hold 17.8e-15 F {wiring on hold_a, first cut extracted by signoff (Magic, capacitance only), main 3999882; 17.8 fF again on the first re-sized layout}
 target wire_pre 21.6e-15 F {wiring on pre_a, same extraction}
 target wire_latch 15.5e-15 F {wiring on la, same extraction}
 target wire_latch_x 11.3e-15 F {wiring on xa, same extraction}

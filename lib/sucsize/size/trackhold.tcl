@@ -162,7 +162,8 @@ proc ::sucsize::size::trackhold_thesis_report {} {
 # the specification's figure, so the 1 kohm drive is not in it.
 #
 # C_buf: pair drains (junction per um and overlap), half the load's body,
-# the switch's drain junction and half its channel, wiring. C_hold: the
+# the switch's drain junction and half its channel, wiring (per pair finger:
+# the pair's drain tracks grow with it). C_hold: the
 # MIM, the switch's other half and junction, the dummy switch (both ends
 # on the hold node: overlap and junctions), the preamplifier's gate
 # (cgg_total, and its gate-drain overlap times A_p), wiring.
@@ -184,7 +185,7 @@ proc ::sucsize::size::trackhold_op {name p buf pre_gate} {
     lassign [dict values [dict filter $buf_pair key w l m]] pw pl pm
     set c_buf [expr {$cj_pfet * $pw * $pm + [cov $pair]
         + [dict get $buf cpar_load] / 2.0
-        + $cj_nfet * $sw_w * $sw_m + [dict get $swo cgg_total] / 2.0 + $wire_buf}]
+        + $cj_nfet * $sw_w * $sw_m + [dict get $swo cgg_total] / 2.0 + $wire_buf_finger * $pm}]
     set c_hold [expr {$c_mim + [dict get $swo cgg_total] / 2.0 + $cj_nfet * $sw_w * $sw_m
         + 2 * [cov $dmo] + 2 * $cj_nfet * $d_w * $d_m + $pre_gate + $wire_hold}]
     set r_out [dict get $buf r_out]
