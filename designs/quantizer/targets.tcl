@@ -39,7 +39,7 @@ target cj_nfet 0.331e-15 F/um {drain junction per um of finger width: ngspice .o
 target i_switching 0.17e-3 A {latch, inverters and phase buffers: first cut's cycle-bench mean current at tt (1.64 mA) less its .op static current (1.47 mA), quantizer sizing notes and datasheet}
 
 # ---- latch
-target t0_latch 0.285e-9 s {decision time outside regeneration (lat edge to regeneration start, two output inverters): fitted once, the first cut's extracted ss_hot decision time 1.276 ns (quantizer datasheet) less this tool's tau ln(V_swing / (A_b A_p 1 mV)) for the first cut at ss_hot, 0.991 ns}
+target t0_latch 0.895e-9 s {decision time outside regeneration (lat edge to regeneration start, two output inverters) at ss_hot, scaled to other corners by the inverse of an output inverter's on-current: fitted once, the first cut's extracted ss_hot decision time 1.276 ns (quantizer datasheet) less this tool's tau ln(V_swing / (A_b A_p 1 mV)) for the first cut at ss_hot, 0.381 ns}
 
 # ---- mismatch of res_high_po (the tables hold MOS mismatch only)
 target a_res 2.06 %um {sigma of the relative difference of two res_high_po bodies times sqrt(W L), quantizer sizing notes (first cut), section Offset budget}

@@ -56,34 +56,35 @@ proc ::sucsize::size::LatchStack {name vdd v_in i nw nl nm pw pl pm iw il im} {
         return [dict create v_m $vdd v_x $vdd v_s [expr {$vdd + 1.0}]]
     }
     # PMOS diode from xa to la: VSG at I with VSD = VSG, body at vdd
+    # fixed-point steps on the VSG; an intermediate step may overshoot the
+    # supply (its body bias is then clamped at 0), only the settled value
+    # is judged against it
     set vsg 0.5
-    for {set n 0} {$n < 20} {incr n} {
-        set tall [dict create v_m $v_m v_x [expr {$v_m + $vsg}] v_s [expr {$vdd + 1.0}]]
-        if {$v_m + $vsg >= $vdd - 0.011} { return $tall }
+    set tall [dict create v_m $v_m v_x $vdd v_s [expr {$vdd + 1.0}]]
+    for {set n 0} {$n < 30} {incr n} {
         if {[catch {vgs_for pfet_01v8_lvt $name $pw $pl $pm $i -vds [expr {-$vsg}] \
-                -vsb [expr {$v_m + $vsg - $vdd}]} vgs opts]} {
+                -vsb [expr {min($v_m + $vsg - $vdd, 0.0)}]} vgs opts]} {
             if {[lrange [dict get $opts -errorcode] 0 2] ne {SUCSIZE LOOKUP range}} { return -options $opts $vgs }
             return $tall
         }
         set new [expr {-$vgs}]
-        if {abs($new - $vsg) < 1e-4} break
+        if {abs($new - $vsg) < 1e-4} { set vsg $new; break }
         set vsg $new
     }
+    if {$v_m + $vsg >= $vdd - 0.011} { return $tall }
     set v_x [expr {$v_m + $vsg}]
-    set v_s [expr {$v_x + 0.2}]
-    for {set n 0} {$n < 20} {incr n} {
-        if {$v_s > $vdd} { return [dict create v_m $v_m v_x $v_x v_s $v_s] }
-        # a current that the input pair cannot carry below the supply is
-        # out of the tables' VGS range: the stack is too tall for I
-        if {[catch {vgs_for pfet_01v8_lvt $name $iw $il $im $i \
-                -vds [expr {-max($v_s - $v_x, 0.011)}] -vsb [expr {min($v_s - $vdd, 0.0)}]} vgs opts]} {
-            if {[lrange [dict get $opts -errorcode] 0 2] ne {SUCSIZE LOOKUP range}} { return -options $opts $vgs }
-            return [dict create v_m $v_m v_x $v_x v_s [expr {$vdd + 1.0}]]
-        }
-        set new [expr {$v_in - $vgs}]
-        if {abs($new - $v_s) < 1e-4} { set v_s $new; break }
-        set v_s $new
+    # the input pair's source between its drain and the supply: its current
+    # grows with the source (VSG and VSD both grow), so bisection finds the
+    # source at which it carries I; none when even the supply is too low
+    set tall [dict create v_m $v_m v_x $v_x v_s [expr {$vdd + 1.0}]]
+    set lo $v_x
+    set hi $vdd
+    if {[InputId $name $vdd $v_in $hi $v_x $iw $il $im] < $i} { return $tall }
+    for {set n 0} {$n < 40 && $hi - $lo > 1e-5} {incr n} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[InputId $name $vdd $v_in $mid $v_x $iw $il $im] < $i} { set lo $mid } else { set hi $mid }
     }
+    set v_s $hi
     dict create v_m $v_m v_x $v_x v_s $v_s
 }
 
@@ -92,6 +93,23 @@ proc ::sucsize::size::LatchStack {name vdd v_in i nw nl nm pw pl pm iw il im} {
 # latch at V_swing or more needs no regeneration: t_0 alone.
 proc ::sucsize::size::decision_time {t0 tau v_swing a_total} {
     expr {$t0 + $tau * max(0.0, log($v_swing / ($a_total * 1e-3)))}
+}
+
+# On-current (A) of the first output inverter's two devices at full rails,
+# nfet_01v8 1/0.35 and pfet_01v8_lvt 2/0.35, at corner NAME: the part of
+# the decision time outside regeneration (tail turn-on, two inverters)
+# scales as its inverse from the corner where t_0 was fitted (ss_hot).
+proc ::sucsize::size::inverter_on {name} {
+    set vdd [dict get [corner $name] vdd]
+    expr {[q nfet_01v8 id $name 1 0.35 1 -vgs $vdd -vds $vdd -vsb 0]
+        + [q pfet_01v8_lvt id $name 2 0.35 1 -vgs [expr {-$vdd}] -vds [expr {-$vdd}] -vsb 0]}
+}
+
+# |ID| of the latch input pair (one side) with its gate at V_IN, source at
+# V_S, drain at V_X, body at vdd.
+proc ::sucsize::size::InputId {name vdd v_in v_s v_x w l m} {
+    q pfet_01v8_lvt id $name $w $l $m -vgs [expr {$v_in - $v_s}] -vds [expr {$v_x - $v_s}] \
+        -vsb [expr {min($v_s - $vdd, 0.0)}]
 }
 
 # Decision time at corner NAME: the latch node la carries the gates of the
@@ -115,6 +133,7 @@ proc ::sucsize::size::latch_time {name p lop a_total} {
         + $cj_nfet * ([dict get $lat_n w] * [dict get $lat_n m] + $rw * $rm)
         + $cj_pfet * [dict get $lat_p w] * [dict get $lat_p m] + $wire_latch}]
     set tau [expr {$c_node / [dict get $lop gm]}]
-    set td [decision_time $t0_latch $tau $v_swing $a_total]
-    dict create c_node $c_node tau $tau t_d $td
+    set t0 [expr {$t0_latch * [inverter_on ss_hot] / [inverter_on $name]}]
+    set td [decision_time $t0 $tau $v_swing $a_total]
+    dict create c_node $c_node tau $tau t_d $td t0 $t0
 }
