@@ -58,6 +58,7 @@ namespace eval layoutlib {
     variable edgehi
     variable portlo    ;# net -> lowest via on its column
     variable porthi    ;# net -> highest via on its column
+    variable drawn {}  ;# list of {layer net x0 y0 x1 y1}: metal painted for a net
 }
 
 # A length in um as a whole number of Magic internal units: Magic draws on
@@ -78,6 +79,19 @@ proc layoutlib::rect {layer x0 y0 x1 y1} {
     if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
     box values $x0 $y0 $x1 $y1
     paint $layer
+}
+
+# Metal of net NET: painted, and recorded for layoutlib::check_shorts.
+proc layoutlib::wire {layer net x0 y0 x1 y1} {
+    layoutlib::record $layer $net $x0 $y0 $x1 $y1
+    layoutlib::rect $layer $x0 $y0 $x1 $y1
+}
+
+# Records metal of net NET that a kit cell draws (nothing is painted).
+proc layoutlib::record {layer net x0 y0 x1 y1} {
+    variable drawn
+    lappend drawn [list $layer $net [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
+        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
 }
 
 # ---------------------------------------------------------------- netlist
@@ -583,7 +597,10 @@ proc layoutlib::group_plan {kind tienet rows} {
 
 # Draws the group centred on the axis, WIDTH wide (outer), bottom at Y;
 # records tracks and verticals. Returns the outer box {x0 y0 x1 y1}.
-proc layoutlib::group_place {g width y} {
+# With DRAW 0 nothing is drawn and only the records are made: the
+# tracks' heights do not depend on WIDTH, so a run without drawing tells
+# how wide the spine over them will be (layoutlib::spine_width).
+proc layoutlib::group_place {g width y {draw 1}} {
     variable tracks
     variable ringtracks
     variable verts
@@ -602,7 +619,11 @@ proc layoutlib::group_place {g width y} {
         set nt [llength $top]
         set by [expr {$cy + $rm + max($nb - 1, 0) * $pitch}]
         set ry [expr {$by + $rm}]
-        set terms [layoutlib::place_row $items [layoutlib::row_x $items] $ry]
+        if {$draw} {
+            set terms [layoutlib::place_row $items [layoutlib::row_x $items] $ry]
+        } else {
+            set terms [lindex [layoutlib::row_terms $items [layoutlib::row_x $items] $ry] 0]
+        }
         lappend bands [list [dict get $g kind] $tie [expr {$ry + $rh / 2}] $hw]
         set ty [expr {$ry + $rh + $rm}]
         set cy [expr {$ty + max($nt - 1, 0) * $pitch + $rm + $cg}]
@@ -644,14 +665,24 @@ proc layoutlib::group_place {g width y} {
     }
     set oy1 [expr {$cy - $cg + $edge}]
     set box [list [expr {-$hw}] $y $hw $oy1]
-    layoutlib::tap_ring [dict get $g kind] $box
+    if {$draw} {layoutlib::tap_ring [dict get $g kind] $tie $box}
     return $box
 }
 
-# Supply columns at both edges of the block, mirror images: the n-tap
-# rings' supply on met3 over the rings' sides, the p-tap rings' supply
-# EDGE_GAP outside them, reached by short met1 pieces; each ring joins
-# them at both sides in every row band (where no met2 track runs).
+# Centre x of the right edge column of a ring of KIND (ntap or ptap) in
+# a block of half-width HW: the n-tap rings' supply on met3 over the
+# rings' sides, the p-tap rings' supply EDGE_GAP outside them.
+proc layoutlib::edge_x {kind hw} {
+    if {$kind eq "ntap"} {
+        return [expr {$hw - [layoutlib::rule ring_w] / 2}]
+    }
+    return [expr {$hw + [layoutlib::rule edge_gap] + [layoutlib::rule pwr_col] / 2}]
+}
+
+# Supply columns at both edges of the block, mirror images, at
+# layoutlib::edge_x; the p-tap rings reach theirs by short met1 pieces;
+# each ring joins them at both sides in every row band (where no met2
+# track runs).
 proc layoutlib::edge_columns {} {
     variable bands
     variable edgex
@@ -662,21 +693,17 @@ proc layoutlib::edge_columns {} {
     set sh [layoutlib::internal_units 0.20]
     foreach b $bands {
         lassign $b kind net y hw
-        if {$kind eq "ntap"} {
-            set x [expr {$hw - $rw / 2}]
-        } else {
-            set x [expr {$hw + [layoutlib::rule edge_gap] + $pw / 2}]
-        }
+        set x [layoutlib::edge_x $kind $hw]
         if {[info exists edgex($net)] && $edgex($net) != $x} {
             error "quantizer layout: $net rings of unequal width"
         }
         set edgex($net) $x
         foreach s {-1 1} {
             if {$kind ne "ntap"} {
-                layoutlib::rect m1 [expr {$s * ($hw - $rw / 2)}] [expr {$y - $sh}] \
+                layoutlib::wire m1 $net [expr {$s * ($hw - $rw / 2)}] [expr {$y - $sh}] \
                     [expr {$s * ($x + [layoutlib::internal_units 0.25])}] [expr {$y + $sh}]
             }
-            layoutlib::stack_m1_m3 [expr {$s * $x}] $y
+            layoutlib::stack_m1_m3 $net [expr {$s * $x}] $y
         }
         if {![info exists edgelo($net)] || $y < $edgelo($net)} {set edgelo($net) $y}
         if {![info exists edgehi($net)] || $y > $edgehi($net)} {set edgehi($net) $y}
@@ -684,7 +711,7 @@ proc layoutlib::edge_columns {} {
     foreach net [array names edgex] {
         foreach s {-1 1} {
             set x [expr {$s * $edgex($net)}]
-            layoutlib::rect m3 \
+            layoutlib::wire m3 $net \
                 [expr {$x - $pw / 2}] [expr {$edgelo($net) - [layoutlib::internal_units 0.30]}] \
                 [expr {$x + $pw / 2}] [expr {$edgehi($net) + [layoutlib::internal_units 0.30]}]
         }
@@ -693,7 +720,7 @@ proc layoutlib::edge_columns {} {
 
 # Closed tap ring on the outer box, with li and met1 over its whole length
 # so that it also serves as the group's supply rail.
-proc layoutlib::tap_ring {kind box} {
+proc layoutlib::tap_ring {kind net box} {
     lassign $box x0 y0 x1 y1
     set rw [layoutlib::rule ring_w]
     if {$kind eq "ntap"} {
@@ -714,7 +741,7 @@ proc layoutlib::tap_ring {kind box} {
     foreach s $sides {
         layoutlib::rect $diff {*}$s
         layoutlib::rect li {*}$s
-        layoutlib::rect m1 {*}$s
+        layoutlib::wire m1 $net {*}$s
     }
     # contacts down the middle of the ring
     set c [expr {($rw - [layoutlib::rule licon]) / 2}]
@@ -733,8 +760,8 @@ proc layoutlib::tap_ring {kind box} {
 # and its bottom at Y. The kit draws the top plate (capm, met4 over it) on
 # the left and the bottom plate's via3 strip on the right; flipped, the
 # top plate faces right. Returns {cx cy plate}: centre of the top plate
-# contact and the met3 plate's box.
-proc layoutlib::cap_place {name xe y flip} {
+# contact and the met3 plate's box. With DRAW 0 the cell is not placed.
+proc layoutlib::cap_place {name xe y flip {draw 1}} {
     variable dev
     set c [layoutlib::gencell [dict get $dev $name model] \
         w [layoutlib::param $name w] l [layoutlib::param $name l]]
@@ -744,30 +771,32 @@ proc layoutlib::cap_place {name xe y flip} {
     set oy [expr {$y - $my0}]
     if {$flip} {
         set ox [expr {$xe + $mx0}]
-        getcell [dict get $c name] child 0 0 parent $ox $oy h
+        if {$draw} {getcell [dict get $c name] child 0 0 parent $ox $oy h}
         set cx [expr {$ox - ($tx0 + $tx1) / 2}]
         set plate [list [expr {$ox - $mx1}] $y $xe [expr {$oy + $my1}]]
     } else {
         set ox [expr {$xe - $mx0}]
-        getcell [dict get $c name] child 0 0 parent $ox $oy
+        if {$draw} {getcell [dict get $c name] child 0 0 parent $ox $oy}
         set cx [expr {$ox + ($tx0 + $tx1) / 2}]
         set plate [list $xe $y [expr {$ox + $mx1}] [expr {$oy + $my1}]]
     }
     set cy [expr {$oy + ($ty0 + $ty1) / 2}]
+    if {$draw} {layoutlib::record m3 [layoutlib::node $name 1] {*}$plate}
     return [list $cx $cy $plate]
 }
 
-# Via stack met1 -> met3 centred on X,Y (the met1 is the caller's).
-proc layoutlib::stack_m1_m3 {x y} {
+# Via stack met1 -> met3 of net NET centred on X,Y (the met1 is the
+# caller's).
+proc layoutlib::stack_m1_m3 {net x y} {
     set h1 [expr {[layoutlib::rule via1] / 2}]
     set h2 [expr {[layoutlib::rule via2] / 2}]
     set m [expr {[layoutlib::rule via2] / 2 + [layoutlib::internal_units 0.06]}]
     # the met2 pad covers via1 by 0.085 um on all sides (m2.5)
     set m2 [expr {max($m, $h1 + [layoutlib::internal_units 0.085])}]
     layoutlib::rect via1 [expr {$x - $h1}] [expr {$y - $h1}] [expr {$x + $h1}] [expr {$y + $h1}]
-    layoutlib::rect m2 [expr {$x - $m2}] [expr {$y - $m2}] [expr {$x + $m2}] [expr {$y + $m2}]
+    layoutlib::wire m2 $net [expr {$x - $m2}] [expr {$y - $m2}] [expr {$x + $m2}] [expr {$y + $m2}]
     layoutlib::rect via2 [expr {$x - $h2}] [expr {$y - $h2}] [expr {$x + $h2}] [expr {$y + $h2}]
-    layoutlib::rect m3 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
+    layoutlib::wire m3 $net [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
 }
 
 
@@ -869,6 +898,95 @@ proc layoutlib::spine_place {nets} {
     }
 }
 
+# The least outer width of the block at which the spine placed by
+# layoutlib::spine_place keeps SPINE_GAP of met3 from the inner edge of
+# every edge column of the rings in bands; 0 for no spine. The groups'
+# width follows their rows, the spine's its slots, which the tracks'
+# heights decide: narrow rows under many slots put the outermost pair
+# columns (xa, xb) on the vdd edge columns, shorting xa and xb to vdd (a
+# buffer tail of 50 or 52 fingers in a re-sized quantizer), or nearer
+# them than met3.2 allows (54 fingers).
+proc layoutlib::spine_width {} {
+    variable colx
+    variable bands
+    set wcol [layoutlib::rule m3_col]
+    set out {}
+    foreach n [array names colx] {
+        foreach x $colx($n) {
+            set e [expr {abs($x) + $wcol / 2}]
+            if {$out eq {} || $e > $out} {set out $e}
+        }
+    }
+    if {$out eq {}} {return 0}
+    if {![llength $bands]} {
+        error "quantizer layout: spine columns but no ring recorded, no edge column to clear"
+    }
+    set need 0
+    foreach b $bands {
+        # an edge column's centre is the half-width plus a constant of its
+        # kind (layoutlib::edge_x), so the half-width follows directly
+        set k [layoutlib::edge_x [lindex $b 0] 0]
+        set hw [expr {$out + [layoutlib::rule spine_gap] + [layoutlib::rule pwr_col] / 2 - $k}]
+        set need [expr {max($need, $hw)}]
+    }
+    return [expr {2 * $need}]
+}
+
+# Forgets every record of a run of the groups, edge columns, capacitors
+# and spine, so that the drawing run after a run without drawing starts
+# clean.
+proc layoutlib::forget_routes {} {
+    variable tracks
+    variable verts
+    variable ringtracks
+    variable bands
+    variable m4wires
+    variable drawn
+    variable colx
+    foreach v {tracks verts ringtracks bands m4wires drawn} {set $v {}}
+    array unset colx
+}
+
+# Stops with an error where metal of two different nets overlaps or
+# touches on one layer, among the metal recorded in drawn (the
+# generator's wires, rings, supply columns and via pads, and the
+# capacitors' bottom plates; not the metal inside the kit's device
+# cells). Magic merges such shapes into one net: DRC sees nothing wrong
+# and only LVS would find the short.
+proc layoutlib::check_shorts {} {
+    variable drawn
+    set bylayer [dict create]
+    foreach r $drawn {
+        set ok [expr {[llength $r] == 6}]
+        foreach c [lrange $r 2 end] {
+            if {![string is entier -strict $c]} {set ok 0}
+        }
+        if {!$ok} {error "quantizer layout: garbled metal record \"$r\""}
+        dict lappend bylayer [lindex $r 0] [lrange $r 1 end]
+    }
+    set found {}
+    set um [expr {double($layoutlib::units_per_um)}]
+    dict for {layer rs} $bylayer {
+        set rs [lsort -integer -index 1 $rs]
+        set n [llength $rs]
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [lindex $rs $i] na ax0 ay0 ax1 ay1
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                lassign [lindex $rs $j] nb bx0 by0 bx1 by1
+                if {$bx0 > $ax1} break
+                if {$na eq $nb || $by0 > $ay1 || $ay0 > $by1} continue
+                lappend found [format "%s on %s at (%.3f, %.3f)" \
+                    [join [lsort [list $na $nb]] /] $layer \
+                    [expr {max($ax0, $bx0) / $um}] [expr {max($ay0, $by0) / $um}]]
+            }
+        }
+    }
+    if {[llength $found]} {
+        set more [expr {[llength $found] > 5 ? " and [expr {[llength $found] - 5}] more" : ""}]
+        error "quantizer layout: nets short: [join [lrange $found 0 4] {; }]$more"
+    }
+}
+
 # Draws every recorded track, vertical and column.
 proc layoutlib::route {} {
     variable portlo
@@ -892,9 +1010,9 @@ proc layoutlib::route {} {
         lassign $v net x y0 yt
         set e [expr {$h1 + [layoutlib::internal_units 0.04]}]
         if {$yt < $y0} {
-            layoutlib::rect m1 [expr {$x - $hw}] [expr {$yt - $e}] [expr {$x + $hw}] $y0
+            layoutlib::wire m1 $net [expr {$x - $hw}] [expr {$yt - $e}] [expr {$x + $hw}] $y0
         } else {
-            layoutlib::rect m1 [expr {$x - $hw}] $y0 [expr {$x + $hw}] [expr {$yt + $e}]
+            layoutlib::wire m1 $net [expr {$x - $hw}] $y0 [expr {$x + $hw}] [expr {$yt + $e}]
         }
         layoutlib::rect via1 [expr {$x - $h1}] [expr {$yt - $h1}] \
             [expr {$x + $h1}] [expr {$yt + $h1}]
@@ -912,14 +1030,14 @@ proc layoutlib::route {} {
             }
             layoutlib::span lo hi $net $y
         }
-        layoutlib::rect m2 $x0 [expr {$y - $ht}] $x1 [expr {$y + $ht}]
+        layoutlib::wire m2 $net $x0 [expr {$y - $ht}] $x1 [expr {$y + $ht}]
     }
     # supply tracks end on the ring's met1 at both sides
     foreach t $ringtracks {
         lassign $t net y x0 x1
         # met2 past the cut by 0.085 um along the track (m2.5)
         set e [expr {$h1 + [layoutlib::internal_units 0.06]}]
-        layoutlib::rect m2 [expr {$x0 - $e}] [expr {$y - $ht}] [expr {$x1 + $e}] [expr {$y + $ht}]
+        layoutlib::wire m2 $net [expr {$x0 - $e}] [expr {$y - $ht}] [expr {$x1 + $e}] [expr {$y + $ht}]
         foreach x [list $x0 $x1] {
             layoutlib::rect via1 [expr {$x - $h1}] [expr {$y - $h1}] \
                 [expr {$x + $h1}] [expr {$y + $h1}]
@@ -930,7 +1048,7 @@ proc layoutlib::route {} {
         set cx [lindex $colx($net) 0]
         set h [expr {$yw / 2}]
         set e [expr {$h3 + [layoutlib::internal_units 0.05]}]
-        layoutlib::rect m4 [expr {min($x0, $cx - $e)}] [expr {$y - $h}] \
+        layoutlib::wire m4 $net [expr {min($x0, $cx - $e)}] [expr {$y - $h}] \
             [expr {max($x0, $cx + $e)}] [expr {$y + $h}]
         layoutlib::rect via3 [expr {$cx - $h3}] [expr {$y - $h3}] \
             [expr {$cx + $h3}] [expr {$y + $h3}]
@@ -944,7 +1062,7 @@ proc layoutlib::route {} {
         set y0 [expr {[dict get $lo $net] - [layoutlib::internal_units 0.30]}]
         set y1 [expr {[dict get $hi $net] + [layoutlib::internal_units 0.30]}]
         foreach cx $colx($net) {
-            layoutlib::rect m3 [expr {$cx - $w}] $y0 [expr {$cx + $w}] $y1
+            layoutlib::wire m3 $net [expr {$cx - $w}] $y0 [expr {$cx + $w}] $y1
         }
         set portlo($net) [dict get $lo $net]
         set porthi($net) [dict get $hi $net]

@@ -144,11 +144,54 @@ set g_clk_n [layoutlib::group_plan ptap vss [list \
 layoutlib::check_all_drawn
 
 # ---- placement: one column of groups centred on the axis, all as wide
-# as the widest so that the ring sides line up under the edge columns
+# as the widest so that the ring sides line up under the edge columns,
+# and at least as wide as the spine needs
 
-cellname create quantizer
-load quantizer
-snap internal
+# Places the groups bottom to top, WIDTH wide; with DRAW 0 only records
+# their tracks (layoutlib::group_place). Returns group -> outer box.
+proc place_groups {groups width draw} {
+    set y 0
+    set gap [layoutlib::rule group_gap]
+    set box [dict create]
+    foreach gname $groups {
+        upvar #0 $gname g
+        set b [layoutlib::group_place $g $width $y $draw]
+        dict set box $gname $b
+        set y [expr {[lindex $b 3] + $gap}]
+    }
+    return $box
+}
+
+# Hold capacitors, hold_a's left of the left vss column (inner edge XVSS
+# from the axis) and hold_b's its mirror image on the right, level with
+# the middle of the hold tracks; the met3 bottom plate abuts the vss
+# column and the top plate reaches its spine column over met4. With DRAW
+# 0 only the met4 wires are recorded, for their heights.
+proc hold_caps {xvss draw} {
+    foreach {cname net} {xc_hold_a hold_a xc_hold_b hold_b} {
+        if {[layoutlib::node $cname 1] ne "vss"} {
+            error "quantizer layout: $cname bottom plate is not on vss"
+        }
+    }
+    set hlo {}
+    set hhi {}
+    foreach t $layoutlib::tracks {
+        lassign $t n ty
+        if {$n ne "hold_a" && $n ne "hold_b"} continue
+        if {$hlo eq {} || $ty < $hlo} {set hlo $ty}
+        if {$hhi eq {} || $ty > $hhi} {set hhi $ty}
+    }
+    set holdw [layoutlib::internal_units 0.5]
+    foreach {cname side} {xc_hold_a -1 xc_hold_b 1} {
+        set c [layoutlib::gencell [dict get $layoutlib::dev $cname model] \
+            w [layoutlib::param $cname w] l [layoutlib::param $cname l]]
+        lassign [layoutlib::bbox_of [dict create m [dict get $c layers metal3]] {}] mx0 my0 mx1 my1
+        set py [expr {($hlo + $hhi - ($my1 - $my0)) / 2}]
+        lassign [layoutlib::cap_place $cname [expr {$side * $xvss}] $py [expr {$side < 0}] \
+            $draw] cx cy plate
+        lappend layoutlib::m4wires [list [layoutlib::node $cname 0] $cx $cy $holdw]
+    }
+}
 
 # signal order from the input side up; the phase buffers last, in rings of
 # their own, so that no clock runs beside one half of the latch only
@@ -158,47 +201,29 @@ foreach gname $groups {
     set width [expr {max($width, [dict get [set $gname] w])}]
 }
 set width [expr {($width + 1) / 2 * 2}]
-set y 0
-set gap [layoutlib::rule group_gap]
-foreach gname $groups {
-    set box($gname) [layoutlib::group_place [set $gname] $width $y]
-    set y [expr {[lindex $box($gname) 3] + $gap}]
-}
-layoutlib::edge_columns
 
-# ---- hold capacitors, hold_a's left of the left vss column and hold_b's
-# its mirror image on the right, level with the middle of the hold
-# tracks; the met3 bottom plate abuts the vss column and the top plate
-# reaches its spine column over met4.
-foreach {cname net} {xc_hold_a hold_a xc_hold_b hold_b} {
-    if {[layoutlib::node $cname 1] ne "vss"} {
-        error "quantizer layout: $cname bottom plate is not on vss"
-    }
-}
-set hlo {}
-set hhi {}
-foreach t $layoutlib::tracks {
-    lassign $t n ty
-    if {$n ne "hold_a" && $n ne "hold_b"} continue
-    if {$hlo eq {} || $ty < $hlo} {set hlo $ty}
-    if {$hhi eq {} || $ty > $hhi} {set hhi $ty}
-}
-set holdw [layoutlib::internal_units 0.5]
-set xvss [expr {$layoutlib::edgex(vss) + [layoutlib::rule pwr_col] / 2
-    - [layoutlib::internal_units 0.1]}]
-foreach {cname side} {xc_hold_a -1 xc_hold_b 1} {
-    set c [layoutlib::gencell [dict get $layoutlib::dev $cname model] \
-        w [layoutlib::param $cname w] l [layoutlib::param $cname l]]
-    lassign [layoutlib::bbox_of [dict create m [dict get $c layers metal3]] {}] mx0 my0 mx1 my1
-    set py [expr {($hlo + $hhi - ($my1 - $my0)) / 2}]
-    lassign [layoutlib::cap_place $cname [expr {$side * $xvss}] $py [expr {$side < 0}]] cx cy plate
-    lappend layoutlib::m4wires [list [layoutlib::node $cname 0] $cx $cy $holdw]
-}
+# A run without drawing finds the tracks' heights, which do not depend on
+# the width, and so the spine's slots: narrow rows under many slots would
+# put the outermost pair columns on the vdd edge columns.
+place_groups $groups $width 0
+hold_caps 0 0
+layoutlib::spine_place [layoutlib::spine_nets]
+set width [expr {max($width, [layoutlib::spine_width])}]
+layoutlib::forget_routes
+
+cellname create quantizer
+load quantizer
+snap internal
+place_groups $groups $width 1
+layoutlib::edge_columns
+hold_caps [expr {$layoutlib::edgex(vss) + [layoutlib::rule pwr_col] / 2
+    - [layoutlib::internal_units 0.1]}] 1
 
 # ---- spine: shared columns on the axis, pair columns mirrored about it
 set nets [layoutlib::spine_nets]
 layoutlib::spine_place $nets
 layoutlib::route
+layoutlib::check_shorts
 
 # ---- ports, in the subckt's order
 set i 1

@@ -45,7 +45,16 @@ groups (with the n-well under the whole group), a p-tap ring to vss around
 the NMOS groups. The ring carries li and met1 over its whole length, so it
 is also the group's supply rail. Every group is drawn as wide as the
 widest, so that the ring sides line up under the supply columns at the
-block's edges; groups are 2.5 um apart.
+block's edges; groups are 2.5 um apart. The block is also at least as
+wide as the spine (section Rows, channels and the spine) needs to keep
+1 um of met3 (rule `spine_gap`) between its outermost columns and the
+vdd edge columns: the groups' width follows their rows, the spine's
+width its column slots, and with narrow rows under many slots the
+outermost pair columns (xa, xb) fall on the vdd columns, which shorts
+xa and xb to vdd, or come closer than met3.2 allows. The generator
+first runs the group placement without drawing, to find the tracks'
+heights (which do not depend on the width) and so the spine, then draws
+at the wider of the two widths.
 
 | group (bottom to top) | ring | devices | why |
 |---|---|---|---|
@@ -172,8 +181,15 @@ its left edge column), else on its first met2 track.
 
 - The generator itself stops on a device that it has no drawing rule for,
   on a finger count that does not match the schematic, on a matched pair
-  of unequal finger counts, on supply rings of unequal width, and on a
-  supply terminal inside a ring of the other supply.
+  of unequal finger counts, on supply rings of unequal width, on a
+  supply terminal inside a ring of the other supply, and on metal of two
+  nets that overlaps or touches on one layer (`layoutlib::check_shorts`).
+  That last check sees the metal that the generator paints (tracks,
+  verticals, spine and edge columns, via pads, rings' met1) and the
+  capacitors' met3 plates; it does not see the metal inside the kit's
+  device cells, and it does not check spacing, which is DRC's. Its cases
+  and those of the spine's width are in tests/layout_spine.test, which
+  runs without Magic.
 - DRC, LVS and extraction are signoff's, on the built GDS; the quantizer
   datasheet gives the run and its verdict.
 - The layout check of the architecture (section 4.3: centroids of each
