@@ -62,13 +62,13 @@ device xr_pre_b res_high_po w 0.35 l 8.70 \
     eq {R = v_pre / (I_pre / 2) at tt: output common mode 0.500 V} \
     src {quantizer targets (v_pre); passive tables at tt}
 device xm_lat_tail pfet_01v8_lvt w 2 l 0.35 m 4 \
-    eq {smallest latch of the candidate list with t_d = t_0 + tau ln(V_swing / (A_b A_p 1 mV)) <= 1.60 ns at every corner: 1.401 ns at ss_hot} \
+    eq {smallest latch of the candidate list with t_d = t_0 + tau ln(V_swing / (A_b A_p 1 mV)) <= 1.60 ns at every corner: 1.509 ns at ss_hot} \
     src {architecture section 3.3 (latch); decision_time row with margin}
 device xm_lat_ina pfet_01v8_lvt w 2 l 0.35 m 4 \
     eq {latch input pair: its offset referred through A_b A_p (6.71) is 1.22 mV} \
     src {the same latch candidate}
 device xm_lat_pa pfet_01v8_lvt w 2 l 0.35 m 1 \
-    eq {cross-coupled PMOS: gm of the balanced latch 0.130 mS, C_node 29.7 fF, tau 227.9 ps at ss_hot} \
+    eq {cross-coupled PMOS: gm of the balanced latch 0.245 mS, C_node 30.7 fF, tau 125.3 ps at ss_hot} \
     src {the same latch candidate}
 device xm_lat_na nfet_01v8 w 1 l 0.35 m 1 \
     eq {cross-coupled NMOS: the same latch candidate} \
@@ -77,7 +77,7 @@ device xm_lat_inb pfet_01v8_lvt w 2 l 0.35 m 4 \
     eq {latch input pair: its offset referred through A_b A_p (6.71) is 1.22 mV} \
     src {the same latch candidate}
 device xm_lat_pb pfet_01v8_lvt w 2 l 0.35 m 1 \
-    eq {cross-coupled PMOS: gm of the balanced latch 0.130 mS, C_node 29.7 fF, tau 227.9 ps at ss_hot} \
+    eq {cross-coupled PMOS: gm of the balanced latch 0.245 mS, C_node 30.7 fF, tau 125.3 ps at ss_hot} \
     src {the same latch candidate}
 device xm_lat_nb nfet_01v8 w 1 l 0.35 m 1 \
     eq {cross-coupled NMOS: the same latch candidate} \
@@ -148,11 +148,11 @@ intent xm_buf_a ss_hot track id 0.0005497 gm 0.003943
 intent xm_buf_tail ss_hot track id 0.001099
 intent xm_pre_a ss_hot track id 5.181e-05 gm 0.0003726
 intent xm_sw_a ss_hot track gds 0.001792
-intent xm_lat_na ss_hot decide id 8.216e-06 gm 7.681e-05
-intent xm_lat_pa ss_hot decide id 8.22e-06 gm 5.345e-05
+intent xm_lat_na ss_hot decide id 2.859e-05 gm 0.0001405
+intent xm_lat_pa ss_hot decide id 2.859e-05 gm 0.0001048
 intent xm_buf_a ff_cold track id 0.0005329 gm 0.005383
 intent xm_buf_tail ff_cold track id 0.001066
 intent xm_pre_a ff_cold track id 5.32e-05 gm 0.000518
 intent xm_sw_a ff_cold track gds 0.004791
-intent xm_lat_na ff_cold decide id 1.69e-05 gm 0.0001669
-intent xm_lat_pa ff_cold decide id 1.691e-05 gm 0.0001052
+intent xm_lat_na ff_cold decide id 3.796e-05 gm 0.0002434
+intent xm_lat_pa ff_cold decide id 3.796e-05 gm 0.0001639
