@@ -165,11 +165,11 @@ test targets-7 {a missing targets file fails} -body {
 } -match glob -result {targets file * cannot be read}
 
 # ---- a requirement just past what the tables can meet
-test just-past-1 {offset_sigma at 4.4 mV (target 3.52 mV, just under the 3.538 mV the best buffer reaches): a clear error naming the row} -body {
+test just-past-1 {offset_sigma at 4.0 mV, just under the 4.03 mV that the best buffer reaches: a clear error naming the row} -body {
     set ::sucsize::size::limits [file join $cases limits_offset_tight.toml]
     set r [err { ::sucsize::size::quantizer [file join $root designs quantizer targets.tcl] }]
     set ::sucsize::size::limits {}
-    list [lindex $r 0] [string match {sizing cannot meet offset_sigma: no buffer meets 3.52 mV*} [lindex $r 1]]
+    list [lindex $r 0] [string match {sizing cannot meet offset_sigma: no buffer meets the row's 4.00 mV*} [lindex $r 1]]
 } -result {{SUCSIZE SIZE offset_sigma} 1}
 
 cleanupTests

@@ -23,7 +23,7 @@ target i_ref 50e-6 A {reference current drawn out of ibias; counted in the suppl
 target v_hold_min 0.25 V {hold-node common mode floor: the switch has over 1.4 V of VGS at any lower level, and the preamplifier pair keeps 0.3 V of VSD with its output at v_pre}
 target v_hold_max 0.55 V {hold-node common mode ceiling: the PMOS preamplifier pair stays saturated with its output at v_pre}
 target v_pre 0.50 V {preamplifier output common mode at tt: the latch's PMOS input pair needs its gate low}
-target gmgds_sat 5 1 {a device counts as saturated where gm/gds is at least this (buffer pair at 2 R, tails)}
+target gmgds_sat 5 1 {a device counts as saturated where gm/gds is at least this: the buffer pair at twice its load, for the buffer_r_double fault (design review R5)}
 target tau_pre_max 0.37e-9 s {preamplifier output time constant ceiling: no slower than the first cut (this tool gives it 0.367 ns at ss_hot), which decided right after an opposite 50 mV decision at every corner (quantizer datasheet, cycle bench)}
 
 # ---- parasitics the schematic does not hold (layout wiring, drain junctions)

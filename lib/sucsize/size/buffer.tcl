@@ -7,6 +7,48 @@ package require Tcl 8.6
 
 namespace eval ::sucsize::size {}
 
+# DC solve of a PMOS pair (M_P fingers of W_P x L_P a side, gates at
+# V_GATE, drains through R to vss) under a PMOS tail (M_T fingers, gate at
+# the reference diode's VSG_REF): the tail current depends on its VSD, which
+# depends on the pair's VSG at that current. Secant steps on
+# g(I) = I_tail(I) - I from the mirror's nominal current I0, every current
+# from the tables. Returns {I V_SRC VSD_TAIL}.
+proc ::sucsize::size::pair_dc {name vdd v_gate r pw pl pm tw tl tm vsg_ref i0} {
+    set i0 [expr {double($i0)}]
+    set g0 [PairDcG $name $vdd $v_gate $r $pw $pl $pm $tw $tl $tm $vsg_ref $i0]
+    set i1 [expr {max(0.05 * $i0, $i0 + [lindex $g0 0])}]
+    for {set k 0} {$k < 40} {incr k} {
+        set g1 [PairDcG $name $vdd $v_gate $r $pw $pl $pm $tw $tl $tm $vsg_ref $i1]
+        if {abs([lindex $g1 0]) < 1e-5 * $i1} {
+            return [list [expr {$i1 + [lindex $g1 0]}] {*}[lrange $g1 1 2]]
+        }
+        set d [expr {[lindex $g1 0] - [lindex $g0 0]}]
+        set step [expr {$d == 0 ? [lindex $g1 0] : -[lindex $g1 0] * ($i1 - $i0) / $d}]
+        set i0 $i1
+        set g0 $g1
+        set i1 [expr {max(0.5 * $i1, min(2.0 * $i1, $i1 + $step))}]
+    }
+    error "pair and tail at $name: the tail current did not settle in 40 steps"
+}
+
+# g(I) = I_tail - I of pair_dc at I, with the pair's source and the tail's VSD.
+proc ::sucsize::size::PairDcG {name vdd v_gate r pw pl pm tw tl tm vsg_ref i} {
+    set v_out [expr {$i / 2.0 * $r}]
+    set v_src [expr {$v_gate + 0.5}]
+    # the pair's VSG at this current: its VSD and body bias depend on v_src
+    for {set n 0} {$n < 3} {incr n} {
+        set vsg [expr {-[vgs_for pfet_01v8_lvt $name $pw $pl $pm [expr {$i / 2.0}] \
+            -vds [expr {-max($v_src - $v_out, 0.011)}] -vsb [expr {min($v_src - $vdd, 0.0)}]]}]
+        set v_src [expr {$v_gate + $vsg}]
+    }
+    set vsd_tail [expr {$vdd - $v_src}]
+    if {$vsd_tail < 0.011} {
+        error "pair and tail at $name: the pair's source ($v_src V) leaves the tail no headroom"
+    }
+    set it [q pfet_01v8_lvt id $name $tw $tl $tm -vgs [expr {-$vsg_ref}] -vds [expr {-$vsd_tail}] -vsb 0]
+    list [expr {$it - $i}] $v_src $vsd_tail
+}
+
 # DC operating point and small-signal figures of the buffer at corner NAME.
 # P holds the sizes: bias, buf_tail, buf_pair ({w l m} each), buf_r ({w l})
 # and the targets vcm_in, i_ref. Returns a dict:
@@ -29,26 +71,8 @@ proc ::sucsize::size::buffer_op {name p {r_scale 1.0}} {
     set vsg_ref [diode pfet_01v8_lvt $name {*}[dict values [dict filter $bias key w l m]] $i_ref]
     lassign [dict values [dict filter $buf_pair key w l m]] pw pl pm
     lassign [dict values [dict filter $buf_tail key w l m]] tw tl tm
-    set i [expr {$i_ref * $tm / double([dict get $bias m])}]
-    set v_src [expr {$vcm + 0.5}]
-    for {set k 0} {$k < 60} {incr k} {
-        set v_out [expr {$i / 2.0 * $r}]
-        # pair VSG at this current: its VSD and body bias depend on v_src
-        for {set n 0} {$n < 4} {incr n} {
-            set vds [expr {-max($v_src - $v_out, 0.011)}]
-            set vsg [expr {-[vgs_for pfet_01v8_lvt $name $pw $pl $pm [expr {$i / 2.0}] \
-                -vds $vds -vsb [expr {$v_src - $vdd}]]}]
-            set v_src [expr {$vcm + $vsg}]
-        }
-        set vsd_tail [expr {$vdd - $v_src}]
-        if {$vsd_tail < 0.011} {
-            error "buffer at $name: the pair's source ($v_src V) leaves the tail no headroom"
-        }
-        set i_new [q pfet_01v8_lvt id $name $tw $tl $tm -vgs [expr {-$vsg_ref}] -vds [expr {-$vsd_tail}] -vsb 0]
-        if {abs($i_new - $i) < 1e-5 * $i} { set i $i_new; break }
-        set i [expr {0.5 * $i + 0.5 * $i_new}]
-    }
-    if {$k >= 60} { error "buffer at $name: tail current did not settle in 60 steps" }
+    lassign [pair_dc $name $vdd $vcm $r $pw $pl $pm $tw $tl $tm $vsg_ref \
+        [expr {$i_ref * $tm / double([dict get $bias m])}]] i v_src vsd_tail
     set v_out [expr {$i / 2.0 * $r}]
     set vsd_pair [expr {$v_src - $v_out}]
     set pair [mos pfet_01v8_lvt $name $pw $pl $pm -vgs [expr {$vcm - $v_src}] \

@@ -25,22 +25,54 @@ proc ::sucsize::size::latch_op {name p v_in} {
     lassign [dict values [dict filter $lat_p key w l m]] pw pl pm
     lassign [dict values [dict filter $lat_in key w l m]] iw il im
     lassign [dict values [dict filter $lat_tail key w l m]] tw tl tm
-    set lo 1e-7
-    set hi 2e-3
-    for {set k 0} {$k < 40} {incr k} {
-        set i [expr {sqrt($lo * $hi)}]
-        set st [LatchStack $name $vdd $v_in $i $nw $nl $nm $pw $pl $pm $iw $il $im]
-        set v_s [dict get $st v_s]
-        if {$v_s >= $vdd - 0.011} {
-            set hi $i
-            continue
+    # The tables hold one set at a time, and the stack alternates NMOS and
+    # PMOS: so the stack is solved on a grid of half currents, every NMOS
+    # step first and then every PMOS step, and the balance is found between
+    # grid points (linear in log I of log(I_tail / 2 I)), then solved once
+    # more there.
+    set n 41
+    set grid {}
+    for {set k 0} {$k < $n} {incr k} { lappend grid [expr {2e-6 * (1e3 ** ($k / double($n - 1)))}] }
+    set vms [lmap i $grid { LatchVm $name $vdd $i $nw $nl $nm }]
+    # f falls as I grows (the tail's VSD shrinks, 2 I grows): bisection
+    # over the grid for the bracketing pair, then regula falsi in log I
+    set found {}
+    set lo 0
+    set hi [expr {$n - 1}]
+    set flo [LatchBalance $name $vdd $v_in [lindex $grid $lo] [lindex $vms $lo] $pw $pl $pm $iw $il $im $tw $tl $tm]
+    set fhi [LatchBalance $name $vdd $v_in [lindex $grid $hi] [lindex $vms $hi] $pw $pl $pm $iw $il $im $tw $tl $tm]
+    if {$flo > 0 && $fhi <= 0} {
+        while {$hi - $lo > 1} {
+            set mid [expr {($lo + $hi) / 2}]
+            set fm [LatchBalance $name $vdd $v_in [lindex $grid $mid] [lindex $vms $mid] $pw $pl $pm $iw $il $im $tw $tl $tm]
+            if {$fm > 0} { set lo $mid; set flo $fm } else { set hi $mid; set fhi $fm }
         }
-        set it [q pfet_01v8_lvt id $name $tw $tl $tm -vgs [expr {-$vdd}] -vds [expr {$v_s - $vdd}] -vsb 0]
-        if {$it > 2 * $i} { set lo $i } else { set hi $i }
-        if {$hi / $lo < 1.0005} break
+        set i0 [lindex $grid $lo]
+        set f0 $flo
+        set i1 [lindex $grid $hi]
+        set f1 $fhi
+        # a stack that does not fit (f = -100) is no point to interpolate
+        # to: halve the bracket in log I until both ends are real
+        for {set r 0} {$r < 20 && $f1 <= -100} {incr r} {
+            set ib [expr {sqrt($i0 * $i1)}]
+            set fm [LatchBalance $name $vdd $v_in $ib [LatchVm $name $vdd $ib $nw $nl $nm] \
+                $pw $pl $pm $iw $il $im $tw $tl $tm]
+            if {$fm > 0} { set i0 $ib; set f0 $fm } else { set i1 $ib; set f1 $fm }
+        }
+        for {set r 0} {$r < 3} {incr r} {
+            set found [expr {exp(log($i0) + (log($i1) - log($i0)) * $f0 / ($f0 - $f1))}]
+            if {$r == 2} break
+            set fm [LatchBalance $name $vdd $v_in $found [LatchVm $name $vdd $found $nw $nl $nm] \
+                $pw $pl $pm $iw $il $im $tw $tl $tm]
+            if {$fm > 0} { set i0 $found; set f0 $fm } else { set i1 $found; set f1 $fm }
+        }
     }
+    if {$found eq ""} { error "latch at $name: no balanced point between 2 uA and 2 mA a side (f $flo at 2 uA, $fhi at 2 mA)" }
+    set i $found
+    set st [LatchStack $name $vdd $v_in $i $nw $nl $nm $pw $pl $pm $iw $il $im]
     set v_m [dict get $st v_m]
     set v_x [dict get $st v_x]
+    set v_s [dict get $st v_s]
     set on [mos nfet_01v8 $name $nw $nl $nm -vgs $v_m -vds $v_m -vsb 0]
     set op [mos pfet_01v8_lvt $name $pw $pl $pm -vgs [expr {$v_m - $v_x}] -vds [expr {$v_m - $v_x}] \
         -vsb [expr {$v_x - $vdd}]]
@@ -50,11 +82,34 @@ proc ::sucsize::size::latch_op {name p v_in} {
         gm [expr {[dict get $on gm] + [dict get $op gm]}]
 }
 
-proc ::sucsize::size::LatchStack {name vdd v_in i nw nl nm pw pl pm iw il im} {
+# log(I_tail / 2 I) of the stack at half current I with la at V_M: above 0
+# while the tail could carry more than the stack, a large negative number
+# where the stack does not fit under the supply.
+proc ::sucsize::size::LatchBalance {name vdd v_in i v_m pw pl pm iw il im tw tl tm} {
+    set st [LatchStackP $name $vdd $v_in $i $v_m $pw $pl $pm $iw $il $im]
+    set v_s [dict get $st v_s]
+    if {$v_s >= $vdd - 0.011} { return -100.0 }
+    set it [q pfet_01v8_lvt id $name $tw $tl $tm -vgs [expr {-$vdd}] -vds [expr {$v_s - $vdd}] -vsb 0]
+    expr {log($it / (2 * $i))}
+}
+
+# la at balance: the cross-coupled NMOS as a diode at I; vdd when I is past
+# the tables.
+proc ::sucsize::size::LatchVm {name vdd i nw nl nm} {
     if {[catch {diode nfet_01v8 $name $nw $nl $nm $i} v_m opts]} {
         if {[lrange [dict get $opts -errorcode] 0 2] ne {SUCSIZE LOOKUP range}} { return -options $opts $v_m }
-        return [dict create v_m $vdd v_x $vdd v_s [expr {$vdd + 1.0}]]
+        return $vdd
     }
+    return $v_m
+}
+
+proc ::sucsize::size::LatchStack {name vdd v_in i nw nl nm pw pl pm iw il im} {
+    LatchStackP $name $vdd $v_in $i [LatchVm $name $vdd $i $nw $nl $nm] $pw $pl $pm $iw $il $im
+}
+
+# The PMOS part of the stack at half current I with la at V_M.
+proc ::sucsize::size::LatchStackP {name vdd v_in i v_m pw pl pm iw il im} {
+    if {$v_m >= $vdd} { return [dict create v_m $v_m v_x $vdd v_s [expr {$vdd + 1.0}]] }
     # PMOS diode from xa to la: VSG at I with VSD = VSG, body at vdd
     # fixed-point steps on the VSG; an intermediate step may overshoot the
     # supply (its body bias is then clamped at 0), only the settled value

@@ -21,22 +21,8 @@ proc ::sucsize::size::preamp_op {name p v_hold} {
     set vsg_ref [diode pfet_01v8_lvt $name {*}[dict values [dict filter $bias key w l m]] $i_ref]
     lassign [dict values [dict filter $pre_pair key w l m]] pw pl pm
     lassign [dict values [dict filter $pre_tail key w l m]] tw tl tm
-    set i [expr {$i_ref * $tm / double([dict get $bias m])}]
-    set v_src [expr {$v_hold + 0.5}]
-    for {set k 0} {$k < 60} {incr k} {
-        set v_out [expr {$i / 2.0 * $r}]
-        for {set n 0} {$n < 4} {incr n} {
-            set vds [expr {-max($v_src - $v_out, 0.011)}]
-            set vsg [expr {-[vgs_for pfet_01v8_lvt $name $pw $pl $pm [expr {$i / 2.0}] \
-                -vds $vds -vsb [expr {$v_src - $vdd}]]}]
-            set v_src [expr {$v_hold + $vsg}]
-        }
-        set vsd_tail [expr {$vdd - $v_src}]
-        set i_new [q pfet_01v8_lvt id $name $tw $tl $tm -vgs [expr {-$vsg_ref}] -vds [expr {-$vsd_tail}] -vsb 0]
-        if {abs($i_new - $i) < 1e-5 * $i} { set i $i_new; break }
-        set i [expr {0.5 * $i + 0.5 * $i_new}]
-    }
-    if {$k >= 60} { error "preamplifier at $name: tail current did not settle in 60 steps" }
+    lassign [pair_dc $name $vdd $v_hold $r $pw $pl $pm $tw $tl $tm $vsg_ref \
+        [expr {$i_ref * $tm / double([dict get $bias m])}]] i v_src vsd_tail
     set v_out [expr {$i / 2.0 * $r}]
     set vsd_pair [expr {$v_src - $v_out}]
     set pair [mos pfet_01v8_lvt $name $pw $pl $pm -vgs [expr {$v_hold - $v_src}] \

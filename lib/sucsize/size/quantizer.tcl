@@ -5,6 +5,10 @@ package require Tcl 8.6
 
 namespace eval ::sucsize::size {
     variable quantizer_corners {tt ss_hot ss_cold ff_hot ff_cold sf fs}
+    # buffer pair fingers (5/0.35 um each side) the sizing tries
+    variable pair_candidates {16 20 24 28}
+    # preamplifier pair fingers (2/0.35 um each side) it tries
+    variable pre_candidates {8 12}
 }
 
 # targets FILE: dict NAME -> value, and the why of each in "why NAME".
@@ -81,6 +85,30 @@ proc ::sucsize::size::refer_offset {s_bp s_br s_pp_hold s_pr_hold s_li_latch a_b
     list [expr {sqrt($s_bp**2 + $s_br**2 + $s_pp**2 + $s_pr**2 + $s_li**2)}] $s_bp $s_br $s_pp $s_pr $s_li
 }
 
+# Offset of the latch at its own input (V): its input pair, and its
+# cross-coupled PMOS and NMOS pairs referred to the input pair by the ratio
+# of their gm to the input pair's gm at one current, the balanced half
+# current, each device saturated (|VDS| = vdd / 2): while regeneration
+# starts the same current flows through the stack, and a threshold step
+# in a cross-coupled device moves the decision as much as gm_cc / gm_in of
+# that step at the input.
+proc ::sucsize::size::latch_offset {name p lop} {
+    set vdd [dict get [corner $name] vdd]
+    set i [dict get $lop i_half]
+    set h [expr {$vdd / 2.0}]
+    set s 0.0
+    set gin {}
+    foreach {key dev sign} {lat_in pfet_01v8_lvt -1 lat_p pfet_01v8_lvt -1 lat_n nfet_01v8 1} {
+        lassign [dict values [dict filter [dict get $p $key] key w l m]] w l m
+        set vgs [vgs_for $dev $name $w $l $m $i -vds [expr {$sign * $h}] -vsb 0]
+        set gm [q $dev gm $name $w $l $m -vgs $vgs -vds [expr {$sign * $h}] -vsb 0]
+        if {$gin eq ""} { set gin $gm }
+        set sig [sigma_pair $dev $w $l $m]
+        set s [expr {$s + ($sig * $gm / $gin)**2}]
+    }
+    expr {sqrt($s)}
+}
+
 # Every figure of design P at corner NAME: the blocks' operating points,
 # track bandwidth, gains, hold-node common mode, noise, decision time,
 # static current and the offset sigma referred to the input.
@@ -100,7 +128,7 @@ proc ::sucsize::size::evaluate {name p} {
     set parts [refer_offset $s_bp $s_br \
         [sigma_pair pfet_01v8_lvt {*}[dict values [dict filter $pre_pair key w l m]]] \
         [expr {1e-2 * $a_res / sqrt([dict get $pre_r w] * [dict get $pre_r l]) * [dict get $pr v_out] / $a_p}] \
-        [sigma_pair pfet_01v8_lvt {*}[dict values [dict filter $lat_in key w l m]]] $a_b $a_p]
+        [latch_offset $name $p $lo] $a_b $a_p]
     lassign $parts offset s_bp s_br s_pp s_pr s_li
     # noise: kT/C of the held difference, and the buffer pair's channel
     # noise over the track bandwidth (noise bandwidth pi/2 f3dB), both
@@ -129,6 +157,12 @@ proc ::sucsize::size::front {name p} {
     set th [trackhold_op $name $p $b [dict get $pr gate]]
     dict create buffer $b preamp $pr trackhold $th bw [dict get $th bw] v_hold [dict get $b v_out] \
         i_static [expr {[dict get $b i_tail] + [dict get $pr i_tail] + [dict get $p i_ref]}]
+}
+
+# SI value of a row's limit.
+proc ::sucsize::size::si_limit {rows row} {
+    set scale [dict get {ns 1e-9 mV 1e-3 GHz 1e9 mA 1e-3} [dict get $rows $row unit]]
+    expr {[dict get $rows $row limit] * $scale}
 }
 
 # Design targets from the specification's rows and the margin: a max row
@@ -167,6 +201,91 @@ proc ::sucsize::size::LoadOk {p k bw_t} {
     return 1
 }
 
+# Buffer tail of M fingers: supply current at ff_hot within the target?
+proc ::sucsize::size::TailOk {p m i_t} {
+    dict set p buf_tail [list w 5 l 0.5 m $m]
+    set b [buffer_op ff_hot $p]
+    set pr [preamp_op ff_hot $p [dict get $b v_out]]
+    expr {[dict get $b i_tail] + [dict get $pr i_tail] + [dict get $p i_ref] + [dict get $p i_switching] <= $i_t}
+}
+
+# Preamplifier load body (um, width 0.35 um) that puts its output at v_pre
+# at tt with the hold node where the buffer of P puts it.
+proc ::sucsize::size::PreLoad {p} {
+    set pr [preamp_op tt $p [dict get [buffer_op tt $p] v_out]]
+    set r_want [expr {[dict get $p v_pre] / ([dict get $pr i_tail] / 2.0)}]
+    set lo 1.0
+    set hi 20.0
+    for {set k 0} {$k < 30} {incr k} {
+        set l [expr {($lo + $hi) / 2}]
+        if {[lindex [res tt 0.35 $l] 0] < $r_want} { set lo $l } else { set hi $l }
+    }
+    format %.2f $l
+}
+
+# One buffer candidate of PM pair fingers: the tail, the switch and the
+# load, then the preamplifier's load for v_pre, twice over (the preamplifier
+# load moves the preamplifier's current a little, and with it the supply
+# current that set the tail). Returns {ok P} or {none REASON}.
+proc ::sucsize::size::BufferCandidate {p pm bw_t i_t} {
+    variable quantizer_corners
+    dict set p buf_pair [list w 5 l 0.35 m $pm]
+    dict set p buf_r {w 2.85 l 4.6}
+    dict set p pre_r {w 0.35 l 9.1}
+    for {set pass 0} {$pass < 2} {incr pass} {
+        dict set p sw {w 2 l 0.35 m 3}
+        dict set p swd {w 1 l 0.35 m 3}
+        # tail: the most fingers whose current at ff_hot, the corner of the
+        # largest current, keeps the supply-current target
+        # (scanned down from 80 fingers in steps of 2; the PMOS tables alone)
+        set tm {}
+        for {set m 80} {$m >= 20} {incr m -2} {
+            if {[TailOk $p $m $i_t]} { set tm $m; break }
+        }
+        if {$tm eq ""} { return [list none "no tail meets supply_current"] }
+        dict set p buf_tail [list w 5 l 0.5 m $tm]
+        # switch: fingers until R_on C_hold is at most a third of the tau target
+        foreach sm {3 4 5 6 8} {
+            dict set p sw [list w 2 l 0.35 m $sm]
+            dict set p swd [list w 1 l 0.35 m $sm]
+            set th [dict get [front ss_hot $p] trackhold]
+            if {[dict get $th r_on] * [dict get $th c_hold] <= 1.0 / (2 * acos(-1) * $bw_t) / 3} break
+        }
+        # load: the bandwidth falls and the hold node rises as the body
+        # grows: the longest body that keeps both (the highest gain) is found
+        # by bisection over 0.1 um steps from 2 to 8 um, then the floor of
+        # the hold window is checked there
+        set lo 20
+        set hi 80
+        if {![LoadOk $p $lo $bw_t]} {
+            return [list none "tail $tm, switch $sm: no load meets track_bandwidth and the hold window"]
+        }
+        # bandwidth at ss_hot first (one corner a step), then the ceiling
+        # of the hold window at every corner, lowering the body while it is
+        # past it
+        while {$hi - $lo > 1} {
+            set mid [expr {($lo + $hi) / 2}]
+            if {[BwOk $p $mid $bw_t]} { set lo $mid } else { set hi $mid }
+        }
+        if {[BwOk $p $hi $bw_t]} { set lo $hi }
+        while {$lo > 20 && ![LoadOk $p $lo $bw_t]} { incr lo -1 }
+        dict set p buf_r [list w 2.85 l [format %.1f [expr {$lo / 10.0}]]]
+        foreach c $quantizer_corners {
+            if {[dict get [buffer_op $c $p] v_out] < [dict get $p v_hold_min]} {
+                return [list none "tail $tm, switch $sm: no load meets track_bandwidth and the hold window"]
+            }
+        }
+        dict set p pre_r [list w 0.35 l [PreLoad $p]]
+    }
+    list ok $p
+}
+
+# Load body of K tenths of a um: bandwidth at ss_hot met?
+proc ::sucsize::size::BwOk {p k bw_t} {
+    dict set p buf_r [list w 2.85 l [format %.1f [expr {$k / 10.0}]]]
+    expr {[dict get [front ss_hot $p] bw] >= $bw_t}
+}
+
 # size quantizer: the whole chain in signal order. Returns {p figures}
 # where p holds every device size and figures the per-corner evaluation.
 proc ::sucsize::size::quantizer {targets_file} {
@@ -187,84 +306,57 @@ proc ::sucsize::size::quantizer {targets_file} {
     # the preamplifier tail (100 uA), minimum-size reset and inverters
     dict set p bias {w 5 l 0.5 m 2}
     dict set p pre_tail {w 5 l 0.5 m 4}
-    dict set p pre_pair {w 2 l 0.35 m 8}
     dict set p hold_c {w 2 l 2}
-    dict set p pre_r {w 0.35 l 9.1}
     dict set p rst {w 1 l 0.35 m 1}
     dict set p inv1_p {w 2 l 0.35 m 1}
     dict set p inv1_n {w 1 l 0.35 m 1}
-    # ---- buffer and track-and-hold (R4: first in the signal order)
+    # ---- buffer and track-and-hold (R4: first in the signal order), with
+    # the preamplifier pair whose gate loads the hold node
+    variable pair_candidates
+    variable pre_candidates
     set fits {}
     set tried {}
-    foreach pm {16 20 24 28} {
-        dict set p buf_pair [list w 5 l 0.35 m $pm]
-        dict set p buf_r {w 2.85 l 4.6}
-        dict set p sw {w 2 l 0.35 m 3}
-        dict set p swd {w 1 l 0.35 m 3}
-        # tail: the most fingers whose current at ff_hot, the corner of the
-        # largest current, keeps the supply-current target
-        set tm {}
-        for {set m 80} {$m >= 20} {incr m -2} {
-            dict set p buf_tail [list w 5 l 0.5 m $m]
-            set f [front ff_hot $p]
-            if {[dict get $f i_static] + [dict get $p i_switching] <= $i_t} { set tm $m; break }
-        }
-        if {$tm eq ""} { lappend tried "pair $pm: no tail meets supply_current"; continue }
-        # switch: fingers until R_on C_hold is at most a third of the tau target
-        foreach sm {3 4 5 6 8} {
-            dict set p sw [list w 2 l 0.35 m $sm]
-            dict set p swd [list w 1 l 0.35 m $sm]
-            set th [dict get [front ss_hot $p] trackhold]
-            if {[dict get $th r_on] * [dict get $th c_hold] <= 1.0 / (2 * acos(-1) * $bw_t) / 3} break
-        }
-        # load: the longest body (highest gain) that keeps the bandwidth at
-        # ss_hot and the hold node inside its window at every corner
-        # the bandwidth falls and the hold node rises as the body grows: the
-        # longest body that keeps both is found by bisection over 0.1 um steps
-        # from 2 to 8 um, then the floor of the hold window is checked there
-        set lo 20
-        set hi 80
-        if {![LoadOk $p $lo $bw_t]} {
-            set rl {}
-        } else {
-            while {$hi - $lo > 1} {
-                set mid [expr {($lo + $hi) / 2}]
-                if {[LoadOk $p $mid $bw_t]} { set lo $mid } else { set hi $mid }
+    foreach prm $pre_candidates {
+        foreach pm $pair_candidates {
+            dict set p pre_pair [list w 2 l 0.35 m $prm]
+            set got [BufferCandidate $p $pm $bw_t $i_t]
+            if {[lindex $got 0] eq "none"} {
+                lappend tried "preamp $prm, pair $pm: [lindex $got 1]"
+                continue
             }
-            if {[LoadOk $p $hi $bw_t]} { set lo $hi }
-            set rl [format %.1f [expr {$lo / 10.0}]]
-            dict set p buf_r [list w 2.85 l $rl]
-            foreach c $quantizer_corners {
-                if {[dict get [buffer_op $c $p] v_out] < [dict get $p v_hold_min]} { set rl {}; break }
+            set cand [lindex $got 1]
+            # offset at the row's corners, with the latch as the first cut has it
+            dict set cand lat_tail {w 2 l 0.35 m 8}
+            dict set cand lat_in {w 2 l 0.35 m 4}
+            dict set cand lat_p {w 2 l 0.35 m 2}
+            dict set cand lat_n {w 1 l 0.35 m 2}
+            set off 0
+            foreach c {tt ss_hot ff_cold} {
+                set off [expr {max($off, [dict get [evaluate $c $cand] offset])}]
             }
+            lappend tried [format "preamp %d, pair %d, tail %d, switch %d, load l %s um, preamp load l %s um: offset %.2f mV" \
+                $prm $pm [dict get $cand buf_tail m] [dict get $cand sw m] [dict get $cand buf_r l] \
+                [dict get $cand pre_r l] [expr {$off * 1e3}]]
+            lappend fits [list $off $cand]
         }
-        if {$rl eq ""} { lappend tried "pair $pm, tail $tm, switch $sm: no load meets track_bandwidth and the hold window"; continue }
-        # offset at the row's corners, with the latch as the first cut has it
-        set cand $p
-        dict set cand lat_tail {w 2 l 0.35 m 8}
-        dict set cand lat_in {w 2 l 0.35 m 4}
-        dict set cand lat_p {w 2 l 0.35 m 2}
-        dict set cand lat_n {w 1 l 0.35 m 2}
-        set off 0
-        foreach c {tt ss_hot ff_cold} {
-            set off [expr {max($off, [dict get [evaluate $c $cand] offset])}]
-        }
-        lappend tried [format "pair %d, tail %d, switch %d, load l %s um: offset %.2f mV" $pm $tm $sm $rl [expr {$off * 1e3}]]
-        if {$off <= $off_t} { lappend fits [list $off $cand] }
     }
+    # The least offset of the candidates that keep the bandwidth and current
+    # targets. Where it is above the offset target but within the row's
+    # limit, the design goes on with it and the shortfall is written down;
+    # above the limit, the specification itself is out of reach.
     set best [least $fits]
-    if {$best eq ""} { Unmet offset_sigma "no buffer meets [format %.2f [expr {$off_t*1e3}]] mV with the bandwidth and current targets: [join $tried {; }]" }
-    set p [lindex $best 1]
-    # ---- preamplifier load: output common mode v_pre at tt
-    set pr [preamp_op tt $p [dict get [buffer_op tt $p] v_out]]
-    set r_want [expr {[dict get $p v_pre] / ([dict get $pr i_tail] / 2.0)}]
-    set lo 1.0
-    set hi 20.0
-    for {set k 0} {$k < 30} {incr k} {
-        set l [expr {($lo + $hi) / 2}]
-        if {[lindex [res tt 0.35 $l] 0] < $r_want} { set lo $l } else { set hi $l }
+    set off_lim [si_limit $rows offset_sigma]
+    set shortfalls {}
+    if {$best eq "" || [lindex $best 0] > $off_lim} {
+        Unmet offset_sigma "no buffer meets the row's [format %.2f [expr {$off_lim*1e3}]] mV with the bandwidth and current targets: [join $tried {; }]"
     }
-    dict set p pre_r [list w 0.35 l [format %.2f $l]]
+    set off_goal $off_t
+    if {[lindex $best 0] > $off_t} {
+        set off_goal [lindex $best 0]
+        dict lappend shortfalls offset_sigma [format "target %.2f mV out of reach of every buffer candidate that keeps the bandwidth and current targets; least %.3f mV, %.1f %% under the %.1f mV row" \
+            [expr {$off_t*1e3}] [expr {$off_goal*1e3}] [expr {100 * (1 - $off_goal / $off_lim)}] [expr {$off_lim*1e3}]]
+    }
+    set p [lindex $best 1]
     # ---- latch: the smallest that meets the decision-time target at every
     # corner (minimum clock load and kickback for the row)
     set latches {
@@ -282,20 +374,39 @@ proc ::sucsize::size::quantizer {targets_file} {
             set e [evaluate $c $q]
             dict set figs $c $e
             if {[dict get $e t_d] > $td_t} { set ok 0; break }
+            # the latch's own offset (input and cross-coupled pairs) counts
+            # in the offset row at the row's corners
+            if {$c in {tt ss_hot ff_cold} && [dict get $e offset] > $off_goal * (1 + 1e-9)} { set ok 0; break }
         }
         if {$ok} { set chosen $q; break }
     }
-    if {$chosen eq ""} { Unmet decision_time "no latch of [llength $latches] candidates decides within [format %.2f [expr {$td_t*1e9}]] ns at every corner" }
+    if {$chosen eq ""} { Unmet decision_time "no latch of [llength $latches] candidates decides within [format %.2f [expr {$td_t*1e9}]] ns at every corner with the offset within [format %.2f [expr {$off_goal*1e3}]] mV" }
     set p $chosen
     # ---- every row at every corner
     dict for {c e} $figs {
-        if {[dict get $e bw] < $bw_t} { Unmet track_bandwidth [format "%.3f GHz at %s" [expr {[dict get $e bw]/1e9}] $c] }
-        if {[dict get $e i_total] > $i_t} { Unmet supply_current [format "%.3f mA at %s" [expr {[dict get $e i_total]*1e3}] $c] }
-        if {[dict get $e noise] > $noise_t} { Unmet input_noise [format "%.3f mV at %s" [expr {[dict get $e noise]*1e3}] $c] }
-        if {$c in {tt ss_hot ff_cold} && [dict get $e offset] > $off_t} { Unmet offset_sigma [format "%.2f mV at %s" [expr {[dict get $e offset]*1e3}] $c] }
+        foreach {row fig scale unit} {track_bandwidth bw 1e-9 GHz supply_current i_total 1e3 mA
+                                     input_noise noise 1e3 mV offset_sigma offset 1e3 mV} {
+            if {$row eq "offset_sigma" && $c ni {tt ss_hot ff_cold}} continue
+            set v [dict get $e $fig]
+            set sense [dict get $rows $row sense]
+            set past_t [expr {$sense eq "max" ? $v > [si $rows $row] * (1 + 1e-9) : $v < [si $rows $row] * (1 - 1e-9)}]
+            set past_l [expr {$sense eq "max" ? $v > [si_limit $rows $row] : $v < [si_limit $rows $row]}]
+            if {$past_l} { Unmet $row [format "%.3f %s at %s, past the row's limit" [expr {$v * $scale}] $unit $c] }
+            if {$past_t && !($row eq "offset_sigma" && [dict exists $shortfalls offset_sigma])} {
+                dict lappend shortfalls $row [format "%.3f %s at %s (target %.3f %s)" [expr {$v * $scale}] $unit $c \
+                    [dict get $rows $row target] $unit]
+            }
+        }
+        # design review R5: at twice the load (the buffer_r_double fault)
+        # the pair stays saturated, so the fault lowers the bandwidth
+        set r2 [buffer_op $c $p 2.0]
+        dict set figs $c pair_gmgds_2r [dict get $r2 gmgds_pair]
+        if {[dict get $r2 gmgds_pair] < [dict get $p gmgds_sat]} {
+            Unmet track_bandwidth [format "at 2 R the buffer pair leaves saturation (gm/gds %.1f at %s), so a doubled load would not lower the bandwidth (design review R5)" [dict get $r2 gmgds_pair] $c]
+        }
         if {[dict get $e tau_pre] > [dict get $p tau_pre_max]} { Unmet decision_time [format "preamplifier time constant %.0f ps at %s" [expr {[dict get $e tau_pre]*1e12}] $c] }
     }
-    list $p $figs $rows $tried
+    list $p $figs $rows $tried $shortfalls
 }
 
 # The sizes file entries of design P (every device of the quantizer's
@@ -370,7 +481,7 @@ proc ::sucsize::size::quantizer_sizes {p figs rows} {
 proc ::sucsize::size::G {x} { format %.4g $x }
 
 # Text report of a sizing: targets, per-corner figures, candidates tried.
-proc ::sucsize::size::quantizer_report {p figs rows tried} {
+proc ::sucsize::size::quantizer_report {p figs rows tried shortfalls} {
     set out {}
     lappend out "sucsize size quantizer: predicted figures (tables, passive tables, targets file)" ""
     lappend out [format "%-16s %-6s %9s %9s" row sense limit target]
@@ -378,12 +489,16 @@ proc ::sucsize::size::quantizer_report {p figs rows tried} {
         lappend out [format "%-16s %-6s %9s %9.3f %s" $r [dict get $d sense] [dict get $d limit] [dict get $d target] [dict get $d unit]]
     }
     lappend out "" "kickback is not predicted by the tool: the cycle bench measures it (signoff)."
-    lappend out "" [format "%-8s %8s %8s %8s %8s %8s %7s %7s %6s %6s %7s" corner f3dB_GHz t_d_ns I_mA off_mV noise_mV v_hold v_pre A_b A_p tau_pre]
+    lappend out "" "targets not met (every row's limit is met):"
+    if {![dict size $shortfalls]} { lappend out "  none" }
+    dict for {r t} $shortfalls { lappend out "  $r: [join $t {; }]" }
+    lappend out "" [format "%-8s %8s %8s %8s %8s %8s %7s %7s %6s %6s %7s %8s" corner f3dB_GHz t_d_ns I_mA off_mV noise_mV v_hold v_pre A_b A_p tau_pre gmgds_2R]
     dict for {c e} $figs {
-        lappend out [format "%-8s %8.3f %8.3f %8.3f %8.3f %8.3f %7.3f %7.3f %6.2f %6.2f %5.0fps" $c \
+        lappend out [format "%-8s %8.3f %8.3f %8.3f %8.3f %8.3f %7.3f %7.3f %6.2f %6.2f %5.0fps %8.1f" $c \
             [expr {[dict get $e bw]/1e9}] [expr {[dict get $e t_d]*1e9}] [expr {[dict get $e i_total]*1e3}] \
             [expr {[dict get $e offset]*1e3}] [expr {[dict get $e noise]*1e3}] [dict get $e v_hold] \
-            [dict get $e v_pre] [dict get $e a_b] [dict get $e a_p] [expr {[dict get $e tau_pre]*1e12}]]
+            [dict get $e v_pre] [dict get $e a_b] [dict get $e a_p] [expr {[dict get $e tau_pre]*1e12}] \
+            [dict get $e pair_gmgds_2r]]
     }
     lappend out "" "offset parts at ss_hot (mV, referred to the input):"
     foreach {k v} [dict get $figs ss_hot offset_parts] { lappend out [format "  %-14s %.3f" $k [expr {$v*1e3}]] }
@@ -412,8 +527,11 @@ proc ::sucsize::size::main {argv} {
     if {![file isdirectory $tables]} {
         return -code error -errorcode {SUCSIZE SIZE tables} "size quantizer: no tables at $tables (make tables)"
     }
-    lassign [quantizer [dict get $o -targets]] p figs rows tried
+    lassign [quantizer [dict get $o -targets]] p figs rows tried shortfalls
     set sizes [quantizer_sizes $p $figs $rows]
+    set missed {}
+    dict for {r t} $shortfalls { lappend missed "  $r: [join $t {; }]" }
+    if {![llength $missed]} { set missed {"  none"} }
     file mkdir [file dirname [dict get $o -out]]
     ::sucsize::sizes::write [dict get $o -out] [join {
         "Quantizer device sizes: GENERATED by `sucsize size quantizer` (lib/sucsize/size/*.tcl)"
@@ -426,8 +544,10 @@ proc ::sucsize::size::main {argv} {
         "device NAME MODEL w W l L m M: finger width and length in um, M fingers;"
         "eq: the equation or rule that set the size; src: where it comes from."
         "intent: what the sizing predicted of the device at that corner and clock phase"
-        "(whole device; id in A, gm and gds in S), gated by `sucsize check tool`."} \n] $sizes
-    set report [quantizer_report $p $figs $rows $tried]
+        "(whole device; id in A, gm and gds in S), gated by `sucsize check tool`."
+        ""
+        "Design targets that the sizing could not reach (each row's limit is met):"} \n]\n[join $missed \n] $sizes
+    set report [quantizer_report $p $figs $rows $tried $shortfalls]
     file mkdir [file dirname [dict get $o -report]]
     set fh [open [dict get $o -report] w]
     puts $fh $report

@@ -1,6 +1,7 @@
 # TEST INPUT, not the specification: the locked limits with offset_sigma
-# tightened from 5.0 to 4.4 mV (target 3.52 mV at the 20 % margin), just past
-# the 3.538 mV that the sizing reaches (tests/size.test just-past-1).
+# tightened from 5.0 to 4.0 mV, just under the 4.03 mV that the best buffer
+# candidate reaches (tests/size.test just-past-1): the row itself, not only
+# its 20 % target, is then out of reach.
 # Quantizer specification: the binding table of the clocked quantizer for a
 # 200 MHz bandpass delta-sigma loop, on sky130 at 1.8 V from -40 to 125 C.
 # Every binding row holds after parasitic extraction at every corner below,
@@ -78,7 +79,7 @@ about = "decision time over 40 mismatch samples at the typical corner, 1 mV beyo
 [[spec]]
 name = "offset_sigma"
 figure = "cycle.offset_mv"
-max = 4.4
+max = 4.0
 unit = "mV"
 samples = 40
 statistic = "sigma"
