@@ -37,9 +37,16 @@ only.
        VDS = 0 (characterisation tests set-3, grid-2); lookup: a device at
        VDS = 0 and at VDS = -1e-9 V, NMOS and PMOS (lookup tests); tool
        check: a switch at VDS = 0 and an inverter at a rail in its cases
-     - tables and lookup done (VDS axis from 0, VSB to 1.2 V, terminals
-       oriented before lookup); open: the tool check's cases come with the
-       tool check
+     - done: tables and lookup (VDS axis from 0, VSB to 1.2 V, terminals
+       oriented before lookup); the tool check compares every MOS of the
+       schematic at 15 corners and temperatures (sizing notes, section Tool
+       check: `bin/sucsize check tool` at ad1f7d9, PASS, 1,148
+       comparisons) and its cases hold a switch at VDS = 0 and two
+       inverters at a rail (tests/check_tool.test). Not reached by the
+       grid: the dummy switches held off below their source (VGS' to
+       -0.56 V) and the latch PMOS reset to vss (VSB' 1.8 V); their cgg
+       is read at the nearest grid point and misses by up to 20 and 28 %,
+       listed in designs/quantizer/check_tool.misses
    * - R2 one reference width
      - gm/W of nfet_01v8 at W = 1 um is 18 % below W = 5 um (tt,
        L = 0.35 um), so narrow fingers fail the 15 % tool check on a
@@ -52,9 +59,9 @@ only.
        VDS 0.9 V, the tables of `make tables` at 3724690): 98.5 uS/um at
        W 1 um, 119.5 uS/um at 5 um, 17.6 % below, as the finding says;
        tool check on devices of each table width and one between
-     - tables done (four finger widths; the first-cut schematic uses only
-       1, 2 and 5 um); open: the tool check's cases come with the tool
-       check
+     - done: four finger widths; the sizing picks only 1, 2 and 5 um;
+       the tool check's small cell holds NMOS at each table width and at
+       1.5 um, all within 0.8 % (tests/check_tool.test)
    * - R3 cgg without overlap
      - ngspice's cgg leaves out cgso + cgdo: at L = 0.35 um the gate
        presents about 21 % more, so regeneration time, hold-node loading
@@ -68,8 +75,9 @@ only.
        nfet_01v8_lvt, +2.9 % pfet_01v8_lvt); the same tests show the
        intrinsic cgg alone off by more than 5 % on every device (down to
        -39 % on nfet_01v8), so dropping the overlap terms fails them
-     - done for the tables; the sizing that uses cgg_total comes with the
-       sizing procs
+     - done: the sizing uses cgg_total for the hold node's preamplifier
+       gate and the latch nodes (lib/sucsize/size/); the tool check
+       compares the intrinsic cgg, as the specification's check asks
    * - R4 buffer gain left out of the chain
      - with C_hold taken from the noise row directly, the buffer alone
        needs 2.5 mA against the 2 mA row; the latch equation leaves out
@@ -78,11 +86,15 @@ only.
      - size in signal order; refer noise, offset and latch imbalance
        through A_b and A_p; the buffer pair and loads get their own budget
        lines
-     - sizing cases at A_b = 1 and A_b = 8; for the first cut, the sizing
-       notes, section Offset budget, refer the preamplifier and latch
-       offsets through A_b = 2.66 and A_b A_p = 8.4 (schematic .op, tt)
-     - first cut sized from first-order equations; tool open: the sizing
-       procs and their cases come with the sizing tool
+     - sizing cases at A_b = 1 and A_b = 8 (tests/size.test refer-1 to
+       refer-3, latch-2 and latch-3, against hand calculations); the
+       quantizer's sizing in signal order (sizing notes, section Method)
+     - done: `sucsize size quantizer` sizes buffer, track-and-hold,
+       preamplifier and latch in that order, with the buffer's pair and
+       loads, the preamplifier's and the latch's pairs as their own offset
+       lines; its predictions against sign-off at ad1f7d9 are in the sizing
+       notes (bandwidth within 7 %, current within 2 %, decision time 4 to
+       11 % slow, offset 2 to 7 % low)
    * - R5 buffer_r_double would pass
      - an NMOS pair with loads to vdd goes into triode at 2 R: gain 9 to
        0.24, the bandwidth rises and the fault passes; a body twice as
@@ -93,9 +105,10 @@ only.
        bench prints the DC gain
      - signoff's faults check on buffer_r_double; benches/track.sp prints
        gain_db beside f3db_ghz
-     - design done: hold node 0.44 V at tt, pair saturated at 2 R (0.88 V
-       drain, 1.49 V source); fault open: the patch and its signoff faults
-       run come with the completed quantizer
+     - design done: the sizing checks the buffer pair saturated at twice
+       its load at every corner (gm/gds 10.7 at ff_hot, the least, for the
+       re-sized quantizer at ad1f7d9; the plan's bound 5); fault open: the
+       patch and its signoff faults run come with the completed quantizer
    * - R6 noise bench low when hot
      - trnoise amplitudes written once ignore 125 C, so 0.55 mV can print
        under 0.5 mV; a P(1) of 0 or 1 gives an infinite or zero sigma;
@@ -133,11 +146,12 @@ only.
        234.06 fF, -0.0002 %; and hand-R from the model formula);
        signoff simulates the specification's seven corners (res and cap
        high at ss, low at ff) on the extracted netlist
-     - sign-off side and passive tables done (res_high_po and
-       cap_mim_m3_1 at low, nom and high and at -40, 27 and 125 C, each
-       made with the MOS corner the specification pairs with it); open:
-       bandwidth and common mode sized at ss_hot and ff_cold come with the
-       sizing procs
+     - done: passive tables (res_high_po and cap_mim_m3_1 at low, nom and
+       high and at -40, 27 and 125 C, each made with the MOS corner the
+       specification pairs with it); the sizing sizes the bandwidth at
+       ss_hot with R and C from them and keeps the hold node between 0.25
+       and 0.55 V at every corner, ff_cold (0.268 V) the lowest; predicted
+       1.200 GHz at ss_hot, measured 1.210 GHz after extraction (ad1f7d9)
    * - R9 intent gated at tt only
      - a latch sized for its gm at ss_hot has 19 to 25 % less gm there
        than at tt for the same current, so a tt-only intent gate fails a
@@ -145,8 +159,13 @@ only.
      - high
      - intent recorded per sizing corner and gated against the .op at
        that corner
-     - the intent table of the quantizer, one row per corner
-     - open: comes with the tool check
+     - the intent table of the quantizer, one row per device, corner and
+       phase (sizing notes, section Sizing intent): 20 comparisons at
+       ss_hot and ff_cold, track and decide phases, worst +1.79 %
+     - done: sizes.tcl records per sizing corner the id, gm and gds it
+       asked for; the tool check gates each against the .op at that corner
+       and phase at 15 %. The gate found the first latch model's half
+       current 71 % low (sizing notes, History of the models)
    * - R10 CI over 60 minutes on 2 cores
      - lower bound 8,100 core-s, 67 minutes on 2 cores before DRC, LVS
        and extraction; per-sample mismatch processes would add 2 hours

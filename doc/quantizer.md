@@ -1,25 +1,22 @@
-# Quantizer datasheet (first cut)
+# Quantizer datasheet (re-sized by the tool)
 
 Clocked 1-bit quantizer for a 200 MHz fs/4 bandpass delta-sigma loop,
-sky130A, 1.8 V, -40 to 125 C. Schematic designs/quantizer/quantizer.spice,
-layout built by `make layout` from layout/quantizer.tcl.
+sky130A, 1.8 V, -40 to 125 C. Sizes designs/quantizer/sizes.tcl, written by
+`sucsize size quantizer` (the sizing notes, doc/sizing.md, give each size's
+equation and the predicted figures); schematic designs/quantizer/quantizer.spice
+written from it by `sucsize netlist`; layout built by `make layout` from
+layout/quantizer.tcl, which reads the same sizes.
 
 **Run that made every figure below:** `signoff run signoff/quantizer.toml`
-inside `.ci/run`, on a fresh clone of commit b363c86 pinned to two cores
-(the two-core CI run of the budget document). The design and layout are
-those of 8c16386 (later commits changed benches, documents and the layout
-generator's names, and the generator draws the same GDS); the cycle bench
-is the repaired one (section Benches). signoff extracted the netlist from
-the built layout with Magic, capacitance only: it extracts wire resistance
-only with parasitics = "rc", which this configuration does not set yet
-(the budget document gives the figures and cost with it at tt). Verdict:
-**SIGNOFF OPEN**: drc, lvs, pex and lock passed; spec open with exactly the
-three rows on signoff/pending (input_noise, input_noise_mc, loop_notch),
-which have no bench yet. Not signed off: only SIGNOFF PASS is. The figures of
-the first cut's bisection bench on the same design (`signoff run` at
-cb4bd4e) differ from these by at most 1.2 % in decision time,
-3.5 % in kickback, 0.02 % in current and 0.11 mV in any one sample's trip
-point (budget document, section The cycle bench).
+at commit ad1f7d9 in the main checkout, 8 cores (this machine), after `make
+sizes netlist layout` at the same commit. signoff extracted the netlist
+from the built layout with Magic, capacitance only (`parasitics = "rc"` is
+not set yet; the budget document gives the cost and the tt figures with
+wire resistance). Verdict: **SIGNOFF OPEN**: lock, rebuilt (sizes.tcl and
+the schematic equal the ones just made), drc, lvs, pex and faults
+(lookup_gds_for_gm) passed; spec open with exactly the three rows on
+signoff/pending (input_noise, input_noise_mc, loop_notch), which have no
+bench yet. Not signed off: only SIGNOFF PASS is.
 
 ## Pins and conditions
 
@@ -77,50 +74,73 @@ A_b), printed beside it so that a change of the buffer load shows.
 
 Limits are the specification's (signoff/quantizer.limits.toml). Margin is
 (limit - worst)/limit for a maximum and (worst - limit)/limit for a minimum.
-The design target column is the plan's 20 % margin.
+The target column is the plan's 20 % margin (architecture section 4.2).
 
 | row | figure, condition | corner or sample | limit | target | measured (worst) | margin | status |
 |---|---|---|---|---|---|---|---|
-| decision_time | lat 50 % to the rising output's 50 %, 1 mV past the trip, each right after a 50 mV decision of the other sign | ss_hot | <= 2.0 ns | 1.6 ns | 1.276 ns | 36 % | met |
-| decision_time_mc | the same, 40 mismatch samples | tt sample 10 | <= 2.0 ns | 1.6 ns | 0.986 ns | 51 % | met |
-| offset_sigma | sigma of the input-referred trip point, 40 samples | ss_hot | <= 5.0 mV | 4.0 mV | 4.067 mV | 19 % | met; 1.7 % over the target |
-| track_bandwidth | -3 dB, input pins to hold capacitors, track | ss_hot | >= 1.0 GHz | 1.2 GHz | 1.160 GHz | 16 % | met; 3.3 % under the target |
-| track_bandwidth_mc | the same, 40 samples | tt sample 12 | >= 1.0 GHz | 1.2 GHz | 1.580 GHz | 58 % | met |
+| decision_time | lat 50 % to the rising output's 50 %, 1 mV past the trip, each right after a 50 mV decision of the other sign | ss_hot | <= 2.0 ns | 1.6 ns | 1.331 ns | 33 % | met, target met |
+| decision_time_mc | the same, 40 mismatch samples | tt sample 32 | <= 2.0 ns | 1.6 ns | 1.035 ns | 48 % | met, target met |
+| offset_sigma | sigma of the input-referred trip point, 40 samples | ss_hot | <= 5.0 mV | 4.0 mV | 4.329 mV | 13 % | met; 8 % over the target, which the sizing found out of reach (doc/sizing.md) |
+| track_bandwidth | -3 dB, input pins to hold capacitors, track | ss_hot | >= 1.0 GHz | 1.2 GHz | 1.210 GHz | 21 % | met, target met |
+| track_bandwidth_mc | the same, 40 samples | tt sample 37 | >= 1.0 GHz | 1.2 GHz | 1.580 GHz | 58 % | met, target met |
 | input_noise | input-referred rms noise | all | <= 0.5 mV | 0.4 mV | not measured | - | pending: no noise bench |
 | input_noise_mc | the same, 40 samples | tt | <= 0.5 mV | 0.4 mV | not measured | - | pending: no noise bench |
-| supply_current | mean vdd current, 2 cycles, decision toggling | ff_hot | <= 2.0 mA | 1.6 mA | 1.945 mA | 2.8 % | met; 22 % over the target |
-| supply_current_mc | the same, 40 samples | tt sample 35 | <= 2.0 mA | 1.6 mA | 1.718 mA | 14 % | met; over the target |
-| kickback | peak disturbance at either pin through 1 kohm, input constant | ff_cold | <= 10 mV | 8 mV | 3.817 mV | 62 % | met |
-| kickback_mc | the same, 40 samples | tt sample 17 | <= 10 mV | 8 mV | 3.071 mV | 69 % | met |
+| supply_current | mean vdd current, 2 cycles, decision toggling | ff_hot | <= 2.0 mA | 1.6 mA | 1.580 mA | 21 % | met, target met |
+| supply_current_mc | the same, 40 samples | tt sample 6 | <= 2.0 mA | 1.6 mA | 1.435 mA | 28 % | met, target met |
+| kickback | peak disturbance at either pin through 1 kohm, input constant | ff_cold | <= 10 mV | 8 mV | 3.983 mV | 60 % | met, target met |
+| kickback_mc | the same, 40 samples | tt sample 13 | <= 10 mV | 8 mV | 3.318 mV | 67 % | met, target met |
 | loop_notch | closed fs/4 loop, notch depth | tt, ss_hot, ff_cold | >= 30 dB | - | not measured | - | pending: no loop bench |
-| area (stretch) | bounding box | layout | <= 20000 um2 | - | 6429 um2 | 68 % | met |
+| area (stretch) | bounding box | layout | <= 20000 um2 | - | 6985 um2 | 65 % | met |
 | loop_sqnr (stretch) | SQNR, OSR 64 | tt, ss_hot, ff_cold | >= 80 dB | - | not measured | - | stretch, printed only |
+
+Offset sigma at the row's other corners: 4.099 mV at tt, 3.949 mV at
+ff_cold.
 
 ## Per corner (same run, no mismatch)
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|---|
-| t_decide_ns (ns) | 0.968 | 1.276 | 0.988 | 1.05 | 0.750 | 1.02 | 0.971 |
-| f3db_ghz (GHz) | 1.60 | 1.16 | 1.51 | 1.64 | 2.10 | 1.66 | 1.51 |
-| gain_db (dB), buffer gain A_b | 8.41 | 8.45 | 9.95 | 6.56 | 8.36 | 8.32 | 8.12 |
-| idd_ma (mA) | 1.64 | 1.67 | 1.32 | 1.94 | 1.66 | 1.42 | 1.82 |
-| kickback_mv (mV) | 2.96 | 2.01 | 2.38 | 2.95 | 3.82 | 2.33 | 3.30 |
-| offset_mv (mV), systematic | 0.077 | 0.077 | 0.077 | 0.390 | 0.077 | 0.077 | 0.234 |
+| t_decide_ns (ns) | 1.015 | 1.331 | 1.007 | 1.150 | 0.790 | 1.065 | 1.036 |
+| f3db_ghz (GHz) | 1.603 | 1.210 | 1.482 | 1.684 | 2.051 | 1.637 | 1.557 |
+| gain_db (dB), buffer gain A_b | 7.51 | 7.60 | 9.10 | 5.63 | 7.51 | 7.39 | 7.23 |
+| idd_ma (mA) | 1.353 | 1.386 | 1.121 | 1.580 | 1.352 | 1.200 | 1.480 |
+| kickback_mv (mV) | 3.26 | 2.31 | 2.72 | 3.35 | 3.98 | 2.78 | 3.61 |
+| offset_mv (mV), systematic | 0.234 | 0.234 | 0.077 | 0.859 | 0.234 | 0.077 | 0.390 |
 
 The systematic offset is what the layout's remaining asymmetry leaves; the
-search gives it to within 0.08 mV (0.077 mV is the estimate for any trip
-between 0 and 0.156 mV). Before the layout was made mirror-symmetric it was
-11.5 mV at tt.
+search gives it to within 0.08 mV.
 
-## What the first cut misses and why
+## Against the first cut
 
-- Three design targets are missed while their rows are met: offset sigma at
-  ss_hot (4.06 mV against 4 mV), track bandwidth at ss_hot (1.16 GHz against
-  1.2 GHz) and supply current at ff_hot (1.94 mA against 1.6 mA, 2.8 % under
-  the 2 mA row). Bandwidth and current trade through the buffer load R
-  (the sizing notes, section Buffer); offset through the buffer gain A_b, which falls
-  as R falls. The sizing tool is to resolve this with the tables; the first
-  cut is hand-sized.
+The first cut (hand-sized; the sizing notes keep its record) signed off at
+b363c86 in the two-core CI run of the budget document, on the same benches:
+
+| row | corner | first cut | re-sized | target |
+|---|---|---|---|---|
+| decision_time | ss_hot | 1.276 ns | 1.331 ns | 1.6 ns |
+| offset_sigma | ss_hot | 4.067 mV | 4.329 mV | 4.0 mV |
+| track_bandwidth | ss_hot | 1.160 GHz | 1.210 GHz | 1.2 GHz |
+| supply_current | ff_hot | 1.945 mA | 1.580 mA | 1.6 mA |
+| kickback | ff_cold | 3.817 mV | 3.983 mV | 8 mV |
+| area | layout | 6429 um2 | 6985 um2 | - |
+
+First cut per corner (same source): t_decide_ns 0.968 (tt), 1.276
+(ss_hot), 0.988 (ss_cold), 1.05 (ff_hot), 0.750 (ff_cold), 1.02 (sf),
+0.971 (fs); f3db_ghz 1.60, 1.16, 1.51, 1.64, 2.10, 1.66, 1.51 in the same
+order; idd_ma 1.64, 1.67, 1.32, 1.94, 1.66, 1.42, 1.82.
+
+The first cut missed three targets (offset, bandwidth and current); the
+re-sized quantizer meets the bandwidth and current targets and misses the
+offset target by more: the tool traded the first cut's surplus of buffer
+current (1.94 mA at ff_hot) for bandwidth at a lower hold-node voltage,
+which lowers A_b (7.6 dB against 8.45 dB at ss_hot) and raises every
+offset referred through it.
+
+## What is not met and why
+
+- offset_sigma's 4.0 mV target: 4.33 mV at ss_hot. The sizing found no
+  candidate under 4.03 mV that keeps the bandwidth and current targets and
+  wrote the shortfall into sizes.tcl; the row (5.0 mV) is met.
 - input_noise and loop_notch are not measured: their benches are not built
   (signoff/pending says what each will do).
 - Not checked by signoff and not claimed here: antenna rules, voltages

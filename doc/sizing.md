@@ -1,23 +1,51 @@
-# Quantizer first cut: sizing notes
+# Quantizer sizing
 
-The first cut of the quantizer is sized from first-order equations, in
-signal order (buffer, track-and-hold, preamplifier, latch) with the buffer
-gain referred (design review R4). Its sizes were written by hand in the
-schematic; they now stand, transcribed, in designs/quantizer/sizes.tcl, the
-one file that holds a size, from which `sucsize netlist` writes the
-schematic designs/quantizer/quantizer.spice. The sizing tool will write
-sizes.tcl later; until then these notes are the record of why each size is
-what it is.
-Operating-point figures below come from an ngspice `.op` of the schematic at
-tt, 27 C, inputs at 0.9 V, `trk` high (commit of this file); the bench figures
-from `signoff sim signoff/quantizer.toml BENCH --schematic` at the same
-commit. The quantizer datasheet gives the figures after extraction. "The
-thesis" below is *Undersampling bandpass modulator architectures* (doctoral
-thesis, 2007), cited by section and figure.
+`sucsize size quantizer` (lib/sucsize/size/*.tcl) sizes the clocked
+quantizer from the locked specification (signoff/quantizer.limits.toml, read
+through Python's tomllib into JSON and tcllib json), the margins and design
+choices of designs/quantizer/targets.tcl and the tables that `make tables`
+builds (MOS, passive and mismatch; doc/tables.md). It writes
+designs/quantizer/sizes.tcl, the one file that holds a size: every device
+with the equation or rule that set it and its source, the sizing intent
+(design review R9) and the design targets it could not reach. `sucsize
+netlist` writes the schematic from it and designs/quantizer/topology.spice;
+the layout generator reads it. CI sizes the quantizer again (`make sizes`,
+into build/size) and signoff's rebuilt check fails when the committed
+sizes.tcl or schematic differs from what was just made.
 
-Design targets (20 % margin on each binding row, fixed before any fault is
-tried): decision time <= 1.6 ns, offset sigma <= 4 mV, track bandwidth >=
-1.2 GHz, noise <= 0.4 mV, current <= 1.6 mA, kickback <= 8 mV.
+    make sizes                    # build/size/sizes.tcl and build/size/report.txt
+    bin/sucsize size quantizer -out designs/quantizer/sizes.tcl   # the committed copy
+    make check-tool               # the tool check (section Tool check)
+
+"The thesis" below is *Undersampling bandpass modulator architectures*
+(doctoral thesis, 2007), cited by section and figure; "the plan" is
+*sucsize: architecture*.
+
+## Design targets
+
+The plan, section 4.2: every binding row is sized for a 20 % margin at its
+worst corner (targets.tcl, `target margin`), fixed before any fault is
+tried.
+
+| row | limit | target | where the sizing judges it |
+|---|---|---|---|
+| decision_time | <= 2.0 ns | 1.6 ns | every specification corner |
+| offset_sigma | <= 5.0 mV | 4.0 mV | tt, ss_hot, ff_cold (the row's corners) |
+| track_bandwidth | >= 1.0 GHz | 1.2 GHz | ss_hot in the search, every corner at the end |
+| input_noise | <= 0.5 mV | 0.4 mV | every corner |
+| supply_current | <= 2.0 mA | 1.6 mA | ff_hot in the search, every corner at the end |
+| kickback | <= 10 mV | 8 mV | not predicted by the tool; the cycle bench measures it |
+
+The bandwidth target is also at least what equation 5-10 of the thesis
+(section 5.2) asks at the highest IF: BW = 2 pi f / tan(theta) with
+f = 7 fs/4 = 350 MHz and theta = 20 degrees gives 0.962 GHz, under the row's
+1.2 GHz target, so the row sets it.
+
+A target that no candidate reaches while the row's limit is still met is
+not an error: the sizing goes on with the best candidate and writes the
+shortfall into sizes.tcl's header and the report. A row whose limit itself
+is out of reach stops the sizing with an error that names the row
+(tests/size.test just-past-1).
 
 ## Phase table
 
@@ -33,7 +61,274 @@ datasheet use this table.
 | `lat` falls: reset | 4.90 ns | outputs return low after the capture |
 | next `trk` rise | 5.00 ns | 2.50 ns after `lat` rises; no overlap of `lat` and `trk` |
 
-## Devices
+
+## Method, in signal order (design review R4)
+
+Every figure of a transistor is read from the tables at the device's finger
+W, L and terminal voltages, at the corner's MOS process and temperature
+(lib/sucsize/size/device.tcl); resistors and MIM capacitors come from the
+passive tables at the corner's res and cap (design review R8). Finger widths
+are the tables' W axis only (5 um for the buffer and tails, 2 um for the
+preamplifier, latch PMOS and switch, 1 um for NMOS).
+
+1. **Buffer** (thesis section 5.2, Figure 5-7; lib/sucsize/size/buffer.tcl).
+   A pfet_01v8_lvt pair, res_high_po loads to vss, a PMOS tail mirroring
+   the 50 uA reference (2 fingers of 5/0.5 um). The tail's current depends
+   on its VSD, which depends on the pair's VSG at that current: the two
+   are solved together, every current from the tables (`pair_dc`, secant
+   steps), so the mirror is not taken as ideal. The hold node sits at
+   I R / 2; A_b = gm (R || r_o).
+2. **Track-and-hold** (thesis section 5.2, equation 5-10;
+   lib/sucsize/size/trackhold.tcl). tau = R_out (C_buf + C_hold) +
+   R_on C_hold, f3dB = 1 / (2 pi tau), a bound under the two-pole
+   bandwidth. C_buf: the pair's drain junctions (0.213 fF per um, from an
+   ngspice .op of a shared drain) and overlap, half the load's body
+   capacitance, the switch's junction and half its channel, and wiring
+   (1.31 fF per pair finger, from the first re-sized layout's extraction).
+   C_hold: the MIM, the switch's other half, the dummy switch, the
+   preamplifier's gate (cgg_total plus its gate-drain overlap times A_p)
+   and wiring (17.8 fF, extracted). R_on = 1 / gds of the switch at
+   VDS = 0. kT/C of the held difference is sqrt(2 k T / C_hold) / A_b at
+   the corner's temperature.
+3. **Preamplifier** (thesis section 5.2, Figure 5-9; preamp.tcl). A
+   pfet_01v8_lvt pair with its gates on the hold nodes, 100 uA tail,
+   res_high_po loads to vss sized so the output sits at 0.5 V at tt;
+   A_p = gm (R || r_o); its output time constant is held under 0.37 ns.
+4. **Latch** (latch.tcl). The balanced point with both inputs at the
+   preamplifier's output: the cross-coupled NMOS and PMOS are diodes at
+   balance, the input pair's source is found by bisection, the tail (gate
+   at 0 V) must carry twice the half current; solved on a grid of currents
+   so that the one resident table set is not swapped at every step.
+   tau = C_node / (gm_n + gm_p), C_node from cgg_total, overlaps, junctions
+   and wiring; t_d = t_0 + tau ln(V_swing / (A_b A_p x 1 mV)),
+   V_swing = 0.9 V. t_0 (lat edge to regeneration start and two inverters)
+   is 0.895 ns at ss_hot, fitted once to the first cut's extracted decision
+   time, and scaled to other corners by the inverse of an output inverter's
+   on-current.
+5. **Offset** (refer_offset). Per-device sigma from the mismatch table at
+   the size nearest in finger area, A / sqrt(W L m); the buffer pair and
+   its loads (dR/R x V_hold / A_b, res_high_po 2.06 % um) at the input; the
+   preamplifier pair and loads through A_b; the latch's input pair and its
+   cross-coupled pairs (referred by gm_cc / gm_in at the balanced current,
+   saturated) through A_b A_p.
+6. **Noise**: kT/C and the buffer pair's channel noise (gamma = 1) over the
+   noise bandwidth pi/2 f3dB, referred to the input.
+
+The search (quantizer.tcl):
+
+| step | what it picks | rule |
+|---|---|---|
+| preamplifier pair | 8 or 12 fingers of 2/0.35 um | every combination with the buffer pair is tried |
+| buffer pair | 16, 20, 24 or 28 fingers of 5/0.35 um a side | the least offset at tt, ss_hot and ff_cold among those that keep the bandwidth and current targets |
+| buffer tail | 20 to 80 fingers of 5/0.5 um | the most whose static current plus 0.17 mA of switching stays within 1.6 mA at ff_hot |
+| switch | 3 to 8 fingers of 2/0.35 um (dummy: 1/0.35 um, same count) | the fewest with R_on C_hold <= tau_target / 3 at ss_hot |
+| buffer load | res_high_po 2.85 um wide, 2 to 8 um long in 0.1 um steps | the longest (highest A_b) with f3dB >= 1.2 GHz at ss_hot and the hold node between 0.25 and 0.55 V at every corner |
+| preamplifier load | res_high_po 0.35 um wide | output at 0.5 V at tt |
+| latch | four candidates, smallest first | the smallest with t_d <= 1.6 ns at every corner and the offset no worse than the buffer step reached |
+| check | every corner | bandwidth, current, noise, offset against target and limit; the buffer pair saturated (gm/gds >= 5) at twice its load, for the buffer_r_double fault (design review R5) |
+
+## The quantizer as sized
+
+Run: `make sizes` at ad1f7d9 (build/size/report.txt), this machine, 55 s
+wall on one core. Sizes (designs/quantizer/sizes.tcl has each with its
+equation and source):
+
+| block | devices | size |
+|---|---|---|
+| bias | xm_bias | pfet_01v8_lvt 2 x 5/0.5 um (50 uA reference) |
+| buffer | xm_buf_a/b | pfet_01v8_lvt 28 x 5/0.35 um a side |
+| | xm_buf_tail | pfet_01v8_lvt 48 x 5/0.5 um |
+| | xr_buf_a/b | res_high_po 2.85 x 4.2 um |
+| track-and-hold | xm_sw_a/b, xm_swd_a/b | nfet_01v8 3 x 2/0.35 um, dummies 3 x 1/0.35 um |
+| | xc_hold_a/b | cap_mim_m3_1 2 x 2 um |
+| preamplifier | xm_pre_a/b | pfet_01v8_lvt 8 x 2/0.35 um a side |
+| | xm_pre_tail | pfet_01v8_lvt 4 x 5/0.5 um (100 uA) |
+| | xr_pre_a/b | res_high_po 0.35 x 8.69 um |
+| latch | xm_lat_tail | pfet_01v8_lvt 6 x 2/0.35 um |
+| | xm_lat_ina/b | pfet_01v8_lvt 4 x 2/0.35 um |
+| | xm_lat_pa/pb, xm_lat_na/nb | pfet_01v8_lvt 2 x 2/0.35 um, nfet_01v8 1 x 1/0.35 um |
+| | xm_latb_p/n | 3 fingers (half the latch tail's) |
+| resets, inverters, track-phase buffers | | as the first cut |
+
+Against the first cut: the buffer tail has 48 fingers in place of 64, the
+pair 28 in place of 24, the loads are 0.4 um shorter, and the latch tail
+has 6 fingers in place of 8 with one NMOS finger a side in the
+cross-coupled pair; 196 MOS fingers are drawn in place of 210.
+
+Predicted (the tool) against measured (`signoff run signoff/quantizer.toml`
+at ad1f7d9 on the layout built from these sizes, capacitance-only
+extraction, the datasheet's run):
+
+| corner | f3dB predicted | measured | error | t_d predicted | measured | error | current predicted | measured | error |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.582 GHz | 1.603 GHz | -1.3 % | 1.105 ns | 1.015 ns | +8.9 % | 1.352 mA | 1.353 mA | -0.1 % |
+| ss_hot | 1.200 | 1.210 | -0.8 % | 1.417 | 1.331 | +6.4 % | 1.383 | 1.386 | -0.2 % |
+| ss_cold | 1.542 | 1.482 | +4.0 % | 1.119 | 1.007 | +11.1 % | 1.133 | 1.121 | +1.0 % |
+| ff_hot | 1.566 | 1.684 | -7.0 % | 1.193 | 1.150 | +3.8 % | 1.552 | 1.580 | -1.8 % |
+| ff_cold | 2.004 | 2.051 | -2.3 % | 0.871 | 0.790 | +10.3 % | 1.352 | 1.352 | 0.0 % |
+| sf | 1.626 | 1.637 | -0.6 % | 1.172 | 1.065 | +10.1 % | 1.194 | 1.200 | -0.5 % |
+| fs | 1.519 | 1.557 | -2.4 % | 1.074 | 1.036 | +3.7 % | 1.475 | 1.480 | -0.4 % |
+
+| offset sigma | predicted | measured (40 samples) | error |
+|---|---|---|---|
+| tt | 3.927 mV | 4.099 mV | -4.2 % |
+| ss_hot | 4.024 mV | 4.329 mV | -7.0 % |
+| ff_cold | 3.881 mV | 3.949 mV | -1.7 % |
+
+A sigma over 40 samples has a standard error of about 11 %, so the offset
+predictions lie within one standard error. The tool reads the decision
+time 4 to 11 % slow and the bandwidth within 7 %; the current within 2 %.
+These are the second simulation of every figure that the sizing prints:
+signoff re-simulates each on the extracted layout.
+
+**Targets.** Every target is met after extraction but the offset's:
+offset sigma 4.33 mV at ss_hot against the 4.0 mV target (the 5.0 mV row
+is met with 13 % margin). The sizing says so before any layout: no buffer
+candidate that keeps the bandwidth and current targets reached 4.0 mV (the
+least was 4.03 mV, pair 28, preamplifier 8), and sizes.tcl's header
+records the shortfall. The offset is bought with buffer gain, which the
+load's bandwidth limits, and with pair area, whose drain wiring and
+junctions load the same node; a larger preamplifier pair (12 fingers)
+loads the hold node and came out no better (4.09 mV at best).
+
+**History of the models** (each change found by a run, then the sizing
+run again):
+- The first latch model solved the balanced point wrongly (an intermediate
+  step judged against the supply); the tool check's intent gate showed the
+  latch's half current 71 % low against the decide-phase .op at ss_hot.
+  Fixed; the gate now passes within 2 %.
+- With the fixed model, a constant t_0 read tt 23 % slow; t_0 now scales
+  with the output inverter's on-current.
+- The first re-sized layout (pair 28, tail 48, smallest latch, run in a
+  scratch copy of 9a67552) measured 3.94 mV offset at ss_hot where the
+  tool predicted 3.54 mV; the latch's cross-coupled pairs were then added
+  to the offset, and the sizing chose a larger latch.
+
+## Tool check
+
+`sucsize check tool` (`make check-tool`, a stage of CI) sets the tables
+and the lookup against ngspice on the schematic itself (the plan, section
+3.4; design review R1, R2, R3 and R9).
+
+| item | what the check does |
+|---|---|
+| circuit | `.subckt quantizer` of designs/quantizer/quantizer.spice, every MOS (38 of its 44 devices) |
+| bias | vdd 1.8 V, inp = inn = 0.9 V, 50 uA drawn out of ibias to vss |
+| phase | track held: trk 1.8 V, lat 0 V |
+| corners | tt ss ff sf fs x -40, 27, 125 C: 15 ngspice `.op` runs, one thread each |
+| passives | the res/cap corner the limits file pairs with the process: ss with high, ff with low, tt sf fs with nom |
+| prediction | the tables at the device's finger W and L and its terminal voltages (node voltages of its drain, gate, source and body in the same `.op`), one finger, times m |
+| simulated | ngspice's @m[gm], [gds], [cgg] of the device (one BSIM device with m fingers) |
+| cgg | the intrinsic cgg (BSIM4 cggb), not cgg_total |
+| error | predicted / simulated - 1; a miss is \|error\| > 15 %; 15 % exactly passes |
+| sizing intent (R9) | each `intent` line of sizes.tcl against an `.op` at its specification corner (process, temperature, res, cap) and phase; decide = trk 0 V, lat 1.8 V, inp = inn, refused unless the latch nodes la and lb agree within 1 mV |
+| output | every miss worst first, the worst error per quantity, a summary line; build/check-tool/report.tsv with a row per device, corner, temperature and quantity |
+
+Rules (design review R1), each device printed with its rule and the runs
+where it applied:
+
+| condition | compared | why |
+|---|---|---|
+| \|VDS\| < 10 mV | gds, cgg | gm/ID is undefined there (switches, inverters at a rail) |
+| otherwise, \|ID\| below 1 nA per um of total width | cgg | cutoff |
+| held off past the tables' grid: gate below its source (VGS' < 0), or cut off with VSB' above 1.2 V | cgg, read at the nearest grid point | the dummy switches in track (gate on trk_x, low, 0.3 to 0.56 V under the hold node) and the latch PMOS whose sources are reset to vss under a body at vdd |
+| otherwise | gm, gds, cgg | |
+
+Listed misses (designs/quantizer/check_tool.misses, a line each with its
+reason) are printed as LISTED and do not fail the check; every other miss
+does. The list holds the cgg of the four devices held off past the grid:
+read at VGS' 0 the dummies' cgg is 15 to 20 % under ngspice's (below VGS 0
+the gate accumulates charge that the tables do not hold); read at VSB'
+1.2 V the latch PMOS's is up to 28 % over. A VGS axis below 0 V and a VSB
+axis to 1.8 V would close both; the characteriser's grid (the plan,
+section 3.1) has neither.
+
+Exit status: 0 no miss beyond the listed ones; 1 any other miss; 2 when
+the check cannot reach a verdict (no ngspice, a missing table, a failed
+run, an unparsed or short `.op` print-out, a schematic and sizes file that
+disagree, an intent at a corner the limits file lacks, a latch off balance
+in the decide phase, a device outside the grid that no rule covers, an
+unparsed line of the listed-miss file).
+
+tests/check_tool.test holds the compare rule at 15 % exactly and just past,
+the worst pick and the miss order over unequal errors in both orders, the
+R1 rules at their edges, a garbled, short and missing `.op` print-out, a
+missing ngspice, a failed run, a missing table, a device outside the grid,
+an intent miss, an intent corner the limits file lacks, a latch off
+balance, and a small cell (tests/cases/check_tool/rules.spice, tt, 27 C)
+with a switch at VDS = 0, two inverters at a rail and NMOS diodes at each
+table width (0.42, 1, 2, 5 um) and one between (1.5 um).
+
+### Result on the re-sized quantizer
+
+Run: `bin/sucsize check tool -jobs 2` at ad1f7d9, this machine.
+
+| figure | comparisons | limit | measured |
+|---|---|---|---|
+| verdict | 15 device runs, 2 intent runs | exit 0 | PASS, exit 0 |
+| gm error, worst | 170 | within 15 % | -7.13 % (xm_rst_xa, fs, 125 C) |
+| gds error, worst | 408 | within 15 % | +3.14 % (xm_buf_tail, ff, -40 C) |
+| cgg error, worst not listed | 560 | within 15 % | within 15 % |
+| cgg, listed misses | 10 | listed | up to +27.96 % (xm_lat_pa, fs, 125 C) and -20 % (xm_swd_b) |
+| intent gm, worst | 8 | within 15 % | +0.92 % (xm_pre_a, ss_hot, track) |
+| intent gds | 2 | within 15 % | +0.24 % (xm_sw_a, ss_hot, track) |
+| intent id, worst | 10 | within 15 % | +1.79 % (xm_pre_a, ss_hot, track) |
+| time | 17 runs | | 5.4 s wall, 6.6 core-s of ngspice |
+
+The largest gm error that passes, xm_rst_xa at fs 125 C, is a reset switch
+in triode carrying the latch tail's off-state leakage at VDS 16.7 mV,
+between the 10 and 25 mV grid points; the lookup blends gm in logarithms
+there, where gm is near proportional to VDS (found on the first cut, where
+it was -9.84 %).
+
+### Sizing intent (design review R9)
+
+One row per device, corner and phase that the sizing sized at (sizes.tcl,
+`intent` lines), against the `.op` at that corner (the run above):
+
+| device | corner, phase | quantity | predicted | .op |
+|---|---|---|---|---|
+| xm_buf_a | ss_hot track | id | 0.0005308 | 0.0005321 |
+| xm_buf_a | ss_hot track | gm | 0.003861 | 0.003869 |
+| xm_buf_tail | ss_hot track | id | 0.00106 | 0.001064 |
+| xm_pre_a | ss_hot track | id | 5.277e-05 | 5.184e-05 |
+| xm_pre_a | ss_hot track | gm | 0.0003764 | 0.000373 |
+| xm_sw_a | ss_hot track | gds | 0.001811 | 0.001807 |
+| xm_lat_na | ss_hot decide | id | 3.976e-05 | 3.99e-05 |
+| xm_lat_na | ss_hot decide | gm | 0.000159 | 0.0001593 |
+| xm_lat_pa | ss_hot decide | id | 3.976e-05 | 3.99e-05 |
+| xm_lat_pa | ss_hot decide | gm | 0.0001704 | 0.0001709 |
+| xm_buf_a | ff_cold track | id | 0.0005144 | 0.0005153 |
+| xm_buf_a | ff_cold track | gm | 0.005273 | 0.005289 |
+| xm_buf_tail | ff_cold track | id | 0.001026 | 0.001031 |
+| xm_pre_a | ff_cold track | id | 5.408e-05 | 5.326e-05 |
+| xm_pre_a | ff_cold track | gm | 0.0005231 | 0.0005195 |
+| xm_sw_a | ff_cold track | gds | 0.004824 | 0.004814 |
+| xm_lat_na | ff_cold decide | id | 5.361e-05 | 5.403e-05 |
+| xm_lat_na | ff_cold decide | gm | 0.0002792 | 0.0002801 |
+| xm_lat_pa | ff_cold decide | id | 5.361e-05 | 5.403e-05 |
+| xm_lat_pa | ff_cold decide | gm | 0.0002664 | 0.0002676 |
+
+### The fault lookup_gds_for_gm
+
+tests/faults/lookup_gds_for_gm.patch makes the lookup return gds when gm is
+asked. signoff's faults check plants it in a copy of the project and runs
+`make check-tool` there, which must print "tool check: FAIL": it passed in
+the datasheet's run at ad1f7d9 (faults: 1 of 1 items passed). Applied by
+hand on the first cut, the check printed 170 gm misses (none under 51 % in
+magnitude) and exited 1.
+
+## The first cut (hand-sized), kept as the record
+
+The first cut was sized by hand from first-order equations before the tool
+existed; targets.tcl and the tests take some figures from it (the
+wiring, t_0 and the resistor mismatch; the recorded .op and sign-off
+figures that tests/size.test compares the tool with). Operating-point
+figures below come from an ngspice `.op` of the first cut's schematic at
+tt, 27 C, inputs at 0.9 V, `trk` high; its datasheet figures from the
+sign-off of b363c86 (budget document, two-core CI run).
+
+### Devices
 
 The kit's pfet_01v8 has a threshold of 0.96 V at W = 5 um, L = 0.35 um (tt,
 27 C, ngspice `.op`), too high for a 0.9 V input common mode with 1.8 V; every
@@ -45,7 +340,7 @@ width axis (0.42, 1, 2, 5 um). Each device is `m` parallel fingers, drawn as
 term, A/sqrt(W L mult), is that of m independent fingers, as in the
 extracted netlist where each finger is its own device.
 
-## Buffer (thesis section 5.2, Figure 5-7; design review R5)
+### Buffer (thesis section 5.2, Figure 5-7; design review R5)
 
 - Pair xm_buf_a/b: pfet_01v8_lvt, 24 fingers of 5/0.35 um each side; loads
   xr_buf_a/b res_high_po to vss; tail xm_buf_tail.
@@ -74,7 +369,7 @@ extracted netlist where each finger is its own device.
   bandwidth 0.94 -> 1.24 GHz at tt); the tail and loads above took it to
   1.6 GHz at tt and 1.16 GHz at ss_hot.
 
-## Track-and-hold (thesis section 5.2, equation 5-10)
+### Track-and-hold (thesis section 5.2, equation 5-10)
 
 - The bound: BW = 2 pi f / tan(theta). `bin/sucsize trackhold --fmax -bw
   1.2e9 -theta 20` gives 437 MHz, above 7 fs/4 = 350 MHz, so a 1.2 GHz
@@ -99,7 +394,7 @@ extracted netlist where each finger is its own device.
   A 3 x 3 um capacitor also helped kickback but cost 18 % of the ss_hot
   bandwidth, so the dummies were chosen.
 
-## Preamplifier (thesis section 5.2, Figure 5-9)
+### Preamplifier (thesis section 5.2, Figure 5-9)
 
 - Pair xm_pre_a/b: pfet_01v8_lvt, 8 fingers of 2/0.35 um each side, drawn
   common-centroid; tail 4 fingers of the mirror: 100 uA.
@@ -113,7 +408,7 @@ extracted netlist where each finger is its own device.
 - Output time constant R_L C ~ 10 kohm x 30 fF = 0.3 ns: settled within the
   2.3 ns track phase.
 
-## Latch
+### Latch
 
 - PMOS-input regenerative latch (a StrongARM latch with PMOS input, since the
   preamplifier output sits at 0.5 V): tail xm_lat_tail on `lat_b`, input pair
@@ -135,7 +430,7 @@ extracted netlist where each finger is its own device.
 - Output: two inverters per side (outp follows lb, outn follows la), each
   side loaded alike.
 
-## Offset budget (kit mismatch model, per device sigma A / sqrt(W L m))
+### Offset budget (kit mismatch model, per device sigma A / sqrt(W L m))
 
 | source | A | area per side | sigma per side | referred to the input |
 |---|---|---|---|---|
@@ -148,7 +443,7 @@ extracted netlist where each finger is its own device.
 The datasheet gives the extracted offset sigma over 40 samples at tt,
 ss_hot and ff_cold; it is above the 4 mV target at ss_hot (see there).
 
-## Current budget
+### Current budget
 
 | branch | current (tt, `.op`) |
 |---|---|
