@@ -7,6 +7,28 @@ package require Tcl 8.6
 
 namespace eval ::sucsize::size {}
 
+# A PMOS pair stage of design P at corner NAME: the pair PAIRKEY and tail
+# TAILKEY ({w l m} entries of P), gates at V_GATE, loads R to vss, the tail
+# mirroring i_ref through the bias diode. Returns a dict: vsg_ref, i (tail
+# current), v_src, vsd_tail, v_out, vsd_pair and pair (the operating point
+# of one side).
+proc ::sucsize::size::pair_stage {name p pairkey tailkey v_gate r} {
+    set vdd [dict get [corner $name] vdd]
+    set bias [dict get $p bias]
+    set i_ref [dict get $p i_ref]
+    set vsg_ref [diode pfet_01v8_lvt $name {*}[dict values [dict filter $bias key w l m]] $i_ref]
+    lassign [dict values [dict filter [dict get $p $pairkey] key w l m]] pw pl pm
+    lassign [dict values [dict filter [dict get $p $tailkey] key w l m]] tw tl tm
+    lassign [pair_dc $name $vdd $v_gate $r $pw $pl $pm $tw $tl $tm $vsg_ref \
+        [expr {$i_ref * $tm / double([dict get $bias m])}]] i v_src vsd_tail
+    set v_out [expr {$i / 2.0 * $r}]
+    set vsd_pair [expr {$v_src - $v_out}]
+    set pair [mos pfet_01v8_lvt $name $pw $pl $pm -vgs [expr {$v_gate - $v_src}] \
+        -vds [expr {-$vsd_pair}] -vsb [expr {$v_src - $vdd}]]
+    dict create vsg_ref $vsg_ref i $i v_src $v_src vsd_tail $vsd_tail v_out $v_out \
+        vsd_pair $vsd_pair pair $pair
+}
+
 # DC solve of a PMOS pair (M_P fingers of W_P x L_P a side, gates at
 # V_GATE, drains through R to vss) under a PMOS tail (M_T fingers, gate at
 # the reference diode's VSG_REF): the tail current depends on its VSD, which
@@ -68,15 +90,9 @@ proc ::sucsize::size::buffer_op {name p {r_scale 1.0}} {
     dict with p {}
     lassign [res $name [dict get $buf_r w] [dict get $buf_r l]] r cpar
     set r [expr {$r * $r_scale}]
-    set vsg_ref [diode pfet_01v8_lvt $name {*}[dict values [dict filter $bias key w l m]] $i_ref]
-    lassign [dict values [dict filter $buf_pair key w l m]] pw pl pm
+    set st [pair_stage $name $p buf_pair buf_tail $vcm $r]
+    dict with st {}
     lassign [dict values [dict filter $buf_tail key w l m]] tw tl tm
-    lassign [pair_dc $name $vdd $vcm $r $pw $pl $pm $tw $tl $tm $vsg_ref \
-        [expr {$i_ref * $tm / double([dict get $bias m])}]] i v_src vsd_tail
-    set v_out [expr {$i / 2.0 * $r}]
-    set vsd_pair [expr {$v_src - $v_out}]
-    set pair [mos pfet_01v8_lvt $name $pw $pl $pm -vgs [expr {$vcm - $v_src}] \
-        -vds [expr {-$vsd_pair}] -vsb [expr {$v_src - $vdd}]]
     set tail [mos pfet_01v8_lvt $name $tw $tl $tm -vgs [expr {-$vsg_ref}] -vds [expr {-$vsd_tail}] -vsb 0]
     set gm [dict get $pair gm]
     set gds [dict get $pair gds]

@@ -16,7 +16,7 @@ namespace eval ::sucsize::size {}
 # (gate and drain on la), so V_m is its VGS at I; the cross-coupled PMOS is
 # a diode from xa to la, so V_x = V_m + its VSG at I; the input pair sets
 # its source V_s for I with its drain at V_x; the tail (gate at 0 V while
-# lat is high) then carries 2 I only at one I. Solved by bisection in log I.
+# lat is high) then carries 2 I only at one I, found as below.
 proc ::sucsize::size::latch_op {name p v_in} {
     set c [corner $name]
     set vdd [dict get $c vdd]

@@ -18,15 +18,8 @@ proc ::sucsize::size::preamp_op {name p v_hold} {
     set vdd [dict get $c vdd]
     dict with p {}
     lassign [res $name [dict get $pre_r w] [dict get $pre_r l]] r cpar
-    set vsg_ref [diode pfet_01v8_lvt $name {*}[dict values [dict filter $bias key w l m]] $i_ref]
-    lassign [dict values [dict filter $pre_pair key w l m]] pw pl pm
-    lassign [dict values [dict filter $pre_tail key w l m]] tw tl tm
-    lassign [pair_dc $name $vdd $v_hold $r $pw $pl $pm $tw $tl $tm $vsg_ref \
-        [expr {$i_ref * $tm / double([dict get $bias m])}]] i v_src vsd_tail
-    set v_out [expr {$i / 2.0 * $r}]
-    set vsd_pair [expr {$v_src - $v_out}]
-    set pair [mos pfet_01v8_lvt $name $pw $pl $pm -vgs [expr {$v_hold - $v_src}] \
-        -vds [expr {-$vsd_pair}] -vsb [expr {$v_src - $vdd}]]
+    set st [pair_stage $name $p pre_pair pre_tail $v_hold $r]
+    dict with st {}
     set gm [dict get $pair gm]
     set r_out [expr {1.0 / (1.0 / $r + [dict get $pair gds])}]
     set a_p [expr {$gm * $r_out}]
