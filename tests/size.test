@@ -34,13 +34,13 @@ set first [dict merge $first {
 set buf_tt [::sucsize::size::buffer_op tt $first]
 
 # ---- buffer (thesis section 5.2, Figure 5-7)
-test buffer-1 {hold node = I/2 R and A_b = gm (R || r_o), recomputed by hand from the returned parts} -body {
+test buffer-1 {hold node = I/2 R and A_b = gm (R || r_o), recomputed from the returned parts} -body {
     dict with buf_tt {}
     list [near $v_out [expr {$i_tail / 2 * $r_load}] 1e-9] \
          [near $r_out [expr {1.0 / (1.0 / $r_load + $gds)}] 1e-9] \
          [near $a_b [expr {$gm * $r_out}] 1e-9]
 } -result {1 1 1}
-test buffer-2 {the load R from the kit's formula by hand: 345.8/(w + 0.156) + 325 (l + 0.247)/w at tt, 27 C} -body {
+test buffer-2 {the load R from the kit's formula, worked out: 345.8/(w + 0.156) + 325 (l + 0.247)/w at tt, 27 C} -body {
     # 345.8 / 3.006 = 115.04 ohm; 325 x 4.847 / 2.85 = 552.7 ohm; sum 667.8
     near [dict get $buf_tt r_load] 667.8 0.01
 } -result 1
@@ -54,7 +54,7 @@ test buffer-4 {the tail current follows its VSD: fewer volts across it at ss_col
 } -result {1 1}
 
 # ---- track-and-hold (thesis section 5.2, equation 5-10)
-test trackhold-1 {tau = R_out (C_buf + C_hold) + R_on C_hold and f3dB = 1/(2 pi tau), by hand from the parts} -body {
+test trackhold-1 {tau = R_out (C_buf + C_hold) + R_on C_hold and f3dB = 1/(2 pi tau), recomputed from the parts} -body {
     set th [::sucsize::size::trackhold_op tt $first $buf_tt 20e-15]
     dict with th {}
     set t [expr {[dict get $buf_tt r_out] * ($c_buf + $c_hold) + $r_on * $c_hold}]
@@ -68,7 +68,7 @@ test trackhold-2 {second simulation: the first cut's track bandwidth from signof
     }
     set out
 } -result {1 1}
-test trackhold-3 {kT/C referred to the input by hand: sqrt(2 k 398.15 K / 69.4 fF) / 2.52 = 0.1579 mV at ss_hot} -body {
+test trackhold-3 {kT/C referred to the input, worked out: sqrt(2 k 398.15 K / 69.4 fF) / 2.52 = 0.1579 mV at ss_hot} -body {
     near [::sucsize::size::ktc_in ss_hot 69.4e-15 2.52] 1.5794e-4 1e-3
 } -result 1
 test trackhold-4 {kT/C at -40 C is below that at 125 C for the same C (temperature of the corner is used)} -body {
@@ -76,7 +76,7 @@ test trackhold-4 {kT/C at -40 C is below that at 125 C for the same C (temperatu
 } -result 1
 
 # ---- preamplifier (thesis section 5.2, Figure 5-9)
-test preamp-1 {A_p = gm (R || r_o) by hand, and output at I/2 R} -body {
+test preamp-1 {A_p = gm (R || r_o) recomputed from the parts, and output at I/2 R} -body {
     set pr [::sucsize::size::preamp_op tt $first [dict get $buf_tt v_out]]
     dict with pr {}
     list [near $a_p [expr {$gm / (1.0 / $r_load + $gds)}] 1e-9] [near $v_out [expr {$i_tail / 2 * $r_load}] 1e-9]
@@ -91,10 +91,10 @@ test latch-1 {balanced latch: the cross-coupled NMOS carries the half current at
     set vm [dict get $lo v_m]
     near [::sucsize::size::q nfet_01v8 id tt 1 0.35 2 -vgs $vm -vds $vm -vsb 0] [dict get $lo i_half] 0.01
 } -result 1
-test latch-2 {t_d by hand at A_b = 1, A_p = 3: 0.285 ns + 200 ps ln(0.9 V / 3 mV) = 1.42576 ns} -body {
+test latch-2 {t_d worked out at A_b = 1, A_p = 3: 0.285 ns + 200 ps ln(0.9 V / 3 mV) = 1.42576 ns} -body {
     near [::sucsize::size::decision_time 0.285e-9 200e-12 0.9 3] 1.42576e-9 1e-5
 } -result 1
-test latch-3 {t_d by hand at A_b = 8, A_p = 3: 0.285 ns + 200 ps ln(37.5) = 1.00987 ns; 8 x the gain saves tau ln 8} -body {
+test latch-3 {t_d worked out at A_b = 8, A_p = 3: 0.285 ns + 200 ps ln(37.5) = 1.00987 ns; 8 x the gain saves tau ln 8} -body {
     set a [::sucsize::size::decision_time 0.285e-9 200e-12 0.9 3]
     set b [::sucsize::size::decision_time 0.285e-9 200e-12 0.9 24]
     list [near $b 1.00987e-9 1e-5] [near [expr {$a - $b}] [expr {200e-12 * log(8)}] 1e-9]
@@ -111,10 +111,10 @@ test latch-5 {second simulation: the first cut's decision time from signoff on i
 } -result {1 1}
 
 # ---- offset referral in signal order (design review R4)
-test refer-1 {A_b = 1, A_p = 3 by hand: sqrt(2^2 + 1^2 + 6^2 + 3^2 + (9/3)^2) = 7.6811 mV} -body {
+test refer-1 {A_b = 1, A_p = 3 worked out: sqrt(2^2 + 1^2 + 6^2 + 3^2 + (9/3)^2) = 7.6811 mV} -body {
     near [lindex [::sucsize::size::refer_offset 2e-3 1e-3 6e-3 3e-3 9e-3 1 3] 0] 7.6811e-3 1e-4
 } -result 1
-test refer-2 {A_b = 8, A_p = 3 by hand: sqrt(4 + 1 + 0.75^2 + 0.375^2 + (9/24)^2) = 2.4174 mV} -body {
+test refer-2 {A_b = 8, A_p = 3 worked out: sqrt(4 + 1 + 0.75^2 + 0.375^2 + (9/24)^2) = 2.4174 mV} -body {
     near [lindex [::sucsize::size::refer_offset 2e-3 1e-3 6e-3 3e-3 9e-3 8 3] 0] 2.4174e-3 1e-4
 } -result 1
 test refer-3 {the buffer's own pair and loads are not divided by A_b} -body {

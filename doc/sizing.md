@@ -320,7 +320,7 @@ magnitude) and exited 1.
 
 ## The first cut (hand-sized), kept as the record
 
-The first cut was sized by hand from first-order equations before the tool
+The first cut was sized from first-order equations, outside the tool, before it
 existed; targets.tcl and the tests take some figures from it (the
 wiring, t_0 and the resistor mismatch; the recorded .op and sign-off
 figures that tests/size.test compares the tool with). Operating-point
