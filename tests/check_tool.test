@@ -197,13 +197,14 @@ test read-op-good {a clean print-out is read} -body {
     list [dict size $op] [dict get $op v(inp)] [dict get $op {@m.xq.xm_a.msky130_fd_pr__nfet_01v8[gm]}]
 } -result {2 9.000000e-01 -4.40484e-01}
 
-test schematic-quantizer {the quantizer schematic: 44 devices, 38 of them MOS, the nine pins} -body {
+test schematic-quantizer {the quantizer schematic: 44 devices, 38 of them MOS, the nine pins, the buffer pair as many fingers as sizes.tcl gives} -body {
     set s [read_schematic [file join $root designs quantizer quantizer.spice] quantizer]
     set kinds {}
     dict for {n d} [dict get $s devices] { dict incr kinds [dict get $d kind] }
     list [dict get $s pins] [dict size [dict get $s devices]] [dict get $kinds mos] \
-        [dict get $s devices xm_buf_a nodes] [dict get $s devices xm_buf_a m]
-} -result {{inp inn outp outn trk lat ibias vdd vss} 44 38 {buf_a inp buf_src vdd} 24}
+        [dict get $s devices xm_buf_a nodes] \
+        [expr {[dict get $s devices xm_buf_a m] == [dict get [::sucsize::sizes::read [file join $root designs quantizer sizes.tcl]] devices xm_buf_a m]}]
+} -result {{inp inn outp outn trk lat ibias vdd vss} 44 38 {buf_a inp buf_src vdd} 1}
 test schematic-unparsed {a line the check does not read (a plain resistor) is an error} -body {
     set f [file join $tmp sch_unparsed.spice]
     spit $f ".subckt quantizer inp inn outp outn trk lat ibias vdd vss\nr1 inp inn 1k\n.ends\n"
@@ -291,12 +292,46 @@ test cli-balance {decide phase: a latch pair more than 1 mV apart stops the chec
 # ---------------------------------------------------------------------------
 # What stops the check: exit 2, never a pass.
 
-test cli-outside {a device outside the tables' grid (VGS -0.9 V): exit 2, the device named} -body {
-    set r [cli check tool -schematic tests/cases/check_tool/outside.spice -sizes tests/cases/check_tool/outside_sizes.tcl \
-        -tables $tables -jobs 2 -out [file join $tmp outside] -corners tt -temps 27]
-    list [lindex $r 0] [regexp -line {^OUTSIDE xm_off \(nfet_01v8, W 1 um, L 0.35 um\): VGS' -0.9 .. -0.9 V, outside the tables' vgs axis} [lindex $r 1]] \
+test cli-outside {a device outside the tables' grid that no rule covers (W 6 um, past the W axis): exit 2, the device named} -body {
+    set r [cli check tool -schematic tests/cases/check_tool/outside_w.spice -sizes tests/cases/check_tool/outside_w_sizes.tcl \
+        -tables $tables -jobs 2 -out [file join $tmp outside_w] -corners tt -temps 27]
+    list [lindex $r 0] [regexp -line {^OUTSIDE xm_wide \(nfet_01v8, W 6 um, L 0.35 um\): W' 6 .. 6 um, outside the tables' w axis} [lindex $r 1]] \
         [regexp {tool check: cannot run} [lindex $r 1]] [regexp {PASS} [lindex $r 1]]
 } -result {2 1 1 0}
+test cli-heldoff {a device held off past the grid (VGS -0.9 V): its rule printed, cgg read at VGS 0 and compared; it misses (-29 %), exit 1} -body {
+    set r [cli check tool -schematic tests/cases/check_tool/outside.spice -sizes tests/cases/check_tool/outside_sizes.tcl \
+        -tables $tables -jobs 2 -out [file join $tmp outside] -corners tt -temps 27]
+    list [lindex $r 0] [regexp -line {^  xm_off: held off past the grid \(VGS' -0.900 V} [lindex $r 1]] \
+        [regexp -line {^MISS +xm_off +tt 27 C +cgg } [lindex $r 1]] [regexp {tool check: FAIL, 1 miss} [lindex $r 1]]
+} -result {1 1 1 1}
+test cli-listed {the same miss listed in a misses file: printed as LISTED, exit 0} -body {
+    set f [file join $tmp listed.misses]
+    set fh [open $f w]; puts $fh "# test\nxm_off cgg held off below VGS 0 (test)"; close $fh
+    set r [cli check tool -schematic tests/cases/check_tool/outside.spice -sizes tests/cases/check_tool/outside_sizes.tcl \
+        -tables $tables -jobs 2 -out [file join $tmp listed] -corners tt -temps 27 -misses $f]
+    list [lindex $r 0] [regexp -line {^LISTED +xm_off +tt 27 C +cgg .*\(held off below VGS 0 \(test\)\)$} [lindex $r 1]] \
+        [regexp {tool check: PASS, .*1 listed misses} [lindex $r 1]]
+} -result {0 1 1}
+test cli-listed-other {a listed miss covers its device and quantity only: another quantity's miss still fails, and the unused line is named} -body {
+    set f [file join $tmp other.misses]
+    set fh [open $f w]; puts $fh "xm_off gds not the quantity that misses"; close $fh
+    set r [cli check tool -schematic tests/cases/check_tool/outside.spice -sizes tests/cases/check_tool/outside_sizes.tcl \
+        -tables $tables -jobs 2 -out [file join $tmp other] -corners tt -temps 27 -misses $f]
+    list [lindex $r 0] [regexp -line {^MISS +xm_off +tt 27 C +cgg } [lindex $r 1]] \
+        [regexp {listed in .* but no miss: xm_off gds \(remove its line\)} [lindex $r 1]]
+} -result {1 1 1}
+test cli-listed-garbled {a misses file line that does not parse: exit 2} -body {
+    set f [file join $tmp garbled.misses]
+    set fh [open $f w]; puts $fh "xm_off vth no such quantity"; close $fh
+    set r [cli check tool -schematic tests/cases/check_tool/outside.spice -sizes tests/cases/check_tool/outside_sizes.tcl \
+        -tables $tables -jobs 2 -out [file join $tmp garbled_m] -corners tt -temps 27 -misses $f]
+    list [lindex $r 0] [regexp {line 1: "xm_off vth no such quantity" is not DEVICE gm\|gds\|cgg\|id REASON} [lindex $r 1]]
+} -result {2 1}
+test cli-listed-missing {a misses file that is named and missing: exit 2} -body {
+    set r [cli check tool -schematic tests/cases/check_tool/outside.spice -sizes tests/cases/check_tool/outside_sizes.tcl \
+        -tables $tables -jobs 2 -out [file join $tmp missing_m] -corners tt -temps 27 -misses [file join $tmp no.misses]]
+    list [lindex $r 0] [regexp {listed-miss file .* cannot be read} [lindex $r 1]]
+} -result {2 1}
 test cli-missing-table {a missing table: exit 2 before any run} -body {
     set t [file join $tmp tables_part nfet_01v8]
     file mkdir $t

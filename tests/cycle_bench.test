@@ -12,6 +12,8 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require sucsize 0.1
 
 # Applies EDITS (a list of regsub pattern/replacement pairs) line by line to
 # the file PATH.
@@ -114,18 +116,31 @@ test cycle-2 {a latch that is never reset keeps its decision: no decision-time o
     has $v t_decide_ns idd_ma
 } -result {{no t_decide_ns} {no idd_ma}}
 
-test cycle-3 {a trip point beyond +40 mV (buf_a's load body 13.44 um, not 4.6 um) prints no offset figure} -body {
-    set v [run_cycle {{^(xr_buf_a .* l=)4.6$} {\113.44}}]
+# The buffer loads of the design (sizes.tcl), and one side's body
+# lengthened to unbalance the pair: 1.5 times puts the trip near +-35 mV
+# (35.4 mV for the re-sized quantizer's 4.2 um at ad1f7d9, 35.7 mV for the
+# first cut's 4.6 um), 3.2 times beyond the search's +-39.84 mV.
+set load_l [dict get [::sucsize::sizes::read [file join $root designs quantizer sizes.tcl]] devices xr_buf_a l]
+proc longer {side factor} {
+    list "^(xr_buf_$side .* l=)\[0-9.\]+\$" "\\1[format %.2f [expr {$::load_l * $factor}]]"
+}
+proc near_trip {r sign} {
+    lassign $r mv lo hi
+    list [expr {$sign * $mv > 20 && $sign * $mv < 39.84}] $lo $hi
+}
+
+test cycle-3 {a trip point beyond +40 mV (buf_a's load body 3.2 times the design's) prints no offset figure} -body {
+    set v [run_cycle [longer a 3.2]]
     has $v offset_mv kickback_mv
 } -result {{no offset_mv} kickback_mv}
 
-test cycle-4 {a trip near +35 mV (buf_a's load body 6.4 um) is found to 0.2 mV} -body {
-    trip_found {{^(xr_buf_a .* l=)4.6$} {\16.4}}
-} -result {35.7 0 1}
+test cycle-4 {a trip between +20 and +39.84 mV (buf_a's load body 1.5 times the design's) is found to 0.2 mV} -body {
+    near_trip [trip_found [longer a 1.5]] 1
+} -result {1 0 1}
 
-test cycle-5 {a trip near -35 mV (buf_b's load body 6.4 um) is found to 0.2 mV} -body {
-    trip_found {{^(xr_buf_b .* l=)4.6$} {\16.4}}
-} -result {-35.7 0 1}
+test cycle-5 {a trip between -39.84 and -20 mV (buf_b's load body 1.5 times the design's) is found to 0.2 mV} -body {
+    near_trip [trip_found [longer b 1.5]] -1
+} -result {1 0 1}
 
 # The search's range: nine decisions place the estimate at an odd multiple
 # of 0.078 mV; an estimate in either end bin (beyond +-39.84 mV) means every

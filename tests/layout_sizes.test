@@ -12,6 +12,7 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib sucsize sizes.tcl]
 if {![info exists env(PDK_ROOT)]} {
     puts stderr "layout_sizes.test: PDK_ROOT is not set: it names the directory that holds sky130A"
     exit 1
@@ -93,21 +94,21 @@ test stale-w-near {a w just past the tolerance (2.0000001 for 2, 5e-8 relative) 
 
 test stale-l {a resistor's l that differs stops the run, naming it} -body {
     set d [tree l]
-    edit $d designs/quantizer/quantizer.spice {^(xr_buf_b .* )l=4.6$} {\1l=9.2}
+    edit $d designs/quantizer/quantizer.spice {^(xr_buf_b .* )l=[0-9.]+$} {\1l=9.2}
     draw $d
-} -result [list 1 "$stale\n  device xr_buf_b: l=9.2 in the netlist, 4.6 in designs/quantizer/sizes.tcl" 0]
+} -result [list 1 "$stale\n  device xr_buf_b: l=9.2 in the netlist, [dict get [::sucsize::sizes::read [file join $root designs quantizer sizes.tcl]] devices xr_buf_b l] in designs/quantizer/sizes.tcl" 0]
 
 test stale-m {a finger count that differs in m and mult stops the run, both named} -body {
     set d [tree m]
-    edit $d designs/quantizer/quantizer.spice {^(xm_lat_na .* )m=2 mult=2$} {\1m=3 mult=3}
+    edit $d designs/quantizer/quantizer.spice {^(xm_oa2_n .* )m=2 mult=2$} {\1m=3 mult=3}
     draw $d
-} -result [list 1 "$stale\n  device xm_lat_na: m=3 in the netlist, 2 in designs/quantizer/sizes.tcl\n  device xm_lat_na: mult=3 in the netlist, 2 in designs/quantizer/sizes.tcl" 0]
+} -result [list 1 "$stale\n  device xm_oa2_n: m=3 in the netlist, 2 in designs/quantizer/sizes.tcl\n  device xm_oa2_n: mult=3 in the netlist, 2 in designs/quantizer/sizes.tcl" 0]
 
 test stale-mult {mult alone differing from m stops the run} -body {
     set d [tree mult]
-    edit $d designs/quantizer/quantizer.spice {^(xm_lat_nb .* )mult=2$} {\1mult=1}
+    edit $d designs/quantizer/quantizer.spice {^(xm_ob2_n .* )mult=2$} {\1mult=1}
     draw $d
-} -result [list 1 "$stale\n  device xm_lat_nb: mult=1 in the netlist, 2 in designs/quantizer/sizes.tcl" 0]
+} -result [list 1 "$stale\n  device xm_ob2_n: mult=1 in the netlist, 2 in designs/quantizer/sizes.tcl" 0]
 
 test stale-model {a model that differs stops the run, naming the device and both models} -body {
     set d [tree model]

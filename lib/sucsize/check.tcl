@@ -820,9 +820,9 @@ proc ::sucsize::check::main {argv} {
             lassign $g dev axis
             set r [dict get $e row]
             set n [llength [dict get $e where]]
-            puts [format "OUTSIDE %s (%s, W %s um, L %s um): %s' %.4g .. %.4g V, outside the tables' %s axis %s, in %s" \
+            puts [format "OUTSIDE %s (%s, W %s um, L %s um): %s' %.4g .. %.4g %s, outside the tables' %s axis %s, in %s" \
                 $dev [dict get $r model] [dict get $r w] [dict get $r l] [string toupper $axis 0 end] \
-                [dict get $e lo] [dict get $e hi] $axis [dict get $e range] \
+                [dict get $e lo] [dict get $e hi] [expr {$axis in {w l} ? "um" : "V"}] $axis [dict get $e range] \
                 [expr {$n == [llength $dev_runs] ? "every run ($n)" : "$n of [llength $dev_runs] runs: [join [dict get $e where] {, }] C"}]]
         }
         set outside "[llength $seen] device operating points (of [llength [lsort -unique [lmap k $seen {lindex $k 0}]]] devices) lie outside the tables' grid and were not compared (lines OUTSIDE above; report.tsv has each)"

@@ -2,7 +2,8 @@
 * Written for tests/check_tool.test (not a design). xm_off has its gate on
 * lat (0 V in the track phase) and its source and drain on inp (0.9 V):
 * VGS = -0.9 V, below the tables' VGS axis (0 .. 1.8 V), as the first
-* cut's dummy switches sit at about -0.44 V.
+* cut's dummy switches sit at about -0.44 V. The check reads its cgg at
+* VGS 0 (the rule for a device held off past the grid).
 
 .subckt quantizer inp inn outp outn trk lat ibias vdd vss
 xm_bias    ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=2 mult=2
