@@ -13,7 +13,7 @@ namespace eval ::sucsize::size {
 
 # targets FILE: dict NAME -> value, and the why of each in "why NAME".
 proc ::sucsize::size::read_targets {file} {
-    if {![file readable $file]} { error "targets file $file cannot be read" }
+    if {![file readable $file]} { error "targets file $file cannot be read" {} {SUCSIZE TARGETS} }
     set fh [open $file]
     set text [read $fh]
     close $fh
@@ -122,7 +122,8 @@ proc ::sucsize::size::evaluate {name p} {
     set lt [latch_time $name $p $lo [expr {$a_b * $a_p}]]
     dict with p {}
     # offset: buffer pair, buffer loads (dR/R x V_out / A_b), preamp pair
-    # and loads through A_b, latch input pair through A_b A_p
+    # and loads through A_b, the latch (input and cross-coupled pairs)
+    # through A_b A_p
     set s_bp [sigma_pair pfet_01v8_lvt {*}[dict values [dict filter $buf_pair key w l m]]]
     set s_br [expr {1e-2 * $a_res / sqrt([dict get $buf_r w] * [dict get $buf_r l]) * [dict get $b v_out] / $a_b}]
     set parts [refer_offset $s_bp $s_br \
@@ -159,12 +160,6 @@ proc ::sucsize::size::front {name p} {
         i_static [expr {[dict get $b i_tail] + [dict get $pr i_tail] + [dict get $p i_ref]}]
 }
 
-# SI value of a row's limit.
-proc ::sucsize::size::si_limit {rows row} {
-    set scale [dict get {ns 1e-9 mV 1e-3 GHz 1e9 mA 1e-3} [dict get $rows $row unit]]
-    expr {[dict get $rows $row limit] * $scale}
-}
-
 # Design targets from the specification's rows and the margin: a max row
 # is sized to limit (1 - margin), a min row to limit (1 + margin).
 proc ::sucsize::size::row_targets {margin} {
@@ -179,10 +174,11 @@ proc ::sucsize::size::row_targets {margin} {
     return $out
 }
 
-# SI value of a row's target: the specification's units are ns, mV, GHz, mA.
-proc ::sucsize::size::si {rows row} {
+# SI value of a row's target (or, with WHICH limit, of its limit): the
+# specification's units are ns, mV, GHz, mA.
+proc ::sucsize::size::si {rows row {which target}} {
     set scale [dict get {ns 1e-9 mV 1e-3 GHz 1e9 mA 1e-3} [dict get $rows $row unit]]
-    expr {[dict get $rows $row target] * $scale}
+    expr {[dict get $rows $row $which] * $scale}
 }
 
 proc ::sucsize::size::Unmet {row msg} {
@@ -345,7 +341,7 @@ proc ::sucsize::size::quantizer {targets_file} {
     # limit, the design goes on with it and the shortfall is written down;
     # above the limit, the specification itself is out of reach.
     set best [least $fits]
-    set off_lim [si_limit $rows offset_sigma]
+    set off_lim [si $rows offset_sigma limit]
     set shortfalls {}
     if {$best eq "" || [lindex $best 0] > $off_lim} {
         Unmet offset_sigma "no buffer meets the row's [format %.2f [expr {$off_lim*1e3}]] mV with the bandwidth and current targets: [join $tried {; }]"
@@ -390,7 +386,7 @@ proc ::sucsize::size::quantizer {targets_file} {
             set v [dict get $e $fig]
             set sense [dict get $rows $row sense]
             set past_t [expr {$sense eq "max" ? $v > [si $rows $row] * (1 + 1e-9) : $v < [si $rows $row] * (1 - 1e-9)}]
-            set past_l [expr {$sense eq "max" ? $v > [si_limit $rows $row] : $v < [si_limit $rows $row]}]
+            set past_l [expr {$sense eq "max" ? $v > [si $rows $row limit] : $v < [si $rows $row limit]}]
             if {$past_l} { Unmet $row [format "%.3f %s at %s, past the row's limit" [expr {$v * $scale}] $unit $c] }
             if {$past_t && !($row eq "offset_sigma" && [dict exists $shortfalls offset_sigma])} {
                 dict lappend shortfalls $row [format "%.3f %s at %s (target %.3f %s)" [expr {$v * $scale}] $unit $c \

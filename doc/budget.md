@@ -233,3 +233,50 @@ at different times of the day, and this document's opening paragraph
 records a 15 % spread of the same command between times of one day. The
 cause of the larger spread here was not found. c was not measured again:
 this issue changes no design or bench.
+
+## The re-sized quantizer (issue 4)
+
+The sizing tool re-sized the quantizer (sizing notes, section The quantizer
+as sized). c measured again with the method of section Fixed part and cost
+per cycle, c: the tt cycle deck as `signoff sim` wrote it at ad1f7d9, run
+by ngspice alone with signoff's start-up file (one thread), stopped after
+1 cycle and after 17, in a scratch worktree of ad1f7d9 (`make netlist
+layout`; the resistive netlist from a scratch copy of the configuration
+with `parasitics = "rc"`, `signoff extract` and `signoff sim`). Load
+average 0.2 to 0.8 at the start of the timed runs; the capacitance-only
+runs were repeated three times because they spread by about 25 %.
+
+| netlist (ad1f7d9, tt) | MOS fingers | capacitors | resistors | nodes | T1 core-s | T17 core-s | fixed part | c (core-s per cycle) |
+|---|---|---|---|---|---|---|---|---|
+| capacitance only (as signed off) | 200 | 178 | 0 | 28 | 1.31, 1.69, 1.21 | 10.10, 11.03, 8.61 | 0.9 | 0.53 (0.43 to 0.61) |
+| with wire resistance | 200 | 701 | 7,966 | 1,135 | 10.30, 8.83 | 168.27, 170.30 | about 0 (within the spread) | 10.0 (9.87 to 10.09) |
+
+Beside them, the same method on an intermediate design (f5fa681: the
+buffer tail at 50 fingers, the smallest latch; 196 fingers) gave 0.46 and
+7.9 core-s per cycle, and 0.52 and 7.7 when repeated in the session of the
+table above.
+
+- Capacitance only: c = 0.53 against the first cut's 0.87. The buffer has
+  104 of the 200 fingers (tail 48 in place of 64, pair 2 x 28 in place of
+  2 x 24); ngspice counted 9,554 iterations over 3,225 time points, the
+  matrix load (the BSIM4 evaluation) 69 % of the time, as before.
+- With wire resistance: c = 10.0 against 15.1, still 33 times the plan's
+  0.3. Factorisation took 65 % (109 of 168 s) over 9,726 iterations, 17 ms
+  an iteration against 0.84 to 1.05 ms capacitance-only. The supplies carry
+  6,807 of the 7,966 resistors (vdd 5,398 on 383 nodes, vss 1,409 on 99);
+  the next nets are buf_src (296), ibias (166) and buf_a, buf_b (73, 72).
+  Against f5fa681 the resistive c rose from 7.7 to 10.0 with the fill-in of
+  the factorisation (37,684 against 34,309 entries), as the latch tail, its
+  PMOS cross pair and the lat_b buffer gained fingers on both supplies.
+  The supply mesh of the layout, not the devices, sets c with wire
+  resistance; the sizing does not reach it.
+- Bench figures at tt on the two netlists: t_decide_ns 1.0153 and 1.1037 ns
+  (+8.7 % with wire resistance), kickback_mv 3.2575 and 3.2673 mV, idd_ma
+  1.3530 and 1.3370 mA, trip estimate 0.2338 mV on both.
+
+What the issue adds to CI (fresh clone, two cores; stage table below): the
+sizing (`make sizes`, one process, about 55 s alone) and the tool check
+(`make check-tool`, 17 ngspice runs of a second or less each), the tests of
+the sizing (tests/size.test runs the sizing once more to its error, about
+40 s) and the fault lookup_gds_for_gm in the sign-off stage (a copy of the
+project and one more tool check).
