@@ -173,10 +173,12 @@ only.
      - a core-second budget per stage (the plan, section 8); mismatch
        pairs in one deck; CI prints each stage's core-seconds
      - .ci/run's stage table
-     - today's CI fits: 23.8 minutes on two cores with the tables (the
-       budget document, two-core CI run with the tables; 13.2 minutes
-       before them); the planned noise and loop benches do not fit at
-       today's cost per cycle, so the budget stays open on c (B2)
+     - today's CI fits: 19.2 minutes on two cores with the tables, the
+       sizing and the tool check (the budget document, two-core CI run,
+       issue 4, at 05adcdd; 23.8 minutes with the first cut); the planned
+       noise and loop benches do not fit at today's cost per cycle (c 0.53
+       core-s capacitance only, 10.0 with wire resistance, against the
+       plan's 0.3), so the budget stays open on c (B2)
    * - S1 decision time never measured after an opposite decision
      - latch or preamp memory hidden: the trip search and the +-1 mV runs
        held the input constant
@@ -241,9 +243,12 @@ only.
        bench sets ``minutes`` to what it measures; on two cores its three
        runs take two rounds
      - the budget document: c = 0.87 core-s capacitance only and 15.1
-       with wire resistance (the supply mesh: 84 % of 7,580 resistors)
-     - measured; open: c <= 0.3 with wire resistance is for the re-sized
-       quantizer
+       with wire resistance for the first cut (the supply mesh: 84 % of
+       7,580 resistors); 0.53 and 10.0 for the re-sized quantizer at
+       ad1f7d9 (85 % of 7,966 resistors on the supplies)
+     - measured; open: the re-sizing took c with wire resistance from 15.1
+       to 10.0, still 33 times the 0.3 ceiling; the supply mesh of the
+       layout sets it, which the sizing does not reach
    * - B3 noise bench bought too few decisions
      - 17 core-s after the fixed part is about 20 decisions, a 17 % error
        on sigma: a design at its 0.4 mV target prints over 0.5 mV in some

@@ -127,8 +127,10 @@ fingers and the supply mesh down before `parasitics = "rc"` is set.
 ## Stages (the plan's section 8)
 
 The plan's stage table with what was measured. Measured column: the
-two-core CI run at b363c86 (section below) for the sign-off rows, and the
-two-core run at b2d224b for the tables and tests rows. For the benches, "run wall-s" is the sum
+two-core CI run at b363c86 (section below) for the sign-off rows (the
+first cut; the re-sized quantizer's sign-off stage is in section Two-core
+CI run (issue 4)), and the two-core run at 05adcdd for the tables, tests,
+sizing and tool-check rows. For the benches, "run wall-s" is the sum
 of the wall seconds of each bench's runs as `.ci/times` reads them from the
 run folders; with two runs on two cores and one thread a run, a run's wall
 seconds are close to its core-seconds. Budget column: the plan's formula,
@@ -137,8 +139,10 @@ above) where it has a c term.
 
 | stage | runs | fixed part (core-s) | cycles a run | measured | budget (plan) | budget at c = 0.87 |
 |---|---|---|---|---|---|---|
-| tables (`make tables`: 60 MOS sets, passives, mismatch) | 60 + 3 + 12 ngspice processes | - | - | 653 core-s, 331 s wall (two-core run at b2d224b) | 900 with the tests, tool check (not built yet) | 900 |
-| tests (`make test`) | 15 files, 336 cases | - | - | 107 core-s, 94 s wall (same run) | in the 900 above | |
+| tables (`make tables`: 60 MOS sets, passives, mismatch) | 60 + 3 + 12 ngspice processes | - | - | 548 core-s, 278 s wall (two-core run at 05adcdd) | 900 with the tests, tool check | 900 |
+| tests (`make test`) | 20 files, 512 cases | - | - | 177 core-s, 162 s wall (same run) | in the 900 above | |
+| sizing (`make sizes`) | 1 process | - | - | 65 core-s (same run) | in the 900 above | |
+| tool check (`make check-tool`) | 17 ngspice runs | - | - | 8 core-s (same run) | in the 900 above | |
 | layout (`make layout`) | 1 | - | - | 2 core-s | 100, with DRC, LVS and extraction | 100 |
 | DRC, LVS, extraction (inside the sign-off) | 1 each | - | - | 17 s wall (11 + 3 + 3, signoff's report) | in the 100 above | |
 | cycle bench | 127 (7 corners, 3 x 40 samples) | 1.0 | 17 | 1,398 run wall-s, 11.0 a run (8.4 to 23.9) | 508 + 2,032 c | 2,276 |
@@ -149,11 +153,14 @@ above) where it has a c term.
 | sign-off stage, whole | | | | 1,455 core-s, 731 s wall | | |
 | total | | | | 1,513 core-s (stage sum) | 2,114 + 13,650 c | 13,989 |
 
-Today's CI fits: 23.8 minutes on two cores with the tables (run at
-b2d224b below), 13.2 minutes before them. The plan's total
-does not: with the noise and loop benches at today's c it comes to about
-14,000 core-s, twice the 7,200 that 60 minutes on two cores allow, and with
-wire resistance (c = 15.1) to about 200,000. The plan meets 6,350 core-s at
+Today's CI fits: 19.2 minutes on two cores with the tables, the sizing and
+the tool check (run at 05adcdd below), 23.8 minutes at b2d224b with the
+first cut, 13.2 minutes before the tables. The plan's total
+does not: with the noise and loop benches at the first cut's c (0.87) it
+comes to about 14,000 core-s, twice the 7,200 that 60 minutes on two cores
+allow (about 9,300 at the re-sized quantizer's 0.53), and with wire
+resistance (c = 15.1 for the first cut, 10.0 re-sized) to about 200,000 and
+140,000. The plan meets 6,350 core-s at
 c = 0.31, which is why c <= 0.3 with wire resistance is the re-sized
 quantizer's design figure.
 
@@ -274,9 +281,36 @@ table above.
   (+8.7 % with wire resistance), kickback_mv 3.2575 and 3.2673 mV, idd_ma
   1.3530 and 1.3370 mA, trip estimate 0.2338 mV on both.
 
-What the issue adds to CI (fresh clone, two cores; stage table below): the
-sizing (`make sizes`, one process, about 55 s alone) and the tool check
-(`make check-tool`, 17 ngspice runs of a second or less each), the tests of
-the sizing (tests/size.test runs the sizing once more to its error, about
-40 s) and the fault lookup_gds_for_gm in the sign-off stage (a copy of the
-project and one more tool check).
+What the issue adds to CI: the sizing (`make sizes`, one process), the
+tool check (`make check-tool`, 17 ngspice runs of a second or less each),
+the tests of the sizing (tests/size.test runs the sizing once more, to its
+error) and, in the sign-off stage, the rebuilt check and the fault
+lookup_gds_for_gm (a copy of the project and one more tool check).
+
+## Two-core CI run (issue 4)
+
+`.ci/run` on a fresh clone of 05adcdd (the re-sized quantizer; later
+commits of the issue changed tests' words, documents and one helper of the
+sizing, which gives the same sizes) with a copy of shared/ beside it,
+`CI=true`, an empty HOME, `taskset -c 0,1`, on the same machine while
+other work used the other six cores. Exit 0; 512 passed, 0 failed, one
+listed miss (the lookup's pfet_01v8 gds between table lengths); rebuilt,
+faults, lock, drc, lvs and pex passed; SIGNOFF OPEN with exactly the three
+pending spec rows.
+
+| stage | core-s | wall-s |
+|---|---|---|
+| tables | 548 | 278 |
+| test | 177 | 162 |
+| sizes | 65 | 65 |
+| check (tool check) | 8 | 5 |
+| layout | 2 | 2 |
+| signoff | 1,256 | 640 |
+| whole `.ci/run` (`/usr/bin/time`) | 2,057 | 1,153 |
+
+1,153 s is 19.2 minutes of the 60. The bound that `.ci/run` printed, serial
+(test, layout, sizes) 244 + (tables 548 + tool check 8 + sign-off 1,256) /
+2 + longest run 18.0 / 2 = 1,159 s, is within 1 % of it. The sign-off
+stage cost 1,256 core-s against 1,978 at b2d224b: the 127 cycle runs summed
+1,200 run wall-s against 1,919, the capacitance-only c having fallen from
+0.87 to 0.53.
