@@ -44,10 +44,10 @@ proc direct_op {device w l vgs vds vsb dir} {
 }
 
 # ---- grid checks
-test grid-1 {the default grid is the plan's: 4 W, 8 L, 7 VSB, 22 VDS, 73 VGS} -body {
+test grid-1 {the default grid is the plan's: 5 W (0.42 to 10 um), 8 L, 7 VSB, 22 VDS, 73 VGS} -body {
     set g [::sucsize::characterise::grid]
-    lmap a {w l vsb vds vgs} { llength [dict get $g $a] }
-} -result {4 8 7 22 73}
+    list {*}[lmap a {w l vsb vds vgs} { llength [dict get $g $a] }] [dict get $g w]
+} -result {5 8 7 22 73 {0.42 1 2 5 10}}
 
 test grid-2 {VDS starts at 0 with 10, 25 and 50 mV points (design review R1)} -body {
     lrange [dict get [::sucsize::characterise::grid] vds] 0 4

@@ -239,7 +239,7 @@ set pass [cli check tool {*}$rules -out $pass_out -corners tt -temps 27 \
 set pass_rows [expr {[file exists [file join $pass_out report.tsv]] ? [report $pass_out] : {}}]
 
 test cli-pass {rules cell and two intent lines at tt: exit 0, 2 ngspice runs} -body {
-    list [lindex $pass 0] [regexp {tool check: PASS, no miss beyond 15.0 % in 49 device comparisons \(1 run\), 3 intent comparisons \(2 intent lines\)} [lindex $pass 1]] \
+    list [lindex $pass 0] [regexp {tool check: PASS, no miss beyond 15.0 % in 73 device comparisons \(1 run\), 3 intent comparisons \(2 intent lines\)} [lindex $pass 1]] \
         [regexp {ngspice: 2 runs} [lindex $pass 1]]
 } -result {0 1 1}
 test cli-rule-switch {R1: the switch at VDS = 0 is printed with its rule and compared on gds and cgg only} -body {
@@ -260,11 +260,19 @@ test cli-widths {R2: NMOS diodes at each table width (0.42, 1, 2, 5 um) and one 
         }
     }
 } -result {{1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1}}
+test cli-widths-10 {B8: a 10 um finger of each device type (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt) passes on gm, gds and cgg} -body {
+    lmap d {xm_dio_10 xm_dio_10l xm_pdi_10 xm_leg_w10} {
+        lmap q {gm gds cgg} {
+            set r [row $pass_rows $d $q]
+            expr {[dict get $r verdict] eq "pass" && abs([dict get $r error_pct]) <= 15.0}
+        }
+    }
+} -result {{1 1 1} {1 1 1} {1 1 1} {1 1 1}}
 test cli-report {report.tsv: a row per device, corner, temperature and quantity, and one per intent figure} -body {
     set dev [lmap r $pass_rows { if {[dict get $r check] ne "device"} continue; set r }]
     set int [lmap r $pass_rows { if {[dict get $r check] ne "intent"} continue; set r }]
     list [llength $dev] [llength $int] [lsort -unique [lmap r $int { dict get $r phase }]]
-} -result {54 3 {decide track}}
+} -result {78 3 {decide track}}
 
 test cli-intent-miss {an intent figure 20 % off misses: exit 1, printed with corner and phase} -body {
     set r [cli check tool {*}$rules -out [file join $tmp imiss] -corners "" \
@@ -292,10 +300,10 @@ test cli-balance {decide phase: a latch pair more than 1 mV apart stops the chec
 # ---------------------------------------------------------------------------
 # What stops the check: exit 2, never a pass.
 
-test cli-outside {a device outside the tables' grid that no rule covers (W 6 um, past the W axis): exit 2, the device named} -body {
+test cli-outside {a device outside the tables' grid that no rule covers (W 12 um, past the W axis's 10 um): exit 2, the device named} -body {
     set r [cli check tool -schematic tests/cases/check_tool/outside_w.spice -sizes tests/cases/check_tool/outside_w_sizes.tcl \
         -tables $tables -jobs 2 -out [file join $tmp outside_w] -corners tt -temps 27]
-    list [lindex $r 0] [regexp -line {^OUTSIDE xm_wide \(nfet_01v8, W 6 um, L 0.35 um\): W' 6 .. 6 um, outside the tables' w axis} [lindex $r 1]] \
+    list [lindex $r 0] [regexp -line {^OUTSIDE xm_wide \(nfet_01v8, W 12 um, L 0.35 um\): W' 12 .. 12 um, outside the tables' w axis} [lindex $r 1]] \
         [regexp {tool check: cannot run} [lindex $r 1]] [regexp {PASS} [lindex $r 1]]
 } -result {2 1 1 0}
 test cli-heldoff {a device held off past the grid (VGS -0.9 V): its rule printed, cgg read at VGS 0 and compared; it misses (-29 %), exit 1} -body {
@@ -332,13 +340,13 @@ test cli-listed-missing {a misses file that is named and missing: exit 2} -body 
         -tables $tables -jobs 2 -out [file join $tmp missing_m] -corners tt -temps 27 -misses [file join $tmp no.misses]]
     list [lindex $r 0] [regexp {listed-miss file .* cannot be read} [lindex $r 1]]
 } -result {2 1}
-test cli-missing-table {a missing table: exit 2 before any run} -body {
+test cli-missing-table {missing tables (the rules cell holds all four device types; only nfet_01v8 is given): exit 2 before any run, each named} -body {
     set t [file join $tmp tables_part nfet_01v8]
     file mkdir $t
     file link -symbolic [file join $t tt_27.tbl] [file join $tables nfet_01v8 tt_27.tbl]
     set r [cli check tool {*}[lreplace $rules 3 3 [file dirname $t]] -sizes tests/cases/check_tool/rules_sizes.tcl \
         -out [file join $tmp mtable] -corners tt -temps 27]
-    list [lindex $r 0] [regexp {1 table files missing under .*pfet_01v8_lvt/tt_27.tbl} [lindex $r 1]] \
+    list [lindex $r 0] [regexp {3 table files missing under .*nfet_01v8_lvt/tt_27.tbl, .*pfet_01v8/tt_27.tbl, .*pfet_01v8_lvt/tt_27.tbl} [lindex $r 1]] \
         [file exists [file join $tmp mtable]]
 } -result {2 1 0}
 test cli-no-ngspice {no ngspice on PATH: exit 2} -body {

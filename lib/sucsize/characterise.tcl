@@ -4,7 +4,9 @@
 # body sources, and the deck sweeps VGS inside one `dc` per (VSB, VDS) pair,
 # so the model load (0.2 s with the continuous FET files alone) is paid once
 # a set. Plan: architecture section 3.1; grid: design review R1 (VDS from 0,
-# VSB to 1.2 V) and R2 (finger-width axis); cgg_total: design review R3.
+# VSB to 1.2 V), R2 (finger-width axis) and B8 (a 10 um point: the kit's
+# models are binned in width at 7 um, so 10 um is characterised, not
+# scaled from 5 um); cgg_total: design review R3.
 package require Tcl 8.6
 
 namespace eval ::sucsize::characterise {
@@ -33,7 +35,7 @@ proc ::sucsize::characterise::grid {} {
     for {set i 0} {$i <= 72} {incr i} { lappend vgs [format %.3f [expr {$i * 0.025}]] }
     set vds {0 0.01 0.025 0.05}
     for {set i 1} {$i <= 18} {incr i} { lappend vds [format %.1f [expr {$i * 0.1}]] }
-    dict create w {0.42 1 2 5} l {0.35 0.5 0.75 1 1.5 2 3 4} \
+    dict create w {0.42 1 2 5 10} l {0.35 0.5 0.75 1 1.5 2 3 4} \
         vsb {0 0.2 0.4 0.6 0.8 1.0 1.2} vds $vds vgs $vgs
 }
 

@@ -13,6 +13,14 @@ device xm_leg_2 pfet_01v8_lvt w 5 l 0.5 m 1 eq {test cell} src {tests/check_tool
 device xm_dio_2 nfet_01v8 w 2 l 0.35 m 1 eq {test cell} src {tests/check_tool.test}
 device xm_leg_5 pfet_01v8_lvt w 5 l 0.5 m 1 eq {test cell} src {tests/check_tool.test}
 device xm_dio_5 nfet_01v8 w 5 l 0.35 m 1 eq {test cell} src {tests/check_tool.test}
+device xm_leg_10 pfet_01v8_lvt w 5 l 0.5 m 1 eq {test cell} src {tests/check_tool.test}
+device xm_dio_10 nfet_01v8 w 10 l 0.35 m 1 eq {test cell} src {tests/check_tool.test}
+device xm_leg_10l pfet_01v8_lvt w 5 l 0.5 m 1 eq {test cell} src {tests/check_tool.test}
+device xm_dio_10l nfet_01v8_lvt w 10 l 0.5 m 1 eq {test cell} src {tests/check_tool.test}
+device xm_snk_10p nfet_01v8 w 5 l 0.35 m 1 eq {test cell} src {tests/check_tool.test}
+device xm_pdi_10 pfet_01v8 w 10 l 0.5 m 1 eq {test cell} src {tests/check_tool.test}
+device xm_leg_w10 pfet_01v8_lvt w 10 l 0.5 m 1 eq {test cell} src {tests/check_tool.test}
+device xm_dio_w10 nfet_01v8 w 2 l 0.35 m 1 eq {test cell} src {tests/check_tool.test}
 device xm_sw nfet_01v8 w 2 l 0.35 m 2 eq {test cell} src {tests/check_tool.test}
 device xc_held cap_mim_m3_1 w 2 l 2 eq {test cell} src {tests/check_tool.test}
 device xm_inh_p pfet_01v8_lvt w 2 l 0.35 m 1 eq {test cell} src {tests/check_tool.test}
