@@ -22,7 +22,9 @@ proc err {script} {
     return [list ok $msg]
 }
 
-# The first cut's sizes (quantizer sizing notes) with the targets file.
+# The first cut's sizes (quantizer sizing notes) with the targets file, and
+# the wiring of its own layout on the hold node (17.8 fF, extracted at
+# 3999882; the targets file holds today's layout's).
 set T [::sucsize::size::read_targets [file join $root designs quantizer targets.tcl]]
 set first [dict remove $T {*}[dict keys $T why:*]]
 set first [dict merge $first {
@@ -30,7 +32,8 @@ set first [dict merge $first {
     sw {w 2 l 0.35 m 3} swd {w 1 l 0.35 m 3} hold_c {w 2 l 2}
     pre_pair {w 2 l 0.35 m 8} pre_tail {w 5 l 0.5 m 4} pre_r {w 0.35 l 9.1}
     lat_tail {w 2 l 0.35 m 8} lat_in {w 2 l 0.35 m 4} lat_p {w 2 l 0.35 m 2} lat_n {w 1 l 0.35 m 2}
-    rst {w 1 l 0.35 m 1} inv1_p {w 2 l 0.35 m 1} inv1_n {w 1 l 0.35 m 1}}]
+    rst {w 1 l 0.35 m 1} inv1_p {w 2 l 0.35 m 1} inv1_n {w 1 l 0.35 m 1}
+    wire_hold 17.8e-15}]
 set buf_tt [::sucsize::size::buffer_op tt $first]
 
 # ---- buffer (thesis section 5.2, Figure 5-7)
@@ -110,6 +113,64 @@ test latch-5 {second simulation: the first cut's decision time from signoff on i
     set out
 } -result {1 1}
 
+# ---- latch candidates and the extended latch rule (design review B9)
+set cands [::sucsize::size::latch_candidates]
+proc gate_width {c} {
+    set w 0
+    foreach {k n} {lat_tail 1 lat_in 2 lat_p 2 lat_n 2} {
+        set w [expr {$w + $n * [dict get $c $k w] * [dict get $c $k m]}]
+    }
+    return $w
+}
+test latch-cand-1 {240 candidates, smallest first: total gate width never falls; the first is 2 tail, 2 input fingers of 2 um, PMOS 1 x 1 um, NMOS 1 x 0.42 um (14.84 um)} -body {
+    set ws [lmap c $cands { gate_width $c }]
+    set rising 1
+    for {set i 1} {$i < [llength $ws]} {incr i} {
+        if {[lindex $ws $i] < [lindex $ws $i-1] - 1e-9} { set rising 0 }
+    }
+    list [llength $cands] $rising [format %.2f [lindex $ws 0]] [dict get [lindex $cands 0] lat_p] [dict get [lindex $cands 0] lat_n]
+} -result {240 1 14.84 {w 1 l 0.35 m 1} {w 0.42 l 0.35 m 1}}
+test latch-cand-2 {equal widths keep the order generated: of the two 18 um latches of 2 tail and 2 input fingers, PMOS 1 x 1 um with NMOS 2 x 1 um comes before PMOS 1 x 2 um with NMOS 1 x 1 um} -body {
+    set a [lsearch -exact $cands [dict create lat_tail {w 2 l 0.35 m 2} lat_in {w 2 l 0.35 m 2} lat_p {w 1 l 0.35 m 1} lat_n {w 1 l 0.35 m 2}]]
+    set b [lsearch -exact $cands [dict create lat_tail {w 2 l 0.35 m 2} lat_in {w 2 l 0.35 m 2} lat_p {w 2 l 0.35 m 1} lat_n {w 1 l 0.35 m 1}]]
+    list [expr {$a >= 0 && $b >= 0}] [expr {$a < $b}] [gate_width [lindex $cands $a]] [gate_width [lindex $cands $b]]
+} -result {1 1 18 18}
+test latch-rule-1 {the decision-time rule with the model's under-prediction: 1.398 ns x 1.144 = 1.599 ns meets 1.6 ns; 1.400 ns x 1.144 = 1.602 ns does not} -body {
+    list [::sucsize::size::td_meets 1.398e-9 0.144 1.6e-9] [::sucsize::size::td_meets 1.400e-9 0.144 1.6e-9]
+} -result {1 0}
+test latch-half-1 {half a finger past the W axis (NMOS 0.42 um halved to 0.21 um): no prediction, printed as outside} -body {
+    ::sucsize::size::half_latch_time ss_hot [dict merge $first {lat_n {w 0.42 l 0.35 m 2}}]
+} -result {}
+test latch-half-2 {the first cut's latch with its cross-coupled pairs at half width decides later than intact, at ss_hot} -body {
+    set half [::sucsize::size::half_latch_time ss_hot $first]
+    set full [dict get [::sucsize::size::evaluate ss_hot $first] t_d]
+    expr {$half > $full}
+} -result 1
+test latch-charge-1 {charging time recomputed from its parts: C_node V_m / 4 x the sum of 1 / I at 1/8, 3/8, 5/8 and 7/8 of V_m} -body {
+    set e [::sucsize::size::evaluate tt $first]
+    set lo [dict get $e latch]
+    set c [dict get $e latch_time c_node]
+    set vm [dict get $lo v_m]
+    set sum 0.0
+    foreach f {0.125 0.375 0.625 0.875} {
+        set sum [expr {$sum + 1.0 / [::sucsize::size::LatchStackCurrent tt 1.8 [dict get $e v_pre] [expr {$f * $vm}] $first]}]
+    }
+    near [dict get $e latch_time t_charge] [expr {$c * $vm / 4.0 * $sum}] 1e-6
+} -result 1
+test latch-charge-2 {a stack that carries no current (input gates at the supply, the PMOS pair off) is an error, never a charging time} -body {
+    err { ::sucsize::size::LatchStackCurrent tt 1.8 1.8 0.4 $first }
+} -match glob -result {{SUCSIZE SIZE charge} {latch at tt: no stack current between 0.1 uA and 5 mA with la at 0.400 V}}
+test widths-1 {finger widths the sizing may give: the W axis of the tables, to 10 um (design review B8)} -body {
+    ::sucsize::size::widths pfet_01v8_lvt tt
+} -result {0.42 1 2 5 10}
+test widths-2 {no table for the corner's set: an error, not a default width} -body {
+    set old $::sucsize::size::tables
+    set ::sucsize::size::tables [file join $root build no_such_tables]
+    set r [err { ::sucsize::size::widths pfet_01v8_lvt tt }]
+    set ::sucsize::size::tables $old
+    lindex $r 0
+} -result {SUCSIZE LOOKUP table}
+
 # ---- offset referral in signal order (design review R4)
 test refer-1 {A_b = 1, A_p = 3 worked out: sqrt(2^2 + 1^2 + 6^2 + 3^2 + (9/3)^2) = 7.6811 mV} -body {
     near [lindex [::sucsize::size::refer_offset 2e-3 1e-3 6e-3 3e-3 9e-3 1 3] 0] 7.6811e-3 1e-4
@@ -165,11 +226,11 @@ test targets-7 {a missing targets file fails} -body {
 } -match glob -result {targets file * cannot be read}
 
 # ---- a requirement just past what the tables can meet
-test just-past-1 {offset_sigma at 4.0 mV, just under the 4.03 mV that the best buffer reaches: a clear error naming the row} -body {
+test just-past-1 {offset_sigma at 3.8 mV, just under the 3.81 mV that the best buffer reaches: a clear error naming the row} -body {
     set ::sucsize::size::limits [file join $cases limits_offset_tight.toml]
     set r [err { ::sucsize::size::quantizer [file join $root designs quantizer targets.tcl] }]
     set ::sucsize::size::limits {}
-    list [lindex $r 0] [string match {sizing cannot meet offset_sigma: no buffer meets the row's 4.00 mV*} [lindex $r 1]]
+    list [lindex $r 0] [string match {sizing cannot meet offset_sigma: no buffer meets the row's 3.80 mV*} [lindex $r 1]]
 } -result {{SUCSIZE SIZE offset_sigma} 1}
 
 cleanupTests

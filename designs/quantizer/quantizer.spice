@@ -24,42 +24,42 @@
 .subckt quantizer inp inn outp outn trk lat ibias vdd vss
 
 * ---- bias: one 50 uA reference, mirrored to the buffer and preamplifier tails
-xm_bias ibias   ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=2 mult=2
-xm_buf_tail buf_src ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=48 mult=48
-xm_pre_tail pre_src ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=4 mult=4
+xm_bias ibias   ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=1 mult=1
+xm_buf_tail buf_src ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=24 mult=24
+xm_pre_tail pre_src ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 mult=2
 
 * ---- input buffer: the hold node sits at I R (the buffer's role in the
 * thesis "Undersampling bandpass modulator architectures", section 5.2,
 * Figure 5-7)
-xm_buf_a buf_a inp buf_src vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=28 mult=28
-xm_buf_b buf_b inn buf_src vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=28 mult=28
-xr_buf_a buf_a vss vss sky130_fd_pr__res_high_po w=2.85 l=4.2
-xr_buf_b buf_b vss vss sky130_fd_pr__res_high_po w=2.85 l=4.2
+xm_buf_a buf_a inp buf_src vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=14 mult=14
+xm_buf_b buf_b inn buf_src vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=14 mult=14
+xr_buf_a buf_a vss vss sky130_fd_pr__res_high_po w=2.85 l=3.9
+xr_buf_b buf_b vss vss sky130_fd_pr__res_high_po w=2.85 l=3.9
 
 * ---- track-and-hold
-xm_sw_a buf_a trk_d hold_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 m=3 mult=3
-xm_sw_b buf_b trk_d hold_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 m=3 mult=3
+xm_sw_a buf_a trk_d hold_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 m=4 mult=4
+xm_sw_b buf_b trk_d hold_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 m=4 mult=4
 * half-size dummies, shorted, clocked one inverter after the switch opens:
 * they take back the channel charge that the switch leaves on the hold node
-xm_swd_a hold_a trk_x hold_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=3 mult=3
-xm_swd_b hold_b trk_x hold_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=3 mult=3
+xm_swd_a hold_a trk_x hold_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=4 mult=4
+xm_swd_b hold_b trk_x hold_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=4 mult=4
 xc_hold_a hold_a vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc_hold_b hold_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * ---- PMOS-input preamplifier, common-centroid pair
-xm_pre_a pre_a hold_a pre_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=8 mult=8
-xm_pre_b pre_b hold_b pre_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=8 mult=8
-xr_pre_a pre_a vss vss sky130_fd_pr__res_high_po w=0.35 l=8.69
-xr_pre_b pre_b vss vss sky130_fd_pr__res_high_po w=0.35 l=8.69
+xm_pre_a pre_a hold_a pre_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=12 mult=12
+xm_pre_b pre_b hold_b pre_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=12 mult=12
+xr_pre_a pre_a vss vss sky130_fd_pr__res_high_po w=0.35 l=8.54
+xr_pre_b pre_b vss vss sky130_fd_pr__res_high_po w=0.35 l=8.54
 
 * ---- regenerative latch: PMOS input pair integrates, cross-coupled pair decides
-xm_lat_tail lat_src lat_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=6 mult=6
+xm_lat_tail lat_src lat_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=4 mult=4
 xm_lat_ina xa pre_a lat_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=4 mult=4
 xm_lat_inb xb pre_b lat_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=4 mult=4
-xm_lat_pa la lb xa vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 mult=2
-xm_lat_pb lb la xb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 mult=2
-xm_lat_na la lb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=1 mult=1
-xm_lat_nb lb la vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=1 mult=1
+xm_lat_pa la lb xa vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=1 mult=1
+xm_lat_pb lb la xb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=1 mult=1
+xm_lat_na la lb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=3 mult=3
+xm_lat_nb lb la vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=3 mult=3
 xm_rst_xa xa lat_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=1 mult=1
 xm_rst_xb xb lat_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=1 mult=1
 xm_rst_la la lat_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=1 mult=1
@@ -76,8 +76,8 @@ xm_ob2_p outp lb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 mult=2
 xm_ob2_n outp lb_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=2 mult=2
 
 * ---- the block's own phase buffers
-xm_latb_p lat_b lat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=3 mult=3
-xm_latb_n lat_b lat vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=3 mult=3
+xm_latb_p lat_b lat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 mult=2
+xm_latb_n lat_b lat vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=2 mult=2
 xm_trkb_p trk_b trk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=1 mult=1
 xm_trkb_n trk_b trk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=1 mult=1
 xm_trkd_p trk_d trk_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 mult=2

@@ -27,9 +27,10 @@ target gmgds_sat 5 1 {a device counts as saturated where gm/gds is at least this
 target tau_pre_max 0.37e-9 s {preamplifier output time constant ceiling: no slower than the first cut (this tool gives it 0.367 ns at ss_hot), which decided right after an opposite 50 mV decision at every corner (quantizer datasheet, cycle bench)}
 
 # ---- parasitics the schematic does not hold (layout wiring, drain junctions)
-target wire_buf_finger 1.31e-15 F {wiring on buf_a per buffer-pair finger: 36.6 fF over 28 fingers on the first re-sized layout (tail drawn at 48 fingers), extracted by signoff run (Magic, capacitance only) on a scratch copy of 9a67552; the first cut had 29.8 fF over 24}
-target wire_hold 17.8e-15 F {wiring on hold_a, first cut extracted by signoff (Magic, capacitance only), main 3999882; 17.8 fF again on the first re-sized layout}
-target wire_pre 21.6e-15 F {wiring on pre_a, same extraction}
+target wire_buf_finger 0.543e-15 F {wiring on buf_a per buffer-pair finger, besides wire_buf_um per um of its width: the two solve 36.6 fF over 28 fingers of 5 um (the layout of e99bb2b) and 29.0 fF over 14 fingers of 10 um (the first layout with 10 um buffer fingers, pair 14, tail 25, doc/sizing.md, section Wiring estimates), each extracted by signoff (Magic, capacitance only)}
+target wire_buf_um 0.1529e-15 F/um {wiring on buf_a per um of buffer-pair finger width: the same two extractions}
+target wire_hold 22.0e-15 F {wiring on hold_a, the same extraction (17.8 fF on the layouts of 5 um buffer fingers)}
+target wire_pre 21.6e-15 F {wiring on pre_a, first cut extracted by signoff (Magic, capacitance only), main 3999882}
 target wire_latch 15.5e-15 F {wiring on la, same extraction}
 target wire_latch_x 11.3e-15 F {wiring on xa, same extraction}
 target cj_pfet 0.213e-15 F/um {drain junction per um of finger width, shared drain: ngspice .op capbd of pfet_01v8_lvt 5/0.35, ad 0.725 um2, pd 5.29 um, 1.3 V reverse, tt 27 C (tests/cases/junction.sp)}
@@ -39,7 +40,9 @@ target cj_nfet 0.331e-15 F/um {drain junction per um of finger width: ngspice .o
 target i_switching 0.17e-3 A {latch, inverters and phase buffers: first cut's cycle-bench mean current at tt (1.64 mA) less its .op static current (1.47 mA), quantizer sizing notes and datasheet}
 
 # ---- latch
-target t0_latch 0.895e-9 s {decision time outside regeneration (lat edge to regeneration start, two output inverters) at ss_hot, scaled to other corners by the inverse of an output inverter's on-current: fitted once, the first cut's extracted ss_hot decision time 1.276 ns (quantizer datasheet) less this tool's tau ln(V_swing / (A_b A_p 1 mV)) for the first cut at ss_hot, 0.381 ns}
+target t_inv_latch 0.411e-9 s {decision time that the lat_b edge and the output inverters take at ss_hot, scaled to other corners by the inverse of an output inverter's on-current: fitted with k_charge (below)}
+target k_charge 1.344 1 {decision time outside regeneration per unit of the latch's charging time t_charge (which leaves out the xa, xb and lat_src nodes and the cross-coupled NMOS near balance): least-squares fit of t_d - tau ln(V_swing / (A_b A_p 1 mV)) = t_inv s + k t_charge to 35 extracted decision times (cycle bench, capacitance only) of nine latches at tt, ss_hot, ff_cold and ss_cold; the runs, the latches and the errors (rms 8.9 %, from -14.4 % to +20.8 %): doc/sizing.md, section Latch model}
+target td_model_err 0.144 1 {the latch model's largest under-prediction in that fit (-14.4 %, a latch of 2 tail and 4 input fingers at ss_hot): the latch rule holds the predicted decision time times (1 + this) to the decision-time target, so that a latch the model reads fast still meets it}
 
 # ---- mismatch of res_high_po (the tables hold MOS mismatch only)
 target a_res 2.06 %um {sigma of the relative difference of two res_high_po bodies times sqrt(W L), quantizer sizing notes (first cut), section Offset budget}

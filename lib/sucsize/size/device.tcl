@@ -65,6 +65,16 @@ proc ::sucsize::size::diode {dev name w l m i} {
     error "diode: $dev at $name carrying $i A: VGS did not settle within 30 steps (last $v V)"
 }
 
+# Finger widths (um) that the sizing may give DEV: the W axis of its table
+# at corner NAME (design review R2; B8: the kit's models are binned in width
+# at 7 um, so the widest point, 10 um, is characterised, never scaled).
+proc ::sucsize::size::widths {dev name} {
+    variable tables
+    set c [corner $name]
+    set t [::sucsize::lookup::Load [::sucsize::lookup::table_file $tables $dev [dict get $c process] [dict get $c temp]]]
+    dict get $t "axis w"
+}
+
 # Resistance (ohm) and body capacitance (F, both ends) of a res_high_po.
 proc ::sucsize::size::res {name w l} {
     variable tables

@@ -4,8 +4,14 @@
 #   tau = C_node / gm_latch, gm_latch = gm of the cross-coupled NMOS plus
 #   PMOS at the balanced point, C_node from the tables (cgg_total, overlap)
 #   with drain junctions and wiring;
-#   t_d = t_0 + tau ln(V_swing / (A_b A_p x 1 mV)) (architecture section
-#   3.3): the 1 mV input reaches the latch as A_b A_p mV.
+#   t_d = t_0 + tau ln(V_swing / (A_b A_p x 1 mV)): the 1 mV input reaches
+#   the latch as A_b A_p mV (doc/sizing.md, section Latch);
+#   t_0 = t_inv s + k_charge t_charge: t_charge is the time the stack's
+#   current takes to charge the latch nodes from their reset level to the
+#   balanced point; t_inv (the inverters and the lat_b edge) scales with
+#   s, the inverse of an inverter's on-current relative to ss_hot; t_inv
+#   and k_charge (designs/quantizer/targets.tcl) are fitted once to
+#   extracted decision times of nine latches at four corners.
 package require Tcl 8.6
 
 namespace eval ::sucsize::size {}
@@ -114,7 +120,9 @@ proc ::sucsize::size::LatchStackP {name vdd v_in i v_m pw pl pm iw il im} {
     # fixed-point steps on the VSG; an intermediate step may overshoot the
     # supply (its body bias is then clamped at 0), only the settled value
     # is judged against it
-    set vsg 0.5
+    # (started where the body bias is inside the tables' VSB axis, 1.2 V,
+    # with la low while the nodes charge)
+    set vsg [expr {max(0.5, $vdd - $v_m - 1.19)}]
     set tall [dict create v_m $v_m v_x $vdd v_s [expr {$vdd + 1.0}]]
     for {set n 0} {$n < 30} {incr n} {
         if {[catch {vgs_for pfet_01v8_lvt $name $pw $pl $pm $i -vds [expr {-$vsg}] \
@@ -152,8 +160,8 @@ proc ::sucsize::size::decision_time {t0 tau v_swing a_total} {
 
 # On-current (A) of the first output inverter's two devices at full rails,
 # nfet_01v8 1/0.35 and pfet_01v8_lvt 2/0.35, at corner NAME: the part of
-# the decision time outside regeneration (tail turn-on, two inverters)
-# scales as its inverse from the corner where t_0 was fitted (ss_hot).
+# the decision time that the inverters and the lat_b edge take scales as
+# its inverse from ss_hot, where t_inv_latch is given.
 proc ::sucsize::size::inverter_on {name} {
     set vdd [dict get [corner $name] vdd]
     expr {[q nfet_01v8 id $name 1 0.35 1 -vgs $vdd -vds $vdd -vsb 0]
@@ -170,7 +178,7 @@ proc ::sucsize::size::InputId {name vdd v_in v_s v_x w l m} {
 # Decision time at corner NAME: the latch node la carries the gates of the
 # other side's cross-coupled pair and the first output inverter, the drains
 # of its own cross-coupled pair and reset device, and wiring.
-proc ::sucsize::size::latch_time {name p lop a_total} {
+proc ::sucsize::size::latch_time {name p lop a_total v_in} {
     dict with p {}
     set v_m [dict get $lop v_m]
     set vdd [dict get [corner $name] vdd]
@@ -188,7 +196,48 @@ proc ::sucsize::size::latch_time {name p lop a_total} {
         + $cj_nfet * ([dict get $lat_n w] * [dict get $lat_n m] + $rw * $rm)
         + $cj_pfet * [dict get $lat_p w] * [dict get $lat_p m] + $wire_latch}]
     set tau [expr {$c_node / [dict get $lop gm]}]
-    set t0 [expr {$t0_latch * [inverter_on ss_hot] / [inverter_on $name]}]
+    set t_charge [latch_charge_time $name $p $lop $c_node $v_in]
+    set t0 [expr {$t_inv_latch * [inverter_on ss_hot] / [inverter_on $name] + $k_charge * $t_charge}]
     set td [decision_time $t0 $tau $v_swing $a_total]
-    dict create c_node $c_node tau $tau t_d $td t0 $t0
+    dict create c_node $c_node tau $tau t_d $td t0 $t0 t_charge $t_charge
+}
+
+# Half current (A) that the stack (tail with its gate at 0 V, input pair
+# with its gates at V_IN, cross-coupled PMOS diode-connected while la = lb)
+# carries with la at V: the current at which the tail carries twice it,
+# found by bisection in log I between 0.1 uA and 5 mA (16 steps: 0.02 %).
+proc ::sucsize::size::LatchStackCurrent {name vdd v_in v p} {
+    dict with p {}
+    lassign [dict values [dict filter $lat_p key w l m]] pw pl pm
+    lassign [dict values [dict filter $lat_in key w l m]] iw il im
+    lassign [dict values [dict filter $lat_tail key w l m]] tw tl tm
+    set lo [expr {log(1e-7)}]
+    set hi [expr {log(5e-3)}]
+    set bracketed 0
+    for {set k 0} {$k < 16} {incr k} {
+        set mid [expr {($lo + $hi) / 2}]
+        set f [LatchBalance $name $vdd $v_in [expr {exp($mid)}] $v $pw $pl $pm $iw $il $im $tw $tl $tm]
+        if {$f > 0} { set lo $mid; set bracketed 1 } else { set hi $mid }
+    }
+    if {!$bracketed} {
+        return -code error -errorcode {SUCSIZE SIZE charge} [format \
+            "latch at %s: no stack current between 0.1 uA and 5 mA with la at %.3f V" $name $v]
+    }
+    expr {exp(($lo + $hi) / 2)}
+}
+
+# Charging time (s) of the latch nodes at corner NAME: after the reset
+# releases them, la and lb rise together from vss to the balanced V_m,
+# charged by the stack's half current at each level, C_node dV / I(V),
+# summed at the midpoints of four equal steps. The cross-coupled NMOS is
+# left out (it conducts only near V_m, where regeneration takes over).
+proc ::sucsize::size::latch_charge_time {name p lop c_node v_in} {
+    set vdd [dict get [corner $name] vdd]
+    set v_m [dict get $lop v_m]
+    set t 0.0
+    foreach f {0.125 0.375 0.625 0.875} {
+        set i [LatchStackCurrent $name $vdd $v_in [expr {$f * $v_m}] $p]
+        set t [expr {$t + $c_node * $v_m / 4.0 / $i}]
+    }
+    return $t
 }

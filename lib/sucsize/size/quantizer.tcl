@@ -5,8 +5,12 @@ package require Tcl 8.6
 
 namespace eval ::sucsize::size {
     variable quantizer_corners {tt ss_hot ss_cold ff_hot ff_cold sf fs}
-    # buffer pair fingers (5/0.35 um each side) the sizing tries
-    variable pair_candidates {16 20 24 28}
+    # buffer pair widths (um, each side, L 0.35 um) the sizing tries, drawn
+    # in fingers of the widest table width
+    variable pair_widths {80 100 120 140}
+    # buffer tail widths (um, L 0.5 um): scanned down from the first to the
+    # second in steps of one finger
+    variable tail_widths {400 100}
     # preamplifier pair fingers (2/0.35 um each side) it tries
     variable pre_candidates {8 12}
 }
@@ -119,7 +123,7 @@ proc ::sucsize::size::evaluate {name p} {
     set lo [latch_op $name $p [dict get $pr v_out]]
     set a_b [dict get $b a_b]
     set a_p [dict get $pr a_p]
-    set lt [latch_time $name $p $lo [expr {$a_b * $a_p}]]
+    set lt [latch_time $name $p $lo [expr {$a_b * $a_p}] [dict get $pr v_out]]
     dict with p {}
     # offset: buffer pair, buffer loads (dR/R x V_out / A_b), preamp pair
     # and loads through A_b, the latch (input and cross-coupled pairs)
@@ -199,7 +203,7 @@ proc ::sucsize::size::LoadOk {p k bw_t} {
 
 # Buffer tail of M fingers: supply current at ff_hot within the target?
 proc ::sucsize::size::TailOk {p m i_t} {
-    dict set p buf_tail [list w 5 l 0.5 m $m]
+    dict set p buf_tail [list w [dict get $p wide] l 0.5 m $m]
     set b [buffer_op ff_hot $p]
     set pr [preamp_op ff_hot $p [dict get $b v_out]]
     expr {[dict get $b i_tail] + [dict get $pr i_tail] + [dict get $p i_ref] + [dict get $p i_switching] <= $i_t}
@@ -225,7 +229,9 @@ proc ::sucsize::size::PreLoad {p} {
 # current that set the tail). Returns {ok P} or {none REASON}.
 proc ::sucsize::size::BufferCandidate {p pm bw_t i_t} {
     variable quantizer_corners
-    dict set p buf_pair [list w 5 l 0.35 m $pm]
+    variable tail_widths
+    set wide [dict get $p wide]
+    dict set p buf_pair [list w $wide l 0.35 m $pm]
     dict set p buf_r {w 2.85 l 4.6}
     dict set p pre_r {w 0.35 l 9.1}
     for {set pass 0} {$pass < 2} {incr pass} {
@@ -233,13 +239,14 @@ proc ::sucsize::size::BufferCandidate {p pm bw_t i_t} {
         dict set p swd {w 1 l 0.35 m 3}
         # tail: the most fingers whose current at ff_hot, the corner of the
         # largest current, keeps the supply-current target
-        # (scanned down from 80 fingers in steps of 2; the PMOS tables alone)
+        # (scanned down a finger at a time; the PMOS tables alone)
         set tm {}
-        for {set m 80} {$m >= 20} {incr m -2} {
+        lassign $tail_widths t_hi t_lo
+        for {set m [expr {int(round($t_hi / $wide))}]} {$m >= int(round($t_lo / $wide))} {incr m -1} {
             if {[TailOk $p $m $i_t]} { set tm $m; break }
         }
         if {$tm eq ""} { return [list none "no tail meets supply_current"] }
-        dict set p buf_tail [list w 5 l 0.5 m $tm]
+        dict set p buf_tail [list w $wide l 0.5 m $tm]
         # switch: fingers until R_on C_hold is at most a third of the tau target
         foreach sm {3 4 5 6 8} {
             dict set p sw [list w 2 l 0.35 m $sm]
@@ -298,22 +305,34 @@ proc ::sucsize::size::quantizer {targets_file} {
     # the highest IF must not ask for more than the row's target
     set bw_eq [dict get [trackhold_bound -f [dict get $p f_if_max] -c 1e-12 -theta [dict get $p theta]] bw_hz]
     set bw_t [expr {max($bw_t, $bw_eq)}]
-    # fixed choices (each named in the sizes file): the reference diode,
-    # the preamplifier tail (100 uA), minimum-size reset and inverters
-    dict set p bias {w 5 l 0.5 m 2}
-    dict set p pre_tail {w 5 l 0.5 m 4}
+    # the widest finger of the tables' W axis for the wide devices (the bias
+    # mirror and the buffer): every finger is a device of the extracted
+    # netlist, and their count sets the sign-off's cost a cycle
+    # (doc/budget.md); the width must be on the axis of every device type
+    set wide {}
+    foreach dev {pfet_01v8_lvt nfet_01v8} {
+        set ax [widths $dev tt]
+        set wide [expr {$wide eq "" ? [lindex $ax end] : min($wide, [lindex $ax end])}]
+    }
+    dict set p wide $wide
+    # fixed choices (each named in the sizes file): the reference diode
+    # (i_ref in one finger), the preamplifier tail (twice i_ref),
+    # minimum-size reset and inverters
+    dict set p bias [list w $wide l 0.5 m 1]
+    dict set p pre_tail [list w $wide l 0.5 m 2]
     dict set p hold_c {w 2 l 2}
     dict set p rst {w 1 l 0.35 m 1}
     dict set p inv1_p {w 2 l 0.35 m 1}
     dict set p inv1_n {w 1 l 0.35 m 1}
     # ---- buffer and track-and-hold (R4: first in the signal order), with
     # the preamplifier pair whose gate loads the hold node
-    variable pair_candidates
+    variable pair_widths
     variable pre_candidates
     set fits {}
     set tried {}
     foreach prm $pre_candidates {
-        foreach pm $pair_candidates {
+        foreach pw $pair_widths {
+            set pm [expr {int(round($pw / double($wide)))}]
             dict set p pre_pair [list w 2 l 0.35 m $prm]
             set got [BufferCandidate $p $pm $bw_t $i_t]
             if {[lindex $got 0] eq "none"} {
@@ -353,31 +372,44 @@ proc ::sucsize::size::quantizer {targets_file} {
             [expr {$off_t*1e3}] [expr {$off_goal*1e3}] [expr {100 * (1 - $off_goal / $off_lim)}] [expr {$off_lim*1e3}]]
     }
     set p [lindex $best 1]
-    # ---- latch: the smallest that meets the decision-time target at every
-    # corner (minimum clock load and kickback for the row)
-    set latches {
-        {lat_tail {w 2 l 0.35 m 4} lat_in {w 2 l 0.35 m 4} lat_p {w 2 l 0.35 m 1} lat_n {w 1 l 0.35 m 1}}
-        {lat_tail {w 2 l 0.35 m 6} lat_in {w 2 l 0.35 m 4} lat_p {w 2 l 0.35 m 2} lat_n {w 1 l 0.35 m 1}}
-        {lat_tail {w 2 l 0.35 m 8} lat_in {w 2 l 0.35 m 4} lat_p {w 2 l 0.35 m 2} lat_n {w 1 l 0.35 m 2}}
-        {lat_tail {w 2 l 0.35 m 12} lat_in {w 2 l 0.35 m 6} lat_p {w 2 l 0.35 m 3} lat_n {w 1 l 0.35 m 3}}
-    }
+    # ---- latch: the smallest (least gate width: least clock load and
+    # kickback) that meets the decision-time target at every corner, from a
+    # candidate list that reaches past the target on the small side
+    # (the predicted decision time is held to the target with the latch
+    # model's largest under-prediction, td_model_err, on top)
+    set latches [latch_candidates]
+    set latch_tried {}
     set chosen {}
     foreach lat $latches {
         set q [dict merge $p $lat]
         set figs {}
         set ok 1
-        foreach c $quantizer_corners {
-            set e [evaluate $c $q]
+        set opts {}
+        # the slow corners first: most candidates fail there
+        foreach c [lsort -command SlowFirst $quantizer_corners] {
+            if {[catch {evaluate $c $q} e opts]} {
+                if {[dict get $opts -errorcode] ne {SUCSIZE SIZE charge}} { return -options $opts $e }
+                set ok 0
+                break
+            }
             dict set figs $c $e
-            if {[dict get $e t_d] > $td_t} { set ok 0; break }
+            if {![td_meets [dict get $e t_d] [dict get $p td_model_err] $td_t]} { set ok 0; break }
             # the latch's own offset (input and cross-coupled pairs) counts
             # in the offset row at the row's corners
             if {$c in {tt ss_hot ff_cold} && [dict get $e offset] > $off_goal * (1 + 1e-9)} { set ok 0; break }
         }
         if {$ok} { set chosen $q; break }
+        if {[dict exists $opts -errorcode] && [dict get $opts -errorcode] eq {SUCSIZE SIZE charge}} {
+            lappend latch_tried "[latch_name $lat]: $e"
+            continue
+        }
+        lappend latch_tried [format "%s: %s %.3f ns, offset %.2f mV" [latch_name $lat] $c \
+            [expr {[dict get $e t_d]*1e9}] [expr {[dict get $e offset]*1e3}]]
     }
+    if {$chosen ne ""} { lappend latch_tried "[latch_name $lat]: chosen" }
     if {$chosen eq ""} { Unmet decision_time "no latch of [llength $latches] candidates decides within [format %.2f [expr {$td_t*1e9}]] ns at every corner with the offset within [format %.2f [expr {$off_goal*1e3}]] mV" }
     set p $chosen
+    set figs [dict create {*}[concat {*}[lmap c $quantizer_corners { list $c [dict get $figs $c] }]]]
     # ---- every row at every corner
     dict for {c e} $figs {
         foreach {row fig scale unit} {track_bandwidth bw 1e-9 GHz supply_current i_total 1e3 mA
@@ -401,8 +433,72 @@ proc ::sucsize::size::quantizer {targets_file} {
             Unmet track_bandwidth [format "at 2 R the buffer pair leaves saturation (gm/gds %.1f at %s), so a doubled load would not lower the bandwidth (design review R5)" [dict get $r2 gmgds_pair] $c]
         }
         if {[dict get $e tau_pre] > [dict get $p tau_pre_max]} { Unmet decision_time [format "preamplifier time constant %.0f ps at %s" [expr {[dict get $e tau_pre]*1e12}] $c] }
+        # printed beside the intact latch, chosen by nothing: the decision
+        # time with the cross-coupled pairs at half their finger width (the
+        # specification's fault latch_half_width)
+        dict set figs $c t_d_half [half_latch_time $c $p]
     }
-    list $p $figs $rows $tried $shortfalls
+    list $p $figs $rows [concat $tried [list "" "latch candidates, smallest first (the first that fails, where):"] \
+        $latch_tried] $shortfalls
+}
+
+# Does a predicted decision time T_D meet the target TARGET (s) with the
+# latch model's largest under-prediction ERR (a fraction) on top?
+proc ::sucsize::size::td_meets {t_d err target} {
+    expr {$t_d * (1 + $err) <= $target}
+}
+
+# Order of corners for the latch search: ss before the others, hot first.
+proc ::sucsize::size::SlowFirst {a b} {
+    set rank {ss_hot 0 ss_cold 1 sf 2 tt 3 fs 4 ff_hot 5 ff_cold 6}
+    set ra [expr {[dict exists $rank $a] ? [dict get $rank $a] : 7}]
+    set rb [expr {[dict exists $rank $b] ? [dict get $rank $b] : 7}]
+    expr {$ra - $rb}
+}
+
+# Latch candidates, smallest first: every combination of tail fingers,
+# input-pair fingers, cross-coupled PMOS and NMOS (finger widths from the
+# tables' W axis, L 0.35 um) ordered by total gate width (the tail's, both
+# input devices', both cross-coupled pairs'), equal widths in the order
+# generated. Each is a dict of lat_tail, lat_in, lat_p, lat_n.
+proc ::sucsize::size::latch_candidates {} {
+    set all {}
+    set k 0
+    foreach tm {2 4 6 8 12} {
+        foreach im {2 4 6} {
+            foreach pp {{1 1} {2 1} {2 2} {2 3}} {
+                foreach nn {{0.42 1} {1 1} {1 2} {1 3}} {
+                    lassign $pp pw pm
+                    lassign $nn nw nm
+                    set width [expr {2 * $tm + 2 * 2 * $im + 2 * $pw * $pm + 2 * $nw * $nm}]
+                    lappend all [list $width [incr k] [dict create \
+                        lat_tail [list w 2 l 0.35 m $tm] lat_in [list w 2 l 0.35 m $im] \
+                        lat_p [list w $pw l 0.35 m $pm] lat_n [list w $nw l 0.35 m $nm]]]
+                }
+            }
+        }
+    }
+    lmap c [lsort -real -index 0 [lsort -integer -index 1 $all]] { lindex $c 2 }
+}
+
+proc ::sucsize::size::latch_name {lat} {
+    set out {}
+    foreach {k n} {lat_tail tail lat_in input lat_p pmos lat_n nmos} {
+        lappend out [format "%s %d x %s/%s" $n [dict get $lat $k m] [dict get $lat $k w] [dict get $lat $k l]]
+    }
+    join $out ", "
+}
+
+# Decision time (s) at corner NAME of design P with the finger width of the
+# latch's cross-coupled PMOS and NMOS halved, as the tool predicts it; ""
+# where half a finger is past the tables' W axis (no prediction).
+proc ::sucsize::size::half_latch_time {name p} {
+    foreach {k dev} {lat_p pfet_01v8_lvt lat_n nfet_01v8} {
+        set w [expr {[dict get $p $k w] / 2.0}]
+        if {$w < [lindex [widths $dev $name] 0]} { return "" }
+        dict set p $k w $w
+    }
+    dict get [evaluate $name $p] t_d
 }
 
 # The sizes file entries of design P (every device of the quantizer's
@@ -423,11 +519,13 @@ proc ::sucsize::size::quantizer_sizes {p figs rows} {
         dict set D $name [dict create model $model w [dict get $sz w] l [dict get $sz l] \
             m [expr {[dict exists $sz m] ? [dict get $sz m] : 1}] eq $eq src $src]
     }
-    Put xm_bias pfet_01v8_lvt [dict get $p bias] "reference diode: 2 fingers of 5/0.5 carry i_ref = 50 uA, 25 uA a finger" "quantizer targets (i_ref); tail fingers mirror it"
+    set b [dict get $p bias]
+    Put xm_bias pfet_01v8_lvt $b [format "reference diode: %d finger(s) of %s/%s carry i_ref = %.0f uA, the widest table width (fewest extracted devices)" [dict get $b m] [dict get $b w] [dict get $b l] [expr {[dict get $p i_ref]*1e6}]] "quantizer targets (i_ref); tail fingers mirror it"
     Put xm_buf_tail pfet_01v8_lvt [dict get $p buf_tail] [format "most fingers with I_static + i_switching <= %s mA at ff_hot (tail current from the tables at its own VSD, buffer pair and tail solved together): %.3f mA" $it [expr {[dict get $figs ff_hot i_total]*1e3}]] "supply_current row less the 20 % margin (architecture section 4.2); design review R4"
-    Put xm_pre_tail pfet_01v8_lvt [dict get $p pre_tail] "4 mirror fingers: 100 uA for the preamplifier" "$th, Figure 5-9"
+    set pt [dict get $p pre_tail]
+    Put xm_pre_tail pfet_01v8_lvt $pt [format "%d mirror fingers of the reference's size: %.0f uA for the preamplifier" [dict get $pt m] [expr {[dict get $p i_ref]*[dict get $pt m]/double([dict get $b m])*1e6}]] "$th, Figure 5-9"
     foreach s {a b} {
-        Put xm_buf_$s pfet_01v8_lvt [dict get $p buf_pair] [format "pair fingers of the buffer candidates 16..28 with the lowest offset sigma (%.2f mV at ss_hot, target %s mV) that meets bandwidth and current; A_b = gm (R || r_o) = %.2f at ss_hot" [expr {[dict get $f offset]*1e3}] $ot [dict get $f a_b]] "$th, Figure 5-7; design review R4, R5"
+        Put xm_buf_$s pfet_01v8_lvt [dict get $p buf_pair] [format "pair fingers of the buffer candidates [join [lmap w $::sucsize::size::pair_widths {expr {int(round($w / double([dict get $p wide])))}}] {, }] with the lowest offset sigma (%.2f mV at ss_hot, target %s mV) that meets bandwidth and current; A_b = gm (R || r_o) = %.2f at ss_hot" [expr {[dict get $f offset]*1e3}] $ot [dict get $f a_b]] "$th, Figure 5-7; design review R4, R5"
         Put xr_buf_$s res_high_po [dict get $p buf_r] [format "longest body with f3dB >= %s GHz at ss_hot (tau = R_out (C_buf + C_hold) + R_on C_hold: %.3f GHz) and the hold node between v_hold_min and v_hold_max at every corner (%.3f V at ss_hot, %.3f V at ff_cold)" $bwt [expr {[dict get $f bw]/1e9}] [dict get $f v_hold] [dict get $fc v_hold]] "track_bandwidth row with margin; passive tables at ss_hot and ff_cold (design review R8)"
         Put xm_sw_$s nfet_01v8 [dict get $p sw] [format "fewest fingers with R_on C_hold <= tau_target / 3 at ss_hot: R_on %.0f ohm, C_hold %.1f fF" [dict get $f trackhold r_on] [expr {[dict get $f trackhold c_hold]*1e15}]] "$th, equation 5-10"
         Put xm_swd_$s nfet_01v8 [dict get $p swd] "half the switch's finger width, the switch's count: takes back the channel charge the switch leaves on the hold node" "quantizer sizing notes (first cut), section Track-and-hold"
@@ -435,7 +533,7 @@ proc ::sucsize::size::quantizer_sizes {p figs rows} {
         Put xm_pre_$s pfet_01v8_lvt [dict get $p pre_pair] [format "8 fingers of 2/0.35: A_p = %.2f at ss_hot; its gate (%.1f fF with the Miller part) is in C_hold" [dict get $f a_p] [expr {[dict get $f preamp gate]*1e15}]] "$th, Figure 5-9"
         Put xr_pre_$s res_high_po [dict get $p pre_r] [format "R = v_pre / (I_pre / 2) at tt: output common mode %.3f V" [dict get $figs tt v_pre]] "quantizer targets (v_pre); passive tables at tt"
     }
-    Put xm_lat_tail pfet_01v8_lvt [dict get $p lat_tail] [format "smallest latch of the candidate list with t_d = t_0 + tau ln(V_swing / (A_b A_p 1 mV)) <= %s ns at every corner: %.3f ns at ss_hot" $tdt [expr {[dict get $f t_d]*1e9}]] "architecture section 3.3 (latch); decision_time row with margin"
+    Put xm_lat_tail pfet_01v8_lvt [dict get $p lat_tail] [format "smallest latch (total gate width) of the candidate list with t_d = t_0 + tau ln(V_swing / (A_b A_p 1 mV)) <= %s ns at every corner: %.3f ns at ss_hot" $tdt [expr {[dict get $f t_d]*1e9}]] "architecture section 3.3 (latch); decision_time row with margin"
     foreach s {a b} {
         Put xm_lat_in$s pfet_01v8_lvt [dict get $p lat_in] [format "latch input pair: its offset referred through A_b A_p (%.2f) is %.2f mV" [expr {[dict get $f a_b]*[dict get $f a_p]}] [expr {[dict get $f offset_parts latch_pair]*1e3}]] "the same latch candidate"
         Put xm_lat_p$s pfet_01v8_lvt [dict get $p lat_p] [format "cross-coupled PMOS: gm of the balanced latch %.3f mS, C_node %.1f fF, tau %.1f ps at ss_hot" [expr {[dict get $f latch gm]*1e3}] [expr {[dict get $f latch_time c_node]*1e15}] [expr {[dict get $f latch_time tau]*1e12}]] "the same latch candidate"
@@ -488,17 +586,24 @@ proc ::sucsize::size::quantizer_report {p figs rows tried shortfalls} {
     lappend out "" "targets not met (every row's limit is met):"
     if {![dict size $shortfalls]} { lappend out "  none" }
     dict for {r t} $shortfalls { lappend out "  $r: [join $t {; }]" }
-    lappend out "" [format "%-8s %8s %8s %8s %8s %8s %7s %7s %6s %6s %7s %8s" corner f3dB_GHz t_d_ns I_mA off_mV noise_mV v_hold v_pre A_b A_p tau_pre gmgds_2R]
+    lappend out "" [format "%-8s %8s %8s %8s %8s %8s %8s %7s %7s %6s %6s %7s %8s" corner f3dB_GHz t_d_ns t_d_half I_mA off_mV noise_mV v_hold v_pre A_b A_p tau_pre gmgds_2R]
     dict for {c e} $figs {
-        lappend out [format "%-8s %8.3f %8.3f %8.3f %8.3f %8.3f %7.3f %7.3f %6.2f %6.2f %5.0fps %8.1f" $c \
-            [expr {[dict get $e bw]/1e9}] [expr {[dict get $e t_d]*1e9}] [expr {[dict get $e i_total]*1e3}] \
+        set th [dict get $e t_d_half]
+        lappend out [format "%-8s %8.3f %8.3f %8s %8.3f %8.3f %8.3f %7.3f %7.3f %6.2f %6.2f %5.0fps %8.1f" $c \
+            [expr {[dict get $e bw]/1e9}] [expr {[dict get $e t_d]*1e9}] \
+            [expr {$th eq "" ? "outside" : [format %.3f [expr {$th*1e9}]]}] [expr {[dict get $e i_total]*1e3}] \
             [expr {[dict get $e offset]*1e3}] [expr {[dict get $e noise]*1e3}] [dict get $e v_hold] \
             [dict get $e v_pre] [dict get $e a_b] [dict get $e a_p] [expr {[dict get $e tau_pre]*1e12}] \
             [dict get $e pair_gmgds_2r]]
     }
+    lappend out "t_d_half: the decision time predicted with the latch's cross-coupled pairs at half their" \
+        "finger width (the fault latch_half_width); printed only, it chooses nothing; 'outside' where" \
+        "half a finger is past the tables' W axis."
     lappend out "" "offset parts at ss_hot (mV, referred to the input):"
     foreach {k v} [dict get $figs ss_hot offset_parts] { lappend out [format "  %-14s %.3f" $k [expr {$v*1e3}]] }
-    lappend out "" "buffer candidates:" {*}[lmap t $tried {string cat "  " $t}]
+    lappend out "" "buffer candidates:" {*}[lmap t $tried {
+        expr {$t eq "" || [string match "latch candidates*" $t] ? $t : "  $t"}
+    }]
     join $out \n
 }
 

@@ -185,7 +185,7 @@ proc ::sucsize::size::trackhold_op {name p buf pre_gate} {
     lassign [dict values [dict filter $buf_pair key w l m]] pw pl pm
     set c_buf [expr {$cj_pfet * $pw * $pm + [cov $pair]
         + [dict get $buf cpar_load] / 2.0
-        + $cj_nfet * $sw_w * $sw_m + [dict get $swo cgg_total] / 2.0 + $wire_buf_finger * $pm}]
+        + $cj_nfet * $sw_w * $sw_m + [dict get $swo cgg_total] / 2.0 + ($wire_buf_finger + $wire_buf_um * $pw) * $pm}]
     set c_hold [expr {$c_mim + [dict get $swo cgg_total] / 2.0 + $cj_nfet * $sw_w * $sw_m
         + 2 * [cov $dmo] + 2 * $cj_nfet * $d_w * $d_m + $pre_gate + $wire_hold}]
     set r_out [dict get $buf r_out]

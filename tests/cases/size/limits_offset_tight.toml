@@ -1,7 +1,7 @@
 # TEST INPUT, not the specification: the locked limits with offset_sigma
-# tightened from 5.0 to 4.0 mV, just under the 4.03 mV that the best buffer
-# candidate reaches (tests/size.test just-past-1): the row itself, not only
-# its 20 % target, is then out of reach.
+# tightened from 5.0 to 3.8 mV, just under the 3.81 mV that the best buffer
+# candidate of 10 um fingers reaches (tests/size.test just-past-1): the row
+# itself, not only its 20 % target, is then out of reach.
 # Quantizer specification: the binding table of the clocked quantizer for a
 # 200 MHz bandpass delta-sigma loop, on sky130 at 1.8 V from -40 to 125 C.
 # Every binding row holds after parasitic extraction at every corner below,
@@ -79,7 +79,7 @@ about = "decision time over 40 mismatch samples at the typical corner, 1 mV beyo
 [[spec]]
 name = "offset_sigma"
 figure = "cycle.offset_mv"
-max = 4.0
+max = 3.8
 unit = "mV"
 samples = 40
 statistic = "sigma"
