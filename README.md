@@ -16,14 +16,19 @@ samples against a locked specification (signoff/quantizer.limits.toml).
                  # with a line 'N passed, N failed'
 
 CI (`.ci/run`) installs what it uses, builds the characterisation tables from
-source (`make tables`), runs `make test`, sizes the quantizer again (`make
-sizes`), runs the tool check (`make check-tool`), writes the schematic and
-builds the layout from source, runs `signoff run signoff/quantizer.toml`
-whole (its rebuilt check fails when the committed sizes or schematic differ
-from the ones just made), prints
-signoff/pending, each stage's core-seconds, each bench's runs and the
-two-core bound of the budget (`.ci/times`; doc/budget.md says what each part
-costs).
+source (`make tables`), runs `make test` (tests/all.tcl runs the test files
+side by side, up to `nproc` at once, and prints each file's output whole in
+file-name order), sizes the quantizer again (`make sizes`), runs the tool
+check (`make check-tool`), writes the schematic and builds the layout from
+source, runs `signoff run signoff/quantizer.toml` whole (its rebuilt check
+fails when the committed sizes or schematic differ from the ones just made),
+then the cycle and track benches with wire resistance at tt, ss_hot and
+ff_cold (`signoff sim signoff/quantizer_rc.toml cycle track --corner
+tt,ss_hot,ff_cold --samples 0`; a miss fails CI), prints signoff/pending,
+each stage's core-seconds, each bench's runs (the wire-resistance runs as
+cycle_rc and track_rc) and the two-core bound of the budget (`.ci/times`;
+doc/budget.md says what each part costs). A stage that fails, or whose time
+was not measured, fails CI.
 
 ## Sign-off
 
