@@ -129,18 +129,22 @@ test stale-extra {a sizes.tcl device that the schematic lacks stops the run} -bo
     draw $d
 } -result [list 1 "$stale\n  device xm_spare is sized in designs/quantizer/sizes.tcl but is not in the netlist" 0]
 
+# the bias diode's finger width as sizes.tcl gives it (the cases follow the
+# sizes file, not one sizing's values)
+set bias_w [dict get [::sucsize::sizes::read [file join $root designs quantizer sizes.tcl]] devices xm_bias w]
+
 test stale-nosize {a schematic without sizes (the topology in its place) stops the run at its first device} -body {
     set d [tree nosize]
     file copy -force [file join $d designs quantizer topology.spice] [file join $d designs quantizer quantizer.spice]
     lassign [draw $d] code msg gds
     list $code [lindex [split $msg \n] 1] $gds
-} -result {1 {  device xm_bias: the netlist gives no w (designs/quantizer/sizes.tcl: 5)} 0}
+} -result [list 1 "  device xm_bias: the netlist gives no w (designs/quantizer/sizes.tcl: $bias_w)" 0]
 
 test sizes-garbled {a garbled sizes.tcl stops the run with the reader's message} -body {
     set d [tree garbled]
-    edit $d designs/quantizer/sizes.tcl {^device xm_bias pfet_01v8_lvt w 5 } {device xm_bias pfet_01v8_lvt w 5um }
+    edit $d designs/quantizer/sizes.tcl "^device xm_bias pfet_01v8_lvt w $bias_w " "device xm_bias pfet_01v8_lvt w ${bias_w}um "
     lassign [draw $d] code msg gds
-    list $code [regexp {sizes.tcl: device xm_bias w "5um" is not a number$} $msg] $gds
+    list $code [regexp "sizes.tcl: device xm_bias w \"${bias_w}um\" is not a number\$" $msg] $gds
 } -result {1 1 0}
 
 file delete -force $tmp
