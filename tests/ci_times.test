@@ -18,7 +18,7 @@ set t0 1797700000
 # the rc folder; seconds "" leaves the log out; RCRUNS "none" leaves the rc
 # folder out. STAGES: the stage file's text. Returns {exit-code output}.
 proc times {runs stages {rcruns {{cycle tt 8} {track tt 1}}}} {
-    set work [file join [tcltest::temporaryDirectory] times_[incr ::cases]_[pid]]
+    set work [file join $::root build test times_[incr ::cases]_[pid]]
     file delete -force $work
     file mkdir $work/signoff
     if {$rcruns ne "none"} { file mkdir $work/rc }
@@ -170,7 +170,7 @@ test times-rc-9 {.ci/run runs the rc stage after the sign-off stage and gives it
 # before the stage runs (an earlier run's). Returns {output stages.tsv}, the
 # output ending in the line "rc=N status=N".
 proc stage_run {writes command {old {}}} {
-    set work [file join [tcltest::temporaryDirectory] stage_[incr ::cases]_[pid]]
+    set work [file join $::root build test stage_[incr ::cases]_[pid]]
     file delete -force $work
     file mkdir $work/build/ci
     close [open $work/build/ci/stages.tsv w]

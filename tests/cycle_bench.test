@@ -33,7 +33,7 @@ proc edit_file {path edits} {
 # SCHEMATIC and the cycle bench by BENCH (edit lists as above), and the trip
 # check added as a bench of its own. Returns the copy's folder.
 proc copy_project {schematic bench} {
-    set work [file join [tcltest::temporaryDirectory] cycle_[incr ::runs]_[pid]]
+    set work [file join $::root build test cycle_[incr ::runs]_[pid]]
     file delete -force $work
     file mkdir $work
     foreach part {signoff benches designs} {
