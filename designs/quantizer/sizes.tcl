@@ -26,7 +26,7 @@ device xm_buf_a pfet_01v8_lvt w 10 l 0.35 m 14 \
     eq {pair fingers of the buffer candidates 8, 10, 12, 14 with the lowest offset sigma (3.85 mV at ss_hot, target 4.00 mV) that meets bandwidth and current; A_b = gm (R || r_o) = 2.31 at ss_hot} \
     src {thesis Undersampling bandpass modulator architectures, section 5.2, Figure 5-7; design review R4, R5}
 device xr_buf_a res_high_po w 2.85 l 3.9 \
-    eq {longest body with f3dB >= 1.20 GHz at ss_hot (tau = R_out (C_buf + C_hold) + R_on C_hold: 1.203 GHz) and the hold node between v_hold_min and v_hold_max at every corner (0.372 V at ss_hot, 0.253 V at ff_cold)} \
+    eq {longest body with f3dB >= 1.20 GHz at ss_hot (tau = R_out (C_buf + C_hold) + R_on C_hold: 1.202 GHz) and the hold node between v_hold_min and v_hold_max at every corner (0.372 V at ss_hot, 0.253 V at ff_cold)} \
     src {track_bandwidth row with margin; passive tables at ss_hot and ff_cold (design review R8)}
 device xm_sw_a nfet_01v8 w 2 l 0.35 m 4 \
     eq {fewest fingers with R_on C_hold <= tau_target / 3 at ss_hot: R_on 403 ohm, C_hold 88.3 fF} \
@@ -47,7 +47,7 @@ device xm_buf_b pfet_01v8_lvt w 10 l 0.35 m 14 \
     eq {pair fingers of the buffer candidates 8, 10, 12, 14 with the lowest offset sigma (3.85 mV at ss_hot, target 4.00 mV) that meets bandwidth and current; A_b = gm (R || r_o) = 2.31 at ss_hot} \
     src {thesis Undersampling bandpass modulator architectures, section 5.2, Figure 5-7; design review R4, R5}
 device xr_buf_b res_high_po w 2.85 l 3.9 \
-    eq {longest body with f3dB >= 1.20 GHz at ss_hot (tau = R_out (C_buf + C_hold) + R_on C_hold: 1.203 GHz) and the hold node between v_hold_min and v_hold_max at every corner (0.372 V at ss_hot, 0.253 V at ff_cold)} \
+    eq {longest body with f3dB >= 1.20 GHz at ss_hot (tau = R_out (C_buf + C_hold) + R_on C_hold: 1.202 GHz) and the hold node between v_hold_min and v_hold_max at every corner (0.372 V at ss_hot, 0.253 V at ff_cold)} \
     src {track_bandwidth row with margin; passive tables at ss_hot and ff_cold (design review R8)}
 device xm_sw_b nfet_01v8 w 2 l 0.35 m 4 \
     eq {fewest fingers with R_on C_hold <= tau_target / 3 at ss_hot: R_on 403 ohm, C_hold 88.3 fF} \
