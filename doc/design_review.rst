@@ -5,7 +5,8 @@ One row per finding: the design review of the plan, *Design review of the
 plan* (R1 to R10); the second review of the plan (S1 to S4, found by
 reading the plan and the specification, each then checked against the plan
 as written); the same document's section *Review of the budgets after the
-first cut* (B1 to B4); and this repair of the sign-off cost (P1). Each row
+first cut* (B1 to B4); its section *Review of the plan after the re-sized
+quantizer* (B5 to B9); and the repair of the sign-off cost (P1). Each row
 names the test or run that covers the fix, or says open with the part of
 the work that will close it. "The plan" is *sucsize: architecture*.
 
@@ -52,16 +53,18 @@ only.
        L = 0.35 um), so narrow fingers fail the 15 % tool check on a
        correct design
      - high
-     - a finger-width axis (0.42, 1, 2, 5 um); the sizer picks finger
-       widths from it
+     - a finger-width axis (0.42, 1, 2, 5 um, and 10 um since B8); the
+       sizer picks finger widths from it
      - the finger-width axis (characterisation test grid-1); gm/W read
        from the tables (nfet_01v8, tt, 27 C, L 0.35 um, VGS 0.8 V,
        VDS 0.9 V, the tables of `make tables` at 3724690): 98.5 uS/um at
        W 1 um, 119.5 uS/um at 5 um, 17.6 % below, as the finding says;
        tool check on devices of each table width and one between
-     - done: four finger widths; the sizing picks only 1, 2 and 5 um;
-       the tool check's small cell holds NMOS at each table width and at
-       1.5 um, all within 0.8 % (tests/check_tool.test)
+     - done: five finger widths (B8); the sizing picks only widths of the
+       axis (tests/size.test widths-1, widths-2); the tool check's small
+       cell holds NMOS at each table width and at 1.5 um, all within
+       0.8 %, and a 10 um finger of each device type (tests/check_tool.test
+       cli-widths, cli-widths-10)
    * - R3 cgg without overlap
      - ngspice's cgg leaves out cgso + cgdo: at L = 0.35 um the gate
        presents about 21 % more, so regeneration time, hold-node loading
@@ -105,10 +108,14 @@ only.
        bench prints the DC gain
      - signoff's faults check on buffer_r_double; benches/track.sp prints
        gain_db beside f3db_ghz
-     - design done: the sizing checks the buffer pair saturated at twice
-       its load at every corner (gm/gds 10.7 at ff_hot, the least, for the
-       re-sized quantizer at ad1f7d9; the plan's bound 5); fault open: the
-       patch and its signoff faults run come with the completed quantizer
+     - done: the sizing checks the buffer pair saturated at twice its
+       load at every corner (gm/gds 10.2 at ff_hot, the least, at 95a74d9;
+       the bound 5); tests/faults/buffer_r_double.patch puts an identical
+       res_high_po in series with each load in the schematic and the
+       layout, and signoff's faults check catches it on the datasheet's
+       run: 0.662 GHz at ss_hot (1.199 intact), gain_db 11.3 against 7.2
+       (the pair stays saturated), below 1.0 GHz at six corners of seven
+       (ff_cold 1.18 GHz)
    * - R6 noise bench low when hot
      - trnoise amplitudes written once ignore 125 C, so 0.55 mV can print
        under 0.5 mV; a P(1) of 0 or 1 gives an infinite or zero sigma;
@@ -170,15 +177,14 @@ only.
      - lower bound 8,100 core-s, 67 minutes on 2 cores before DRC, LVS
        and extraction; per-sample mismatch processes would add 2 hours
      - high
-     - a core-second budget per stage (the plan, section 8); mismatch
-       pairs in one deck; CI prints each stage's core-seconds
+     - a core-second budget per stage (doc/budget.md); mismatch pairs in
+       one deck; CI prints each stage's core-seconds
      - .ci/run's stage table
-     - today's CI fits: 19.2 minutes on two cores with the tables, the
-       sizing and the tool check (the budget document, two-core CI run,
-       issue 4, at 05adcdd; 23.8 minutes with the first cut); the planned
-       noise and loop benches do not fit at today's cost per cycle (c 0.53
-       core-s capacitance only, 10.0 with wire resistance, against the
-       plan's 0.3), so the budget stays open on c (B2)
+     - today's CI fits (the budget document, section Two-core CI run
+       (issue 13)); c is 0.15 core-s a cycle with KLU, capacitance only,
+       on this session's machine (0.20 for the design of e99bb2b on the
+       same machine), within the 0.30 goal (B7); the noise and loop
+       benches are not built, so their cost is projected, not measured
    * - S1 decision time never measured after an opposite decision
      - latch or preamp memory hidden: the trip search and the +-1 mV runs
        held the input constant
@@ -246,9 +252,11 @@ only.
        with wire resistance for the first cut (the supply mesh: 84 % of
        7,580 resistors); 0.53 and 10.0 for the re-sized quantizer at
        ad1f7d9 (85 % of 7,966 resistors on the supplies)
-     - measured; open: the re-sizing took c with wire resistance from 15.1
-       to 10.0, still 33 times the 0.3 ceiling; the supply mesh of the
-       layout sets it, which the sizing does not reach
+     - measured; c, capacitance only with KLU, is now the design figure
+       (B5, B7): 0.15 core-s a cycle at 95a74d9 on this
+       session's machine; with wire resistance the cycle and track rows are
+       judged at three corners only (B5); the loop bench's own c_loop comes
+       with the loop
    * - B3 noise bench bought too few decisions
      - 17 core-s after the fixed part is about 20 decisions, a 17 % error
        on sigma: a design at its 0.4 mV target prints over 0.5 mV in some
@@ -273,6 +281,80 @@ only.
        791 s measured, 797 s bound (b363c86); with the tables stage,
        1,426 s measured, 1,436 s bound (b2d224b)
      - fixed
+   * - B5 wire resistance cannot be afforded in every run
+     - with parasitics = "rc" the netlist held 7,966 resistors (5,398 on
+       vdd) and one cycle run cost 64 core-s against 10.6 with
+       capacitance only (KLU); the whole sign-off with wire resistance
+       would cost about 45,000 core-s
+     - high
+     - the sign-off extracts capacitance only; signoff/quantizer_rc.toml
+       (the same cell, benches and [spice], parasitics = "rc") judges the
+       cycle and track rows at tt, ss_hot and ff_cold in one `signoff sim`
+       call, whose exit status fails CI
+     - .ci/run's stage rc; the datasheet's wire-resistance columns (every
+       row of both benches met at the three corners: t_decide_ns 1.687 ns
+       and f3db_ghz 1.139 GHz at ss_hot); tests/ci_times.test (the rc runs
+       in the stage table and the two-core bound)
+     - fixed
+   * - B6 KLU voids every noise run
+     - ngspice 45 refuses a noise analysis under option KLU and leaves
+       onoise_total empty, so all 47 noise runs would fail
+     - high
+     - a deck that runs .noise sets option sparse before op and noise, and
+       option klu again before the transient
+     - signoff/quantizer.toml's [spice] section says so; the noise bench
+       and its test under signoff's header come with the noise bench
+     - open: comes with the noise bench (no deck runs .noise today). KLU
+       itself: the cycle and track figures with and without it on the
+       same extracted netlist agree to every printed digit at tt and
+       ss_hot (the budget document, section KLU)
+   * - B7 at c = 0.35 CI does not fit two cores by its own bound
+     - serial stages of 460 to 510 s, 5,939 parallel core-s and a last
+       loop run of 741 core-s give a bound of 63 to 64 minutes
+     - high
+     - c <= 0.30 capacitance only with KLU; the tests as parallel
+       processes; the three resistive corners as one call
+     - c measured alone (the budget document, section Cost per cycle,
+       c (issue 13)): 0.15 core-s a cycle at tt and ss_hot; tests/all.tcl
+       runs the test files side by side (tests/runner.test runner-5 to
+       runner-11); .ci/run's rc stage is one call; the two-core CI run
+       (the budget document)
+     - fixed for the benches built; the loop's c_loop comes with the loop
+   * - B8 a 10 um finger is not a 5 um finger scaled by two
+     - the kit's models are binned in width at 7 um: against twice a 5 um
+       finger, one 10 um finger differs in gds by -23 to +55 %, so it
+       fails the 15 % tool check on a correct design
+     - high
+     - a 10 um point on the tables' W axis; finger widths only from the
+       axis
+     - characterisation test grid-1 (the W axis 0.42 to 10 um); the tool
+       check's rules cell holds a 10 um finger of each device type
+       (tests/check_tool.test cli-widths-10); the tool check of the
+       quantizer, whose buffer, bias diode and preamplifier tail are 10
+       um fingers: PASS, worst gm -4.71 % and gds +3.68 % (the sizing
+       notes, section Tool check)
+     - fixed
+   * - B9 latch_half_width is not caught by the latch
+     - halving the cross-coupled pairs moved t_decide by 4.5 to 13 % at
+       the seven corners; the latch rule stopped at the smallest of its
+       four candidates (1.417 ns predicted at ss_hot)
+     - medium
+     - the latch rule over a candidate list that reaches past the 1.6 ns
+       target on the small side (240 candidates, smallest gate width
+       first); the tool prints its prediction of the halved latch; no
+       candidate chosen or rejected by the fault
+     - tests/size.test latch-cand-1, latch-cand-2, latch-rule-1,
+       latch-half-1, latch-half-2, latch-charge-1, latch-charge-2; the
+       sizing report's t_d_half column; signoff's faults check on
+       latch_half_width (tests/faults/latch_half_width.patch)
+     - open: the fault is planted and not caught: 1.894 ns at ss_hot
+       (intact 1.565 ns, predicted halved 1.810 ns), under the 2.0 ns row
+       at every corner; it stands on signoff/pending as
+       quantizer:faults:latch_half_width. Extending the list exposed a
+       latch model that read small latches fast (a 2-finger tail
+       predicted at 1.50 ns did not decide at ss_hot); the model gained a
+       charging term, fitted to 35 extracted runs (the sizing notes,
+       section Latch model)
    * - P1 the cycle bench alone overran the CI budget
      - the first cut's cycle bench cost 48 to 64 core-s a run alone: 12
        bisection steps each restarted the transient (14 transients, 39

@@ -314,3 +314,155 @@ pending spec rows.
 stage cost 1,256 core-s against 1,978 at b2d224b: the 127 cycle runs summed
 1,200 run wall-s against 1,919, the capacitance-only c having fallen from
 0.87 to 0.53.
+
+## Issue 13: KLU, 10 um fingers, wire resistance at three corners
+
+Machine of every figure in this section: this session's development
+machine of 20 December 2026, 8 cores (Intel Xeon Processor at 2.60 GHz,
+one thread per core), 24 GiB; not the machine of the sections above. The
+same decks run about 2.4 times faster here: the design of e99bb2b, which
+the issue measured at c = 0.47 (KLU) and 0.53 (Sparse) on its machine,
+gives 0.20 and 0.22 here (table below). Figures from the two machines are
+not compared with each other; each comparison below is made on this one.
+
+### KLU
+
+`[spice] options = "klu"` in signoff/quantizer.toml (and in
+signoff/quantizer_rc.toml): every deck signoff writes starts `.option
+seed=1 klu`. Comparison on the same extracted netlist (cells.spice of both
+runs compared equal): `signoff sim signoff/quantizer.toml cycle track
+--corner tt,ss_hot --samples 0`, and the same with a scratch copy of the
+configuration without [spice] (build/klu_cmp, not committed), on the
+layout of 95a74d9's sizes.
+
+| figure | corner | Sparse 1.3 (default) | KLU | difference |
+|---|---|---|---|---|
+| t_decide_ns | tt | 1.1900860 ns | 1.1900860 ns | none |
+| t_decide_ns | ss_hot | 1.5652860 | 1.5652860 | none |
+| idd_ma | tt | 1.3598340 mA | 1.3598340 mA | none |
+| idd_ma | ss_hot | 1.3950700 | 1.3950700 | none |
+| kickback_mv | tt | 3.392329 mV | 3.392329 mV | none |
+| kickback_mv | ss_hot | 2.582699 | 2.582699 | none |
+| offset_mv | tt | 0.07747007 mV | 0.07747007 mV | none |
+| offset_mv | ss_hot | 0.0774692 | 0.0774692 | none |
+| f3db_ghz | tt | 1.578944 GHz | 1.578944 GHz | none |
+| f3db_ghz | ss_hot | 1.198926 | 1.198926 | none |
+| gain_db | tt | 7.1927563 dB | 7.1927563 dB | none |
+| gain_db | ss_hot | 7.2266252 | 7.2266252 | none |
+
+Every figure agrees to every digit printed. ngspice 45 refuses a noise
+analysis under KLU (design review B6): no deck runs `.noise` yet, and the
+noise bench will set `option sparse` before its `op` and `noise`.
+
+### Cost per cycle, c (issue 13)
+
+Method of section Fixed part and cost per cycle, c: the cycle deck and
+cells.spice as `signoff sim` wrote them at tt and ss_hot, run by ngspice
+alone with signoff's start-up file (`SPICE_USERINIT_DIR` on its spice
+folder: one thread), stopped after 1 cycle (`tran 50p 5n`) and after 17;
+c = (T17 - T1) / 16, fixed part = T1 - c; three runs of each (two with
+wire resistance), T the mean, load average 1.0 to 1.4 (the run itself).
+The solver is set in the deck's `.option` line, the rest of the deck as
+signoff wrote it. e99bb2b's netlists come from a scratch copy of that
+commit (`git archive`, `make netlist layout`, `signoff sim`).
+
+| design | netlist | solver | MOS fingers | corner | T1 core-s | T17 core-s | fixed part | c |
+|---|---|---|---|---|---|---|---|---|
+| 95a74d9 (10 um fingers) | capacitance only | KLU | 148 | tt | 0.41 | 2.76 | 0.27 | **0.147** (0.142 to 0.154) |
+| | | KLU | | ss_hot | 0.39 | 2.72 | 0.25 | **0.145** (0.141 to 0.153) |
+| | | Sparse | | tt | 0.41 | 3.04 | 0.25 | 0.164 |
+| | | Sparse | | ss_hot | 0.42 | 2.92 | 0.27 | 0.156 |
+| | wire resistance (6,770 R) | KLU | 148 | tt | 1.97 | 18.44 | 0.94 | 1.03 |
+| e99bb2b (5 um fingers) | capacitance only | KLU | 206 | tt | 0.49 | 3.70 | 0.29 | 0.201 |
+| | | KLU | | ss_hot | 0.50 | 3.65 | 0.30 | 0.197 |
+| | | Sparse | | tt | 0.55 | 4.10 | 0.32 | 0.222 |
+| | | Sparse | | ss_hot | 0.57 | 3.93 | 0.36 | 0.210 |
+| | wire resistance (7,966 R) | KLU | 206 | tt | 1.77 | 20.96 | 0.57 | 1.20 |
+
+(MOS fingers: the X lines of the extracted cells.spice, dummies included.)
+
+- **c = 0.147 core-s a cycle** at tt and 0.145 at ss_hot, capacitance only
+  with KLU: within the 0.30 goal. On this machine the design of e99bb2b
+  gives 0.20, so the re-size cut c by 27 %; it had met the goal here
+  already, and the goal's 0.47 to 0.30 gap of the issue was mostly the
+  other machine's. Fewer fingers do it: 148 extracted MOS fingers against
+  206 (the buffer tail 24 in place of 48, the pair 14 a side in place of
+  28, the bias and preamplifier-tail mirrors halved), the device
+  evaluation being most of the time (section The re-sized quantizer).
+  Attempts: one (10 um fingers for the bias mirror and the buffer, with
+  the smaller latch that the extended list gave); no second was needed.
+- KLU saves 10 % a cycle on the capacitance-only netlist (0.147 against
+  0.164 at tt) and about 6 times on the resistive one (the issue measured
+  64 against 186 core-s for one run on its machine).
+- With wire resistance c is 1.03 (1.20 for e99bb2b): the supply mesh, not
+  the devices, still sets it (6,770 resistors, against 7,966); it is paid
+  only in the rc stage's three runs of each bench.
+
+### Two-core CI run (issue 13)
+
+`.ci/run` on a fresh clone of c77996d with a copy of shared/ beside it,
+`CI=true`, an empty HOME, `taskset -c 0,1 bash .ci/run` (signoff and the
+test runner take their core count from the affinity), on this session's
+machine with nothing else running. Exit 0; 574 passed, 0 failed, three
+listed misses (tests/misses); rebuilt, lock, drc, lvs and pex passed; spec
+open on exactly the three pending rows; faults open on latch_half_width
+alone (pending, not caught); the rc stage met every row at its three
+corners. **632.7 s wall (10.5 minutes)**, 1,034 core-s of stages.
+
+| stage | core-s | wall-s | the same stage at 05adcdd (issue 4, the machine of the sections above) |
+|---|---|---|---|
+| tables (60 sets with the 10 um point) | 317 | 159 | 548 core-s, 278 s |
+| test (the files side by side) | 103 | 77 | 177, 162 (one file at a time) |
+| sizes | 132 | 132 | 65, 65 |
+| check (tool check) | 4 | 2 | 8, 5 |
+| layout | 1 | 1 | 2, 2 |
+| signoff (with KLU; 134 cycle, 54 track runs, 3 faults) | 414 | 220 | 1,256, 640 |
+| rc (six runs with wire resistance) | 63 | 40 | not run |
+| whole `.ci/run` (`/usr/bin/time`) | 1,034 (user + system) | 633 | 2,057, 1,153 |
+
+| bench | runs | run wall-s (sum) | longest run |
+|---|---|---|---|
+| cycle | 134 | 396 | 8.6 |
+| track | 54 | 19 | 1.1 |
+| faults | 2 | 25 | 21.1 |
+| cycle_rc | 3 | 55 | 19.0 |
+| track_rc | 3 | 4 | 1.3 |
+
+The bound that `.ci/run` printed, serial (layout, sizes) 133 + (tables 317
++ test 103 + tool check 4 + sign-off 414 + rc 63) / 2 + longest run 21.1
+/ 2 = 594 s, is 6 % under the measured 633 s: it is not a bound for this
+run. The test stage took 77 s wall against the 52 s that half its
+core-seconds give, since one file, tests/size.test, runs the sizing and
+takes most of the stage alone; the sign-off and rc stages took 13 and 9 s
+more than half their core-seconds. `sucsize:ci_time` stays off the pending
+list: the measured 10.5 minutes is the figure, 49.5 minutes inside the 60.
+
+The sizes stage doubled against 05adcdd (132 against 65 s): the latch rule
+now evaluates up to 84 candidates, each with the charging-time model, and
+the sizing prints the half-width latch at every corner. It is a serial
+stage (one process).
+
+An 8-core run of `.ci/run` on a fresh clone of f89ac2f (the commit before
+c77996d) ended with exit 1: its rebuilt check found the committed
+sizes.tcl's two buffer-load comment lines written before the wiring
+estimate per um (1.203 against 1.202 GHz in an `eq` text; no size
+differed), and its test stage failed seven cases: five that read ngspice-log
+fixtures that .gitignore had kept out of the commit
+(tests/cases/lookup_random/*.log) and two layout tests that read the first
+cut's bias width; c77996d and the commits before it fixed all three. Its stages took 1,423 core-s and 408 s wall on 8 cores.
+
+**Budget with the benches still to come**, runs x (fixed part + cycles x
+c), at c = 0.147 and a fixed part of 0.27 core-s (section Cost per cycle,
+c (issue 13)); the noise bench's fixed part also holds its `op` and
+`noise` under Sparse, taken at 2 core-s until measured; the loop at
+c_loop = c, since its own is not measured:
+
+| stage | runs | core-s |
+|---|---|---|
+| today's stages (the two-core run above) | | 1,034 |
+| noise bench | 47 x (2 + 110 c) | 854 |
+| loop bench | 3 x (2 + 2,112 c) | 937 (one run 312) |
+| bound on two cores: 633 s measured + (854 + 937) / 2 + 312 / 2 | | 1,685 s (28 minutes) |
+
+This projection is not a measurement; the noise and loop issues measure
+their own runs.

@@ -68,12 +68,17 @@ Every figure of a transistor is read from the tables at the device's finger
 W, L and terminal voltages, at the corner's MOS process and temperature
 (lib/sucsize/size/device.tcl); resistors and MIM capacitors come from the
 passive tables at the corner's res and cap (design review R8). Finger widths
-are the tables' W axis only (5 um for the buffer and tails, 2 um for the
-preamplifier, latch PMOS and switch, 1 um for NMOS).
+are the tables' W axis only (`widths`, read from the table's header): 10
+um, the widest, for the bias mirror and the buffer, since every finger is a
+device of the extracted netlist and their count sets the sign-off's cost a
+cycle (doc/budget.md); 2 um for the preamplifier, latch input pair and
+switch; 1 or 2 um for the latch's cross-coupled devices; 1 um for the other
+NMOS. The kit's models are binned in width at 7 um, so a 10 um finger is
+characterised, not scaled from 5 um (design review B8).
 
 1. **Buffer** (thesis section 5.2, Figure 5-7; lib/sucsize/size/buffer.tcl).
    A pfet_01v8_lvt pair, res_high_po loads to vss, a PMOS tail mirroring
-   the 50 uA reference (2 fingers of 5/0.5 um). The tail's current depends
+   the 50 uA reference (one finger of 10/0.5 um). The tail's current depends
    on its VSD, which depends on the pair's VSG at that current: the two
    are solved together, every current from the tables (`pair_dc`, secant
    steps), so the mirror is not taken as ideal. The hold node sits at
@@ -84,10 +89,10 @@ preamplifier, latch PMOS and switch, 1 um for NMOS).
    bandwidth. C_buf: the pair's drain junctions (0.213 fF per um, from an
    ngspice .op of a shared drain) and overlap, half the load's body
    capacitance, the switch's junction and half its channel, and wiring
-   (1.31 fF per pair finger, from the first re-sized layout's extraction).
-   C_hold: the MIM, the switch's other half, the dummy switch, the
-   preamplifier's gate (cgg_total plus its gate-drain overlap times A_p)
-   and wiring (17.8 fF, extracted). R_on = 1 / gds of the switch at
+   (0.543 fF per pair finger plus 0.153 fF per um of its width, section
+   Wiring estimates). C_hold: the MIM, the switch's other half, the dummy
+   switch, the preamplifier's gate (cgg_total plus its gate-drain overlap
+   times A_p) and wiring (22.0 fF, extracted). R_on = 1 / gds of the switch at
    VDS = 0. kT/C of the held difference is sqrt(2 k T / C_hold) / A_b at
    the corner's temperature.
 3. **Preamplifier** (thesis section 5.2, Figure 5-9; preamp.tcl). A
@@ -101,10 +106,11 @@ preamplifier, latch PMOS and switch, 1 um for NMOS).
    so that the one resident table set is not swapped at every step.
    tau = C_node / (gm_n + gm_p), C_node from cgg_total, overlaps, junctions
    and wiring; t_d = t_0 + tau ln(V_swing / (A_b A_p x 1 mV)),
-   V_swing = 0.9 V. t_0 (lat edge to regeneration start and two inverters)
-   is 0.895 ns at ss_hot, fitted once to the first cut's extracted decision
-   time, and scaled to other corners by the inverse of an output inverter's
-   on-current.
+   V_swing = 0.9 V, and t_0 = t_inv s + k_charge t_charge (section Latch
+   model): t_charge is the time the stack's own current takes to charge
+   the latch nodes from their reset level to the balanced point, t_inv the
+   lat_b edge and the output inverters, scaled by s, the inverse of an
+   output inverter's on-current relative to ss_hot.
 5. **Offset** (refer_offset). Per-device sigma from the mismatch table at
    the size nearest in finger area, A / sqrt(W L m); the buffer pair and
    its loads (dR/R x V_hold / A_b, res_high_po 2.06 % um) at the input; the
@@ -119,19 +125,198 @@ The search (quantizer.tcl):
 | step | what it picks | rule |
 |---|---|---|
 | preamplifier pair | 8 or 12 fingers of 2/0.35 um | every combination with the buffer pair is tried |
-| buffer pair | 16, 20, 24 or 28 fingers of 5/0.35 um a side | the least offset at tt, ss_hot and ff_cold among those that keep the bandwidth and current targets |
-| buffer tail | 20 to 80 fingers of 5/0.5 um | the most whose static current plus 0.17 mA of switching stays within 1.6 mA at ff_hot |
+| buffer pair | 80, 100, 120 or 140 um a side, in fingers of the widest table width (8 to 14 of 10/0.35 um) | the least offset at tt, ss_hot and ff_cold among those that keep the bandwidth and current targets |
+| buffer tail | 400 down to 100 um in fingers of 10/0.5 um, a finger at a time | the most whose static current plus 0.17 mA of switching stays within 1.6 mA at ff_hot |
 | switch | 3 to 8 fingers of 2/0.35 um (dummy: 1/0.35 um, same count) | the fewest with R_on C_hold <= tau_target / 3 at ss_hot |
 | buffer load | res_high_po 2.85 um wide, 2 to 8 um long in 0.1 um steps | the longest (highest A_b) with f3dB >= 1.2 GHz at ss_hot and the hold node between 0.25 and 0.55 V at every corner |
 | preamplifier load | res_high_po 0.35 um wide | output at 0.5 V at tt |
-| latch | four candidates, smallest first | the smallest with t_d <= 1.6 ns at every corner and the offset no worse than the buffer step reached |
+| latch | 240 candidates (tail 2 to 12, input pair 2 to 6 fingers of 2/0.35 um; cross-coupled PMOS 1 x 1, 1 x 2, 2 x 2 or 3 x 2 um; NMOS 1 x 0.42, 1 x 1, 2 x 1 or 3 x 1 um), smallest total gate width first (least clock load and kickback) | the first whose predicted t_d times (1 + 0.144), the latch model's largest under-prediction, is at most 1.6 ns at every corner and whose offset is within the offset target (or the buffer step's best, when that misses the target); the list reaches past the target on the small side |
 | check | every corner | bandwidth, current, noise, offset against target and limit; the buffer pair saturated (gm/gds >= 5) at twice its load, for the buffer_r_double fault (design review R5) |
 
 ## The quantizer as sized
 
-Run: `make sizes` at ad1f7d9 (build/size/report.txt), this machine, 55 s
-wall on one core. Sizes (designs/quantizer/sizes.tcl has each with its
-equation and source):
+Run: `make sizes` at 95a74d9 (build/size/report.txt), this machine (8
+cores, Intel Xeon at 2.60 GHz), 146 s wall on one core. Sizes
+(designs/quantizer/sizes.tcl has each with its equation and source):
+
+| block | devices | size |
+|---|---|---|
+| bias | xm_bias | pfet_01v8_lvt 1 x 10/0.5 um (50 uA reference) |
+| buffer | xm_buf_a/b | pfet_01v8_lvt 14 x 10/0.35 um a side |
+| | xm_buf_tail | pfet_01v8_lvt 24 x 10/0.5 um |
+| | xr_buf_a/b | res_high_po 2.85 x 3.9 um |
+| track-and-hold | xm_sw_a/b, xm_swd_a/b | nfet_01v8 4 x 2/0.35 um, dummies 4 x 1/0.35 um |
+| | xc_hold_a/b | cap_mim_m3_1 2 x 2 um |
+| preamplifier | xm_pre_a/b | pfet_01v8_lvt 12 x 2/0.35 um a side |
+| | xm_pre_tail | pfet_01v8_lvt 2 x 10/0.5 um (100 uA) |
+| | xr_pre_a/b | res_high_po 0.35 x 8.54 um |
+| latch | xm_lat_tail | pfet_01v8_lvt 4 x 2/0.35 um |
+| | xm_lat_ina/b | pfet_01v8_lvt 4 x 2/0.35 um |
+| | xm_lat_pa/pb, xm_lat_na/nb | pfet_01v8_lvt 1 x 2/0.35 um, nfet_01v8 3 x 1/0.35 um |
+| | xm_latb_p/n | 2 fingers (half the latch tail's) |
+| resets, inverters, track-phase buffers | | as the first cut |
+
+Against the re-size of ad1f7d9 (kept below as the record): the bias
+mirror and the buffer are drawn in 10 um fingers (bias 1 in place of 2,
+buffer tail 24 in place of 48, pair 14 a side in place of 28, preamplifier
+tail 2 in place of 4); the preamplifier pair has 12 fingers a side in
+place of 8; the latch is the eighteenth of the 240 candidates in order of
+gate width (the ad1f7d9 latch, tail 6, input 4, PMOS 2 x 2 um, NMOS 1 x 1
+um, was the second of a list of four). The extracted netlist holds 148 MOS
+fingers with the dummies, against 200.
+
+Predicted (the tool, build/size/report.txt) against measured (`signoff run
+signoff/quantizer.toml` on the layout built from these sizes, capacitance
+only, the datasheet's run):
+
+| corner | f3dB predicted | measured | error | t_d predicted | measured | error | current predicted | measured | error |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.575 GHz | 1.579 GHz | -0.3 % | 1.109 ns | 1.190 ns | -6.8 % | 1.358 mA | 1.360 mA | -0.1 % |
+| ss_hot | 1.202 | 1.199 | +0.3 % | 1.376 | 1.565 | -12.1 % | 1.393 | 1.395 | -0.1 % |
+| ss_cold | 1.538 | 1.472 | +4.5 % | 1.281 | 1.246 | +2.8 % | 1.143 | 1.132 | +1.0 % |
+| ff_hot | 1.550 | 1.630 | -4.9 % | 1.085 | 1.296 | -16.3 % | 1.553 | 1.576 | -1.5 % |
+| ff_cold | 1.986 | 2.013 | -1.3 % | 0.886 | 0.921 | -3.8 % | 1.354 | 1.355 | 0.0 % |
+| sf | 1.617 | 1.619 | -0.1 % | 1.212 | 1.262 | -4.0 % | 1.205 | 1.212 | -0.6 % |
+| fs | 1.510 | 1.521 | -0.7 % | 1.061 | 1.198 | -11.4 % | 1.478 | 1.483 | -0.3 % |
+
+| offset sigma | predicted | measured (40 samples) | error |
+|---|---|---|---|
+| tt | 3.689 mV | 3.528 mV | +4.6 % |
+| ss_hot | 3.852 mV | 3.680 mV | +4.7 % |
+| ff_cold | 3.622 mV | 3.418 mV | +6.0 % |
+
+The tool now reads the decision time fast (the latch model, section Latch
+model, misses by up to -16.3 %, at ff_hot, past the 14.4 % under-prediction
+of its fit; ff_hot is 19 % inside the target), the bandwidth within 5 %,
+the current within 2 % and the offset within one standard error of a
+40-sample sigma (about 11 %). signoff re-simulates each of these figures
+on the extracted layout.
+
+**Targets.** Every target is met after extraction but the bandwidth's, by
+0.09 %: 1.1989 GHz at ss_hot against 1.2 GHz (the 1.0 GHz row is met with
+19.9 % margin). The sizing takes the longest buffer load that its model
+puts at 1.2 GHz or more (1.202 GHz predicted), and the model reads 0.3 %
+high there. Three attempts at the target, each a full sizing, layout and
+`signoff run` on this machine:
+
+| attempt | change | bandwidth at ss_hot | supply current at ff_hot | offset at ss_hot | result |
+|---|---|---|---|---|---|
+| 1 (kept) | none: the sizing as described | 1.1989 GHz (predicted 1.202) | 1.576 mA | 3.680 mV | bandwidth 0.09 % under its target, the rest met |
+| 2 | the bandwidth sized to 1.2 GHz x 1.003, the model's over-read of attempt 1 | 1.1911 GHz (predicted 1.209; the search moved to a 12-finger pair, load 4.1 um) | 1.613 mA (predicted 1.591) | 3.871 mV | bandwidth 0.7 % under and current 0.8 % past their targets |
+| 3 | the bandwidth sized to 1.2 GHz x 1.015 and the current to 1.6 mA / 1.018, the largest over-read of the bandwidth model and under-read of the current model at their sizing corners in the runs recorded here | no design: the sizing stopped, the preamplifier's output time constant 383 ps at tt past its 370 ps ceiling | - | - | not drawn |
+
+The model errors at the binding corners (bandwidth -0.8 to +1.5 %, current
+-1.4 to -1.8 %) are as large as the shortfall and move with every change of
+the search's choice; attempt 1's design is kept, its shortfall written down
+here and in the datasheet. The offset target (4.0
+mV, missed at 4.33 mV by the re-size of ad1f7d9) is now met: 3.68 mV at
+ss_hot. The buffer pair in 10 um fingers has more gm for its width than in
+5 um fingers (A_b 2.56 against 2.41 at ss_hot at the first pass of this
+sizing), and the preamplifier's 12-finger pair, which the search rejected
+at ad1f7d9, now gives the least offset (3.81 mV predicted against 3.97 mV
+with 8 fingers).
+
+### The latch at half width
+
+The sizing prints, beside each corner's decision time, its prediction for
+the same latch with the finger width of its cross-coupled PMOS and NMOS
+halved (report column t_d_half; it chooses nothing). signoff's faults check
+drew that latch (fault latch_half_width, tests/faults/latch_half_width.patch)
+and measured it on its extracted layout in the datasheet's run:
+
+| corner | intact, measured | half width, predicted | half width, measured | row |
+|---|---|---|---|---|
+| tt | 1.190 ns | 1.424 ns | 1.427 ns | <= 2.0 ns |
+| ss_hot | 1.565 | 1.810 | 1.894 | |
+| ss_cold | 1.246 | 1.720 | 1.535 | |
+| ff_hot | 1.296 | 1.354 | 1.545 | |
+| ff_cold | 0.921 | 1.111 | 1.105 | |
+| sf | 1.262 | 1.532 | 1.509 | |
+| fs | 1.198 | 1.390 | 1.465 | |
+
+Halving the cross-coupled pairs slows the decision by 21 % at ss_hot, to
+1.894 ns, under the 2.0 ns row: the fault is not caught, and stands on
+signoff/pending with that figure. Most of the decision time is the
+charging of the latch nodes and the inverters, which the half-width pairs
+change little; the latch is the smallest of the list that meets its 1.6 ns
+target with the model's allowance, and no candidate was chosen or rejected
+by what the fault does.
+
+### Latch model
+
+The re-size with 10 um buffer fingers first took the latch from the model
+of ad1f7d9 (t_0 a constant fitted once at ss_hot and scaled by an
+inverter's on-current). Extended to smaller latches that model chose a tail
+of 2 fingers, input pair 2, PMOS 1 x 1 um, NMOS 2 x 1 um, predicted at
+1.501 ns at ss_hot; extracted, that latch did not decide 1 mV within the
+2.1 ns before the capture at ss_hot and took 1.665 ns at tt. A small tail
+charges the latch nodes slowly from their reset level, which a constant
+t_0 does not see. The model now has t_0 = t_inv s + k_charge t_charge:
+
+- t_charge = C_node V_m / 4 x (1/I(V_m/8) + 1/I(3V_m/8) + 1/I(5V_m/8) +
+  1/I(7V_m/8)), where I(V) is the half current that the stack (tail with
+  its gate at 0 V, input pair with its gates at the preamplifier's output,
+  cross-coupled PMOS diode-connected while la = lb) carries with la at V,
+  from the tables (latch_charge_time, LatchStackCurrent; a stack that
+  carries no current is an error, never a time);
+- t_inv and k_charge fitted once, by least squares, to the extracted
+  decision times of nine latches at tt, ss_hot, ff_cold and ss_cold: 35
+  runs (`signoff sim signoff/quantizer.toml cycle --samples 0` on scratch
+  copies of the working tree before 95a74d9, each with one latch in
+  sizes.tcl and the buffer and preamplifier of this sizing; the schematic
+  and layout built again for each). Result: t_inv = 0.411 ns, k_charge =
+  1.344, rms error 8.9 %, from -14.4 % to +20.8 %. Other forms tried on the
+  same runs: k t_charge alone (rms 9.9 %, from -17.6 to +20.9 %), a constant
+  plus k t_charge (9.7 %), a charge term for the xa nodes besides (9.8 %),
+  the constant t_0 of ad1f7d9 refitted (15.3 %, from -20.4 to +29.7 %).
+- The latch rule holds the predicted t_d times 1.144 (td_model_err, the
+  fit's largest under-prediction) to the 1.6 ns target, so that a latch
+  the model reads 14.4 % fast still meets it.
+
+Measured / predicted (ns) and the error of the fitted model; latch given as
+tail fingers, input fingers, PMOS fingers x width (um), NMOS fingers x
+width (um); tail and input fingers 2 um wide, every L 0.35 um:
+
+| latch | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| 2, 2, 1 x 1, 2 x 1 | 1.686 / 1.559 (-7.6 %) | undecided at the capture / 1.925 | 1.310 / 1.248 (-4.7 %) | 1.815 / 1.888 (+4.0 %) |
+| 4, 4, 1 x 2, 1 x 1 | 1.178 / 1.295 (+9.9 %) | 1.561 / 1.626 (+4.2 %) | 0.916 / 1.026 (+12.0 %) | 1.179 / 1.424 (+20.8 %) |
+| 6, 4, 2 x 2, 1 x 1 | 1.010 / 1.135 (+12.3 %) | 1.340 / 1.441 (+7.6 %) | 0.783 / 0.897 (+14.6 %) | 1.000 / 1.207 (+20.7 %) |
+| 4, 2, 1 x 1, 2 x 1 | 1.502 / 1.478 (-1.5 %) | 1.964 / 1.830 (-6.9 %) | 1.169 / 1.179 (+0.9 %) | 1.625 / 1.778 (+9.4 %) |
+| 2, 4, 1 x 2, 2 x 1 | 1.382 / 1.251 (-9.5 %) | 1.817 / 1.555 (-14.4 %) | 1.075 / 0.996 (-7.3 %) | 1.423 / 1.436 (+0.9 %) |
+| 2, 4, 2 x 2, 1 x 1 | 1.282 / 1.296 (+1.1 %) | 1.695 / 1.639 (-3.3 %) | 0.995 / 1.027 (+3.3 %) | 1.283 / 1.404 (+9.4 %) |
+| 4, 4, 1 x 2, 2 x 1 | 1.177 / 1.150 (-2.3 %) | 1.556 / 1.433 (-7.9 %) | 0.914 / 0.915 (+0.1 %) | 1.216 / 1.306 (+7.4 %) |
+| 2, 2, 2 x 2, 2 x 1 | 1.383 / 1.261 (-8.8 %) | 1.831 / 1.586 (-13.4 %) | 1.060 / 0.996 (-6.0 %) | 1.440 / 1.425 (-1.1 %) |
+| 8, 4, 2 x 2, 2 x 1 | 0.975 / 0.983 (+0.8 %) | 1.299 / 1.238 (-4.7 %) | 0.749 / 0.778 (+3.9 %) | 0.990 / 1.074 (+8.5 %) |
+
+The chosen latch (4, 4, 1 x 2, 3 x 1) is not among the nine; at every
+corner it measured within its target (1.565 ns at ss_hot, predicted 1.376
+ns, -12.1 %). The model's error follows temperature (it reads ss_cold slow
+and ss_hot fast for the same latch), which neither the charging term nor
+the inverter scaling captures: a model of the stack's transient, not its
+quasi-static current, would be the next step.
+
+### Wiring estimates
+
+The tool adds wiring capacitance that the schematic does not hold,
+estimated from extracted layouts (targets.tcl names each source):
+
+| node | estimate | from |
+|---|---|---|
+| buf_a | 0.543 fF per pair finger + 0.153 fF per um of pair width | 36.6 fF over 28 fingers of 5 um (layout of e99bb2b) and 29.0 fF over 14 fingers of 10 um (the first layout with 10 um fingers), solved together; the datasheet's layout has 29.0 fF |
+| hold_a | 22.0 fF | the first layout with 10 um fingers (17.8 fF on the layouts of 5 um fingers); the datasheet's layout has 22.0 fF |
+| pre_a | 21.6 fF | the first cut (the datasheet's layout has 27.2 fF with 12 preamplifier fingers) |
+| la, xa | 15.5 fF, 11.3 fF | the first cut (14.6 and 11.8 fF on the datasheet's layout) |
+
+A single figure per finger no longer held once fingers came in two widths:
+the 10 um layout had 2.07 fF per finger against 1.31 fF with 5 um fingers,
+and the sizing's first 10 um pass, with 1.31 fF, read the bandwidth 9 %
+high (1.202 GHz predicted, 1.098 GHz measured at ss_hot).
+
+### The re-size of ad1f7d9 (5 um fingers), kept as the record
+
+Run: `make sizes` at ad1f7d9 (build/size/report.txt), on the machine of
+that session, 55 s wall on one core. Sizes:
 
 | block | devices | size |
 |---|---|---|
@@ -261,25 +446,26 @@ table width (0.42, 1, 2, 5 um) and one between (1.5 um).
 
 ### Result on the re-sized quantizer
 
-Run: `bin/sucsize check tool -jobs 2` at ad1f7d9, this machine.
+Run: `make check-tool` on the sizes of 95a74d9 (the working tree of that
+commit before it was made, the same sizes.tcl and schematic), this machine,
+8 ngspice runs at once.
 
 | figure | comparisons | limit | measured |
 |---|---|---|---|
 | verdict | 15 device runs, 2 intent runs | exit 0 | PASS, exit 0 |
-| gm error, worst | 170 | within 15 % | -7.13 % (xm_rst_xa, fs, 125 C) |
-| gds error, worst | 408 | within 15 % | +3.14 % (xm_buf_tail, ff, -40 C) |
-| cgg error, worst not listed | 560 | within 15 % | within 15 % |
-| cgg, listed misses | 10 | listed | up to +27.96 % (xm_lat_pa, fs, 125 C) and -20 % (xm_swd_b) |
-| intent gm, worst | 8 | within 15 % | +0.92 % (xm_pre_a, ss_hot, track) |
-| intent gds | 2 | within 15 % | +0.24 % (xm_sw_a, ss_hot, track) |
-| intent id, worst | 10 | within 15 % | +1.79 % (xm_pre_a, ss_hot, track) |
-| time | 17 runs | | 5.4 s wall, 6.6 core-s of ngspice |
+| gm error, worst | 168 | within 15 % | -4.71 % (xm_buf_tail, sf, -40 C) |
+| gds error, worst | 408 | within 15 % | +3.68 % (xm_buf_tail, ff, -40 C) |
+| cgg error, worst not listed | 562 | within 15 % | within 15 % |
+| cgg, listed misses | 8 | listed | up to +28.03 % (xm_lat_pa, fs, 125 C) |
+| intent gm, worst | 8 | within 15 % | -0.74 % (xm_lat_pa, ss_hot, decide) |
+| intent gds | 2 | within 15 % | +0.22 % (xm_sw_a, ss_hot, track) |
+| intent id, worst | 10 | within 15 % | +1.61 % (xm_pre_a, ss_hot, track) |
+| time | 17 runs | | 1.5 s wall, 3.9 core-s of ngspice |
 
-The largest gm error that passes, xm_rst_xa at fs 125 C, is a reset switch
-in triode carrying the latch tail's off-state leakage at VDS 16.7 mV,
-between the 10 and 25 mV grid points; the lookup blends gm in logarithms
-there, where gm is near proportional to VDS (found on the first cut, where
-it was -9.84 %).
+The buffer tail and pair, the bias diode and the preamplifier tail are 10
+um fingers here: the 15 % check holds them (worst gm -4.71 %, gds +3.68 %,
+both the tail). The re-size of ad1f7d9 gave worst gm -7.13 % (xm_rst_xa,
+fs, 125 C) and gds +3.14 % with 10 listed misses.
 
 ### Sizing intent (design review R9)
 
@@ -288,33 +474,33 @@ One row per device, corner and phase that the sizing sized at (sizes.tcl,
 
 | device | corner, phase | quantity | predicted | .op |
 |---|---|---|---|---|
-| xm_buf_a | ss_hot track | id | 0.0005308 | 0.0005321 |
-| xm_buf_a | ss_hot track | gm | 0.003861 | 0.003869 |
-| xm_buf_tail | ss_hot track | id | 0.00106 | 0.001064 |
-| xm_pre_a | ss_hot track | id | 5.277e-05 | 5.184e-05 |
-| xm_pre_a | ss_hot track | gm | 0.0003764 | 0.000373 |
-| xm_sw_a | ss_hot track | gds | 0.001811 | 0.001807 |
-| xm_lat_na | ss_hot decide | id | 3.976e-05 | 3.99e-05 |
-| xm_lat_na | ss_hot decide | gm | 0.000159 | 0.0001593 |
-| xm_lat_pa | ss_hot decide | id | 3.976e-05 | 3.99e-05 |
-| xm_lat_pa | ss_hot decide | gm | 0.0001704 | 0.0001709 |
-| xm_buf_a | ff_cold track | id | 0.0005144 | 0.0005153 |
-| xm_buf_a | ff_cold track | gm | 0.005273 | 0.005289 |
-| xm_buf_tail | ff_cold track | id | 0.001026 | 0.001031 |
-| xm_pre_a | ff_cold track | id | 5.408e-05 | 5.326e-05 |
-| xm_pre_a | ff_cold track | gm | 0.0005231 | 0.0005195 |
-| xm_sw_a | ff_cold track | gds | 0.004824 | 0.004814 |
-| xm_lat_na | ff_cold decide | id | 5.361e-05 | 5.403e-05 |
-| xm_lat_na | ff_cold decide | gm | 0.0002792 | 0.0002801 |
-| xm_lat_pa | ff_cold decide | id | 5.361e-05 | 5.403e-05 |
-| xm_lat_pa | ff_cold decide | gm | 0.0002664 | 0.0002676 |
+| xm_buf_a | ss_hot track | id | 0.0005346 | 0.0005358 |
+| xm_buf_a | ss_hot track | gm | 0.003949 | 0.003957 |
+| xm_buf_tail | ss_hot track | id | 0.001068 | 0.001072 |
+| xm_pre_a | ss_hot track | id | 5.339e-05 | 5.255e-05 |
+| xm_pre_a | ss_hot track | gm | 0.0004371 | 0.0004352 |
+| xm_sw_a | ss_hot track | gds | 0.002482 | 0.002477 |
+| xm_lat_na | ss_hot decide | id | 3.962e-05 | 4.009e-05 |
+| xm_lat_na | ss_hot decide | gm | 0.0002991 | 0.0003011 |
+| xm_lat_pa | ss_hot decide | id | 3.962e-05 | 4.009e-05 |
+| xm_lat_pa | ss_hot decide | gm | 0.0001266 | 0.0001275 |
+| xm_buf_a | ff_cold track | id | 0.0005144 | 0.000515 |
+| xm_buf_a | ff_cold track | gm | 0.005427 | 0.005444 |
+| xm_buf_tail | ff_cold track | id | 0.001025 | 0.00103 |
+| xm_pre_a | ff_cold track | id | 5.489e-05 | 5.42e-05 |
+| xm_pre_a | ff_cold track | gm | 0.0006126 | 0.0006086 |
+| xm_sw_a | ff_cold track | gds | 0.006551 | 0.00654 |
+| xm_lat_na | ff_cold decide | id | 5.226e-05 | 5.262e-05 |
+| xm_lat_na | ff_cold decide | gm | 0.0005085 | 0.0005109 |
+| xm_lat_pa | ff_cold decide | id | 5.226e-05 | 5.262e-05 |
+| xm_lat_pa | ff_cold decide | gm | 0.000199 | 0.0001999 |
 
 ### The fault lookup_gds_for_gm
 
 tests/faults/lookup_gds_for_gm.patch makes the lookup return gds when gm is
 asked. signoff's faults check plants it in a copy of the project and runs
 `make check-tool` there, which must print "tool check: FAIL": it passed in
-the datasheet's run at ad1f7d9 (faults: 1 of 1 items passed). Applied by
+the datasheet's run (faults: lookup_gds_for_gm passed). Applied by
 hand on the first cut, the check printed 170 gm misses (none under 51 % in
 magnitude) and exited 1.
 

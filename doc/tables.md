@@ -29,13 +29,15 @@ One file per set, `build/tables/<device>/<corner>_<temp>.tbl`:
 
 | axis | values | unit | why |
 |---|---|---|---|
-| W (finger width) | 0.42, 1, 2, 5 | um | narrow-width effects (R2: gm/W at W 1 um is 18 % below W 5 um) |
+| W (finger width) | 0.42, 1, 2, 5, 10 | um | narrow-width effects (R2: gm/W at W 1 um is 18 % below W 5 um); 10 um for the sizing's widest fingers, characterised since the kit's models are binned in width at 7 um (B8: a 10 um finger is not two 5 um fingers) |
 | L | 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 | um | 0.35 um is the shortest the specification allows |
 | VSB | 0 to 1.2 in 0.2 steps | V | hold-node body bias up to 1.2 V (R1) |
 | VDS | 0, 0.01, 0.025, 0.05, then 0.1 to 1.8 in 0.1 steps | V | switches and inverters at VDS = 0 (R1) |
 | VGS | 0 to 1.8 in 0.025 steps (73 points) | V | |
 
-4 x 8 x 7 x 22 x 73 = 359,744 grid points a set, 10 quantities each.
+5 x 8 x 7 x 22 x 73 = 449,680 grid points a set, 10 quantities each
+(359,744 before the 10 um point; `make tables` at 7413e81 on this
+session's machine: 60 sets, 8 at once, 358 core-s, 55 s wall).
 
 ### Quantities
 
