@@ -109,7 +109,7 @@ only.
      - signoff's faults check on buffer_r_double; benches/track.sp prints
        gain_db beside f3db_ghz
      - done: the sizing checks the buffer pair saturated at twice its
-       load at every corner (gm/gds 10.2 at ff_hot, the least, at 95a74d9;
+       load at every corner (gm/gds 10.2 at ff_hot, the least, at c77996d;
        the bound 5); tests/faults/buffer_r_double.patch puts an identical
        res_high_po in series with each load in the schematic and the
        layout, and signoff's faults check catches it on the datasheet's
@@ -253,7 +253,7 @@ only.
        7,580 resistors); 0.53 and 10.0 for the re-sized quantizer at
        ad1f7d9 (85 % of 7,966 resistors on the supplies)
      - measured; c, capacitance only with KLU, is now the design figure
-       (B5, B7): 0.15 core-s a cycle at 95a74d9 on this
+       (B5, B7): 0.15 core-s a cycle at c77996d on this
        session's machine; with wire resistance the cycle and track rows are
        judged at three corners only (B5); the loop bench's own c_loop comes
        with the loop

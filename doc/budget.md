@@ -333,7 +333,7 @@ seed=1 klu`. Comparison on the same extracted netlist (cells.spice of both
 runs compared equal): `signoff sim signoff/quantizer.toml cycle track
 --corner tt,ss_hot --samples 0`, and the same with a scratch copy of the
 configuration without [spice] (build/klu_cmp, not committed), on the
-layout of 95a74d9's sizes.
+layout of c77996d's sizes.
 
 | figure | corner | Sparse 1.3 (default) | KLU | difference |
 |---|---|---|---|---|
@@ -368,7 +368,7 @@ commit (`git archive`, `make netlist layout`, `signoff sim`).
 
 | design | netlist | solver | MOS fingers | corner | T1 core-s | T17 core-s | fixed part | c |
 |---|---|---|---|---|---|---|---|---|
-| 95a74d9 (10 um fingers) | capacitance only | KLU | 148 | tt | 0.41 | 2.76 | 0.27 | **0.147** (0.142 to 0.154) |
+| c77996d (10 um fingers) | capacitance only | KLU | 148 | tt | 0.41 | 2.76 | 0.27 | **0.147** (0.142 to 0.154) |
 | | | KLU | | ss_hot | 0.39 | 2.72 | 0.25 | **0.145** (0.141 to 0.153) |
 | | | Sparse | | tt | 0.41 | 3.04 | 0.25 | 0.164 |
 | | | Sparse | | ss_hot | 0.42 | 2.92 | 0.27 | 0.156 |

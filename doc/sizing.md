@@ -135,8 +135,9 @@ The search (quantizer.tcl):
 
 ## The quantizer as sized
 
-Run: `make sizes` at 95a74d9 (build/size/report.txt), this machine (8
-cores, Intel Xeon at 2.60 GHz), 146 s wall on one core. Sizes
+Run: `make sizes` in the two-core CI run of c77996d (build/size/report.txt;
+doc/budget.md, section Two-core CI run (issue 13)), this session's machine
+(Intel Xeon at 2.60 GHz), 132 s wall on one core. Sizes
 (designs/quantizer/sizes.tcl has each with its equation and source):
 
 | block | devices | size |
@@ -446,9 +447,10 @@ table width (0.42, 1, 2, 5 um) and one between (1.5 um).
 
 ### Result on the re-sized quantizer
 
-Run: `make check-tool` on the sizes of 95a74d9 (the working tree of that
-commit before it was made, the same sizes.tcl and schematic), this machine,
-8 ngspice runs at once.
+Run: `make check-tool` in the working tree before 95a74d9, on the sizes.tcl
+and schematic that c77996d commits (the sizes are equal; two comment lines
+differ), this session's machine, 8 ngspice runs at once. The two-core CI
+run of c77996d ran the same check: PASS.
 
 | figure | comparisons | limit | measured |
 |---|---|---|---|
