@@ -12,6 +12,7 @@ configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require sucsize 0.1
+source [file join [file dirname [file normalize [info script]]] ngspice_op.tcl]
 namespace import ::sucsize::lookup::*
 
 set tables [file join $root build tables]
@@ -66,17 +67,7 @@ proc op_point {device name} {
     lappend lines .endc .end
     set dir [file join $run ${device}_$name]
     ::sucsize::ngspice::run $dir "[join $lines \n]\n"
-    set fh [open [file join $dir run.log]]
-    set log [read $fh]
-    close $fh
-    set op {}
-    foreach q $saved {
-        set pattern "^[string map {. \\. [ \\[ ] \\]} $inst\[$q\]] = (\\S+)$"
-        if {![regexp -line $pattern $log -> v] || ![string is double -strict $v]} {
-            error "no value of $inst\[$q\] in [file join $dir run.log]"
-        }
-        dict set op $q $v
-    }
+    set op [read_op [file join $dir run.log] $device $saved]
     dict set op cgg_total [expr {[dict get $op cgg] + [dict get $op cgso] + [dict get $op cgdo]}]
     set ::op($device,$name) $op
 }

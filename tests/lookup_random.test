@@ -54,16 +54,7 @@ set points {
 #   low and gm 12 to 15 % low.
 set tolerance 0.15
 
-# A decimal number as ngspice and Tcl print one; nan, inf and hex are not.
-set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-
-# V as a finite double; an error naming WHAT when it is anything else.
-proc finite {v what} {
-    if {![regexp $::number $v] || [catch {expr {double($v)}} d] || $d != $d || abs($d) > 1e300} {
-        error "$what \"$v\" is not a finite number"
-    }
-    return $d
-}
+source [file join [file dirname [file normalize [info script]]] ngspice_op.tcl]
 
 # The verdict on PREDICTED against SIMULATED: "within 15 %" when the
 # relative error |p - s| / |s| is at most the tolerance, else a line with
@@ -79,24 +70,6 @@ proc compare {predicted simulated} {
     set limit [format %g [expr {100 * $::tolerance}]]
     if {abs($err) <= $::tolerance} { return "within $limit %" }
     format "predicted %.5g, simulated %.5g, error %+.2f %% (beyond %s %%)" $p $s [expr {100 * $err}] $limit
-}
-
-# The values of id gm gds (or QS) of DEVICE's instance xm1 in ngspice log
-# LOG, as printed after `op`: a dict. An error when the log is missing, a
-# value's line is absent or its value is not a decimal number.
-proc read_op {log device {qs {id gm gds}}} {
-    if {[catch {open $log} fh]} { error "no ngspice log $log" }
-    set text [read $fh]
-    close $fh
-    set inst "@m.xm1.msky130_fd_pr__$device"
-    set op {}
-    foreach q $qs {
-        set pattern "^[string map {. \\. [ \\[ ] \\]} $inst\[$q\]] = (\\S+)\\s*$"
-        if {![regexp -line $pattern $text -> v]} { error "no value of $inst\[$q\] in $log" }
-        if {![regexp $::number $v]} { error "garbled value of $inst\[$q\] in $log: \"$v\"" }
-        dict set op $q $v
-    }
-    return $op
 }
 
 # ngspice's operating point of DEVICE at its point: a dict of id gm gds.
