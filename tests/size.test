@@ -88,6 +88,38 @@ test preamp-2 {second simulation: the first cut's .op gave A_p = 3.15 at tt (qua
     near [dict get [::sucsize::size::preamp_op tt $first [dict get $buf_tt v_out]] a_p] 3.15 0.03
 } -result 1
 
+# ---- noise referred to the input: kT/C, buffer and preamplifier
+# (lib/sucsize/size/quantizer.tcl, preamp_noise_in and noise_in)
+set pre_hand {gm 1e-3 r_load 10e3 r_out 8e3 a_p 8}
+test noise-1 {preamplifier term worked out at tt (300.15 K): gm 1 mS, R 10 kohm, R_out 8 kohm, C_load 40 fF, gamma 1: a side k T / C (0.8 + 8) = 9.11684e-7 V^2; sqrt(2 x that) = 1.350321 mV at its output; / (A_b 2 x A_p 8) = 84.39509 uV} -body {
+    near [::sucsize::size::preamp_noise_in tt $pre_hand 40e-15 1.0 2] 84.39509e-6 1e-6
+} -result 1
+test noise-2 {preamplifier term (84.395 uV) above the buffer term (50 uV): total sqrt(120^2 + 50^2 + 84.395^2) = 154.992 uV, each part in its place} -body {
+    set vp [::sucsize::size::preamp_noise_in tt $pre_hand 40e-15 1.0 2]
+    lassign [::sucsize::size::noise_in 120e-6 50e-6 $vp] total ktc buf pre
+    list [expr {$pre > $buf}] [near $total 154.99203e-6 1e-6] [near $ktc 120e-6 1e-12] [near $buf 50e-6 1e-12] [near $pre $vp 1e-12]
+} -result {1 1 1 1 1}
+test noise-3 {preamplifier term (84.395 uV) below the buffer term (150 uV): total sqrt(120^2 + 150^2 + 84.395^2) = 209.815 uV} -body {
+    set vp [::sucsize::size::preamp_noise_in tt $pre_hand 40e-15 1.0 2]
+    lassign [::sucsize::size::noise_in 120e-6 150e-6 $vp] total ktc buf pre
+    list [expr {$pre < $buf}] [near $total 209.81547e-6 1e-6]
+} -result {1 1}
+test noise-4 {a preamplifier without its load resistance is an error, not a zero term} -body {
+    err { ::sucsize::size::preamp_noise_in tt [dict remove $pre_hand r_load] 40e-15 1.0 2 }
+} -result {{SUCSIZE SIZE noise} {preamplifier noise at tt: no r_load in the preamplifier's figures}}
+test noise-5 {a load capacitance of zero is an error, not an infinite or zero term} -body {
+    lindex [err { ::sucsize::size::preamp_noise_in tt $pre_hand 0 1.0 2 }] 0
+} -result {SUCSIZE SIZE noise}
+test noise-6 {evaluate at tt on the first cut: noise is the root-sum-square of its parts, and the preamplifier part is preamp_noise_in of the returned preamplifier at C_load = tau_pre / R_out, above zero} -body {
+    set e [::sucsize::size::evaluate tt $first]
+    dict with e noise_parts {}
+    set pr [dict get $e preamp]
+    set want [::sucsize::size::preamp_noise_in tt $pr [expr {[dict get $e tau_pre] / [dict get $pr r_out]}] \
+        [dict get $first gamma] [dict get $e a_b]]
+    list [near [dict get $e noise] [expr {sqrt($ktc**2 + $buffer**2 + $preamp**2)}] 1e-9] \
+        [near $preamp $want 1e-9] [expr {$preamp > 0}] [near $ktc [dict get $e ktc] 1e-12]
+} -result {1 1 1 1}
+
 # ---- latch
 test latch-1 {balanced latch: the cross-coupled NMOS carries the half current at VGS = VDS = V_m} -body {
     set lo [::sucsize::size::latch_op tt $first 0.5]

@@ -137,21 +137,62 @@ proc ::sucsize::size::evaluate {name p} {
     lassign $parts offset s_bp s_br s_pp s_pr s_li
     # noise: kT/C of the held difference, and the buffer pair's channel
     # noise over the track bandwidth (noise bandwidth pi/2 f3dB), both
-    # referred to the input
+    # referred to the input; the preamplifier's own noise over its output
+    # pole (preamp_noise_in), referred through A_b A_p
     set t [expr {[dict get [corner $name] temp] + 273.15}]
     set k 1.380649e-23
     set ktc [ktc_in $name [dict get $th c_hold] $a_b]
     set vb2 [expr {2 * 4 * $k * $t * ($gamma / [dict get $b gm] + 1.0 / ([dict get $b gm]**2 * [dict get $b r_load]))
         * acos(-1) / 2 * [dict get $th bw]}]
-    set noise [expr {sqrt($ktc**2 + $vb2)}]
+    # the preamplifier output's load: half its resistors' body capacitance,
+    # the wiring on pre_a, the latch input's gate and the pair's drain junction
+    set c_pre [expr {[dict get $pr cpar_load] / 2.0 + $wire_pre + [dict get $lo in cgg_total]
+        + $cj_pfet * [dict get $pre_pair w] * [dict get $pre_pair m]}]
+    set vp [preamp_noise_in $name $pr $c_pre $gamma $a_b]
+    lassign [noise_in $ktc [expr {sqrt($vb2)}] $vp] noise - v_buf v_pre_n
     set i_static [expr {[dict get $b i_tail] + [dict get $pr i_tail] + $i_ref}]
     dict create corner $name buffer $b preamp $pr trackhold $th latch $lo latch_time $lt \
         bw [dict get $th bw] a_b $a_b a_p $a_p v_hold [dict get $b v_out] v_pre [dict get $pr v_out] \
         t_d [dict get $lt t_d] i_total [expr {$i_static + $i_switching}] \
         offset $offset offset_parts [list buffer_pair $s_bp buffer_loads $s_br preamp_pair $s_pp \
             preamp_loads $s_pr latch_pair $s_li] \
-        noise $noise ktc $ktc tau_pre [expr {[dict get $pr r_out] * ([dict get $pr cpar_load] / 2.0
-            + $wire_pre + [dict get $lo in cgg_total] + $cj_pfet * [dict get $pre_pair w] * [dict get $pre_pair m])}]
+        noise $noise ktc $ktc noise_parts [list ktc $ktc buffer $v_buf preamp $v_pre_n] \
+        tau_pre [expr {[dict get $pr r_out] * $c_pre}]
+}
+
+# Preamplifier's own noise referred to the input (V rms): its two load
+# resistors (res_high_po) and its pair's channel noise, at its output over
+# the output pole tau_pre = R_out C_load. A side's noise current,
+# 4 k T (1/R + gamma gm), flows into R_out = R || r_o; over a single pole
+# (noise bandwidth 1 / (4 R_out C_load)) it gives
+#   v_side^2 = k T / C_load (R_out / R + gamma gm R_out)
+# (k T / C_load (1 + gamma gm R) where r_o >> R); the difference holds both
+# sides, 2 v_side^2, referred to the input through A_b A_p. PR is the
+# preamp_op dict (gm r_load r_out a_p), C_LOAD one output's load (F), gamma
+# the targets file's factor (the buffer pair's; the preamplifier pair is
+# the same device type and length). A missing figure is an error, never a
+# zero term.
+proc ::sucsize::size::preamp_noise_in {name pr c_load gamma a_b} {
+    foreach key {gm r_load r_out a_p} {
+        if {![dict exists $pr $key]} {
+            return -code error -errorcode {SUCSIZE SIZE noise} "preamplifier noise at $name: no $key in the preamplifier's figures"
+        }
+    }
+    if {!($c_load > 0) || !($a_b > 0) || !([dict get $pr a_p] > 0)} {
+        return -code error -errorcode {SUCSIZE SIZE noise} \
+            "preamplifier noise at $name: C_load $c_load F, A_b $a_b, A_p [dict get $pr a_p]: each must be above zero"
+    }
+    set t [expr {[dict get [corner $name] temp] + 273.15}]
+    set r_out [dict get $pr r_out]
+    set side [expr {1.380649e-23 * $t / $c_load * ($r_out / [dict get $pr r_load] + $gamma * [dict get $pr gm] * $r_out)}]
+    expr {sqrt(2 * $side) / ($a_b * [dict get $pr a_p])}
+}
+
+# Input-referred noise (V rms) from its parts, each referred to the input
+# (V rms): uncorrelated sources, so the root-sum-square. Returns {total ktc
+# buffer preamp}.
+proc ::sucsize::size::noise_in {ktc buffer preamp} {
+    list [expr {sqrt($ktc**2 + $buffer**2 + $preamp**2)}] $ktc $buffer $preamp
 }
 
 # The front end (buffer, track-and-hold, preamplifier) alone at corner NAME:
@@ -599,6 +640,16 @@ proc ::sucsize::size::quantizer_report {p figs rows tried shortfalls} {
     lappend out "t_d_half: the decision time predicted with the latch's cross-coupled pairs at half their" \
         "finger width (the fault latch_half_width); printed only, it chooses nothing; 'outside' where" \
         "half a finger is past the tables' W axis."
+    # noise_mV = sqrt(kT/C^2 + buffer^2 + preamplifier^2), each at the input:
+    # kT/C = sqrt(2 k T / C_hold) / A_b; buffer = sqrt(2 4kT (gamma/gm +
+    # 1/(gm^2 R)) pi/2 f3dB); preamplifier = sqrt(2 kT/C_load (R_out/R +
+    # gamma gm R_out)) / (A_b A_p), C_load = tau_pre / R_out
+    lappend out "" "noise parts at each corner (mV at the input): kT/C, buffer, preamplifier; noise_mV is their root-sum-square"
+    lappend out [format "%-8s %8s %8s %8s %8s" corner kT/C buffer preamp noise_mV]
+    dict for {c e} $figs {
+        lappend out [format "%-8s %8.4f %8.4f %8.4f %8.4f" $c {*}[lmap {k v} [dict get $e noise_parts] { expr {$v*1e3} }] \
+            [expr {[dict get $e noise]*1e3}]]
+    }
     lappend out "" "offset parts at ss_hot (mV, referred to the input):"
     foreach {k v} [dict get $figs ss_hot offset_parts] { lappend out [format "  %-14s %.3f" $k [expr {$v*1e3}]] }
     lappend out "" "buffer candidates:" {*}[lmap t $tried {

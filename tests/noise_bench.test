@@ -1,0 +1,89 @@
+# Noise bench tests: benches/noise.sp under the header that signoff writes
+#
+# Each case runs the bench through `signoff sim ... noise --schematic
+# --corner tt --samples 0` on a scratch copy of the project, so the deck
+# runs under signoff's own header (its `.option ... klu` line) and its
+# post, `sucsize noise`, runs as in the sign-off. About 25 s a case.
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# Applies EDITS (regsub pattern/replacement pairs) line by line to PATH.
+proc edit_file {path edits} {
+    set f [open $path]; set text [read $f]; close $f
+    set out {}
+    foreach line [split $text \n] {
+        foreach {pattern replacement} $edits {
+            regsub -- $pattern $line $replacement line
+        }
+        lappend out $line
+    }
+    set f [open $path w]; puts -nonewline $f [join $out \n]; close $f
+}
+
+# Runs the noise bench on a copy with the deck edited by EDITS. Returns a
+# dict: deck (the run's deck), log (its log), post (the post's output), and
+# values {name value ...} of every "name = number" line of log and post.
+proc run_noise {edits} {
+    set work [file join $::root build test noise_bench_[incr ::runs]_[pid]]
+    file delete -force $work
+    file mkdir $work
+    foreach part {signoff benches designs bin lib} {
+        file copy [file join $::root $part] $work
+    }
+    edit_file [file join $work benches noise.sp] $edits
+    exec sh -c "cd '$work' && signoff sim signoff/quantizer.toml noise --schematic --corner tt --samples 0 >sim.out 2>&1 || true"
+    set dir [file join $work build signoff quantizer.sim.noise spec noise tt]
+    set out [dict create deck {} log {} post {} values {}]
+    foreach {key name} {deck run.sp log run.log post post.log} {
+        set p [file join $dir $name]
+        if {[file exists $p]} {
+            set f [open $p]; dict set out $key [read $f]; close $f
+        }
+    }
+    if {[dict get $out log] eq ""} {
+        set f [open [file join $work sim.out]]; set text [read $f]; close $f
+        file delete -force $work
+        error "no run log: $text"
+    }
+    foreach text [list [dict get $out log] [dict get $out post]] {
+        foreach {- name value} [regexp -all -inline -line {^(\w+)\s+=\s+([-+0-9.eE]+)(?:\s|$)} $text] {
+            dict set out values $name $value
+        }
+    }
+    file delete -force $work
+    return $out
+}
+
+proc value {r name} {
+    if {[dict exists $r values $name]} { return [dict get $r values $name] }
+    return none
+}
+
+test noise-bench-1 {under signoff's KLU header the noise analyses run with Sparse, the transients with KLU, and the figure is near the summed sizes} -body {
+    set r [run_noise {}]
+    set log [dict get $r log]
+    set sparse [string first "Using SPARSE 1.3" $log]
+    set klu [string first "Using KLU" $log]
+    list [regexp -line {^\.option .*\mklu\M} [dict get $r deck]] \
+        [expr {$sparse >= 0 && $klu > $sparse}] \
+        [regexp {not \(yet\) supported} $log] \
+        [expr {[value $r vn_trk_mv] > 0 && [value $r vn_pre_mv] > 0 && [value $r vn_lat_mv] > 0}] \
+        [value $r vn_decisions] \
+        [expr {abs([value $r vn_rms_mv] / [value $r vn_sized_mv] - 1) < 0.25}]
+} -result {1 1 0 1 100 1}
+
+test noise-bench-2 {a latch that the operating point leaves latched (its .nodeset at la high, lb low): no noise figure} -body {
+    set r [run_noise {{^\.nodeset .*$} {.nodeset v(xdut.la)=1.8 v(xdut.lb)=0}}]
+    list [regexp {did not stay at its balanced point} [dict get $r log]] \
+        [regexp -line {^noise_dec } [dict get $r log]] [value $r vn_rms_mv]
+} -result {1 0 none}
+
+test noise-bench-3 {without the deck's switch to Sparse, ngspice refuses the noise analyses under KLU and no figure is printed} -body {
+    set r [run_noise {{^option sparse$} {}}]
+    list [regexp {not \(yet\) supported} [dict get $r log]] [value $r vn_rms_mv]
+} -result {1 none}
+
+cleanupTests
