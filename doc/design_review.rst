@@ -6,7 +6,8 @@ plan* (R1 to R10); the second review of the plan (S1 to S4, found by
 reading the plan and the specification, each then checked against the plan
 as written); the same document's section *Review of the budgets after the
 first cut* (B1 to B4); its section *Review of the plan after the re-sized
-quantizer* (B5 to B9); and the repair of the sign-off cost (P1). Each row
+quantizer* (B5 to B9); the repair of the sign-off cost (P1); and what
+building the noise bench found (N1, N2). Each row
 names the test or run that covers the fix, or says open with the part of
 the work that will close it. "The plan" is *sucsize: architecture*.
 
@@ -125,8 +126,16 @@ only.
      - sources sized inside each run at its own corner, temperature and
        sample; sigma from the sampled latch-input voltage; P(1) a
        cross-check; counts of 0 or N print no figure
-     - counts 0 and N; the estimator against numpy on the same samples
-     - open: comes with the noise bench (benches/noise.sp)
+     - benches/noise.sp sizes its sources from .noise in every run (the
+       seven corners and 120 samples of the sign-off); its post,
+       ``sucsize noise``, gates on the latch difference over 100
+       decisions; tests/noise.test noise-p1-count-all-ones-above and
+       noise-p1-count-none-below (counts of N and 0: no P(1) sigma),
+       noise-numpy (the estimator against numpy's std on the bench's tt
+       record), noise-just-past and noise-just-inside (0.5005 and 0.4995
+       mV), noise-99 and noise-100
+     - fixed: input_noise 0.421 mV worst (ff_hot), input_noise_mc 0.271 mV
+       worst (ss_hot sample 22); the datasheet, section Noise bench
    * - R7 unwindowed FFT
      - an ideal (1+z^-2)^2 loop at -6 dBFS, N = 2048, gives a 26.5 dB
        notch at k = 511 or 513 without a window (18 of 40 tone and phase
@@ -215,9 +224,15 @@ only.
      - latch trnoise sources sized at its enabled, balanced bias; the
        latch difference sampled at a fixed time after the ``lat`` edge and
        referred through the gain at that instant
-     - comes with the noise bench
-     - open: comes with the noise bench; the rule is in the input_noise
-       rows of signoff/pending
+     - benches/noise.sp: the latch's own noise from .noise at its
+       balanced point with ``lat`` high, referred through the transient
+       gain where the latch acts (N2); the latch difference sampled 0.40
+       ns after the ``lat`` edge gates, through the gain measured there;
+       tests/noise_bench.test noise-bench-2 (a latch left latched by the
+       operating point gives no figure); the hand check at tt
+       (doc/sizing.md, section Noise: the hand check: 0.2050 mV against
+       the bench's 0.2043 mV)
+     - fixed, with N2
    * - S4 trk and lat timing undefined
      - the plan gave only "lat rises after trk falls", so the
        decision-time row had no capture instant
@@ -266,8 +281,12 @@ only.
      - the sampled latch difference gates, over at least 100 decisions
        (7 %); P(1) is printed as a cross-check and gates nothing; the
        budget line counts 110 cycles
-     - comes with the noise bench (open)
-     - open: comes with the noise bench
+     - benches/noise.sp: 100 decisions at the trip and 20 at each side for
+       P(1), 154 cycles a run (the budget document, section Issue 14);
+       tests/noise.test noise-99 (no figure) and noise-sigma-100; over the
+       127 runs of the sign-off the figure's ratio to the summed sizes
+       has a standard deviation of 0.076
+     - fixed
    * - B4 half the summed core-s is a lower bound on two cores
      - a replay of the planned runs two at a time, loop last, gives 58
        minutes where half the sum gives 53: the last loop run leaves a
@@ -302,12 +321,14 @@ only.
      - high
      - a deck that runs .noise sets option sparse before op and noise, and
        option klu again before the transient
-     - signoff/quantizer.toml's [spice] section says so; the noise bench
-       and its test under signoff's header come with the noise bench
-     - open: comes with the noise bench (no deck runs .noise today). KLU
-       itself: the cycle and track figures with and without it on the
-       same extracted netlist agree to every printed digit at tt and
-       ss_hot (the budget document, section KLU)
+     - benches/noise.sp switches to Sparse before its .noise analyses and
+       back to KLU before its transients; tests/noise_bench.test
+       noise-bench-1 (under signoff's header: Sparse for .noise, KLU for
+       the transients, a figure) and noise-bench-3 (without the switch
+       ngspice refuses the noise analyses and no figure is printed)
+     - fixed. KLU itself: the cycle and track figures with and without it
+       on the same extracted netlist agree to every printed digit at tt
+       and ss_hot (the budget document, section KLU)
    * - B7 at c = 0.35 CI does not fit two cores by its own bound
      - serial stages of 460 to 510 s, 5,939 parallel core-s and a last
        loop run of 741 core-s give a bound of 63 to 64 minutes
@@ -355,6 +376,40 @@ only.
        predicted at 1.50 ns did not decide at ss_hot); the model gained a
        charging term, fitted to 35 extracted runs (the sizing notes,
        section Latch model)
+   * - N1 trnoise costs three times as much and stops ngspice
+     - found while building the noise bench: on the extracted tt netlist a
+       10-cycle transient took 2.8 s with two 50 ps trnoise sources against
+       0.99 s with trrandom (about 5,500 against 3,200 core-s for the 127
+       noise runs), and ngspice 45 stopped with "timestep too small"
+       wherever another source's breakpoint fell on the trnoise grid
+     - high
+     - trrandom, one gaussian value a cycle and pin, stepping as ``trk``
+       rises: the value the track-and-hold samples is the source's own, so
+       the sampled variance is the summed input-referred variance with no
+       spectrum to weigh; every breakpoint of the bench's sources off the
+       50 ps grid
+     - benches/noise.sp (its title block says so); the datasheet, section
+       Noise bench; tests/noise_bench.test noise-bench-1
+     - fixed
+   * - N2 the latch's gain at its balanced point is no gain
+     - found while building the noise bench: at the balanced point with
+       ``lat`` high the small-signal gain from the input pins to v(la) -
+       v(lb) is 0.13 at 1 MHz (0.018 from the preamplifier): the positive
+       feedback cancels it, and the latch's own noise referred through it
+       reads 4.9 mV at tt, 25 times the other terms; in the transient the
+       difference grows with the nodes as they rise from reset (11 times
+       the input 0.40 ns after the edge at tt)
+     - medium
+     - the latch's own noise at its balanced point referred through the
+       transient gain at the instant the nodes reach 80 % of their
+       balanced value (17.5 at tt, 3.0 at ff_hot), the more cautious of
+       the points where the nodes have nearly arrived
+     - benches/noise.sp; the hand check at tt (the latch's own noise read
+       device by device, 0.0363 against 0.0368 mV); the datasheet,
+       section Noise bench
+     - fixed for this latch; the sizing has no latch term (doc/sizing.md,
+       section Noise: prediction against the bench: 12 % low at ff_hot,
+       where the latch term is 0.252 mV)
    * - P1 the cycle bench alone overran the CI budget
      - the first cut's cycle bench cost 48 to 64 core-s a run alone: 12
        bisection steps each restarted the transient (14 transients, 39

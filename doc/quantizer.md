@@ -22,6 +22,14 @@ open on latch_half_width alone (section Faults). The rc stage met every
 row of both benches at its three corners. Not signed off: only SIGNOFF PASS
 is.
 
+**The noise rows** (input_noise, input_noise_mc) come from the noise bench
+of issue 14, run on the same layout (the sizes and layout generator are
+those of c77996d) by `signoff sim signoff/quantizer.toml noise --samples 0`
+(the seven corners) and `signoff sim signoff/quantizer.toml noise --corner
+tt,ss_hot,ff_cold --samples 40` (the 120 mismatch samples) at 89377dd,
+capacitance only, KLU for the transients; the 20 % linearity rule of the
+post (section Noise bench) applied to the 120 sample records.
+
 ## Pins and conditions
 
 | pin | role |
@@ -39,8 +47,9 @@ after lat rises); next trk rise 5.00 ns (2.50 ns after lat rises).
 
 ## Benches
 
-Both benches drive each input pin through 1 kohm from an ideal source at a
-0.9 V common mode and load each output with 10 fF. signoff runs them on the
+Every bench drives each input pin through 1 kohm from an ideal source at a
+0.9 V common mode and loads each output with 10 fF (in the noise bench the
+two resistors carry no thermal noise). signoff runs them on the
 netlist that it extracts from the built layout, at every corner of the
 specification and for every mismatch sample that a row asks for.
 
@@ -74,6 +83,107 @@ frequency of the differential hold-capacitor voltage over the differential
 input-pin voltage, and `gain_db`, the same ratio at 1 MHz (the buffer gain
 A_b), printed beside it so that a change of the buffer load shows.
 
+### Noise bench (benches/noise.sp)
+
+One ngspice run at the run's own corner, temperature and mismatch sample,
+in three steps; its post, `sucsize noise` (lib/sucsize/noise.tcl), reads
+the record that the deck prints and prints the figure, `vn_rms_mv`.
+
+1. **Sizing the noise sources** (ngspice's Sparse solver: ngspice 45
+   refuses a noise analysis under KLU, which the sign-off sets for every
+   run; the deck switches back to KLU for its transients). `.noise` from
+   1 MHz to 1 THz, 40 points a decade, one volt of differential input;
+   each output integrated and referred to the input pins:
+
+   | term | output | bias | referred through |
+   |---|---|---|---|
+   | track chain (buffer, switch, hold node) | v(hold_a) - v(hold_b) | trk high, lat low | the track gain at 1 MHz (2.29 at tt) |
+   | preamplifier, its own | v(pre_a) - v(pre_b), less the track chain's share (its spectrum at the hold node times the hold-to-preamplifier gain squared, point by point) | trk high, lat low | the gain to the preamplifier at 1 MHz (7.40 at tt) |
+   | latch, its own | v(la) - v(lb), less the share of the stages before it | lat high, the latch at its balanced point (an unstable equilibrium, reached from a `.nodeset` at 0.85 V; the run withholds the figure when the two nodes are more than 50 mV apart) | the gain from the input pins to the latch difference at the instant the latch acts, measured in transient 1: when v(la) + v(lb) first reaches 80 % of twice the balanced value after the `lat` edge (17.5 at tt, 0.51 ns after the edge) |
+
+   The latch's small-signal gain at its balanced point is no measure of
+   its gain: at 1 MHz it is 0.13 from the input pins (0.018 from the
+   preamplifier), because the balanced point's positive feedback cancels
+   it, and the latch's own noise referred through it reads 4.9 mV at tt.
+   In the transient the nodes rise from reset for about 0.5 ns, the
+   difference growing with them (11 times the input at 0.40 ns at tt),
+   and part when they reach about 94 % of the balanced value (a schematic
+run at tt: v(la) peaked at 0.80 V against 0.85 V balanced); the noise
+   the latch adds then is weighed against the signal that has reached it
+   by that instant. The 80 % point is where the nodes have nearly
+   arrived; at tt the gain there is 17.5, and the latch term 0.037 mV.
+   Where the nodes are at 90 % the gain is higher and the term smaller:
+   the 80 % point is the more cautious reading.
+
+   The three terms add as variances (`vn_sized_mv`), and one transient
+   noise source in series with each input pin carries the sum, half the
+   variance each: `trrandom`, one gaussian value a cycle, stepping at the
+   cycle boundary as `trk` rises, so that the value the track-and-hold
+   samples is the source's own. The deck prints each term beside the
+   `.noise` figure it came from (onoise_hold_mv, onoise_pre_mv,
+   onoise_lat_mv, each with its gain) and the source's size (na_pin_mv).
+2. **Transient 1** (KLU, no noise, 13 cycles): the trip search of the
+   cycle bench (cycles 1 to 9), then the trip + 1 mV, - 1 mV, + 4 mV,
+   - 4 mV (cycles 10 to 13), the latch difference sampled 0.40 ns after
+   each `lat` edge: the gain at the sampling instant and its linearity.
+3. **Transient 2** (KLU, noise on, 141 cycles, the input held at the trip
+   found): cycle 1 not read; cycles 2 to 101, 100 decisions at the trip,
+   the latch difference sampled 0.40 ns after the `lat` edge; cycles 102
+   to 141, the trip + d and - d in turn, d the summed sigma, 20 decisions
+   each: P(1) either side.
+
+The figure: the sample standard deviation of the 100 sampled latch
+differences, divided by the gain (d(+1 mV) - d(-1 mV)) / 2 mV. 100
+decisions give it a statistical error of 7.1 % (one standard error). The
+post withholds it (prints why and no figure, so the row fails) when the
+gain was not measured or is zero, when the 4 mV chord gain is more than
+20 % from the 1 mV chord gain, when a decision lies more than 4 mV from
+the trip once referred to the input (outside the range the chords
+checked), or when fewer than 100 decisions at the trip were read; a record
+that does not parse, or none, is an error (exit 1). The chords cancel
+even-order terms, and a cubic term that moves the chord gain by 20 %
+between 1 and 4 mV moves it by 1.3 % between 0 and 1 mV, where the
+decisions lie; with mismatch the latch difference at the trip is off
+centre at the sampling instant and the chords of the 120 samples differed
+by -3.8 to +8.8 %. Printed beside the figure and gating nothing: the gain,
+the chords' ratio, P(1) at each side and the sigma they give, 2 d /
+(probit(P+) - probit(P-)), none when a side counted 0 or 20 of 20.
+
+Why `trrandom` and not `trnoise`, and the 1 kohm: on the extracted tt
+netlist a 10-cycle transient cost 2.8 s with two 50 ps `trnoise` sources
+against 0.99 s with `trrandom` (one run of each, the two side by side on
+this machine), which
+would make the 127 noise runs of a sign-off cost about 5,500 core-s in
+place of 3,200; and ngspice 45 stopped with "timestep too small" wherever
+another source's breakpoint fell on the 50 ps grid of a `trnoise` source
+(the search windows, the end of the run). Driving the pins from ideal
+sources without the 1 kohm cost 60 s for the same 10 cycles against 1.5 s
+through it. The 1 kohm and the pin capacitance low-pass the source's
+cycle-to-cycle steps (the pin difference's -3 dB point is 0.71 GHz on the
+extracted tt netlist, a time constant of 0.22 ns); the 2.3 ns track phase
+is ten time constants.
+
+Checks of the bench's figures:
+
+- Hand sum at tt (doc/sizing.md, section Noise: the hand check):
+  0.2050 mV against the bench's summed 0.2011 mV and its transient
+  0.2043 mV (1.019 and 1.005).
+- The estimator against the summed sizes over all 127 runs: the ratio of
+  the figure to `vn_sized_mv` has a mean of 1.023 and a standard
+  deviation of 0.076, the 7.1 % that 100 decisions give.
+- P(1) against the figure, the 111 runs where neither side counted 0 or
+  20 of 20: mean ratio 1.053, standard deviation 0.30 (20 decisions a
+  side).
+
+tests/noise.test tests the post (known sigma, 0.5005 and 0.4995 mV
+records, 99 and 100 decisions, both sides of each linearity limit,
+garbled and empty records, P(1) counts of 0 and N, and the estimator
+against numpy on the bench's own tt record); tests/noise_bench.test runs
+the deck under signoff's header (Sparse for `.noise`, KLU for the
+transients), with a latch the operating point leaves latched, and without
+the switch to Sparse (ngspice then refuses the noise analyses and no
+figure is printed).
+
 ## Specification table
 
 Limits are the specification's (signoff/quantizer.limits.toml). Margin is
@@ -88,8 +198,8 @@ Design targets). Capacitance-only extraction, the run named above.
 | offset_sigma | sigma of the input-referred trip point, 40 samples | ss_hot | <= 5.0 mV | 4.0 mV | 3.680 mV | 26 % | met, target met |
 | track_bandwidth | -3 dB, input pins to hold capacitors, track | ss_hot | >= 1.0 GHz | 1.2 GHz | 1.199 GHz | 19.9 % | met; 0.09 % under the target (section What is not met) |
 | track_bandwidth_mc | the same, 40 samples | tt sample 18 | >= 1.0 GHz | 1.2 GHz | 1.553 GHz | 55 % | met, target met |
-| input_noise | input-referred rms noise | all | <= 0.5 mV | 0.4 mV | not measured | - | pending: no noise bench |
-| input_noise_mc | the same, 40 samples | tt | <= 0.5 mV | 0.4 mV | not measured | - | pending: no noise bench |
+| input_noise | input-referred rms noise of the decision (noise bench) | ff_hot | <= 0.5 mV | 0.4 mV | 0.421 mV | 16 % | met; 5 % past the target (section What is not met) |
+| input_noise_mc | the same, 40 samples | ss_hot sample 22 | <= 0.5 mV | 0.4 mV | 0.271 mV | 46 % | met, target met |
 | supply_current | mean vdd current, 2 cycles, decision toggling | ff_hot | <= 2.0 mA | 1.6 mA | 1.576 mA | 21 % | met, target met |
 | supply_current_mc | the same, 40 samples | tt sample 18 | <= 2.0 mA | 1.6 mA | 1.418 mA | 29 % | met, target met |
 | kickback | peak disturbance at either pin through 1 kohm, input constant | ff_cold | <= 10 mV | 8 mV | 4.189 mV | 58 % | met, target met |
@@ -114,6 +224,9 @@ three corners that the stage rc runs.
 | idd_ma (mA) | 1.360 | 1.395 | 1.132 | 1.576 | 1.355 | 1.212 | 1.483 | 1.326 | 1.362 | 1.319 |
 | kickback_mv (mV) | 3.39 | 2.58 | 2.75 | 3.59 | 4.19 | 2.78 | 3.85 | 3.08 | 2.30 | 3.87 |
 | offset_mv (mV), systematic | 0.077 | 0.077 | 0.077 | 0.234 | 0.077 | 0.077 | 0.077 | 0.077 | 0.077 | -0.077 |
+| vn_rms_mv (mV), noise bench | 0.204 | 0.234 | 0.136 | 0.421 | 0.176 | 0.194 | 0.226 | - | - | - |
+| vn_sized_mv (mV), the summed terms | 0.201 | 0.234 | 0.139 | 0.420 | 0.176 | 0.199 | 0.226 | - | - | - |
+| track / preamplifier / latch terms (mV) | 0.169 / 0.103 / 0.037 | 0.191 / 0.126 / 0.049 | 0.125 / 0.061 / 0.011 | 0.236 / 0.240 / 0.252 | 0.149 / 0.087 / 0.034 | 0.171 / 0.096 / 0.027 | 0.172 / 0.126 / 0.076 | - | - | - |
 
 The systematic offset is what the layout's remaining asymmetry leaves; the
 search gives it to within 0.08 mV. With wire resistance every row of the
@@ -183,8 +296,16 @@ gain for their width and the preamplifier pair has 12 fingers a side.
   quantizer as sized). The row (1.0 GHz) is met with 19.9 % margin.
 - latch_half_width is not caught (section Faults); it stands on
   signoff/pending with its figure.
-- input_noise and loop_notch are not measured: their benches are not built
-  (signoff/pending says what each will do).
+- input_noise's 0.4 mV target: 0.421 mV at ff_hot (the row, 0.5 mV, is met
+  with 16 % margin; every other corner is at 0.234 mV or less, and every
+  mismatch sample at 0.271 mV or less). At ff_hot the preamplifier's gain
+  is low (2.83 from the input pins, 7.40 at tt) and so is the latch's gain
+  where it acts (3.0, against 17.5 at tt): the preamplifier and latch
+  terms (0.240 and 0.252 mV) are as large as the track chain's. The sizing
+  predicted 0.369 mV there without a latch term (doc/sizing.md, section
+  Noise: prediction against the bench).
+- loop_notch is not measured: its bench is not built (signoff/pending says
+  what it will do).
 - With wire resistance (three corners only), the decision-time and
   bandwidth targets are missed at ss_hot by 5 %; every row is met.
 - Not checked by signoff and not claimed here: antenna rules, voltages

@@ -314,6 +314,96 @@ the 10 um layout had 2.07 fF per finger against 1.31 fF with 5 um fingers,
 and the sizing's first 10 um pass, with 1.31 fF, read the bandwidth 9 %
 high (1.202 GHz predicted, 1.098 GHz measured at ss_hot).
 
+### Noise: prediction against the bench
+
+The sizing predicts the input-referred noise as the root-sum-square of
+kT/C of the hold node (2 k T / C_hold through A_b), the buffer pair's
+channel noise over the track bandwidth (noise bandwidth pi/2 f3dB) and,
+since issue 14, the preamplifier's own noise: each output's load
+resistor and pair channel noise over the output pole, k T / C_load (R_out
+/ R + gamma gm R_out) a side, through A_b A_p (lib/sucsize/size/quantizer.tcl,
+preamp_noise_in; tests/size.test noise-1 to noise-6). The preamplifier
+term moved no size (`sucsize size quantizer` wrote the committed
+sizes.tcl again unchanged). The report prints the parts at every corner
+(build/size/report.txt, "noise parts at each corner").
+
+Predicted (`tclsh bin/sucsize size quantizer -out build/toolnoise/sizes.tcl
+-report build/toolnoise/report.txt` on 89377dd's library and this issue's
+tables) against the noise bench (`signoff sim signoff/quantizer.toml noise
+--samples 0` at 89377dd, the extracted layout; the bench's terms are its
+`.noise` terms, its figure the transient estimator), mV at the input:
+
+| corner | kT/C + buffer (tool) | track chain (bench) | preamplifier (tool) | preamplifier (bench) | latch (bench; not in the tool) | total (tool) | summed terms (bench) | figure (bench) | tool against figure |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.2075 | 0.169 | 0.1078 | 0.103 | 0.037 | 0.2338 | 0.201 | 0.204 | +14 % |
+| ss_hot | 0.2281 | 0.191 | 0.1305 | 0.126 | 0.049 | 0.2628 | 0.234 | 0.234 | +12 % |
+| ss_cold | 0.1603 | 0.125 | 0.0659 | 0.061 | 0.011 | 0.1733 | 0.139 | 0.136 | +27 % |
+| ff_hot | 0.2770 | 0.236 | 0.2435 | 0.240 | 0.252 | 0.3688 | 0.420 | 0.421 | -12 % |
+| ff_cold | 0.1873 | 0.149 | 0.0928 | 0.087 | 0.034 | 0.2090 | 0.176 | 0.176 | +19 % |
+| sf | 0.2133 | 0.171 | 0.1037 | 0.096 | 0.027 | 0.2371 | 0.199 | 0.194 | +22 % |
+| fs | 0.2082 | 0.172 | 0.1298 | 0.126 | 0.076 | 0.2453 | 0.226 | 0.226 | +8 % |
+
+The preamplifier term is 2 to 9 % above the bench at every corner. The
+track chain reads 18 to 29 % high in the tool: it takes the channel-noise
+factor gamma as 1.0 (designs/quantizer/targets.tcl) and the buffer's
+noise over pi/2 f3dB of the whole chain, where the bench's `.noise`
+integrates the devices' own spectra. The latch term is not in the tool:
+the bench refers the latch's own noise through the transient gain at the
+instant it acts (doc/quantizer.md, section Noise bench), which no table
+gives; it is small where that gain is high (0.011 to 0.049 mV at five
+corners) and as large as the other terms at ff_hot (0.252 mV, gain 3.0),
+where the tool reads 12 % low for want of it. The tool's figure gates no
+size: the input_noise target (0.4 mV) is met by its prediction at every
+corner, and the bench's 0.421 mV at ff_hot is 5 % past that target
+(doc/quantizer.md, section What is not met).
+
+### Noise: the hand check
+
+The bench's figure at tt against a sum of its parts, made on the same
+extracted netlist (`signoff sim signoff/quantizer.toml noise --corner tt
+--samples 0` at 89377dd; its cells.spice copied into a run folder) by
+`ngspice -b tools/noise_hand.sp` (four `.noise` analyses with the bench's
+sources and biases, every device's integrated contribution printed) and
+`tclsh tools/noise_hand_groups.tcl cells.spice noise_hand.log -gact 17.48
+-bench 0.2011 -bench 0.204` (each device placed in a group by its nets,
+since extraction numbers the devices anew; the script's self-test runs
+in tests/noise.test). kT/C is the one term computed by hand; it stands
+for the switch, dummy and buffer-load groups, the resistances that
+integrate on the hold capacitors with `trk` high (`.noise` gives them
+0.2937 mV at the hold difference, kT/C 0.3117 mV, 6 % more).
+
+C_hold at hold_a: 85.29 fF = MIM 9.25 fF (the continuous model's 2.0
+fF/um2 over the drawn 2 x 2 um plus its 0.15 um dw) + the extracted
+capacitors on hold_a 26.49 fF (the 4.48 fF to hold_b counted twice) +
+switch 12.62 fF + dummy 6.26 fF + preamplifier gate 30.67 fF (the `.op`
+capacitances of the deck's operating point). The hold_a-pre_a coupling
+(2.26 fF) is counted once; with the Miller factor 1 + 7.396 / 2.289 it
+would be 92.66 fF and the sum 0.2014 mV.
+
+| term | source | at its node (mV) | through | at the input (mV) |
+|---|---|---|---|---|
+| kT/C of the hold difference, sqrt(2 k T / 85.29 fF) | hand | 0.3117 | 2.289 | 0.1362 |
+| buffer pair (28 fingers) | `.noise`, hold, trk high | 0.2469 | 2.289 | 0.1079 |
+| preamplifier pair (24) | `.noise`, preamplifier, trk high | 0.6738 | 7.396 | 0.0911 |
+| preamplifier loads (2) | the same | 0.3461 | 7.396 | 0.0468 |
+| latch (24) | `.noise`, latch difference, lat high, balanced | 0.6351 | 17.48 | 0.0363 |
+| phase buffers and output inverters (24) | the same | 0.1005 | 17.48 | 0.0057 |
+| **root-sum-square** | | | | **0.2050** |
+
+The bench: 0.2011 mV summed (track 0.1690, preamplifier 0.1026, latch
+0.0368) and 0.2043 mV from its 100 decisions. The hand sum is 1.019 and
+1.005 times these: within the 20 % the check asks, tight enough to show a
+factor of 2 in any term that makes more than a quarter of the variance or
+a missing track or preamplifier term. Group by group: track 0.1738
+against 0.1690, preamplifier 0.1024 against 0.1026, latch 0.0367 against
+0.0368. The same two files on the committed schematic give 0.333 mV: the
+schematic lacks the wiring capacitance that the layout adds (about 30 fF
+at each hold node, 34 fF at each preamplifier output), which lowers the
+noise of both nodes. The latch's gain, 17.48, is the bench's own
+transient figure: the hand check reads the latch's noise independently,
+not the instant at which the bench refers it (doc/quantizer.md, section
+Noise bench).
+
 ### The re-size of ad1f7d9 (5 um fingers), kept as the record
 
 Run: `make sizes` at ad1f7d9 (build/size/report.txt), on the machine of
