@@ -407,9 +407,10 @@ only.
      - benches/noise.sp; the hand check at tt (the latch's own noise read
        device by device, 0.0363 against 0.0368 mV); the datasheet,
        section Noise bench
-     - fixed for this latch; the sizing has no latch term (doc/sizing.md,
-       section Noise: prediction against the bench: 12 % low at ff_hot,
-       where the latch term is 0.252 mV)
+     - fixed for this latch; the sizing gained a latch term of its own
+       (the latch nodes' kT/C through the gain of the nodes' rise), within
+       a factor of 2.1 of the bench's at every corner and 18 % low at
+       ff_hot (doc/sizing.md, section Noise: prediction against the bench)
    * - P1 the cycle bench alone overran the CI budget
      - the first cut's cycle bench cost 48 to 64 core-s a run alone: 12
        bisection steps each restarted the transient (14 transients, 39

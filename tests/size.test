@@ -120,6 +120,42 @@ test noise-6 {evaluate at tt on the first cut: noise is the root-sum-square of i
         [near $preamp $want 1e-9] [expr {$preamp > 0}] [near $ktc [dict get $e ktc] 1e-12]
 } -result {1 1 1 1}
 
+# The latch's own noise term (latch_noise_in): recomputed from its parts,
+# against the noise bench at tt (a second simulation: benches/noise.sp
+# printed 0.0368 mV at tt for the committed design, doc/sizing.md, section
+# Noise: prediction against the bench), and a figure missing or zero.
+set e_tt [::sucsize::size::evaluate tt $first]
+test noise-7 {latch term: sqrt(2 k T / C_node) / (A_b A_p G_L), recomputed from the returned parts; G_L between 0.5 and 5} -body {
+    set ln [::sucsize::size::latch_noise_in tt $first $e_tt]
+    dict with ln {}
+    list [near $sigma_l [expr {sqrt(2 * 1.380649e-23 * 300.15 / $c_node)}] 1e-9] \
+        [near $v [expr {$sigma_l / ([dict get $e_tt a_b] * [dict get $e_tt a_p] * $g_l)}] 1e-9] \
+        [expr {$g_l > 0.5 && $g_l < 5}]
+} -result {1 1 1}
+test noise-8 {latch term of the committed design at tt within a factor of 2 of the noise bench's 0.0368 mV} -body {
+    set s [::sucsize::sizes::read [file join $root designs quantizer sizes.tcl]]
+    set d $first
+    foreach {k dev} {bias xm_bias buf_tail xm_buf_tail buf_pair xm_buf_a buf_r xr_buf_a sw xm_sw_a swd xm_swd_a
+                     hold_c xc_hold_a pre_pair xm_pre_a pre_tail xm_pre_tail pre_r xr_pre_a lat_tail xm_lat_tail
+                     lat_in xm_lat_ina lat_p xm_lat_pa lat_n xm_lat_na} {
+        set dv [dict get $s devices $dev]
+        dict set d $k [dict create w [dict get $dv w] l [dict get $dv l] m [expr {[dict exists $dv m] ? [dict get $dv m] : 1}]]
+    }
+    set v [dict get [::sucsize::size::latch_noise_in tt $d [::sucsize::size::evaluate tt $d]] v]
+    list [expr {$v > 0.0368e-3 / 2 && $v < 0.0368e-3 * 2}]
+} -result 1
+test noise-9 {latch term: a missing figure or a zero C_node is an error, not a zero term} -body {
+    set z $e_tt
+    dict set z latch_time c_node 0.0
+    list [lindex [err {::sucsize::size::latch_noise_in tt $first [dict remove $e_tt v_pre]}] 0] \
+        [lindex [err {::sucsize::size::latch_noise_in tt $first $z}] 0]
+} -result {{SUCSIZE SIZE noise} {SUCSIZE SIZE noise}}
+test noise-10 {noise_in with a latch part: the root-sum-square of four, in both orders of the two largest} -body {
+    list [near [lindex [::sucsize::size::noise_in 3e-4 1e-4 1e-4 4e-4] 0] [expr {sqrt(27e-8)}] 1e-12] \
+        [near [lindex [::sucsize::size::noise_in 4e-4 1e-4 1e-4 3e-4] 0] [expr {sqrt(27e-8)}] 1e-12] \
+        [llength [::sucsize::size::noise_in 1 2 3 4]]
+} -result {1 1 5}
+
 # ---- latch
 test latch-1 {balanced latch: the cross-coupled NMOS carries the half current at VGS = VDS = V_m} -body {
     set lo [::sucsize::size::latch_op tt $first 0.5]

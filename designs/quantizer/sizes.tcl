@@ -11,7 +11,7 @@
 # (whole device; id in A, gm and gds in S), gated by `sucsize check tool`.
 #
 # Design targets that the sizing could not reach (each row's limit is met):
-#   none
+#   input_noise: 0.423 mV at ff_hot (target 0.400 mV)
 
 device xm_bias pfet_01v8_lvt w 10 l 0.5 m 1 \
     eq {reference diode: 1 finger(s) of 10/0.5 carry i_ref = 50 uA, the widest table width (fewest extracted devices)} \

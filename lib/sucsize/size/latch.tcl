@@ -241,3 +241,57 @@ proc ::sucsize::size::latch_charge_time {name p lop c_node v_in} {
     }
     return $t
 }
+
+# The latch's own noise referred to the input (V rms) at corner NAME, for
+# design P whose evaluate dict is E. The noise bench (doc/quantizer.md,
+# section Noise bench) refers the latch's own noise at its balanced point
+# to the input through the gain at the instant the latch acts, when its
+# nodes have risen from reset to 80 % of the balanced V_m. Here:
+#   the noise: sqrt(2 k T / C_node), the kT/C of the two latch nodes
+#   (C_node as in latch_time);
+#   the latch's gain from the preamplifier difference to the latch
+#   difference at that instant: while la and lb rise together, each side's
+#   current I charges C_node and the input pair steers gm dV_pre of it, so
+#   the difference grows by (gm / I) dV for every dV that the nodes rise:
+#   G_L = the integral of gm / I of the input pair from 0 to 0.8 V_m (eight
+#   steps, the stack solved at each as in latch_charge_time);
+#   the term: sqrt(2 k T / C_node) / (A_b A_p G_L).
+# Returns a dict: v (V rms at the input), sigma_l (V rms at the latch
+# nodes), g_l, c_node. An error, never a zero term, when a figure is
+# missing or not above zero.
+proc ::sucsize::size::latch_noise_in {name p e} {
+    foreach key {latch v_pre latch_time a_b a_p} {
+        if {![dict exists $e $key]} {
+            return -code error -errorcode {SUCSIZE SIZE noise} "latch noise at $name: no $key in the figures"
+        }
+    }
+    set c_node [dict get $e latch_time c_node]
+    set v_m [dict get $e latch v_m]
+    if {!($c_node > 0) || !($v_m > 0)} {
+        return -code error -errorcode {SUCSIZE SIZE noise} "latch noise at $name: C_node $c_node F and V_m $v_m V must be above zero"
+    }
+    set v_in [dict get $e v_pre]
+    set vdd [dict get [corner $name] vdd]
+    dict with p {}
+    lassign [dict values [dict filter $lat_p key w l m]] pw pl pm
+    lassign [dict values [dict filter $lat_in key w l m]] iw il im
+    set n 8
+    set g_l 0.0
+    for {set k 0} {$k < $n} {incr k} {
+        set v [expr {($k + 0.5) / $n * 0.8 * $v_m}]
+        set i [LatchStackCurrent $name $vdd $v_in $v $p]
+        set st [LatchStackP $name $vdd $v_in $i $v $pw $pl $pm $iw $il $im]
+        set v_s [dict get $st v_s]
+        set v_x [dict get $st v_x]
+        set gm [q pfet_01v8_lvt gm $name $iw $il $im -vgs [expr {$v_in - $v_s}] -vds [expr {$v_x - $v_s}] \
+            -vsb [expr {min($v_s - $vdd, 0.0)}]]
+        set g_l [expr {$g_l + $gm / $i * 0.8 * $v_m / $n}]
+    }
+    if {!($g_l > 0)} {
+        return -code error -errorcode {SUCSIZE SIZE noise} "latch noise at $name: the latch's gain $g_l is not above zero"
+    }
+    set t [expr {[dict get [corner $name] temp] + 273.15}]
+    set sigma_l [expr {sqrt(2 * 1.380649e-23 * $t / $c_node)}]
+    dict create v [expr {$sigma_l / ([dict get $e a_b] * [dict get $e a_p] * $g_l)}] \
+        sigma_l $sigma_l g_l $g_l c_node $c_node
+}

@@ -190,9 +190,11 @@ proc ::sucsize::size::preamp_noise_in {name pr c_load gamma a_b} {
 
 # Input-referred noise (V rms) from its parts, each referred to the input
 # (V rms): uncorrelated sources, so the root-sum-square. Returns {total ktc
-# buffer preamp}.
-proc ::sucsize::size::noise_in {ktc buffer preamp} {
-    list [expr {sqrt($ktc**2 + $buffer**2 + $preamp**2)}] $ktc $buffer $preamp
+# buffer preamp ?latch?}.
+proc ::sucsize::size::noise_in {ktc buffer preamp args} {
+    set s [expr {$ktc**2 + $buffer**2 + $preamp**2}]
+    foreach x $args { set s [expr {$s + $x**2}] }
+    list [expr {sqrt($s)}] $ktc $buffer $preamp {*}$args
 }
 
 # The front end (buffer, track-and-hold, preamplifier) alone at corner NAME:
@@ -451,8 +453,17 @@ proc ::sucsize::size::quantizer {targets_file} {
     if {$chosen eq ""} { Unmet decision_time "no latch of [llength $latches] candidates decides within [format %.2f [expr {$td_t*1e9}]] ns at every corner with the offset within [format %.2f [expr {$off_goal*1e3}]] mV" }
     set p $chosen
     set figs [dict create {*}[concat {*}[lmap c $quantizer_corners { list $c [dict get $figs $c] }]]]
-    # ---- every row at every corner
+    # ---- every row at every corner; the noise with the latch's own term
+    # (latch_noise_in), too slow to take for every candidate and chosen by
+    # no rule
     dict for {c e} $figs {
+        set ln [latch_noise_in $c $p $e]
+        lassign [dict get $e noise_parts] - v_ktc - v_buf - v_pre_n
+        lassign [noise_in $v_ktc $v_buf $v_pre_n [dict get $ln v]] v_noise
+        dict set e noise $v_noise
+        dict set e noise_parts [list ktc $v_ktc buffer $v_buf preamp $v_pre_n latch [dict get $ln v]]
+        dict set e latch_noise $ln
+        dict set figs $c $e
         foreach {row fig scale unit} {track_bandwidth bw 1e-9 GHz supply_current i_total 1e3 mA
                                      input_noise noise 1e3 mV offset_sigma offset 1e3 mV} {
             if {$row eq "offset_sigma" && $c ni {tt ss_hot ff_cold}} continue
@@ -640,15 +651,19 @@ proc ::sucsize::size::quantizer_report {p figs rows tried shortfalls} {
     lappend out "t_d_half: the decision time predicted with the latch's cross-coupled pairs at half their" \
         "finger width (the fault latch_half_width); printed only, it chooses nothing; 'outside' where" \
         "half a finger is past the tables' W axis."
-    # noise_mV = sqrt(kT/C^2 + buffer^2 + preamplifier^2), each at the input:
+    # noise_mV = sqrt(kT/C^2 + buffer^2 + preamplifier^2 + latch^2), each at the input:
     # kT/C = sqrt(2 k T / C_hold) / A_b; buffer = sqrt(2 4kT (gamma/gm +
     # 1/(gm^2 R)) pi/2 f3dB); preamplifier = sqrt(2 kT/C_load (R_out/R +
     # gamma gm R_out)) / (A_b A_p), C_load = tau_pre / R_out
-    lappend out "" "noise parts at each corner (mV at the input): kT/C, buffer, preamplifier; noise_mV is their root-sum-square"
-    lappend out [format "%-8s %8s %8s %8s %8s" corner kT/C buffer preamp noise_mV]
+    # latch = sqrt(2 k T / C_node) / (A_b A_p G_L), G_L the integral of the
+    # input pair's gm / I while the latch nodes rise to 0.8 V_m
+    # (latch_noise_in)
+    lappend out "" "noise parts at each corner (mV at the input): kT/C, buffer, preamplifier, latch; noise_mV is their root-sum-square;" \
+        "sigma_l (mV) the latch nodes' kT/C, G_L the latch's gain where it acts"
+    lappend out [format "%-8s %8s %8s %8s %8s %8s %8s %6s" corner kT/C buffer preamp latch noise_mV sigma_l G_L]
     dict for {c e} $figs {
-        lappend out [format "%-8s %8.4f %8.4f %8.4f %8.4f" $c {*}[lmap {k v} [dict get $e noise_parts] { expr {$v*1e3} }] \
-            [expr {[dict get $e noise]*1e3}]]
+        lappend out [format "%-8s %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f %6.2f" $c {*}[lmap {k v} [dict get $e noise_parts] { expr {$v*1e3} }] \
+            [expr {[dict get $e noise]*1e3}] [expr {[dict get $e latch_noise sigma_l]*1e3}] [dict get $e latch_noise g_l]]
     }
     lappend out "" "offset parts at ss_hot (mV, referred to the input):"
     foreach {k v} [dict get $figs ss_hot offset_parts] { lappend out [format "  %-14s %.3f" $k [expr {$v*1e3}]] }

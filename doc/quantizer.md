@@ -302,8 +302,9 @@ gain for their width and the preamplifier pair has 12 fingers a side.
   is low (2.83 from the input pins, 7.40 at tt) and so is the latch's gain
   where it acts (3.0, against 17.5 at tt): the preamplifier and latch
   terms (0.240 and 0.252 mV) are as large as the track chain's. The sizing
-  predicted 0.369 mV there without a latch term (doc/sizing.md, section
-  Noise: prediction against the bench).
+  predicts 0.423 mV there and lists the target as not reached in
+  sizes.tcl's header (doc/sizing.md, section Noise: prediction against the
+  bench); no attempt to reach it was made in this issue.
 - loop_notch is not measured: its bench is not built (signoff/pending says
   what it will do).
 - With wire resistance (three corners only), the decision-time and

@@ -193,8 +193,10 @@ the current within 2 % and the offset within one standard error of a
 40-sample sigma (about 11 %). signoff re-simulates each of these figures
 on the extracted layout.
 
-**Targets.** Every target is met after extraction but the bandwidth's, by
-0.09 %: 1.1989 GHz at ss_hot against 1.2 GHz (the 1.0 GHz row is met with
+**Targets.** Every target is met after extraction but the bandwidth's and,
+since the noise bench of issue 14 measured it, the noise target at ff_hot
+(0.421 mV against 0.4 mV; section Noise: prediction against the bench).
+The bandwidth's is missed by 0.09 %: 1.1989 GHz at ss_hot against 1.2 GHz (the 1.0 GHz row is met with
 19.9 % margin). The sizing takes the longest buffer load that its model
 puts at 1.2 GHz or more (1.202 GHz predicted), and the model reads 0.3 %
 high there. Three attempts at the target, each a full sizing, layout and
@@ -317,45 +319,61 @@ high (1.202 GHz predicted, 1.098 GHz measured at ss_hot).
 ### Noise: prediction against the bench
 
 The sizing predicts the input-referred noise as the root-sum-square of
-kT/C of the hold node (2 k T / C_hold through A_b), the buffer pair's
-channel noise over the track bandwidth (noise bandwidth pi/2 f3dB) and,
-since issue 14, the preamplifier's own noise: each output's load
-resistor and pair channel noise over the output pole, k T / C_load (R_out
-/ R + gamma gm R_out) a side, through A_b A_p (lib/sucsize/size/quantizer.tcl,
-preamp_noise_in; tests/size.test noise-1 to noise-6). The preamplifier
-term moved no size (`sucsize size quantizer` wrote the committed
-sizes.tcl again unchanged). The report prints the parts at every corner
-(build/size/report.txt, "noise parts at each corner").
+four terms, each referred to the input (lib/sucsize/size/quantizer.tcl and
+latch.tcl; tests/size.test noise-1 to noise-10):
 
-Predicted (`tclsh bin/sucsize size quantizer -out build/toolnoise/sizes.tcl
--report build/toolnoise/report.txt` on 89377dd's library and this issue's
-tables) against the noise bench (`signoff sim signoff/quantizer.toml noise
+- kT/C of the hold node, 2 k T / C_hold, through A_b;
+- the buffer pair's channel noise over the track bandwidth (noise
+  bandwidth pi/2 f3dB), through A_b;
+- since issue 14, the preamplifier's own noise: each output's load
+  resistor and pair channel noise over the output pole, k T / C_load
+  (R_out / R + gamma gm R_out) a side, through A_b A_p (preamp_noise_in);
+- since issue 14, the latch's own noise (latch_noise_in): the kT/C of the
+  latch nodes, sqrt(2 k T / C_node), through A_b A_p G_L, where G_L is the
+  latch's gain from the preamplifier difference while its nodes rise
+  together from reset to 0.8 V_m (the instant at which the noise bench
+  refers the latch): each side's current I charges C_node and the input
+  pair steers gm dV_pre of it, so G_L is the integral of the input pair's
+  gm / I over the rise, the stack solved at eight levels as in the
+  charging time (section Latch model). It is taken for the chosen design
+  only (it costs eight stack solutions a corner) and chooses nothing.
+
+The two new terms moved no size; the committed sizes.tcl changed in its
+header alone, which now lists the input_noise target as not reached:
+0.423 mV predicted at ff_hot against 0.4 mV (the row, 0.5 mV, is met).
+The report prints the parts at every corner (build/size/report.txt,
+"noise parts at each corner").
+
+Predicted (`tclsh bin/sucsize size quantizer -out build/toolnoise2/sizes.tcl
+-report build/toolnoise2/report.txt`, this issue's library and tables)
+against the noise bench (`signoff sim signoff/quantizer.toml noise
 --samples 0` at 89377dd, the extracted layout; the bench's terms are its
 `.noise` terms, its figure the transient estimator), mV at the input:
 
-| corner | kT/C + buffer (tool) | track chain (bench) | preamplifier (tool) | preamplifier (bench) | latch (bench; not in the tool) | total (tool) | summed terms (bench) | figure (bench) | tool against figure |
+| corner | kT/C + buffer (tool) | track chain (bench) | preamplifier (tool) | preamplifier (bench) | latch (tool) | latch (bench) | total (tool) | figure (bench) | tool against figure |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.2075 | 0.169 | 0.1078 | 0.103 | 0.037 | 0.2338 | 0.201 | 0.204 | +14 % |
-| ss_hot | 0.2281 | 0.191 | 0.1305 | 0.126 | 0.049 | 0.2628 | 0.234 | 0.234 | +12 % |
-| ss_cold | 0.1603 | 0.125 | 0.0659 | 0.061 | 0.011 | 0.1733 | 0.139 | 0.136 | +27 % |
-| ff_hot | 0.2770 | 0.236 | 0.2435 | 0.240 | 0.252 | 0.3688 | 0.420 | 0.421 | -12 % |
-| ff_cold | 0.1873 | 0.149 | 0.0928 | 0.087 | 0.034 | 0.2090 | 0.176 | 0.176 | +19 % |
-| sf | 0.2133 | 0.171 | 0.1037 | 0.096 | 0.027 | 0.2371 | 0.199 | 0.194 | +22 % |
-| fs | 0.2082 | 0.172 | 0.1298 | 0.126 | 0.076 | 0.2453 | 0.226 | 0.226 | +8 % |
+| tt | 0.2075 | 0.169 | 0.1078 | 0.103 | 0.0521 | 0.037 | 0.2395 | 0.204 | +17 % |
+| ss_hot | 0.2281 | 0.191 | 0.1305 | 0.126 | 0.0673 | 0.049 | 0.2712 | 0.234 | +16 % |
+| ss_cold | 0.1603 | 0.125 | 0.0659 | 0.061 | 0.0230 | 0.011 | 0.1749 | 0.136 | +28 % |
+| ff_hot | 0.2770 | 0.236 | 0.2435 | 0.240 | 0.2070 | 0.252 | 0.4229 | 0.421 | +1 % |
+| ff_cold | 0.1873 | 0.149 | 0.0928 | 0.087 | 0.0450 | 0.034 | 0.2138 | 0.176 | +22 % |
+| sf | 0.2133 | 0.171 | 0.1037 | 0.096 | 0.0486 | 0.027 | 0.2421 | 0.194 | +25 % |
+| fs | 0.2082 | 0.172 | 0.1298 | 0.126 | 0.0704 | 0.076 | 0.2552 | 0.226 | +13 % |
 
 The preamplifier term is 2 to 9 % above the bench at every corner. The
 track chain reads 18 to 29 % high in the tool: it takes the channel-noise
 factor gamma as 1.0 (designs/quantizer/targets.tcl) and the buffer's
 noise over pi/2 f3dB of the whole chain, where the bench's `.noise`
-integrates the devices' own spectra. The latch term is not in the tool:
-the bench refers the latch's own noise through the transient gain at the
-instant it acts (doc/quantizer.md, section Noise bench), which no table
-gives; it is small where that gain is high (0.011 to 0.049 mV at five
-corners) and as large as the other terms at ff_hot (0.252 mV, gain 3.0),
-where the tool reads 12 % low for want of it. The tool's figure gates no
-size: the input_noise target (0.4 mV) is met by its prediction at every
-corner, and the bench's 0.421 mV at ff_hot is 5 % past that target
-(doc/quantizer.md, section What is not met).
+integrates the devices' own spectra. The latch term is the roughest: the
+tool's G_L is 0.98 to 1.51 against the bench's 1.07 to 4.28 (its
+transient gain over the gain to the preamplifier), since the bench's
+latch has begun to regenerate by the instant it is read, and the tool's
+node noise, 0.41 to 0.55 mV, is under the bench's `.noise` at the latch
+difference (0.64 mV at tt); the two errors partly cancel, and the term is
+within a factor of 2.1 of the bench at every corner, 18 % low at ff_hot
+where it matters (0.207 against 0.252 mV). Before issue 14 the tool had
+neither term and read 0.369 mV at ff_hot, 12 % low. The total now reads
+1 to 28 % high, the cautious side at every corner.
 
 ### Noise: the hand check
 
