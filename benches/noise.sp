@@ -54,9 +54,11 @@
 * Each input pin is driven through 1 kohm, as in the other benches, from an
 * ideal source at a 0.9 V common mode; the resistors carry no thermal noise
 * (noisy=0: the row is the block's own noise). The search, the patterns and
-* the noise sources are ideal elements of the bench, as in the cycle bench;
-* every breakpoint of the bench's own sources lies 25 ps off the 50 ps
-* grid of the time step.
+* the noise sources are ideal elements of the bench, as in the cycle bench.
+* Every breakpoint of the bench's own sources lies 25 ps off a multiple of
+* 50 ps, and each transient ends off the noise sources' 5 ns steps: where a
+* breakpoint met a step of a transient noise source, ngspice 45 stopped
+* with "timestep too small".
 
 .param na_s = 0
 .param trip = 0

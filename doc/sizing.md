@@ -385,7 +385,8 @@ sources and biases, every device's integrated contribution printed) and
 `tclsh tools/noise_hand_groups.tcl cells.spice noise_hand.log -gact 17.48
 -bench 0.2011 -bench 0.204` (each device placed in a group by its nets,
 since extraction numbers the devices anew; the script's self-test runs
-in tests/noise.test). kT/C is the one term computed by hand; it stands
+in tests/noise.test). kT/C is the one term worked out from its formula
+rather than read from the simulator; it stands
 for the switch, dummy and buffer-load groups, the resistances that
 integrate on the hold capacitors with `trk` high (`.noise` gives them
 0.2937 mV at the hold difference, kT/C 0.3117 mV, 6 % more).
@@ -400,7 +401,7 @@ would be 92.66 fF and the sum 0.2014 mV.
 
 | term | source | at its node (mV) | through | at the input (mV) |
 |---|---|---|---|---|
-| kT/C of the hold difference, sqrt(2 k T / 85.29 fF) | hand | 0.3117 | 2.289 | 0.1362 |
+| kT/C of the hold difference, sqrt(2 k T / 85.29 fF) | formula | 0.3117 | 2.289 | 0.1362 |
 | buffer pair (28 fingers) | `.noise`, hold, trk high | 0.2469 | 2.289 | 0.1079 |
 | preamplifier pair (24) | `.noise`, preamplifier, trk high | 0.6738 | 7.396 | 0.0911 |
 | preamplifier loads (2) | the same | 0.3461 | 7.396 | 0.0468 |
