@@ -127,15 +127,16 @@ only.
        sample; sigma from the sampled latch-input voltage; P(1) a
        cross-check; counts of 0 or N print no figure
      - benches/noise.sp sizes its sources from .noise in every run (the
-       seven corners and 120 samples of the sign-off); its post,
+       seven corners and 40 samples at tt of the sign-off); its post,
        ``sucsize noise``, gates on the latch difference over 100
        decisions; tests/noise.test noise-p1-count-all-ones-above and
        noise-p1-count-none-below (counts of N and 0: no P(1) sigma),
        noise-numpy (the estimator against numpy's std on the bench's tt
        record), noise-just-past and noise-just-inside (0.5005 and 0.4995
        mV), noise-99 and noise-100
-     - fixed: input_noise 0.421 mV worst (ff_hot), input_noise_mc 0.271 mV
-       worst (ss_hot sample 22); the datasheet, section Noise bench
+     - fixed: input_noise 0.421 mV worst (ff_hot), input_noise_mc 0.241 mV
+       worst (tt sample 22); 0.271 mV worst over 40 samples at ss_hot (a
+       study beyond the sign-off); the datasheet, section Noise bench
    * - R7 unwindowed FFT
      - an ideal (1+z^-2)^2 loop at -6 dBFS, N = 2048, gives a 26.5 dB
        notch at k = 511 or 513 without a window (18 of 40 tone and phase
@@ -284,7 +285,8 @@ only.
      - benches/noise.sp: 100 decisions at the trip and 20 at each side for
        P(1), 154 cycles a run (the budget document, section Issue 14);
        tests/noise.test noise-99 (no figure) and noise-sigma-100; over the
-       127 runs of the sign-off the figure's ratio to the summed sizes
+       123 runs of a 40-sample study at tt, ss_hot and ff_cold the
+       figure's ratio to the summed sizes
        has a standard deviation of 0.076
      - fixed
    * - B4 half the summed core-s is a lower bound on two cores
@@ -379,8 +381,8 @@ only.
    * - N1 trnoise costs three times as much and stops ngspice
      - found while building the noise bench: on the extracted tt netlist a
        10-cycle transient took 2.8 s with two 50 ps trnoise sources against
-       0.99 s with trrandom (about 5,500 against 3,200 core-s for the 127
-       noise runs), and ngspice 45 stopped with "timestep too small"
+       0.99 s with trrandom (about 2,000 against 1,200 core-s for the 47
+       noise runs of a sign-off), and ngspice 45 stopped with "timestep too small"
        wherever another source's breakpoint fell on the trnoise grid
      - high
      - trrandom, one gaussian value a cycle and pin, stepping as ``trk``

@@ -7,7 +7,7 @@ equation and the predicted figures); schematic designs/quantizer/quantizer.spice
 written from it by `sucsize netlist`; layout built by `make layout` from
 layout/quantizer.tcl, which reads the same sizes.
 
-**Run that made every figure below:** `.ci/run` on a fresh clone of
+**Run that made every figure below but the noise rows:** `.ci/run` on a fresh clone of
 c77996d, pinned to two cores (`taskset -c 0,1`), empty HOME, CI=true (the
 budget document, section Two-core CI run (issue 13)): its stage signoff,
 `signoff run signoff/quantizer.toml`, with the netlist extracted from the
@@ -23,12 +23,21 @@ row of both benches at its three corners. Not signed off: only SIGNOFF PASS
 is.
 
 **The noise rows** (input_noise, input_noise_mc) come from the noise bench
-of issue 14, run on the same layout (the sizes and layout generator are
-those of c77996d) by `signoff sim signoff/quantizer.toml noise --samples 0`
-(the seven corners) and `signoff sim signoff/quantizer.toml noise --corner
-tt,ss_hot,ff_cold --samples 40` (the 120 mismatch samples) at 89377dd,
-capacitance only, KLU for the transients; the 20 % linearity rule of the
-post (section Noise bench) applied to the 120 sample records.
+of issue 14, on the same layout (the sizes and layout generator are those
+of c77996d): the stage signoff of `.ci/run` on a fresh clone of 9202fb6
+(empty HOME, CI=true, `taskset -c 2-7`: six cores), whose sign-off ran it
+at the seven corners and over 40 mismatch samples at tt (the row names no
+corners, so signoff takes its samples at the typical corner), capacitance
+only, KLU for the transients; `signoff sim signoff/quantizer.toml noise
+--samples 0` at 89377dd printed the same figures. That sign-off's
+verdict: SIGNOFF OPEN, spec open on loop_notch alone (no loop bench yet)
+and faults on latch_half_width alone. A study beyond the
+sign-off, `signoff sim signoff/quantizer.toml noise --corner
+tt,ss_hot,ff_cold --samples 40` at 89377dd with the post's 20 % linearity
+rule applied to its records, ran 40 samples at each of the three corners
+of the other mismatch rows: worst 0.241 mV (tt sample 22), 0.271 mV
+(ss_hot sample 22), 0.207 mV (ff_cold sample 22), every run with a
+figure.
 
 ## Pins and conditions
 
@@ -144,7 +153,8 @@ that does not parse, or none, is an error (exit 1). The chords cancel
 even-order terms, and a cubic term that moves the chord gain by 20 %
 between 1 and 4 mV moves it by 1.3 % between 0 and 1 mV, where the
 decisions lie; with mismatch the latch difference at the trip is off
-centre at the sampling instant and the chords of the 120 samples differed
+centre at the sampling instant and the chords of the study's 120 samples
+differed
 by -3.8 to +8.8 %. Printed beside the figure and gating nothing: the gain,
 the chords' ratio, P(1) at each side and the sigma they give, 2 d /
 (probit(P+) - probit(P-)), none when a side counted 0 or 20 of 20.
@@ -153,8 +163,8 @@ Why `trrandom` and not `trnoise`, and the 1 kohm: on the extracted tt
 netlist a 10-cycle transient cost 2.8 s with two 50 ps `trnoise` sources
 against 0.99 s with `trrandom` (one run of each, the two side by side on
 this machine), which
-would make the 127 noise runs of a sign-off cost about 5,500 core-s in
-place of 3,200; and ngspice 45 stopped with "timestep too small" wherever
+would make the 47 noise runs of a sign-off cost about 2,000 core-s in
+place of 1,200; and ngspice 45 stopped with "timestep too small" wherever
 another source's breakpoint fell on the 50 ps grid of a `trnoise` source
 (the search windows, the end of the run). Driving the pins from ideal
 sources without the 1 kohm cost 60 s for the same 10 cycles against 1.5 s
@@ -168,7 +178,8 @@ Checks of the bench's figures:
 - Hand sum at tt (doc/sizing.md, section Noise: the hand check):
   0.2050 mV against the bench's summed 0.2011 mV and its transient
   0.2043 mV (1.019 and 1.005).
-- The estimator against the summed sizes over all 127 runs: the ratio of
+- The estimator against the summed sizes over the study's 123 runs (tt,
+  ss_hot and ff_cold, each without mismatch and with 40 samples): the ratio of
   the figure to `vn_sized_mv` has a mean of 1.023 and a standard
   deviation of 0.076, the 7.1 % that 100 decisions give.
 - P(1) against the figure, the 111 runs where neither side counted 0 or
@@ -199,7 +210,7 @@ Design targets). Capacitance-only extraction, the run named above.
 | track_bandwidth | -3 dB, input pins to hold capacitors, track | ss_hot | >= 1.0 GHz | 1.2 GHz | 1.199 GHz | 19.9 % | met; 0.09 % under the target (section What is not met) |
 | track_bandwidth_mc | the same, 40 samples | tt sample 18 | >= 1.0 GHz | 1.2 GHz | 1.553 GHz | 55 % | met, target met |
 | input_noise | input-referred rms noise of the decision (noise bench) | ff_hot | <= 0.5 mV | 0.4 mV | 0.421 mV | 16 % | met; 5 % past the target (section What is not met) |
-| input_noise_mc | the same, 40 samples | ss_hot sample 22 | <= 0.5 mV | 0.4 mV | 0.271 mV | 46 % | met, target met |
+| input_noise_mc | the same, 40 samples | tt sample 22 | <= 0.5 mV | 0.4 mV | 0.241 mV | 52 % | met, target met |
 | supply_current | mean vdd current, 2 cycles, decision toggling | ff_hot | <= 2.0 mA | 1.6 mA | 1.576 mA | 21 % | met, target met |
 | supply_current_mc | the same, 40 samples | tt sample 18 | <= 2.0 mA | 1.6 mA | 1.418 mA | 29 % | met, target met |
 | kickback | peak disturbance at either pin through 1 kohm, input constant | ff_cold | <= 10 mV | 8 mV | 4.189 mV | 58 % | met, target met |
@@ -298,8 +309,9 @@ gain for their width and the preamplifier pair has 12 fingers a side.
   signoff/pending with its figure.
 - input_noise's 0.4 mV target: 0.421 mV at ff_hot (the row, 0.5 mV, is met
   with 16 % margin; every other corner is at 0.234 mV or less, and every
-  mismatch sample at 0.271 mV or less). At ff_hot the preamplifier's gain
-  is low (2.83 from the input pins, 7.40 at tt) and so is the latch's gain
+  mismatch sample at 0.241 mV or less; 0.271 mV or less over 40 samples
+  at ss_hot, in the study named at the head of this datasheet). At ff_hot
+  the preamplifier's gain is low (2.83 from the input pins, 7.40 at tt) and so is the latch's gain
   where it acts (3.0, against 17.5 at tt): the preamplifier and latch
   terms (0.240 and 0.252 mV) are as large as the track chain's. The sizing
   predicts 0.423 mV there and lists the target as not reached in
