@@ -466,3 +466,81 @@ c_loop = c, since its own is not measured:
 
 This projection is not a measurement; the noise and loop issues measure
 their own runs.
+
+## Issue 14: the noise bench
+
+The noise bench (benches/noise.sp; doc/quantizer.md, section Noise bench)
+runs 154 clock cycles at a 50 ps maximum step: 13 in its first transient
+(trip search and gain steps, no noise) and 141 in its second (100
+decisions at the trip, 40 for the P(1) cross-check, one start-up cycle),
+after four `.noise` analyses under Sparse. The design did not change, so
+c stands as measured in section Cost per cycle, c (issue 13): 0.147 at
+tt, 0.145 at ss_hot.
+
+**One run alone**: the tt and ss_hot decks and cells.spice as `signoff
+sim signoff/quantizer.toml noise --corner tt,ss_hot --samples 0` wrote
+them at 9202fb6, run by ngspice with signoff's start-up file
+(`SPICE_USERINIT_DIR` on its spice folder: one thread), pinned to one
+core while the two-core CI run below used two others (load average 2.8);
+one run each:
+
+| deck | corner | core-s |
+|---|---|---|
+| the whole run | tt | 20.35 |
+| the whole run | ss_hot | 20.40 |
+| the run cut before its first transient (model load, four operating points, four `.noise` analyses) | tt | 0.55 |
+| the run cut after its first transient (13 cycles) | tt | 2.31 |
+
+So the fixed part is 0.55 core-s, the first transient 0.136 core-s a
+cycle and the second 0.128 (18.0 core-s for 141 cycles): the noise
+sources (`trrandom`, a step every 5 ns) cost nothing that shows beside
+the cycle bench's c.
+
+**Two-core CI run (issue 14)**: `.ci/run` on a fresh clone of 9202fb6
+with a copy of shared/ beside it, `CI=true`, an empty HOME, `taskset -c
+0,1 bash .ci/run`, on this session's machine (8 cores, Intel Xeon at
+2.60 GHz), another CI run of the same commit on cores 2 to 7 for its
+first 11 minutes. Exit 0; 617 passed, 0
+failed, three listed misses; rebuilt, lock, drc, lvs and pex passed; spec
+open on loop_notch alone; faults open on latch_half_width alone (pending,
+not caught); the rc stage met every row. **1,340 s wall (22.3 minutes)**,
+2,379 core-s of stages:
+
+| stage | core-s | wall-s | issue 13's run (c77996d) |
+|---|---|---|---|
+| tables | 407 | 207 | 317, 159 |
+| test | 134 | 95 | 103, 77 |
+| sizes | 166 | 166 | 132, 132 |
+| check | 4 | 2 | 4, 2 |
+| layout | 1 | 1 | 1, 1 |
+| signoff (134 cycle, 54 track, 47 noise runs, 3 faults) | 1,600 | 824 | 414, 220 |
+| rc | 68 | 44 | 63, 40 |
+| whole `.ci/run` (`/usr/bin/time`) | 2,379 (user + system) | 1,340 | 1,034, 633 |
+
+| bench | runs | run wall-s (sum) | longest run |
+|---|---|---|---|
+| cycle | 134 | 543 | 9.3 |
+| track | 54 | 26 | 1.1 |
+| noise | 47 | 1,028 | 29.1 |
+| faults | 2 | 27 | 22.6 |
+| cycle_rc | 3 | 59 | 19.9 |
+| track_rc | 3 | 4 | 1.4 |
+
+The noise bench's 47 runs (seven corners, 40 samples at tt) add about
+1,190 core-s to the sign-off stage and 600 s to its wall time; a noise run
+took 21.9 s on average two at a time against 20.4 alone. The printed bound,
+1,288 s, is 4 % under the measured 1,340 s, as in issue 13 and for the
+same reason (the test stage runs tests/size.test alone for most of it).
+The tables stage took 28 % more than in issue 13's run: the other CI run
+shared the machine's memory and caches then (that run, on six cores,
+took 339 core-s for its tables, 62 s wall, and 679 s for the whole
+`.ci/run`, exit 0).
+
+The P(1) cycles, 40 of the 154, gate nothing: at 0.128 core-s a cycle
+they cost about 240 core-s of the sign-off, a lever for the loop issue if
+its runs do not fit.
+
+**Budget with the loop still to come**, at c_loop = c = 0.147 (its own is
+not measured) and a fixed part of 2 core-s: 3 x (2 + 2,112 x 0.147) = 937
+core-s, one run 312; on two cores 1,340 s + 937 / 2 + 312 / 2 = 1,965 s
+(33 minutes). A projection, not a measurement.
