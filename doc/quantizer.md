@@ -117,12 +117,13 @@ the record that the deck prints and prints the figure, `vn_rms_mv`.
    In the transient the nodes rise from reset for about 0.5 ns, the
    difference growing with them (11 times the input at 0.40 ns at tt),
    and part when they reach about 94 % of the balanced value (a schematic
-run at tt: v(la) peaked at 0.80 V against 0.85 V balanced); the noise
+   run at tt: v(la) peaked at 0.80 V against 0.85 V balanced); the noise
    the latch adds then is weighed against the signal that has reached it
    by that instant. The 80 % point is where the nodes have nearly
    arrived; at tt the gain there is 17.5, and the latch term 0.037 mV.
-   Where the nodes are at 90 % the gain is higher and the term smaller:
-   the 80 % point is the more cautious reading.
+   The gain grows as the nodes rise (transient 1 at tt, sampled every
+   25 ps from 0.25 to 0.43 ns after the edge), so a later point would
+   read the term smaller: the 80 % point is the more cautious reading.
 
    The three terms add as variances (`vn_sized_mv`), and one transient
    noise source in series with each input pin carries the sum, half the
@@ -153,17 +154,15 @@ that does not parse, or none, is an error (exit 1). The chords cancel
 even-order terms, and a cubic term that moves the chord gain by 20 %
 between 1 and 4 mV moves it by 1.3 % between 0 and 1 mV, where the
 decisions lie; with mismatch the latch difference at the trip is off
-centre at the sampling instant and the chords of the study's 120 samples
-differed
-by -3.8 to +8.8 %. Printed beside the figure and gating nothing: the gain,
+centre at the sampling instant and the chords of the study's 120
+samples differed by -3.8 to +8.8 %. Printed beside the figure and gating nothing: the gain,
 the chords' ratio, P(1) at each side and the sigma they give, 2 d /
 (probit(P+) - probit(P-)), none when a side counted 0 or 20 of 20.
 
 Why `trrandom` and not `trnoise`, and the 1 kohm: on the extracted tt
 netlist a 10-cycle transient cost 2.8 s with two 50 ps `trnoise` sources
 against 0.99 s with `trrandom` (one run of each, the two side by side on
-this machine), which
-would make the 47 noise runs of a sign-off cost about 2,000 core-s in
+this machine), which would make the 47 noise runs of a sign-off cost about 2,000 core-s in
 place of 1,200; and ngspice 45 stopped with "timestep too small" wherever
 another source's breakpoint fell on the 50 ps grid of a `trnoise` source
 (the search windows, the end of the run). Driving the pins from ideal
@@ -179,8 +178,8 @@ Checks of the bench's figures:
   0.2050 mV against the bench's summed 0.2011 mV and its transient
   0.2043 mV (1.019 and 1.005).
 - The estimator against the summed sizes over the study's 123 runs (tt,
-  ss_hot and ff_cold, each without mismatch and with 40 samples): the ratio of
-  the figure to `vn_sized_mv` has a mean of 1.023 and a standard
+  ss_hot and ff_cold, each without mismatch and with 40 samples): the
+  ratio of the figure to `vn_sized_mv` has a mean of 1.023 and a standard
   deviation of 0.076, the 7.1 % that 100 decisions give.
 - P(1) against the figure, the 111 runs where neither side counted 0 or
   20 of 20: mean ratio 1.053, standard deviation 0.30 (20 decisions a
