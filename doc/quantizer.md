@@ -121,8 +121,9 @@ the record that the deck prints and prints the figure, `vn_rms_mv`.
    the latch adds then is weighed against the signal that has reached it
    by that instant. The 80 % point is where the nodes have nearly
    arrived; at tt the gain there is 17.5, and the latch term 0.037 mV.
-   The gain grows as the nodes rise (transient 1 at tt, sampled every
-   25 ps from 0.25 to 0.43 ns after the edge), so a later point would
+   The gain grows as the nodes rise (a scratch transient at tt with
+   steps of +-0.25 to +-4 mV, sampled every 25 ps from 0.10 to 0.43 ns
+   after the edge), so a later point would
    read the term smaller: the 80 % point is the more cautious reading.
 
    The three terms add as variances (`vn_sized_mv`), and one transient
