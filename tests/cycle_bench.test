@@ -15,19 +15,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require sucsize 0.1
 
-# Applies EDITS (a list of regsub pattern/replacement pairs) line by line to
-# the file PATH.
-proc edit_file {path edits} {
-    set f [open $path]; set text [read $f]; close $f
-    set out {}
-    foreach line [split $text \n] {
-        foreach {pattern replacement} $edits {
-            regsub -- $pattern $line $replacement line
-        }
-        lappend out $line
-    }
-    set f [open $path w]; puts -nonewline $f [join $out \n]; close $f
-}
+source [file join [file dirname [file normalize [info script]]] edit_file.tcl]
 
 # A scratch copy of what the benches read, with the schematic rewritten by
 # SCHEMATIC and the cycle bench by BENCH (edit lists as above), and the trip

@@ -10,18 +10,7 @@ configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# Applies EDITS (regsub pattern/replacement pairs) line by line to PATH.
-proc edit_file {path edits} {
-    set f [open $path]; set text [read $f]; close $f
-    set out {}
-    foreach line [split $text \n] {
-        foreach {pattern replacement} $edits {
-            regsub -- $pattern $line $replacement line
-        }
-        lappend out $line
-    }
-    set f [open $path w]; puts -nonewline $f [join $out \n]; close $f
-}
+source [file join [file dirname [file normalize [info script]]] edit_file.tcl]
 
 # Runs the noise bench on a copy with the deck edited by EDITS. Returns a
 # dict: deck (the run's deck), log (its log), post (the post's output), and
