@@ -16,7 +16,7 @@ KIT       = $(if $(PDK_ROOT),$(PDK_ROOT)/sky130A,$(error \
 # gains other subcommands, which must not rebuild 60 table sets.
 TABLE_SRC = lib/sucsize/characterise.tcl lib/sucsize/ngspice.tcl lib/sucsize/table.tcl
 
-.PHONY: all netlist layout tables test signoff clean bench-tables passives mismatch check-tool sizes
+.PHONY: all netlist layout tables test signoff clean bench-tables passives mismatch check-tool check-layout pictures sizes
 
 all: sizes netlist layout signoff
 
@@ -45,7 +45,7 @@ layout: build/layout/quantizer.gds
 
 # Connectivity from the schematic, every size from sizes.tcl (read with the
 # tool's reader); the generator stops when the two disagree.
-build/layout/quantizer.gds: layout/quantizer.tcl layout/lib.tcl designs/quantizer/quantizer.spice \
+build/layout/quantizer.gds: layout/quantizer.tcl layout/lib.tcl $(wildcard layout/lib/*.tcl) designs/quantizer/quantizer.spice \
                             designs/quantizer/sizes.tcl lib/sucsize/sizes.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/quantizer.tcl </dev/null > magic.log 2>&1 \
@@ -89,6 +89,19 @@ $(TABLES)/mismatch.tsv: lib/sucsize/mismatch.tcl lib/sucsize/ngspice.tcl
 # missing table stops it with exit 2. JOBS bounds the ngspice processes.
 check-tool:
 	$(TCLSH) bin/sucsize check tool $(if $(JOBS),-jobs $(JOBS))
+
+# Layout check: the matched pairs' centroids, their rows' end dummies and
+# their tap rings, on the built GDS (doc/layout.md, section Layout check).
+# KLayout's Python module: PYTHON_EXE where the machine sets it, else python3.
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+check-layout: build/layout/quantizer.gds
+	$(PYTHON) layout/check.py build/layout/quantizer.gds layout/quantizer.match
+
+# The datasheet's pictures of the layout (doc/quantizer_layout.png, the
+# whole block, and doc/quantizer_preamp.png, the preamplifier pair), drawn
+# from the built GDS and its floorplan table by layout/picture.py.
+pictures: build/layout/quantizer.gds
+	$(PYTHON) layout/picture.py build/layout/quantizer.gds build/layout/quantizer.floorplan doc
 
 signoff: netlist layout
 	signoff run signoff/quantizer.toml

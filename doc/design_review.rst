@@ -6,8 +6,9 @@ plan* (R1 to R10); the second review of the plan (S1 to S4, found by
 reading the plan and the specification, each then checked against the plan
 as written); the same document's section *Review of the budgets after the
 first cut* (B1 to B4); its section *Review of the plan after the re-sized
-quantizer* (B5 to B9); the repair of the sign-off cost (P1); and what
-building the noise bench found (N1, N2). Each row
+quantizer* (B5 to B9); the repair of the sign-off cost (P1); what
+building the noise bench found (N1, N2); and what building the layout
+check found (L1 to L3). Each row
 names the test or run that covers the fix, or says open with the part of
 the work that will close it. "The plan" is *sucsize: architecture*.
 
@@ -428,4 +429,49 @@ only.
        benches on one extracted netlist at tt and ss_hot, the two-core CI
        run; tests/cycle_bench.test (trips near +35 mV and -35 mV found to
        0.2 mV, the search range's ends, both orders of each worst pick)
+     - fixed
+   * - L1 buffer pair not common centroid
+     - the buffer pair, interdigitated in two-finger units (A B A B ...
+       over B A B A ...), had its two centroids 0.281 um apart in x: with
+       7 units a device, rows of 4 and 3 units leave one unit's pitch
+       over 7 on one side
+     - medium
+     - common centroid in units (layoutlib::centroid_units): each row its
+       own mirror image with A and B swapped, the second row of a pair the
+       first swapped slot by slot; the odd unit of each device drawn as
+       two single fingers at the row ends
+     - `make check-layout` (CI stage layoutcheck) on the built layout:
+       centroids coincide (difference 0.0000 um); the check's own tests,
+       tests/layout_check.test (layout-check-pmos-pass at 0.005 um,
+       -pmos-limit at 0.010 um, -pmos-past at 0.0125 um, -pmos-off at
+       0.02 um in x, -pmos-off-y in y, -worst-* the worse of two pairs in
+       both orders, and -kit-cells, a pair of kit cells drawn with
+       layoutlib::centroid_rows)
+     - fixed
+   * - L2 latch input pair side by side
+     - xm_lat_ina and xm_lat_inb were drawn as mirror images either side
+       of the axis, centroids 6.500 um apart, and their row ended in the
+       pair's own fingers, with no dummy
+     - medium
+     - two rows of two-finger units, A B over B A, the latch tail's
+       fingers at the row ends, a dummy on vdd at each end
+     - `make check-layout`; tests/layout_check.test layout-check-no-right-dummy
+       and -no-left-dummy (a row that ends in a pair finger),
+       -pmos-dummy-on-vss and -nmos-dummy-on-vdd (a dummy on the wrong
+       rail)
+     - fixed; the redraw's cost in decision time is in the datasheet,
+       section Layout
+   * - L3 an un-centroided preamplifier pair would pass
+     - no program checked the layout's matched pairs, so a pair placed
+       A A ... B B would have passed DRC, LVS and every row
+     - high
+     - the layout check (doc/layout.md, section Layout check) as a CI
+       stage before the sign-off, and the fault preamp_uncentroid
+     - signoff's faults check on preamp_uncentroid
+       (tests/faults/preamp_uncentroid.patch: both preamplifier rows
+       A A ... B B; `make check-layout` prints `layout check: FAIL`, the
+       centroids 7.98 um apart); tests/layout_check.test layout-check-ring-gap,
+       -ntap-ring-on-vss and -ptap-ring-around-pmos (rings), -missing-gds,
+       -garbled-gds, -missing-match, -unparsed-match-line,
+       -net-without-label and -net-without-fingers (exit 2)
      - fixed

@@ -40,83 +40,10 @@ snap internal
 # buffer tail broke that rule.
 set row_max [layoutlib::internal_units 26.0]
 
-# Interdigitated pair in two-finger units (layoutlib::mos_units: drain in the
-# middle, shared by two fingers), a row running A B A B ... A B and the
-# next B A B A ... B A, so that over a pair of rows both devices have
-# their centroid on the axis; the right half of every row is flipped,
-# which makes each row its own mirror image with A and B swapped. An odd
-# finger count leaves one single finger per device: A's at the left end
-# of the first row, B's its mirror image at the right end. A shorted
-# dummy finger at both ends of every row. An even number of rows where
-# the count allows, so that the crossed tracks swap order evenly.
-# Returns the rows bottom to top.
-proc interdigit {a b dummynet maxw} {
-    set ma [layoutlib::param $a m]
-    set mb [layoutlib::param $b m]
-    if {$ma != $mb} {
-        error "quantizer layout: $a/$b interdigitated pair needs equal m ($ma, $mb)"
-    }
-    set nu [expr {$ma / 2}]
-    set odd [expr {$ma % 2}]
-    set gap [layoutlib::rule inst_gap]
-    set dw [expr {[layoutlib::item_w [lindex [layoutlib::dummy $a $dummynet] 0]] + $gap}]
-    set room [expr {$maxw + $gap - 2 * $dw - $odd * 2 * $dw}]
-    set rows {}
-    if {$nu > 0} {
-        set c [layoutlib::mos_cell [dict get $layoutlib::dev $a model] \
-            [layoutlib::param $a w] [layoutlib::param $a l] 2 +10]
-        set uw [expr {[layoutlib::item_w [dict create cell $c]] + $gap}]
-        set kmax [expr {max(2, $room / $uw / 2 * 2)}]
-        set nrows [expr {(2 * $nu + $kmax - 1) / $kmax}]
-        if {$nrows % 2 && $nrows < $nu} {incr nrows}
-    } else {
-        set nrows 1
-    }
-    for {set r 0} {$r < $nrows} {incr r} {
-        set p [expr {$nu / $nrows + ($r < $nu % $nrows ? 1 : 0)}]
-        set first [expr {$r % 2 == 0 ? $a : $b}]
-        set other [expr {$r % 2 == 0 ? $b : $a}]
-        set row [layoutlib::dummy $a $dummynet]
-        if {$odd && $r == 0} {lappend row {*}[layoutlib::mos $a 1 0]}
-        for {set j 0} {$j < 2 * $p} {incr j} {
-            set dev [expr {$j % 2 == 0 ? $first : $other}]
-            lappend row {*}[layoutlib::mos_units $dev 1 [expr {$j >= $p}]]
-        }
-        if {$odd && $r == 0} {lappend row {*}[layoutlib::mos $b 1 1]}
-        lappend row {*}[layoutlib::dummy $a $dummynet 1]
-        lappend rows $row
-    }
-    return $rows
-}
-
-# Common-centroid pair over two rows: the top row runs A B B A A B B A ...,
-# the row under it the complement, each device split evenly between the
-# rows; a shorted dummy at every row end.
-proc centroid_rows {a b dummynet} {
-    set ma [layoutlib::param $a m]
-    set mb [layoutlib::param $b m]
-    if {$ma != $mb} {
-        error "quantizer layout: $a/$b common centroid needs equal m ($ma, $mb)"
-    }
-    set n [expr {$ma}]   ;# fingers per row, both devices together
-    set top [layoutlib::dummy $a $dummynet]
-    set bot [layoutlib::dummy $a $dummynet]
-    for {set i 0} {$i < $n} {incr i} {
-        set first [expr {($i % 4 == 0 || $i % 4 == 3) ? $a : $b}]
-        set other [expr {$first eq $a ? $b : $a}]
-        set f [expr {2 * $i >= $n}]
-        lappend top {*}[layoutlib::mos $first 1 $f]
-        lappend bot {*}[layoutlib::mos $other 1 $f]
-    }
-    lappend top {*}[layoutlib::dummy $a $dummynet 1]
-    lappend bot {*}[layoutlib::dummy $a $dummynet 1]
-    return [list $bot $top]
-}
-
 set g_in_p [layoutlib::group_plan ntap vdd [concat \
     [layoutlib::pack $row_max [layoutlib::mos xm_bias] [layoutlib::mos xm_pre_tail] \
         {*}[layoutlib::mos_chunks xm_buf_tail $row_max]] \
-    [interdigit xm_buf_a xm_buf_b vdd $row_max]]]
+    [layoutlib::centroid_units xm_buf_a xm_buf_b vdd $row_max]]]
 
 set g_th [layoutlib::group_plan ptap vss [list \
     [layoutlib::row [layoutlib::res xr_pre_a] [layoutlib::res xr_buf_a] \
@@ -124,14 +51,13 @@ set g_th [layoutlib::group_plan ptap vss [list \
     [layoutlib::row [layoutlib::mos xm_sw_a] [layoutlib::mos xm_swd_a] \
         [layoutlib::mos xm_swd_b "" 1] [layoutlib::mos xm_sw_b "" 1]]]]
 
-set g_pre [layoutlib::group_plan ntap vdd [centroid_rows xm_pre_a xm_pre_b vdd]]
+set g_pre [layoutlib::group_plan ntap vdd [layoutlib::centroid_rows xm_pre_a xm_pre_b vdd]]
 
-set g_lat_p [layoutlib::group_plan ntap vdd [list \
-    [layoutlib::row [layoutlib::mos xm_lat_ina] [layoutlib::mos xm_lat_tail] \
-        [layoutlib::mos xm_lat_inb "" 1]] \
+set g_lat_p [layoutlib::group_plan ntap vdd [concat \
+    [layoutlib::centroid_units xm_lat_ina xm_lat_inb vdd $row_max xm_lat_tail] [list \
     [layoutlib::row [layoutlib::mos xm_oa2_p] [layoutlib::mos xm_oa1_p] \
         [layoutlib::mos xm_lat_pa] [layoutlib::mos xm_lat_pb "" 1] \
-        [layoutlib::mos xm_ob1_p "" 1] [layoutlib::mos xm_ob2_p "" 1]]]]
+        [layoutlib::mos xm_ob1_p "" 1] [layoutlib::mos xm_ob2_p "" 1]]]]]
 
 set g_lat_n [layoutlib::group_plan ptap vss [list \
     [layoutlib::row [layoutlib::mos xm_rst_xa] [layoutlib::mos xm_rst_la] \
@@ -167,6 +93,28 @@ proc place_groups {groups width draw} {
         set y [expr {[lindex $b 3] + $gap}]
     }
     return $box
+}
+
+# The floorplan table, quantizer.floorplan beside the GDS: each group's
+# ring box in um and its devices (doc/layout.md, section Floorplan).
+proc write_floorplan {file groups box} {
+    set fh [open $file w]
+    puts $fh "# group\tring\tnet\tx0_um\ty0_um\tx1_um\ty1_um\tdevices"
+    foreach gname $groups {
+        upvar #0 $gname g
+        set devs {}
+        foreach p [dict get $g plan] {
+            foreach it [lindex $p 0] {
+                if {[dict exists $it dev] && [dict get $it dev] ni $devs} {
+                    lappend devs [dict get $it dev]
+                }
+            }
+        }
+        set um {}
+        foreach v [dict get $box $gname] {lappend um [format %.3f [expr {$v / 200.0}]]}
+        puts $fh [join [list $gname [dict get $g kind] [dict get $g tie] {*}$um [join $devs ,]] \t]
+    }
+    close $fh
 }
 
 # Hold capacitors, hold_a's left of the left vss column (inner edge XVSS
@@ -221,7 +169,8 @@ layoutlib::forget_routes
 cellname create quantizer
 load quantizer
 snap internal
-place_groups $groups $width 1
+set gbox [place_groups $groups $width 1]
+write_floorplan quantizer.floorplan $groups $gbox
 layoutlib::edge_columns
 hold_caps [expr {$layoutlib::edgex(vss) + [layoutlib::rule pwr_col] / 2
     - [layoutlib::internal_units 0.1]}] 1
@@ -230,14 +179,25 @@ hold_caps [expr {$layoutlib::edgex(vss) + [layoutlib::rule pwr_col] / 2
 set nets [layoutlib::spine_nets]
 layoutlib::spine_place $nets
 layoutlib::route
+# the supply straps cross no column of the nodes that set the decision
+# time and the track-and-hold pole
+layoutlib::supply_straps {xa xb la lb la_n lb_n outp outn pre_a pre_b hold_a hold_b
+    buf_a buf_b}
 layoutlib::check_shorts
 
-# ---- ports, in the subckt's order
+# ---- ports, in the subckt's order, then the inner nets' labels
 set i 1
 foreach p $layoutlib::pins {
-    layoutlib::port_label $p $i
+    layoutlib::net_label $p $i
     incr i
 }
+set inner {}
+dict for {name d} $layoutlib::dev {
+    foreach n [dict get $d nodes] {
+        if {$n ni $layoutlib::pins && $n ni $inner} {lappend inner $n}
+    }
+}
+foreach n [lsort $inner] {layoutlib::net_label $n}
 
 select clear
 save quantizer

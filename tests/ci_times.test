@@ -74,6 +74,11 @@ test times-2c {the test stage is parallel, not serial: test 700 core-s adds 350 
     list $code [line_of $out {^two-core}]
 } -result {0 {2066 34.4 1 600 700 0 2500 300 2 30.0 2}}
 
+test times-2d {the layout check stage is serial: layoutcheck 4 core-s adds 4 s, bound = (1 + 4) + (600 + 70 + 2500 + 300)/2 + 30/2 = 5 + 1735 + 15 = 1755 s} -body {
+    lassign [times {{cycle tt 30}} "tables\t600\t310\t0\ntest\t70\t65\t0\nlayout\t1\t1\t0\nlayoutcheck\t4\t4\t0\nsignoff\t2500\t400\t0\nrc\t300\t160\t0\n"] code out
+    list $code [line_of $out {^two-core}]
+} -result {0 {1755 29.2 5 600 70 0 2500 300 2 30.0 2}}
+
 test times-3 {the longest run in another bench is the one taken} -body {
     lassign [times {{cycle tt 10} {track tt 50}} $stages] code out
     list $code [line_of $out {^track }] [regexp {\(track\)} $out]

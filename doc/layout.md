@@ -165,26 +165,110 @@ in the datasheet's run.
 
 ## Matched devices
 
-- **Buffer pair** (g_in_p): interdigitated in two-finger units, source -
-  gate - drain - gate - source, so that one drain region serves two
-  fingers: half the drain junction of single fingers and no drain sidewall
-  along the gates, which keeps the buffer output light. One row runs
-  A B A B ... and the next B A B A ..., so that over each pair of rows both
-  devices have their centroid on the axis; the right half of every row is
-  flipped, which makes each row its own mirror image with A and B swapped.
-  An odd finger count leaves one single finger per device at the ends of
-  the first row. The generator uses an even number of rows where the count
-  allows, so that the crossed tracks swap order evenly.
-- **Preamplifier pair** (g_pre): common centroid over two rows, the top
-  row A B B A A B B A ..., the row below its complement, each device split
-  evenly between the rows.
+The three matched pairs are drawn common centroid, so that a gradient
+across the group (oxide thickness, implant, temperature) moves both
+devices alike, and each row is its own mirror image with A and B swapped,
+so that the routing stays mirror-symmetric (section Symmetry).
+
+- **Buffer pair** (g_in_p, `layoutlib::centroid_units`): in two-finger
+  units, source - gate - drain - gate - source, so that one drain region
+  serves two fingers: half the drain junction of single fingers and no
+  drain sidewall along the gates, which keeps the buffer output light.
+  The rows come in pairs. In the first row the left half runs A B A ...
+  and the right half is its mirror image with A and B swapped (flipped);
+  the second row is the first with A and B swapped slot by slot, so that
+  over the two rows each device fills every slot once and both centroids
+  fall on the same point. The buffer has 7 units a device (m = 14): an
+  odd unit count cannot be split that way, so one unit of each device is
+  drawn as two single fingers at the ends of the rows (A's at the left of
+  the first row and the right of the second, B's opposite).
+- **Preamplifier pair** (g_pre, `layoutlib::centroid_rows`): single
+  fingers over two rows, the top row A B B A A B B A ..., the row below
+  its complement, each device split evenly between the rows.
+- **Latch input pair** (g_lat_p, `layoutlib::centroid_units`): two
+  two-finger units a device in two rows, A B over B A, with the latch
+  tail's four fingers split one to each end of both rows, inside the
+  dummies.
 - **Dummies.** Every row of a matched pair ends in a dummy finger at both
   ends, shaped like the pair's fingers, with every terminal on the ring's
   supply (vdd for the PMOS pairs), so that it is off, LVS drops it as a
   shorted device, and the edge fingers of the pair see the same
   neighbourhood as the inner ones.
-- **Latch and output inverters**: the B devices are the A devices'
-  mirror images in the same rows.
+- **Latch cross-coupled pairs and output inverters**: the B devices are
+  the A devices' mirror images in the same rows.
+
+Before the layout check existed, the buffer pair was interdigitated
+(A B A B ... over B A B A ...) and the latch input pair was drawn as A
+and B side by side, mirror images. The check found their centroids
+0.281 um and 6.500 um apart in x (run of `make check-layout` on the
+layout of commit 812ca3e with the inner net labels added, the geometry
+unchanged); both were redrawn as above. What the redraw
+cost in decision time and bandwidth is in the quantizer datasheet,
+section Layout.
+
+## Ports and net labels
+
+Every port of the subckt is labelled on metal in the top cell, in the
+subckt's pin order: on its met3 column where the net has one (a supply on
+its left edge column), else on its first met2 track. Every inner net is
+labelled the same way, without being made a port, so that the layout
+check (below) and anyone reading the GDS find nets by their schematic
+names; LVS is indifferent to those labels (signoff's lvs check passes
+with them).
+
+## Layout check
+
+`make check-layout` runs layout/check.py (KLayout's Python module) on the
+built GDS with the match file layout/quantizer.match, which names the
+supplies (`rails vdd vss`: the n-tap rail, the off rail of a PMOS pair,
+and the p-tap rail) and each matched pair by its gate nets (`pair preamp
+pmos hold_a hold_b`, `pair buffer pmos inp inn`, `pair latch_in pmos
+pre_a pre_b`). CI runs it as the stage `layoutcheck`, after the layout
+and before the sign-off.
+
+It extracts the flattened GDS itself, with KLayout's netlist extraction
+on the sky130 drawing layers (diffusion and tap split by poly, poly less
+the resistor bodies, licon, li1, mcon, met1 to met5 and their vias, a
+via3 on capm reaching the MIM top plate, not the met3 bottom plate), and
+names the nets from the text labels on the label and pin datatypes. A
+finger is one gate (poly over diffusion), PMOS under p-implant, NMOS
+under n-implant; its net is its poly's. For each pair it checks:
+
+1. **Centroids.** The area-weighted centroid of NET_A's fingers and that
+   of NET_B's fingers coincide within 0.01 um in x and in y (a difference
+   of exactly 0.01 um passes).
+2. **End dummies.** Every matched row (the fingers of the pair's type
+   whose vertical span meets a pair finger's, inside the same ring) ends
+   at its left and its right in a finger whose gate is on the off rail
+   (vdd for PMOS, vss for NMOS).
+3. **Tap ring.** The innermost closed tap ring around all of the pair's
+   fingers is an n-tap ring on vdd for a PMOS pair, a p-tap ring on vss
+   for an NMOS pair. A ring with a gap is not closed; the finding names
+   the open tap shape around the pair.
+
+It prints a line per pair (finger counts, both centroids, the
+difference), a line per finding (`finding: pair NAME: ...` with its place
+in um), and last `layout check: PASS (...)`, or `layout check: FAIL (N
+findings; worst centroid difference D um, pair NAME)` with exit 1. It
+exits 2 with `layout check: ERROR: ...` on a missing or unreadable GDS, a
+GDS with more than one top cell, a missing match file or one with a line
+it does not parse, a pair net that no label names or that gates no
+finger of the pair's type, and on any crash.
+
+Its tests are in tests/layout_check.test, on small layouts drawn for them
+(tests/cases/layout_check/). The fault `preamp_uncentroid`
+(tests/faults/preamp_uncentroid.patch) places the preamplifier pair
+A A ... B B in both rows; signoff's faults check applies it to a copy,
+builds the layout there and runs `make check-layout`, which must print
+`layout check: FAIL`. On the fault's layout the check finds the two
+centroids 7.98 um apart in x; the layout stays DRC and LVS clean (both
+runs of signoff on a scratch copy with the patch applied).
+
+What the check does not do: it judges only the pairs that the match file
+names, the rows of those pairs and their innermost ring; it does not
+check the latch's cross-coupled pairs or the inverters (mirror images,
+not common centroid), the n-well under the n-tap ring, the spacing of
+the dummies, or the routing's symmetry.
 
 ## Ports
 
@@ -210,9 +294,5 @@ its left edge column), else on its first met2 track.
   runs without Magic.
 - DRC, LVS and extraction are signoff's, on the built GDS; the quantizer
   datasheet gives the run and its verdict.
-- The layout check of the architecture (section 4.3: centroids of each
-  matched pair within 0.01 um, dummies at every matched row end with their
-  gate on the off rail, a closed tap ring around each matched group) is not
-  built yet; it stands on signoff/pending as `sucsize:layout_check`. Until
-  it is, the centroid, dummy and ring rules above hold by the generator's
-  construction and are checked by no separate program.
+- The layout check (section Layout check) judges the matched pairs'
+  centroids, end dummies and tap rings on the built GDS.
