@@ -1,10 +1,4 @@
 # Flow: tables, netlist, layout, tests and sign-off
-# `make` writes the quantizer's schematic from its sizes, draws it and signs
-# it off; `make test` builds the tables if they are missing or older than
-# their generator, then runs the tool's tests. Everything generated lands
-# in build/. PDK_ROOT names the directory of the sky130A kit; the layout
-# rule stops with a message when it is not set, rather than look for the
-# kit in one machine's place.
 SHELL    := /bin/bash
 MAGICRC   = $(if $(PDK_ROOT),$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc,$(error \
               PDK_ROOT is not set: it names the directory that holds sky130A))
@@ -21,7 +15,7 @@ TABLE_SRC = lib/sucsize/characterise.tcl lib/sucsize/ngspice.tcl lib/sucsize/tab
 all: sizes netlist layout signoff
 
 # The quantizer sized again from the locked specification, the targets and
-# the tables (sucsize size quantizer, architecture section 3.3) into
+# the tables (sucsize size quantizer; doc/sizing.md, section Method) into
 # build/size/sizes.tcl, with the predicted figures in build/size/report.txt.
 # signoff's rebuilt check compares it with the committed
 # designs/quantizer/sizes.tcl, so sizes that the tool no longer gives fail
@@ -53,9 +47,9 @@ build/layout/quantizer.gds: layout/quantizer.tcl layout/lib.tcl $(wildcard layou
 	test -s $@
 
 # MOS tables: 60 sets (4 devices x 5 corners x 3 temperatures), one ngspice
-# process each, nproc at once (architecture section 3.1). The stamp is
-# written only when every set was built. Then the passive tables and the
-# mismatch coefficients (below).
+# process each, nproc at once (doc/tables.md). The stamp is written only
+# when every set was built. Then the passive tables and the mismatch
+# coefficients (below).
 tables: build/tables/mos.done passives mismatch
 
 build/tables/mos.done: $(TABLE_SRC)
@@ -81,12 +75,13 @@ mismatch: $(TABLES)/mismatch.tsv
 $(TABLES)/mismatch.tsv: lib/sucsize/mismatch.tcl lib/sucsize/ngspice.tcl
 	$(TCLSH) bin/sucsize characterise -mismatch -out $(TABLES) $(if $(JOBS),-jobs $(JOBS))
 
-# Tool check (architecture section 3.4): every MOS of the schematic, gm, gds
-# and cgg from the tables against an ngspice .op at 5 corners x 3
-# temperatures (15 runs), and the sizes file's intent lines. It reads
-# build/tables and does not depend on the tables target: signoff's fault
-# check runs it in a copy of the project, which must not rebuild them; a
-# missing table stops it with exit 2. JOBS bounds the ngspice processes.
+# Tool check (doc/sizing.md, section Tool check): every MOS of the
+# schematic, gm, gds and cgg from the tables against an ngspice .op at 5
+# corners x 3 temperatures (15 runs), and the sizes file's intent lines.
+# It reads build/tables and does not depend on the tables target:
+# signoff's fault check runs it in a copy of the project, which must not
+# rebuild them; a missing table stops it with exit 2. JOBS bounds the
+# ngspice processes.
 check-tool:
 	$(TCLSH) bin/sucsize check tool $(if $(JOBS),-jobs $(JOBS))
 

@@ -314,9 +314,12 @@ only.
        cycle and track rows at tt, ss_hot and ff_cold in one `signoff sim`
        call, whose exit status fails CI
      - .ci/run's stage rc; the datasheet's wire-resistance columns (every
-       row of both benches met at the three corners: t_decide_ns 1.687 ns
-       and f3db_ghz 1.139 GHz at ss_hot); tests/ci_times.test (the rc runs
-       in the stage table and the two-core bound)
+       row of both benches met at the three corners: t_decide_ns 1.761 ns
+       and f3db_ghz 1.113 GHz at ss_hot on the layout of issue 15);
+       tests/ci_times.test (the rc runs in the stage table and the
+       two-core bound); the met4 supply straps, drawn in issue 15, did
+       not shorten the decision measurably (the budget document, section
+       Issue 15)
      - fixed
    * - B6 KLU voids every noise run
      - ngspice 45 refuses a noise analysis under option KLU and leaves
@@ -371,9 +374,10 @@ only.
        latch-half-1, latch-half-2, latch-charge-1, latch-charge-2; the
        sizing report's t_d_half column; signoff's faults check on
        latch_half_width (tests/faults/latch_half_width.patch)
-     - open: the fault is planted and not caught: 1.894 ns at ss_hot
-       (intact 1.565 ns, predicted halved 1.810 ns), under the 2.0 ns row
-       at every corner; it stands on signoff/pending as
+     - open: the fault is planted and not caught: 1.969 ns at ss_hot
+       (intact 1.642 ns, predicted halved 1.810 ns) on the layout of
+       issue 15 (1.894 and 1.565 ns on the layout before it), under the
+       2.0 ns row at every corner; it stands on signoff/pending as
        quantizer:faults:latch_half_width. Extending the list exposed a
        latch model that read small latches fast (a 2-finger tail
        predicted at 1.50 ns did not decide at ss_hot); the model gained a

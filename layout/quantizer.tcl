@@ -1,14 +1,4 @@
 # Quantizer layout: groups, hold capacitors, spine and ports
-# Draws subckt quantizer in sky130A: its devices and nets from the schematic
-# designs/quantizer/quantizer.spice, every w, l and m from
-# designs/quantizer/sizes.tcl, the one file that holds a size (read with the
-# tool's own reader, lib/sucsize/sizes.tcl). A schematic whose sizes differ
-# from sizes.tcl stops the run (layoutlib::take_sizes).
-# Run by `make layout` from build/layout:
-#   magic -dnull -noconsole -rcfile $MAGICRC ../../layout/quantizer.tcl
-# Writes quantizer.mag (with the kit device cells beside it) and
-# quantizer.gds, then quits. Where each group sits and why: the layout
-# notes (doc/layout.md), section Floorplan.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]

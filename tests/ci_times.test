@@ -1,12 +1,4 @@
-# Tests of .ci/times (stage sums, bench runs and the two-core bound) and of
-# .ci/stage.sh (each CI stage's time, recorded or failed)
-#
-# Each .ci/times case builds a small sign-off folder and a folder of
-# wire-resistance (rc) runs in the test's temporary directory, with run
-# folders whose command and log files carry set modification times
-# (touch -d @SECONDS), and a stage file, then runs .ci/times on them.
-# Each .ci/stage.sh case sources it in bash in a scratch folder, with a fake
-# time command that writes the time file the case asks for (or none).
+# CI times tests: .ci/times and .ci/stage.sh
 package require tcltest 2.5
 namespace import ::tcltest::*
 configure {*}$argv

@@ -1,17 +1,4 @@
 # Layout check tests: layout/check.py on small layouts drawn for it
-# Each layout is a Magic script in tests/cases/layout_check/: plain paint
-# through draw.tcl there (rows of gates 1.0 um by 0.15 um on a 0.7 um
-# pitch, met1 tracks per gate net, dummies tied to a tap ring by li), and
-# one, kit_pair.tcl, drawn with the kit's device cells through the
-# project's layout library. Each layout is drawn once per run of this file,
-# `magic -dnull -noconsole -rcfile $PDK_ROOT/.../sky130A.magicrc SCRIPT`
-# in a folder of its own under this file's scratch folder ($TMPDIR, else
-# build/test, with the pid in the name), and the check is run on the GDS
-# with a match file from tests/cases/layout_check/:
-#   $PYTHON_EXE layout/check.py LAYOUT.gds MATCHFILE   (python3 without it)
-# The offsets below are the drawn ones: moving one of a net's two gates by
-# S um moves that net's centroid by S/2 um. A missing check.py, Magic,
-# PDK_ROOT or Python makes every case that needs it fail.
 package require tcltest 2.5
 namespace import ::tcltest::*
 configure {*}$argv

@@ -1,11 +1,4 @@
 # Layout pictures: layout/picture.py on a tiny GDS and on broken inputs
-# The test stage runs before the layout is built, so each case makes its
-# own GDS with klayout.db (a box on diff 65/20 and one on met1 68/20 in a
-# cell named quantizer) and a floorplan of one g_pre line, then runs
-# layout/picture.py GDS FLOORPLAN OUTDIR. The Python is $PYTHON_EXE when
-# set, else python3; one of them must import klayout.db and klayout.lay,
-# or every case fails (none is skipped). Scratch files go under
-# build/test/layout_picture_PID and are removed at the end.
 package require tcltest 2.5
 namespace import ::tcltest::*
 configure {*}$argv

@@ -160,7 +160,7 @@ proc layoutlib::stack_m1_m4 {net xa xb y} {
     layoutlib::rect via3 $xa [expr {$y - $h3}] $xb [expr {$y + $h3}]
 }
 
-# Met4 supply straps, as the architecture plans (section 4.3), so that the
+# Met4 supply straps (doc/layout.md, section Floorplan), so that the
 # supply current does not run through the 1.2 um met3 edge columns and
 # single-cut ring ties alone: over every ring's top and bottom side a
 # strap from its net's edge column to the mirror one, tied to the ring by

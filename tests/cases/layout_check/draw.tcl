@@ -1,19 +1,4 @@
 # Drawing procs for the layout check's test layouts (tests/layout_check.test)
-# Sourced by each case's Magic script. Plain Magic paint in internal units
-# (200 to the um after `snap internal`): rows of single gates, their gate
-# contacts joined per net by met1 tracks, the supply's dummies joined by li
-# to a tap ring around the rows. Not DRC clean and not meant to be: the
-# check reads gates (poly over diff), implants, taps, contacts and labels.
-#
-# A row is {TYPE SIDE FINGERS ?ISLANDS?}:
-#   TYPE     p (pdiff) or n (ndiff)
-#   SIDE     top or bot: where the gate contacts, tracks and ring ties go
-#   FINGERS  one entry per gate, left to right: NET or {NET DX DY}, DX and
-#            DY the gate's shift in internal units from its place on the
-#            0.7 um pitch
-#   ISLANDS  1: each gate on its own diffusion (needed for a DY shift),
-#            0 (default): one diffusion under the whole row
-# Every gate is W 1.0 um by L 0.15 um, so all have the same area.
 
 namespace eval lc {
     variable W 200       ;# gate width, 1.0 um
@@ -49,7 +34,9 @@ proc lc::cutrect {layer x y} {
     lc::rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# One row with its diffusion bottom at YB, first gate at X0. Draws
+# One row ROW, {TYPE SIDE FINGERS ?ISLANDS?} (doc/layout.md, section Test
+# layouts of the layout check), with its diffusion bottom at YB, first gate
+# at X0. Draws
 # diffusion, gates, pads and the tracks of nets other than TIE; returns
 # {bbox ties}: the box of what it drew and, per TIE gate, {x ypad dir} for
 # the li that lc::group runs to the ring.

@@ -1,13 +1,4 @@
-# Layout check test layout: a pmos pair drawn with the kit's device cells
-# through the project's layout library (layout/lib.tcl), as
-# layout/quantizer.tcl draws its common-centroid pairs: two rows, the top
-# one D A B D and the one under it D B A D (the order centroid_rows gives
-# for m = 2), each device's right-hand finger mirrored, dummies with every
-# terminal on vdd, one closed n-tap ring on vdd, tracks, spine and edge
-# columns routed and every net labelled by the library. The devices are
-# set here rather than read from a schematic: xm_a (gate ina, drain da)
-# and xm_b (gate inb, drain db), source src, w 1 um, l 0.5 um, m 2.
-# Writes kit_pair.gds (and the kit's cells as .mag) in the current folder.
+# Layout check test layout kit_pair: a pmos pair of kit cells
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname [file dirname $here]]]
 source [file join $root layout lib.tcl]

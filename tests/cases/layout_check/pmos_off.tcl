@@ -1,5 +1,4 @@
-# Layout check test layout pmos_off: as pmos_pass with the right ina gate
-# 0.04 um right: centroids 0.02 um apart in x
+# Layout check test layout pmos_off: centroids apart in x
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 lc::layout pmos_off {
     lc::group ntap vdd {{p top {vdd ina inb inb {ina 8} vdd}}}

@@ -1,5 +1,4 @@
-# Layout check test layout pmos_ringvss: as pmos_pass (centroids equal) with
-# the closed n-tap ring on vss; the dummies on vdd by a track of their own
+# Layout check test layout pmos_ringvss: an n-tap ring on vss
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 lc::layout pmos_ringvss {
     lc::group ntap vss {{p top {vdd ina inb inb ina vdd}}}

@@ -1,6 +1,4 @@
-# Layout check test layout two_pairs_b: as two_pairs_a with the offsets
-# swapped: ina/inb (bottom row) 0.04 um apart, inc/ind (top row) 0.02 um
-# apart
+# Layout check test layout two_pairs_b: two_pairs_a, offsets swapped
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 lc::layout two_pairs_b {
     lc::group ntap vdd {

@@ -15,6 +15,12 @@ samples against a locked specification (signoff/quantizer.limits.toml).
     make test    # build the tables if needed, then the tool's tests; ends
                  # with a line 'N passed, N failed'
 
+`make test` builds the tables when they are missing or older than their
+generator's sources. Everything generated lands in build/. PDK_ROOT names
+the directory that holds the sky130A kit; the layout and table rules stop
+with a message when it is not set, rather than look for the kit in one
+machine's place.
+
 CI (`.ci/run`) installs what it uses, builds the characterisation tables from
 source (`make tables`), runs `make test` (tests/all.tcl runs the test files
 side by side, up to `nproc` at once, and prints each file's output whole in
@@ -26,10 +32,12 @@ fails when the committed sizes or schematic differ from the ones just made),
 then the cycle and track benches with wire resistance at tt, ss_hot and
 ff_cold (`signoff sim signoff/quantizer_rc.toml cycle track --corner
 tt,ss_hot,ff_cold --samples 0`; a miss fails CI), prints signoff/pending,
-each stage's core-seconds, each bench's runs (the wire-resistance runs as
+each stage's core-seconds (user + system time of the stage and its
+children, with its wall seconds, recorded by `.ci/stage.sh` in
+build/ci/stages.tsv), each bench's runs (the wire-resistance runs as
 cycle_rc and track_rc) and the two-core bound of the budget (`.ci/times`;
-doc/budget.md says what each part costs). A stage that fails, or whose time
-was not measured, fails CI.
+doc/budget.md says what each part costs and how the bound is made). A
+stage that fails, or whose time was not measured, fails CI.
 
 ## Sign-off
 

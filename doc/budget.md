@@ -1,7 +1,7 @@
 # Sign-off budget
 
 CI must end within 60 minutes on a machine of two cores: 7,200 core-s at
-most, planned at 6,350 (the plan, *sucsize: architecture*, section 8). This
+most, budgeted at 6,350 (section Stages). This
 document records what each part of the sign-off costs, measured, and what
 sets that cost. Every figure names the run that made it.
 
@@ -78,7 +78,7 @@ What was tried on the way (each on the same netlist at tt):
 |---|---|
 | the search state integrated by a current pulse into a capacitor (the 50 ps boundary ramp of the first cut's patterns) | steps 1 % too large at every other boundary (the pulse's edges fell between time points), estimate 0.046 mV; replaced |
 | three sample-and-hold nodes, each relaxing to its target through 0.1 S into 1 pF (10 ps) inside its window | steps exact to 0.05 %, estimate 0.0775 mV; kept |
-| ten search steps, 18 cycles | estimate 0.0858 mV, one more cycle (0.87 core-s); not kept, since nine steps give 0.16 mV as the plan asks |
+| ten search steps, 18 cycles | estimate 0.0858 mV, one more cycle (0.87 core-s); not kept, since nine steps give 0.16 mV as the cycle bench needs |
 | kickback window running into the first decision step at 55 ns | 10.3 mV, read from the input's own step; the window ends at 54.97 ns |
 
 ## Fixed part and cost per cycle, c
@@ -118,26 +118,26 @@ resistance to t_decide_ns 1.0604 ns (+9.5 %), kickback_mv 3.145 mV, idd_ma
   are above 1 Gohm. The supply mesh of the layout, not the devices, sets
   c once wire resistance is extracted.
 
-The plan (section 8) needs c <= 0.3 core-s with wire resistance for the
+The budget needs c <= 0.3 core-s with wire resistance for the
 whole sign-off to fit: the netlist above is 50 times over it. The
-configuration still extracts capacitance only, as the plan allows until
+configuration still extracts capacitance only, as the budget allows until
 the quantizer is completed; the re-sized quantizer has to bring both the
 fingers and the supply mesh down before `parasitics = "rc"` is set.
 
-## Stages (the plan's section 8)
+## Stages
 
-The plan's stage table with what was measured. Measured column: the
+The budget's stage table with what was measured. Measured column: the
 two-core CI run at b363c86 (section below) for the sign-off rows (the
 first cut; the re-sized quantizer's sign-off stage is in section Two-core
 CI run (issue 4)), and the two-core run at 05adcdd for the tables, tests,
 sizing and tool-check rows. For the benches, "run wall-s" is the sum
 of the wall seconds of each bench's runs as `.ci/times` reads them from the
 run folders; with two runs on two cores and one thread a run, a run's wall
-seconds are close to its core-seconds. Budget column: the plan's formula,
+seconds are close to its core-seconds. Budget column: the budget's formula,
 runs x (fixed part + cycles x c); at c = 0.87 (capacitance only, measured
 above) where it has a c term.
 
-| stage | runs | fixed part (core-s) | cycles a run | measured | budget (plan) | budget at c = 0.87 |
+| stage | runs | fixed part (core-s) | cycles a run | measured | budget | budget at c = 0.87 |
 |---|---|---|---|---|---|---|
 | tables (`make tables`: 60 MOS sets, passives, mismatch) | 60 + 3 + 12 ngspice processes | - | - | 548 core-s, 278 s wall (two-core run at 05adcdd) | 900 with the tests, tool check | 900 |
 | tests (`make test`) | 20 files, 512 cases | - | - | 177 core-s, 162 s wall (same run) | in the 900 above | |
@@ -155,12 +155,12 @@ above) where it has a c term.
 
 Today's CI fits: 19.2 minutes on two cores with the tables, the sizing and
 the tool check (run at 05adcdd below), 23.8 minutes at b2d224b with the
-first cut, 13.2 minutes before the tables. The plan's total
+first cut, 13.2 minutes before the tables. The budgeted total
 does not: with the noise and loop benches at the first cut's c (0.87) it
 comes to about 14,000 core-s, twice the 7,200 that 60 minutes on two cores
 allow (about 9,300 at the re-sized quantizer's 0.53), and with wire
 resistance (c = 15.1 for the first cut, 10.0 re-sized) to about 200,000 and
-140,000. The plan meets 6,350 core-s at
+140,000. The budget meets 6,350 core-s at
 c = 0.31, which is why c <= 0.3 with wire resistance is the re-sized
 quantizer's design figure.
 
@@ -208,6 +208,35 @@ The two-core bound that `.ci/run` printed, serial 58 + sign-off 1,455 / 2 +
 longest run 23.9 / 2 = 797 s (13.3 minutes), and the measured 791 s agree
 within 1 %. 791 s is 13.2 minutes of the 60 that CI may take on two cores;
 the pending row `sucsize:ci_time` is removed on this run.
+
+**How the bound is made.** `.ci/run` prints it with `.ci/times
+SIGNOFF_DIR RC_DIR STAGES_TSV` (build/signoff/quantizer,
+build/signoff/quantizer_rc.sim.cycle+track, build/ci/stages.tsv); the
+runs in this document printed it as it was at their commits, with fewer
+stages. Every run folder in the sign-off's folder, and in the folder of
+the wire-resistance runs that `signoff sim signoff/quantizer_rc.toml
+cycle track` writes, holds run.log.cmd, written as the run starts, and
+run.log, last written as it ends; their times give the run's wall seconds
+(one ngspice thread a run). The wire-resistance benches are printed with
+"_rc" after the name (cycle_rc, track_rc), the capacitance-only ones
+without. The stage file has one line a stage: name, core-s, wall-s, exit
+code (tabs); the stages tables, test, layout, signoff and rc must be
+there. `.ci/times` prints the stage table with its sum, the runs of each
+bench (count, summed and longest wall seconds) and the bound: serial
+core-s (layout, and sizes and the layout check when there: one process
+each) + the core-s of the stages that keep both cores busy (tables: one
+ngspice process a set, nproc at once; test: the test files side by side,
+nproc at once; the tool check when there: its 15 .op runs the same way;
+sign-off; rc: its six runs side by side) / 2 + the longest run of either
+folder / 2. It is a bound, not a measurement. It exits 2, with the
+reason, on a wrong argument count (with its usage line), a missing
+sign-off folder, rc folder or stage file, a run folder with no log, no
+run folder at all in either folder, a missing required stage, or a stage
+line that does not parse. tests/ci_times.test runs it on small sign-off
+and rc folders that it builds, whose run folders' command and log files
+carry set modification times (`touch -d @SECONDS`), with a stage file;
+it sources .ci/stage.sh in bash in a scratch folder, with a fake time
+command that writes the time file each case asks for, or none.
 
 ## Two-core CI run with the tables (issue 3)
 
@@ -267,7 +296,7 @@ table above.
   104 of the 200 fingers (tail 48 in place of 64, pair 2 x 28 in place of
   2 x 24); ngspice counted 9,554 iterations over 3,225 time points, the
   matrix load (the BSIM4 evaluation) 69 % of the time, as before.
-- With wire resistance: c = 10.0 against 15.1, still 33 times the plan's
+- With wire resistance: c = 10.0 against 15.1, still 33 times the budget's
   0.3. Factorisation took 65 % (109 of 168 s) over 9,726 iterations, 17 ms
   an iteration against 0.84 to 1.05 ms capacitance-only. The supplies carry
   6,807 of the 7,966 resistors (vdd 5,398 on 383 nodes, vss 1,409 on 99);
@@ -544,3 +573,91 @@ its runs do not fit.
 not measured) and a fixed part of 2 core-s: 3 x (2 + 2,112 x 0.147) = 937
 core-s, one run 312; on two cores 1,340 s + 937 / 2 + 312 / 2 = 1,965 s
 (33 minutes). A projection, not a measurement.
+
+## Issue 15: the layout check, common-centroid pairs, met4 straps
+
+Machine of every figure in this section: this session's development
+machine (8 cores, Intel Xeon at 2.60 GHz).
+
+**The straps alone.** Before: a scratch copy of 812ca3e with the layout
+library split into its parts and the inner nets labelled (the geometry of
+812ca3e). After: the same with the met4 straps (doc/layout.md, section
+Floorplan). Each side ran `signoff sim signoff/quantizer_rc.toml cycle
+track --corner tt,ss_hot --samples 0` (wire resistance), `signoff sim
+signoff/quantizer.toml cycle track --corner tt,ss_hot --samples 0`
+(capacitance only) and `signoff run signoff/quantizer.toml --only
+drc,lvs,pex` (both sides DRC and LVS clean). The rc extraction is not
+repeatable to the last digit (the same GDS extracted again gave tt
+1.3005 to 1.3056 ns): the wire-resistance decision times are the mean of
+several `signoff sim` runs, with their range.
+
+| figure | before | after (straps) |
+|---|---|---|
+| t_decide_ns tt, wire resistance | 1.3048 (6 runs: 1.3005 to 1.3056) | 1.3031 (3 runs: 1.3031 to 1.3033) |
+| t_decide_ns ss_hot, wire resistance | 1.6857 (4 runs: 1.6782 to 1.6866) | 1.6844 (1.6843 to 1.6844) |
+| t_decide_ns tt / ss_hot, capacitance only | 1.1901 / 1.5653 | 1.1973 / 1.5744 (+0.60 / +0.58 %) |
+| f3db_ghz tt / ss_hot, wire resistance | 1.467 / 1.1401 | 1.464 / 1.1382 |
+| f3db_ghz tt / ss_hot, capacitance only | 1.5789 / 1.1989 | 1.5746 / 1.1956 |
+| resistors in the rc cells.spice | 6,782 (on vdd 4,359, vss 1,555) | 7,167 (vdd 4,454, vss 1,845) |
+| wiring, capacitance only (quantizer.wiring_fF) | 774.3 fF | 817.6 fF |
+| c with wire resistance, tt (runs 4 to 9 of 9, interleaved, load 0.8 to 1.0) | 1.31 core-s | 1.28 core-s |
+
+So the straps did not shorten the decision measurably with wire
+resistance, and lengthened it by 0.6 % with capacitance only (their
+capacitance). Why: with every vdd and vss resistor of the before rc
+netlist set to 1 mohm the decision at tt takes 1.2539 ns against 1.3048,
+so the supply resistance costs about 4 %; the straps cut that part from
+0.051 to 0.043 ns, and their capacitance gives back about 0.007 ns. A DC
+solution of the extracted supply networks puts the latch's effective vdd
+resistance at 29.9 ohm before and 28.9 after (vss 15.4 and 13.8), about 60
+% of it inside the latch's own groups, between the met2 supply tracks and
+the devices (Magic's resistance extraction gives 75 to 106 ohm to four
+connections there that are drawn as one met1 vertical with five or six
+contacts), where no strap reaches. Variants drawn on the way (single runs
+with wire resistance): straps crossing every spine column, +1.34 % with
+capacitance only, 8,304 resistors; straps over the edge columns only,
++0.09 %, 6,347 resistors, 1.3076 ns with wire resistance. The straps
+kept are those that cross no latch, preamplifier, hold or buffer-output
+column.
+
+**c of this design** (common-centroid pairs and straps, the layout of
+9a7f5bf): method of section Cost per cycle, c (issue 13), on the tt cycle
+deck and cells.spice of the run that the datasheet names (`.ci/run` on a
+fresh clone of 9a7f5bf), against the before netlist above, on an idle
+machine (load average under 1), T17 runs interleaved one before one
+after. The first three T17 runs of each side (4.73, 3.88 and 3.34 core-s
+before; 2.96, 3.38 and 3.30 after), made one side after the other as the
+machine settled after CI, spread too widely and are left out:
+
+| netlist | MOS fingers | T1 core-s (runs) | T17 core-s (runs) | c |
+|---|---|---|---|---|
+| before (812ca3e's geometry), capacitance only | 148 | 0.455 (0.46, 0.45; a first run of 0.55 left out as a cold start) | 2.855 (2.93, 2.86, 2.81, 2.82) | **0.150** |
+| this design, capacitance only | 161 | 0.465 (0.46, 0.47; a first run of 0.51 left out) | 2.903 (2.90, 2.91, 2.90, 2.90) | **0.152** |
+| this design, wire resistance (8,409 resistors) | 161 | 1.88 (1.99, 1.85) | 30.4 (22.2, 35.7, 33.6, 35.0, 26.1) | 1.78 (1.27 to 2.1) |
+
+c = 0.152 core-s a cycle with capacitance only, within the 0.30 goal and
+1 % over the design before; the 13 more fingers (the latch's four
+dummies, the tail split to the row ends, the buffer's single fingers)
+cost little. The wire-resistance runs of one deck spread from 22 to 36
+core-s on an idle machine, as the straps' runs did (18.8 to 34.1 s); c
+with wire resistance is paid only in the rc stage's three cycle runs.
+
+**Stages**: `.ci/run` on a fresh clone of 9a7f5bf, 8 cores, empty HOME,
+CI=true; exit 0, 655 passed, 0 failed, three listed misses:
+
+| stage | core-s | wall-s |
+|---|---|---|
+| tables | 369 | 50 |
+| test (with tests/layout_check.test, 24 cases, and tests/layout_picture.test, 9) | 154 | 69 |
+| sizes | 140 | 140 |
+| check (tool check) | 4 | 1 |
+| layout | 1 | 1 |
+| layoutcheck (`make check-layout`) | 0 (0.26 s wall alone) | 0 |
+| signoff (134 cycle, 54 track, 47 noise runs; 4 faults, preamp_uncentroid's a layout build and the check) | 1,911 | 261 |
+| rc | 85 | 30 |
+| sum | 2,664 | |
+
+The printed two-core bound was 1,422 s (23.7 minutes). The layout check
+and its fault add under 5 core-s; the longer noise runs (38.1 s longest
+on 8 busy cores) come from the machine's load, not from the design, whose
+c moved by 1 %.

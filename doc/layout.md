@@ -3,17 +3,40 @@
 How the layout of the clocked quantizer is organised, and why. The layout
 is drawn whole by a Magic Tcl generator, layout/quantizer.tcl, on the layout
 library layout/lib.tcl (namespace `layoutlib`), in the sky130A technology
-at magscale 1 2. `make layout` runs it in build/layout and writes
-build/layout/quantizer.gds and quantizer.mag; neither is committed. These
+at magscale 1 2. `make layout` runs it in build/layout, as `magic -dnull
+-noconsole -rcfile $MAGICRC ../../layout/quantizer.tcl` (MAGICRC is the
+kit's sky130A.magicrc under $PDK_ROOT), and it writes
+build/layout/quantizer.gds, quantizer.mag with the kit's device cells
+beside it as .mag files, and the floorplan table quantizer.floorplan
+(section Floorplan), then quits; none of them is committed. These
 notes are written from the generator's source at the commit of this file;
 the figures of the drawn block (area, DRC, LVS) are in the quantizer
 datasheet, with the run that made them.
 
+## The layout library
+
+layout/lib.tcl sources the library's parts from layout/lib/, in this
+order, so that another generator (the OTA's, or a test layout) can take
+the parts it needs:
+
+| part | what it holds |
+|---|---|
+| base.tcl | the namespace and its state, the rule-derived dimensions (um), the units, and the drawing primitives (`rect`, `wire`, `record`) |
+| netlist.tcl | the schematic reader and the sizes file's sizes (`read_netlist`, `take_sizes`, `param`, `node`) |
+| devices.tcl | the kit's generator cells (`gencell`, `mos_cell`, `res_cell`), row items (`mos`, `mos_units`, `mos_chunks`, `pack`, `dummy`, `res`) and the MIM capacitor's placement (`cap_place`) |
+| rows.tcl | rows, channels and groups (`row_terms`, `place_row`, `chan_plan`, `group_plan`, `group_place`) and the matched pairs' rows (`centroid_rows`, `centroid_units`) |
+| rings.tcl | tap rings, the supply edge columns, via stacks and the met4 supply straps (`tap_ring`, `edge_columns`, `stack_m1_m3`, `stack_m1_m4`, `supply_straps`) |
+| route.tcl | the spine, the routing, labels and the generator's own checks (`spine_place`, `route`, `net_label`, `check_shorts`, `check_all_drawn`) |
+
+The layout check's test layout tests/cases/layout_check/kit_pair.tcl draws
+a pair of kit cells with this library (`centroid_rows`, `group_plan`,
+`group_place`, the spine and routing).
+
 ## What the generator draws from
 
 - **Sizes from sizes.tcl, nets from the schematic.** Device sizes live
-  only in designs/quantizer/sizes.tcl (*sucsize: architecture*, section
-  1), which the schematic writer and the layout both read. The generator
+  only in designs/quantizer/sizes.tcl (the sizing notes, doc/sizing.md),
+  which the schematic writer and the layout both read. The generator
   sources the tool's own reader (lib/sucsize/sizes.tcl) inside Magic's
   Tcl, reads sizes.tcl with `::sucsize::sizes::read`, and takes every
   `w`, `l` and `m` from it; from the schematic,
@@ -24,8 +47,8 @@ datasheet, with the run that made them.
   each resistor and capacitor at its `w` and `l`. Before it draws, the
   generator compares the schematic's own `w`, `l`, `m` and `mult` and
   its models with sizes.tcl, device by device (numbers equal within
-  1e-9 relative), and stops with an error that names every device that
-  differs, every schematic device that sizes.tcl does not size and every
+  1e-9 relative), and stops with an error (`layoutlib::take_sizes`) that
+  names every device that differs, every schematic device that sizes.tcl does not size and every
   sized device that the schematic lacks: such a schematic was written
   from other sizes, and LVS would compare the layout with a schematic of
   another design. A resized design (new sizes.tcl, schematic written
@@ -75,7 +98,7 @@ at the wider of the two widths.
 |---|---|---|---|
 | g_in_p | n-tap, vdd | bias mirror, preamplifier tail and buffer tail (folded), then the buffer pair xm_buf_a/b in two-finger units | the input side; the pair is interdigitated (section Matched devices) |
 | g_th | p-tap, vss | resistor loads of the buffer and the preamplifier; track-and-hold switches with their half-size charge-return dummies | the input side, next to the buffer, in signal order |
-| g_pre | n-tap, vdd | preamplifier pair xm_pre_a/b, common centroid | the architecture (*sucsize: architecture*, section 4.3) asks for a closed guard ring around this pair |
+| g_pre | n-tap, vdd | preamplifier pair xm_pre_a/b, common centroid | a closed guard ring of its own around the preamplifier pair, whose offset and noise the input sees first (section Matched devices; the layout check judges it) |
 | g_lat_p | n-tap, vdd | latch input pair and tail; latch cross-coupled PMOS; PMOS of both output inverters | with g_lat_n, the whole latch in two rings |
 | g_lat_n | p-tap, vss | latch cross-coupled NMOS and the four reset NMOS; NMOS of both output inverters | |
 | g_clk_p, g_clk_n | n-tap and p-tap | the phase buffers (lat_b, trk_b, trk_d, trk_x) | out of the latch's rings, so that no clock runs beside one half of the latch only |
@@ -88,6 +111,13 @@ source comments before this document said that the phase buffers sat
 between the track-and-hold and the preamplifier, next to the switches; the
 generator has placed them at the top since the mirror-symmetric layout
 (commit 71a6f7e), and these notes describe the generator as it is.
+
+The generator writes this floorplan as a table, quantizer.floorplan
+beside the GDS: a header line that starts with `#`, then one line a group,
+bottom to top, of tab-separated fields: the group, its ring's kind (ntap
+or ptap) and net, the ring's outer box x0, y0, x1, y1 in um, and the
+group's devices, comma-separated in the order they are placed (`dummy`
+for the dummy fingers). The pictures (section Pictures) read it.
 
 The latch nets (xa, xb, la, lb, la_n, lb_n, outp, outn) stay inside
 g_lat_p and g_lat_n, on short columns near the axis, so that their
@@ -103,10 +133,37 @@ another net), and the top plate reaches the hold net's column over met4.
 **Supplies.** Supplies leave each ring at both sides, in every row band
 (where no met2 track runs), to met3 columns at the block's two edges,
 mirror images of each other: vdd's over the sides of the n-tap rings,
-vss's 1 um outside the p-tap rings, reached by short pieces of met1. There
-are no met4 supply straps, although the architecture (*sucsize:
-architecture*, section 4.3) plans them: the met1 of the rings and the met3
-edge columns carry the supplies.
+vss's 1 um outside the p-tap rings, reached by short pieces of met1.
+
+**Met4 supply straps** (`layoutlib::supply_straps`, layout/lib/rings.tcl)
+lie over the edge columns and over the rings:
+
+- over each edge column, met4 as wide as the column (1.2 um), from the
+  net's lowest ring strap to its highest, tied down by via3 along the
+  whole overlap (1.12 um areas, three cuts across);
+- over each ring's top and bottom sides, 1.0 um met4 straps, set over the
+  side and inward so that the block grows no taller, tied to their edge
+  column by via3 and to the ring by met1-to-met4 via stacks
+  (`layoutlib::stack_m1_m4`; 68 of them, up to 1.2 um long, mostly three
+  cuts a via level, at a 3 um pitch, only where the met2 and met3 of
+  other nets leave 0.3 and 0.6 um);
+- each strap keeps 0.6 um (twice rule met4.2) from met4 of another net,
+  so the vdd strap breaks where the vss ring straps and the hold wires
+  cross it, and the vss strap around the hold capacitors;
+- the ring straps cross no met3 column of the latch, preamplifier, hold
+  and buffer-output nets (xa, xb, la, lb, la_n, lb_n, outp, outn, pre_a,
+  pre_b, hold_a, hold_b, buf_a, buf_b) and keep 1.2 um from them, since
+  met4 over those columns adds to the capacitance that sets the decision
+  time and the track bandwidth. Over the latch, preamplifier and buffer
+  rings this leaves a middle piece tied down by stacks, and stubs at the
+  edge columns.
+
+met4 and via3 are mirror-symmetric about the axis. The capacitors' own
+met4 (top plate and the bottom plate's via3 strip) is recorded for the
+short check, which therefore sees the straps against it. What the straps
+changed in the decision time, with wire resistance and without, is in
+the budget document (doc/budget.md), section Issue 15: they did not
+shorten it measurably.
 
 ## Rows, channels and the spine
 
@@ -256,7 +313,7 @@ it does not parse, a pair net that no label names or that gates no
 finger of the pair's type, and on any crash.
 
 Its tests are in tests/layout_check.test, on small layouts drawn for them
-(tests/cases/layout_check/). The fault `preamp_uncentroid`
+(tests/cases/layout_check/; section Test layouts of the layout check). The fault `preamp_uncentroid`
 (tests/faults/preamp_uncentroid.patch) places the preamplifier pair
 A A ... B B in both rows; signoff's faults check applies it to a copy,
 builds the layout there and runs `make check-layout`, which must print
@@ -270,11 +327,145 @@ check the latch's cross-coupled pairs or the inverters (mirror images,
 not common centroid), the n-well under the n-tap ring, the spacing of
 the dummies, or the routing's symmetry.
 
-## Ports
+## Test layouts of the layout check
 
-Every port of the subckt is labelled on metal in the top cell, in the
-subckt's pin order: on its met3 column where the net has one (a supply on
-its left edge column), else on its first met2 track.
+tests/layout_check.test runs layout/check.py on small layouts, each a
+Magic script in tests/cases/layout_check/. Each layout is drawn once per
+run of the test file, by `magic -dnull -noconsole -rcfile
+$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc SCRIPT` in a folder of
+its own under the file's scratch folder (layout_check_PID under $TMPDIR,
+else under build/test), where the script writes NAME.gds. The check then
+runs on that GDS with a match file from tests/cases/layout_check/:
+`$PYTHON_EXE layout/check.py LAYOUT.gds MATCHFILE` (python3 when
+PYTHON_EXE is not set). A missing check.py, Magic, PDK_ROOT or Python
+makes every case that needs it fail.
+
+**Plain paint.** Every layout but kit_pair sources draw.tcl there: Magic
+paint in internal units (200 to the um after `snap internal`), rows of
+single gates, each W 1.0 um by L 0.15 um so that all have the same area,
+on a 0.7 um pitch; their gate contacts joined per net by met1 tracks; the
+gates on the ring's net (the dummies) joined by li to a tap ring around
+the rows; the nets labelled. These layouts are not DRC clean and are not
+meant to be: the check reads gates (poly over diffusion), implants, taps,
+contacts and labels. A row is `{TYPE SIDE FINGERS ?ISLANDS?}`:
+
+| field | values |
+|---|---|
+| TYPE | p (pdiff) or n (ndiff) |
+| SIDE | top or bot: where the gate contacts, tracks and ring ties go |
+| FINGERS | one entry per gate, left to right: NET, or {NET DX DY} with DX and DY the gate's shift in internal units from its place on the 0.7 um pitch |
+| ISLANDS | 1: each gate on its own diffusion (needed for a DY shift); 0 (default): one diffusion under the whole row |
+
+The offsets are the drawn ones: moving one of a net's two gates by S um
+moves that net's centroid by S/2 um (a DX of 2 units, 0.01 um, moves it
+0.005 um). In the rows below, D is a dummy, A the pair's first net (ina)
+and B its second (inb).
+
+| layout | drawn | the check (tests/layout_check.test) |
+|---|---|---|
+| pmos_pass | pmos pair ina/inb in one row D A B B A D, dummies on vdd, in a closed n-tap ring on vdd; the right ina gate 0.01 um right, so ina's centroid is 0.005 um right of inb's | passes (within the 0.01 um limit) |
+| pmos_limit | as pmos_pass, the right ina gate 0.02 um right: centroids 0.010 um apart | passes, on the limit |
+| pmos_past | as pmos_pass, the right ina gate 0.025 um right: 0.0125 um apart | fails, just past the limit |
+| pmos_off | as pmos_pass, the right ina gate 0.04 um right: 0.02 um apart in x | fails |
+| pmos_offy | as pmos_pass, each gate on its own diffusion, the right ina gate 0.04 um up: 0.02 um apart in y, none in x | fails |
+| pmos_noleft | as pmos_pass without the left dummy: the row starts with an ina gate | fails at that gate |
+| pmos_noright | as pmos_pass without the right dummy: the row ends in an ina gate | fails at that gate |
+| pmos_wrongrail | as pmos_pass (centroids equal), the right dummy gated to vss (the nmos rail) instead of vdd | fails at that gate |
+| pmos_gap | as pmos_pass (centroids equal), a 0.5 um gap in the n-tap ring's right side | fails: no closed ring |
+| pmos_ringvss | as pmos_pass (centroids equal), the closed n-tap ring on vss; the dummies on vdd by a track of their own | fails, naming vss |
+| pmos_ptapring | as pmos_pass (centroids equal), a closed p-tap ring (tap in psdm) on vdd around the pmos row, the nwell around the row only | fails, naming the p-tap |
+| nmos_pass | nmos pair ina/inb, row D A B B A D, dummies on vss, in a closed p-tap ring on vss; ina's centroid 0.005 um right of inb's | passes |
+| nmos_wrongrail | as nmos_pass (centroids equal), the right dummy gated to vdd (the pmos rail) instead of vss | fails at that gate |
+| two_pairs_a | two pmos pairs in one n-tap ring on vdd: ina/inb in the bottom row 0.02 um apart, inc/ind in the top row 0.04 um apart | fails; the summary names inc/ind's pair, listed first or second |
+| two_pairs_b | as two_pairs_a with the offsets swapped: ina/inb 0.04 um apart, inc/ind 0.02 um | fails; the summary names ina/inb's pair, listed first or second |
+| kit_pair | kit cells through the layout library (below) | passes |
+
+**kit_pair** (kit_pair.tcl) is a pmos pair drawn with the kit's device
+cells through the project's layout library (layout/lib.tcl), as
+layout/quantizer.tcl draws its common-centroid pairs: two rows, the top
+one D A B D and the one under it D B A D (the order
+`layoutlib::centroid_rows` gives for m = 2), each device's right-hand
+finger mirrored, dummies with every terminal on vdd, one closed n-tap
+ring on vdd, and tracks, spine and edge columns routed and every net
+labelled by the library. Its devices are set in the script rather than
+read from a schematic: xm_a (gate ina, drain da) and xm_b (gate inb,
+drain db), source src, w 1 um, l 0.5 um, m 2. It writes kit_pair.gds, and
+the kit's cells as .mag, in the folder it runs in.
+
+| match file | pairs |
+|---|---|
+| pmos.match | p1, pmos, ina against inb: the single-pair pmos layouts |
+| nmos.match | n1, nmos, ina against inb: the nmos layouts |
+| two_pairs_ab.match, two_pairs_cd.match | pab (ina/inb) and pcd (inc/ind), pab first or pcd first |
+| kit_pair.match | pin, pmos, ina against inb (xm_a and xm_b) |
+| garbled.match | as pmos.match, with a second pair line that lacks its second net: exit 2 |
+| nolabel.match | ina against inc, a net that no label of pmos_pass names: exit 2 |
+| nofingers.match | ina against vss, which pmos_ringvss labels on its ring but on no gate: exit 2 |
+
+## Pictures
+
+`make pictures` runs layout/picture.py (KLayout's Python modules
+klayout.db and klayout.lay) as `picture.py GDS FLOORPLAN OUTDIR` on
+build/layout/quantizer.gds and the floorplan table beside it
+(quantizer.floorplan, section Floorplan), and writes the datasheet's two
+pictures into doc/:
+
+- **doc/quantizer_layout.png**, 700 x 1800 px: the whole cell quantizer,
+  with a title and the cell's size in um above it, each hold capacitor's
+  top-plate net beside the capacitor, a bracket over each group's ring
+  with the group's name on the right, and the legend and a scale bar
+  below.
+- **doc/quantizer_preamp.png**, 1200 x 900 px: the preamplifier group
+  g_pre, in a window of its ring box from the floorplan enlarged by 1 um
+  on each side; a title with the ring's kind, its net and the group's
+  devices; above the ring, the net of each met3 spine column (a met3
+  shape more than four times as tall as wide); under the rows, each
+  gate's net as a letter, row by row (D for a gate on the ring's net, the
+  dummies; A, B, C, E, ... for the other nets in name order; ? for a gate
+  on a net that no label names), with a key; the legend and a scale bar
+  on the right.
+
+Layers, bottom to top as KLayout draws them: nwell, diff, tap, poly, li1,
+met1, met2, met3, capm and met4 in both pictures; the contacts and via
+cuts (licon, mcon, via, via2, via3) in the preamplifier picture only,
+since hundreds of small squares turn the whole block grey. capm lies over
+met3 so that the capacitors are not lost in their bottom plates, and the
+metals are sparse hatches so that the devices under the spine stay in
+sight. A layer is drawn, and listed in the legend, only where the
+picture's window holds a shape on it. The colours and stipples are the
+script's own, not KLayout's default palette. The annotations (titles,
+labels, brackets, legend text) go on layers 1000/0 to 1000/3 and 1000/9
+of a scratch copy of the layout, outside sky130A's layer map.
+
+The net names come from the GDS's own labels, through the layout check's
+extraction (layout/check.py, section Layout check): the name of the net
+at a point inside each gate (poly), spine column (met3) or capacitor top
+plate (capm); where several labels meet on one net they are joined by
+commas.
+
+picture.py exits 2 with a line `picture.py: ...` on input it cannot use:
+a wrong argument count (it prints its usage line), a GDS that is missing,
+unreadable or not a GDS, one without a cell named quantizer or with that
+cell empty, one with shapes on the annotation layers; a floorplan that
+cannot be read, a line that is not 8 tab-separated fields, an empty
+group, ring or net, a ring corner that is not a number, an empty or
+inverted ring box, a group given twice, no g_pre line; a g_pre ring box
+outside the layout; a picture's window with no shape on the layers
+drawn. It draws the preamplifier picture first, so that only the last
+of these, found in the whole block, can come after a PNG is written. It
+exits 1 when a PNG cannot be written, and prints each PNG's path, size in
+px and bytes.
+
+The same GDS and floorplan give the same PNG bytes with KLayout 0.30.12:
+tests/layout_picture.test (case picture-same-bytes) compares the bytes of
+two runs. The view is set to draw with one worker (`drawing-workers` 1).
+The test stage runs before the layout is built, so each case of that file
+makes its own GDS with klayout.db (a box on diff 65/20 and one on met1
+68/20, in a cell named quantizer) and a floorplan of one g_pre line, then
+runs picture.py on them. The Python is $PYTHON_EXE when set, else
+python3; one of them must import klayout.db and klayout.lay, or every
+case fails (none is skipped). Its scratch files go under
+build/test/layout_picture_PID and are removed at the end.
 
 ## What is checked and what is not
 

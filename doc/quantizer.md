@@ -7,37 +7,30 @@ equation and the predicted figures); schematic designs/quantizer/quantizer.spice
 written from it by `sucsize netlist`; layout built by `make layout` from
 layout/quantizer.tcl, which reads the same sizes.
 
-**Run that made every figure below but the noise rows:** `.ci/run` on a fresh clone of
-c77996d, pinned to two cores (`taskset -c 0,1`), empty HOME, CI=true (the
-budget document, section Two-core CI run (issue 13)): its stage signoff,
-`signoff run signoff/quantizer.toml`, with the netlist extracted from the
-built layout by Magic, capacitance only, and ngspice's KLU solver; and its
-stage rc, `signoff sim signoff/quantizer_rc.toml cycle track --corner
-tt,ss_hot,ff_cold --samples 0`, on the same layout extracted with wire
-resistance (the columns marked rc). Verdict: **SIGNOFF OPEN**: lock,
-rebuilt (sizes.tcl and the schematic equal the ones just made), drc, lvs
-and pex passed; spec open with exactly the three rows on signoff/pending
-(input_noise, input_noise_mc, loop_notch), which have no bench yet; faults
-open on latch_half_width alone (section Faults). The rc stage met every
-row of both benches at its three corners. Not signed off: only SIGNOFF PASS
-is.
+**Run that made every figure below:** `.ci/run` on a fresh clone of
+9a7f5bf (8 cores, Intel Xeon at 2.60 GHz, empty HOME, CI=true, a copy of
+shared/ beside it; exit 0): its stage signoff, `signoff run
+signoff/quantizer.toml`, with the netlist extracted from the built layout
+by Magic, capacitance only, and ngspice's KLU solver (Sparse for the noise
+bench's `.noise` analyses); and its stage rc, `signoff sim
+signoff/quantizer_rc.toml cycle track --corner tt,ss_hot,ff_cold
+--samples 0`, on the same layout extracted with wire resistance (the
+columns marked rc). Verdict: **SIGNOFF OPEN**: lock, rebuilt (sizes.tcl
+and the schematic equal the ones just made), drc, lvs and pex passed;
+spec open on loop_notch alone (no loop bench yet); faults open on
+latch_half_width alone (section Faults). The rc stage met every row of
+both benches at its three corners. Not signed off: only SIGNOFF PASS is.
+The sizes are those of c77996d; the layout is that of issue 15 (common
+centroid buffer and latch input pairs, met4 supply straps; section
+Layout). The figures of the layout before issue 15 are in section Against
+the earlier designs.
 
-**The noise rows** (input_noise, input_noise_mc) come from the noise bench
-of issue 14, on the same layout (the sizes and layout generator are those
-of c77996d): the stage signoff of `.ci/run` on a fresh clone of 9202fb6
-(empty HOME, CI=true, `taskset -c 2-7`: six cores), whose sign-off ran it
-at the seven corners and over 40 mismatch samples at tt (the row names no
-corners, so signoff takes its samples at the typical corner), capacitance
-only, KLU for the transients; `signoff sim signoff/quantizer.toml noise
---samples 0` at 89377dd printed the same figures. That sign-off's
-verdict: SIGNOFF OPEN, spec open on loop_notch alone (no loop bench yet)
-and faults on latch_half_width alone. A study beyond the
-sign-off, `signoff sim signoff/quantizer.toml noise --corner
-tt,ss_hot,ff_cold --samples 40` at 89377dd with the post's 20 % linearity
-rule applied to its records, ran 40 samples at each of the three corners
+A noise study beyond the sign-off, on the layout before issue 15
+(`signoff sim signoff/quantizer.toml noise --corner tt,ss_hot,ff_cold
+--samples 40` at 89377dd), ran 40 samples at each of the three corners
 of the other mismatch rows: worst 0.241 mV (tt sample 22), 0.271 mV
 (ss_hot sample 22), 0.207 mV (ff_cold sample 22), every run with a
-figure.
+figure. It was not run again on this layout.
 
 ## Pins and conditions
 
@@ -204,23 +197,24 @@ Design targets). Capacitance-only extraction, the run named above.
 
 | row | figure, condition | corner or sample | limit | target | measured (worst) | margin | status |
 |---|---|---|---|---|---|---|---|
-| decision_time | lat 50 % to the rising output's 50 %, 1 mV past the trip, each right after a 50 mV decision of the other sign | ss_hot | <= 2.0 ns | 1.6 ns | 1.565 ns | 22 % | met, target met |
-| decision_time_mc | the same, 40 mismatch samples | tt sample 18 | <= 2.0 ns | 1.6 ns | 1.212 ns | 39 % | met, target met |
-| offset_sigma | sigma of the input-referred trip point, 40 samples | ss_hot | <= 5.0 mV | 4.0 mV | 3.680 mV | 26 % | met, target met |
-| track_bandwidth | -3 dB, input pins to hold capacitors, track | ss_hot | >= 1.0 GHz | 1.2 GHz | 1.199 GHz | 19.9 % | met; 0.09 % under the target (section What is not met) |
-| track_bandwidth_mc | the same, 40 samples | tt sample 18 | >= 1.0 GHz | 1.2 GHz | 1.553 GHz | 55 % | met, target met |
-| input_noise | input-referred rms noise of the decision (noise bench) | ff_hot | <= 0.5 mV | 0.4 mV | 0.421 mV | 16 % | met; 5 % past the target (section What is not met) |
-| input_noise_mc | the same, 40 samples | tt sample 22 | <= 0.5 mV | 0.4 mV | 0.241 mV | 52 % | met, target met |
-| supply_current | mean vdd current, 2 cycles, decision toggling | ff_hot | <= 2.0 mA | 1.6 mA | 1.576 mA | 21 % | met, target met |
-| supply_current_mc | the same, 40 samples | tt sample 18 | <= 2.0 mA | 1.6 mA | 1.418 mA | 29 % | met, target met |
-| kickback | peak disturbance at either pin through 1 kohm, input constant | ff_cold | <= 10 mV | 8 mV | 4.189 mV | 58 % | met, target met |
-| kickback_mc | the same, 40 samples | tt sample 20 | <= 10 mV | 8 mV | 3.510 mV | 65 % | met, target met |
+| decision_time | lat 50 % to the rising output's 50 %, 1 mV past the trip, each right after a 50 mV decision of the other sign | ss_hot | <= 2.0 ns | 1.6 ns | 1.642 ns | 18 % | met; 2.6 % past the target (section What is not met) |
+| decision_time_mc | the same, 40 mismatch samples | tt sample 20 | <= 2.0 ns | 1.6 ns | 1.255 ns | 37 % | met, target met |
+| offset_sigma | sigma of the input-referred trip point, 40 samples | ss_hot | <= 5.0 mV | 4.0 mV | 3.762 mV | 25 % | met, target met |
+| track_bandwidth | -3 dB, input pins to hold capacitors, track | ss_hot | >= 1.0 GHz | 1.2 GHz | 1.168 GHz | 16.8 % | met; 2.6 % under the target (section What is not met) |
+| track_bandwidth_mc | the same, 40 samples | tt sample 29 | >= 1.0 GHz | 1.2 GHz | 1.516 GHz | 52 % | met, target met |
+| input_noise | input-referred rms noise of the decision (noise bench) | ff_hot | <= 0.5 mV | 0.4 mV | 0.375 mV | 25 % | met, target met |
+| input_noise_mc | the same, 40 samples | tt sample 22 | <= 0.5 mV | 0.4 mV | 0.229 mV | 54 % | met, target met |
+| supply_current | mean vdd current, 2 cycles, decision toggling | ff_hot | <= 2.0 mA | 1.6 mA | 1.589 mA | 21 % | met, target met |
+| supply_current_mc | the same, 40 samples | tt sample 33 | <= 2.0 mA | 1.6 mA | 1.419 mA | 29 % | met, target met |
+| kickback | peak disturbance at either pin through 1 kohm, input constant | ff_cold | <= 10 mV | 8 mV | 3.923 mV | 61 % | met, target met |
+| kickback_mc | the same, 40 samples | tt sample 12 | <= 10 mV | 8 mV | 3.361 mV | 66 % | met, target met |
 | loop_notch | closed fs/4 loop, notch depth | tt, ss_hot, ff_cold | >= 30 dB | - | not measured | - | pending: no loop bench |
-| area (stretch) | bounding box | layout | <= 20000 um2 | - | 5959 um2 | 70 % | met |
+| area (stretch) | bounding box | layout | <= 20000 um2 | - | 6308 um2 | 68 % | met |
 | loop_sqnr (stretch) | SQNR, OSR 64 | tt, ss_hot, ff_cold | >= 80 dB | - | not measured | - | stretch, printed only |
 
-Offset sigma at the row's other corners: 3.528 mV at tt, 3.418 mV at
-ff_cold. Extracted wiring: 774 fF (capacitance only).
+Offset sigma at the row's other corners: 3.511 mV at tt, 3.347 mV at
+ff_cold. Extracted wiring: 880 fF (capacitance only; 774 fF before issue
+15).
 
 ## Per corner (same run, no mismatch)
 
@@ -229,25 +223,76 @@ three corners that the stage rc runs.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs | tt rc | ss_hot rc | ff_cold rc |
 |---|---|---|---|---|---|---|---|---|---|---|
-| t_decide_ns (ns) | 1.190 | 1.565 | 1.246 | 1.296 | 0.921 | 1.262 | 1.198 | 1.306 | 1.687 | 1.032 |
-| f3db_ghz (GHz) | 1.579 | 1.199 | 1.472 | 1.630 | 2.013 | 1.619 | 1.521 | 1.465 | 1.139 | 1.820 |
-| gain_db (dB), buffer gain A_b | 7.19 | 7.23 | 8.93 | 5.20 | 7.26 | 7.14 | 6.87 | 7.23 | 7.24 | 7.34 |
-| idd_ma (mA) | 1.360 | 1.395 | 1.132 | 1.576 | 1.355 | 1.212 | 1.483 | 1.326 | 1.362 | 1.319 |
-| kickback_mv (mV) | 3.39 | 2.58 | 2.75 | 3.59 | 4.19 | 2.78 | 3.85 | 3.08 | 2.30 | 3.87 |
-| offset_mv (mV), systematic | 0.077 | 0.077 | 0.077 | 0.234 | 0.077 | 0.077 | 0.077 | 0.077 | 0.077 | -0.077 |
-| vn_rms_mv (mV), noise bench | 0.204 | 0.234 | 0.136 | 0.421 | 0.176 | 0.194 | 0.226 | - | - | - |
-| vn_sized_mv (mV), the summed terms | 0.201 | 0.234 | 0.139 | 0.420 | 0.176 | 0.199 | 0.226 | - | - | - |
-| track / preamplifier / latch terms (mV) | 0.169 / 0.103 / 0.037 | 0.191 / 0.126 / 0.049 | 0.125 / 0.061 / 0.011 | 0.236 / 0.240 / 0.252 | 0.149 / 0.087 / 0.034 | 0.171 / 0.096 / 0.027 | 0.172 / 0.126 / 0.076 | - | - | - |
+| t_decide_ns (ns) | 1.239 | 1.642 | 1.290 | 1.332 | 0.956 | 1.315 | 1.234 | 1.345 | 1.761 | 1.061 |
+| f3db_ghz (GHz) | 1.533 | 1.168 | 1.425 | 1.587 | 1.950 | 1.567 | 1.481 | 1.428 | 1.113 | 1.773 |
+| gain_db (dB), buffer gain A_b | 7.19 | 7.23 | 8.93 | 5.20 | 7.26 | 7.14 | 6.87 | 7.25 | 7.26 | 7.36 |
+| idd_ma (mA) | 1.373 | 1.408 | 1.145 | 1.589 | 1.368 | 1.225 | 1.496 | 1.342 | 1.377 | 1.335 |
+| kickback_mv (mV) | 3.29 | 2.58 | 2.77 | 3.80 | 3.92 | 3.01 | 3.76 | 2.87 | 2.19 | 3.60 |
+| offset_mv (mV), systematic | 0.077 | 0.234 | 0.077 | 0.703 | 0.234 | 0.077 | 0.234 | 0.077 | 0.077 | 0.077 |
+| vn_rms_mv (mV), noise bench | 0.192 | 0.225 | 0.136 | 0.375 | 0.170 | 0.193 | 0.217 | - | - | - |
+| vn_sized_mv (mV), the summed terms | 0.196 | 0.228 | 0.137 | 0.385 | 0.172 | 0.194 | 0.217 | - | - | - |
+| track / preamplifier / latch terms (mV) | 0.168 / 0.097 / 0.032 | 0.190 / 0.119 / 0.043 | 0.124 / 0.057 / 0.010 | 0.234 / 0.226 / 0.206 | 0.148 / 0.082 / 0.029 | 0.170 / 0.091 / 0.024 | 0.171 / 0.118 / 0.065 | - | - | - |
 
 The systematic offset is what the layout's remaining asymmetry leaves; the
-search gives it to within 0.08 mV. With wire resistance every row of the
-cycle and track benches is met at the three corners; against the design
-targets, the decision time at ss_hot (1.687 ns) is 5 % past its 1.6 ns
-target and the bandwidth at ss_hot (1.139 GHz) 5 % under its 1.2 GHz
-target: the supply and signal wiring slow the decision by 8 to 12 % and
-lower the bandwidth by 5 to 10 %. The targets are set on the
-capacitance-only sign-off, which is the specification's view; met4 supply
-straps, which would cut the supply part, are not drawn yet.
+search gives it to within 0.08 mV (0.703 mV at ff_hot, 0.234 mV or less
+elsewhere; before issue 15 it was 0.234 mV at ff_hot and 0.077 mV
+elsewhere). With wire resistance every row of the cycle and track benches
+is met at the three corners; against the design targets, the decision
+time at ss_hot (1.761 ns) is 10 % past its 1.6 ns target and the
+bandwidth at ss_hot (1.113 GHz) 7 % under its 1.2 GHz target: the supply
+and signal wiring slow the decision by 7 to 11 % and lower the bandwidth
+by 5 to 9 %. The targets are set on the capacitance-only sign-off, which
+is the specification's view. The met4 supply straps did not shorten the
+decision with wire resistance measurably (doc/budget.md, section Issue
+15): most of the supply resistance that the latch sees lies inside its
+own groups.
+
+## Layout
+
+Built by `make layout` (layout/quantizer.tcl on the layout library
+layout/lib/; doc/layout.md says how and why). In the run above: DRC
+clean (the kit's KLayout deck and Magic's full rules), LVS clean (44
+devices and 9 ports match), area 6308 um2 (37.72 x 167.22 um), 161 MOS
+fingers extracted (dummies included), 880 fF of wiring; the layout check
+(CI stage layoutcheck, `make check-layout`) passed: the buffer,
+preamplifier and latch input pairs each have their two centroids 0.0000
+um apart, every row of those pairs ends in a dummy on vdd, and each pair
+lies in a closed n-tap ring on vdd.
+
+![The whole quantizer layout, input side at the bottom](quantizer_layout.png)
+
+![The preamplifier pair: two rows of single fingers in common centroid, a dummy at each row end, inside its n-tap ring](quantizer_preamp.png)
+
+Both pictures are drawn from the built GDS by layout/picture.py (`make
+pictures`, generated files, committed with their generator; doc/layout.md,
+section Pictures), from the layout of 9a7f5bf.
+
+Floorplan (build/layout/quantizer.floorplan, written by the generator;
+each group's ring box, x from the block's axis):
+
+| group (bottom to top) | ring | x0, x1 (um) | y0, y1 (um) | devices |
+|---|---|---|---|---|
+| g_in_p | n-tap, vdd | -12.90, 12.90 | 0.00, 50.73 | bias mirror xm_bias, preamplifier tail xm_pre_tail, buffer tail xm_buf_tail (folded), buffer pair xm_buf_a/b (common centroid in two-finger units) |
+| g_th | p-tap, vss | -12.90, 12.90 | 53.23, 76.44 | loads xr_pre_a/b, xr_buf_a/b; track-and-hold switches xm_sw_a/b and their half-size dummies xm_swd_a/b |
+| g_pre | n-tap, vdd | -12.90, 12.90 | 78.94, 97.39 | preamplifier pair xm_pre_a/b (common centroid, single fingers) |
+| g_lat_p | n-tap, vdd | -12.90, 12.90 | 99.89, 126.13 | latch input pair xm_lat_ina/inb (common centroid in two-finger units) with the tail xm_lat_tail at the row ends; cross-coupled PMOS xm_lat_pa/pb; PMOS of the output inverters |
+| g_lat_n | p-tap, vss | -12.90, 12.90 | 128.63, 142.59 | cross-coupled NMOS xm_lat_na/nb, resets xm_rst_*, NMOS of the output inverters |
+| g_clk_p | n-tap, vdd | -12.90, 12.90 | 145.09, 155.27 | PMOS of the phase buffers (lat_b, trk_b, trk_d, trk_x) |
+| g_clk_n | p-tap, vss | -12.90, 12.90 | 157.77, 166.90 | NMOS of the phase buffers |
+
+The hold capacitors xc_hold_a/b sit outside the vss edge columns, level
+with the hold tracks (about y = 77 um). Met4 supply straps run over the
+edge columns and the rings' sides (doc/layout.md, section Floorplan).
+
+What issue 15 changed in the layout, and what it cost in the run above
+against the layout before it: the buffer and latch input pairs redrawn in
+common centroid (the layout check found their centroids 0.281 and 6.500
+um apart before), the met4 straps, the inner nets labelled. Decision
+time at ss_hot 1.565 to 1.642 ns (+4.9 %), bandwidth at ss_hot 1.199 to
+1.168 GHz (-2.6 %), wiring 774 to 880 fF, area 5959 to 6308 um2. Of the
+decision time, the straps alone took +0.6 % at tt and ss_hot (the budget
+document, section Issue 15); the rest is the latch input pair's second
+row and the wiring it brings.
 
 ## Faults
 
@@ -259,30 +304,37 @@ each say that it is a deliberate test bug.
 |---|---|---|---|
 | lookup_gds_for_gm | the lookup returns gds where gm is asked | the tool check (`make check-tool` prints "tool check: FAIL") | caught |
 | buffer_r_double | an identical res_high_po in series with each buffer load, schematic and layout (R exactly 2R) | track_bandwidth | caught: 0.662 GHz at ss_hot (1.199 GHz intact); under 1.0 GHz at six corners of seven (ff_cold 1.179 GHz); gain_db rises by about 4 dB, so the pair stays saturated at 2R |
-| latch_half_width | the finger width of the latch's cross-coupled PMOS and NMOS halved, schematic and layout | decision_time | **not caught**: 1.894 ns at ss_hot (1.565 ns intact), under the 2.0 ns row at every corner; on signoff/pending as quantizer:faults:latch_half_width |
+| latch_half_width | the finger width of the latch's cross-coupled PMOS and NMOS halved, schematic and layout | decision_time | **not caught**: 1.969 ns at ss_hot (1.642 ns intact), under the 2.0 ns row at every corner; on signoff/pending as quantizer:faults:latch_half_width |
+| preamp_uncentroid | the preamplifier pair placed A A ... B B in both rows (layout only; LVS still clean) | the layout check (`make check-layout` prints "layout check: FAIL") | caught: centroids 7.98 um apart in x |
 
 The latch is the smallest of the sizing's candidate list that meets its
 1.6 ns target with the latch model's allowance (doc/sizing.md, section
 Latch model); the sizing predicted 1.810 ns at ss_hot for the half-width
-latch (section The latch at half width there). The latch is not made
-weaker so that the fault is caught.
+latch (section The latch at half width there). With this layout the
+half-width latch comes within 1.5 % of the row (1.969 ns), still under
+it. The latch is not made weaker so that the fault is caught.
 
 ## Against the earlier designs
 
 The first cut (hand-sized; the sizing notes keep its record) signed off at
 b363c86 in the two-core CI run of the budget document; the re-size of
 ad1f7d9 (5 um buffer fingers) in the run that this datasheet named before
-this issue; both on the same benches:
+issue 13; the sizes of c77996d with the layout before issue 15 in the
+sign-off of `.ci/run` on a fresh clone of 9202fb6 (noise rows) and
+c77996d (the other rows), the figures this datasheet gave before issue
+15; all on the same benches:
 
-| row | corner | first cut | re-size of ad1f7d9 | this design | target |
-|---|---|---|---|---|---|
-| decision_time | ss_hot | 1.276 ns | 1.331 ns | 1.565 ns | 1.6 ns |
-| offset_sigma | ss_hot | 4.067 mV | 4.329 mV | 3.680 mV | 4.0 mV |
-| track_bandwidth | ss_hot | 1.160 GHz | 1.210 GHz | 1.199 GHz | 1.2 GHz |
-| supply_current | ff_hot | 1.945 mA | 1.580 mA | 1.576 mA | 1.6 mA |
-| kickback | ff_cold | 3.817 mV | 3.983 mV | 4.189 mV | 8 mV |
-| area | layout | 6429 um2 | 6985 um2 | 5959 um2 | - |
-| extracted MOS fingers | layout | 210 | 200 | 148 | - |
+| row | corner | first cut | re-size of ad1f7d9 | c77996d, layout before issue 15 | this design | target |
+|---|---|---|---|---|---|---|
+| decision_time | ss_hot | 1.276 ns | 1.331 ns | 1.565 ns | 1.642 ns | 1.6 ns |
+| offset_sigma | ss_hot | 4.067 mV | 4.329 mV | 3.680 mV | 3.762 mV | 4.0 mV |
+| track_bandwidth | ss_hot | 1.160 GHz | 1.210 GHz | 1.199 GHz | 1.168 GHz | 1.2 GHz |
+| input_noise | ff_hot | - | - | 0.421 mV | 0.375 mV | 0.4 mV |
+| supply_current | ff_hot | 1.945 mA | 1.580 mA | 1.576 mA | 1.589 mA | 1.6 mA |
+| kickback | ff_cold | 3.817 mV | 3.983 mV | 4.189 mV | 3.923 mV | 8 mV |
+| area | layout | 6429 um2 | 6985 um2 | 5959 um2 | 6308 um2 | - |
+| extracted MOS fingers | layout | 210 | 200 | 148 | 161 | - |
+| extracted wiring | layout | - | - | 774 fF | 880 fF | - |
 
 Per corner at ad1f7d9 (capacitance only): t_decide_ns 1.015 (tt), 1.331
 (ss_hot), 1.007 (ss_cold), 1.150 (ff_hot), 0.790 (ff_cold), 1.065 (sf),
@@ -299,28 +351,38 @@ gain for their width and the preamplifier pair has 12 fingers a side.
 
 ## What is not met and why
 
-- track_bandwidth's 1.2 GHz target: 1.1989 GHz at ss_hot, 0.09 % under it.
-  The sizing takes the longest buffer load that it predicts at 1.2 GHz or
-  more (1.202 GHz), and its model reads 0.3 % high at this point. Two more
-  attempts, with allowances for the model's error, gave 1.191 GHz with the
-  current past its target, and no design (doc/sizing.md, section The
-  quantizer as sized). The row (1.0 GHz) is met with 19.9 % margin.
+- decision_time's 1.6 ns target: 1.642 ns at ss_hot, 2.6 % past it (the
+  row, 2.0 ns, is met with 18 % margin). The sizes are unchanged since
+  c77996d (1.565 ns there); the layout of issue 15 added the wiring of
+  the common-centroid latch input pair (two rows in place of one; xa and
+  xb gained 3.3 fF of wiring each, lat_src 4.0 fF, pre_a and pre_b 4.9
+  fF) and the met4 straps (+0.6 %). No attempt to recover the target was
+  made in this issue.
+- track_bandwidth's 1.2 GHz target: 1.168 GHz at ss_hot, 2.6 % under it
+  (the row, 1.0 GHz, is met with 16.8 % margin). Before issue 15 it was
+  1.1989 GHz, 0.09 % under: the sizing takes the longest buffer load that
+  it predicts at 1.2 GHz or more (1.202 GHz), and its model read 0.3 %
+  high at that point; two more attempts then, with allowances for the
+  model's error, gave 1.191 GHz with the current past its target, and no
+  design (doc/sizing.md, section The quantizer as sized). The common
+  centroid buffer pair of issue 15 (its odd unit drawn as single fingers,
+  the rows' wiring) added 3.9 fF of wiring to buf_a and buf_b each and cost
+  the rest.
 - latch_half_width is not caught (section Faults); it stands on
   signoff/pending with its figure.
-- input_noise's 0.4 mV target: 0.421 mV at ff_hot (the row, 0.5 mV, is met
-  with 16 % margin; every other corner is at 0.234 mV or less, and every
-  mismatch sample at 0.241 mV or less; 0.271 mV or less over 40 samples
-  at ss_hot, in the study named at the head of this datasheet). At ff_hot
-  the preamplifier's gain is low (2.83 from the input pins, 7.40 at tt) and so is the latch's gain
-  where it acts (3.0, against 17.5 at tt): the preamplifier and latch
-  terms (0.240 and 0.252 mV) are as large as the track chain's. The sizing
-  predicts 0.423 mV there and lists the target as not reached in
-  sizes.tcl's header (doc/sizing.md, section Noise: prediction against the
-  bench); no attempt to reach it was made in this issue.
 - loop_notch is not measured: its bench is not built (signoff/pending says
   what it will do).
 - With wire resistance (three corners only), the decision-time and
-  bandwidth targets are missed at ss_hot by 5 %; every row is met.
+  bandwidth targets are missed at ss_hot by 10 % and 7 %; every row is
+  met.
 - Not checked by signoff and not claimed here: antenna rules, voltages
   across devices, density; wire resistance at the four corners that the rc
-  stage does not run, and over mismatch samples.
+  stage does not run, and over mismatch samples; noise with wire
+  resistance.
+
+The input_noise target (0.4 mV), missed at ff_hot before issue 15 (0.421
+mV), is met on this layout (0.375 mV): the latch term at ff_hot fell from
+0.252 to 0.206 mV and the preamplifier's from 0.240 to 0.226 mV. The
+sizing's prediction (0.423 mV, written in sizes.tcl's header as not
+reached) stands: the sizing's wiring estimate does not follow the
+layout, and `make sizes` in the run above wrote the same sizes.tcl.
