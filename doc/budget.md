@@ -661,3 +661,41 @@ The printed two-core bound was 1,422 s (23.7 minutes). The layout check
 and its fault add under 5 core-s; the longer noise runs (38.1 s longest
 on 8 busy cores) come from the machine's load, not from the design, whose
 c moved by 1 %.
+
+**Two-core CI run (issue 15)**: `.ci/run` on a fresh clone of 755ee62
+(the layout of 9a7f5bf and its documents) with a copy of shared/ beside
+it, `CI=true`, an empty HOME, `taskset -c 0,1 bash .ci/run`, while
+another CI run of the same commit used cores 2 to 7 for its first 10
+minutes (that run, on six cores: exit 0, the same verdict and the same
+sign-off figures as the run of 9a7f5bf that the datasheet names). Exit 0; 655 passed, 0 failed, three listed misses; rebuilt,
+lock, drc, lvs and pex passed; the layout check passed; spec open on
+loop_notch alone; faults open on latch_half_width alone (preamp_uncentroid
+caught); the rc stage met every row. **1,296 s wall (21.6 minutes)**,
+2,300 core-s (`/usr/bin/time` of the whole `.ci/run`, user + system):
+
+| stage | core-s | wall-s | issue 14's run (9202fb6) |
+|---|---|---|---|
+| tables | 333 | 168 | 407, 207 |
+| test | 134 | 95 | 134, 95 |
+| sizes | 159 | 159 | 166, 166 |
+| check | 5 | 3 | 4, 2 |
+| layout | 1 | 1 | 1, 1 |
+| layoutcheck | 0 | 0 | not run |
+| signoff (134 cycle, 54 track, 47 noise runs; 4 faults) | 1,588 | 819 | 1,600, 824 |
+| rc | 79 | 49 | 68, 44 |
+
+| bench | runs | run wall-s (sum) | longest run |
+|---|---|---|---|
+| cycle | 134 | 474 | 8.8 |
+| track | 54 | 28 | 1.0 |
+| noise | 47 | 1,081 | 27.5 |
+| faults | 2 | 26 | 22.1 |
+| cycle_rc | 3 | 69 | 24.6 |
+| track_rc | 3 | 5 | 1.9 |
+
+The printed bound, 1,243 s, is 4 % under the measured 1,296 s, as in
+issues 13 and 14. The layout check costs nothing that shows; the stages
+are within a few per cent of issue 14's. With the loop still to come (3
+runs of 2,112 cycles at c = 0.152 and a fixed part of 2 core-s: 969
+core-s, one run 323), the projection is 1,296 + 969 / 2 + 323 / 2 = 1,942
+s (32 minutes), a projection, not a measurement.

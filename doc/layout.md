@@ -321,6 +321,26 @@ builds the layout there and runs `make check-layout`, which must print
 centroids 7.98 um apart in x; the layout stays DRC and LVS clean (both
 runs of signoff on a scratch copy with the patch applied).
 
+**Hand check of the centroids.** The check's centroid figures were
+compared once with a calculation from the generator's own placement, not
+from KLayout's extraction: the instance positions of the kit cells in
+build/layout/quantizer.mag (each cell's box centre through its
+transform, Magic's internal unit 0.005 um) and the row patterns that the
+generator's procs lay down.
+- Preamplifier pair (g_pre): two rows of 14 single-finger cells at a
+  266-unit (1.33 um) pitch, the dummies at both ends. In common centroid
+  each device fills all 12 inner slots once over the two rows, so both
+  centroids lie on the axis: difference 0, as the check prints. With the
+  fault's A A ... B B rows, A fills slots 0 to 5 of both rows (mean x =
+  -1463 + 266 x 2.5 = -798 units = -3.990 um) and B slots 6 to 11
+  (+3.990 um): 7.980 um, as the check prints (centroids -3.990 and 3.990
+  um).
+- Buffer pair before issue 15 (the layout of 812ca3e): two-finger units
+  at a 394-unit (1.97 um) pitch, rows of 8 and 6 units. A's units sit at
+  -1379, -591, 197 and 985 units in the first row and -591, 197 and 985
+  in the second: a sum of -197 units over 7 units, -0.1407 um, and B the
+  mirror image: a difference of 0.2814 um, as the check printed.
+
 What the check does not do: it judges only the pairs that the match file
 names, the rows of those pairs and their innermost ring; it does not
 check the latch's cross-coupled pairs or the inverters (mirror images,
