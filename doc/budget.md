@@ -631,14 +631,14 @@ machine settled after CI, spread too widely and are left out:
 
 | netlist | MOS fingers | T1 core-s (runs) | T17 core-s (runs) | c |
 |---|---|---|---|---|
-| before (812ca3e's geometry), capacitance only | 148 | 0.455 (0.46, 0.45; a first run of 0.55 left out as a cold start) | 2.855 (2.93, 2.86, 2.81, 2.82) | **0.150** |
-| this design, capacitance only | 161 | 0.465 (0.46, 0.47; a first run of 0.51 left out) | 2.903 (2.90, 2.91, 2.90, 2.90) | **0.152** |
-| this design, wire resistance (8,409 resistors) | 161 | 1.88 (1.99, 1.85) | 30.4 (22.2, 35.7, 33.6, 35.0, 26.1) | 1.78 (1.27 to 2.1) |
+| before (812ca3e's geometry), capacitance only | 151 | 0.455 (0.46, 0.45; a first run of 0.55 left out as a cold start) | 2.855 (2.93, 2.86, 2.81, 2.82) | **0.150** |
+| this design, capacitance only | 155 | 0.465 (0.46, 0.47; a first run of 0.51 left out) | 2.903 (2.90, 2.91, 2.90, 2.90) | **0.152** |
+| this design, wire resistance (8,409 resistors) | 155 | 1.88 (1.99, 1.85) | 30.4 (22.2, 35.7, 33.6, 35.0, 26.1) | 1.78 (1.27 to 2.1) |
 
 c = 0.152 core-s a cycle with capacitance only, within the 0.30 goal and
-1 % over the design before; the 13 more fingers (the latch's four
-dummies, the tail split to the row ends, the buffer's single fingers)
-cost little. The wire-resistance runs of one deck spread from 22 to 36
+1 % over the design before; the 4 more MOS fingers (the latch input
+pair's four dummies; MOS lines of the extracted cells.spice) cost
+little. The wire-resistance runs of one deck spread from 22 to 36
 core-s on an idle machine, as the straps' runs did (18.8 to 34.1 s); c
 with wire resistance is paid only in the rc stage's three cycle runs.
 

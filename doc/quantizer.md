@@ -252,9 +252,9 @@ own groups.
 Built by `make layout` (layout/quantizer.tcl on the layout library
 layout/lib/; doc/layout.md says how and why). In the run above: DRC
 clean (the kit's KLayout deck and Magic's full rules), LVS clean (44
-devices and 9 ports match), area 6308 um2 (37.72 x 167.22 um), 161 MOS
-fingers extracted (dummies included), 880 fF of wiring; the layout check
-(CI stage layoutcheck, `make check-layout`) passed: the buffer,
+devices and 9 ports match), area 6308 um2 (37.72 x 167.22 um), 155 MOS
+fingers extracted (dummies included; 151 for the layout before issue
+15), 880 fF of wiring; the layout check (CI stage layoutcheck, `make check-layout`) passed: the buffer,
 preamplifier and latch input pairs each have their two centroids 0.0000
 um apart, every row of those pairs ends in a dummy on vdd, and each pair
 lies in a closed n-tap ring on vdd.
@@ -333,7 +333,7 @@ c77996d (the other rows), the figures this datasheet gave before issue
 | supply_current | ff_hot | 1.945 mA | 1.580 mA | 1.576 mA | 1.589 mA | 1.6 mA |
 | kickback | ff_cold | 3.817 mV | 3.983 mV | 4.189 mV | 3.923 mV | 8 mV |
 | area | layout | 6429 um2 | 6985 um2 | 5959 um2 | 6308 um2 | - |
-| extracted MOS fingers | layout | 210 | 200 | 148 | 161 | - |
+| extracted MOS fingers | layout | 210 | 200 | 148 (151 in the MOS lines of the extracted netlist of 812ca3e's geometry, counted in issue 15) | 155 | - |
 | extracted wiring | layout | - | - | 774 fF | 880 fF | - |
 
 Per corner at ad1f7d9 (capacitance only): t_decide_ns 1.015 (tt), 1.331
