@@ -151,7 +151,7 @@ def centroid(poly):
 
 
 def fingers(x):
-    """Every gate: type, gate net, area, centroid and y span (um)."""
+    """Every gate: type, gate net, area, centroid and y span (um), box (dbu)."""
     db, l2n, dbu = x["db"], x["l2n"], x["dbu"]
     pgate = x["gate"].interacting(x["psdm"])
     ngate = x["gate"].interacting(x["nsdm"])
@@ -162,9 +162,8 @@ def fingers(x):
             a, cx, cy = centroid(p)
             b = p.bbox()
             out.append({"type": kind, "net": net_name(net), "area": a * dbu * dbu,
-                        "x": cx * dbu, "y": cy * dbu,
-                        "y0": b.bottom * dbu, "y1": b.top * dbu,
-                        "x0": b.left * dbu, "x1": b.right * dbu})
+                        "x": cx * dbu, "y": cy * dbu, "box": b,
+                        "y0": b.bottom * dbu, "y1": b.top * dbu})
     return out
 
 
@@ -228,8 +227,9 @@ def check_pair(pair, rails, allf, closed, opened, x):
 
     # the ring: the smallest closed tap ring whose hole holds every finger
     pf = mine[na] + mine[nb]
-    fbox = db.Box(int(round(min(f["x0"] for f in pf) / dbu)), int(round(min(f["y0"] for f in pf) / dbu)),
-                  int(round(max(f["x1"] for f in pf) / dbu)), int(round(max(f["y1"] for f in pf) / dbu)))
+    fbox = db.Box()
+    for f in pf:
+        fbox += f["box"]
     around = [r for r in closed if (db.Region(fbox) - db.Region(r["hole"])).is_empty()]
     around.sort(key=lambda r: r["area"])
     want_kind = "n-tap" if kind == "pmos" else "p-tap"
@@ -251,9 +251,7 @@ def check_pair(pair, rails, allf, closed, opened, x):
     inring = allf
     if ring is not None:
         hole = db.Region(ring["hole"])
-        inring = [f for f in allf if (db.Region(db.Box(
-            int(round(f["x0"] / dbu)), int(round(f["y0"] / dbu)),
-            int(round(f["x1"] / dbu)), int(round(f["y1"] / dbu)))) - hole).is_empty()]
+        inring = [f for f in allf if (db.Region(f["box"]) - hole).is_empty()]
     rows = {}
     for p in pf:
         row = [f for f in inring if f["type"] == kind and f["y0"] < p["y1"] and f["y1"] > p["y0"]]

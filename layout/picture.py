@@ -128,7 +128,7 @@ class Nets:
     extraction (layout/check.py): what the spine columns, gates and
     capacitors are tied to."""
 
-    REGIONS = {(66, 20): "poly_c", (65, 20): "diff", (70, 20): "met3", (89, 44): "capm"}
+    REGIONS = {(70, 20): "met3", (89, 44): "capm"}
 
     def __init__(self, layout, top):
         self.layout = layout
@@ -321,26 +321,20 @@ def whole(layout, top, floorplan, path):
 
 
 def gate_rows(nets, window):
-    """The gates (poly over diff) in WINDOW, as rows from the top: each a
-    list of (x centre, net name) from the left."""
-    dbu = nets.layout.dbu
-    gates = nets.region(66, 20) & nets.region(65, 20)
-    gates = gates & db.Region(window.to_itype(dbu))
-    found = sorted(gates.each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
+    """The gates in WINDOW (the layout check's fingers), as rows from the
+    top: each a list of (x centre, net name) from the left."""
+    box = window.to_itype(nets.layout.dbu)
+    found = sorted((f for f in check.fingers(nets.x) if box.contains(f["box"].center())),
+                   key=lambda f: (f["y0"], f["x"]))
     rows = []
-    for polygon in found:
-        box = polygon.bbox()
+    for f in found:
         # rows are gates whose heights overlap
-        if rows and box.bottom < rows[-1][0]:
-            rows[-1][0] = max(rows[-1][0], box.top)
-            rows[-1][1].append(polygon)
+        if rows and f["y0"] < rows[-1][0]:
+            rows[-1][0] = max(rows[-1][0], f["y1"])
+            rows[-1][1].append((f["x"], f["net"] or "?"))
         else:
-            rows.append([box.top, [polygon]])
-    out = []
-    for _, polygons in reversed(rows):
-        row = [(p.bbox().center().x * dbu, nets.name(66, 20, p)) for p in polygons]
-        out.append(sorted(row))
-    return out
+            rows.append([f["y1"], [(f["x"], f["net"] or "?")]])
+    return [sorted(row) for _, row in reversed(rows)]
 
 
 def preamp(layout, top, floorplan, path):

@@ -119,15 +119,17 @@ proc layoutlib::interval_minus {lo hi cuts} {
 
 # Extents along AXIS (x or y), grown by CLEAR, of the recorded metal on
 # LAYER of nets other than NET (of every net where NET is "": metal of
-# one net, too, keeps its spacing or touches) that comes nearer than
-# CLEAR to the band LO..HI across AXIS; along x mirrored about the axis
-# too, so that what is cut from a mirrored strap stays mirrored.
-proc layoutlib::blocked {layer net axis lo hi clear} {
+# one net, too, keeps its spacing or touches; of the nets ONLY alone when
+# ONLY is given) that comes nearer than CLEAR to the band LO..HI across
+# AXIS; along x mirrored about the axis too, so that what is cut from a
+# mirrored strap stays mirrored.
+proc layoutlib::blocked {layer net axis lo hi clear {only {}}} {
     variable drawn
     set out {}
     foreach r $drawn {
         lassign $r l n x0 y0 x1 y1
         if {$l ne $layer || $n eq $net} continue
+        if {[llength $only] && $n ni $only} continue
         if {$axis eq "x"} {
             if {$y1 <= $lo - $clear || $y0 >= $hi + $clear} continue
             lappend out [list [expr {$x0 - $clear}] [expr {$x1 + $clear}]] \
@@ -177,7 +179,6 @@ proc layoutlib::supply_straps {{avoid {}}} {
     variable edgex
     variable edgelo
     variable edgehi
-    variable drawn
     set pw [layoutlib::rule pwr_col]
     set rw [layoutlib::rule ring_w]
     set sw [layoutlib::internal_units 1.0]
@@ -219,12 +220,8 @@ proc layoutlib::supply_straps {{avoid {}}} {
         foreach {s0 s1 yc} [list $by0 [expr {$by0 + $sw}] [expr {$by0 + $rw / 2}] \
                 [expr {$by1 - $sw}] $by1 [expr {$by1 - $rw / 2}]] {
             set cuts [layoutlib::blocked m4 $net x $s0 $s1 $c4]
-            foreach d $drawn {
-                lassign $d l n x0 y0 x1 y1
-                if {$l ne "m3" || $n ni $avoid} continue
-                if {$y1 <= $s0 - $ca || $y0 >= $s1 + $ca} continue
-                lappend cuts [list [expr {$x0 - $ca}] [expr {$x1 + $ca}]] \
-                    [list [expr {-$x1 - $ca}] [expr {-$x0 + $ca}]]
+            if {[llength $avoid]} {
+                lappend cuts {*}[layoutlib::blocked m3 "" x $s0 $s1 $ca $avoid]
             }
             set pieces [layoutlib::interval_minus [expr {-$xe}] $xe $cuts]
             set body {}
