@@ -10,7 +10,7 @@ KIT       = $(if $(PDK_ROOT),$(PDK_ROOT)/sky130A,$(error \
 # gains other subcommands, which must not rebuild 60 table sets.
 TABLE_SRC = lib/sucsize/characterise.tcl lib/sucsize/ngspice.tcl lib/sucsize/table.tcl
 
-.PHONY: all netlist layout tables test signoff clean bench-tables passives mismatch check-tool check-layout pictures sizes
+.PHONY: all netlist layout tables test signoff clean bench-tables passives mismatch check-tool check-layout pictures sizes noise-p1
 
 all: sizes netlist layout signoff
 
@@ -100,6 +100,14 @@ pictures: build/layout/quantizer.gds
 
 signoff: netlist layout
 	signoff run signoff/quantizer.toml
+
+# The noise bench's P(1) cross-check, which gates nothing and so stays out of
+# the sign-off's runs (doc/quantizer.md, section Noise bench): the bench with
+# 20 decisions each side of the trip (p1_pairs), at the sign-off's 7 corners
+# and 40 samples, into build/signoff/noise_p1 (spec/table.md, values.csv and
+# each run's log). About 1,500 core-s.
+noise-p1: netlist layout
+	signoff sim signoff/quantizer.toml noise --at p1_pairs=20 --out build/signoff/noise_p1
 
 # Benchmark of the characteriser: all 60 sets rebuilt into a scratch folder
 # (BENCH_TABLES_DIR, never build/tables), the characteriser's summary

@@ -1,7 +1,8 @@
 * Noise bench: input-referred rms noise of the decision
 *
-* Two transients in one run, 50 ps maximum step; 13 + 141 = 154 clock
-* cycles of 5 ns. The datasheet's bench section
+* Two transients in one run, 50 ps maximum step; 13 + 101 = 114 clock
+* cycles of 5 ns in the sign-off's runs, 40 more with the P(1) cross-check
+* (p1_pairs = 20, `make noise-p1`). The datasheet's bench section
 * (doc/quantizer.md, "Noise bench") describes the runs and why a figure is
 * withheld; `sucsize noise` (the bench's post) reads the record that this
 * deck prints and prints vn_rms_mv.
@@ -9,8 +10,9 @@
 * 1. Sizing, at the run's own corner, temperature and mismatch sample, with
 *    ngspice's Sparse solver (ngspice 45 refuses a noise analysis under
 *    KLU, which the sign-off header sets; doc/design_review.rst, B6).
-*    Each term is the .noise output integrated from 1 MHz to 1 THz and
-*    referred to the input pins:
+*    Each term is the .noise output integrated from 1 MHz to 1 THz (10
+*    points a decade: doc/budget.md, section Noise bench at half its cost,
+*    compares it with 40) and referred to the input pins:
 *      track   hold-capacitor difference with trk high (buffer, switch and
 *              hold node), through the track gain at 1 MHz
 *      preamp  preamplifier difference, the track chain's share taken out
@@ -36,13 +38,15 @@
 *                    input pins to the latch difference at the sampling
 *                    instant (0.40 ns after the lat edge) and its linearity
 *                    (the 4 mV gain against the 1 mV gain)
-* 3. Transient 2, KLU, noise sources on, 141 cycles, the input held at the
-*    trip found:
+* 3. Transient 2, KLU, noise sources on, 101 + 2 p1_pairs cycles, the input
+*    held at the trip found:
 *      cycle   1     start-up, not read
 *      cycles  2-101 at the trip: 100 decisions, the latch difference at the
 *                    sampling instant (the figure)
-*      cycles 102-141 trip + d, trip - d in turn (20 each), d the summed
-*                    sigma: P(1) on each side, a cross-check
+*      cycles 102-   only when p1_pairs > 0 (`make noise-p1` sets 20; the
+*                    sign-off runs none): trip + d, trip - d in turn,
+*                    p1_pairs each, d the summed sigma: P(1) on each side,
+*                    a cross-check that gates nothing
 *
 * Record lines (read by `sucsize noise`):
 *   noise_gain TS_NS D_P1 D_M1 D_P4 D_M4   latch difference (V) at the
@@ -64,6 +68,12 @@
 .param trip = 0
 .param dp = 0
 .param t2 = 0
+* decisions each side of the trip for the P(1) cross-check: none in the
+* sign-off; `make noise-p1` gives 20 (signoff sim --at p1_pairs=20, whose
+* .param comes after this one and wins). The control block reads it from
+* the node p1n.
+.param p1_pairs = 0
+vp1n   p1n   0 {p1_pairs}
 
 vsup   vdd   0 {vdd}
 vgnd   vss   0 0
@@ -71,8 +81,10 @@ iref   ibias vss 50u
 vtrk   trk   0 dc {vdd} pulse({vdd} 0 2.275n 50p 50p 2.65n 5n)
 vlat   lat   0 dc 0 pulse(0 {vdd} 2.475n 50p 50p 2.35n 5n)
 
-* ---- trip search of transient 1 (the cycle bench's, cycles 1 to 9)
-vsmp   smp   0 pulse(0 1 4.525n 50p 50p 50p 5n)
+* ---- trip search of transient 1 (the cycle bench's, cycles 1 to 9); its
+* three windows open in those 9 cycles alone (a pulse's count, the 8th
+* value), so that their edges put no breakpoint into transient 2
+vsmp   smp   0 pulse(0 1 4.525n 50p 50p 50p 5n 9)
 bdq    0 dq  i = v(smp)*(tanh((v(outp) - v(outn))/0.02) - v(dq))*0.1
 cdq    dq    0 1p
 rdq    dq    0 1e12 noisy=0
@@ -81,11 +93,11 @@ vstep  sstep 0 pwl(0 20m 7.525n 20m 7.575n 10m 12.525n 10m 12.575n 5m
 +                  27.575n 0.625m 32.525n 0.625m 32.575n 0.3125m 37.525n 0.3125m
 +                  37.575n 0.15625m 42.525n 0.15625m 42.575n 0.078125m 47.525n 0.078125m
 +                  47.575n 0)
-vnxw   nxw   0 pulse(0 1 4.725n 50p 50p 100p 5n)
+vnxw   nxw   0 pulse(0 1 4.725n 50p 50p 100p 5n 9)
 bnx    0 nx  i = v(nxw)*(v(st) - v(sstep)*v(dq) - v(nx))*0.1
 cnx    nx    0 1p
 rnx    nx    0 1e12 noisy=0
-vupd   upd   0 pulse(0 1 4.925n 50p 50p 100p 5n)
+vupd   upd   0 pulse(0 1 4.925n 50p 50p 100p 5n 9)
 bst    0 st  i = v(upd)*(v(nx) - v(st))*0.1
 cst    st    0 1p
 rst    st    0 1e12 noisy=0
@@ -95,7 +107,8 @@ rst    st    0 1e12 noisy=0
 vpat   pat   0 dc 0 ac 1 pwl(0 0 44.975n 0 45.025n 1m 49.975n 1m 50.025n -1m
 +                  54.975n -1m 55.025n 4m 59.975n 4m 60.025n -4m)
 
-* ---- transient 2: +-d in turn from cycle 102 (505 ns), and the noise
+* ---- transient 2: +-d in turn from cycle 102 (505 ns) when p1_pairs > 0,
+* and the noise
 vp1    p1    0 pwl(0 0 504.975n 0 505.025n 1)
 valt   alt   0 pulse(1 -1 509.975n 50p 50p 4.95n 10n)
 * one gaussian value a cycle and pin (sigma na_s), stepping at each cycle
@@ -126,7 +139,7 @@ set noaskquit
 option sparse
 
 * -- track chain: hold difference, trk high, lat low (the sources' dc)
-noise v(xdut.hold_a, xdut.hold_b) vpat dec 40 1e6 1e12
+noise v(xdut.hold_a, xdut.hold_b) vpat dec 10 1e6 1e12
 setplot previous
 let n = length(frequency)
 let f = frequency
@@ -139,7 +152,7 @@ let var_trk = i_trk/g_trk^2
 set p_trk = $curplot
 
 * -- preamplifier: its difference, the track chain's share taken out
-noise v(xdut.pre_a, xdut.pre_b) vpat dec 40 1e6 1e12
+noise v(xdut.pre_a, xdut.pre_b) vpat dec 10 1e6 1e12
 setplot previous
 let sp = onoise_spectrum^2
 let hp = onoise_spectrum/inoise_spectrum
@@ -158,7 +171,8 @@ op
 set p_op = $curplot
 let la_bal = v(xdut.la)
 let lb_bal = v(xdut.lb)
-print la_bal lb_bal
+let np1 = v(p1n)
+print la_bal lb_bal np1
 if abs(la_bal - lb_bal) gt 0.05
   echo "the latch did not stay at its balanced point with lat high: no noise figure"
   set withheld
@@ -167,12 +181,12 @@ if la_bal lt 0.3
   echo "the latch did not stay at its balanced point with lat high: no noise figure"
   set withheld
 end
-noise v(xdut.pre_a, xdut.pre_b) vpat dec 40 1e6 1e12
+noise v(xdut.pre_a, xdut.pre_b) vpat dec 10 1e6 1e12
 setplot previous
 let sq = onoise_spectrum^2
 let hq = onoise_spectrum/inoise_spectrum
 set p_q = $curplot
-noise v(xdut.la, xdut.lb) vpat dec 40 1e6 1e12
+noise v(xdut.la, xdut.lb) vpat dec 10 1e6 1e12
 setplot previous
 let sl = onoise_spectrum^2
 let hl = onoise_spectrum/inoise_spectrum
@@ -242,8 +256,13 @@ print vn_sized_mv na_pin_mv
 let trip_mv = 1000*trip_v
 print trip_mv
 
-* ==== 3. transient 2 (KLU, noise on), held at the trip
+* ==== 3. transient 2 (KLU, noise on), held at the trip; 101 cycles, and
+* 2 p1_pairs more for the P(1) cross-check
 let dp_v = 1e-3*vn_sized_mv
+let n_cyc = 101 + 2*{$p_op}.np1
+let t2_stop = n_cyc*5n - 0.1n
+set n_cyc = "$&n_cyc"
+set t2_stop = "$&t2_stop"
 if $?withheld
   echo "no transient with noise"
 else
@@ -253,11 +272,11 @@ else
   alterparam t2 = 1
   reset
   option klu
-  tran 50p 704.9n
+  tran 50p $t2_stop
   let dl = v(xdut.la) - v(xdut.lb)
   let vh = 0.5*v(vdd)[0]
   let k = 2
-  while k le 141
+  while k le $n_cyc
     let ts = (k - 1)*5n + 2.9n
     let tc = (k - 1)*5n + 4.6n
     meas tran dk find dl at=$&ts

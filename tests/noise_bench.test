@@ -12,10 +12,11 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 
 source [file join [file dirname [file normalize [info script]]] edit_file.tcl]
 
-# Runs the noise bench on a copy with the deck edited by EDITS. Returns a
-# dict: deck (the run's deck), log (its log), post (the post's output), and
-# values {name value ...} of every "name = number" line of log and post.
-proc run_noise {edits} {
+# Runs the noise bench on a copy with the deck edited by EDITS, with signoff
+# sim's further arguments ARGS. Returns a dict: deck (the run's deck), log
+# (its log), post (the post's output), and values {name value ...} of every
+# "name = number" line of log and post.
+proc run_noise {edits args} {
     set work [file join $::root build test noise_bench_[incr ::runs]_[pid]]
     file delete -force $work
     file mkdir $work
@@ -23,8 +24,8 @@ proc run_noise {edits} {
         file copy [file join $::root $part] $work
     }
     edit_file [file join $work benches noise.sp] $edits
-    exec sh -c "cd '$work' && signoff sim signoff/quantizer.toml noise --schematic --corner tt --samples 0 >sim.out 2>&1 || true"
-    set dir [file join $work build signoff quantizer.sim.noise spec noise tt]
+    exec sh -c "cd '$work' && signoff sim signoff/quantizer.toml noise --schematic --corner tt --samples 0 $args --out build/noise >sim.out 2>&1 || true"
+    set dir [lindex [glob -nocomplain -type d [file join $work build noise spec noise tt*]] 0]
     set out [dict create deck {} log {} post {} values {}]
     foreach {key name} {deck run.sp log run.log post post.log} {
         set p [file join $dir $name]
@@ -61,8 +62,19 @@ test noise-bench-1 {under signoff's KLU header the noise analyses run with Spars
         [regexp {not \(yet\) supported} $log] \
         [expr {[value $r vn_trk_mv] > 0 && [value $r vn_pre_mv] > 0 && [value $r vn_lat_mv] > 0}] \
         [value $r vn_decisions] \
-        [expr {abs([value $r vn_rms_mv] / [value $r vn_sized_mv] - 1) < 0.25}]
-} -result {1 1 0 1 100 1}
+        [expr {abs([value $r vn_rms_mv] / [value $r vn_sized_mv] - 1) < 0.25}] \
+        [llength [regexp -all -inline -line {^noise_dec } $log]] [value $r p1_n_hi] [value $r p1_n_lo]
+} -result {1 1 0 1 100 1 100 0 0}
+
+test noise-bench-4 {with p1_pairs = 2 (the P(1) study's parameter, set as make noise-p1 sets it) the run adds 2 decisions each side of the trip after the 100, and the figure is the one without them} -body {
+    set r [run_noise {} --at p1_pairs=2]
+    set r0 [run_noise {}]
+    set log [dict get $r log]
+    set decs [regexp -all -inline -line {^noise_dec .*$} $log]
+    list [llength $decs] [value $r p1_n_hi] [value $r p1_n_lo] [value $r vn_decisions] \
+        [lrange [lindex $decs 100] 0 1] [lrange [lindex $decs 103] 0 1] \
+        [expr {[value $r vn_rms_mv] > 0 && [value $r vn_rms_mv] == [value $r0 vn_rms_mv]}]
+} -result {104 2 2 100 {noise_dec 102} {noise_dec 105} 1}
 
 test noise-bench-2 {a latch that the operating point leaves latched (its .nodeset at la high, lb low): no noise figure} -body {
     set r [run_noise {{^\.nodeset .*$} {.nodeset v(xdut.la)=1.8 v(xdut.lb)=0}}]

@@ -148,7 +148,7 @@ proc ::sucsize::noise::estimate {r} {
                 / ([probit $ph] - [probit $pl])}]
         }
     } else {
-        dict set out p1_note "no decisions each side of the trip: no P(1)"
+        dict set out p1_note "no decisions each side of the trip: no P(1) (the sign-off runs none; make noise-p1 runs the bench with them)"
     }
     set g [dict get $r gain]
     if {![llength $g]} {
