@@ -31,13 +31,18 @@ centroids, end dummies and tap rings), runs `signoff run signoff/quantizer.toml`
 fails when the committed sizes or schematic differ from the ones just made),
 then the cycle and track benches with wire resistance at tt, ss_hot and
 ff_cold (`signoff sim signoff/quantizer_rc.toml cycle track --corner
-tt,ss_hot,ff_cold --samples 0`; a miss fails CI), prints signoff/pending,
+tt,ss_hot,ff_cold --samples 0`; a miss fails CI), times this host on a
+frozen reference deck (`.ci/reference`, tests/cases/ci_reference: the
+least core-seconds of five runs), prints signoff/pending,
 each stage's core-seconds (user + system time of the stage and its
 children, with its wall seconds, recorded by `.ci/stage.sh` in
 build/ci/stages.tsv), each bench's runs (the wire-resistance runs as
-cycle_rc and track_rc) and the two-core bound of the budget (`.ci/times`;
-doc/budget.md says what each part costs and how the bound is made). A
-stage that fails, or whose time was not measured, fails CI.
+cycle_rc and track_rc), the two-core bound of the budget, and that bound
+scaled to the slowest host recorded in doc/budget.md by the ratio of the
+two hosts' reference figures (`.ci/times`; doc/budget.md says what each
+part costs and how the bound is made). A stage that fails, or whose time
+was not measured, fails CI, and so does a reference figure, this host's
+or the one in doc/budget.md, that is missing or does not parse.
 
 ## Sign-off
 
@@ -62,6 +67,8 @@ what is not built or not met yet, a row each, with its reason.
 | layout/picture.py | the datasheet's pictures of the layout, drawn from the built GDS (`make pictures`) |
 | benches/cycle.sp, benches/track.sp, benches/noise.sp | ngspice benches that signoff runs on the extracted netlist; the noise bench's post, `sucsize noise`, prints its figure from the record the deck prints (doc/quantizer.md, section Noise bench) |
 | tools/noise_hand.sp, tools/noise_hand_groups.tcl | the noise bench's hand check: every device's `.noise` contribution, grouped by its nets (doc/sizing.md, section Noise: the hand check) |
+| tools/noise_grid.sh | the noise bench's three `.noise` terms on other frequency grids, from a run folder of the bench (doc/budget.md, section Noise bench at half its cost) |
+| .ci/run, .ci/stage.sh, .ci/times, .ci/reference | CI: installs, stages, the stage and bench times, the two-core bound and the reference workload that scales it to the slowest host (tests/cases/ci_reference: a frozen copy of the schematic at 0e1c180 and a fixed 48-cycle deck; doc/budget.md, section Reference workload) |
 | signoff/quantizer.toml | sign-off configuration; includes the locked specification; ngspice's KLU solver in every simulation; the faults lookup_gds_for_gm, buffer_r_double, latch_half_width and preamp_uncentroid |
 | signoff/quantizer_rc.toml | the same cell and benches extracted with wire resistance, judged at tt, ss_hot and ff_cold by `signoff sim` in CI |
 | tests/faults/ | deliberate test bugs (patches), each applied by signoff's faults check to a copy of the project, never to it |
@@ -94,6 +101,7 @@ and stops with a message when a machine tool or the kit is missing.
     make sizes                                      # the quantizer sized again: build/size/sizes.tcl, report.txt
     make check-tool                                 # predicted gm, gds, cgg against ngspice .op, 15 runs
     make check-layout                               # matched pairs' centroids, end dummies, tap rings
+    make noise-p1                                   # the noise bench with its P(1) cross-check (47 runs), build/signoff/noise_p1
     make pictures                                   # doc/quantizer_layout.png, doc/quantizer_preamp.png from the built GDS
     make netlist                                    # schematic from topology and sizes, build/size/quantizer.spice
     bin/sucsize netlist -out designs/quantizer/quantizer.spice   # the committed schematic, after a change of sizes
