@@ -564,6 +564,80 @@ test cache-2 {a table rewritten in place is read again} -setup {
     set m
 } -match glob -result {table */rewrite/nfet_01v8/tt_27.tbl holds corner ss, not tt}
 
+# ---- grid-point cache (the values of the grid points a lookup has
+# read, kept while the resident set changes)
+
+# A copy of the set of DEVICE CORNER TEMP under FROM, written under TO with
+# every value times SCALE (exact in float32 for a power of two).
+proc scaled {from to device corner temp scale} {
+    set t [::sucsize::table::read [::sucsize::lookup::table_file $from $device $corner $temp]]
+    binary scan [dict get $t data] r* vals
+    set vals [lmap v $vals { expr {$v * $scale} }]
+    ::sucsize::table::write [::sucsize::lookup::table_file $to $device $corner $temp] \
+        [dict remove $t data stride encoding values] [binary format r* $vals]
+}
+
+test cache-3 {a lookup answered from the grid-point cache equals one read from the set, forward and inverse} -body {
+    set at {-w 1.5 -L 0.4 -vsb 0.1 -vds 0.65}
+    set ask {
+        [lookup nfet_01v8 id {*}$S {*}$at -vgs 0.8125]
+        [lookup nfet_01v8 gm {*}$S {*}$at -vgs 0.8125]
+        [lookup_vgs nfet_01v8 {*}$S {*}$at -idw 2e-5]
+        [lookup_vgs nfet_01v8 {*}$S {*}$at -gmid 8]
+        [lookup nfet_01v8 gds {*}$S {*}$at -idw 2e-5]
+    }
+    ::sucsize::lookup::drop
+    set read [subst $ask]
+    # the resident set forgotten: the same lookups must not need it
+    set ::sucsize::lookup::cache {}
+    set cached [subst $ask]
+    set resident [dict size $::sucsize::lookup::cache]
+    ::sucsize::lookup::drop
+    list [expr {$cached eq $read}] $resident [expr {[subst $ask] eq $read}]
+} -result {1 0 1}
+
+test cache-4 {another corner is not answered from the cache: ss after tt at the same point} -body {
+    set at {-tables $syn -temp 27 -w 1.5 -L 0.75 -vsb 0.2 -vds 0.15 -vgs 0.25}
+    ::sucsize::lookup::drop
+    set tt [lookup nfet_01v8 id -corner tt {*}[subst $at]]
+    set ss [lookup nfet_01v8 id -corner ss {*}[subst $at]]
+    list [near $tt [truth id 1.5 0.75 0.2 0.15 0.25] 1e-6] [near $ss [truth id 1.5 0.75 0.2 0.15 0.25 27 ss] 1e-6]
+} -result {1 1}
+
+test cache-5 {another VDS is not answered from the cache: each value as from an empty cache} -body {
+    set got {}
+    foreach vds {0.15 0.12 0.15} {
+        lappend got [lookup nfet_01v8 id {*}$Y -w 1.5 -L 0.75 -vsb 0.2 -vds $vds -vgs 0.25]
+    }
+    ::sucsize::lookup::drop
+    set fresh [lookup nfet_01v8 id {*}$Y -w 1.5 -L 0.75 -vsb 0.2 -vds 0.12 -vgs 0.25]
+    list [expr {[lindex $got 1] eq $fresh}] [expr {[lindex $got 0] eq [lindex $got 2]}] \
+        [near [lindex $got 1] [truth id 1.5 0.75 0.2 0.12 0.25] 1e-6] [expr {[lindex $got 0] != [lindex $got 1]}]
+} -result {1 1 1 1}
+
+test cache-6 {another tables folder is not answered from the cache: the same set with every value doubled} -setup {
+    set twice [file join $tmp twice]
+    scaled $syn $twice nfet_01v8 tt 27 2.0
+} -body {
+    set at {-corner tt -temp 27 -w 1.5 -L 0.75 -vsb 0.2 -vds 0.15}
+    set a [lookup nfet_01v8 id -tables $syn {*}$at -vgs 0.25]
+    set b [lookup nfet_01v8 id -tables $twice {*}$at -vgs 0.25]
+    set va [lookup_vgs nfet_01v8 -tables $syn {*}$at -idw 1e-5]
+    set vb [lookup_vgs nfet_01v8 -tables $twice {*}$at -idw 1e-5]
+    list [near $b [expr {2 * $a}] 1e-12] [expr {$vb < $va}]
+} -result {1 1}
+
+test cache-7 {a set rewritten in place with other values is read again, not answered from the cache} -setup {
+    set d [file join $tmp rewrite_values]
+    scaled $syn $d nfet_01v8 tt 27 1.0
+} -body {
+    set at {-corner tt -temp 27 -w 1.5 -L 0.75 -vsb 0.2 -vds 0.15 -vgs 0.25}
+    set a [lookup nfet_01v8 id -tables $d {*}$at]
+    scaled $syn $d nfet_01v8 tt 27 4.0
+    set b [lookup nfet_01v8 id -tables $d {*}$at]
+    near $b [expr {4 * $a}] 1e-12
+} -result 1
+
 test memory-1 {resident size of one set: VmRSS before and after, and the file's size} -body {
     set m [resident_size nfet_01v8 tt 27 -tables $slice]
     list [lsort [dict keys $m]] [expr {[dict get $m bytes] == [file size $sliceFile]}] \

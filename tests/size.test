@@ -239,6 +239,80 @@ test widths-2 {no table for the corner's set: an error, not a default width} -bo
     lindex $r 0
 } -result {SUCSIZE LOOKUP table}
 
+# ---- memos of the device procs (mos, diode, pair_dc) and of corner
+set memo_dir [file join $root build size_test_memo]
+file delete -force $memo_dir
+# A copy of the slice's set (tests/cases/slice) under DIR with every value
+# times SCALE (exact in float32 for a power of two).
+proc slice_scaled {dir scale} {
+    set from [file join $::root tests cases slice nfet_01v8 tt_27.tbl]
+    set t [::sucsize::table::read $from]
+    binary scan [dict get $t data] r* vals
+    ::sucsize::table::write [file join $dir nfet_01v8 tt_27.tbl] [dict remove $t data stride encoding values] \
+        [binary format r* [lmap v $vals { expr {$v * $scale} }]]
+}
+test memo-1 {an operating point, a bias diode and a pair solve from the memo equal the ones computed afresh} -body {
+    set op {pfet_01v8_lvt tt 2 0.35 4 -vgs -0.8 -vds -0.5 -vsb 0}
+    set a [::sucsize::size::mos {*}$op]
+    set b [::sucsize::size::mos {*}$op]
+    set d {pfet_01v8_lvt ss_hot 5 0.5 1 50e-6}
+    set da [::sucsize::size::diode {*}$d]
+    set db [::sucsize::size::diode {*}$d]
+    # the first cut's buffer pair and tail at tt, as pair_stage asks
+    set i_ref [dict get $first i_ref]
+    set vsg [::sucsize::size::diode pfet_01v8_lvt tt 5 0.5 2 $i_ref]
+    set pd [list tt 1.8 [dict get $first vcm_in] [lindex [::sucsize::size::res tt 2.85 4.6] 0] \
+        5 0.35 24 5 0.5 64 $vsg [expr {$i_ref * 64 / 2.0}]]
+    set pa [::sucsize::size::pair_dc {*}$pd]
+    set pb [::sucsize::size::pair_dc {*}$pd]
+    list [expr {$a eq $b && $b eq [::sucsize::size::Mos {*}$op]}] \
+        [expr {$da eq $db && $db eq [::sucsize::size::Diode {*}$d]}] \
+        [expr {$pa eq $pb && $pb eq [::sucsize::size::PairDc {*}$pd]}]
+} -result {1 1 1}
+test memo-2 {another corner or another voltage is not answered from the memo} -body {
+    set tt [::sucsize::size::mos pfet_01v8_lvt tt 2 0.35 4 -vgs -0.8 -vds -0.5 -vsb 0]
+    set ss [::sucsize::size::mos pfet_01v8_lvt ss_hot 2 0.35 4 -vgs -0.8 -vds -0.5 -vsb 0]
+    set v6 [::sucsize::size::mos pfet_01v8_lvt tt 2 0.35 4 -vgs -0.8 -vds -0.6 -vsb 0]
+    list [expr {$ss eq [::sucsize::size::Mos pfet_01v8_lvt ss_hot 2 0.35 4 -vgs -0.8 -vds -0.5 -vsb 0]}] \
+        [expr {$v6 eq [::sucsize::size::Mos pfet_01v8_lvt tt 2 0.35 4 -vgs -0.8 -vds -0.6 -vsb 0]}] \
+        [expr {[dict get $ss id] != [dict get $tt id]}] [expr {[dict get $v6 id] != [dict get $tt id]}]
+} -result {1 1 1 1}
+test memo-3 {another tables folder, and a set rewritten in place, are not answered from the memo} -setup {
+    set old $::sucsize::size::tables
+    slice_scaled [file join $memo_dir one] 1.0
+    slice_scaled [file join $memo_dir two] 2.0
+} -body {
+    set op {nfet_01v8 tt 1.5 0.4 1 -vgs 0.8 -vds 0.6 -vsb 0.1}
+    set ::sucsize::size::tables [file join $memo_dir one]
+    set one [dict get [::sucsize::size::mos {*}$op] id]
+    set ::sucsize::size::tables [file join $memo_dir two]
+    set two [dict get [::sucsize::size::mos {*}$op] id]
+    slice_scaled [file join $memo_dir two] 4.0
+    set four [dict get [::sucsize::size::mos {*}$op] id]
+    list [near $two [expr {2 * $one}] 1e-12] [near $four [expr {4 * $one}] 1e-12]
+} -cleanup {
+    set ::sucsize::size::tables $old
+} -result {1 1}
+test memo-4 {a corner from the memo equals the one read; another limits file is not answered from it} -setup {
+    file mkdir $memo_dir
+    set fh [open [file join $root signoff quantizer.limits.toml]]
+    set text [read $fh]
+    close $fh
+    set low [file join $memo_dir low_vdd.toml]
+    set fh [open $low w]
+    puts -nonewline $fh [regsub {vdd = 1.8} $text {vdd = 1.7}]
+    close $fh
+} -body {
+    set a [::sucsize::size::corner tt]
+    set ::sucsize::size::limits $low
+    set b [::sucsize::size::corner tt]
+    set ::sucsize::size::limits {}
+    list [expr {$a eq [::sucsize::size::Corner tt]}] [dict get $a vdd] [dict get $b vdd]
+} -cleanup {
+    set ::sucsize::size::limits {}
+} -result {1 1.8 1.7}
+file delete -force $memo_dir
+
 # ---- offset referral in signal order (design review R4)
 test refer-1 {A_b = 1, A_p = 3 worked out: sqrt(2^2 + 1^2 + 6^2 + 3^2 + (9/3)^2) = 7.6811 mV} -body {
     near [lindex [::sucsize::size::refer_offset 2e-3 1e-3 6e-3 3e-3 9e-3 1 3] 0] 7.6811e-3 1e-4

@@ -46,6 +46,44 @@ namespace eval ::sucsize::lookup {
     variable rtol 1e-9
     # The one resident set: {key {file dev inode mtime size} table TABLE}.
     variable cache {}
+    # Headers of the sets read in this process (no values): key -> {id
+    # header}, the id naming the set in the grid-point cache.
+    variable headers {}
+    variable next_id 0
+    # Grid-point cache: "id k offset" -> {values logs positive}, the values
+    # of quantity k at one (W, L, VSB, VDS) grid point over the whole VGS
+    # axis, as the set held them. The sizing's lookups alternate devices
+    # and corners, and with one set resident each switch read a whole set
+    # again (`sucsize size quantizer` at 0e1c180: 3,096 reads of 18 MB);
+    # the grid points they touch are few (doc/budget.md, section Sizing
+    # stage), so those are kept while the whole sets are not.
+    variable points
+    array set points {}
+    variable npoints 0
+    # The same, a whole cell at once: "id k offsets" -> Points' list.
+    variable cells
+    array set cells {}
+    # Sets whose header has met a request's kit, device, corner and
+    # temperature: "id kit device corner temp" -> 1.
+    variable checked
+    array set checked {}
+    # A count bound on the grid-point cache (9 kB a point of id, gm or gds
+    # with its logarithms, 5 kB of another quantity): past it, the cache
+    # starts again empty.
+    variable points_max 10000
+    # Quantities whose points Points takes whenever it reads a set.
+    variable prefetch {id gm gds cgg cgg_total}
+    # The (W, L) part of Corners' list: "id w l" -> list. The sizing asks
+    # a few widths and lengths at many voltages.
+    variable corners
+    array set corners {}
+    # Sets by the file name a request gave: name -> {{dev inode mtime
+    # size} {id header key}}, so that a file met again costs one stat.
+    variable byname
+    array set byname {}
+    # Blend's lambdas: "K,KIND" -> lambda.
+    variable sums
+    array set sums {}
 }
 
 proc ::sucsize::lookup::Fail {code msg} {
@@ -64,10 +102,19 @@ proc ::sucsize::lookup::table_file {dir device corner temp} {
 # (table::write renames a new file in) besides mtime, whose one-second
 # steps alone miss a rewrite within the second.
 proc ::sucsize::lookup::Load {file} {
+    Read $file [Key $file]
+}
+
+# The key of FILE as it is now: {file dev inode mtime size}.
+proc ::sucsize::lookup::Key {file} {
+    # one stat, not two (isfile, then stat): every lookup makes this call
+    if {[catch {file stat $file st}] || $st(type) ne "file"} { Fail table "no table file $file" }
+    list [file normalize $file] $st(dev) $st(ino) $st(mtime) $st(size)
+}
+
+# Load with the key of FILE taken by the caller.
+proc ::sucsize::lookup::Read {file key} {
     variable cache
-    if {![file isfile $file]} { Fail table "no table file $file" }
-    file stat $file st
-    set key [list [file normalize $file] $st(dev) $st(ino) $st(mtime) $st(size)]
     if {[dict exists $cache key] && [dict get $cache key] eq $key} {
         return [dict get $cache table]
     }
@@ -77,10 +124,137 @@ proc ::sucsize::lookup::Load {file} {
     return $table
 }
 
-# Forgets the resident set.
+# Forgets the resident set, the headers and the grid-point cache.
 proc ::sucsize::lookup::drop {} {
     variable cache
+    variable headers
+    variable byname
     set cache {}
+    set headers {}
+    array unset byname
+    array set byname {}
+    Forget
+}
+
+# Empties the grid-point cache.
+proc ::sucsize::lookup::Forget {} {
+    variable points
+    variable cells
+    variable checked
+    variable npoints
+    variable corners
+    array unset corners
+    array set corners {}
+    array unset points
+    array set points {}
+    array unset cells
+    array set cells {}
+    array unset checked
+    array set checked {}
+    set npoints 0
+}
+
+# Header of FILE (the set less its values) and the set's id: {id header
+# key}. Read once for each key: a file rewritten since has another key.
+proc ::sucsize::lookup::Header {file} {
+    variable headers
+    variable next_id
+    variable byname
+    if {[catch {file stat $file st}] || $st(type) ne "file"} { Fail table "no table file $file" }
+    set stamp [list $st(dev) $st(ino) $st(mtime) $st(size)]
+    if {[info exists byname($file)] && [lindex $byname($file) 0] eq $stamp} {
+        return [lindex $byname($file) 1]
+    }
+    set key [list [file normalize $file] {*}$stamp]
+    if {[dict exists $headers $key]} {
+        set got [list {*}[dict get $headers $key] $key]
+    } else {
+        set h [dict remove [Read $file $key] data]
+        set id [incr next_id]
+        dict set headers $key [list $id $h]
+        set got [list $id $h $key]
+    }
+    set byname($file) [list $stamp $got]
+    return $got
+}
+
+# Ids of the sets that a lookup of DEVICE at CORNER and TEMP under the
+# tables folder TABLES reads, one stat each: a memo of figures made from
+# lookups is keyed on them, so that a set rewritten since is never
+# answered from the memo (a rewritten set gets a new id).
+proc ::sucsize::lookup::set_ids {device corner temp tables} {
+    lmap t [Temps $temp] { lindex [Header [table_file $tables $device $corner $t]] 0 }
+}
+
+# Values of quantity K (its index in the set's quantities) at the grid
+# points CORNERS (Corners' {offset w g}) of set ID, header H, from FILE
+# with key KEY: one {values logs positive} a corner, over the whole VGS
+# axis. values as the set holds them; logs their logarithms (0.0 where a
+# value is not above zero, a place the blend never reads); positive 1 when
+# every value is above zero. The set is read only when a point is missing.
+proc ::sucsize::lookup::Points {file key id h k corners} {
+    variable points
+    variable cells
+    variable npoints
+    variable points_max
+    variable prefetch
+    variable logq
+    set ck "$id $k [lmap c $corners { lindex $c 0 }]"
+    if {[info exists cells($ck)]} { return $cells($ck) }
+    if {$npoints >= $points_max} { Forget }
+    set out {}
+    set have 0
+    foreach c $corners {
+        set off [lindex $c 0]
+        set pk "$id $k $off"
+        if {![info exists points($pk)]} {
+            if {!$have} {
+                # Once the set is read, the points of every quantity that
+                # an operating point asks (size::mos) are taken with this
+                # one's: fewer reads later.
+                set data [dict get [Read $file $key] data]
+                set have 1
+                set ks [list $k]
+                foreach q $prefetch {
+                    set kq [lsearch -exact [dict get $h quantities] $q]
+                    if {$kq >= 0 && $kq ni $ks} { lappend ks $kq }
+                }
+            }
+            foreach kq $ks {
+                set pq "$id $kq $off"
+                if {![info exists points($pq)]} {
+                    set points($pq) [Extract $data $h $kq $off \
+                        [expr {[lindex [dict get $h quantities] $kq] in $logq}]]
+                    incr npoints
+                }
+            }
+        }
+        lappend out $points($pk)
+    }
+    set cells($ck) $out
+}
+
+# Values of quantity K at grid point OFF of a set (header H, values DATA)
+# over the whole VGS axis, as Points keeps them; the logarithms only for a
+# quantity blended in them (LOG 1), else {}.
+proc ::sucsize::lookup::Extract {data h k off log} {
+    set sv [dict get $h stride vgs]
+    set sq [dict get $h stride quantity]
+    set nv [llength [dict get $h "axis vgs"]]
+    set vals {}
+    for {set j 0} {$j < $nv} {incr j} {
+        binary scan $data @[expr {4 * ($j * $sv + $k * $sq + $off)}]r v
+        lappend vals $v
+    }
+    set pos 1
+    if {!$log} {
+        foreach v $vals { if {!($v > 0)} { set pos 0 } }
+        return [list $vals {} $pos]
+    }
+    set logs [lmap v $vals {
+        if {$v > 0} { expr {log($v)} } else { set pos 0; expr {0.0} }
+    }]
+    list $vals $logs $pos
 }
 
 proc ::sucsize::lookup::Rss {} {
@@ -184,11 +358,15 @@ proc ::sucsize::lookup::Temps {temp} {
     lrange $temps $i $i+1
 }
 
-# Loads the set of request R at table temperature TEMP and checks its
-# header against the request. Returns the table.
+# The header of the set of request R at table temperature TEMP, checked
+# against the request. Returns {id header key} (Header's).
 proc ::sucsize::lookup::Set {r temp} {
+    variable checked
     set file [table_file [dict get $r tables] [dict get $r device] [dict get $r corner] $temp]
-    set t [Load $file]
+    set got [Header $file]
+    set ck "[lindex $got 0] [dict get $r kit] [dict get $r device] [dict get $r corner] $temp"
+    if {[info exists checked($ck)]} { return $got }
+    set t [lindex $got 1]
     set kits [dict keys $::sucsize::ngspice::kits]
     set kit [dict get $t kit]
     if {$kit ni $kits} { Fail kit "table $file is for kit \"$kit\"; this tool knows [join $kits {, }]" }
@@ -204,7 +382,8 @@ proc ::sucsize::lookup::Set {r temp} {
     foreach a {w l vsb vds vgs} {
         if {$a ni [dict get $t axes]} { Fail table "table $file has no $a axis" }
     }
-    return $t
+    set checked($ck) 1
+    return $got
 }
 
 # Weighted grid points of value V on AXIS of table T: {index 1.0 1.0} or
@@ -218,36 +397,56 @@ proc ::sucsize::lookup::Cell {t axis v r file} {
     set vals [dict get $t "axis $axis"]
     set lo [lindex $vals 0]
     set hi [lindex $vals end]
-    set unit [expr {$axis in {w l} ? "um" : "V"}]
-    set tol [expr {$axis in {w l} ? $rtol * abs($v) : $vtol}]
+    set wl [expr {$axis eq "w" || $axis eq "l"}]
+    set tol [expr {$wl ? $rtol * abs($v) : $vtol}]
     if {$v < $lo - $tol || $v > $hi + $tol} {
-        set what [expr {$axis in {w l} ? "" : " (oriented, from [dict get $r given])"}]
+        set unit [expr {$wl ? "um" : "V"}]
+        set what [expr {$wl ? "" : " (oriented, from [dict get $r given])"}]
         Fail range "$axis = $v $unit$what is outside the table's $axis axis $lo .. $hi $unit ($file)"
     }
-    if {$axis in {w l} && $lo <= 0} { Fail table "table $file has a $axis axis from $lo um, not above zero" }
+    if {$wl && $lo <= 0} { Fail table "table $file has a $axis axis from $lo um, not above zero" }
     set v [expr {min(max(double($v), $lo), $hi)}]
-    set i 0
-    while {$i < [llength $vals] - 1 && [lindex $vals $i+1] <= $v} { incr i }
+    # the last grid point at or below v (the axis rises: table::read checks)
+    set i [lsearch -bisect -real $vals $v]
     set x0 [lindex $vals $i]
     if {$v == $x0} { return [list $i 1.0 1.0] }
     set x1 [lindex $vals $i+1]
     set f [expr {($v - $x0) / double($x1 - $x0)}]
-    set g [expr {$axis in {w l} ? log($v / $x0) / log($x1 / double($x0)) : $f}]
+    set g [expr {$wl ? log($v / $x0) / log($x1 / double($x0)) : $f}]
     list $i [expr {1.0 - $f}] [expr {1.0 - $g}] [expr {$i + 1}] $f $g
 }
 
 # Corners of the (W, L, VSB, VDS) cell of request R in table T: a list of
 # {offset w g} (weights as Cell gives them), offsets in values with VGS and
 # quantity at index 0.
-proc ::sucsize::lookup::Corners {t r file} {
+# ID, the set's id, keeps the (W, L) part for the next request of the
+# same set, width and length (the products are made axis by axis, so the
+# part is what the whole product starts from).
+proc ::sucsize::lookup::Corners {t r file {id {}}} {
+    variable corners
+    if {$id eq ""} { return [Grid $t $r $file {w l vsb vds} {{0 1.0 1.0}}] }
+    set wk "$id [dict get $r w] [dict get $r l]"
+    if {![info exists corners($wk)]} {
+        if {[array size corners] >= 1000} {
+            array unset corners
+            array set corners {}
+        }
+        set corners($wk) [Grid $t $r $file {w l} {{0 1.0 1.0}}]
+    }
+    Grid $t $r $file {vsb vds} $corners($wk)
+}
+
+# Corners' product over the axes AXES, from the corners FROM.
+proc ::sucsize::lookup::Grid {t r file axes from} {
     set stride [dict get $t stride]
-    set corners {{0 1.0 1.0}}
-    foreach a {w l vsb vds} {
+    set corners $from
+    foreach a $axes {
         set next {}
+        set sa [dict get $stride $a]
         foreach {i wt wg} [Cell $t $a [dict get $r $a] $r $file] {
             foreach c $corners {
                 lassign $c off cw cg
-                lappend next [list [expr {$off + $i * [dict get $stride $a]}] [expr {$cw * $wt}] [expr {$cg * $wg}]]
+                lappend next [list [expr {$off + $i * $sa}] [expr {$cw * $wt}] [expr {$cg * $wg}]]
             }
         }
         set corners $next
@@ -259,7 +458,8 @@ proc ::sucsize::lookup::Corners {t r file} {
 # index of IDX, the value blended over (W, L, VSB, VDS) and temperature,
 # linearly ("lin") and in logarithms ("log", empty where a corner value is
 # not above zero or the quantity is not blended in logarithms). Returns a
-# dict {vgs AXIS idx IDX f F q {lin LIST log LIST} ...}. MODE "all" takes
+# dict {vgs AXIS idx IDX f F q {lin LIST log LIST ?full F?} ...} (full:
+# Blend's). MODE "all" takes
 # every VGS index; "at" the one or two around the request's VGS', whose
 # fraction of the way to the second is F.
 proc ::sucsize::lookup::Column {r qs mode} {
@@ -269,7 +469,7 @@ proc ::sucsize::lookup::Column {r qs mode} {
     set axes {}
     foreach temp $sets {
         set file [table_file [dict get $r tables] [dict get $r device] [dict get $r corner] $temp]
-        set t [Set $r $temp]
+        lassign [Set $r $temp] id t key
         set ax [lmap a {w l vsb vds vgs} { dict get $t "axis $a" }]
         if {[llength $axes] && $ax ne $axes} { Fail table "table $file has a grid unlike its neighbour's in temperature" }
         set axes $ax
@@ -283,34 +483,13 @@ proc ::sucsize::lookup::Column {r qs mode} {
             set idx [lmap {i wt wg} $cell { set i }]
             if {[llength $idx] == 2} { set f [lindex $cell 4] }
         }
-        set corners [Corners $t $r $file]
-        set data [dict get $t data]
-        set sv [dict get $t stride vgs]
-        set sq [dict get $t stride quantity]
+        set corners [Corners $t $r $file $id]
         set col {}
         foreach q $qs {
             set k [lsearch -exact [dict get $t quantities] $q]
             if {$k < 0} { Fail table "table $file holds no $q" }
-            set lin {}
-            set log {}
-            foreach j $idx {
-                set base [expr {$j * $sv + $k * $sq}]
-                set sum 0.0
-                set lsum 0.0
-                foreach c $corners {
-                    lassign $c off wt wg
-                    binary scan $data @[expr {4 * ($base + $off)}]r v
-                    set sum [expr {$sum + $wt * $v}]
-                    if {$lsum ne "" && $v > 0} {
-                        set lsum [expr {$lsum + $wg * log($v)}]
-                    } else {
-                        set lsum ""
-                    }
-                }
-                lappend lin $sum
-                lappend log [expr {$q in $logq ? $lsum : ""}]
-            }
-            dict set col $q [dict create lin $lin log $log]
+            set pts [Points $file $key $id $t $k $corners]
+            dict set col $q [Blend $corners $pts $idx [expr {$q in $logq}]]
         }
         lappend cols $temp $col
     }
@@ -330,6 +509,81 @@ proc ::sucsize::lookup::Column {r qs mode} {
         dict set out $q [dict create lin $lin log $log]
     }
     return $out
+}
+
+# One quantity of the column, {lin LIST log LIST full F}, from its values
+# PTS at the cell's CORNERS (Points' lists) at the VGS indices IDX (a run
+# of them). Each sum runs over the corners in their order from 0.0, as the
+# sum at one VGS index always has; the logarithms only where every
+# corner's value is above zero (LOG 1), "" elsewhere and for a quantity
+# not blended in logarithms. full is 1 when no logarithm is "".
+proc ::sucsize::lookup::Blend {corners pts idx log} {
+    set n [llength $idx]
+    if {!$n} { return [list lin {} log {} full 0] }
+    set a [lindex $idx 0]
+    set b [lindex $idx end]
+    set run [expr {$b - $a + 1 == $n}]
+    set ws {}
+    set gs {}
+    set vs {}
+    set ls {}
+    set pos 1
+    foreach c $corners p $pts {
+        lassign $c - wt wg
+        lassign $p vals logs ok
+        lappend ws $wt
+        lappend gs $wg
+        if {$run} {
+            lappend vs [lrange $vals $a $b]
+            lappend ls [lrange $logs $a $b]
+        } else {
+            lappend vs [lmap j $idx { lindex $vals $j }]
+            lappend ls [lmap j $idx { lindex $logs $j }]
+        }
+        if {!$ok} { set pos 0 }
+    }
+    set k [llength $corners]
+    set lin [apply [Sum $k lin] {*}$ws {*}$vs]
+    if {!$log} { return [list lin $lin log [lrepeat $n ""] full 0] }
+    if {$pos} { return [list lin $lin log [apply [Sum $k log] {*}$gs {*}$ls] full 1] }
+    set pairs {}
+    foreach v $vs l $ls { lappend pairs $v $l }
+    list lin $lin log [apply [Sum $k masked] {*}$gs {*}$pairs] full 0
+}
+
+# The sum over K corners, element by element, as a lambda: KIND lin
+# (weights w, values), log (weights g, logarithms) or masked (weights g,
+# then values and logarithms of each corner: "" where a value is not
+# above zero). One expression a VGS index: ((0.0 + w0 v0) + w1 v1) + ...,
+# the order of the corners. Made once for each K and KIND.
+proc ::sucsize::lookup::Sum {k kind} {
+    variable sums
+    if {[info exists sums($k,$kind)]} { return $sums($k,$kind) }
+    set params {}
+    set loop {}
+    set terms {}
+    set test {}
+    for {set c 0} {$c < $k} {incr c} { lappend params w$c }
+    switch -- $kind {
+        lin - log {
+            for {set c 0} {$c < $k} {incr c} {
+                lappend params c$c
+                lappend loop v$c "\$c$c"
+                lappend terms "\$w$c * \$v$c"
+            }
+            set e "0.0 + [join $terms { + }]"
+        }
+        masked {
+            for {set c 0} {$c < $k} {incr c} {
+                lappend params c$c d$c
+                lappend loop v$c "\$c$c" l$c "\$d$c"
+                lappend terms "\$w$c * \$l$c"
+                lappend test "\$v$c > 0"
+            }
+            set e "[join $test { && }] ? 0.0 + [join $terms { + }] : \"\""
+        }
+    }
+    set sums($k,$kind) [list $params "lmap [join $loop] {expr {$e}}" ::sucsize::lookup]
 }
 
 # Ends of quantity Q in the cell from column position J to J+1: {log a b}
@@ -485,16 +739,36 @@ proc ::sucsize::lookup::SolveIdw {r col J} {
     set target [expr {$J * [dict get $r w]}]
     set lo {}
     set hi {}
+    # Ends and At written out: this loop runs for every inverse lookup.
+    set lg [dict get $col id log]
+    set ln [dict get $col id lin]
+    # The test for "" makes a string of each number it meets, which costs
+    # more than the blend: skipped when the column has no "".
+    set full [expr {[dict exists $col id full] && [dict get $col id full]}]
     for {set j 0} {$j < $n - 1} {incr j} {
-        set e [Ends $col id $j]
-        lassign [list [At $e 0.0] [At $e 1.0]] i0 i1
+        set a [lindex $lg $j]
+        set b [lindex $lg $j+1]
+        if {$full || ($a ne "" && $b ne "")} {
+            set m log
+            set i0 [expr {exp($a + 0.0 * ($b - $a))}]
+            set i1 [expr {exp($a + 1.0 * ($b - $a))}]
+        } else {
+            set m lin
+            set a [lindex $ln $j]
+            set b [lindex $ln $j+1]
+            set i0 [expr {$a + 0.0 * ($b - $a)}]
+            set i1 [expr {$a + 1.0 * ($b - $a)}]
+        }
+        if {$j == 0} {
+            set lo $i0
+            set hi $i0
+        }
         foreach x [list $i0 $i1] {
-            if {$lo eq "" || $x < $lo} { set lo $x }
-            if {$hi eq "" || $x > $hi} { set hi $x }
+            if {$x < $lo} { set lo $x }
+            if {$x > $hi} { set hi $x }
         }
         if {($target - $i0) * ($target - $i1) > 0} continue
         if {$i0 == $i1} { return [list $j 0.0] }
-        lassign $e m a b
         if {$m eq "log"} {
             set f [expr {(log($target) - $a) / ($b - $a)}]
         } else {
@@ -515,10 +789,12 @@ proc ::sucsize::lookup::Solve {r qs} {
         set col [Column $r [lsort -unique $qs] at]
         return [list $col 0 [dict get $col f]]
     }
-    set col [Column $r [lsort -unique [list gm id {*}$qs]] all]
+    # gm/ID needs gm and id along the axis, ID/W id alone.
     if {[dict exists $r gmid]} {
+        set col [Column $r [lsort -unique [list gm id {*}$qs]] all]
         lassign [SolveGmid $r $col [dict get $r gmid]] j f
     } else {
+        set col [Column $r [lsort -unique [list id {*}$qs]] all]
         lassign [SolveIdw $r $col [dict get $r idw]] j f
     }
     list $col $j $f

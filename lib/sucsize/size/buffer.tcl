@@ -36,6 +36,10 @@ proc ::sucsize::size::pair_stage {name p pairkey tailkey v_gate r} {
 # g(I) = I_tail(I) - I from the mirror's nominal current I0, every current
 # from the tables. Returns {I V_SRC VSD_TAIL}.
 proc ::sucsize::size::pair_dc {name vdd v_gate r pw pl pm tw tl tm vsg_ref i0} {
+    Memo pfet_01v8_lvt $name [list PairDc $name $vdd $v_gate $r $pw $pl $pm $tw $tl $tm $vsg_ref $i0]
+}
+
+proc ::sucsize::size::PairDc {name vdd v_gate r pw pl pm tw tl tm vsg_ref i0} {
     set i0 [expr {double($i0)}]
     set g0 [PairDcG $name $vdd $v_gate $r $pw $pl $pm $tw $tl $tm $vsg_ref $i0]
     set i1 [expr {max(0.05 * $i0, $i0 + [lindex $g0 0])}]

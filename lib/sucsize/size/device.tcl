@@ -11,9 +11,64 @@ namespace eval ::sucsize::size {
     variable limits {}
     # temperatures of the tables: a specification corner must sit on one
     variable table_temps {-40 27 125}
+    # corner's: {name limits file dev inode mtime size} -> the corner
+    variable corner_memo
+    array set corner_memo {}
+    # Memo's: {command tables corner set-ids} -> {code value errorcode}
+    variable memo
+    array set memo {}
+    variable nmemo 0
+    # a count bound on it: past it, the memo starts again empty
+    variable memo_max 100000
+}
+
+# The value of COMMAND (a list: a proc of this namespace and its
+# arguments) whose figures come from lookups of the devices DEVS at corner
+# NAME, kept for the same command, tables folder, corner and table sets:
+# the sizing asks the same bias diode, pair solve and operating point
+# again for every candidate that shares them. An error is kept too, and
+# raised again with its errorcode.
+proc ::sucsize::size::Memo {devs name command} {
+    variable tables
+    variable memo
+    variable nmemo
+    variable memo_max
+    set c [corner $name]
+    if {[catch {
+        lmap d $devs { ::sucsize::lookup::set_ids $d [dict get $c process] [dict get $c temp] $tables }
+    } ids]} {
+        # no set to key on: the command raises the error itself
+        return [uplevel 1 $command]
+    }
+    set key [list $command $tables $c $ids]
+    if {![info exists memo($key)]} {
+        if {$nmemo >= $memo_max} {
+            array unset memo
+            array set memo {}
+            set nmemo 0
+        }
+        set code [catch {uplevel 1 $command} value opts]
+        set memo($key) [list $code $value [expr {$code ? [dict get $opts -errorcode] : ""}]]
+        incr nmemo
+    }
+    lassign $memo($key) code value ec
+    if {$code} { return -code error -errorcode $ec $value }
+    return $value
 }
 
 proc ::sucsize::size::corner {name} {
+    variable limits
+    variable corner_memo
+    # Every lookup of the sizing asks its corner: kept a corner and limits
+    # file (one stat a call, where the readers below make six).
+    set file [expr {$limits eq "" ? [::sucsize::passive::default_limits] : $limits}]
+    if {[catch {file stat $file st}]} { return [Corner $name] }
+    set key [list $name $limits $file $st(dev) $st(ino) $st(mtime) $st(size)]
+    if {![info exists corner_memo($key)]} { set corner_memo($key) [Corner $name] }
+    return $corner_memo($key)
+}
+
+proc ::sucsize::size::Corner {name} {
     variable limits
     set c [::sucsize::passive::spec_corner $name $limits]
     set doc [::sucsize::spec::load $limits]
@@ -33,6 +88,10 @@ proc ::sucsize::size::Where {name w l m} {
 # id gm gds cgg cgg_total of DEV at corner NAME, W x L, M fingers, with
 # ARGS -vgs V -vds V -vsb V (signed). id is a magnitude, the rest whole-device.
 proc ::sucsize::size::mos {dev name w l m args} {
+    Memo [list $dev] $name [list Mos $dev $name $w $l $m {*}$args]
+}
+
+proc ::sucsize::size::Mos {dev name w l m args} {
     set o [Where $name $w $l $m]
     set r {}
     foreach q {id gm gds cgg cgg_total} {
@@ -55,6 +114,10 @@ proc ::sucsize::size::vgs_for {dev name w l m i args} {
 # |VGS| of a diode-connected DEV from a rail (VSB 0) carrying I: VDS = VGS,
 # found by repeating the inverse lookup until VGS moves by under 0.1 mV.
 proc ::sucsize::size::diode {dev name w l m i} {
+    Memo [list $dev] $name [list Diode $dev $name $w $l $m $i]
+}
+
+proc ::sucsize::size::Diode {dev name w l m i} {
     set pol [expr {[string match p* $dev] ? -1 : 1}]
     set v 0.6
     for {set k 0} {$k < 30} {incr k} {
@@ -71,7 +134,7 @@ proc ::sucsize::size::diode {dev name w l m i} {
 proc ::sucsize::size::widths {dev name} {
     variable tables
     set c [corner $name]
-    set t [::sucsize::lookup::Load [::sucsize::lookup::table_file $tables $dev [dict get $c process] [dict get $c temp]]]
+    set t [lindex [::sucsize::lookup::Header [::sucsize::lookup::table_file $tables $dev [dict get $c process] [dict get $c temp]]] 1]
     dict get $t "axis w"
 }
 
