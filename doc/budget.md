@@ -699,3 +699,45 @@ are within a few per cent of issue 14's. With the loop still to come (3
 runs of 2,112 cycles at c = 0.152 and a fixed part of 2 core-s: 969
 core-s, one run 323), the projection is 1,296 + 969 / 2 + 323 / 2 = 1,942
 s (32 minutes), a projection, not a measurement.
+
+## Sizing stage
+
+`make sizes` runs one process, `sucsize size quantizer`. Its cost alone,
+`/usr/bin/time -f "%U %S %e" tclsh bin/sucsize size quantizer -out
+build/size/sizes.tcl -report build/size/report.txt`, on the development
+machine of this document, each commit twice in a row, nothing else of the
+project running (other work on the machine; load average at the start of
+each run given):
+
+| commit | run | user s | system s | core-s | wall s | load average |
+|---|---|---|---|---|---|---|
+| 0e1c180 (before) | 1 | 202.34 | 68.10 | 270.4 | 270.7 | 0.99 |
+| 0e1c180 (before) | 2 | 213.68 | 70.28 | 284.0 | 284.1 | 1.24 |
+| 5e20925 (after) | 1 | 49.07 | 2.96 | 52.0 | 52.1 | 1.69 |
+| 5e20925 (after) | 2 | 50.22 | 2.91 | 53.1 | 53.1 | 1.42 |
+
+The sizes file and the report of all four runs are byte for byte those of
+0e1c180 (`cmp`; the sizes file is the committed designs/quantizer/sizes.tcl).
+The aim of this change was a third of the cost before (110 core-s, set
+against the 350 core-s measured when it was asked for); 5e20925 takes a
+fifth of 0e1c180's.
+
+Where the time went at 0e1c180 (calls counted and timed by a wrapper
+around the procs, a run of 447 s by its own clock, kept out of the tree):
+
+| what | calls | time (wrapper's clock) | why |
+|---|---|---|---|
+| lookups, forward | 170,059 | 102 s | most from the latch's stack solve (the input pair's bisection, 137,414) |
+| lookups, inverse (ID/W) | 102,821 | 310 s | gm and id blended over the whole VGS axis, gm never read |
+| table set read (18 MB) | 3,096 | 102 s | one resident set; the lookups alternate devices and corners |
+| the latch (LatchStackCurrent) | 536 | 224 s | 16 bisection steps, each a stack solve of some 20 lookups |
+
+At 5e20925 the lookups keep the values of the grid points they have read
+(doc/tables.md, section Lookup): 76 set reads and 7,670 kept points for
+the whole sizing, where 0e1c180 read 3,096 sets; the blend of a column
+sums the same terms in the same order, one expression a VGS index. The
+device procs (mos, diode, pair_dc) keep their answers (doc/sizing.md):
+235,717 lookups remain, where 0e1c180 made 272,880. The 76, 7,670 and
+235,717 were counted by a run of 5e20925's code with the same kind of
+wrapper. The stages table above and the CI runs' tables are older runs
+and are left as measured.

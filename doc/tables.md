@@ -201,6 +201,19 @@ before, 20,776 kB after; the file is 14,390,791 bytes). A forward lookup
 took about 0.6 ms and a gm/ID inverse about 10 ms on this machine (the
 lookup branch's own timing at 7a322f2).
 
+What the lookups have read of a set is kept while another set is
+loaded: the values of each stored quantity at each (W, L, VSB, VDS) grid
+point met, over the whole VGS axis, keyed by the set's id (a set gets a
+new id when its file's inode, mtime or size changes, so a rewritten set
+is read again). A missing point reads its set; then the points of id,
+gm, gds, cgg and cgg_total there are taken together. `drop` forgets them
+with the resident set; past 10,000 points (9 kB a point of id, gm or gds,
+5 kB of another quantity) they are forgotten and read again as needed.
+The sizing, which alternates devices and corners, read a whole set 3,096
+times at 0e1c180 and 76 times at 5e20925 (doc/budget.md, section Sizing
+stage). The answers are the stored values blended in the same order: the
+same to the last digit.
+
 Second simulation (lookup midpoint tests, an ngspice .op of the kit device
 at a point off the grid in every axis: W 1.5 um, L 0.6 um, |VGS| 0.8125 V,
 |VDS| 0.65 V, |VSB| 0.3 V, tt, 27 C; limit 15 %, the tool check's):
