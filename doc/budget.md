@@ -210,33 +210,44 @@ within 1 %. 791 s is 13.2 minutes of the 60 that CI may take on two cores;
 the pending row `sucsize:ci_time` is removed on this run.
 
 **How the bound is made.** `.ci/run` prints it with `.ci/times
-SIGNOFF_DIR RC_DIR STAGES_TSV` (build/signoff/quantizer,
-build/signoff/quantizer_rc.sim.cycle+track, build/ci/stages.tsv); the
-runs in this document printed it as it was at their commits, with fewer
-stages. Every run folder in the sign-off's folder, and in the folder of
+SIGNOFF_DIR RC_DIR STAGES_TSV REFERENCE_TSV BUDGET_DOC`
+(build/signoff/quantizer, build/signoff/quantizer_rc.sim.cycle+track,
+build/ci/stages.tsv, build/ci/reference.tsv, doc/budget.md); the runs in
+this document printed it as it was at their commits, with fewer stages
+and, before issue 21, without the reference workload (section Issue 21). Every run folder in the sign-off's folder, and in the folder of
 the wire-resistance runs that `signoff sim signoff/quantizer_rc.toml
 cycle track` writes, holds run.log.cmd, written as the run starts, and
 run.log, last written as it ends; their times give the run's wall seconds
 (one ngspice thread a run). The wire-resistance benches are printed with
 "_rc" after the name (cycle_rc, track_rc), the capacitance-only ones
 without. The stage file has one line a stage: name, core-s, wall-s, exit
-code (tabs); the stages tables, test, layout, signoff and rc must be
-there. `.ci/times` prints the stage table with its sum, the runs of each
-bench (count, summed and longest wall seconds) and the bound: serial
-core-s (layout, and sizes and the layout check when there: one process
-each) + the core-s of the stages that keep both cores busy (tables: one
-ngspice process a set, nproc at once; test: the test files side by side,
-nproc at once; the tool check when there: its 15 .op runs the same way;
-sign-off; rc: its six runs side by side) / 2 + the longest run of either
-folder / 2. It is a bound, not a measurement. It exits 2, with the
-reason, on a wrong argument count (with its usage line), a missing
-sign-off folder, rc folder or stage file, a run folder with no log, no
-run folder at all in either folder, a missing required stage, or a stage
-line that does not parse. tests/ci_times.test runs it on small sign-off
+code (tabs); the stages tables, test, layout, signoff, rc and reference
+must be there. `.ci/times` prints the stage table with its sum, the runs
+of each bench (count, summed and longest wall seconds) and the bound:
+serial core-s (layout and the reference workload, and sizes and the
+layout check when there: one process each) + the core-s of the stages
+that keep both cores busy (tables: one ngspice process a set, nproc at
+once; test: the test files side by side, nproc at once; the tool check
+when there: its 15 .op runs the same way; sign-off; rc: its six runs side
+by side) / 2 + the longest run of either folder / 2. It is a bound, not a
+measurement. It then prints this host's reference figure, the slowest
+host's (the one line of this document that begins "Slowest host's
+reference figure:"), their ratio, and the bound times that ratio, or
+times 1 when this host is the slower (it is then the slowest seen, and
+the line says that this document's figure is out of date). It exits 2,
+with the reason, on a wrong argument count (with its usage line), a
+missing sign-off folder, rc folder or stage file, a run folder with no
+log, no run folder at all in either folder, a missing required stage, a
+stage line that does not parse, a missing or garbled reference file, or
+a budget document with no slowest host's figure, two, or one that does
+not parse or is zero. tests/ci_times.test runs it on small sign-off
 and rc folders that it builds, whose run folders' command and log files
 carry set modification times (`touch -d @SECONDS`), with a stage file;
 it sources .ci/stage.sh in bash in a scratch folder, with a fake time
-command that writes the time file each case asks for, or none.
+command that writes the time file each case asks for, or none; and it
+runs .ci/reference with a fake ngspice and a fake GNU time first on PATH
+(the least of five runs, least first and least last; 47 decisions of 48;
+a garbled or missing time line; a kit folder with no models).
 
 ## Two-core CI run with the tables (issue 3)
 
@@ -700,7 +711,50 @@ runs of 2,112 cycles at c = 0.152 and a fixed part of 2 core-s: 969
 core-s, one run 323), the projection is 1,296 + 969 / 2 + 323 / 2 = 1,942
 s (32 minutes), a projection, not a measurement.
 
-## Sizing stage
+## Issue 21: the budget on the slowest host
+
+Machine of every figure in this section: this session's development
+machine, 8 cores, Intel Xeon at 2.00 GHz (the slowest host seen; the
+host of issues 14 and 15 was an Intel Xeon at 2.60 GHz and ran the same
+work about 2.4 times faster). Every run here is one ngspice thread.
+
+### Reference workload
+
+Hosts differ in speed, and the same host varies from one moment to the
+next: on this machine the reference deck below took 2.27 to 3.85 core-s
+over 15 runs made one after another at a load average of about 2, in two
+groups (near 2.3 to 2.6 and near 3.1 to 3.3 core-s), and a noise run
+37.5 to 67.6 core-s. A budget held on the slowest host needs that host's
+speed, measured on work that no design change touches (the design
+review's finding C5: a deck on today's layout would carry the design's
+own change of cost into the host ratio).
+
+The reference, tests/cases/ci_reference: a frozen copy of the quantizer's
+schematic as committed at 0e1c180 (44 instances, 155 fingers drawn) and a
+fixed deck, 48 clock cycles at tt, 27 C, KLU, 50 ps maximum step, the
+input +-5 mV alternating a cycle so that the output toggles every cycle.
+It loads the kit's tt model files by name through a link to
+$PDK_ROOT/sky130A/libs.tech/combined/continuous that `.ci/reference`
+makes in its run folder. BSIM4 evaluation and KLU solves of the same
+devices dominate it as they dominate the benches.
+
+`.ci/reference OUT` runs it five times and writes the least core-s of the
+five (a busy core only ever adds time): CI's stage reference, run after
+the rc stage, when nothing else runs. It fails (exit 2, no figure) when
+ngspice, GNU time or the kit is missing, a run fails, or a run's log does
+not hold its 48 decisions.
+
+`.ci/times` scales the two-core bound by the slowest host's reference
+figure over this host's, never by less than 1. The slowest host's figure
+is the line below; it is read by `.ci/times`, and tests/ci_times.test
+checks that this document holds exactly one such line and that it parses.
+
+Slowest host's reference figure: 2.29 core-s (`.ci/reference`, four calls one after another on this machine idle, load average 0.8: least of five runs 2.29, 2.30, 2.33 and 2.38 core-s; the same calls earlier in the day under the load of other runs gave 2.57 to 3.38)
+
+c and c_loop in slow-host core-s are figures measured on such a host, or
+measured elsewhere and multiplied by the same ratio.
+
+### Sizing stage
 
 `make sizes` runs one process, `sucsize size quantizer`. Its cost alone,
 `/usr/bin/time -f "%U %S %e" tclsh bin/sucsize size quantizer -out
