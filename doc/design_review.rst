@@ -6,7 +6,8 @@ plan* (R1 to R10); the second review of the plan (S1 to S4, found by
 reading the plan and the specification, each then checked against the plan
 as written); the same document's section *Review of the budgets after the
 first cut* (B1 to B4); its section *Review of the plan after the re-sized
-quantizer* (B5 to B9); the repair of the sign-off cost (P1); what
+quantizer* (B5 to B9); its section *Review of the plan after the layout
+check* (C1 to C5); the repair of the sign-off cost (P1); what
 building the noise bench found (N1, N2); and what building the layout
 check found (L1 to L3). Each row
 names the test or run that covers the fix, or says open with the part of
@@ -283,8 +284,10 @@ only.
      - the sampled latch difference gates, over at least 100 decisions
        (7 %); P(1) is printed as a cross-check and gates nothing; the
        budget line counts 110 cycles
-     - benches/noise.sp: 100 decisions at the trip and 20 at each side for
-       P(1), 154 cycles a run (the budget document, section Issue 14);
+     - benches/noise.sp: 100 decisions at the trip, 114 cycles a run in
+       the sign-off; 20 decisions at each side for P(1) in the study that
+       `make noise-p1` runs (the budget document, sections Issue 14 and
+       Issue 21);
        tests/noise.test noise-99 (no figure) and noise-sigma-100; over the
        123 runs of a 40-sample study at tt, ss_hot and ff_cold the
        figure's ratio to the summed sizes
@@ -478,4 +481,62 @@ only.
        -ntap-ring-on-vss and -ptap-ring-around-pmos (rings), -missing-gds,
        -garbled-gds, -missing-match, -unparsed-match-line,
        -net-without-label and -net-without-fingers (exit 2)
+     - fixed
+   * - C1 the wiring fixed point can alternate
+     - sizes S_A give wiring W_A, which gives S_B, whose layout gives W_B,
+       which gives S_A again; no committed pair then passes both rebuilt
+       checks
+     - high
+     - the sizing keeps a committed size while it still meets every
+       target with the new wiring (the plan, section 3.3)
+     - none yet
+     - open: the wiring is not annotated back into the sizing yet (the
+       issue that lets the sizing see the layout)
+   * - C2 the loop's budget counted at the fast host's cost
+     - three loop runs add about 2 x 2,112 x c_loop s on two cores;
+       c_loop = 0.22 on a host 2.4 times faster is 0.48 on the slow one,
+       and the bound ends near 72 minutes
+     - high
+     - c and c_loop in slow-host core-s through the reference workload;
+       today's benches within 40 minutes by the bound scaled to the
+       slowest host
+     - .ci/times prints the scaled bound in every CI run; c measured on
+       the slowest host (doc/budget.md, section Issue 21)
+     - partly fixed: the scaled bound is printed and measured; c on the
+       slowest host is over the 0.30 goal (doc/budget.md, section Issue
+       21), and the loop, not built, must bring its own c_loop to 0.25 or
+       less there
+   * - C3 a single 1-bit record cannot decide a share of the loss
+     - two equivalent loops differ by 0.86 dB rms over 32 tone phases at
+       N = 16384, so a search on single records locks whatever the draw
+       gave
+     - high
+     - requirements from deterministic analyses; simulation confirms a
+       mean over at least 32 records (the plan, section 6)
+     - none yet
+     - open: the loop study is not built (the loop study's issue)
+   * - C4 the shares of the loss added to more than the allowance
+     - shares of +10 %, 4 x 0.25 dB and 3 x 0.1 dB make +40.7 % (1.48 dB)
+       against the 1 dB allowed (+25.9 %)
+     - medium
+     - the 1 dB split in noise power into shares that add up to it; the
+       confirmation with every impairment on
+     - none yet
+     - open: the loop study is not built (the loop study's issue)
+   * - C5 a reference deck on today's layout carries the design's change
+       into the host ratio
+     - the printed bound is the true bound divided by the design's change
+       in cost: at 0.8 a true 38 minutes prints 47.5, at 1.15 a true 46
+       prints 40
+     - medium
+     - a frozen reference deck, tests/cases/ci_reference (the schematic
+       as committed at 0e1c180 and a fixed 48-cycle deck), timed by
+       .ci/reference in CI; .ci/times scales the bound by the slowest
+       host's figure in doc/budget.md over this host's, never down
+     - tests/ci_times.test times-ref-1 to -4 (the scaling at
+       hand-computed points, either host the slower, just past equal),
+       -5 and -6 (the reference stage serial and required), -7 to -11
+       (missing or garbled figures, here or in the budget document),
+       reference-1 to -6 (.ci/reference: the least of five in either
+       order, a short log, garbled or missing time lines, no kit)
      - fixed

@@ -767,13 +767,13 @@ each run given):
 |---|---|---|---|---|---|---|
 | 0e1c180 (before) | 1 | 202.34 | 68.10 | 270.4 | 270.7 | 0.99 |
 | 0e1c180 (before) | 2 | 213.68 | 70.28 | 284.0 | 284.1 | 1.24 |
-| 5e20925 (after) | 1 | 49.07 | 2.96 | 52.0 | 52.1 | 1.69 |
-| 5e20925 (after) | 2 | 50.22 | 2.91 | 53.1 | 53.1 | 1.42 |
+| fd16cca (after) | 1 | 49.07 | 2.96 | 52.0 | 52.1 | 1.69 |
+| fd16cca (after) | 2 | 50.22 | 2.91 | 53.1 | 53.1 | 1.42 |
 
 The sizes file and the report of all four runs are byte for byte those of
 0e1c180 (`cmp`; the sizes file is the committed designs/quantizer/sizes.tcl).
 The aim of this change was a third of the cost before (110 core-s, set
-against the 350 core-s measured when it was asked for); 5e20925 takes a
+against the 350 core-s measured when it was asked for); fd16cca takes a
 fifth of 0e1c180's.
 
 Where the time went at 0e1c180 (calls counted and timed by a wrapper
@@ -786,12 +786,203 @@ around the procs, a run of 447 s by its own clock, kept out of the tree):
 | table set read (18 MB) | 3,096 | 102 s | one resident set; the lookups alternate devices and corners |
 | the latch (LatchStackCurrent) | 536 | 224 s | 16 bisection steps, each a stack solve of some 20 lookups |
 
-At 5e20925 the lookups keep the values of the grid points they have read
+At fd16cca the lookups keep the values of the grid points they have read
 (doc/tables.md, section Lookup): 76 set reads and 7,670 kept points for
 the whole sizing, where 0e1c180 read 3,096 sets; the blend of a column
 sums the same terms in the same order, one expression a VGS index. The
 device procs (mos, diode, pair_dc) keep their answers (doc/sizing.md):
 235,717 lookups remain, where 0e1c180 made 272,880. The 76, 7,670 and
-235,717 were counted by a run of 5e20925's code with the same kind of
+235,717 were counted by a run of fd16cca's code with the same kind of
 wrapper. The stages table above and the CI runs' tables are older runs
 and are left as measured.
+
+### Noise bench at half its cost
+
+The noise bench at 0e1c180 ran 154 clock cycles at a 50 ps maximum
+step: 13 in its first transient, 141 in its second (one start-up cycle,
+100 decisions at the trip, 40 for the P(1) cross-check), after four
+`.noise` analyses of 241 points each. In the two-core bound of the run
+that asked for this repair its 47 runs held 3,121 of the sign-off's
+4,452 core-s. f63e2be changes three things, and keeps the 100
+decisions, the estimator, its withholding rules and the 50 ps step:
+
+1. **P(1) out of the sign-off's runs.** The second transient runs 101
+   cycles. A parameter of the deck, p1_pairs (0 in the sign-off), adds 2
+   p1_pairs cycles for the cross-check; `make noise-p1` sets 20 through
+   `signoff sim ... --at p1_pairs=20`, whose parameter line comes after
+   the deck's and wins. The datasheet (doc/quantizer.md, section Noise
+   bench) keeps the study's result with its run.
+2. **The trip search's windows end with the search.** Its three window
+   sources pulsed every cycle of both transients, and every pulse edge
+   is a breakpoint, after which ngspice cuts the step and restarts at
+   first order: 12 breakpoints a cycle that the second transient, which
+   holds the input at the trip, has no use for. A pulse count of 9 (the
+   pulse's eighth value) ends them after the search. ngspice's `rusage
+   all` at the end of a tt run (the second transient's statistics;
+   `reset` starts them again): 22,903 time points and 69,680 iterations
+   in 141 cycles at 0e1c180 (162 points a cycle), 13,852 and 43,679 in
+   101 cycles at f63e2be (137 a cycle); 100 points a cycle are the
+   50 ps step's own.
+3. **`.noise` at 10 points a decade, not 40**, from 1 MHz to 1 THz: every
+   term moves by 0.39 to 0.40 % at tt, ss_hot and ff_hot (table below).
+   The four analyses cost little either way: the run cut after them
+   (model load, operating points, `.noise`) took 1.46 core-s with 40
+   points a decade and 1.25 with 10 (three runs each, tt).
+
+The grid, `tools/noise_grid.sh RUN_DIR GRID...` on the run folders of the
+tt, ss_hot and ff_hot noise runs of `.ci/run` on a fresh clone of
+0e1c180 on this machine (the deck at 0e1c180, its `.noise` lines
+changed to each grid); the three terms are those the deck refers to the
+input (the latch's before its division by the transient gain, which no
+grid touches):
+
+| grid | corner | vn_trk_mv | vn_pre_mv | onoise_lat_mv | each against 40 a decade |
+|---|---|---|---|---|---|
+| 40 a decade, 1 MHz to 1 THz (0e1c180) | tt | 0.167756 | 0.0965558 | 0.641808 | |
+| 20 a decade | tt | 0.167888 | 0.0966337 | 0.642318 | +0.08 / +0.08 / +0.08 % |
+| **10 a decade (f63e2be)** | tt | 0.168415 | 0.0969452 | 0.644358 | **+0.39 / +0.40 / +0.40 %** |
+| 5 a decade | tt | 0.170528 | 0.0981936 | 0.652535 | +1.65 / +1.70 / +1.67 % |
+| 10 a decade, to 300 GHz | tt | 0.164715 | 0.0958997 | 0.631136 | -1.81 / -0.68 / -1.66 % |
+| 40 a decade (0e1c180) | ss_hot | 0.19015 | 0.118737 | 0.759771 | |
+| **10 a decade (f63e2be)** | ss_hot | 0.190901 | 0.119214 | 0.762798 | **+0.39 / +0.40 / +0.40 %** |
+| 5 a decade | ss_hot | 0.193311 | 0.120742 | 0.772503 | +1.66 / +1.69 / +1.68 % |
+| 10 a decade, to 300 GHz | ss_hot | 0.18731 | 0.117762 | 0.748657 | -1.49 / -0.82 / -1.46 % |
+| 40 a decade (0e1c180) | ff_hot | 0.234092 | 0.22573 | 0.759214 | |
+| **10 a decade (f63e2be)** | ff_hot | 0.23501 | 0.226625 | 0.762232 | **+0.39 / +0.40 / +0.40 %** |
+| 5 a decade | ff_hot | 0.237957 | 0.229494 | 0.771909 | +1.65 / +1.67 / +1.67 % |
+| 10 a decade, to 300 GHz | ff_hot | 0.229981 | 0.2229 | 0.747099 | -1.76 / -1.25 / -1.60 % |
+
+Five points a decade or a stop at 300 GHz move the terms by more than
+1 %; ten points to 1 THz is as far as the cut goes.
+
+**Cost of one run alone**, tt: the deck and cells.spice as `signoff sim
+signoff/quantizer.toml noise --corner tt --samples 0` wrote them at
+0e1c180 and at f63e2be (the same extracted netlist), run by ngspice with
+signoff's start-up lines (one thread), one after the other:
+
+| time of day, load average | 0e1c180 (core-s) | f63e2be (core-s) | ratio |
+|---|---|---|---|
+| 16:15, 3 to 4 (a helper's sizing runs) | 67.3, 50.7 | 37.5, 29.1 | 0.56, 0.57 |
+| 17:00, 1.5 to 2 | 39.8, 39.2, 37.5 | 23.8, 24.6, 23.4 | 0.60, 0.63, 0.62 |
+
+**Not half: 0.56 to 0.63 of the cost before.** The issue asked for half
+or less from the P(1) cycles and the `.noise` points; the `.noise`
+analyses are 4 % of a run (1.46 core-s), not the share that would make
+up the rest, and with the 50 ps step 100 of the 137 time points of a
+cycle are fixed. One more cut was tried and not kept: a 100 ps maximum
+step in both transients (a scratch copy of the tt deck at 16:05, after
+cuts 1 and 2) took 31 % fewer time points and moved the figure by
+-0.6 % (0.193972 against 0.195064 mV), but moved the latch's gain at the
+instant it acts, through which the latch term is referred, from 20.04
+to 23.56 (+17.6 %) and the gain at the sampling instant from 9.690 to
+9.240 (-4.6 %). The latch term is 0.206 of the 0.385 mV summed at
+ff_hot (doc/quantizer.md, section Per corner), so an 18 % error there
+would move ff_hot's figure by about 4 %: the step stays 50 ps, as the
+plan sets it for this bench.
+
+**The sign-off's figures, before and after**, all 47 runs (7 corners, 40
+samples at tt): the sign-off of `.ci/run` on a fresh clone of 0e1c180 on
+this machine (8 cores, 16:14) against that of the two-core run of
+e07777e below (values.csv of each):
+
+| corner | 0e1c180 (mV) | e07777e (mV) | change |
+|---|---|---|---|
+| tt | 0.192442 | 0.195834 | +1.76 % |
+| ss_hot | 0.224474 | 0.231732 | +3.23 % |
+| ss_cold | 0.136395 | 0.136934 | +0.40 % |
+| ff_hot (the worst) | 0.375343 | 0.380445 | +1.36 % |
+| ff_cold | 0.169544 | 0.170217 | +0.40 % |
+| sf | 0.192811 | 0.193551 | +0.38 % |
+| fs | 0.216612 | 0.217321 | +0.33 % |
+| 40 samples at tt | worst 0.229257 (sample 22) | worst 0.233008 (sample 22) | +0.67 % to +2.37 %, mean +1.68 % |
+
+Every change is within the figure's 7.1 % statistical error (100
+decisions); the source sizes moved with the grid (+0.4 %), and the same
+noise draws meet other time points once the windows' breakpoints are
+gone, which moves each run by a percent or two, all 47 upward here. The
+P(1) study that `make noise-p1` runs and its result are in the
+datasheet (doc/quantizer.md, section Noise bench).
+
+### c on the slowest host
+
+Method of section Cost per cycle, c (issue 13): the tt cycle deck and
+cells.spice of the sign-off of `.ci/run` on a fresh clone of 0e1c180 on
+this machine, run by ngspice alone with signoff's start-up lines, stopped
+after 1 cycle (T1) and after 17 (T17), c = (T17 - T1) / 16. The same
+commands spread widely with the machine's moment:
+
+| time of day, load average | T1 core-s | T17 core-s | c from the least of each |
+|---|---|---|---|
+| about 16:35, a helper's sizing runs on other cores (load not recorded) | 1.29, 1.54, 1.50, 1.27 | 8.69, 9.70, 9.67, 10.26 | 0.46 |
+| 17:06, about 1.5 | 1.01, 0.88, 0.87, 0.82, 1.83, 0.91, 1.34 | 5.94, 7.50, 6.19, 6.37, 6.53, 7.18, 5.96 | **0.32** |
+
+So c is 0.32 core-s a cycle on the slowest host at its fastest (the
+moment whose reference figure this document records), against 0.152 on
+the host of issue 15: over the budget's 0.30 goal once stated in
+slow-host core-s, as the design review's finding C2 foresaw. The loop's
+c_loop must then come from its own coarser step (the plan allows it for
+the loop alone, compared once with 50 ps), not from the quantizer's c.
+
+### Two-core CI run (issue 21)
+
+`.ci/run` on a fresh clone of e07777e with a copy of shared/ beside it,
+`CI=true`, an empty HOME, `taskset -c 0,1 /usr/bin/time -v bash
+.ci/run`, on this machine, with this session's own light work (editing,
+a few short runs) on cores 2 to 7. Exit 0; 682 passed, 0 failed, three
+listed misses; the tool check passed; rebuilt, lock, drc, lvs and pex
+passed; spec open on loop_notch alone; faults open on latch_half_width
+alone (pending, not caught); the rc stage met every row. **1,911 s wall
+(31.9 minutes)**, 3,607 core-s (user + system of the whole `.ci/run`).
+Beside it, the run that asked for this repair (its figures as the issue
+gives them: a fresh clone of 0e1c180 on an 8-core Intel Xeon at 2.00
+GHz) and `.ci/run` on a fresh clone of 0e1c180 on this machine, 8 cores
+(16:14, with this session's studies on the same cores for part of it;
+exit 0, 1,369 s wall):
+
+| stage | e07777e, two cores: core-s | wall-s | 0e1c180, this machine, 8 cores: core-s | 0e1c180, the issue's figures: core-s |
+|---|---|---|---|---|
+| tables | 594 | 299 | 711 | 907 |
+| test | 212 | 108 | 292 | 358 |
+| sizes | 60 | 60 | 317 | 353 |
+| check | 7 | 4 | 9 | 11 |
+| layout | 1 | 1 | 2 | 2 |
+| layoutcheck | 0 | 0 | 1 | not given |
+| signoff (134 cycle, 54 track, 47 noise runs; 4 faults) | 2,563 | 1,324 | 4,315 | 4,452 |
+| rc | 154 | 98 | 197 | 181 |
+| reference | 12 | 12 | not run | not run |
+| sum | 3,603 | | 5,844 | 6,264 |
+
+| bench | runs | run wall-s (sum) | longest run | 0e1c180, this machine, 8 cores: run wall-s, longest |
+|---|---|---|---|---|
+| cycle | 134 | 1,009 | 23.1 | 1,481, 20.5 |
+| track | 54 | 48 | 3.2 | 69, 2.4 |
+| noise | 47 | 1,496 | 44.2 | 3,829, 96.5 |
+| faults | 2 | 66 | 56.0 | 53, 43.1 |
+| cycle_rc | 3 | 135 | 47.7 | 172, 57.9 |
+| track_rc | 3 | 8 | 3.0 | 14, 4.8 |
+
+What `.ci/times` printed: two-core bound 1,866 s (31.1 minutes) =
+serial 73 (layout, sizes, layout check, reference) + (tables 594 + test
+212 + tool check 7 + sign-off 2,563 + rc 154) / 2 + longest run 56.0
+(faults) / 2; reference workload 2.24 core-s on this host (least of
+2.30, 2.24, 2.36, 2.29, 2.37) against the 2.29 recorded above, factor
+1.022; **the bound scaled to the slowest host 1,908 s (31.8 minutes)**.
+The measured 1,911 s is within 0.2 % of the scaled bound and 2.4 %
+over the unscaled one. The run that asked for this repair printed 3,348 s
+(55.8 minutes); 0e1c180 on this machine printed 3,130 s (52.2 minutes).
+
+So the scaled bound is 31.8 minutes, within the 40 that today's benches
+may take, and `sucsize:ci_time` stays off the pending list. Where the
+time went: the noise bench's 47 runs took 1,496 run wall-s two at a time
+(31.8 s a run) against 3,829 at 0e1c180 eight at a time (81.5 s a run,
+on a busier machine); the sizing 60 core-s against 317. The largest
+parts now are the sign-off's cycle runs (1,009 run wall-s), the noise
+runs (1,496) and the tables (594 core-s).
+
+**Budget with the loop still to come**, in slow-host core-s: the loop's
+three runs of 2,112 cycles take two rounds on two cores, about 2 x 2,112
+x c_loop s (the design review's finding C2). At the 0.25 the plan
+allows, 1,056 s: 1,908 + 1,056 = 2,964 s (49.4 minutes). At the
+quantizer's own c on this host, 0.32 (section c on the slowest host),
+1,352 s: 3,260 s (54.3 minutes). Projections, not measurements: the loop
+must bring c_loop to 0.25 or less on the slowest host by its own step.

@@ -25,6 +25,21 @@ centroid buffer and latch input pairs, met4 supply straps; section
 Layout). The figures of the layout before issue 15 are in section Against
 the earlier designs.
 
+**Noise figures since issue 21** (the rows input_noise and
+input_noise_mc, the noise rows of section Per corner, the per-corner
+terms): the sign-off of `.ci/run` on a fresh clone of e07777e, pinned to
+two cores (`taskset -c 0,1`, CI=true, an empty HOME, a copy of shared/
+beside it; the development machine of doc/budget.md, section Issue 21;
+exit 0, the same verdict). The noise bench changed in issue 21 (section
+Noise bench: the P(1) cross-check out of the sign-off's runs, the trip
+search's windows, 10 `.noise` points a decade); its 47 figures moved by
++0.33 % (fs) to +3.23 % (ss_hot), mean +1.59 %, against `.ci/run` at
+0e1c180 on the same machine, within the figure's 7.1 % statistical error
+(doc/budget.md, section Noise bench at half its cost). The 192 other
+capacitance-only values of that run's values.csv equal those of the run
+at 0e1c180 to the last digit; the figures of every other row below are
+those of the run named above.
+
 A noise study beyond the sign-off, on the layout before issue 15
 (`signoff sim signoff/quantizer.toml noise --corner tt,ss_hot,ff_cold
 --samples 40` at 89377dd), ran 40 samples at each of the three corners
@@ -94,8 +109,10 @@ the record that the deck prints and prints the figure, `vn_rms_mv`.
 1. **Sizing the noise sources** (ngspice's Sparse solver: ngspice 45
    refuses a noise analysis under KLU, which the sign-off sets for every
    run; the deck switches back to KLU for its transients). `.noise` from
-   1 MHz to 1 THz, 40 points a decade, one volt of differential input;
-   each output integrated and referred to the input pins:
+   1 MHz to 1 THz, 10 points a decade (40 before issue 21: every term
+   moves by 0.4 % at tt, ss_hot and ff_hot; doc/budget.md, section Noise
+   bench at half its cost), one volt of differential input; each output
+   integrated and referred to the input pins:
 
    | term | output | bias | referred through |
    |---|---|---|---|
@@ -127,14 +144,19 @@ the record that the deck prints and prints the figure, `vn_rms_mv`.
    `.noise` figure it came from (onoise_hold_mv, onoise_pre_mv,
    onoise_lat_mv, each with its gain) and the source's size (na_pin_mv).
 2. **Transient 1** (KLU, no noise, 13 cycles): the trip search of the
-   cycle bench (cycles 1 to 9), then the trip + 1 mV, - 1 mV, + 4 mV,
+   cycle bench (cycles 1 to 9; its three window sources pulse in those
+   nine cycles alone, so that their edges put no breakpoints into
+   transient 2), then the trip + 1 mV, - 1 mV, + 4 mV,
    - 4 mV (cycles 10 to 13), the latch difference sampled 0.40 ns after
    each `lat` edge: the gain at the sampling instant and its linearity.
-3. **Transient 2** (KLU, noise on, 141 cycles, the input held at the trip
-   found): cycle 1 not read; cycles 2 to 101, 100 decisions at the trip,
-   the latch difference sampled 0.40 ns after the `lat` edge; cycles 102
-   to 141, the trip + d and - d in turn, d the summed sigma, 20 decisions
-   each: P(1) either side.
+3. **Transient 2** (KLU, noise on, 101 cycles in the sign-off, the input
+   held at the trip found): cycle 1 not read; cycles 2 to 101, 100
+   decisions at the trip, the latch difference sampled 0.40 ns after the
+   `lat` edge. In the P(1) study alone (`make noise-p1`, the deck's
+   parameter p1_pairs = 20; 0 in the sign-off) cycles 102 to 141 follow:
+   the trip + d and - d in turn, d the summed sigma, 20 decisions each,
+   P(1) either side. The sign-off ran them too until issue 21; they gate
+   nothing, and took 40 of the run's 154 cycles.
 
 The figure: the sample standard deviation of the 100 sampled latch
 differences, divided by the gain (d(+1 mV) - d(-1 mV)) / 2 mV. 100
@@ -150,8 +172,9 @@ between 1 and 4 mV moves it by 1.3 % between 0 and 1 mV, where the
 decisions lie; with mismatch the latch difference at the trip is off
 centre at the sampling instant and the chords of the study's 120
 samples differed by -3.8 to +8.8 %. Printed beside the figure and gating nothing: the gain,
-the chords' ratio, P(1) at each side and the sigma they give, 2 d /
-(probit(P+) - probit(P-)), none when a side counted 0 or 20 of 20.
+the chords' ratio, and in the P(1) study P(1) at each side and the sigma
+they give, 2 d / (probit(P+) - probit(P-)), none when a side counted 0 or
+20 of 20.
 
 Why `trrandom` and not `trnoise`, and the 1 kohm: on the extracted tt
 netlist a 10-cycle transient cost 2.8 s with two 50 ps `trnoise` sources
@@ -175,18 +198,30 @@ Checks of the bench's figures:
   ss_hot and ff_cold, each without mismatch and with 40 samples): the
   ratio of the figure to `vn_sized_mv` has a mean of 1.023 and a standard
   deviation of 0.076, the 7.1 % that 100 decisions give.
-- P(1) against the figure, the 111 runs where neither side counted 0 or
-  20 of 20: mean ratio 1.053, standard deviation 0.30 (20 decisions a
-  side).
+- P(1) against the figure, the 111 runs of that study where neither side
+  counted 0 or 20 of 20: mean ratio 1.053, standard deviation 0.30 (20
+  decisions a side).
+- P(1) against the figure on this layout, `make noise-p1` with the deck
+  of f63e2be (`signoff sim signoff/quantizer.toml noise --at p1_pairs=20
+  --out build/signoff/noise_p1 -j 5`, the sign-off's 47 runs: 7 corners
+  and 40 samples at tt, on the development machine of doc/budget.md,
+  section Issue 21; 2,491 core-s): 43 of the 47 runs gave a P(1) sigma,
+  mean ratio to the figure 1.031, standard deviation 0.25; in the other
+  four (tt samples 13, 23, 26 and 33) a side counted 0 or 20 of 20. Each
+  run's figure is the sign-off's own (the first 101 cycles are the same
+  deck; tests/noise_bench.test noise-bench-4 checks that the figure with
+  P(1) cycles equals the one without).
 
 tests/noise.test tests the post (known sigma, 0.5005 and 0.4995 mV
 records, 99 and 100 decisions, both sides of each linearity limit,
 garbled and empty records, P(1) counts of 0 and N, and the estimator
 against numpy on the bench's own tt record); tests/noise_bench.test runs
 the deck under signoff's header (Sparse for `.noise`, KLU for the
-transients), with a latch the operating point leaves latched, and without
-the switch to Sparse (ngspice then refuses the noise analyses and no
-figure is printed).
+transients, 100 decisions and no P(1) decisions in the sign-off's
+form), with a latch the operating point leaves latched, without the
+switch to Sparse (ngspice then refuses the noise analyses and no figure
+is printed), and with p1_pairs = 2 (two decisions each side after the
+100, the same figure).
 
 ## Specification table
 
@@ -202,8 +237,8 @@ Design targets). Capacitance-only extraction, the run named above.
 | offset_sigma | sigma of the input-referred trip point, 40 samples | ss_hot | <= 5.0 mV | 4.0 mV | 3.762 mV | 25 % | met, target met |
 | track_bandwidth | -3 dB, input pins to hold capacitors, track | ss_hot | >= 1.0 GHz | 1.2 GHz | 1.168 GHz | 16.8 % | met; 2.6 % under the target (section What is not met) |
 | track_bandwidth_mc | the same, 40 samples | tt sample 29 | >= 1.0 GHz | 1.2 GHz | 1.516 GHz | 52 % | met, target met |
-| input_noise | input-referred rms noise of the decision (noise bench) | ff_hot | <= 0.5 mV | 0.4 mV | 0.375 mV | 25 % | met, target met |
-| input_noise_mc | the same, 40 samples | tt sample 22 | <= 0.5 mV | 0.4 mV | 0.229 mV | 54 % | met, target met |
+| input_noise | input-referred rms noise of the decision (noise bench) | ff_hot | <= 0.5 mV | 0.4 mV | 0.380 mV | 24 % | met, target met |
+| input_noise_mc | the same, 40 samples | tt sample 22 | <= 0.5 mV | 0.4 mV | 0.233 mV | 53 % | met, target met |
 | supply_current | mean vdd current, 2 cycles, decision toggling | ff_hot | <= 2.0 mA | 1.6 mA | 1.589 mA | 21 % | met, target met |
 | supply_current_mc | the same, 40 samples | tt sample 33 | <= 2.0 mA | 1.6 mA | 1.419 mA | 29 % | met, target met |
 | kickback | peak disturbance at either pin through 1 kohm, input constant | ff_cold | <= 10 mV | 8 mV | 3.923 mV | 61 % | met, target met |
@@ -229,9 +264,9 @@ three corners that the stage rc runs.
 | idd_ma (mA) | 1.373 | 1.408 | 1.145 | 1.589 | 1.368 | 1.225 | 1.496 | 1.342 | 1.377 | 1.335 |
 | kickback_mv (mV) | 3.29 | 2.58 | 2.77 | 3.80 | 3.92 | 3.01 | 3.76 | 2.87 | 2.19 | 3.60 |
 | offset_mv (mV), systematic | 0.077 | 0.234 | 0.077 | 0.703 | 0.234 | 0.077 | 0.234 | 0.077 | 0.077 | 0.077 |
-| vn_rms_mv (mV), noise bench | 0.192 | 0.225 | 0.136 | 0.375 | 0.170 | 0.193 | 0.217 | - | - | - |
-| vn_sized_mv (mV), the summed terms | 0.196 | 0.228 | 0.137 | 0.385 | 0.172 | 0.194 | 0.217 | - | - | - |
-| track / preamplifier / latch terms (mV) | 0.168 / 0.097 / 0.032 | 0.190 / 0.119 / 0.043 | 0.124 / 0.057 / 0.010 | 0.234 / 0.226 / 0.206 | 0.148 / 0.082 / 0.029 | 0.170 / 0.091 / 0.024 | 0.171 / 0.118 / 0.065 | - | - | - |
+| vn_rms_mv (mV), noise bench (e07777e) | 0.196 | 0.232 | 0.137 | 0.380 | 0.170 | 0.194 | 0.217 | - | - | - |
+| vn_sized_mv (mV), the summed terms (e07777e) | 0.197 | 0.229 | 0.137 | 0.386 | 0.172 | 0.195 | 0.218 | - | - | - |
+| track / preamplifier / latch terms (mV) (e07777e) | 0.168 / 0.097 / 0.032 | 0.191 / 0.119 / 0.043 | 0.124 / 0.057 / 0.010 | 0.235 / 0.227 / 0.206 | 0.148 / 0.083 / 0.029 | 0.171 / 0.091 / 0.024 | 0.171 / 0.119 / 0.065 | - | - | - |
 
 The systematic offset is what the layout's remaining asymmetry leaves; the
 search gives it to within 0.08 mV (0.703 mV at ff_hot, 0.234 mV or less
@@ -329,7 +364,7 @@ c77996d (the other rows), the figures this datasheet gave before issue
 | decision_time | ss_hot | 1.276 ns | 1.331 ns | 1.565 ns | 1.642 ns | 1.6 ns |
 | offset_sigma | ss_hot | 4.067 mV | 4.329 mV | 3.680 mV | 3.762 mV | 4.0 mV |
 | track_bandwidth | ss_hot | 1.160 GHz | 1.210 GHz | 1.199 GHz | 1.168 GHz | 1.2 GHz |
-| input_noise | ff_hot | - | - | 0.421 mV | 0.375 mV | 0.4 mV |
+| input_noise | ff_hot | - | - | 0.421 mV | 0.375 mV (0.380 mV with the noise bench of issue 21) | 0.4 mV |
 | supply_current | ff_hot | 1.945 mA | 1.580 mA | 1.576 mA | 1.589 mA | 1.6 mA |
 | kickback | ff_cold | 3.817 mV | 3.983 mV | 4.189 mV | 3.923 mV | 8 mV |
 | area | layout | 6429 um2 | 6985 um2 | 5959 um2 | 6308 um2 | - |
@@ -381,7 +416,8 @@ gain for their width and the preamplifier pair has 12 fingers a side.
   resistance.
 
 The input_noise target (0.4 mV), missed at ff_hot before issue 15 (0.421
-mV), is met on this layout (0.375 mV): the latch term at ff_hot fell from
+mV), is met on this layout (0.375 mV; 0.380 mV with the noise bench of
+issue 21): the latch term at ff_hot fell from
 0.252 to 0.206 mV and the preamplifier's from 0.240 to 0.226 mV. The
 sizing's prediction (0.423 mV, written in sizes.tcl's header as not
 reached) stands: the sizing's wiring estimate does not follow the

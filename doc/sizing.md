@@ -21,7 +21,7 @@ The device procs (size/device.tcl: mos, diode; size/buffer.tcl: pair_dc)
 keep each answer for the same arguments, tables folder, corner and table
 sets (Memo), and corner keeps its answer for the same limits file: the
 candidates share bias diodes, pair solves and operating points, so the
-sizing asks the tables 235,717 times at 5e20925 rather than 272,880 at
+sizing asks the tables 235,717 times at fd16cca rather than 272,880 at
 0e1c180, with the same sizes and report (doc/budget.md, section Sizing
 stage).
 

@@ -210,7 +210,7 @@ gm, gds, cgg and cgg_total there are taken together. `drop` forgets them
 with the resident set; past 10,000 points (9 kB a point of id, gm or gds,
 5 kB of another quantity) they are forgotten and read again as needed.
 The sizing, which alternates devices and corners, read a whole set 3,096
-times at 0e1c180 and 76 times at 5e20925 (doc/budget.md, section Sizing
+times at 0e1c180 and 76 times at fd16cca (doc/budget.md, section Sizing
 stage). The answers are the stored values blended in the same order: the
 same to the last digit.
 
