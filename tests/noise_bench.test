@@ -33,6 +33,12 @@ proc run_noise {edits args} {
             set f [open $p]; dict set out $key [read $f]; close $f
         }
     }
+    # the run folder's deck and netlist, for the grid tool's tests, when
+    # the caller names a folder in ::keep_in
+    if {[info exists ::keep_in] && [file exists [file join $dir cells.spice]]} {
+        file mkdir $::keep_in
+        file copy -force [file join $dir run.sp] [file join $dir cells.spice] $::keep_in
+    }
     if {[dict get $out log] eq ""} {
         set f [open [file join $work sim.out]]; set text [read $f]; close $f
         file delete -force $work
@@ -52,8 +58,13 @@ proc value {r name} {
     return none
 }
 
+set keep [file join $root build test noise_bench_run_[pid]]
+file delete -force $keep
 test noise-bench-1 {under signoff's KLU header the noise analyses run with Sparse, the transients with KLU, and the figure is near the summed sizes} -body {
+    set ::keep_in $::keep
     set r [run_noise {}]
+    unset ::keep_in
+    set ::run1 $r
     set log [dict get $r log]
     set sparse [string first "Using SPARSE 1.3" $log]
     set klu [string first "Using KLU" $log]
@@ -87,4 +98,61 @@ test noise-bench-3 {without the deck's switch to Sparse, ngspice refuses the noi
     list [regexp {not \(yet\) supported} [dict get $r log]] [value $r vn_rms_mv]
 } -result {1 none}
 
+# ---- tools/noise_grid.sh, on the run folder of noise-bench-1
+
+proc grid {args} {
+    set code [catch {exec [file join $::root tools noise_grid.sh] {*}$args 2>@1} out opts]
+    if {$code} {
+        lassign [dict get $opts -errorcode] kind pid status
+        set code [expr {$kind eq "CHILDSTATUS" ? $status : "exec: $out"}]
+    }
+    list $code $out
+}
+
+test noise-grid-1 {on the deck's own grid (10 a decade, 1 MHz to 1 THz) the tool prints the three terms that the run printed} -body {
+    lassign [grid $keep "dec 10 1e6 1e12"] code out
+    set got [lrange [regexp -all -inline {[0-9.]+(?:e[-+][0-9]+)?} [lindex [split $out =] end]] 0 2]
+    set want [list [value $run1 vn_trk_mv] [value $run1 vn_pre_mv] [value $run1 onoise_lat_mv]]
+    list $code [expr {[llength $got] == 3 && [llength $want] == 3 && [lsearch $want none] < 0}] \
+        [lmap g $got w $want { expr {abs($g / $w - 1) < 1e-4} }]
+} -result {0 1 {1 1 1}}
+
+test noise-grid-2 {a coarser grid moves the terms, and each grid gets its line} -body {
+    lassign [grid $keep "dec 10 1e6 1e12" "dec 5 1e6 1e12"] code out
+    set lines [split [string trim $out] \n]
+    set a [lrange [regexp -all -inline {[0-9.]+(?:e[-+][0-9]+)?} [lindex [split [lindex $lines 0] =] end]] 0 0]
+    set b [lrange [regexp -all -inline {[0-9.]+(?:e[-+][0-9]+)?} [lindex [split [lindex $lines 1] =] end]] 0 0]
+    list $code [llength $lines] [expr {$a != $b}]
+} -result {0 2 1}
+
+test noise-grid-2b {a deck whose noise analyses ngspice refuses (no switch to Sparse under the header's KLU) gives no terms and fails} -body {
+    set nosparse [file join $root build test noise_grid_nosparse_[pid]]
+    file delete -force $nosparse
+    file mkdir $nosparse
+    file copy [file join $keep cells.spice] $nosparse
+    set f [open [file join $keep run.sp]]; set text [read $f]; close $f
+    set f [open [file join $nosparse run.sp] w]
+    puts -nonewline $f [regsub -all -line {^option sparse$} $text {}]
+    close $f
+    lassign [grid $nosparse "dec 10 1e6 1e12"] code out
+    file delete -force $nosparse
+    list $code [regexp {no terms} $out]
+} -result {1 1}
+
+test noise-grid-3 {a folder without the run's files fails} -body {
+    lassign [grid [file join $root build test no_such_run] "dec 10 1e6 1e12"] code out
+    list $code [regexp {no .*run.sp} $out]
+} -result {1 1}
+
+test noise-grid-4 {a garbled grid fails} -body {
+    lassign [grid $keep "dec ten 1e6 1e12"] code out
+    list $code [regexp {not a grid} $out]
+} -result {2 1}
+
+test noise-grid-5 {no grid at all fails with the usage line} -body {
+    lassign [grid $keep] code out
+    list $code [regexp {usage} $out]
+} -result {2 1}
+
+file delete -force $keep
 cleanupTests

@@ -40,7 +40,10 @@ for grid in "$@"; do
     /^setplot const$/ { sized = 1 }
     { print }' "$run/run.sp" > "$work/grid.sp"
   (cd "$work" && SPICE_USERINIT_DIR="$work" ngspice -b grid.sp > grid.log 2>&1)
-  terms=$(sed -nE 's/^grid_terms (.*)$/\1/p' "$work/grid.log")
+  # three numbers, or the grid gave no terms (a refused or failed analysis
+  # leaves its vectors empty, and echo prints nothing for them)
+  n='[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?'
+  terms=$(sed -nE "s/^grid_terms ($n $n $n)\s*\$/\1/p" "$work/grid.log")
   if [ -z "$terms" ]; then
     echo "noise_grid: $grid: no terms (log: $(tail -n 3 "$work/grid.log" | tr '\n' '|'))" >&2
     status=1

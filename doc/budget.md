@@ -853,7 +853,12 @@ grid touches):
 | 10 a decade, to 300 GHz | ff_hot | 0.229981 | 0.2229 | 0.747099 | -1.76 / -1.25 / -1.60 % |
 
 Five points a decade or a stop at 300 GHz move the terms by more than
-1 %; ten points to 1 THz is as far as the cut goes.
+1 %; ten points to 1 THz is as far as the cut goes. tests/noise_bench.test
+runs the tool on the tt run of its schematic sign-off: on the deck's own
+grid it prints the three terms that the run printed (noise-grid-1), a
+coarser grid moves them (-2), and a deck whose analyses ngspice refuses,
+a folder without the run's files, a garbled grid and no grid fail (-2b,
+-3 to -5).
 
 **Cost of one run alone**, tt: the deck and cells.spice as `signoff sim
 signoff/quantizer.toml noise --corner tt --samples 0` wrote them at
