@@ -984,6 +984,18 @@ on a busier machine); the sizing 60 core-s against 317. The largest
 parts now are the sign-off's cycle runs (1,009 run wall-s), the noise
 runs (1,496) and the tables (594 core-s).
 
+The same `.ci/run` on eight cores prints a larger bound, since eight runs
+side by side each cost more core-s than two: on a fresh clone of 08b262d
+(this machine, 8 cores, CI=true, an empty HOME; exit 0, 688 passed, 0
+failed, the same verdict, 763 s wall) the stages summed 4,530 core-s
+(sign-off 3,159 against 2,563 on two cores; the noise runs 40.0 s each
+against 31.8), the bound printed 2,337 s (39.0 minutes), and the
+reference, 2.51 core-s (least of 3.11, 3.60, 3.02, 2.70, 2.51, right
+after the sign-off), came out above the recorded 2.29, so the bound was
+held at factor 1 and the line said the recorded figure is out of date. A
+bound from an eight-core run overstates the two-core time; the pinned
+two-core run above is the measurement that decides `sucsize:ci_time`.
+
 **Budget with the loop still to come**, in slow-host core-s: the loop's
 three runs of 2,112 cycles take two rounds on two cores, about 2 x 2,112
 x c_loop s (the design review's finding C2). At the 0.25 the plan
