@@ -754,6 +754,27 @@ Slowest host's reference figure: 2.29 core-s (`.ci/reference`, four calls one af
 c and c_loop in slow-host core-s are figures measured on such a host, or
 measured elsewhere and multiplied by the same ratio.
 
+**How far one host's figure moves.** The least of five is meant to be
+this host's fast phase. Of the 13 calls of `.ci/reference` made today,
+seven gave 2.24 to 2.57 core-s (four on the idle machine at 17:13, the
+two-core CI run, the eight-core CI run of 08b262d, one at 16:19), three
+gave 2.75 to 3.38 under the load of other runs (15:55, 16:19), and three
+met a slow phase that lasted through all five runs: 3.78 core-s in the
+eight-core CI run of 7d85a78 (18:20) and 4.04 and 3.45 in two calls on
+the idle machine just after it (18:24). Single runs of the deck, and of the cycle bench's 17-cycle deck
+beside them, moved by up to 1.7 times from one run to the next with
+nothing else running (18:26: reference 2.35 to 4.02 core-s, the cycle
+deck 5.77 to 9.43, the two not moving together), so a CI run's stage
+times hold a mixture of fast and slow phases, while its reference figure
+is its fast phase when the five runs find one. When they do not, this
+host reads slower than the slowest recorded; `.ci/times` then holds the
+factor at 1 (the bound is this host's own, as measured) and says that
+either the host is slower or the runs met a slow phase. The eight-core
+run of 7d85a78 printed that line; its stages summed 4,614 core-s against
+4,530 for 08b262d, whose reference was 2.51 (the sign-off 9 % more, the
+tables 20 % less): the slow phase of its reference did not last through
+its stages.
+
 ### Sizing stage
 
 `make sizes` runs one process, `sucsize size quantizer`. Its cost alone,
@@ -992,9 +1013,12 @@ failed, the same verdict, 763 s wall) the stages summed 4,530 core-s
 against 31.8), the bound printed 2,337 s (39.0 minutes), and the
 reference, 2.51 core-s (least of 3.11, 3.60, 3.02, 2.70, 2.51, right
 after the sign-off), came out above the recorded 2.29, so the bound was
-held at factor 1 and the line said the recorded figure is out of date. A
-bound from an eight-core run overstates the two-core time; the pinned
-two-core run above is the measurement that decides `sucsize:ci_time`.
+held at factor 1 (section Reference workload, on how far one host's
+figure moves). The next eight-core run, on a fresh clone of 7d85a78 (exit
+0, 688 passed, 0 failed, 796 s wall), printed 2,382 s (39.7 minutes),
+its reference 3.78 core-s, factor 1 again. A bound from an eight-core run
+overstates the two-core time; the pinned two-core run above is the
+measurement that decides `sucsize:ci_time`.
 
 **Budget with the loop still to come**, in slow-host core-s: the loop's
 three runs of 2,112 cycles take two rounds on two cores, about 2 x 2,112
