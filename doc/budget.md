@@ -755,13 +755,14 @@ c and c_loop in slow-host core-s are figures measured on such a host, or
 measured elsewhere and multiplied by the same ratio.
 
 **How far one host's figure moves.** The least of five is meant to be
-this host's fast phase. Of the 13 calls of `.ci/reference` made today,
-seven gave 2.24 to 2.57 core-s (four on the idle machine at 17:13, the
-two-core CI run, the eight-core CI run of 08b262d, one at 16:19), three
-gave 2.75 to 3.38 under the load of other runs (15:55, 16:19), and three
-met a slow phase that lasted through all five runs: 3.78 core-s in the
-eight-core CI run of 7d85a78 (18:20) and 4.04 and 3.45 in two calls on
-the idle machine just after it (18:24). Single runs of the deck, and of the cycle bench's 17-cycle deck
+this host's fast phase. Of the 15 calls of `.ci/reference` made today,
+eight gave 2.24 to 2.57 core-s (four on the idle machine at 17:13, the
+first two-core CI run, the eight-core CI runs of 08b262d and 9971ec7,
+one at 16:19), four gave 2.75 to 3.38 (three under the load of other
+runs at 15:55 and 16:19, and the second two-core CI run at 19:26), and
+three met a slow phase that lasted through all five runs: 3.78 core-s in
+the eight-core CI run of 7d85a78 (18:20) and 4.04 and 3.45 in two calls
+on the idle machine just after it (18:24). Single runs of the deck, and of the cycle bench's 17-cycle deck
 beside them, moved by up to 1.7 times from one run to the next with
 nothing else running (18:26: reference 2.35 to 4.02 core-s, the cycle
 deck 5.77 to 9.43, the two not moving together), so a CI run's stage
@@ -998,7 +999,9 @@ over the unscaled one. The run that asked for this repair printed 3,348 s
 (55.8 minutes); 0e1c180 on this machine printed 3,130 s (52.2 minutes).
 
 So the scaled bound is 31.8 minutes, within the 40 that today's benches
-may take, and `sucsize:ci_time` stays off the pending list. Where the
+may take. A second pinned two-core run, in a slow phase of the machine
+(below), took 39.8 minutes and printed 39.0: within the 40 as well, with
+no room left, and `sucsize:ci_time` stays off the pending list. Where the
 time went: the noise bench's 47 runs took 1,496 run wall-s two at a time
 (31.8 s a run) against 3,829 at 0e1c180 eight at a time (81.5 s a run,
 on a busier machine); the sizing 60 core-s against 317. The largest
@@ -1020,10 +1023,56 @@ its reference 3.78 core-s, factor 1 again. A bound from an eight-core run
 overstates the two-core time; the pinned two-core run above is the
 measurement that decides `sucsize:ci_time`.
 
+**Second two-core CI run, in a slow phase**: `.ci/run` on a fresh clone
+of 9971ec7 (e07777e with the grid tool's fix and tests, the reworded
+slow-phase line of `.ci/times` and documents), the same command, pinned
+to cores 0 and 1,
+nothing else of this session running. Exit 0; 688 passed, 0 failed,
+three listed misses; the same verdict, and a values.csv equal to the
+first run's line for line. **2,386 s wall (39.8 minutes)**,
+4,519 core-s of the whole `.ci/run`. The machine was in a slower phase
+than for the first run: its reference read 2.80 core-s (least of 4.12,
+3.82, 3.55, 2.80, 2.96), the tables took 428 s wall against 299, and the
+eight-core run of the same commit just before it had printed 44.9
+minutes (reference 2.42 as the least of 4.04, 4.55, 4.17, 2.42, 4.14).
+
+| stage | core-s | wall-s | first run (e07777e): core-s, wall-s |
+|---|---|---|---|
+| tables | 845 | 428 | 594, 299 |
+| test | 248 | 127 | 212, 108 |
+| sizes | 78 | 79 | 60, 60 |
+| check | 12 | 7 | 7, 4 |
+| layout | 2 | 2 | 1, 1 |
+| layoutcheck | 0 | 0 | 0, 0 |
+| signoff | 3,140 | 1,612 | 2,563, 1,324 |
+| rc | 172 | 108 | 154, 98 |
+| reference | 17 | 17 | 12, 12 |
+| sum | 4,514 | | 3,603 |
+
+| bench | runs | run wall-s (sum) | longest run |
+|---|---|---|---|
+| cycle | 134 | 1,095 | 20.7 |
+| track | 54 | 44 | 2.6 |
+| noise | 47 | 2,003 | 51.8 |
+| faults | 2 | 84 | 72.2 |
+| cycle_rc | 3 | 150 | 53.5 |
+| track_rc | 3 | 11 | 4.1 |
+
+Printed: two-core bound 2,342 s (39.0 minutes) = serial 97 + (845 + 248 +
+12 + 3,140 + 172) / 2 + longest run 72.2 (faults) / 2; the reference
+above the recorded 2.29, so factor 1 and 39.0 minutes scaled. The
+measured 2,386 s is 1.9 % over the bound. The noise runs (2,003 run
+wall-s, 42.6 s a run) and the cycle runs (1,095) are still the largest
+parts of the sign-off, and with the tables (845 core-s) they hold the
+bound.
+
 **Budget with the loop still to come**, in slow-host core-s: the loop's
 three runs of 2,112 cycles take two rounds on two cores, about 2 x 2,112
 x c_loop s (the design review's finding C2). At the 0.25 the plan
-allows, 1,056 s: 1,908 + 1,056 = 2,964 s (49.4 minutes). At the
-quantizer's own c on this host, 0.32 (section c on the slowest host),
-1,352 s: 3,260 s (54.3 minutes). Projections, not measurements: the loop
-must bring c_loop to 0.25 or less on the slowest host by its own step.
+allows, 1,056 s: from the first run 1,908 + 1,056 = 2,964 s (49.4
+minutes), from the run in the slow phase 2,386 + 1,056 = 3,442 s (57.4
+minutes). At the quantizer's own c on this host, 0.32 (section c on the
+slowest host), 1,352 s: 3,260 s (54.3 minutes) and 3,738 s (62.3
+minutes, over the 60). Projections, not measurements: the loop must bring
+c_loop to 0.25 or less on the slowest host by its own step, and in the
+machine's slow phase that leaves under three minutes to spare.
