@@ -502,10 +502,11 @@ only.
        slowest host
      - .ci/times prints the scaled bound in every CI run; c measured on
        the slowest host (doc/budget.md, section Issue 21)
-     - partly fixed: the scaled bound is printed and measured; c on the
-       slowest host is over the 0.30 goal (doc/budget.md, section Issue
-       21), and the loop, not built, must bring its own c_loop to 0.25 or
-       less there
+     - partly fixed: the scaled bound is printed and measured (two pinned
+       two-core runs on the slowest host: 31.9 and 39.8 minutes, within
+       40); c on the slowest host is over the 0.30 goal (doc/budget.md,
+       section Issue 21), and the loop, not built, must bring its own
+       c_loop to 0.25 or less there
    * - C3 a single 1-bit record cannot decide a share of the loss
      - two equivalent loops differ by 0.86 dB rms over 32 tone phases at
        N = 16384, so a search on single records locks whatever the draw
