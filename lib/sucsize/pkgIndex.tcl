@@ -20,5 +20,6 @@ package ifneeded sucsize 0.1 [string map [list @dir@ [list $dir]] {
     source [file join @dir@ lookup.tcl]
     source [file join @dir@ check.tcl]
     source [file join @dir@ noise.tcl]
+    source [file join @dir@ fft.tcl]
     package provide sucsize 0.1
 }]
