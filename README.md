@@ -67,12 +67,14 @@ what is not built or not met yet, a row each, with its reason.
 | layout/picture.py | the datasheet's pictures of the layout, drawn from the built GDS (`make pictures`) |
 | benches/cycle.sp, benches/track.sp, benches/noise.sp | ngspice benches that signoff runs on the extracted netlist; the noise bench's post, `sucsize noise`, prints its figure from the record the deck prints (doc/quantizer.md, section Noise bench) |
 | tools/noise_hand.sp, tools/noise_hand_groups.tcl | the noise bench's hand check: every device's `.noise` contribution, grouped by its nets (doc/sizing.md, section Noise: the hand check) |
+| tools/fftcheck.py | the loop bench's FFT figures calculated a second time, with numpy, from the same record (the project's one plain-Python script; tests/fft.test compares it with `sucsize fft`) |
 | tools/noise_grid.sh | the noise bench's three `.noise` terms on other frequency grids, from a run folder of the bench (doc/budget.md, section Noise bench at half its cost) |
 | .ci/run, .ci/stage.sh, .ci/times, .ci/reference | CI: installs, stages, the stage and bench times, the two-core bound and the reference workload that scales it to the slowest host (tests/cases/ci_reference: a frozen copy of the schematic at 0e1c180 and a fixed 48-cycle deck; doc/budget.md, section Reference workload) |
 | signoff/quantizer.toml | sign-off configuration; includes the locked specification; ngspice's KLU solver in every simulation; the faults lookup_gds_for_gm, buffer_r_double, latch_half_width and preamp_uncentroid |
 | signoff/quantizer_rc.toml | the same cell and benches extracted with wire resistance, judged at tt, ss_hot and ff_cold by `signoff sim` in CI |
 | tests/faults/ | deliberate test bugs (patches), each applied by signoff's faults check to a copy of the project, never to it |
-| bin/sucsize, lib/sucsize/ | the tool: characterisation tables of the four MOS devices, passive tables and mismatch coefficients (`sucsize characterise`), the interpolating lookup (`sucsize lookup`), table plots (`sucsize plot`; all in doc/tables.md), the sizing procs (`sucsize size quantizer`: buffer, track-and-hold, preamplifier, latch), the tool check (`sucsize check tool`), the schematic writer (`sucsize netlist`), the noise bench's post (`sucsize noise`) and the track-and-hold bound of the thesis *Undersampling bandpass modulator architectures*, section 5.2 |
+| bin/sucsize, lib/sucsize/ | the tool: characterisation tables of the four MOS devices, passive tables and mismatch coefficients (`sucsize characterise`), the interpolating lookup (`sucsize lookup`), table plots (`sucsize plot`; all in doc/tables.md), the sizing procs (`sucsize size quantizer`: buffer, track-and-hold, preamplifier, latch), the tool check (`sucsize check tool`), the schematic writer (`sucsize netlist`), the noise bench's post (`sucsize noise`), the loop bench's post (`sucsize fft`, lib/sucsize/fft.tcl: tone_dbfs, notch_db and sqnr_db from the record loop.rec, Hann-windowed FFT by tcllib's math::fourier) and the track-and-hold bound of the thesis *Undersampling bandpass modulator architectures*, section 5.2 |
+| tests/cases/loop/ | the FFT tests' loop records and their generator, ideal_loop.tcl, a discrete-time model of the loop of benches/loop.sp with an ideal quantizer (its README gives the commands that made each record) |
 | tests/ | tcltest files; `tests/all.tcl` runs them all; tests/cases/ holds test inputs written here |
 | doc/ | datasheet (quantizer.md), tables (tables.md), sizing notes (sizing.md), layout notes (layout.md), sign-off budget (budget.md), design-review table (design_review.rst) |
 
@@ -83,7 +85,7 @@ kit under $PDK_ROOT, KLayout's Python module (`klayout`, in $PYTHON_EXE or
 python3; the layout check and the pictures), tclsh 8.6 with tcllib, GNU make, GNU time, GNU awk or
 mawk and coreutils' stat (for `.ci/times`), `signoff`, python3 (its
 standard tomllib reads the specification; numpy, for one test of the noise
-bench's estimator) and gnuplot
+bench's estimator and tools/fftcheck.py) and gnuplot
 (Debian gnuplot-nox, the table plots). `.ci/run` installs the Debian
 packages that are missing (tcl, tcllib, time, make, python3, python3-numpy,
 gnuplot-nox)
@@ -103,6 +105,8 @@ and stops with a message when a machine tool or the kit is missing.
     make check-layout                               # matched pairs' centroids, end dummies, tap rings
     make noise-p1                                   # the noise bench with its P(1) cross-check (47 runs), build/signoff/noise_p1
     make pictures                                   # doc/quantizer_layout.png, doc/quantizer_preamp.png from the built GDS
+    bin/sucsize fft build/.../loop.rec              # the loop bench's figures from a run folder's record
+    python3 tools/fftcheck.py build/.../loop.rec    # the same figures from numpy
     make netlist                                    # schematic from topology and sizes, build/size/quantizer.spice
     bin/sucsize netlist -out designs/quantizer/quantizer.spice   # the committed schematic, after a change of sizes
     bin/sucsize size quantizer -out designs/quantizer/sizes.tcl  # the committed sizes, after a change of targets or tool
