@@ -10,7 +10,7 @@ KIT       = $(if $(PDK_ROOT),$(PDK_ROOT)/sky130A,$(error \
 # gains other subcommands, which must not rebuild 60 table sets.
 TABLE_SRC = lib/sucsize/characterise.tcl lib/sucsize/ngspice.tcl lib/sucsize/table.tcl
 
-.PHONY: all netlist layout tables test signoff clean bench-tables passives mismatch check-tool check-layout pictures sizes noise-p1
+.PHONY: all netlist layout tables test signoff clean bench-tables passives mismatch check-tool check-layout pictures sizes noise-p1 loop-plot
 
 all: sizes netlist layout signoff
 
@@ -108,6 +108,15 @@ signoff: netlist layout
 # each run's log). About 1,500 core-s.
 noise-p1: netlist layout
 	signoff sim signoff/quantizer.toml noise --at p1_pairs=20 --out build/signoff/noise_p1
+
+# The loop note's spectrum plot (doc/loop.md, section Spectrum), from the
+# committed record of the loop bench at tt (tests/cases/loop/extracted_tt.rec,
+# copied from a sign-off run; tests/cases/loop/README names it): the power
+# per bin from `sucsize fft -spectrum`, drawn by gnuplot.
+loop-plot:
+	mkdir -p build/loop
+	$(TCLSH) bin/sucsize fft -spectrum build/loop/spectrum_tt.txt tests/cases/loop/extracted_tt.rec
+	gnuplot -e "data='build/loop/spectrum_tt.txt'; out='doc/loop_spectrum_tt.png'" tools/loop_spectrum.gp
 
 # Benchmark of the characteriser: all 60 sets rebuilt into a scratch folder
 # (BENCH_TABLES_DIR, never build/tables), the characteriser's summary

@@ -237,6 +237,35 @@ dict for {case spec} $errors {
     }
 }
 
+# ---- the spectrum file of the loop note's plot
+test fft-spectrum-tone {-spectrum: a coherent tone of amplitude 0.5 at bin 509 fills bins 508 to 510 in the ratio 1:4:1 of its 0.125 power, so bin 509 reads 10 log10(0.125 x 4/6 / 0.5) = -7.7815 dBFS and bin 508 -13.8021 dBFS; N/2 + 1 lines after the header} -body {
+    set n 2048
+    set pi [expr {acos(-1)}]
+    set y {}
+    for {set i 0} {$i < $n} {incr i} { lappend y [expr {0.5*sin(2*$pi*509*$i/$n)}] }
+    set path [synthetic spectrum_tone.rec $n 509 0.5 $y]
+    set out [file join $work spectrum_tone.txt]
+    exec tclsh [file join $root bin sucsize] fft -spectrum $out $path
+    set lines [lrange [split [string trim [slurp $out]] \n] 1 end]
+    lassign [lindex $lines 509] m f p509
+    lassign [lindex $lines 508] - - p508
+    list [llength $lines] $m [format %.4f $f] [format %.4f $p509] [format %.4f $p508]
+} -result {1025 509 49.7070 -7.7815 -13.8021}
+
+test fft-spectrum-short {-spectrum on a record of 2047 rows: an error naming the count, exit 1, no spectrum file} -body {
+    set y [lrange [lrepeat 1024 1 -1] 0 end-1]
+    set path [synthetic spectrum_short.rec 2048 509 0.5 $y]
+    set out [file join $work spectrum_short.txt]
+    file delete $out
+    set code [catch {exec tclsh [file join $root bin sucsize] fft -spectrum $out $path 2>@1} msg opts]
+    list [lindex [dict get $opts -errorcode] 2] [regexp {2047 decisions} $msg] [file exists $out]
+} -result {1 1 0}
+
+test fft-spectrum-usage {-spectrum with no file: a usage error, exit 2} -body {
+    catch {exec tclsh [file join $root bin sucsize] fft -spectrum 2>@1} msg opts
+    lindex [dict get $opts -errorcode] 2
+} -result 2
+
 test fft-usage {no record and no SIGNOFF_DIR: a usage error naming it, exit 2} -body {
     set saved [array get ::env SIGNOFF_DIR]
     unset -nocomplain ::env(SIGNOFF_DIR)

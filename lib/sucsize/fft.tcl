@@ -248,9 +248,39 @@ proc ::sucsize::fft::report {e n k} {
     join $lines \n
 }
 
-# sucsize fft [RECORD]: RECORD defaults to $SIGNOFF_DIR/loop.rec (the
-# bench's post runs in the project's root with SIGNOFF_DIR set).
+# Writes the power per bin of record dict R to PATH, a line a bin: bin m,
+# frequency in MHz at fs = 200 MHz, and P[m] in dB against a full-scale
+# sine's power (dBFS in one bin), for the loop note's spectrum plot.
+proc ::sucsize::fft::write_spectrum {r path} {
+    set n [dict get $r n]
+    if {[dict get $r rows] != $n} {
+        return -code error -errorcode {SUCSIZE FFT rows} "no spectrum: the record holds [dict get $r rows] decisions, its header says n $n"
+    }
+    set p [power [dict get $r y]]
+    set f [open $path w]
+    puts $f "# bin  f_mhz  p_dbfs (periodic Hann, power per bin, written by sucsize fft -spectrum)"
+    set m 0
+    foreach v $p {
+        # a bin with no power at all (a synthetic record) is written at -300 dB
+        set db [expr {$v > 0 ? 10 * log10($v / 0.5) : -300.0}]
+        puts $f [format "%d %.6f %.4f" $m [expr {200.0 * $m / $n}] $db]
+        incr m
+    }
+    close $f
+}
+
+# sucsize fft [-spectrum OUT] [RECORD]: RECORD defaults to
+# $SIGNOFF_DIR/loop.rec (the bench's post runs in the project's root with
+# SIGNOFF_DIR set); -spectrum also writes the power per bin to OUT.
 proc ::sucsize::fft::main {argv} {
+    set spectrum {}
+    if {[lindex $argv 0] eq "-spectrum"} {
+        if {[llength $argv] < 2} {
+            return -code error -errorcode {SUCSIZE USAGE} "fft: -spectrum needs a file"
+        }
+        set spectrum [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
     if {[llength $argv] > 1} {
         return -code error -errorcode {SUCSIZE USAGE} "fft takes one record file, got: $argv"
     }
@@ -262,5 +292,6 @@ proc ::sucsize::fft::main {argv} {
         return -code error -errorcode {SUCSIZE USAGE} "fft: no record given and SIGNOFF_DIR is not set"
     }
     set r [read_record $path]
+    if {$spectrum ne ""} { write_spectrum $r $spectrum }
     report [estimate $r] [dict get $r n] [dict get $r k]
 }

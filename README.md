@@ -66,6 +66,9 @@ what is not built or not met yet, a row each, with its reason.
 | layout/check.py, layout/quantizer.match | the layout check (KLayout Python) and the quantizer's matched pairs by their gate nets (doc/layout.md, section Layout check) |
 | layout/picture.py | the datasheet's pictures of the layout, drawn from the built GDS (`make pictures`) |
 | benches/cycle.sp, benches/track.sp, benches/noise.sp | ngspice benches that signoff runs on the extracted netlist; the noise bench's post, `sucsize noise`, prints its figure from the record the deck prints (doc/quantizer.md, section Noise bench) |
+| benches/loop.sp | the closed fs/4 loop around the extracted cell: XSPICE digital clock and DAC logic (d_osc, gates, adc_bridge, d_dff, dac_bridge) and two resonators of ideal delay cells, all the bench's; it writes loop.rec, whose figures its post, `sucsize fft`, prints (doc/loop.md) |
+| tests/cases/ideal_quantizer.spice | a bench-only ideal quantizer with the cell's ports, for the loop bench's tests (tests/loop_bench.test) |
+| tools/loop_spectrum.gp | the loop note's spectrum plot (`make loop-plot`, doc/loop_spectrum_tt.png) |
 | tools/noise_hand.sp, tools/noise_hand_groups.tcl | the noise bench's hand check: every device's `.noise` contribution, grouped by its nets (doc/sizing.md, section Noise: the hand check) |
 | tools/fftcheck.py | the loop bench's FFT figures calculated a second time, with numpy, from the same record (the project's one plain-Python script; tests/fft.test compares it with `sucsize fft`) |
 | tools/noise_grid.sh | the noise bench's three `.noise` terms on other frequency grids, from a run folder of the bench (doc/budget.md, section Noise bench at half its cost) |
@@ -76,7 +79,7 @@ what is not built or not met yet, a row each, with its reason.
 | bin/sucsize, lib/sucsize/ | the tool: characterisation tables of the four MOS devices, passive tables and mismatch coefficients (`sucsize characterise`), the interpolating lookup (`sucsize lookup`), table plots (`sucsize plot`; all in doc/tables.md), the sizing procs (`sucsize size quantizer`: buffer, track-and-hold, preamplifier, latch), the tool check (`sucsize check tool`), the schematic writer (`sucsize netlist`), the noise bench's post (`sucsize noise`), the loop bench's post (`sucsize fft`, lib/sucsize/fft.tcl: tone_dbfs, notch_db and sqnr_db from the record loop.rec, Hann-windowed FFT by tcllib's math::fourier) and the track-and-hold bound of the thesis *Undersampling bandpass modulator architectures*, section 5.2 |
 | tests/cases/loop/ | the FFT tests' loop records and their generator, ideal_loop.tcl, a discrete-time model of the loop of benches/loop.sp with an ideal quantizer (its README gives the commands that made each record) |
 | tests/ | tcltest files; `tests/all.tcl` runs them all; tests/cases/ holds test inputs written here |
-| doc/ | datasheet (quantizer.md), tables (tables.md), sizing notes (sizing.md), layout notes (layout.md), sign-off budget (budget.md), design-review table (design_review.rst) |
+| doc/ | datasheet (quantizer.md), tables (tables.md), sizing notes (sizing.md), layout notes (layout.md), the loop note (loop.md), sign-off budget (budget.md), design-review table (design_review.rst) |
 
 ## Dependencies
 
@@ -107,6 +110,8 @@ and stops with a message when a machine tool or the kit is missing.
     make pictures                                   # doc/quantizer_layout.png, doc/quantizer_preamp.png from the built GDS
     bin/sucsize fft build/.../loop.rec              # the loop bench's figures from a run folder's record
     python3 tools/fftcheck.py build/.../loop.rec    # the same figures from numpy
+    signoff sim signoff/quantizer.toml loop --corner tt --samples 0   # the closed loop at one corner, build/signoff/...
+    make loop-plot                                  # doc/loop_spectrum_tt.png from tests/cases/loop/extracted_tt.rec
     make netlist                                    # schematic from topology and sizes, build/size/quantizer.spice
     bin/sucsize netlist -out designs/quantizer/quantizer.spice   # the committed schematic, after a change of sizes
     bin/sucsize size quantizer -out designs/quantizer/sizes.tcl  # the committed sizes, after a change of targets or tool
