@@ -147,9 +147,15 @@ only.
      - Hann window in the Tcl FFT and the numpy checker, main lobe left
        out, k = 509 (3k and 5k alias outside the band), power-of-two N
        after start-up
-     - a synthetic ideal-loop bit stream at k = N/4 - 1 gives at least
-       50 dB
-     - open: comes with the closed-loop bench and FFT
+     - tests/fft.test: the ideal-loop record at k = N/4 - 1 = 511 gives
+       56.1 dB, and at k = 509 58.4 dB (at least 50 dB each; both tools,
+       within 0.1 dB of each other on every committed record); the hand
+       calculation of the three figures; tests/loop_bench.test
+       loop-bench-1, the loop bench itself with an ideal quantizer: 50 dB
+       or more; the loop note (doc/loop.md), section FFT figures
+     - fixed: sucsize fft and tools/fftcheck.py, periodic Hann window,
+       tone bins k +- 2 left out, k = 509, N = 2048 after 32 start-up
+       cycles
    * - R8 passive corners outside the tool
      - at ss_hot R C rises 1.38 times (res_high_po, its head and MIM at
        their high corner and 125 C), so a design predicted at 1.2 GHz
@@ -217,9 +223,13 @@ only.
      - high
      - notch_db printed only when the record holds the input tone within
        1 dB of -6 dBFS
-     - an all-ones record, a test that must fail
-     - open: comes with the loop bench; the rule is in the loop_notch row
-       of signoff/pending
+     - tests/fft.test: an all-ones record, an all -1 record, a tone 2 dB
+       and 1.1 dB off give no notch_db (0.9 dB off gives one); in
+       tests/loop_bench.test loop-bench-4 the loop bench with a dead
+       quantizer (outp held high) prints no notch_db and no sqnr_db, so
+       both rows fail
+     - fixed: benches/loop.sp and its post, `sucsize fft` (the loop note,
+       doc/loop.md)
    * - S3 the latch's own noise can't come from .noise as planned
      - in reset the latch devices carry no current, and when latched the
        operating point is not a decision's
@@ -273,8 +283,8 @@ only.
      - measured; c, capacitance only with KLU, is now the design figure
        (B5, B7): 0.15 core-s a cycle at c77996d on this
        session's machine; with wire resistance the cycle and track rows are
-       judged at three corners only (B5); the loop bench's own c_loop comes
-       with the loop
+       judged at three corners only (B5); the loop bench's own c_loop,
+       0.244 core-s a cycle (doc/budget.md, section Issue 16)
    * - B3 noise bench bought too few decisions
      - 17 core-s after the fixed part is about 20 decisions, a 17 % error
        on sigma: a design at its 0.4 mV target prints over 0.5 mV in some
@@ -349,7 +359,11 @@ only.
        runs the test files side by side (tests/runner.test runner-5 to
        runner-11); .ci/run's rc stage is one call; the two-core CI run
        (the budget document)
-     - fixed for the benches built; the loop's c_loop comes with the loop
+     - fixed: the loop bench's c_loop is 0.244 core-s a cycle on the
+       development machine (0.22 scaled to the slowest host), 400 ps and
+       reltol 3e-3 compared once with 50 ps and the default (doc/loop.md,
+       section Step and tolerance); the two-core CI run with the loop took
+       58.9 minutes (doc/budget.md, section Issue 16)
    * - B8 a 10 um finger is not a 5 um finger scaled by two
      - the kit's models are binned in width at 7 um: against twice a 5 um
        finger, one 10 um finger differs in gds by -23 to +55 %, so it
@@ -502,11 +516,13 @@ only.
        slowest host
      - .ci/times prints the scaled bound in every CI run; c measured on
        the slowest host (doc/budget.md, section Issue 21)
-     - partly fixed: the scaled bound is printed and measured (two pinned
-       two-core runs on the slowest host: 31.9 and 39.8 minutes, within
-       40); c on the slowest host is over the 0.30 goal (doc/budget.md,
-       section Issue 21), and the loop, not built, must bring its own
-       c_loop to 0.25 or less there
+     - fixed for the loop: the loop's c_loop, 0.244 core-s a cycle on
+       the slowest host seen (its reference figure 2.51, so 0.22 scaled to
+       the recorded 2.29), within 0.25; the pinned two-core CI run with the
+       loop, in a slow phase (reference 2.96), took 58.9 minutes, bound
+       57.8 (doc/budget.md, section Issue 16). c of the cycle and noise
+       benches stays over the 0.30 goal (section Issue 21), and the run
+       leaves about a minute of the 60
    * - C3 a single 1-bit record cannot decide a share of the loss
      - two equivalent loops differ by 0.86 dB rms over 32 tone phases at
        N = 16384, so a search on single records locks whatever the draw

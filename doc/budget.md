@@ -1076,3 +1076,103 @@ slowest host), 1,352 s: 3,260 s (54.3 minutes) and 3,738 s (62.3
 minutes, over the 60). Projections, not measurements: the loop must bring
 c_loop to 0.25 or less on the slowest host by its own step, and in the
 machine's slow phase that leaves under three minutes to spare.
+
+## Issue 16: the loop bench
+
+The closed fs/4 loop (benches/loop.sp, doc/loop.md) adds three runs of
+2,082 cycles to the sign-off: loop_notch and loop_sqnr share them at tt,
+ss_hot and ff_cold. Their cost is the budget's largest single item.
+
+### c_loop
+
+The loop's cost per cycle, one ngspice thread, the deck and netlist that
+signoff wrote at tt for 2dc5e70 (`signoff sim signoff/quantizer.toml loop
+--corner tt,ss_hot,ff_cold --samples 0 -j 3`), by the method of section c
+on the slowest host: the deck stopped after 50 cycles (loop_n 16) and
+after 114 (loop_n 80), ngspice alone on one core with signoff's start-up
+lines, each ten times in turn, c_loop = (T114 - T50) / 64 from the least
+of each:
+
+| deck | runs | least core-s | all core-s |
+|---|---|---|---|
+| 50 cycles | 10 | 14.45 | 14.45, 16.59, 17.41, 17.74, 18.53, 18.61, 19.44, 20.27, 21.94, 23.36 |
+| 114 cycles | 10 | 30.05 | 30.05, 38.31, 38.92, 39.52, 40.96, 41.62, 42.38, 44.90, 44.98, 45.04 |
+
+c_loop = (30.05 - 14.45) / 64 = **0.244 core-s a cycle** on this machine
+at its fastest moments, with a fixed part of about 2.2 core-s; the
+reference workload read 2.51 core-s (least of 3.42, 3.83, 2.88, 2.51,
+2.59) right after, so on the slowest host at the moment its recorded
+2.29 core-s was taken, 0.244 x 2.29 / 2.51 = **0.22**: the plan's c_loop
+of 0.22, and under the 0.25 that the design review's finding C2 allows.
+The spread is wide: the medians give (41.3 - 18.6) / 64 = 0.35. The three
+whole runs of that call, side by side on three cores while a two-core CI
+run used two others, took 776 (tt), 755 (ss_hot) and 784 s (ff_cold) of
+wall time for 2,082 cycles, 0.36 to 0.38 s a cycle, at a moment whose
+reference read 3.74 core-s just before and 2.74 just after.
+
+What a cycle costs and why (doc/loop.md, section Step and tolerance):
+about 470 Newton iterations a cycle with the bench's 400 ps maximum step
+and reltol 3e-3, against 736 for the first draft (50 ps, reltol 1e-3);
+the XSPICE parts that the issue asks for cost about 150 of them (any
+event-driven instance does). The 50 ps and default-tolerance run of the
+comparison took 1,161 s at tt against 776.
+
+### Two-core CI run (issue 16)
+
+`.ci/run` on a fresh clone of 2dc5e70 with a copy of shared/ beside it,
+`CI=true`, an empty HOME, `taskset -c 0,1 /usr/bin/time -v bash
+.ci/run`, on this machine, while this session's studies of the loop (the
+three-corner `signoff sim` call and the c_loop runs above, the
+comparison run at 50 ps, each on cores of its own) ran on cores 2 to 7
+for most of it. Exit 0; 739 passed, 0 failed, three listed misses; the
+tool check passed; lock, rebuilt, drc, lvs, pex and spec passed, every
+binding row met, loop_notch among them (55.97, 57.66 and 60.02 dB, the
+figures of the three-corner call to the last digit, and the tt record
+byte for byte the same); the stretch row loop_sqnr missed (65.55 to
+69.62 dB against 80); faults open on latch_half_width alone (pending);
+the rc stage met every row. **3,536 s wall (58.9 minutes)**, 6,215
+core-s of the whole `.ci/run`.
+
+| stage | core-s | wall-s | issue 21's second run (9971ec7, slow phase): core-s, wall-s |
+|---|---|---|---|
+| tables | 841 | 429 | 845, 428 |
+| test | 278 | 142 | 248, 127 |
+| sizes | 81 | 81 | 78, 79 |
+| check | 12 | 8 | 12, 7 |
+| layout | 2 | 2 | 2, 2 |
+| layoutcheck | 1 | 1 | 0, 0 |
+| signoff | 4,831 | 2,755 | 3,140, 1,612 |
+| rc | 149 | 98 | 172, 108 |
+| reference | 17 | 17 | 17, 17 |
+| sum | 6,212 | | 4,514 |
+
+| bench | runs | run wall-s (sum) | longest run |
+|---|---|---|---|
+| cycle | 134 | 1,187 | 22.3 |
+| track | 54 | 44 | 2.0 |
+| noise | 47 | 1,760 | 49.3 |
+| loop | 3 | 1,840 | 617.5 |
+| faults | 2 | 60 | 51.7 |
+| cycle_rc | 3 | 131 | 47.1 |
+| track_rc | 3 | 9 | 3.1 |
+
+The loop's runs: tt 614 s and ss_hot 608 s side by side, then ff_cold
+617 s, alone on the second core while the fault checks ran on the first;
+2,082 cycles each, 0.29 to 0.30 s a cycle. Printed: two-core bound 3,465 s
+(57.8 minutes) = serial 101 + (841 + 278 + 12 + 4,831 + 149) / 2 +
+longest run 617.5 (loop) / 2; the reference 2.96 core-s (least of 3.40,
+4.03, 2.96, 3.25, 3.10) above the recorded 2.29, so factor 1 and 57.8
+minutes scaled. The measured 3,536 s is 2.0 % over the bound.
+
+So the loop fits: 58.9 minutes measured on two cores of this machine in a
+slow phase (its tables took 429 s, as in issue 21's slow run, and the
+reference read 2.96), within the 60, and `sucsize:ci_time` stays off the
+pending list. It leaves about a minute: the loop's three runs added 1,691
+core-s to the sign-off against issue 21's slow run and 19 minutes of its
+wall time (2,755 s against 1,612; the whole run 3,536 against 2,386 s),
+about the 2 x 2,082 x c_loop = 1,230 s of the design review's finding
+C2 at the 0.295 s a cycle of this run's loop runs. Issue 21's fast-phase
+run (31.9 minutes) with the same 19 minutes would end near 51. What is left
+to cut lies in the loop (any XSPICE instance costs about a third of its
+iterations; doc/loop.md, section Step and tolerance), the noise runs
+(1,760 run wall-s) and the cycle runs (1,187).

@@ -17,7 +17,7 @@ signoff/quantizer_rc.toml cycle track --corner tt,ss_hot,ff_cold
 --samples 0`, on the same layout extracted with wire resistance (the
 columns marked rc). Verdict: **SIGNOFF OPEN**: lock, rebuilt (sizes.tcl
 and the schematic equal the ones just made), drc, lvs and pex passed;
-spec open on loop_notch alone (no loop bench yet); faults open on
+spec open on loop_notch alone (no loop bench then); faults open on
 latch_half_width alone (section Faults). The rc stage met every row of
 both benches at its three corners. Not signed off: only SIGNOFF PASS is.
 The sizes are those of c77996d; the layout is that of issue 15 (common
@@ -39,6 +39,16 @@ search's windows, 10 `.noise` points a decade); its 47 figures moved by
 capacitance-only values of that run's values.csv equal those of the run
 at 0e1c180 to the last digit; the figures of every other row below are
 those of the run named above.
+
+**Loop figures since issue 16** (the rows loop_notch and loop_sqnr, the
+loop rows of section Per corner): `signoff sim signoff/quantizer.toml
+loop --corner tt,ss_hot,ff_cold --samples 0 -j 3` on a clone of 2dc5e70
+with the layout built from it (the same sizes and layout as the run
+above; capacitance-only extraction). The sign-off of `.ci/run` on a
+fresh clone of 2dc5e70, pinned to two cores (CI=true, an empty HOME, a
+copy of shared/ beside it; exit 0; SIGNOFF OPEN on the faults check
+alone, latch_half_width; doc/budget.md, section Two-core CI run (issue
+16)), gave the same loop figures to the last digit.
 
 A noise study beyond the sign-off, on the layout before issue 15
 (`signoff sim signoff/quantizer.toml noise --corner tt,ss_hot,ff_cold
@@ -223,6 +233,27 @@ switch to Sparse (ngspice then refuses the noise analyses and no figure
 is printed), and with p1_pairs = 2 (two decisions each side after the
 100, the same figure).
 
+### Loop bench (benches/loop.sp)
+
+The quantizer closed in the fs/4 bandpass loop of the conference paper's
+section 2.2 (NTF = (1+z^-2)^2, STF = -z^-2): an XSPICE digital clock gives
+trk, lat and the DAC's capture edge on the phase table above; adc_bridge
+and a d_dff on each output capture the decision 2.1 ns after lat rises,
+and the flop of outp drives a +-1 DAC into two resonators of ideal delay
+cells, whose output drives the cell (100 mV differential a DAC unit,
+through 1 kohm a side). A coherent tone at 509 fs/2048 (49.707 MHz), -6
+dBFS; 32 start-up cycles, then 2048 decisions, 400 ps maximum step and
+reltol 3e-3. The post, `sucsize fft`, prints `tone_dbfs`, `notch_db` (the
+mean noise density over the Nyquist band over the mean within fs/4 +-
+fs/256, periodic Hann window, the tone's bins k +- 2 left out) and
+`sqnr_db` (fs/4 +- fs/256, OSR 64); it withholds notch_db and sqnr_db
+unless the tone is within 1 dB of -6.02 dBFS, and prints no figure for a
+constant record (a dead loop). The deck also prints `loop_undecided`
+(captures where both outputs' flops agree), `loop_wrong` (decisions
+against the sign of the input that the cell sampled) with the largest such
+input, and the resonators' largest states. The loop note (doc/loop.md)
+gives the equations, timing, levels, the step's comparison and the tests.
+
 ## Specification table
 
 Limits are the specification's (signoff/quantizer.limits.toml). Margin is
@@ -243,9 +274,9 @@ Design targets). Capacitance-only extraction, the run named above.
 | supply_current_mc | the same, 40 samples | tt sample 33 | <= 2.0 mA | 1.6 mA | 1.419 mA | 29 % | met, target met |
 | kickback | peak disturbance at either pin through 1 kohm, input constant | ff_cold | <= 10 mV | 8 mV | 3.923 mV | 61 % | met, target met |
 | kickback_mc | the same, 40 samples | tt sample 12 | <= 10 mV | 8 mV | 3.361 mV | 66 % | met, target met |
-| loop_notch | closed fs/4 loop, notch depth | tt, ss_hot, ff_cold | >= 30 dB | - | not measured | - | pending: no loop bench |
+| loop_notch | closed fs/4 loop, 2048 decisions, -6 dBFS tone at 509 fs/2048: Nyquist-band noise density over that in fs/4 +- fs/256 | tt | >= 30 dB | - | 55.97 dB | 87 % | met (ss_hot 57.66, ff_cold 60.02 dB) |
 | area (stretch) | bounding box | layout | <= 20000 um2 | - | 6308 um2 | 68 % | met |
-| loop_sqnr (stretch) | SQNR, OSR 64 | tt, ss_hot, ff_cold | >= 80 dB | - | not measured | - | stretch, printed only |
+| loop_sqnr (stretch) | SQNR in fs/4 +- fs/256 (OSR 64), the same runs | tt | >= 80 dB | - | 65.55 dB | -18 % | not met (ss_hot 67.25, ff_cold 69.62 dB); the ideal loop gives 68.0 dB (section What is not met) |
 
 Offset sigma at the row's other corners: 3.511 mV at tt, 3.347 mV at
 ff_cold. Extracted wiring: 880 fF (capacitance only; 774 fF before issue
@@ -264,6 +295,9 @@ three corners that the stage rc runs.
 | idd_ma (mA) | 1.373 | 1.408 | 1.145 | 1.589 | 1.368 | 1.225 | 1.496 | 1.342 | 1.377 | 1.335 |
 | kickback_mv (mV) | 3.29 | 2.58 | 2.77 | 3.80 | 3.92 | 3.01 | 3.76 | 2.87 | 2.19 | 3.60 |
 | offset_mv (mV), systematic | 0.077 | 0.234 | 0.077 | 0.703 | 0.234 | 0.077 | 0.234 | 0.077 | 0.077 | 0.077 |
+| notch_db (dB), loop bench (2dc5e70) | 55.97 | 57.66 | - | - | 60.02 | - | - | - | - | - |
+| sqnr_db (dB), loop bench, stretch (2dc5e70) | 65.55 | 67.25 | - | - | 69.62 | - | - | - | - | - |
+| loop_wrong, loop bench: decisions against the sign of the sampled input (largest such input) (2dc5e70) | 0 | 5 (0.73 mV) | - | - | 0 | - | - | - | - | - |
 | vn_rms_mv (mV), noise bench (e07777e) | 0.196 | 0.232 | 0.137 | 0.380 | 0.170 | 0.194 | 0.217 | - | - | - |
 | vn_sized_mv (mV), the summed terms (e07777e) | 0.197 | 0.229 | 0.137 | 0.386 | 0.172 | 0.195 | 0.218 | - | - | - |
 | track / preamplifier / latch terms (mV) (e07777e) | 0.168 / 0.097 / 0.032 | 0.191 / 0.119 / 0.043 | 0.124 / 0.057 / 0.010 | 0.235 / 0.227 / 0.206 | 0.148 / 0.083 / 0.029 | 0.171 / 0.091 / 0.024 | 0.171 / 0.119 / 0.065 | - | - | - |
@@ -405,8 +439,12 @@ gain for their width and the preamplifier pair has 12 fingers a side.
   the rest.
 - latch_half_width is not caught (section Faults); it stands on
   signoff/pending with its figure.
-- loop_notch is not measured: its bench is not built (signoff/pending says
-  what it will do).
+- loop_sqnr, a stretch row (80 dB, printed, gating nothing): 65.55 to
+  69.62 dB at the three corners. The ideal loop misses it too: single
+  records of the ideal 1-bit loop give 65.6 to 71.4 dB, and the linear
+  model 73.1 dB (doc/loop.md, section FFT figures): a second-order 1-bit
+  loop at -6 dBFS does not reach 80 dB at OSR 64, whatever the quantizer.
+  The loop study (issue 22) is to give the mean over many records.
 - With wire resistance (three corners only), the decision-time and
   bandwidth targets are missed at ss_hot by 10 % and 7 %; every row is
   met.
