@@ -14,8 +14,9 @@
 *            4.9 ns) and the DAC's capture clock (2.1 ns after lat rises),
 *            the phase table of the datasheet; dac_bridge drives the cell's
 *            trk and lat pins with 50 ps edges, whose 50 % crossings fall
-*            25 ps after the digital events, so every digital event of the
-*            phase table is set 25 ps early
+*            25 ps after the digital events; the flops capture at the
+*            digital edge itself, so the capture clock is lat's digital
+*            edge delayed by 2.125 ns, 2.1 ns after lat's 50 % crossing
 *   DAC      adc_bridge on each output (threshold vdd/2), a d_dff on each
 *            clocked at the capture edge; the flop of outp drives the DAC
 *            (dac_bridge, +1 for a one, -1 for a zero); the flop of outn
@@ -54,13 +55,15 @@ vsup   vdd   0 {vdd}
 vgnd   vss   0 0
 iref   ibias vss 50u
 
-* ---- clock: one digital clock, high from 0 to 2.5 ns of each 5 ns cycle
+* ---- clock: one digital clock, high for 2.5 ns of each 5 ns cycle
 vctl   ctl   0 1
 aclk   ctl   clk      osc
 .model osc d_osc(cntl_array=[0 2] freq_array=[200e6 200e6] duty_cycle=0.5
 +                init_phase=149.4 rise_delay=1e-12 fall_delay=1e-12)
 * trk = clk and not clk delayed by 2.3 ns; lat = not clk and not clk delayed
-* by 4.9 ns; capture = lat delayed by 2.1 ns; phase A = capture and lat
+* by 4.9 ns; capture = lat delayed by 2.125 ns; phase A = capture and lat.
+* The first rise comes at 0.425 ns, which puts the record's instants (4.55
+* ns after trk's 50 % rise) on whole multiples of 5 ns
 aclk23 clk   clk23    dly23
 aclk49 clk   clk49    dly49
 ainv0  clk   clkb     inv

@@ -7,7 +7,7 @@ equation and the predicted figures); schematic designs/quantizer/quantizer.spice
 written from it by `sucsize netlist`; layout built by `make layout` from
 layout/quantizer.tcl, which reads the same sizes.
 
-**Run that made every figure below, the noise figures apart (next paragraph):** `.ci/run` on a fresh clone of
+**Run that made every figure below, the noise and loop figures apart (next paragraphs):** `.ci/run` on a fresh clone of
 9a7f5bf (8 cores, Intel Xeon at 2.60 GHz, empty HOME, CI=true, a copy of
 shared/ beside it; exit 0): its stage signoff, `signoff run
 signoff/quantizer.toml`, with the netlist extracted from the built layout
