@@ -24,11 +24,12 @@
 #   - a dead loop (outp held high, every decision a one) prints no notch
 #     figure, so the row fails (the second review's case S2).
 package require tcltest 2.5
-package require math::fourier
 namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require sucsize
 source [file join [file dirname [file normalize [info script]]] edit_file.tcl]
 
 # Runs the loop bench on a copy whose cell is the ideal quantizer, with the
@@ -89,24 +90,6 @@ proc column {rows name} {
     return $out
 }
 
-# |X[m]|^2, m = 0..N/2, of the periodic-Hann-windowed sequence V
-proc hann_power {v} {
-    set n [llength $v]
-    set pi [expr {acos(-1)}]
-    set w {}
-    set i 0
-    foreach s $v {
-        lappend w [expr {(0.5 - 0.5*cos(2*$pi*$i/$n))*$s}]
-        incr i
-    }
-    set out {}
-    foreach c [lrange [::math::fourier::dft $w] 0 [expr {$n/2}]] {
-        lassign $c re im
-        lappend out [expr {$re*$re + $im*$im}]
-    }
-    return $out
-}
-
 # The noise-shape check on record rows: a dict of the largest identity
 # error, the in-band power of q measured and computed from e through the
 # analytic NTF (dB), and per octave band {lo hi measured analytic}.
@@ -134,8 +117,10 @@ proc ntf_check {rows} {
         set worst [expr {max($worst, abs($qi - $fi))}]
         lappend q $qi
     }
-    set pq [hann_power $q]
-    set pe [hann_power $e]
+    # the post's own power per bin (periodic Hann): its scale is common to
+    # both spectra, so it drops out of every comparison below
+    set pq [::sucsize::fft::power $q]
+    set pe [::sucsize::fft::power $e]
     set pi [expr {acos(-1)}]
     set c [expr {$n/4}]
     set b [expr {$n/256}]

@@ -370,10 +370,12 @@ a signed-off block), through `signoff sim --schematic` on a scratch copy,
   (periodic Hann window) in fs/4 +- fs/256 equals the analytic
   |1+z^-2|^4 = 16 cos^4(2 pi m / N) applied bin by bin to the spectrum of
   e, within 1 dB, as does each octave band from 8 bins off fs/4 to the
-  band's ends. At 2dc5e70 (`tclsh tests/loop_bench.test`, which prints
-  the figures): identity error 5.3e-5; in the band q -18.84 dB against
-  -18.20 dB computed (0.64 dB); octave bands from 8, 16, 32, 64, 128 and
-  256 bins off fs/4: 0.23, 0.003, 0.011, 0.004, 0.000 and 0.000 dB apart.
+  band's ends. `tclsh tests/loop_bench.test` prints the figures; run
+  after the commit that gave the check the post's own power per bin
+  (whose scale drops out of every comparison): identity error 5.3e-5; in
+  the band q -77.80 dB against -77.15 dB computed (0.64 dB); octave bands
+  from 8, 16, 32, 64, 128 and 256 bins off fs/4: 0.23, 0.003, 0.011,
+  0.004, 0.000 and 0.000 dB apart (the same gaps as at 2dc5e70).
 - loop-bench-3: the same check fails a record whose filter feeds 1.5 y
   back in place of 2 y.
 - loop-bench-4: a dead loop (outp held high: every decision a one) prints
