@@ -172,8 +172,10 @@ proc ::sucsize::fft::power {y} {
 
 # Figures from a record dict R: a dict with withheld (the line that says
 # which figures are withheld and why, or empty),
-# and tone_dbfs, level_dbfs, notch_db, sqnr_db where they exist.
-proc ::sucsize::fft::estimate {r} {
+# and tone_dbfs, level_dbfs, notch_db, sqnr_db where they exist. P, when
+# given, is the record's power per bin (power of its y), so that a caller
+# that needs the spectrum too transforms once.
+proc ::sucsize::fft::estimate {r {p {}}} {
     variable level_tol_db
     set n [dict get $r n]
     set k [dict get $r k]
@@ -187,7 +189,7 @@ proc ::sucsize::fft::estimate {r} {
         dict set out withheld "no figure: every decision is [format %g [lindex $y 0]], a dead loop (a constant record has no tone)"
         return $out
     }
-    set p [power $y]
+    if {![llength $p]} { set p [power $y] }
     set tone [ToneBins $k]
     set inband [InBand $n $k]
     set ptone 0.0

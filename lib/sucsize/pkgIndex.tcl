@@ -21,5 +21,6 @@ package ifneeded sucsize 0.1 [string map [list @dir@ [list $dir]] {
     source [file join @dir@ check.tcl]
     source [file join @dir@ noise.tcl]
     source [file join @dir@ fft.tcl]
+    source [file join @dir@ size loop.tcl]
     package provide sucsize 0.1
 }]

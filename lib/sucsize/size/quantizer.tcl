@@ -677,8 +677,9 @@ proc ::sucsize::size::quantizer_report {p figs rows tried shortfalls} {
 proc ::sucsize::size::main {argv} {
     variable tables
     set argv [lassign $argv what]
+    if {$what eq "loop"} { return [::sucsize::size::loop::main $argv] }
     if {$what ne "quantizer"} {
-        return -code error -errorcode {SUCSIZE ARG what} "size: unknown block \"$what\"; this tool sizes: quantizer"
+        return -code error -errorcode {SUCSIZE ARG what} "size: unknown block \"$what\"; this tool sizes: quantizer, loop (the loop study)"
     }
     set o [dict create -targets designs/quantizer/targets.tcl -tables build/tables \
         -out build/size/sizes.tcl -report build/size/report.txt -limits {}]
