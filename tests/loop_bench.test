@@ -22,7 +22,10 @@
 #   - the post prints notch_db of 50 dB or more (the design review's case
 #     R7 asks 50 dB of an ideal loop);
 #   - a dead loop (outp held high, every decision a one) prints no notch
-#     figure, so the row fails (the second review's case S2).
+#     figure, so the row fails (the second review's case S2);
+#   - the loop study's behavioural model (lib/sucsize/size/loop.tcl,
+#     simulate), started from the record's states and driven by its x,
+#     makes the bench's decisions.
 package require tcltest 2.5
 namespace import ::tcltest::*
 configure {*}$argv
@@ -199,5 +202,42 @@ test loop-bench-4 {a dead loop (outp held high: every decision a one) prints no 
     list [llength [dict get $r rows]] $y [value $r notch_db] [value $r sqnr_db] \
         [regexp {constant|no notch} [dict get $r post]]
 } -result {2048 1.0000000000e+00 none none 1}
+
+# The loop study's model against the transistor-level bench with an ideal
+# comparator: a second calculation of the model, which the study's OTA
+# requirements rest on. The model starts from the states the record holds
+# before row j0 (each cell holds its input's last output, r1[m] = a1[m-1]
+# and r2[m] = a2[m-1]) and takes the record's x; its decisions then come
+# from its own loop, not the bench's. The bench's cells miss the equations
+# by up to about 2.4e-5 a sample (doc/loop.md, section Step and
+# tolerance), and the resonators' poles lie on the unit circle, so the
+# model keeps every such difference and its u drifts from the bench's with
+# the cycles: the smallest |u| of the bench and the model's error there
+# say how near a decision came to flipping.
+test loop-bench-5 {the loop study's model, started from the ideal run's states at row 2 and driven by its x, makes the bench's 256 decisions that follow} -body {
+    if {![info exists ::ideal]} { set ::ideal [run_loop {}] }
+    set rows [dict get $::ideal rows]
+    set j0 2
+    lassign [lindex $rows $j0] - - - u0 - r10
+    lassign [lindex $rows $j0-1] - y1 - u1 x1 r11
+    set cell [dict create]
+    foreach c {a1 r1 a2 r2} {
+        dict set cell $c {g 1.0 e_lin 0.0 sr_t 0.0 sr_tau 0.0 tau_t 0.0 swing 0.0 sigma 0.0}
+    }
+    set m [::sucsize::size::loop::simulate [dict create n 256 start 0 k 1 amp 0.0 phase 0.0 \
+        k1 1.0 k2 1.0 seed 1 ideal 1 keep 1 x [lrange [column $rows x] $j0 end] \
+        init [list $r10 $r11 $u0 $u1 $y1 $x1] cell $cell q {off 0.0 sigma 0.0 hyst 0.0 late 0.0}]]
+    set same 0; set worst 0.0; set low {inf - -}; set i 0
+    foreach y [dict get $m y] u [dict get $m u] row [lrange $rows $j0 [expr {$j0 + 255}]] {
+        lassign $row - yb - ub
+        if {$y == $yb} { incr same }
+        set worst [expr {max($worst, abs($u - $ub))}]
+        if {abs($ub) < [lindex $low 0]} { set low [list [expr {abs($ub)}] $i [expr {abs($u - $ub)}]] }
+        incr i
+    }
+    set out [format "%d of 256 decisions equal; largest |u_model - u_bench| %.3g" $same $worst]
+    puts [format "loop-bench-5: %s; smallest bench |u| %.3g (decision %d), model's |u| error there %.3g" $out {*}$low]
+    set out
+} -match glob -result {256 of 256 decisions equal; largest |u_model - u_bench| *}
 
 cleanupTests
