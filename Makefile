@@ -10,7 +10,7 @@ KIT       = $(if $(PDK_ROOT),$(PDK_ROOT)/sky130A,$(error \
 # gains other subcommands, which must not rebuild 60 table sets.
 TABLE_SRC = lib/sucsize/characterise.tcl lib/sucsize/ngspice.tcl lib/sucsize/table.tcl
 
-.PHONY: all netlist layout tables test signoff clean bench-tables passives mismatch check-tool check-layout pictures sizes noise-p1 loop-plot
+.PHONY: all netlist layout tables test signoff clean bench-tables passives mismatch check-tool check-layout pictures sizes noise-p1 loop-plot loop-study
 
 all: sizes netlist layout signoff
 
@@ -23,6 +23,17 @@ all: sizes netlist layout signoff
 sizes: tables
 	mkdir -p build/size
 	$(TCLSH) bin/sucsize size quantizer -out build/size/sizes.tcl -report build/size/report.txt
+
+# The loop study (sucsize size loop; doc/loop.md, section Loop study): the
+# OTA's requirements from the loop's own, into build/loop/requirements.tcl,
+# with the study's report in build/loop/report.md. signoff's rebuilt check
+# compares it with the committed designs/ota/requirements.tcl. It needs no
+# tables; 96 records of 16384 decisions, one process (doc/budget.md,
+# section Issue 22).
+loop-study:
+	mkdir -p build/loop
+	$(TCLSH) bin/sucsize size loop -requirements designs/loop/requirements.tcl \
+	  -out build/loop/requirements.tcl -report build/loop/report.md
 
 # The schematic netlist, written from the committed topology and sizes
 # (sucsize netlist). signoff's rebuilt check compares it with the committed

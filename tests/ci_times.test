@@ -78,6 +78,16 @@ test times-2d {the layout check stage is serial: layoutcheck 4 core-s adds 4 s, 
     list $code [line_of $out {^two-core}]
 } -result {0 {1755 29.2 5 600 70 0 2500 300 2 30.0 2}}
 
+test times-2e {the loop study runs beside the sizing: the larger counts, here the study: bound = (1 + max(80, 100)) + 1745 + 15 = 1861 s} -body {
+    lassign [times {{cycle tt 10} {cycle tt_sample_1 30}} "tables\t600\t310\t0\ntest\t70\t65\t0\nstudy\t100\t100\t0\nsizes\t80\t80\t0\ncheck\t20\t6\t0\nlayout\t1\t1\t0\nsignoff\t2500\t400\t0\nrc\t300\t160\t0\nreference\t0\t0\t0\n"] code out
+    list $code [line_of $out {^two-core}]
+} -result {0 {1861 31.0 101 600 70 20 2500 300 2 30.0 2}}
+
+test times-2f {the same with the sizing the larger (100 against the study's 80): bound = (1 + 100) + 1745 + 15 = 1861 s} -body {
+    lassign [times {{cycle tt 10} {cycle tt_sample_1 30}} "tables\t600\t310\t0\ntest\t70\t65\t0\nstudy\t80\t80\t0\nsizes\t100\t100\t0\ncheck\t20\t6\t0\nlayout\t1\t1\t0\nsignoff\t2500\t400\t0\nrc\t300\t160\t0\nreference\t0\t0\t0\n"] code out
+    list $code [line_of $out {^two-core}]
+} -result {0 {1861 31.0 101 600 70 20 2500 300 2 30.0 2}}
+
 test times-3 {the longest run in another bench is the one taken} -body {
     lassign [times {{cycle tt 10} {track tt 50}} $stages] code out
     list $code [line_of $out {^track }] [regexp {\(track\)} $out]

@@ -227,7 +227,10 @@ proc ::sucsize::size::loop::Gauss {} {
 #   init: {a1 r1 a2 r2 y x}: what the cells hold before the first cycle
 #     (each cell its input's last output, scaled), the last decision and
 #     the last input;
-#   probe: count the ideal decisions with 0 < r2 < probe (FS).
+#   probe: count the ideal decisions with 0 < r2 < probe (FS);
+#   linear: 1 for a unit-gain quantizer with no quantization error (y =
+#     r2 unscaled), the linearised loop in the time domain: the second
+#     calculation of the noise analyses.
 proc ::sucsize::size::loop::ideal_params {req phase} {
     set cell [dict create]
     foreach c {a1 r1 a2 r2} {
@@ -284,6 +287,7 @@ proc ::sucsize::size::loop::simulate {p} {
     set k2 [dict get $p k2]
     set ideal [dict get $p ideal]
     set keep [dict get $p keep]
+    set linear [expr {[dict exists $p linear] && [dict get $p linear]}]
     set k21 [expr {$k2 / $k1}]
     set k22 [expr {2.0 * $k2}]
     foreach c {a1 r1 a2 r2} {
@@ -328,7 +332,11 @@ proc ::sucsize::size::loop::simulate {p} {
             set x [expr {$amp * sin($w * ($m - $start) + $phase)}]
         }
         # the quantizer samples r2 as trk falls and decides while lat is high
-        if {$ideal} {
+        if {$linear} {
+            # the linearised loop in the time domain: a unit-gain quantizer
+            # with no error, so y holds only what the cells inject
+            set y [expr {$r2 / $k2}]
+        } elseif {$ideal} {
             set y [expr {$r2 > 0 ? 1.0 : -1.0}]
             if {$r2 > 0 && $r2 < $probe && $m >= $start} { incr probed }
         } else {
@@ -410,9 +418,13 @@ proc ::sucsize::size::loop::figures {req r} {
         notch_db [dict get $e notch_db] tone_dbfs [dict get $e tone_dbfs]
 }
 
-# The tone phase of record I (0 .. records - 1): evenly spread, off zero.
+# The tone phase of record I (0 .. records - 1): evenly spread over half a
+# turn, off zero. Not over a whole turn: the ideal loop is odd (x -> -x
+# gives y -> -y from the zero start), so phases half a turn apart give
+# mirrored records with the same spectrum, and half the records would be
+# repeats.
 proc ::sucsize::size::loop::phase_of {req i} {
-    expr {6.283185307179586 * ($i + 0.5) / [dict get $req records]}
+    expr {3.141592653589793 * ($i + 0.5) / [dict get $req records]}
 }
 
 # Mean and standard error of the list L.
@@ -753,11 +765,12 @@ proc ::sucsize::size::loop::impaired_params {req r i {only {}}} {
 # The whole study at requirements REQ, the locked limits file LIMITS ("" =
 # the project's). Returns a dict of every figure the report and the
 # requirements file print. Counts: records ideal records, records
-# confirmation records, records offset-only records.
-proc ::sucsize::size::loop::study {req {limits {}}} {
+# confirmation records, records offset-only records; with SIMULATIONS 0,
+# the ideal records and the analyses only.
+proc ::sucsize::size::loop::study {req {limits {}} {simulations 1}} {
     set records [dict get $req records]
     set vfs [dict get $req dac_fs]
-    set r [dict create]
+    set r [dict create limits $limits]
     lassign [quantizer_limits $limits] q_sigma q_noise t_dec
     dict set r q_offset_sigma $q_sigma
     dict set r q_noise $q_noise
@@ -830,6 +843,7 @@ proc ::sucsize::size::loop::study {req {limits {}}} {
         set i_supply [expr {$i_tail * (1.0 + [dict get $req ota_fold_ratio])}]
         dict set r ota $c [dict create gbw $gbw gm $gm i_gbw $i_gbw i_sr $i_sr i_tail $i_tail i_supply $i_supply]
     }
+    if {!$simulations} { return $r }
     # ---- simulations: the offset alone, then everything at once
     foreach {name only} {offset {q_offset} all {}} {
         set losses {}
@@ -854,12 +868,23 @@ proc ::sucsize::size::loop::study {req {limits {}}} {
 
 proc ::sucsize::size::loop::F {fmt v} { format $fmt $v }
 
+# The cell whose OTA needs the most supply current (of study R's ota dict):
+# the requirements are written for it. Ties go to the first in signal order.
+proc ::sucsize::size::loop::worst_cell {r} {
+    set worst {}
+    foreach c {a1 r1 a2 r2} {
+        if {$worst eq "" || [dict get $r ota $c i_supply] > [dict get $r ota $worst i_supply]} { set worst $c }
+    }
+    return $worst
+}
+
 # The requirements table of study R at REQ: a list of rows
-# {name value unit bench reason analysis}, the first resonator's OTA (the
-# heaviest load) for every figure that depends on the cell.
+# {name value unit bench reason analysis}, for the OTA of the worst cell
+# (worst_cell) wherever a figure depends on the cell.
 proc ::sucsize::size::loop::table {req r} {
-    set l [dict get $r loads a1]
-    set o [dict get $r ota a1]
+    set wc [worst_cell $r]
+    set l [dict get $r loads $wc]
+    set o [dict get $r ota $wc]
     set vfs [dict get $req dac_fs]
     set t [window $req]
     lassign [dict get $r gain] a_db l_a prev_a l_prev_a
@@ -874,7 +899,7 @@ proc ::sucsize::size::loop::table {req r} {
         [format "linearised NTF over fs/4 +- fs/%d, 1 dB grid: %.2f %% at %.0f dB, %.2f %% at %.0f dB (share %.2f %%)" \
             [expr {4 * [dict get $req osr]}] $l_a $a_db $l_prev_a $prev_a [dict get $req share_gain]]]
     lappend rows [list loop_crossover [F %.0f [expr {$fc / 1e6}]] MHz \
-        [format "unity-gain frequency of the loop gain beta A in the delay cell (beta %.3f with the first resonator's input cell), its load on the output" [dict get $l beta]] \
+        [format "unity-gain frequency of the loop gain beta A in the delay cell (cell %s: beta %.3f), its load on the output" $wc [dict get $l beta]] \
         "single-pole settling from zero leaves exp(-T/tau) of each step, tau = 1/(2 pi f_c): a gain error of every cell" \
         [format "linearised NTF, 10 MHz grid, over the %.2f ns left after the allowed slewing: %.2f %% at %.0f MHz, %.2f %% at %.0f MHz (share %.2f %%)" \
             [expr {(1.0 - [dict get $req slew_fraction]) * $t * 1e9}] $l_fc [expr {$fc / 1e6}] $l_prev_fc [expr {$prev_fc / 1e6}] [dict get $req share_settling]]]
@@ -900,19 +925,20 @@ proc ::sucsize::size::loop::table {req r} {
         [format "no clipping at the largest state value of %d ideal records (%.3f V) with %.0f %% margin" [dict get $req records] [dict get $r state_max_v] [expr {100 * [dict get $req swing_margin]}]] \
         [format "largest |state| x dac_fs x (1 + margin), 10 mV grid: margin %.1f %% at %.2f V, %.1f %% at %.2f V" \
             [expr {100 * $m_sw}] $sw [expr {100 * $m_prev_sw}] $prev_sw]]
-    lappend rows [list c2 [F %.2f [expr {[dict get $r cu1] * 1e12}]] pF \
-        "the delay cell's feedback capacitor C2 (each side), first resonator; the second's is [format %.2f [expr {[dict get $r cu2] * 1e12}]] pF" \
+    lappend rows [list c2 [F %.2f [expr {[dict get $l c2] * 1e12}]] pF \
+        [format "the delay cell's feedback capacitor C2 (each side) of cell %s; the first resonator's is %.2f pF, the second's %.2f pF" $wc [expr {[dict get $r cu1] * 1e12}] [expr {[dict get $r cu2] * 1e12}]] \
         "kT/C of every sampling capacitor and of C2's reset within the kT/C share" \
         [format "least total capacitance for %.2f %% of the ideal loop's in-band noise (%.0f %% of the kT/C share), 10 fF grid" \
             [expr {[dict get $req share_ktc] * (1.0 - [dict get $req ota_noise_part])}] [expr {100 * (1.0 - [dict get $req ota_noise_part])}]]]
-    lappend rows [list c_sum [F %.2f [expr {[csum $req a1] * [dict get $r cu1] * 1e12}]] pF \
-        "the cell's input capacitors at its summing node (each side): C1 for r1, x and the DAC" \
-        "the coefficients 1, k1, k1 against C2" \
-        [format "C2 x (1 + 2 k1), k1 = %g; the parasitic allowance at the summing node is %.0f %% of it more" [dict get $req scale_r1] [expr {100 * [dict get $req cp_in_frac]}]]]
+    set coef [dict get [coefficients $req] $wc]
+    lappend rows [list c_sum [F %.2f [expr {[csum $req $wc] * [dict get $l c2] * 1e12}]] pF \
+        [format "the cell's input capacitors at its summing node (each side), for %s" [join [dict keys $coef] {, }]] \
+        [format "the coefficients %s against C2" [join [lmap v [dict values $coef] { format %g $v }] {, }]] \
+        [format "C2 x %.3f; the parasitic allowance at the summing node is %.0f %% of it more" [csum $req $wc] [expr {100 * [dict get $req cp_in_frac]}]]]
     lappend rows [list c_load [F %.2f [expr {[dict get $l c_load] * 1e12}]] pF \
         "capacitance on each output while the cell transfers: the next cell's sampling capacitor and the allowance" \
-        "the first resonator's cell a drives cell r's C1" \
-        [format "C_u1 x (1 + %.2f output parasitic allowance); with C2 in series with the summing node %.2f pF effective" [dict get $req cp_out_frac] [expr {[dict get $l c_eff] * 1e12}]]]
+        [format "the sampling capacitors that cell %s's output charges" $wc] \
+        [format "their sum x (1 + %.2f output parasitic allowance); with C2 in series with the summing node %.2f pF effective" [dict get $req cp_out_frac] [expr {[dict get $l c_eff] * 1e12}]]]
     lappend rows [list input_noise [F %.2f [expr {sqrt([dict get $r sn]) * 1e9}]] nV/rtHz \
         "input-referred white noise density, differential, at the loop crossover above" \
         "the OTAs' noise sampled at the end of each transfer (noise bandwidth pi/2 f_c, gain 1/beta) within its part of the kT/C share" \
@@ -922,8 +948,8 @@ proc ::sucsize::size::loop::table {req r} {
         "mean supply current of one OTA with its CMFB" \
         [format "tail %.1f mA: the larger of the GBW's (gm = 2 pi GBW C_eff at gm/ID %g: %.1f mA) and the slew's (SR C_eff / 2: %.1f mA)" \
             [expr {[dict get $o i_tail] * 1e3}] [dict get $req ota_gmid] [expr {[dict get $o i_gbw] * 1e3}] [expr {[dict get $o i_sr] * 1e3}]] \
-        [format "tail x (1 + %.1f) for the folded branches; the second resonator's OTA needs %.1f mA" \
-            [dict get $req ota_fold_ratio] [expr {[dict get $r ota a2 i_supply] * 1e3}]]]
+        [format "tail x (1 + %.1f) for the folded branches; per cell a1 r1 a2 r2: %s mA" \
+            [dict get $req ota_fold_ratio] [join [lmap c {a1 r1 a2 r2} { format %.1f [expr {[dict get $r ota $c i_supply] * 1e3}] }] {, }]]]
     return $rows
 }
 
@@ -949,7 +975,7 @@ proc ::sucsize::size::loop::requirements_text {req r src} {
         "# requirement NAME VALUE UNIT BENCH REASON ANALYSIS: the OTA bench figure"
         "# that will measure it, its loop-level reason, the analysis that gave it"
         "# (the loop study note, doc/loop.md, section Loop study). Each applies to"
-        "# the first resonator's OTA, the heaviest load; the second's are lighter."
+        "# the OTA of the cell that needs the most current; the others are lighter."
         "# context NAME VALUE UNIT NOTE: the conference paper's op amp, scaled to"
         "# 200 MHz where it scales, for context only."
         "# study NAME VALUE UNIT NOTE: the figures of the study behind them."
@@ -992,6 +1018,14 @@ proc ::sucsize::size::loop::study_rows {req r} {
     lappend rows [list loss_q_delay [format %.3f [dict get $r q_delay_loss]] % [format "late decisions (input under %.3f mV, %.4f %% of them) through the linearised NTF (share %.2f %%)" [expr {[dict get $r u_late] * 1e3}] [expr {100 * [dict get $r p_late_pos]}] [dict get $req share_q_delay]]]
     lassign [dict get $r sim_all] m se
     lappend rows [list loss_all [format %.2f $m] dB [format "every impairment at once, mean loss of %d records, standard error %.2f dB (allowed %.1f dB)" $n $se [dict get $req loss_db]]]
+    foreach {key what} [list sqnr_db "SQNR at OSR [dict get $req osr]" sqnr_ctx_db "SQNR at OSR [dict get $req osr_context]"] {
+        lassign [dict get $r confirm_$key] m se
+        lappend rows [list confirm_$key [format %.2f $m] dB [format "every impairment at once, mean of %d records, standard error %.2f dB: %s" $n $se $what]]
+    }
+    lassign [dict get $r ideal_sqnr_db] m se
+    lassign [::sucsize::spec::limit loop_sqnr [dict get $r limits]] sense lim
+    lappend rows [list stretch_loop_sqnr [expr {$m >= $lim ? "reached" : "not_reached"}] - \
+        [format "the ideal loop's mean SQNR at OSR %d, %.2f dB (standard error %.2f dB), against the stretch row loop_sqnr, %s %g dB" [dict get $req osr] $m $se $sense $lim]]
     return $rows
 }
 
@@ -999,13 +1033,14 @@ proc ::sucsize::size::loop::study_rows {req r} {
 
 proc ::sucsize::size::loop::main {argv} {
     set o [dict create -requirements designs/loop/requirements.tcl -out build/loop/requirements.tcl \
-        -report build/loop/report.md -limits {}]
+        -report build/loop/report.md -limits {} -alone {}]
     if {[llength $argv] % 2} { Arg "size loop: options come in pairs: $argv" }
     foreach {k v} $argv {
         if {![dict exists $o $k]} { Arg "size loop: unknown option \"$k\"; expected [join [dict keys $o] {, }]" }
         dict set o $k $v
     }
     set req [read_requirements [dict get $o -requirements]]
+    if {[dict get $o -alone] ne ""} { return [alone $req [dict get $o -limits] [split [dict get $o -alone] ,]] }
     set r [study $req [dict get $o -limits]]
     foreach {opt text} [list -out [requirements_text $req $r [dict get $o -requirements]] -report [report $req $r]] {
         file mkdir [file dirname [dict get $o $opt]]
@@ -1016,12 +1051,24 @@ proc ::sucsize::size::loop::main {argv} {
     set lines [list "loop study: [dict get $req records] ideal, [dict get $req records] offset and [dict get $req records] confirmation records of [dict get $req n] decisions"]
     foreach row [study_rows $req $r] { lappend lines [format "  %-22s %10s %-4s %s" {*}$row] }
     lappend lines "requirements written to [dict get $o -out]; report [dict get $o -report]"
-    lassign [dict get $r sim_all] m se
-    if {$m > [dict get $req loss_db]} {
-        return -code error -errorcode {SUCSIZE LOOP confirm} \
-            [join [concat $lines [list [format "the confirmation's mean loss %.2f dB (standard error %.2f dB) exceeds the allowed %.1f dB: tighten the shares" $m $se [dict get $req loss_db]]]] \n]
+    set verdict [confirm_check $req $r]
+    if {$verdict ne ""} {
+        return -code error -errorcode {SUCSIZE LOOP confirm} [join [concat $lines [list $verdict]] \n]
     }
     join $lines \n
+}
+
+# The confirmation's verdict: empty when the mean loss of study R (sim_all)
+# is within the allowed loss, else the line that says by how much it is not.
+proc ::sucsize::size::loop::confirm_check {req r} {
+    lassign [dict get $r sim_all] m se
+    if {![string is double -strict $m]} {
+        return -code error -errorcode {SUCSIZE LOOP confirm} "the confirmation gave no mean loss: '$m'"
+    }
+    if {$m > [dict get $req loss_db]} {
+        return [format "the confirmation's mean loss %.2f dB (standard error %.2f dB) exceeds the allowed %.1f dB: tighten the shares" $m $se [dict get $req loss_db]]
+    }
+    return ""
 }
 
 # The study's report (markdown): the requirements table and every analysis.
@@ -1073,4 +1120,26 @@ proc ::sucsize::size::loop::write_record {path n k amp r} {
         incr i
     }
     close $fh
+}
+
+# sucsize size loop -alone LIST: the study's requirements found again (the
+# analyses, without the confirmation), then records with only the
+# impairments of LIST on (names of impaired_params: gain settling slew swing
+# ktc ota_noise q_offset q_noise q_hyst q_delay), and their mean loss
+# against the ideal records. Writes nothing: the breakdown of the loop
+# study note (doc/loop.md, section Loop study).
+proc ::sucsize::size::loop::alone {req limits names} {
+    set known {gain settling slew swing ktc ota_noise q_offset q_noise q_hyst q_delay}
+    foreach name $names {
+        if {$name ni $known} { Arg "size loop -alone: unknown impairment \"$name\"; expected [join $known {, }]" }
+    }
+    set r [study $req $limits 0]
+    set losses {}
+    for {set i 0} {$i < [dict get $req records]} {incr i} {
+        set f [figures $req [simulate [impaired_params $req $r $i $names]]]
+        lappend losses [expr {[dict get [lindex [dict get $r ideal] $i] sqnr_db] - [dict get $f sqnr_db]}]
+    }
+    lassign [mean_se $losses] m se
+    format "loop study: %s alone, %d records of %d decisions: mean loss %.2f dB, standard error %.2f dB" \
+        [join $names {, }] [dict get $req records] [dict get $req n] $m $se
 }

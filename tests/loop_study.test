@@ -1,0 +1,345 @@
+# Loop study tests: lib/sucsize/size/loop.tcl and `sucsize size loop`
+#
+# The requirements file (missing, garbled, unknown or missing name, shares
+# that do not add up: exit 2 naming it); each analysis at its result and one
+# grid step past it (the step past exceeds its share or its criterion); the
+# worst cell picked in both orders; the confirmation's verdict just inside
+# and just past the allowance; and the second calculations of the loop
+# study note (doc/loop.md, section Loop study): the linearised NTF's band
+# integral against its closed form, the ideal model's noise shape against
+# |1 + z^-2|^4, the notch floor at 40 dB of DC gain against the resonators'
+# pole radius, and tools/fftcheck.py (numpy) on a record of the model.
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require sucsize
+# L::NAME for ::sucsize::size::loop::NAME, to keep the cases short
+namespace eval ::L {}
+foreach p [info procs ::sucsize::size::loop::*] {
+    interp alias {} ::L::[namespace tail $p] {} $p
+}
+
+set work [file join $root build test loop_study_[pid]]
+file delete -force $work
+file mkdir $work
+set short [file join $root tests cases loop_study short.tcl]
+set project [file join $root designs loop requirements.tcl]
+set req [::sucsize::size::loop::read_requirements $project]
+
+proc slurp {path} { set f [open $path]; set t [read $f]; close $f; return $t }
+proc spit {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
+
+# Runs bin/sucsize with ARGS; returns {exit-code output}.
+proc sucsize {args} {
+    set rc [catch {exec [info nameofexecutable] [file join $::root bin sucsize] {*}$args 2>@1} out opts]
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { return [list [lindex $ec 2] $out] }
+        return [list -1 $out]
+    }
+    list 0 $out
+}
+
+# A copy of the short requirements with line edits: each pair is a regexp
+# and its replacement over the whole text.
+proc edited {name args} {
+    set text [slurp $::short]
+    foreach {re sub} $args {
+        if {![regsub -line -- $re $text $sub text]} { error "edit '$re' matched nothing" }
+    }
+    set path [file join $::work $name.tcl]
+    spit $path $text
+    return $path
+}
+
+# ---- the requirements file -------------------------------------------------
+
+test read-1 {a requirements file that is not there: exit 2, the file named} -body {
+    sucsize size loop -requirements [file join $work none.tcl] -out [file join $work o.tcl]
+} -match glob -result {2 {*none.tcl cannot be read*}}
+
+test read-2 {a garbled requirements file (an open brace): exit 2, the file named} -body {
+    sucsize size loop -requirements [edited garbled {^require fs .*$} "require fs 200e6 Hz \{the clock"] -out [file join $work o.tcl]
+} -match glob -result {2 {*garbled.tcl*}}
+
+test read-3 {an unknown name: exit 2, the name given} -body {
+    sucsize size loop -requirements [edited unknown {^require fs } "require fs_typo "] -out [file join $work o.tcl]
+} -match glob -result {2 {*unknown requirement fs_typo*}}
+
+test read-4 {a name missing: exit 2, the name given} -body {
+    sucsize size loop -requirements [edited missing {^require osr 64 .*$} ""] -out [file join $work o.tcl]
+} -match glob -result {2 {*requirement osr is missing*}}
+
+test read-5 {a value that is no number: exit 2, the name given} -body {
+    sucsize size loop -requirements [edited nan {^require dac_fs 0.8 } "require dac_fs 0.8V "] -out [file join $work o.tcl]
+} -match glob -result {2 {*requirement dac_fs: "0.8V" is not a number*}}
+
+test read-6 {a name given twice: exit 2} -body {
+    sucsize size loop -requirements [edited twice {^require osr 64 1 } "require osr 64 1 {x}\nrequire osr 64 1 "] -out [file join $work o.tcl]
+} -match glob -result {2 {*requirement osr is given twice*}}
+
+test read-7 {a unit that is not the name's: exit 2} -body {
+    sucsize size loop -requirements [edited unit {^require dac_fs 0.8 V } "require dac_fs 0.8 mV "] -out [file join $work o.tcl]
+} -match glob -result {2 {*dac_fs is in mV*}}
+
+test shares-1 {shares 0.02 % over the allowance: an error, exit 2} -body {
+    sucsize size loop -requirements [edited over {^require share_swing 2.84 } "require share_swing 2.86 "] -out [file join $work o.tcl]
+} -match glob -result {2 {*shares add up to 25.910 %*must add up*}}
+
+test shares-2 {shares 0.02 % under the allowance: an error, exit 2} -body {
+    sucsize size loop -requirements [edited under {^require share_swing 2.84 } "require share_swing 2.82 "] -out [file join $work o.tcl]
+} -match glob -result {2 {*shares add up to 25.870 %*must add up*}}
+
+test shares-3 {the project's shares add up to 1 dB in noise power (25.89 %)} -body {
+    set s 0.0
+    foreach n $::sucsize::size::loop::shares { set s [expr {$s + [dict get $req share_$n]}] }
+    format %.2f $s
+} -result 25.89
+
+test read-8 {an even tone bin (not coherent over a power of two with every phase): exit 2} -body {
+    sucsize size loop -requirements [edited even {^require tone_bin_offset -3 } "require tone_bin_offset -4 "] -out [file join $work o.tcl]
+} -match glob -result {2 {*is even*}}
+
+# ---- the analyses at their result and one step past ---------------------------
+
+test gain-1 {DC gain: the loss at the result is within share_gain, one dB less exceeds it} -body {
+    lassign [L::analyse_gain $req] a la prev lprev
+    list [expr {$prev == $a - 1}] [expr {$la <= [dict get $req share_gain]}] [expr {$lprev > [dict get $req share_gain]}] \
+        [expr {abs(100 * [L::LossGain $req $a] - $la) < 1e-9}]
+} -result {1 1 1 1}
+
+test settling-1 {crossover: the loss at the result is within share_settling, 10 MHz less exceeds it} -body {
+    lassign [L::analyse_settling $req] fc l prev lprev
+    list [expr {abs($fc - $prev - 10e6) < 1}] [expr {$l <= [dict get $req share_settling]}] [expr {$lprev > [dict get $req share_settling]}]
+} -result {1 1 1}
+
+test settling-2 {a settling residue and a DC gain that give the same cell gains give the same loss (both act as gain errors)} -body {
+    set fc 600e6
+    set e [L::residue $req $fc]
+    set g [L::gains_settle $req $fc]
+    expr {abs([L::gain_loss $req $g] - [L::gain_loss $req [dict create a1 [expr {1 - $e}] r1 [expr {1 - $e}] a2 [expr {1 - $e}] r2 [expr {1 - $e}]]]) < 1e-12}
+} -result 1
+
+test slew-1 {slew: the largest step slews within slew_fraction of the window at the result, not at 10 V/us less} -body {
+    lassign [L::analyse_slew $req 0.9 600e6] sr f prev fprev
+    list [expr {$f <= [dict get $req slew_fraction]}] [expr {$fprev > [dict get $req slew_fraction]}] [expr {abs($sr - $prev - 10e6) < 1}]
+} -result {1 1 1}
+
+test slew-2 {slew, hand figure: 0.9 V, 600 MHz, 2.2 ns, a quarter of it: SR = 0.9 / (0.55 ns + 265.3 ps) = 1,103.6 V/us, on the grid 1,110} -body {
+    format %.0f [expr {[lindex [L::analyse_slew $req 0.9 600e6] 0] / 1e6}]
+} -result 1110
+
+test swing-1 {swing: the margin at the result is at least swing_margin, 10 mV less falls short} -body {
+    lassign [L::analyse_swing $req 0.8915] sw m prev mprev
+    list [format %.2f $sw] [expr {$m >= [dict get $req swing_margin]}] [expr {$mprev < [dict get $req swing_margin]}]
+} -result {1.07 1 1}
+
+test ktc-1 {kT/C: the rounded capacitors keep the noise within the budget; both one 10 fF step smaller than the exact optimum exceed it} -body {
+    set budget 5e-10
+    lassign [L::analyse_ktc $req $budget] c1 c2 noise
+    set alpha [L::ktc_alpha $req]
+    set s 0.0
+    foreach r {1 2} { set s [expr {$s + sqrt([dict get $alpha $r] * [L::cap_weight $req $r])}] }
+    foreach r {1 2} { set exact($r) [expr {sqrt([dict get $alpha $r] / [L::cap_weight $req $r]) * $s / $budget}] }
+    set under [expr {[dict get $alpha 1] / ($exact(1) - 10e-15) + [dict get $alpha 2] / ($exact(2) - 10e-15)}]
+    list [expr {$noise <= $budget}] [expr {$under > $budget}] [expr {$c1 > $c2}]
+} -result {1 1 1}
+
+test ktc-2 {kT/C, hand figure: one cell a1 at 398.15 K, C2 = 1 pF, k1 = 0.5, dac_fs 0.8 V, the band integral 1/64 of white noise: 2 kT (1 + 2 k1 + 1) / C2 / (0.8 x 0.5)^2 / 64, within 2 % of the analysis (the NTF's gain from a1 in the band is near 1)} -body {
+    set kt [expr {1.380649e-23 * 398.15}]
+    set hand [expr {2 * $kt * 3.0 / 1e-12 / (0.4 * 0.4) / 64}]
+    set b [L::band {a1 1.0 r1 1.0 a2 1.0 r2 1.0} 64]
+    set var [expr {2 * $kt * ([L::csum $req a1] + 1) / 1e-12 / (0.4 * 0.4)}]
+    set tool [expr {$var * [dict get $b a1]}]
+    expr {abs($tool / $hand - 1) < 0.02}
+} -result 1
+
+test ota-noise-1 {OTA noise: the density found fills its budget; 1 % more exceeds it} -body {
+    set fc 600e6
+    set budget 3e-10
+    set sn [L::analyse_ota_noise $req $fc $budget]
+    set per [expr {$budget / $sn}]
+    list [expr {abs($sn * $per - $budget) / $budget < 1e-12}] [expr {1.01 * $sn * $per > $budget}]
+} -result {1 1}
+
+test q-noise-1 {quantizer noise: sigma^2 times the NTF's band integral over the ideal noise, referred through dac_fs and scale_r2} -body {
+    set b [L::band {a1 1.0 r1 1.0 a2 1.0 r2 1.0} 64]
+    set s [expr {0.5e-3 / (0.8 * 0.25)}]
+    expr {abs([L::q_noise_loss $req 0.5e-3 1e-8] - $s * $s * [dict get $b ntf] / 1e-8) < 1e-15}
+} -result 1
+
+test q-delay-1 {late decisions: the window u_late for the 2.0 ns row, 2.1 ns to the capture and 0.2 ns regeneration: 1 mV x exp(-0.5) = 0.607 mV} -body {
+    format %.4f [expr {[L::u_late $req 2.0e-9] * 1e3}]
+} -result 0.6065
+
+test least-1 {the grid search: the first value within the share, and the one before it} -body {
+    L::least {apply {{v} { expr {1.0 / $v} }}} 10.0 10.0 2.5 100
+} -result {40.0 2.5 30.0 3.3333333333333335}
+
+test least-2 {the grid search: a start that already meets the share is an error (the step past is not seen)} -body {
+    L::least {apply {{v} { expr {1.0 / $v} }}} 50.0 10.0 2.5 100
+} -returnCodes error -match glob -result {*already meets*}
+
+test least-3 {the grid search: no value within the count is an error} -body {
+    L::least {apply {{v} { expr {1.0 / $v} }}} 10.0 10.0 0.1 5
+} -returnCodes error -match glob -result {*no value within 5 steps*}
+
+# ---- picks of the worst, both orders ------------------------------------------
+
+test worst-1 {the worst cell is the one whose OTA needs the most current: a2 over a1} -body {
+    L::worst_cell {ota {a1 {i_supply 0.010} r1 {i_supply 0.002} a2 {i_supply 0.011} r2 {i_supply 0.001}}}
+} -result a2
+
+test worst-2 {the same, a1 over a2} -body {
+    L::worst_cell {ota {a1 {i_supply 0.011} r1 {i_supply 0.002} a2 {i_supply 0.010} r2 {i_supply 0.001}}}
+} -result a1
+
+test confirm-1 {the confirmation just inside the allowance: no verdict} -body {
+    L::confirm_check $req {sim_all {0.99 0.2}}
+} -result {}
+
+test confirm-2 {the confirmation just past the allowance: the verdict says so} -body {
+    L::confirm_check $req {sim_all {1.01 0.2}}
+} -match glob -result {*mean loss 1.01 dB*exceeds the allowed 1.0 dB*}
+
+test confirm-3 {a confirmation with no mean loss is an error, not a pass} -body {
+    L::confirm_check $req {sim_all {{} 0.2}}
+} -returnCodes error -match glob -result {*no mean loss*}
+
+test main-1 {the short form end to end (2 records of 2048 decisions): exit 0 with the confirmation within 1 dB, no verdict, the requirements and the report written} -body {
+    lassign [sucsize size loop -requirements $short -out [file join $work short_req.tcl] -report [file join $work short.md]] rc out
+    list $rc [string match "*tighten the shares*" $out] [file exists [file join $work short.md]] \
+        [regexp -line {^requirement dc_gain\s+63\s+dB } [slurp [file join $work short_req.tcl]]]
+} -result {0 0 1 1}
+
+# ---- second calculations -----------------------------------------------------
+
+test band-1 {the NTF's band integral against its closed form: (1/pi) int 16 sin^4 phi over +-pi/128 = (16/pi)(3h/4 - sin 2h/2 + sin 4h/16), within 1e-6} -body {
+    set h [expr {acos(-1) / 128}]
+    set hand [expr {16.0 / acos(-1) * (0.75 * $h - sin(2 * $h) / 2 + sin(4 * $h) / 16)}]
+    set b [L::band {a1 1.0 r1 1.0 a2 1.0 r2 1.0} 64]
+    expr {abs([dict get $b ntf] / $hand - 1) < 1e-6}
+} -result 1
+
+# Runs the ideal model for record I of the project's requirements (N
+# decisions, the columns kept) with cell gains G (or none).
+proc model_record {i {g {}}} {
+    set p [L::ideal_params $::req [L::phase_of $::req $i]]
+    dict set p keep 1
+    if {$g ne ""} {
+        dict set p ideal 0
+        foreach c {a1 r1 a2 r2} { dict set p cell $c g $g }
+    }
+    L::simulate $p
+}
+
+test shape-1 {the ideal model's noise shape: q = y + x[n-2] (the output less STF x) in fs/4 +- fs/256 and in its four quarters, against the analytic |1+z^-2|^4 = 16 cos^4 w applied bin by bin to the spectrum of e = y - r2 (the quantization error of a unit-gain quantizer, measured: a 1-bit quantizer's error is not white near fs/4, since its gain is not 1), 4 records of 16384; within 1 dB} -body {
+    set n [dict get $req n]
+    set pi [expr {acos(-1)}]
+    foreach part {all 0 1 2 3} { set shm($part) 0.0; set shh($part) 0.0 }
+    for {set i 0} {$i < 4} {incr i} {
+        set r [model_record $i]
+        set y [dict get $r y]
+        set x [dict get $r x]
+        set u [dict get $r u]
+        set q {}
+        set e {}
+        for {set m 0} {$m < $n} {incr m} {
+            # q's first two samples lack x[n-2]; the Hann window holds them at zero
+            set xm2 [expr {$m >= 2 ? [lindex $x [expr {$m - 2}]] : 0.0}]
+            lappend q [expr {[lindex $y $m] + $xm2}]
+            lappend e [expr {[lindex $y $m] - [lindex $u $m]}]
+        }
+        set pq [::sucsize::fft::power $q]
+        set pe [::sucsize::fft::power $e]
+        set lo [expr {$n / 4 - $n / 256}]
+        set hi [expr {$n / 4 + $n / 256}]
+        for {set m $lo} {$m <= $hi} {incr m} {
+            set part [expr {min(3, 4 * ($m - $lo) / ($hi - $lo + 1))}]
+            set h [expr {16 * cos(2 * $pi * $m / $n) ** 4 * [lindex $pe $m]}]
+            foreach k [list all $part] {
+                set shm($k) [expr {$shm($k) + [lindex $pq $m]}]
+                set shh($k) [expr {$shh($k) + $h}]
+            }
+        }
+    }
+    set out {}
+    foreach part {all 0 1 2 3} {
+        lappend out [expr {abs(10 * log10($shm($part) / $shh($part))) <= 1.0}]
+        puts "shape-1: $part [format %+.2f [expr {10 * log10($shm($part) / $shh($part))}]] dB"
+    }
+    set out
+} -result {1 1 1 1 1}
+
+test notch-1 {the notch floor at 40 dB of DC gain: every cell's gain g = 1/(1 + 1/(100 x 0.3)), so both resonators' poles lie at radius g and |NTF(fs/4)|^2 = (1 - G)^4, G = g^2 (36.3 dB below 1 at G = 0.937); measured as the power of q = y + G x[n-2] (= NTF e) over that of e = y - r2 in the bins n/4 +- 16, 4 records of 16384; within 1 dB} -body {
+    set n [dict get $req n]
+    set g [expr {1.0 / (1.0 + 1.0 / (100 * 0.3))}]
+    set G [expr {$g * $g}]
+    set nh [expr {40 * log10(1 - $G)}]
+    set sq 0.0; set se 0.0
+    for {set i 0} {$i < 4} {incr i} {
+        set r [model_record $i $g]
+        set y [dict get $r y]; set x [dict get $r x]; set u [dict get $r u]
+        set q {}; set e {}
+        for {set m 0} {$m < $n} {incr m} {
+            set xm2 [expr {$m >= 2 ? [lindex $x [expr {$m - 2}]] : 0.0}]
+            lappend q [expr {[lindex $y $m] + $G * $xm2}]
+            lappend e [expr {[lindex $y $m] - [lindex $u $m]}]
+        }
+        set pq [::sucsize::fft::power $q]
+        set pe [::sucsize::fft::power $e]
+        for {set m [expr {$n / 4 - 16}]} {$m <= $n / 4 + 16} {incr m} {
+            set sq [expr {$sq + [lindex $pq $m]}]
+            set se [expr {$se + [lindex $pe $m]}]
+        }
+    }
+    set nm [expr {10 * log10($sq / $se)}]
+    puts "notch-1: measured [format %.2f $nm] dB, hand [format %.2f $nh] dB"
+    list [expr {abs($nm - $nh) <= 1.0}] [format %.1f $nh]
+} -result {1 -47.9}
+
+test ktc-3 {kT/C, second calculation: the model's linearised loop in the time domain (unit-gain quantizer, no tone, no quantization error) with the kT/C noise of every cell at C_u1 = 1 pF and C_u2 = 0.2 pF, 4 records of 16384 with their own seeds: the in-band power of y against the analysis alpha_1 / C_u1 + alpha_2 / C_u2, within 0.5 dB} -body {
+    set cu [dict create 1 1e-12 2 0.2e-12]
+    set alpha [L::ktc_alpha $req]
+    set want [expr {[dict get $alpha 1] / 1e-12 + [dict get $alpha 2] / 0.2e-12}]
+    set kt [expr {1.380649e-23 * [dict get $req temp_k]}]
+    set n [dict get $req n]
+    set got 0.0
+    for {set i 0} {$i < 4} {incr i} {
+        set p [L::ideal_params $req 0.0]
+        dict set p amp 0.0
+        dict set p ideal 0
+        dict set p linear 1
+        dict set p seed [expr {100 + $i}]
+        foreach c {a1 r1 a2 r2} {
+            set c2 [dict get $cu [string index $c 1]]
+            dict set p cell $c sigma [expr {sqrt(2 * $kt * ([L::csum $req $c] + 1) / $c2) / [dict get $req dac_fs]}]
+        }
+        set pw [::sucsize::fft::power [dict get [L::simulate $p] y]]
+        for {set m [expr {$n / 4 - $n / 256}]} {$m <= $n / 4 + $n / 256} {incr m} { set got [expr {$got + [lindex $pw $m]}] }
+    }
+    set got [expr {$got / 4}]
+    puts "ktc-3: simulated [format %.4g $got], analysis [format %.4g $want] FS^2: [format %+.2f [expr {10 * log10($got / $want)}]] dB"
+    expr {abs(10 * log10($got / $want)) <= 0.5}
+} -result 1
+
+test fftcheck-1 {tools/fftcheck.py (numpy) on a record of the ideal model (16384 decisions, k 4073) gives notch_db and sqnr_db within 0.1 dB of sucsize fft} -body {
+    set r [model_record 3]
+    set path [file join $::work model.rec]
+    L::write_record $path [dict get $req n] [L::tone_bin $req] [dict get $req tone_amp] $r
+    set tcl [exec [info nameofexecutable] [file join $::root bin sucsize] fft $path]
+    set py [exec python3 [file join $::root tools fftcheck.py] $path]
+    set out {}
+    foreach key {notch_db sqnr_db} {
+        regexp -line "^$key = (\\S+)" $tcl -> a
+        regexp -line "^$key = (\\S+)" $py -> b
+        lappend out [expr {abs($a - $b) <= 0.1}]
+    }
+    set out
+} -result {1 1}
+
+file delete -force $work
+cleanupTests
