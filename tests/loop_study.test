@@ -215,6 +215,45 @@ test main-1 {the short form end to end (2 records of 2048 decisions): exit 0 wit
         [regexp -line {^requirement dc_gain\s+63\s+dB } [slurp [file join $work short_req.tcl]]]
 } -result {0 0 1 1}
 
+# ---- the model's impairments act -------------------------------------------
+
+# A short record (2048 decisions) of the short requirements with the
+# quantizer's or every cell's parameters set by SETS {key value ...}.
+proc short_record {what sets} {
+    set sreq [::sucsize::size::loop::read_requirements $::short]
+    set p [L::ideal_params $sreq 0.3]
+    dict set p ideal 0
+    foreach {key value} $sets {
+        if {$what eq "q"} {
+            dict set p q $key $value
+        } else {
+            foreach c {a1 r1 a2 r2} { dict set p cell $c $key $value }
+        }
+    }
+    L::simulate $p
+}
+
+test late-1 {late decisions: a late window of 0.05 FS gives late captures, each a -1 where the ideal decided +1 on a smaller input; none with no window} -body {
+    set ideal [short_record q {}]
+    set late [short_record q {late 0.05}]
+    set flips 0
+    foreach a [dict get $ideal y] b [dict get $late y] { if {$a != $b} { incr flips } }
+    list [dict get $ideal late] [expr {[dict get $late late] > 0}] [expr {$flips > 0}]
+} -result {0 1 1}
+
+test clip-1 {clipping: a swing of 0.5 FS clips a loop whose states reach about 1 FS; a swing of 2 FS does not} -body {
+    list [expr {[dict get [short_record cell {swing 0.5}] clipped] > 0}] [dict get [short_record cell {swing 2.0}] clipped]
+} -result {1 0}
+
+test slew-3 {slewing: cells that slew over 0.1 FS in a window (tau a tenth of it) slew; at 100 FS none does} -body {
+    list [expr {[dict get [short_record cell {sr_t 0.1 sr_tau 0.01 tau_t 0.1}] slewed] > 0}] \
+        [dict get [short_record cell {sr_t 100.0 sr_tau 10.0 tau_t 0.1}] slewed]
+} -result {1 0}
+
+test slew-4 {the slew model's output, hand figure: a step of 1 FS at SR T = 2 FS and tau/T = 0.1 (SR tau = 0.2 FS) slews for 0.4 of the window, then settles for 0.6: 1 - 0.2 exp(-6) = 0.999504} -body {
+    format %.6f [L::Settle 1.0 0.0 2.0 0.2 0.1 0.0 0.0 1.0]
+} -result 0.999504
+
 # ---- second calculations -----------------------------------------------------
 
 test band-1 {the NTF's band integral against its closed form: (1/pi) int 16 sin^4 phi over +-pi/128 = (16/pi)(3h/4 - sin 2h/2 + sin 4h/16), within 1e-6} -body {

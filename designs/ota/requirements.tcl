@@ -39,7 +39,7 @@ study state_step             1.577      V      {largest change of a state from o
 study loss_q_offset          0.17       dB     {quantizer offset 3 x 5.0 mV alone, mean loss of 32 records, standard error 0.18 dB}
 study loss_q_noise           0.0009     %      {quantizer noise 0.50 mV rms through the linearised NTF (share 1.50 %)}
 study loss_q_delay           0.434      %      {late decisions (input under 0.607 mV, 0.0786 % of them) through the linearised NTF (share 1.50 %)}
-study loss_all               -0.17      dB     {every impairment at once, mean loss of 32 records, standard error 0.25 dB (allowed 1.0 dB)}
-study confirm_sqnr_db        70.04      dB     {every impairment at once, mean of 32 records, standard error 0.18 dB: SQNR at OSR 64}
-study confirm_sqnr_ctx_db    84.35      dB     {every impairment at once, mean of 32 records, standard error 0.14 dB: SQNR at OSR 200}
+study loss_all               0.07       dB     {every impairment at once, mean loss of 32 records, standard error 0.21 dB (allowed 1.0 dB)}
+study confirm_sqnr_db        69.80      dB     {every impairment at once, mean of 32 records, standard error 0.16 dB: SQNR at OSR 64}
+study confirm_sqnr_ctx_db    84.37      dB     {every impairment at once, mean of 32 records, standard error 0.15 dB: SQNR at OSR 200}
 study stretch_loop_sqnr      not_reached -      {the ideal loop's mean SQNR at OSR 64, 69.87 dB (standard error 0.15 dB), against the stretch row loop_sqnr, min 80 dB}

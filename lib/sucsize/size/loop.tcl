@@ -308,7 +308,7 @@ proc ::sucsize::size::loop::simulate {p} {
     foreach c {a1 r1 a2 r2} { set mx($c) 0.0; set st($c) 0.0; set last($c) 0.0 }
     set ys {}
     set us {}; set xl {}; set r1l {}
-    set late 0
+    set n_late 0
     set total [expr {$start + $n}]
     for {set m 0} {$m < $total} {incr m} {
         # transfer (trk high): every cell from what it sampled last cycle;
@@ -344,7 +344,7 @@ proc ::sucsize::size::loop::simulate {p} {
             if {$sigma > 0} { set v [expr {$v + $sigma * [Gauss]}] }
             if {abs($v) < $late} {
                 set y -1.0
-                if {$m >= $start} { incr late }
+                if {$m >= $start} { incr n_late }
             } else {
                 set y [expr {$v > 0 ? 1.0 : -1.0}]
             }
@@ -367,7 +367,7 @@ proc ::sucsize::size::loop::simulate {p} {
         foreach c {a1 r1 a2 r2} { set last($c) [set $c] }
     }
     set out [dict create y $ys max [array get mx] step [array get st] \
-        slewed $Slewed clipped $Clipped late $late probed $probed]
+        slewed $Slewed clipped $Clipped late $n_late probed $probed]
     if {$keep} { dict set out u $us; dict set out x $xl; dict set out r1 $r1l }
     return $out
 }
