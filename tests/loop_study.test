@@ -123,6 +123,38 @@ test settling-2 {a settling residue and a DC gain that give the same cell gains 
     expr {abs([L::gain_loss $req $g] - [L::gain_loss $req [dict create a1 [expr {1 - $e}] r1 [expr {1 - $e}] a2 [expr {1 - $e}] r2 [expr {1 - $e}]]]) < 1e-12}
 } -result 1
 
+test gain-2 {DC gain, hand figure: near fs/4 |1 + G w^2|^2 = delta^2 + 4 phi^2 with delta = 1 - G, so the in-band NTF integral rises by (5/12)(delta_1^2 + delta_2^2)/phi_m^2, phi_m = pi/128: 2.40 % at 63 dB (G_1 = g_a1 g_r1, G_2 = g_a2 g_r2 from the cells' beta) within 5 % of the analysis} -body {
+    set a [expr {pow(10, 63 / 20.0)}]
+    foreach c {a1 r1 a2 r2} { set g($c) [expr {1.0 / (1.0 + 1.0 / ($a * [L::beta $req $c]))}] }
+    set d1 [expr {1 - $g(a1) * $g(r1)}]
+    set d2 [expr {1 - $g(a2) * $g(r2)}]
+    set hand [expr {5.0 / 12 * ($d1 ** 2 + $d2 ** 2) / (acos(-1) / 128) ** 2}]
+    set tool [L::LossGain $req 63]
+    list [expr {abs($tool / $hand - 1) < 0.05}] [format %.4f $hand]
+} -result {1 0.0240}
+
+test settling-3 {settling, hand figure: at 590 MHz over 1.65 ns the residue e = exp(-6.117) = 0.00221 in every cell, delta = 1 - (1 - e)^2 in both resonators, (5/12) 2 delta^2 / phi_m^2 = 2.69 %; within 5 % of the analysis} -body {
+    set e [expr {exp(-1.65e-9 * 2 * acos(-1) * 590e6)}]
+    set d [expr {1 - (1 - $e) ** 2}]
+    set hand [expr {5.0 / 12 * 2 * $d ** 2 / (acos(-1) / 128) ** 2}]
+    list [expr {abs([L::LossSettle $req 590e6] / $hand - 1) < 0.05}] [format %.4f $hand]
+} -result {1 0.0269}
+
+test ota-noise-2 {the OTA noise's sampled variance, second calculation: S_n / beta^2 integrated over |1 / (1 + j f / f_c)|^2 from 0 to 1000 f_c (trapezoids of f_c / 100) against S_n pi f_c / (2 beta^2), within 0.2 %} -body {
+    set fc 600e6
+    set b 0.3
+    set df [expr {$fc / 100}]
+    set sum 0.0
+    for {set i 0} {$i <= 100000} {incr i} {
+        set f [expr {$i * $df}]
+        set w [expr {($i == 0 || $i == 100000) ? 0.5 : 1.0}]
+        set sum [expr {$sum + $w / (1 + ($f / $fc) ** 2)}]
+    }
+    set num [expr {$sum * $df / ($b * $b)}]
+    set formula [expr {acos(-1) * $fc / (2 * $b * $b)}]
+    expr {abs($num / $formula - 1) < 0.002}
+} -result 1
+
 test slew-1 {slew: the largest step slews within slew_fraction of the window at the result, not at 10 V/us less} -body {
     lassign [L::analyse_slew $req 0.9 600e6] sr f prev fprev
     list [expr {$f <= [dict get $req slew_fraction]}] [expr {$fprev > [dict get $req slew_fraction]}] [expr {abs($sr - $prev - 10e6) < 1}]
@@ -253,6 +285,21 @@ test slew-3 {slewing: cells that slew over 0.1 FS in a window (tau a tenth of it
 test slew-4 {the slew model's output, hand figure: a step of 1 FS at SR T = 2 FS and tau/T = 0.1 (SR tau = 0.2 FS) slews for 0.4 of the window, then settles for 0.6: 1 - 0.2 exp(-6) = 0.999504} -body {
     format %.6f [L::Settle 1.0 0.0 2.0 0.2 0.1 0.0 0.0 1.0]
 } -result 0.999504
+
+test phase-1 {the tone phases of the records lie in (0, pi): the ideal loop is odd, so a phase pi further gives the mirrored record (every decision of the other sign) and the same spectrum, a repeat} -body {
+    set sreq [::sucsize::size::loop::read_requirements $short]
+    dict set sreq records 32
+    set in 1
+    for {set i 0} {$i < 32} {incr i} {
+        set ph [L::phase_of $sreq $i]
+        if {$ph <= 0 || $ph >= acos(-1)} { set in 0 }
+    }
+    set a [dict get [L::simulate [L::ideal_params $sreq 0.3]] y]
+    set b [dict get [L::simulate [L::ideal_params $sreq [expr {0.3 + acos(-1)}]]] y]
+    set mirrored 1
+    foreach u $a v $b { if {$u != -$v} { set mirrored 0 } }
+    list $in $mirrored
+} -result {1 1}
 
 # ---- second calculations -----------------------------------------------------
 
