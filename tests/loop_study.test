@@ -125,9 +125,9 @@ test settling-2 {a settling residue and a DC gain that give the same cell gains 
 
 test gain-2 {DC gain, hand figure: near fs/4 |1 + G w^2|^2 = delta^2 + 4 phi^2 with delta = 1 - G, so the in-band NTF integral rises by (5/12)(delta_1^2 + delta_2^2)/phi_m^2, phi_m = pi/128: 2.40 % at 63 dB (G_1 = g_a1 g_r1, G_2 = g_a2 g_r2 from the cells' beta) within 5 % of the analysis} -body {
     set a [expr {pow(10, 63 / 20.0)}]
-    foreach c {a1 r1 a2 r2} { set g($c) [expr {1.0 / (1.0 + 1.0 / ($a * [L::beta $req $c]))}] }
-    set d1 [expr {1 - $g(a1) * $g(r1)}]
-    set d2 [expr {1 - $g(a2) * $g(r2)}]
+    foreach c {a1 r1 a2 r2} { set gg($c) [expr {1.0 / (1.0 + 1.0 / ($a * [L::beta $req $c]))}] }
+    set d1 [expr {1 - $gg(a1) * $gg(r1)}]
+    set d2 [expr {1 - $gg(a2) * $gg(r2)}]
     set hand [expr {5.0 / 12 * ($d1 ** 2 + $d2 ** 2) / (acos(-1) / 128) ** 2}]
     set tool [L::LossGain $req 63]
     list [expr {abs($tool / $hand - 1) < 0.05}] [format %.4f $hand]
