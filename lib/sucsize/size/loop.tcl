@@ -1033,13 +1033,20 @@ proc ::sucsize::size::loop::study_rows {req r} {
 
 proc ::sucsize::size::loop::main {argv} {
     set o [dict create -requirements designs/loop/requirements.tcl -out build/loop/requirements.tcl \
-        -report build/loop/report.md -limits {} -alone {}]
+        -report build/loop/report.md -limits {} -alone {} -records {}]
     if {[llength $argv] % 2} { Arg "size loop: options come in pairs: $argv" }
     foreach {k v} $argv {
         if {![dict exists $o $k]} { Arg "size loop: unknown option \"$k\"; expected [join [dict keys $o] {, }]" }
         dict set o $k $v
     }
     set req [read_requirements [dict get $o -requirements]]
+    if {[dict get $o -records] ne ""} {
+        if {[dict get $o -alone] eq ""} { Arg "size loop: -records goes with -alone only; the study's own count is the requirements file's" }
+        if {![string is integer -strict [dict get $o -records]] || [dict get $o -records] < 2} {
+            Arg "size loop: -records \"[dict get $o -records]\" is not a whole number of 2 or more"
+        }
+        dict set req records [dict get $o -records]
+    }
     if {[dict get $o -alone] ne ""} { return [alone $req [dict get $o -limits] [split [dict get $o -alone] ,]] }
     set r [study $req [dict get $o -limits]]
     foreach {opt text} [list -out [requirements_text $req $r [dict get $o -requirements]] -report [report $req $r]] {
