@@ -34,6 +34,7 @@ context output_swing    0.81     V        {paper: 0.45 V_DD, at 1.8 V; its sense
 study ideal_sqnr_db          69.87      dB     {ideal loop, mean of 32 records, standard error 0.15 dB: SQNR at OSR 64}
 study ideal_sqnr_ctx_db      94.93      dB     {ideal loop, mean of 32 records, standard error 0.27 dB: SQNR at OSR 200}
 study ideal_notch_db         60.27      dB     {ideal loop, mean of 32 records, standard error 0.15 dB: notch depth}
+study ideal_noise            1.314e-08  FS^2   {ideal loop, mean in-band noise power of 32 records at OSR 64 (FS: one DAC level); the shares are fractions of it}
 study state_max              0.898      V      {largest state value of the ideal records, differential}
 study state_step             1.577      V      {largest change of a state from one cycle to the next (the step of a cell that settled from its last value)}
 study loss_q_offset          0.17       dB     {quantizer offset 3 x 5.0 mV alone, mean loss of 32 records, standard error 0.18 dB}

@@ -1008,6 +1008,7 @@ proc ::sucsize::size::loop::study_rows {req r} {
         lassign [dict get $r ideal_$key] m se
         lappend rows [list ideal_$key [format %.2f $m] dB [format "ideal loop, mean of %d records, standard error %.2f dB: %s" $n $se $what]]
     }
+    lappend rows [list ideal_noise [format %.4g [dict get $r pq]] FS^2 [format "ideal loop, mean in-band noise power of %d records at OSR %d (FS: one DAC level); the shares are fractions of it" $n [dict get $req osr]]]
     lappend rows [list state_max [format %.3f [dict get $r state_max_v]] V "largest state value of the ideal records, differential"]
     set step 0.0
     foreach c {a1 r1 a2 r2} { set step [expr {max($step, [dict get $r step $c])}] }
