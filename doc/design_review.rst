@@ -8,8 +8,9 @@ as written); the same document's section *Review of the budgets after the
 first cut* (B1 to B4); its section *Review of the plan after the re-sized
 quantizer* (B5 to B9); its section *Review of the plan after the layout
 check* (C1 to C5); the repair of the sign-off cost (P1); what
-building the noise bench found (N1, N2); and what building the layout
-check found (L1 to L3). Each row
+building the noise bench found (N1, N2); what building the layout
+check found (L1 to L3); and what building the loop study found (LS1 to
+LS8). Each row
 names the test or run that covers the fix, or says open with the part of
 the work that will close it. "The plan" is *sucsize: architecture*.
 
@@ -522,24 +523,41 @@ only.
        loop, in a slow phase (reference 2.96), took 58.9 minutes, bound
        57.8 (doc/budget.md, section Issue 16). c of the cycle and noise
        benches stays over the 0.30 goal (section Issue 21), and the run
-       leaves about a minute of the 60
+       leaves about a minute of the 60. The loop study, the other new
+       serial step of the finding, runs beside the sizing and has its own
+       line in the bound (section Issue 22); the annotate step is not
+       built yet
    * - C3 a single 1-bit record cannot decide a share of the loss
      - two equivalent loops differ by 0.86 dB rms over 32 tone phases at
        N = 16384, so a search on single records locks whatever the draw
        gave
      - high
-     - requirements from deterministic analyses; simulation confirms a
-       mean over at least 32 records (the plan, section 6)
-     - none yet
-     - open: the loop study is not built (the loop study's issue)
+     - requirements from deterministic analyses (the linearised NTF's
+       band integral for DC gain, settling, the quantizer's noise and
+       delay; no clipping at the largest state value of 32 ideal records
+       with 20 % margin; the largest step slewing within a quarter of the
+       window); simulation only confirms, as a mean of 32 records with its
+       standard error (doc/loop.md, section Loop study)
+     - tests/loop_study.test gain-1, settling-1, slew-1, swing-1, ktc-1,
+       ota-noise-1 (each analysis at its result and one grid step past
+       it), gain-2 and settling-3 (hand figures); the study's breakdown:
+       one record's paired loss scatters by about 1.2 dB, a mean of 32 by
+       0.2 dB (doc/loop.md, section Confirmation)
+     - fixed (`make loop-study` at 683b81e: DC gain 63 dB, crossover
+       590 MHz, no requirement from a single record)
    * - C4 the shares of the loss added to more than the allowance
      - shares of +10 %, 4 x 0.25 dB and 3 x 0.1 dB make +40.7 % (1.48 dB)
        against the 1 dB allowed (+25.9 %)
      - medium
-     - the 1 dB split in noise power into shares that add up to it; the
+     - the 1 dB split in noise power into shares that add up to it
+       (designs/loop/requirements.tcl: 10 + 3 x 1.5 + 3 x 2.85 + 2.84 =
+       25.89 %), shares that do not add up within 0.01 % an error; the
        confirmation with every impairment on
-     - none yet
-     - open: the loop study is not built (the loop study's issue)
+     - tests/loop_study.test shares-1 and shares-2 (0.02 % over and
+       under: exit 2), shares-3; the confirmation: 0.07 dB, standard error
+       0.21 dB, with every impairment on (doc/loop.md, section
+       Confirmation)
+     - fixed
    * - C5 a reference deck on today's layout carries the design's change
        into the host ratio
      - the printed bound is the true bound divided by the design's change
@@ -557,3 +575,89 @@ only.
        reference-1 to -6 (.ci/reference: the least of five in either
        order, a short log, garbled or missing time lines, no kit)
      - fixed
+   * - LS1 the first draft's 32 records were 16 pairs of repeats
+     - tone phases spread over a whole turn: the ideal loop is odd, so a
+       phase half a turn further gives every decision of the other sign
+       and the same spectrum; two records at phases pi/2 and 3 pi/2 gave
+       the same SQNR to the last digit, and every mean stood on half its
+       records
+     - medium
+     - phases spread over half a turn
+     - tests/loop_study.test phase-1 (phases within (0, pi); a phase
+       pi further gives the mirrored record)
+     - fixed
+   * - LS2 the late-decision window never acted
+     - the model's count of late captures reused the name of the window's
+       threshold and set it to zero, so no capture was ever late; found
+       by the breakdown, where the quantizer's delay alone read 0.00 dB
+       with a standard error of 0.00
+     - medium
+     - the count renamed; the confirmation then had 744 late captures
+     - tests/loop_study.test late-1 (a window gives late captures, each a
+       -1; none without), clip-1 and slew-3 (the other impairments act)
+     - fixed (b890f1f)
+   * - LS3 the noise-shape check against white error misses by 17 dB
+     - q = y + x[n-2] against |1+z^-2|^4 times the variance of e = y - r2
+       taken as white: 17.2 dB off in the quarter of the band that holds
+       the tone, 2.5 dB over the band; a 1-bit quantizer's gain is not 1,
+       so e carries part of r2, which peaks near fs/4
+     - low
+     - the check applies |1+z^-2|^4 bin by bin to e's measured spectrum,
+       as the bench's loop-bench-2 does
+     - tests/loop_study.test shape-1 (within 0.02 dB over the band and in
+       each quarter)
+     - fixed
+   * - LS4 the kT/C share makes the first resonator's OTAs heavy
+     - at the plan's example split (kT/C 10 % of the ideal loop's noise,
+       70 % of it for the capacitors) the first resonator's C2 is 6.19 pF
+       and its two OTAs need 56.4 and 33.9 mA (GBW 2,065 MHz into
+       11.85 pF effective); the four OTAs about 96 mA; the paper's op amp
+       scaled to 200 MHz (200 V/us, 1.6 ns) asks a tenth of the slew rate
+       and gives no noise or load
+     - high
+     - none in this work: the table stands as the study gives it
+       (doc/ota.md, section What the table costs, and what would lighten
+       it: the kT/C share, the swing, the allowed slewing, the cell)
+     - designs/ota/requirements.tcl and doc/ota.md at 683b81e
+     - open: for the OTA's locked specification
+   * - LS5 the confirmation cannot rank the shares
+     - each impairment alone over 32 records: gain -0.11, settling -0.01,
+       slew -0.38, kT/C 0.33 dB, each with a standard error of about
+       0.2 dB; a small change of the cells moves the 1-bit loop onto
+       another trajectory, whose in-band noise differs by about 0.9 dB
+     - low
+     - the requirements come from the analyses; the simulation only
+       confirms the whole (0.07 dB, standard error 0.21 dB)
+     - `sucsize size loop -alone` (doc/loop.md, section Confirmation)
+     - written down
+   * - LS6 the quantizer offset's cost is not resolved
+     - a DC offset lies outside the band, so the linearised NTF gives 0;
+       32 records with 3 x 5.0 mV alone read 0.17 dB, standard error
+       0.18 dB, against a share of 0.065 dB
+     - low
+     - a longer run (doc/loop.md, section Analyses)
+     - `sucsize size loop -alone q_offset -records 256`
+     - OFFSET256_STATUS
+   * - LS7 the ideal loop does not reach the stretch row loop_sqnr
+     - 69.87 dB mean at OSR 64 (standard error 0.15 dB, 32 records of
+       16,384) against 80 dB; the bench's 65.6 to 69.6 dB miss it for the
+       loop's own reason, not the cell's
+     - low
+     - none: a stretch row gates nothing; a higher-order or multi-bit
+       loop would be needed
+     - designs/ota/requirements.tcl, study row stretch_loop_sqnr
+     - written down
+   * - LS8 the paper's delay cell is not in the text copy
+     - whether C2 is reset each cycle and whether the output settles from
+       zero or from its last value (the reviewer's open question, section
+       C5 of the review)
+     - medium
+     - the study models C2 reset while lat is high, the output settling
+       from zero while trk is high, doubled input capacitors for a whole
+       cycle of delay and the DAC's charge in the transfer phase; finite
+       gain is then a static gain error and the slewing step is the
+       output value; the change in one cycle (1.577 V) is recorded for the
+       other form
+     - tests/loop_bench.test loop-bench-5 (the model's equations against
+       the bench's: 256 decisions equal); doc/loop.md, section The model
+     - decided and written down

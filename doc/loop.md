@@ -432,3 +432,254 @@ gnuplot) from the committed record of the tt run
 power per bin in dBFS.
 
 ![spectrum of the tt run](loop_spectrum_tt.png)
+
+## Loop study
+
+The loop study (`make loop-study`: `sucsize size loop -requirements
+designs/loop/requirements.tcl -out build/loop/requirements.tcl -report
+build/loop/report.md`, lib/sucsize/size/loop.tcl) turns the loop's own
+requirements into the OTA's: designs/ota/requirements.tcl, the table with
+which the OTA's note (doc/ota.md) opens. It is a behavioural model of the
+same loop in Tcl, with every part that the OTA and the quantizer set as a
+parameter, deterministic analyses that spend a share of the allowed loss
+each, and a simulation that confirms the whole. Every figure below is from
+`make loop-study` at 683b81e (build/loop/report.md) unless the text names
+another run.
+
+### The model
+
+The loop is the one above (the paper's section 2.2), with each resonator
+the delay-based one of its Figure 5: two SC delay cells in a loop, a and r.
+The states are scaled: r1 by k1 = 1/2 and r2 by k2 = 1/4
+(designs/loop/requirements.tcl says why), in units of one DAC level, FS =
+0.8 V differential:
+
+    a1[m] = -(r1[m-1] + k1 x[m-1] - k1 y[m-1])            r1[m] = a1[m-1]
+    a2[m] = -(r2[m-1] + (k2/k1) r1[m-1] + k2 x[m-1] - 2 k2 y[m-1])
+                                                            r2[m] = a2[m-1]
+
+Unscaled, these are the bench's equations (section Loop equations and
+coefficients); tests/loop_bench.test loop-bench-5 drives the model from
+the bench's record with the ideal comparator and finds the first 256
+decisions equal, r2 within 7.9e-3 units (the difference grows by about
+3e-5 a cycle: the lossless resonators keep it, as in section Step and
+tolerance).
+
+**The delay cell** (the paper's Figure 6, -C1/C2 z^-1), as the model
+takes it. The text copy of the paper has no figure, so this is the study's
+choice, stated because finite gain and slew act differently in the two
+forms:
+
+- C2 is reset while lat is high, and the output settles **from zero** in
+  the transfer window while trk is high. Finite DC gain A is then a static
+  gain error, 1/(1 + 1/(A beta)), with no memory of the last output, and
+  the step that slews is the whole output value (the largest state value,
+  0.898 V), not the change from the last cycle (1.577 V at most, recorded
+  too). A cell that settled from its last value would turn the gain error
+  into a leak of the last output and slew on the change.
+- The input capacitors are doubled: one pair samples while trk is high,
+  the other transfers the sample of the cycle before, so that one OTA
+  gives a whole cycle of delay (two single-phase cells in a loop would
+  resonate at fs/2).
+- The DAC's capacitors take +-FS in the transfer phase, so y[m-1],
+  captured 0.4 ns before the window opens, enters without a further delay,
+  as in the bench.
+- beta = C2 / (C2 + 1.25 sum C1): the summing node carries the input
+  capacitors and a parasitic allowance of 25 % of them. beta is 0.286 for
+  a1 (C1 for r1, x and y: 1, 0.5 and 0.5 of C2), 0.444 for r1 and r2, and
+  0.262 for a2 (1, 0.5, 0.25 and 0.5).
+- Settling in the window T = 2.30 - 0.10 = 2.20 ns (trk's high time less
+  an allowance for the switches' edges): slewing at SR while the error
+  exceeds SR tau, then single-pole settling, tau = 1/(2 pi f_c), f_c =
+  beta GBW; the output clips at the swing; each cell adds the kT/C noise
+  of its sampling capacitors and of C2's reset, and the OTA's noise
+  (fixed seed: record i uses seed 1 + i).
+
+**The quantizer** decides on r2 plus its offset, its input noise (Box-
+Muller on Tcl's seeded rand), and a hysteresis of half its width toward
+the last decision. Its decision delay is placed by the phase table: the
+DAC captures 2.10 ns after lat rises, and the decision_time row allows
+2.0 ns at 1 mV, so with a regeneration time constant of 0.2 ns (an
+allowance) an input under 1 mV x exp(-0.1/0.2) = 0.607 mV decides after
+the capture, and the capture then gives -1 (both outputs low), as the
+bench's DAC logic does.
+
+Each record runs 64 start-up cycles and 16,384 decisions of a coherent
+tone at bin 4,073 (n/4 - 23: odd, and 3k and 5k alias outside the band),
+-6.02 dBFS; the 32 records of every mean differ in the tone's phase,
+spread over half a turn. Not over a whole turn: the ideal loop is odd, so
+a phase half a turn further gives every decision of the other sign and the
+same spectrum (tests/loop_study.test phase-1), and the first draft's 32
+records were 16 pairs of repeats.
+
+### The linearised loop
+
+With a unit-gain quantizer (y = r2/k2 + e), cell gains g and w = z^-1,
+P = g_a1 g_r1 w^2, Q = g_a2 g_r2 w^2 and Den = 1 + P - Q:
+
+    NTF = (1 + P)(1 + Q) / Den          STF = -Q / Den
+    from r1: -Q / Den                   from a1: -Q g_r1 w / Den
+    from r2: (1 + P) / Den              from a2: (1 + P) g_r2 w / Den
+
+(with every g = 1: NTF = (1 + z^-2)^2 and STF = -z^-2). A noise injected
+at a cell's output (unscaled: divided by its resonator's k) reaches the
+band as its variance times (1/pi) int |H|^2 over fs/4 +- fs/256; for the
+first resonator's cells that is 1/64 of it, unshaped, for the second's
+31 dB less. A gain error moves the NTF's zeros inside the
+unit circle (radius sqrt(G)), and its cost is the rise of the NTF's band
+integral and the fall of the tone through the STF.
+
+### Shares
+
+The 1 dB allowed against the ideal loop is 10^0.1 - 1 = 25.89 % of the
+ideal loop's in-band noise power, split as the plan's example does
+(designs/loop/requirements.tcl; shares that do not add up to it within
+0.01 % are an error):
+
+| share | % | spent by (analysis) |
+|---|---|---|
+| kT/C | 10.00 | the sampling capacitors (70 %) and the OTAs' noise (30 %) |
+| quantizer offset | 1.50 | 3 x 5.0 mV (offset_sigma row), a mean of 32 records |
+| quantizer noise | 1.50 | 0.5 mV rms (input_noise row), linearised NTF: 0.0009 % |
+| quantizer delay | 1.50 | the decision_time row placed by the phase table, linearised NTF: 0.43 % |
+| OTA DC gain | 2.85 | linearised NTF: 2.46 % at 63 dB |
+| OTA settling | 2.85 | linearised NTF: 2.73 % at 590 MHz |
+| OTA slew | 2.85 | the largest step slews within 25 % of the window; confirmed, not computed |
+| OTA swing | 2.84 | no clipping at the largest state value + 20 %; confirmed, not computed |
+
+### The ideal loop
+
+32 records of 16,384 decisions (mean, standard error of the mean):
+
+| figure | mean | standard error |
+|---|---|---|
+| sqnr_db at OSR 64 (fs/4 +- fs/256) | 69.87 dB | 0.15 dB |
+| SQNR at OSR 200 (fs/4 +- fs/800) | 94.93 dB | 0.27 dB |
+| notch_db | 60.27 dB | 0.15 dB |
+| largest state value (r1, a1) | 0.898 V (1.12 FS) | - |
+| largest state value (r2, a2) | 0.844 V | - |
+| largest change in one cycle | 1.577 V | - |
+
+The ideal loop does **not** reach the locked stretch row loop_sqnr (80 dB
+at OSR 64): it gives 69.87 dB, 10 dB short, so no impairment of the OTA or
+the quantizer is to blame for the bench's 65.6 to 69.6 dB. At OSR 200 it
+gives 94.9 dB, above the paper's 85 dB peak; the tone (0.28 MHz from fs/4)
+lies just outside that band, and the figure is its power over the noise in
+fs/4 +- fs/800. The in-band noise of one record varies by about 0.9 dB rms
+(design review C3), which the 0.15 dB standard error of 32 records shows.
+
+### Analyses
+
+Each gives the least value on its grid that keeps its cost within its
+share, and the value one step short (tests/loop_study.test checks both):
+
+- **DC gain** 63 dB (2.46 %; 62 dB gives 3.11 %). By hand, near fs/4
+  |1 + G w^2|^2 = delta^2 + 4 phi^2 with delta = 1 - G, so the band
+  integral rises by (5/12)(delta_1^2 + delta_2^2)/phi_m^2, phi_m = pi/128:
+  2.40 % at 63 dB (test gain-2).
+- **Linear settling**: f_c = beta GBW at least 590 MHz, so that a step
+  slewing its allowed quarter of the window still settles in the 1.65 ns
+  left: residue exp(-6.12) = 0.221 %, 2.73 % of noise (580 MHz gives
+  3.37 %; by hand 2.69 %, test settling-3).
+- **Swing**: 1.08 V differential peak, the largest state value 0.898 V
+  plus 20 %.
+- **Slew**: 1,100 V/us, so that the largest step slews for 24.8 % of the
+  window at tau = 0.27 ns (1,090 V/us: 25.2 %).
+- **kT/C**: a cell's output holds 2 kT (sum C1 + C2)/C2^2 (each side kT
+  per capacitor; C2's reset counted), at 398 K (125 C, the hottest
+  corner). The least total capacitance with 7 % of the ideal noise
+  (9.2e-10 FS^2 in the band: the mean in-band noise power of the ideal
+  records, 1.314e-8 FS^2, times 0.07) gives C2 = 6.19 pF in the first resonator and
+  0.35 pF in the second (C_j = sqrt(alpha_j / w_j) sum sqrt(alpha_i w_i) /
+  budget, rounded up to 10 fF). The OTA's load follows: the next cell's
+  sampling capacitor plus 20 % (the output parasitic allowance) and C2 in
+  series with the summing node. Second calculations: the hand figure of
+  one cell (test ktc-2, within 2 %), and the model's linearised loop run
+  in the time domain with the kT/C noise alone (unit-gain quantizer, no
+  tone): +0.19 dB from the analysis over 4 records (test ktc-3).
+- **OTA noise**: 0.50 nV/rtHz differential at f_c = 590 MHz, the other
+  30 % of the kT/C share: a cell's output holds S_n pi f_c / (2 beta^2)
+  (test ota-noise-2 integrates the single pole numerically).
+- **Quantizer noise** (0.5 mV rms at the quantizer, 0.000625 FS of the
+  scaled r2) through the NTF: 0.0009 % of the share's 1.5 %.
+- **Quantizer delay**: 0.0786 % of the ideal decisions have 0 < r2 <
+  0.607 mV; each such capture gives -1 for +1, an error of 2 shaped by the
+  NTF like the quantization error: 0.43 % of 1.5 %.
+- **Quantizer offset**: the linearised NTF puts a DC offset at DC, far
+  from the band, so it does not apply; the mean of 32 records with the
+  offset alone at 3 x 5.0 mV (0.019 FS): 0.17 dB, standard error 0.18 dB,
+  which cannot resolve the share's 0.065 dB. OFFSET256_PLACEHOLDER
+
+So the locked quantizer table costs the loop 0.0009 % (noise) and 0.43 %
+(delay), under 0.1 dB each; for the offset the records show no loss
+beyond their standard error, and 0.1 dB is not shown.
+
+### Confirmation
+
+Every impairment on at once at the requirements found (the OTA's gain,
+settling, slew and swing in every cell, every kT/C and OTA noise source,
+the quantizer's offset at 3 sigma, its noise, a hysteresis of 1 mV and the
+late window), the 32 tone phases of the ideal records, each with its own
+seed: mean loss **0.07 dB**, standard error 0.21 dB, within the 1 dB
+(SQNR 69.80 dB at OSR 64 and 84.37 dB at OSR 200; 678,560 cell transfers
+slewed, none clipped, 744 late captures over 524,288 decisions). The
+shares needed no tightening.
+
+The breakdown, each group alone over the same 32 records
+(`bin/sucsize size loop -alone LIST` at 5f2a108, whose model differs from
+b890f1f's only in that its late window did not act; the rows with q_delay
+are from b890f1f and later):
+
+| impairments on | mean loss | standard error | the analyses' shares spent |
+|---|---|---|---|
+| gain | -0.11 dB | 0.22 dB | 2.46 % (0.11 dB) |
+| settling | -0.01 dB | 0.21 dB | under 2.73 % (the full window: every step that does not slew settles for 2.2 ns) |
+| slew | -0.38 dB | 0.24 dB | - |
+| swing | 0.00 dB | 0.00 dB | - (no clipping: the records are the ideal ones) |
+| gain, settling, slew, swing | -0.37 dB | 0.19 dB | - |
+| kT/C | 0.33 dB | 0.23 dB | 7 % (0.29 dB) |
+| OTA noise | 0.04 dB | 0.21 dB | 3 % (0.13 dB) |
+| kT/C, OTA noise | 0.22 dB | 0.24 dB | 10 % (0.41 dB) |
+| quantizer noise | 0.01 dB | 0.03 dB | 0.0009 % |
+| quantizer hysteresis 1 mV | -0.05 dB | 0.06 dB | - |
+| quantizer delay | -0.03 dB | 0.04 dB | 0.43 % (0.02 dB) |
+| quantizer offset, noise, hysteresis, delay | 0.11 dB | 0.20 dB | - |
+
+What this shows, and what it does not: every mean lies within two
+standard errors of its analysis, and none resolves a share of 0.1 dB. The
+deterministic impairments even read negative: a small change of the cells
+moves the 1-bit loop onto another trajectory, and a record's in-band noise
+varies by about 0.9 dB from one trajectory to the next, so the paired
+loss of one record scatters by about 1.2 dB and the mean of 32 by 0.2 dB
+(design review C3). The requirements therefore come from the analyses;
+the simulation confirms that everything at once stays far inside the 1 dB,
+and it does not rank the shares.
+
+### Tests
+
+tests/loop_study.test: the requirements file (missing, garbled, an
+unknown, missing or doubled name, a value that is no number, a wrong unit,
+an even tone bin, shares 0.02 % over and under: exit 2 naming it); each
+analysis at its result and one step past it; the grid search's edges;
+the worst cell in both orders; the confirmation's verdict just inside and
+just past 1 dB and with no figure; the short form end to end; the model's
+impairments acting (late captures, clipping, slewing, the slew model at a
+hand-computed point); and the second calculations: the NTF's band
+integral against its closed form (1e-6), the ideal model's noise shape
+(q = y + x[n-2] against |1+z^-2|^4 applied to e's spectrum: within 0.02 dB
+over the band and in each quarter), the notch floor at 40 dB of DC gain
+against the pole radius ((1 - G)^4: -47.78 dB measured, -47.90 dB by
+hand), kT/C against the linear loop, and tools/fftcheck.py on a model
+record (within 0.1 dB of `sucsize fft`). The first draft compared the
+noise shape against e taken as white and missed by 17 dB in the quarter
+that holds the tone: a 1-bit quantizer's gain is not 1, so its error
+carries part of r2, which peaks near fs/4; the comparison now takes e's
+measured spectrum, as loop-bench-2 does. loop-bench-5
+(tests/loop_bench.test) is the comparison with the bench above.
+
+### Cost
+
+96 records of 16,448 cycles (32 ideal, 32 offset-only, 32 confirmation),
+one process: 92 core-s on the development machine (`make loop-study` at
+5f2a108, user + system 91.9 s, 92.1 s wall). CI runs it beside the sizing
+stage (doc/budget.md, section Issue 22).
