@@ -550,9 +550,10 @@ only.
        against the 1 dB allowed (+25.9 %)
      - medium
      - the 1 dB split in noise power into shares that add up to it
-       (designs/loop/requirements.tcl: 10 + 3 x 1.5 + 3 x 2.85 + 2.84 =
-       25.89 %), shares that do not add up within 0.01 % an error; the
-       confirmation with every impairment on
+       (designs/loop/requirements.tcl: kT/C 10, the quantizer's offset,
+       noise and delay 5, 0.1 and 0.6, the OTA's gain, settling, slew and
+       swing 2.85, 2.85, 2.25 and 2.24: 25.89 %), shares that do not add up
+       within 0.01 % an error; the confirmation with every impairment on
      - tests/loop_study.test shares-1 and shares-2 (0.02 % over and
        under: exit 2), shares-3; the confirmation: 0.07 dB, standard error
        0.21 dB, with every impairment on (doc/loop.md, section
@@ -630,14 +631,21 @@ only.
        confirms the whole (0.07 dB, standard error 0.21 dB)
      - `sucsize size loop -alone` (doc/loop.md, section Confirmation)
      - written down
-   * - LS6 the quantizer offset's cost is not resolved
+   * - LS6 the quantizer's offset costs the loop more than the plan says
      - a DC offset lies outside the band, so the linearised NTF gives 0;
        32 records with 3 x 5.0 mV alone read 0.17 dB, standard error
-       0.18 dB, against a share of 0.065 dB
-     - low
-     - a longer run (doc/loop.md, section Analyses)
-     - `sucsize size loop -alone q_offset -records 256`
-     - OFFSET256_STATUS
+       0.18 dB; 256 records read 0.19 dB, standard error 0.06 dB: more
+       than the plan's "at most 0.1 dB" and the example share of 1.5 %
+       (0.065 dB)
+     - medium
+     - the offset's share raised to 5 % (0.21 dB), taken from the
+       quantizer's noise and delay (their analyses spend 0.0009 and
+       0.43 %) and from slew and swing, which no analysis spends
+       (doc/loop.md, section Shares); the offset row itself is the
+       specification's
+     - `bin/sucsize size loop -alone q_offset -records 256`
+       (doc/loop.md, section Analyses)
+     - the share tightened; the plan's claim stands unmet and written down
    * - LS7 the ideal loop does not reach the stretch row loop_sqnr
      - 69.87 dB mean at OSR 64 (standard error 0.15 dB, 32 records of
        16,384) against 80 dB; the bench's 65.6 to 69.6 dB miss it for the

@@ -86,11 +86,11 @@ test read-7 {a unit that is not the name's: exit 2} -body {
 } -match glob -result {2 {*dac_fs is in mV*}}
 
 test shares-1 {shares 0.02 % over the allowance: an error, exit 2} -body {
-    sucsize size loop -requirements [edited over {^require share_swing 2.84 } "require share_swing 2.86 "] -out [file join $work o.tcl]
+    sucsize size loop -requirements [edited over {^require share_swing 2.24 } "require share_swing 2.26 "] -out [file join $work o.tcl]
 } -match glob -result {2 {*shares add up to 25.910 %*must add up*}}
 
 test shares-2 {shares 0.02 % under the allowance: an error, exit 2} -body {
-    sucsize size loop -requirements [edited under {^require share_swing 2.84 } "require share_swing 2.82 "] -out [file join $work o.tcl]
+    sucsize size loop -requirements [edited under {^require share_swing 2.24 } "require share_swing 2.22 "] -out [file join $work o.tcl]
 } -match glob -result {2 {*shares add up to 25.870 %*must add up*}}
 
 test shares-3 {the project's shares add up to 1 dB in noise power (25.89 %)} -body {

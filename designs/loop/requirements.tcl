@@ -27,13 +27,13 @@ require t_edge 0.10e-9 s {the part of the transfer window lost to the switches' 
 # ---- the allowed loss and its split in noise power (loop study note, section Shares)
 require loss_db 1.0 dB {SQNR loss against the ideal loop at OSR 64: 10^(1/10) = 1.2589, so the shares add up to 25.89 %}
 require share_ktc 10.0 % {kT/C of every sampling capacitor and the OTAs' own noise}
-require share_q_offset 1.5 % {the quantizer's offset at 3 sigma of the offset_sigma row}
-require share_q_noise 1.5 % {the quantizer's input noise at the input_noise row}
-require share_q_delay 1.5 % {the quantizer's decision delay at the decision_time row, placed by the phase table}
+require share_q_offset 5.0 % {the quantizer's offset at 3 sigma of the offset_sigma row: 256 records with it alone lost 0.19 dB (4.5 %, standard error 0.06 dB; loop study note, section Shares), three times the plan's example of 1.5 %}
+require share_q_noise 0.1 % {the quantizer's input noise at the input_noise row: it spends 0.0009 % through the NTF}
+require share_q_delay 0.6 % {the quantizer's decision delay at the decision_time row, placed by the phase table: it spends 0.43 % through the NTF}
 require share_gain 2.85 % {the OTA's DC gain (a static gain error of each delay cell)}
 require share_settling 2.85 % {the OTA's linear settling in the transfer window}
-require share_slew 2.85 % {the OTA's slewing on the largest steps}
-require share_swing 2.84 % {the OTA's output swing (clipping)}
+require share_slew 2.25 % {the OTA's slewing on the largest steps (met by the slew criterion below; judged by the confirmation)}
+require share_swing 2.24 % {the OTA's output swing (met by the swing margin below: no clipping in the confirmation)}
 
 # ---- design choices and allowances of the study
 require ota_noise_part 0.3 1 {of the kT/C share, the part given to the OTAs' own thermal noise; the sampling capacitors take the rest}

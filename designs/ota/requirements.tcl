@@ -37,9 +37,9 @@ study ideal_notch_db         60.27      dB     {ideal loop, mean of 32 records, 
 study ideal_noise            1.314e-08  FS^2   {ideal loop, mean in-band noise power of 32 records at OSR 64 (FS: one DAC level); the shares are fractions of it}
 study state_max              0.898      V      {largest state value of the ideal records, differential}
 study state_step             1.577      V      {largest change of a state from one cycle to the next (the step of a cell that settled from its last value)}
-study loss_q_offset          0.17       dB     {quantizer offset 3 x 5.0 mV alone, mean loss of 32 records, standard error 0.18 dB}
-study loss_q_noise           0.0009     %      {quantizer noise 0.50 mV rms through the linearised NTF (share 1.50 %)}
-study loss_q_delay           0.434      %      {late decisions (input under 0.607 mV, 0.0786 % of them) through the linearised NTF (share 1.50 %)}
+study loss_q_offset          0.17       dB     {quantizer offset 3 x 5.0 mV alone, mean loss of 32 records, standard error 0.18 dB (share 5.00 %, 0.212 dB)}
+study loss_q_noise           0.0009     %      {quantizer noise 0.50 mV rms through the linearised NTF (share 0.10 %)}
+study loss_q_delay           0.434      %      {late decisions (input under 0.607 mV, 0.0786 % of them) through the linearised NTF (share 0.60 %)}
 study loss_all               0.07       dB     {every impairment at once, mean loss of 32 records, standard error 0.21 dB (allowed 1.0 dB)}
 study confirm_sqnr_db        69.80      dB     {every impairment at once, mean of 32 records, standard error 0.16 dB: SQNR at OSR 64}
 study confirm_sqnr_ctx_db    84.37      dB     {every impairment at once, mean of 32 records, standard error 0.15 dB: SQNR at OSR 200}

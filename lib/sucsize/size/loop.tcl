@@ -1014,7 +1014,8 @@ proc ::sucsize::size::loop::study_rows {req r} {
     foreach c {a1 r1 a2 r2} { set step [expr {max($step, [dict get $r step $c])}] }
     lappend rows [list state_step [format %.3f [expr {$step * [dict get $req dac_fs]}]] V "largest change of a state from one cycle to the next (the step of a cell that settled from its last value)"]
     lassign [dict get $r sim_offset] m se
-    lappend rows [list loss_q_offset [format %.2f $m] dB [format "quantizer offset 3 x %.1f mV alone, mean loss of %d records, standard error %.2f dB" [expr {[dict get $r q_offset_sigma] * 1e3}] $n $se]]
+    lappend rows [list loss_q_offset [format %.2f $m] dB [format "quantizer offset 3 x %.1f mV alone, mean loss of %d records, standard error %.2f dB (share %.2f %%, %.3f dB)" \
+        [expr {[dict get $r q_offset_sigma] * 1e3}] $n $se [dict get $req share_q_offset] [expr {10 * log10(1 + [dict get $req share_q_offset] / 100.0)}]]]
     lappend rows [list loss_q_noise [format %.4f [dict get $r q_noise_loss]] % [format "quantizer noise %.2f mV rms through the linearised NTF (share %.2f %%)" [expr {[dict get $r q_noise] * 1e3}] [dict get $req share_q_noise]]]
     lappend rows [list loss_q_delay [format %.3f [dict get $r q_delay_loss]] % [format "late decisions (input under %.3f mV, %.4f %% of them) through the linearised NTF (share %.2f %%)" [expr {[dict get $r u_late] * 1e3}] [expr {100 * [dict get $r p_late_pos]}] [dict get $req share_q_delay]]]
     lassign [dict get $r sim_all] m se

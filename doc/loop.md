@@ -532,20 +532,29 @@ integral and the fall of the tone through the STF.
 ### Shares
 
 The 1 dB allowed against the ideal loop is 10^0.1 - 1 = 25.89 % of the
-ideal loop's in-band noise power, split as the plan's example does
-(designs/loop/requirements.tcl; shares that do not add up to it within
-0.01 % are an error):
+ideal loop's in-band noise power (designs/loop/requirements.tcl; shares
+that do not add up to it within 0.01 % are an error). The plan's example
+split (kT/C 10 %, the quantizer's three items 1.5 % each, the OTA's four
+2.8 % each) was the first draft's; the study moved three of them:
 
-| share | % | spent by (analysis) |
-|---|---|---|
-| kT/C | 10.00 | the sampling capacitors (70 %) and the OTAs' noise (30 %) |
-| quantizer offset | 1.50 | 3 x 5.0 mV (offset_sigma row), a mean of 32 records |
-| quantizer noise | 1.50 | 0.5 mV rms (input_noise row), linearised NTF: 0.0009 % |
-| quantizer delay | 1.50 | the decision_time row placed by the phase table, linearised NTF: 0.43 % |
-| OTA DC gain | 2.85 | linearised NTF: 2.46 % at 63 dB |
-| OTA settling | 2.85 | linearised NTF: 2.73 % at 590 MHz |
-| OTA slew | 2.85 | the largest step slews within 25 % of the window; confirmed, not computed |
-| OTA swing | 2.84 | no clipping at the largest state value + 20 %; confirmed, not computed |
+| share | % | plan's example | spent by (analysis) |
+|---|---|---|---|
+| kT/C | 10.00 | 10 | the sampling capacitors (70 %) and the OTAs' noise (30 %) |
+| quantizer offset | 5.00 | 1.5 | 3 x 5.0 mV (offset_sigma row): 0.19 dB = 4.5 %, standard error 0.06 dB, over 256 records (section Analyses) |
+| quantizer noise | 0.10 | 1.5 | 0.5 mV rms (input_noise row), linearised NTF: 0.0009 % |
+| quantizer delay | 0.60 | 1.5 | the decision_time row placed by the phase table, linearised NTF: 0.43 % |
+| OTA DC gain | 2.85 | 2.8 | linearised NTF: 2.46 % at 63 dB |
+| OTA settling | 2.85 | 2.8 | linearised NTF: 2.73 % at 590 MHz |
+| OTA slew | 2.25 | 2.8 | the largest step slews within 25 % of the window; confirmed, not computed |
+| OTA swing | 2.24 | 2.8 | no clipping at the largest state value + 20 %; confirmed, not computed |
+
+How they were tightened: the offset's 1.5 % (0.065 dB) could not hold what
+256 records with the offset alone lost, so it takes 5 %; the quantizer's
+noise and delay give up what their analyses do not spend, and slew and
+swing, which no analysis spends (their criteria are a slewing time and a
+margin), give up 0.55 and 0.56 %. DC gain, settling and kT/C, the shares
+that set the OTA's figures, are the plan's, so the table of doc/ota.md
+did not move.
 
 ### The ideal loop
 
@@ -601,18 +610,24 @@ share, and the value one step short (tests/loop_study.test checks both):
   30 % of the kT/C share: a cell's output holds S_n pi f_c / (2 beta^2)
   (test ota-noise-2 integrates the single pole numerically).
 - **Quantizer noise** (0.5 mV rms at the quantizer, 0.000625 FS of the
-  scaled r2) through the NTF: 0.0009 % of the share's 1.5 %.
+  scaled r2) through the NTF: 0.0009 % of its 0.1 %.
 - **Quantizer delay**: 0.0786 % of the ideal decisions have 0 < r2 <
   0.607 mV; each such capture gives -1 for +1, an error of 2 shaped by the
-  NTF like the quantization error: 0.43 % of 1.5 %.
+  NTF like the quantization error: 0.43 % of its 0.6 %.
 - **Quantizer offset**: the linearised NTF puts a DC offset at DC, far
-  from the band, so it does not apply; the mean of 32 records with the
-  offset alone at 3 x 5.0 mV (0.019 FS): 0.17 dB, standard error 0.18 dB,
-  which cannot resolve the share's 0.065 dB. OFFSET256_PLACEHOLDER
+  from the band, so it does not apply, and the loss comes from records.
+  The study's 32 with the offset alone at 3 x 5.0 mV (0.019 FS) lost
+  0.17 dB, standard error 0.18 dB, which cannot resolve a share. 256
+  records (`bin/sucsize size loop -alone q_offset -records 256` at
+  e0cf595's model, 4.5 core-min) lost **0.19 dB, standard error 0.06 dB**:
+  the offset does cost the loop, three standard errors above zero, and
+  more than the plan's 0.1 dB. The offset's share is 5 % (0.21 dB) for
+  that reason (section Shares). The plan's next release, an auto-zeroed
+  preamplifier, would cut it.
 
-So the locked quantizer table costs the loop 0.0009 % (noise) and 0.43 %
-(delay), under 0.1 dB each; for the offset the records show no loss
-beyond their standard error, and 0.1 dB is not shown.
+So the locked quantizer table costs the loop 0.0009 % for its noise and
+0.43 % for its decision delay, each far under 0.1 dB, and 0.19 dB for its
+offset at 3 sigma, over 0.1 dB.
 
 ### Confirmation
 

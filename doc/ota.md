@@ -74,10 +74,11 @@ behind these figures):
 
 - the kT/C share: C2, C_eff and the current go as 1/share. Every
   impairment on at once cost 0.07 dB (standard error 0.21 dB), well under
-  the 1 dB, because the quantizer's shares are barely spent (noise 0.0009 %,
-  delay 0.43 %) and slew and swing are met by margins. Shares of 18 % for
-  kT/C and 0.4 to 0.5 % for each quantizer item, slew and swing would take
-  the first OTA to about 31 mA;
+  the 1 dB, because slew and swing are met by margins and the quantizer's
+  noise and delay spend 0.43 % between them. Shares of 14 % for kT/C,
+  with slew and swing at 0.25 % each and the rest as they are (5 + 0.1 +
+  0.6 + 2.85 + 2.85 + 0.25 + 0.25 + 14 = 25.9), would take the first OTA
+  to about 40 mA (56.4 x 10 / 14);
 - the swing: kT/C goes as the square of the state voltage, and the largest
   state is already 0.898 V of a 1.08 V requirement, about what a folded
   cascode swings at 1.8 V;
