@@ -543,7 +543,7 @@ only.
        it), gain-2 and settling-3 (hand figures); the study's breakdown:
        one record's paired loss scatters by about 1.2 dB, a mean of 32 by
        0.2 dB (doc/loop.md, section Confirmation)
-     - fixed (`make loop-study` at 683b81e: DC gain 63 dB, crossover
+     - fixed (`make loop-study` at 367c44a: DC gain 63 dB, crossover
        590 MHz, no requirement from a single record)
    * - C4 the shares of the loss added to more than the allowance
      - shares of +10 %, 4 x 0.25 dB and 3 x 0.1 dB make +40.7 % (1.48 dB)
@@ -619,7 +619,7 @@ only.
      - none in this work: the table stands as the study gives it
        (doc/ota.md, section What the table costs, and what would lighten
        it: the kT/C share, the swing, the allowed slewing, the cell)
-     - designs/ota/requirements.tcl and doc/ota.md at 683b81e
+     - designs/ota/requirements.tcl and doc/ota.md at 367c44a
      - open: for the OTA's locked specification
    * - LS5 the confirmation cannot rank the shares
      - each impairment alone over 32 records: gain -0.11, settling -0.01,

@@ -443,7 +443,7 @@ which the OTA's note (doc/ota.md) opens. It is a behavioural model of the
 same loop in Tcl, with every part that the OTA and the quantizer set as a
 parameter, deterministic analyses that spend a share of the allowed loss
 each, and a simulation that confirms the whole. Every figure below is from
-`make loop-study` at 683b81e (build/loop/report.md) unless the text names
+`make loop-study` at 367c44a (build/loop/report.md) unless the text names
 another run.
 
 ### The model

@@ -5,7 +5,7 @@ sized from requirements that the loop gives (its item 5). It has no table
 of its own: its locked specification will be written from the table below.
 The table is designs/ota/requirements.tcl, written by the loop study
 (`make loop-study`, that is `sucsize size loop -requirements
-designs/loop/requirements.tcl`) at 683b81e; signoff's rebuilt check
+designs/loop/requirements.tcl`) at 367c44a; signoff's rebuilt check
 compares the committed copy with the one that CI makes. The study, its
 model and its analyses are in the loop note (doc/loop.md, section Loop
 study). The OTA is not sized, drawn or simulated yet (`ota:*` and
