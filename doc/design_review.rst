@@ -606,7 +606,9 @@ only.
      - the check applies |1+z^-2|^4 bin by bin to e's measured spectrum,
        as the bench's loop-bench-2 does
      - tests/loop_study.test shape-1 (within 0.02 dB over the band and in
-       each quarter)
+       each quarter) and notch-1 (0.12 dB from the pole radius's figure);
+       the first drafts stay as the listed misses shape-white-1 and
+       notch-white-1 (tests/misses)
      - fixed
    * - LS4 the kT/C share makes the first resonator's OTAs heavy
      - at the plan's example split (kT/C 10 % of the ideal loop's noise,

@@ -229,6 +229,18 @@ test worst-2 {the same, a1 over a2} -body {
     L::worst_cell {ota {a1 {i_supply 0.011} r1 {i_supply 0.002} a2 {i_supply 0.010} r2 {i_supply 0.001}}}
 } -result a1
 
+test state-1 {the largest state picked over the cells: the second resonator's the larger} -body {
+    L::largest_state {a1 1.05 r1 1.05 a2 1.12 r2 1.11}
+} -result 1.12
+
+test state-2 {the same, the first resonator's the larger} -body {
+    L::largest_state {a1 1.12 r1 1.11 a2 1.05 r2 1.05}
+} -result 1.12
+
+test state-3 {a cell with no largest value is an error, not a zero} -body {
+    L::largest_state {a1 1.12 r1 {} a2 1.05 r2 1.05}
+} -returnCodes error -match glob -result {*no largest value of cell r1*}
+
 test confirm-1 {the confirmation just inside the allowance: no verdict} -body {
     L::confirm_check $req {sim_all {0.99 0.2}}
 } -result {}
@@ -359,6 +371,62 @@ test shape-1 {the ideal model's noise shape: q = y + x[n-2] (the output less STF
     }
     set out
 } -result {1 1 1 1 1}
+
+test shape-white-1 {the first draft of shape-1, kept as a listed miss (tests/misses): q = y + x[n-2] in fs/4 +- fs/256 and its quarters against var(e) x |1+z^-2|^4 with e = y - r2 taken as white, 4 records of 16384; within 1 dB} -body {
+    set n [dict get $req n]
+    set pi [expr {acos(-1)}]
+    foreach part {all 0 1 2 3} { set swm($part) 0.0; set swh($part) 0.0 }
+    for {set i 0} {$i < 4} {incr i} {
+        set r [model_record $i]
+        set y [dict get $r y]; set x [dict get $r x]; set u [dict get $r u]
+        set q {}
+        set ev 0.0
+        for {set m 0} {$m < $n} {incr m} {
+            set xm2 [expr {$m >= 2 ? [lindex $x [expr {$m - 2}]] : 0.0}]
+            lappend q [expr {[lindex $y $m] + $xm2}]
+            set ev [expr {$ev + ([lindex $y $m] - [lindex $u $m]) ** 2}]
+        }
+        set ev [expr {$ev / $n}]
+        set pq [::sucsize::fft::power $q]
+        set lo [expr {$n / 4 - $n / 256}]
+        set hi [expr {$n / 4 + $n / 256}]
+        for {set m $lo} {$m <= $hi} {incr m} {
+            set part [expr {min(3, 4 * ($m - $lo) / ($hi - $lo + 1))}]
+            # white e: var / (n/2) a bin
+            set h [expr {16 * cos(2 * $pi * $m / $n) ** 4 * $ev / ($n / 2.0)}]
+            foreach k [list all $part] {
+                set swm($k) [expr {$swm($k) + [lindex $pq $m]}]
+                set swh($k) [expr {$swh($k) + $h}]
+            }
+        }
+    }
+    set out {}
+    foreach part {all 0 1 2 3} {
+        lappend out [expr {abs(10 * log10($swm($part) / $swh($part))) <= 1.0}]
+        puts "shape-white-1: $part [format %+.2f [expr {10 * log10($swm($part) / $swh($part))}]] dB"
+    }
+    set out
+} -result {1 1 1 1 1}
+
+test notch-white-1 {the first draft of notch-1, kept as a listed miss (tests/misses): at the same 40 dB, the mean power of y in bins n/4 +- 16 below its mean over the Nyquist band (tone left out), 8 records, against 10 log10((1 + 4 G^2 + G^4) / (1 - G)^4) for a white error; within 1 dB} -body {
+    set n [dict get $req n]
+    set g [expr {1.0 / (1.0 + 1.0 / (100 * 0.3))}]
+    set G [expr {$g * $g}]
+    set nwh [expr {10 * log10((1 + 4 * $G ** 2 + $G ** 4) / (1 - $G) ** 4)}]
+    set tone [::sucsize::fft::ToneBins [L::tone_bin $req]]
+    set centre 0.0; set nc 0; set all 0.0; set na 0
+    for {set i 0} {$i < 8} {incr i} {
+        set p [::sucsize::fft::power [dict get [model_record $i $g] y]]
+        for {set m 0} {$m <= $n / 2} {incr m} {
+            if {$m in $tone} continue
+            set all [expr {$all + [lindex $p $m]}]; incr na
+            if {abs($m - $n / 4) <= 16} { set centre [expr {$centre + [lindex $p $m]}]; incr nc }
+        }
+    }
+    set nwm [expr {10 * log10(($all / $na) / ($centre / $nc))}]
+    puts "notch-white-1: measured [format %.2f $nwm] dB, white error [format %.2f $nwh] dB"
+    expr {abs($nwm - $nwh) <= 1.0}
+} -result 1
 
 test notch-1 {the notch floor at 40 dB of DC gain: every cell's gain g = 1/(1 + 1/(100 x 0.3)), so both resonators' poles lie at radius g and |NTF(fs/4)|^2 = (1 - G)^4, G = g^2 (36.3 dB below 1 at G = 0.937); measured as the power of q = y + G x[n-2] (= NTF e) over that of e = y - r2 in the bins n/4 +- 16, 4 records of 16384; within 1 dB} -body {
     set n [dict get $req n]

@@ -725,6 +725,19 @@ proc ::sucsize::size::loop::quantizer_limits {limits} {
     return $out
 }
 
+# The largest of the cells' largest |state| values (dict cell -> value):
+# the swing and the slewing step are sized on it.
+proc ::sucsize::size::loop::largest_state {max} {
+    set out 0.0
+    dict for {c v} $max {
+        if {![string is double -strict $v]} {
+            return -code error -errorcode {SUCSIZE LOOP state} "no largest value of cell $c: '$v'"
+        }
+        if {$v > $out} { set out $v }
+    }
+    return $out
+}
+
 # The impaired parameters of record I at the requirements found (dict R,
 # see study): every impairment on, or only those named in ONLY.
 proc ::sucsize::size::loop::impaired_params {req r i {only {}}} {
@@ -803,9 +816,7 @@ proc ::sucsize::size::loop::study {req {limits {}} {simulations 1}} {
     dict set r a_db [lindex [dict get $r gain] 0]
     dict set r settling [analyse_settling $req]
     dict set r fc [lindex [dict get $r settling] 0]
-    set state_max 0.0
-    foreach c {a1 r1 a2 r2} { set state_max [expr {max($state_max, [dict get $r max $c])}] }
-    dict set r state_max_v [expr {$state_max * $vfs}]
+    dict set r state_max_v [expr {[largest_state [dict get $r max]] * $vfs}]
     dict set r swing_a [analyse_swing $req [dict get $r state_max_v]]
     dict set r swing [lindex [dict get $r swing_a] 0]
     dict set r slew [analyse_slew $req [dict get $r state_max_v] [dict get $r fc]]

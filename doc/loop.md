@@ -685,11 +685,15 @@ integral against its closed form (1e-6), the ideal model's noise shape
 over the band and in each quarter), the notch floor at 40 dB of DC gain
 against the pole radius ((1 - G)^4: -47.78 dB measured, -47.90 dB by
 hand), kT/C against the linear loop, and tools/fftcheck.py on a model
-record (within 0.1 dB of `sucsize fft`). The first draft compared the
-noise shape against e taken as white and missed by 17 dB in the quarter
-that holds the tone: a 1-bit quantizer's gain is not 1, so its error
-carries part of r2, which peaks near fs/4; the comparison now takes e's
-measured spectrum, as loop-bench-2 does. loop-bench-5
+record (within 0.1 dB of `sucsize fft`). The first drafts of the noise
+shape and the notch floor took e as white and missed: by 17 dB in the
+quarter of the band that holds the tone, and 50.6 against 55.1 dB for the
+floor below the Nyquist mean. A 1-bit quantizer's gain is not 1, so its
+error carries part of r2, which peaks near fs/4; shape-1 and notch-1 take
+e's measured spectrum, as loop-bench-2 does, and the first drafts stay as
+listed misses (shape-white-1, notch-white-1 in tests/misses). The
+largest state is picked over the cells in both orders (state-1, state-2),
+and a cell with no figure is an error (state-3). loop-bench-5
 (tests/loop_bench.test) is the comparison with the bench above.
 
 ### Cost

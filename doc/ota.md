@@ -1,40 +1,40 @@
 # The folded-cascode OTA: requirements from the fs/4 loop
 
+Run behind every row: `make loop-study` at 367c44a (designs/ota/requirements.tcl).
+
+| requirement | value | OTA bench figure | loop-level reason | analysis (the step past it) | paper, scaled | run |
+|---|---|---|---|---|---|---|
+| DC gain | >= 63 dB | open-loop DC gain at the output common mode, differential | each delay cell's static gain 1/(1 + 1/(A beta)) pulls both resonators' poles inside the unit circle and lifts the in-band noise | linearised NTF over fs/4 +- fs/256, 1 dB grid: 2.46 % at 63 dB, 3.11 % at 62 dB (share 2.85 %) | 50 dB | `make loop-study` at 367c44a |
+| loop-gain crossover f_c | >= 590 MHz | unity-gain frequency of beta A in the delay cell (beta 0.286), with its load | single-pole settling from zero leaves exp(-T/tau) of each step: a gain error of every cell | linearised NTF, 10 MHz grid, over the 1.65 ns left after the allowed slewing: 2.73 % at 590 MHz, 3.37 % at 580 MHz (share 2.85 %) | - | `make loop-study` at 367c44a |
+| GBW | >= 2,065 MHz | gain-bandwidth product with the cell's load (11.85 pF effective, each side) | f_c over the feedback factor | 590 MHz / 0.286 | - | `make loop-study` at 367c44a |
+| phase margin | >= 65 deg | phase margin of beta A in the delay cell | the settling analysis takes single-pole settling | stated in the loop's requirements | - | `make loop-study` at 367c44a |
+| settling error | <= 0.221 % | the delay cell's output error at the end of its 2.20 ns transfer window, step from zero (C2 reset) to 0.898 V | the residue that the settling share allows, for the largest step slewing its allowed part of the window | exp(-1.65 ns x 2 pi f_c) | 4 ns to settle at 80 MHz: 1.60 ns | `make loop-study` at 367c44a |
+| slew rate | >= 1,100 V/us | differential output slew rate, both edges, with the cell's load | the largest step (0.898 V from zero) slews for at most 25 % of the window, then settles linearly | t_slew = (V - SR tau)/SR: 24.8 % of the window at 1,100 V/us, 25.2 % at 1,090 | 80 V/us: 200 V/us | `make loop-study` at 367c44a |
+| output swing | >= 1.08 V | differential output swing, peak, over which the DC gain holds | no clipping at the largest state value of 32 ideal records (0.898 V), with 20 % margin | 10 mV grid: margin 20.3 % at 1.08 V, 19.2 % at 1.07 V | 0.45 V_DD = 0.81 V (its sense not stated) | `make loop-study` at 367c44a |
+| C2 | 6.19 pF | the delay cell's feedback capacitor, each side (first resonator; the second's 0.35 pF) | kT/C of every sampling capacitor and of C2's reset | least total capacitance for 7.00 % of the ideal loop's in-band noise (70 % of the kT/C share), 10 fF grid | - | `make loop-study` at 367c44a |
+| summing-node capacitance | 12.38 pF + 25 % | C1 for r1, x and the DAC (1, 0.5, 0.5 of C2), each side, and the parasitic allowance | the cell's coefficients | C2 x 2 | - | `make loop-study` at 367c44a |
+| load | 7.43 pF | capacitance on each output while the cell transfers: the next cell's sampling capacitor with 20 % allowance | what cell a1 drives | with C2 in series with the summing node, 11.85 pF effective | - | `make loop-study` at 367c44a |
+| input-referred noise | <= 0.50 nV/rtHz | white density, differential, at f_c = 590 MHz | the OTAs' noise sampled at the end of each transfer (noise bandwidth pi/2 f_c, gain 1/beta) | 30 % of the kT/C share through the linearised loop; S_n f_c = 1.48e-10 V^2, so a faster OTA must be quieter in proportion | - | `make loop-study` at 367c44a |
+| supply current | 56.4 mA | mean supply current of one OTA with its CMFB | the tail's current for GBW (gm = 2 pi GBW C_eff at gm/ID 12: 25.6 mA; slew needs 6.5 mA) and the folded branches | tail x (1 + 1.2) | 1.5 mA bias at 80 MHz | `make loop-study` at 367c44a |
+
 The specification asks for a folded-cascode OTA for the fs/4 resonator,
 sized from requirements that the loop gives (its item 5). It has no table
-of its own: its locked specification will be written from the table below.
-The table is designs/ota/requirements.tcl, written by the loop study
+of its own: its locked specification will be written from the table above,
+which is designs/ota/requirements.tcl as the loop study writes it
 (`make loop-study`, that is `sucsize size loop -requirements
-designs/loop/requirements.tcl`) at 367c44a; signoff's rebuilt check
-compares the committed copy with the one that CI makes. The study, its
-model and its analyses are in the loop note (doc/loop.md, section Loop
-study). The OTA is not sized, drawn or simulated yet (`ota:*` and
-`sucsize:size_ota` stay on signoff/pending).
+designs/loop/requirements.tcl`); signoff's rebuilt check compares the
+committed copy with the one that CI makes. The study, its model and its
+analyses are in the loop note (doc/loop.md, section Loop study). The OTA is
+not sized, drawn or simulated yet (`ota:*` and `sucsize:size_ota` stay on
+signoff/pending).
 
-## Requirements
-
-Each applies to the OTA of the cell that needs the most current: a1, the
-first resonator's input cell (feedback factor 0.286, the lowest of the
-first resonator's two cells). "Share" is the part of the 1 dB allowed loss
-(in noise power, against the ideal loop at OSR 64) that the requirement
-spends. The last column is the conference paper's op amp (*Analysis and
-design of a 4th order bandpass sigma delta modulator for GSM*, section 3),
-scaled from 80 MHz to 200 MHz where a figure scales: context only.
-
-| requirement | value | OTA bench figure | loop-level reason | analysis (the step past it) | paper, scaled |
-|---|---|---|---|---|---|
-| DC gain | >= 63 dB | open-loop DC gain at the output common mode, differential | each delay cell's static gain 1/(1 + 1/(A beta)) pulls both resonators' poles inside the unit circle and lifts the in-band noise | linearised NTF over fs/4 +- fs/256, 1 dB grid: 2.46 % at 63 dB, 3.11 % at 62 dB (share 2.85 %) | 50 dB |
-| loop-gain crossover f_c | >= 590 MHz | unity-gain frequency of beta A in the delay cell (beta 0.286), with its load | single-pole settling from zero leaves exp(-T/tau) of each step: a gain error of every cell | linearised NTF, 10 MHz grid, over the 1.65 ns left after the allowed slewing: 2.73 % at 590 MHz, 3.37 % at 580 MHz (share 2.85 %) | - |
-| GBW | >= 2,065 MHz | gain-bandwidth product with the cell's load (11.85 pF effective, each side) | f_c over the feedback factor | 590 MHz / 0.286 | - |
-| phase margin | >= 65 deg | phase margin of beta A in the delay cell | the settling analysis takes single-pole settling | stated in the loop's requirements | - |
-| settling error | <= 0.221 % | the delay cell's output error at the end of its 2.20 ns transfer window, step from zero (C2 reset) to 0.898 V | the residue that the settling share allows, for the largest step slewing its allowed part of the window | exp(-1.65 ns x 2 pi f_c) | 4 ns to settle at 80 MHz: 1.60 ns |
-| slew rate | >= 1,100 V/us | differential output slew rate, both edges, with the cell's load | the largest step (0.898 V from zero) slews for at most 25 % of the window, then settles linearly | t_slew = (V - SR tau)/SR: 24.8 % of the window at 1,100 V/us, 25.2 % at 1,090 | 80 V/us: 200 V/us |
-| output swing | >= 1.08 V | differential output swing, peak, over which the DC gain holds | no clipping at the largest state value of 32 ideal records (0.898 V), with 20 % margin | 10 mV grid: margin 20.3 % at 1.08 V, 19.2 % at 1.07 V | 0.45 V_DD = 0.81 V (its sense not stated) |
-| C2 | 6.19 pF | the delay cell's feedback capacitor, each side (first resonator; the second's 0.35 pF) | kT/C of every sampling capacitor and of C2's reset | least total capacitance for 7.00 % of the ideal loop's in-band noise (70 % of the kT/C share), 10 fF grid | - |
-| summing-node capacitance | 12.38 pF + 25 % | C1 for r1, x and the DAC (1, 0.5, 0.5 of C2), each side, and the parasitic allowance | the cell's coefficients | C2 x 2 | - |
-| load | 7.43 pF | capacitance on each output while the cell transfers: the next cell's sampling capacitor with 20 % allowance | what cell a1 drives | with C2 in series with the summing node, 11.85 pF effective | - |
-| input-referred noise | <= 0.50 nV/rtHz | white density, differential, at f_c = 590 MHz | the OTAs' noise sampled at the end of each transfer (noise bandwidth pi/2 f_c, gain 1/beta) | 30 % of the kT/C share through the linearised loop; S_n f_c = 1.48e-10 V^2, so a faster OTA must be quieter in proportion | - |
-| supply current | 56.4 mA | mean supply current of one OTA with its CMFB | the tail's current for GBW (gm = 2 pi GBW C_eff at gm/ID 12: 25.6 mA; slew needs 6.5 mA) and the folded branches | tail x (1 + 1.2) | 1.5 mA bias at 80 MHz |
+Each row applies to the OTA of the cell that needs the most current: a1,
+the first resonator's input cell (feedback factor 0.286). "Share" is the
+part of the 1 dB allowed loss (in noise power, against the ideal loop at
+OSR 64) that the requirement spends. The column "paper, scaled" is the
+conference paper's op amp (*Analysis and design of a 4th order bandpass
+sigma delta modulator for GSM*, section 3), scaled from 80 MHz to 200 MHz
+where a figure scales: context only.
 
 Hand check of the current (no second simulation exists yet): gm = 2 pi x
 2,065 MHz x 11.85 pF = 153.7 mS; at gm/ID 12 each input device carries
