@@ -25,12 +25,26 @@ foreach p [info procs ::sucsize::size::loop::*] {
 set work [file join $root build test loop_study_[pid]]
 file delete -force $work
 file mkdir $work
-set short [file join $root tests cases loop_study short.tcl]
 set project [file join $root designs loop requirements.tcl]
 set req [::sucsize::size::loop::read_requirements $project]
 
 proc slurp {path} { set f [open $path]; set t [read $f]; close $f; return $t }
 proc spit {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
+
+# The short form of the project's requirements: 2 records of 2048 decisions
+# at tone bin 509 (the loop bench's) in place of 32 of 16384 at bin 4073,
+# written into the scratch folder from the project's file, so that the
+# cases follow it.
+set short [file join $work short.tcl]
+set text [slurp $project]
+foreach {re sub} {
+    {^require n 16384 1 \{[^\n]*\}$} {require n 2048 1 {decisions per record: the tests' short form}}
+    {^require tone_bin_offset -23 1 \{[^\n]*\}$} {require tone_bin_offset -3 1 {k = 509, the loop bench's tone}}
+    {^require records 32 1 \{[^\n]*\}$} {require records 2 1 {two records: the tests' short form}}
+} {
+    if {![regsub -line -- $re $text $sub text]} { error "the short form's edit '$re' matched nothing in $project" }
+}
+spit $short $text
 
 # Runs bin/sucsize with ARGS; returns {exit-code output}.
 proc sucsize {args} {

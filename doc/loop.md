@@ -582,14 +582,14 @@ fs/4 +- fs/800. The in-band noise of one record varies by about 0.9 dB rms
 Each gives the least value on its grid that keeps its cost within its
 share, and the value one step short (tests/loop_study.test checks both):
 
-- **DC gain** 63 dB (2.46 %; 62 dB gives 3.11 %). By hand, near fs/4
+- **DC gain** 63 dB (2.46 %; 62 dB gives 3.11 %). In closed form, near fs/4
   |1 + G w^2|^2 = delta^2 + 4 phi^2 with delta = 1 - G, so the band
   integral rises by (5/12)(delta_1^2 + delta_2^2)/phi_m^2, phi_m = pi/128:
   2.40 % at 63 dB (test gain-2).
 - **Linear settling**: f_c = beta GBW at least 590 MHz, so that a step
   slewing its allowed quarter of the window still settles in the 1.65 ns
   left: residue exp(-6.12) = 0.221 %, 2.73 % of noise (580 MHz gives
-  3.37 %; by hand 2.69 %, test settling-3).
+  3.37 %; in closed form 2.69 %, test settling-3).
 - **Swing**: 1.08 V differential peak, the largest state value 0.898 V
   plus 20 %.
 - **Slew**: 1,100 V/us, so that the largest step slews for 24.8 % of the

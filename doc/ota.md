@@ -69,8 +69,8 @@ conclusion is the table's, not a tuning choice: a loss of 1 dB against an
 ideal loop of 69.9 dB at OSR 64 puts the thermal noise about 10 dB under
 the quantization noise, 80 dB under a -6 dBFS tone in a 1.56 MHz band.
 
-What moves it, scaled by hand from the study's own relations (no run
-behind these figures):
+What moves it, scaled from the study's own relations by arithmetic (no
+run behind these figures):
 
 - the kT/C share: C2, C_eff and the current go as 1/share. Every
   impairment on at once cost 0.07 dB (standard error 0.21 dB), well under
@@ -89,5 +89,5 @@ behind these figures):
   feedback factor near 0.8) would halve their kT/C and raise their beta,
   but it is not the paper's cell (its Figure 6), which the study models.
 
-The lead writes the OTA's locked specification from this table, and the
+The OTA's locked specification is to be written from this table, and the
 choice between these levers belongs there.
