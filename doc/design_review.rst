@@ -10,7 +10,7 @@ quantizer* (B5 to B9); its section *Review of the plan after the layout
 check* (C1 to C5); the repair of the sign-off cost (P1); what
 building the noise bench found (N1, N2); what building the layout
 check found (L1 to L3); and what building the loop study found (LS1 to
-LS8). Each row
+LS9). Each row
 names the test or run that covers the fix, or says open with the part of
 the work that will close it. "The plan" is *sucsize: architecture*.
 
@@ -671,3 +671,15 @@ only.
      - tests/loop_bench.test loop-bench-5 (the model's equations against
        the bench's: 256 decisions equal); doc/loop.md, section The model
      - decided and written down
+   * - LS9 the linearised analysis overstates the cost of finite gain
+     - 256 records with the 63 dB DC gain alone read -0.17 dB (standard
+       error 0.07 dB), a gain, where the linearised NTF spends 0.11 dB: the
+       1-bit quantizer's error is not white near fs/4 (LS3), and a slight
+       leak in the resonators lowers it in the band
+     - low
+     - none: the requirement stays the analysis's, which errs on the safe
+       side; a lower DC gain would need an analysis that models the
+       error's colour, or long means per candidate
+     - `bin/sucsize size loop -alone gain -records 256` at 7ddd030
+       (doc/loop.md, section Confirmation)
+     - written down

@@ -660,8 +660,22 @@ are from b890f1f and later):
 | quantizer delay | -0.03 dB | 0.04 dB | 0.43 % (0.02 dB) |
 | quantizer offset, noise, hysteresis, delay | 0.11 dB | 0.20 dB | - |
 
-What this shows, and what it does not: every mean lies within two
-standard errors of its analysis, and none resolves a share of 0.1 dB. The
+Two groups ran again over 256 records (`bin/sucsize size loop -alone
+gain -records 256` and `-alone q_hyst -records 256` at 7ddd030, one core
+each): the DC gain of 63 dB alone, **-0.17 dB, standard error 0.07 dB**
+(a gain of 0.17 dB, where the analysis spends 0.11 dB), and the 1 mV
+hysteresis alone 0.01 dB, standard error 0.02 dB. So the linearised
+analysis of a gain error is conservative, and by more than its own
+figure: a 1-bit quantizer's error is not white near fs/4 (its gain is not
+1, so it carries part of r2; section Tests), and a small leak in the
+resonators lowers that part in the band. The requirement stays the
+analysis's; a lower DC gain than 63 dB may well hold the loss, but no
+analysis here shows it, and one record or a short mean cannot (design
+review LS9).
+
+What the 32-record means show, and what they do not: every mean lies
+within two standard errors of its analysis, and none resolves a share of
+0.1 dB. The
 deterministic impairments even read negative: a small change of the cells
 moves the 1-bit loop onto another trajectory, and a record's in-band noise
 varies by about 0.9 dB from one trajectory to the next, so the paired
