@@ -99,6 +99,10 @@ test read-7 {a unit that is not the name's: exit 2} -body {
     sucsize size loop -requirements [edited unit {^require dac_fs 0.8 V } "require dac_fs 0.8 mV "] -out [file join $work o.tcl]
 } -match glob -result {2 {*dac_fs is in mV*}}
 
+test read-9 {a phase table out of order (the capture before lat rises): exit 2, the names given} -body {
+    sucsize size loop -requirements [edited order {^require t_capture 4.60e-9 } "require t_capture 2.40e-9 "] -out [file join $work o.tcl]
+} -match glob -result {2 {*phase table is out of order: t_capture*not after t_lat_rise*}}
+
 test shares-1 {shares 0.02 % over the allowance: an error, exit 2} -body {
     sucsize size loop -requirements [edited over {^require share_swing 2.24 } "require share_swing 2.26 "] -out [file join $work o.tcl]
 } -match glob -result {2 {*shares add up to 25.910 %*must add up*}}

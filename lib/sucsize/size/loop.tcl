@@ -48,8 +48,6 @@ namespace eval ::sucsize::size::loop {
     }
     # the shares, in the order the report lists them
     variable shares {ktc q_offset q_noise q_delay gain settling slew swing}
-    # the cells in signal order
-    variable cells {a1 r1 a2 r2}
     # how far the shares' sum may lie from 10^(loss/10) - 1, in % of noise power
     variable share_tol 0.01
     # Boltzmann's constant, J/K
@@ -115,6 +113,19 @@ proc ::sucsize::size::loop::read_requirements {file} {
         set v [dict get $req $name]
         if {$v != int($v)} { Arg "$file: requirement $name \"$v\" is not a whole number" }
         dict set req $name [expr {int($v)}]
+    }
+    set prev {}
+    foreach name {t_trk_rise t_trk_fall t_lat_rise t_capture t_lat_fall} {
+        if {$prev ne "" && [dict get $req $name] <= [dict get $req $prev]} {
+            Arg "$file: the phase table is out of order: $name ([dict get $req $name] s) is not after $prev ([dict get $req $prev] s)"
+        }
+        set prev $name
+    }
+    if {[dict get $req t_lat_fall] >= [dict get $req t_trk_rise] + 1.0 / [dict get $req fs]} {
+        Arg "$file: the phase table is out of order: t_lat_fall is not before the next trk rise"
+    }
+    if {[dict get $req t_edge] < 0 || [dict get $req t_edge] >= [dict get $req t_trk_fall] - [dict get $req t_trk_rise]} {
+        Arg "$file: requirement t_edge leaves no transfer window"
     }
     set n [dict get $req n]
     if {$n < 256 || ($n & ($n - 1))} { Arg "$file: requirement n $n is not a power of two of 256 or more" }
