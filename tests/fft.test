@@ -285,4 +285,37 @@ test fft-default-record {SIGNOFF_DIR set: the record is its loop.rec} -body {
 } -result [figure [lindex [post tcl [file join $cases ideal_n2048_k509.rec]] 1] notch_db]
 
 file delete -force $work
+test fft-power-half {the power per bin from the half-length complex transform equals the periodic-Hann power of a full N-point math::fourier::dft of the same record (1024 random values, seed 7) to 1e-9 of the largest bin, at every bin 0 .. N/2} -setup {
+    lappend ::auto_path [file join $::root lib]
+    package require sucsize
+    package require math::fourier
+} -body {
+    expr {srand(7)}
+    set n 1024
+    set y {}
+    for {set i 0} {$i < $n} {incr i} { lappend y [expr {2 * rand() - 1}] }
+    set p [::sucsize::fft::power $y]
+    set pi [expr {acos(-1)}]
+    set wy {}
+    set wsum 0.0
+    set i 0
+    foreach v $y {
+        set w [expr {0.5 - 0.5 * cos(2 * $pi * $i / $n)}]
+        lappend wy [expr {$w * $v}]
+        set wsum [expr {$wsum + $w}]
+        incr i
+    }
+    set x [::math::fourier::dft $wy]
+    set scale [expr {2.0 / (1.5 * $wsum * $wsum)}]
+    set worst 0.0
+    set top 0.0
+    foreach v $p { set top [expr {max($top, $v)}] }
+    for {set m 0} {$m <= $n / 2} {incr m} {
+        lassign [lindex $x $m] re im
+        set d [expr {abs($scale * ($re * $re + $im * $im) - [lindex $p $m])}]
+        set worst [expr {max($worst, $d)}]
+    }
+    list [llength $p] [expr {$worst < 1e-9 * $top}]
+} -result {513 1}
+
 cleanupTests

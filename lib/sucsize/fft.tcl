@@ -143,29 +143,44 @@ proc ::sucsize::fft::InBand {n k} {
     return $out
 }
 
-# Power per bin P[m], m = 0 .. N/2, of the list Y (N a power of two, so that
-# math::fourier::dft takes its fast transform): periodic Hann window, scaled
-# so that a coherent tone of amplitude A sums to A^2/2 over its bins and a
-# bin holds the noise power of one bin's width.
+# Power per bin P[m], m = 0 .. N/2, of the list Y (N a power of two, so
+# that math::fourier::dft takes its fast transform): periodic Hann window,
+# scaled so that a coherent tone of amplitude A sums to A^2/2 over its bins
+# and a bin holds the noise power of one bin's width.
+# The record is real, so it is transformed as N/2 complex points z[i] =
+# wy[2i] + j wy[2i+1] (even samples real, odd imaginary), and the spectrum
+# of the whole record taken apart from Z: with E[k] = (Z[k] + Z*[N/2-k])/2
+# and O[k] = (Z[k] - Z*[N/2-k])/(2j), X[k] = E[k] + exp(-2 pi j k/N) O[k].
+# Half the transform's cost of an N-point one (the loop study transforms
+# 96 records of 16384 in each run; doc/budget.md, section Issue 22).
 proc ::sucsize::fft::power {y} {
     variable enbw
     set n [llength $y]
+    set h [expr {$n / 2}]
     set pi [expr {acos(-1)}]
-    set wy {}
+    set z {}
     set wsum 0.0
-    set i 0
-    foreach v $y {
-        set w [expr {0.5 - 0.5 * cos(2 * $pi * $i / $n)}]
-        lappend wy [expr {$w * $v}]
-        set wsum [expr {$wsum + $w}]
-        incr i
+    for {set i 0} {$i < $n} {incr i 2} {
+        set w0 [expr {0.5 - 0.5 * cos(2 * $pi * $i / $n)}]
+        set w1 [expr {0.5 - 0.5 * cos(2 * $pi * ($i + 1) / $n)}]
+        set wsum [expr {$wsum + $w0 + $w1}]
+        lappend z [list [expr {$w0 * [lindex $y $i]}] [expr {$w1 * [lindex $y [expr {$i + 1}]]}]]
     }
-    set x [::math::fourier::dft $wy]
+    set Z [::math::fourier::dft $z]
     set scale [expr {2.0 / ($enbw * $wsum * $wsum)}]
     set p {}
-    foreach c [lrange $x 0 [expr {$n / 2}]] {
-        lassign $c re im
-        lappend p [expr {$scale * ($re * $re + $im * $im)}]
+    for {set k 0} {$k <= $h} {incr k} {
+        lassign [lindex $Z [expr {$k % $h}]] ar ai
+        lassign [lindex $Z [expr {($h - $k) % $h}]] br bi
+        set er [expr {($ar + $br) / 2.0}]
+        set ei [expr {($ai - $bi) / 2.0}]
+        set or [expr {($ai + $bi) / 2.0}]
+        set oi [expr {($br - $ar) / 2.0}]
+        set c [expr {cos(2 * $pi * $k / $n)}]
+        set s [expr {-sin(2 * $pi * $k / $n)}]
+        set xr [expr {$er + $or * $c - $oi * $s}]
+        set xi [expr {$ei + $or * $s + $oi * $c}]
+        lappend p [expr {$scale * ($xr * $xr + $xi * $xi)}]
     }
     return $p
 }

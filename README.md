@@ -81,7 +81,7 @@ what is not built or not met yet, a row each, with its reason.
 | signoff/quantizer.toml | sign-off configuration; includes the locked specification; ngspice's KLU solver in every simulation; the faults lookup_gds_for_gm, buffer_r_double, latch_half_width and preamp_uncentroid |
 | signoff/quantizer_rc.toml | the same cell and benches extracted with wire resistance, judged at tt, ss_hot and ff_cold by `signoff sim` in CI |
 | tests/faults/ | deliberate test bugs (patches), each applied by signoff's faults check to a copy of the project, never to it |
-| bin/sucsize, lib/sucsize/ | the tool: characterisation tables of the four MOS devices, passive tables and mismatch coefficients (`sucsize characterise`), the interpolating lookup (`sucsize lookup`), table plots (`sucsize plot`; all in doc/tables.md), the sizing procs (`sucsize size quantizer`: buffer, track-and-hold, preamplifier, latch), the loop study (`sucsize size loop`, lib/sucsize/size/loop.tcl: a behavioural model of the delay-cell resonator loop and the analyses that give the OTA's requirements; doc/loop.md, section Loop study), the tool check (`sucsize check tool`), the schematic writer (`sucsize netlist`), the noise bench's post (`sucsize noise`), the loop bench's post (`sucsize fft`, lib/sucsize/fft.tcl: tone_dbfs, notch_db and sqnr_db from the record loop.rec, Hann-windowed FFT by tcllib's math::fourier) and the track-and-hold bound of the thesis *Undersampling bandpass modulator architectures*, section 5.2 |
+| bin/sucsize, lib/sucsize/ | the tool: characterisation tables of the four MOS devices, passive tables and mismatch coefficients (`sucsize characterise`), the interpolating lookup (`sucsize lookup`), table plots (`sucsize plot`; all in doc/tables.md), the sizing procs (`sucsize size quantizer`: buffer, track-and-hold, preamplifier, latch), the loop study (`sucsize size loop`, lib/sucsize/size/loop.tcl: a behavioural model of the delay-cell resonator loop and the analyses that give the OTA's requirements; doc/loop.md, section Loop study), the tool check (`sucsize check tool`), the schematic writer (`sucsize netlist`), the noise bench's post (`sucsize noise`), the loop bench's post (`sucsize fft`, lib/sucsize/fft.tcl: tone_dbfs, notch_db and sqnr_db from the record loop.rec, Hann-windowed FFT by tcllib's math::fourier, the real record taken as N/2 complex points) and the track-and-hold bound of the thesis *Undersampling bandpass modulator architectures*, section 5.2 |
 | tests/cases/loop/ | the FFT tests' loop records and their generator, ideal_loop.tcl, a discrete-time model of the loop of benches/loop.sp with an ideal quantizer (its README gives the commands that made each record) |
 | tests/ | tcltest files; `tests/all.tcl` runs them all; tests/cases/ holds test inputs written here |
 | doc/ | datasheet (quantizer.md), tables (tables.md), sizing notes (sizing.md), layout notes (layout.md), the loop note with the loop study (loop.md), the OTA's requirements (ota.md), sign-off budget (budget.md), design-review table (design_review.rst) |

@@ -713,6 +713,8 @@ and a cell with no figure is an error (state-3). loop-bench-5
 ### Cost
 
 96 records of 16,448 cycles (32 ideal, 32 offset-only, 32 confirmation),
-one process: 92 core-s on the development machine (`make loop-study` at
-5f2a108, user + system 91.9 s, 92.1 s wall). CI runs it beside the sizing
-stage (doc/budget.md, section Issue 22).
+one process: 63 core-s on the development machine (`make loop-study` after
+the commit that transforms each record as N/2 complex points, user +
+system 63.3 s, 63.6 s wall; 92 to 105 core-s before it, with the N-point
+transform). CI runs it beside the sizing stage (doc/budget.md, section
+Issue 22).
