@@ -526,7 +526,10 @@ only.
        leaves about a minute of the 60. The loop study, the other new
        serial step of the finding, runs beside the sizing and has its own
        line in the bound (section Issue 22); the annotate step is not
-       built yet
+       built yet. The two-core runs of the loop study's issue took 68.8
+       and 72.0 minutes in a slow phase of the machine (reference 3.70 and
+       3.33 core-s against 2.29), so `sucsize:ci_time` is back on the
+       pending list
    * - C3 a single 1-bit record cannot decide a share of the loss
      - two equivalent loops differ by 0.86 dB rms over 32 tone phases at
        N = 16384, so a search on single records locks whatever the draw

@@ -1176,3 +1176,84 @@ run (31.9 minutes) with the same 19 minutes would end near 51. What is left
 to cut lies in the loop (any XSPICE instance costs about a third of its
 iterations; doc/loop.md, section Step and tolerance), the noise runs
 (1,760 run wall-s) and the cycle runs (1,187).
+
+## Issue 22: the loop study
+
+The loop study (`make loop-study`; doc/loop.md, section Loop study) makes
+the OTA's requirements again in every CI run, since signoff's rebuilt
+check compares them with the committed designs/ota/requirements.tcl. It
+changes no design and no bench, so c and c_loop stay as sections Issue 21
+and Issue 16 give them; what it adds is a stage of its own and its tests.
+
+### The study's line in the bound
+
+One run of the study: 96 records of 16,448 cycles of the behavioural
+model (32 ideal records, 32 with the quantizer's offset alone, 32 with
+every impairment on: 1,579,008 model cycles) and 96 Hann-windowed
+transforms of 16,384 points, in one process, with no ngspice. Measured
+alone on this machine: 63 core-s (`make loop-study` at fb132b2, user +
+system 63.3 s, 63.6 s wall); 92 core-s at 5f2a108, before fb132b2
+transformed the real record as N/2 complex points, which halved the FFT's
+cost and left the requirements the same to the last digit.
+
+CI runs it beside the sizing (`.ci/run`: the study in the background,
+`make sizes` in the foreground, one process each), so on two cores the
+pair takes the longer of the two, and `.ci/times` counts the larger of the
+two stages in the serial part of the bound (tests/ci_times.test times-2e
+and times-2f, either one the larger):
+
+    serial = layout + max(sizes, study) + layout check + reference
+
+At fb132b2 the study (74 core-s in CI) ends before the sizing (96), so it
+adds nothing to the bound. Its tests add about 25 core-s to the test
+stage (303 core-s against 278 in issue 16's run), about 12 s to the
+bound: tests/loop_study.test (32 s alone) and the loop bench's fifth case,
+which reuses the first case's run.
+
+### Two-core CI runs (issue 22)
+
+Each `.ci/run` on a fresh clone with a copy of shared/ beside it,
+`CI=true`, an empty HOME, `taskset -c 0,1 /usr/bin/time -v bash .ci/run`,
+on this machine, with nothing else running but, in the first run's
+first 8 minutes, two studies of `sucsize size loop -alone ... -records
+256` on cores 5 and 6:
+
+| stage | 7ddd030: core-s, wall-s | fb132b2: core-s, wall-s | issue 16's run at 2dc5e70: core-s, wall-s |
+|---|---|---|---|
+| tables | 816, 415 | 832, 420 | 841, 429 |
+| test | 327, 167 | 303, 154 | 278, 142 |
+| sizes | 87, 88 | 96, 96 | 81, 81 |
+| study (beside sizes) | 105, 105 | 74, 75 | - |
+| check | 10, 6 | 11, 7 | 12, 8 |
+| layout, layout check | 3, 3 | 3, 3 | 3, 3 |
+| signoff | 5,647, 3,269 | 5,959, 3,481 | 4,831, 2,755 |
+| rc | 212, 135 | 205, 131 | 149, 98 |
+| reference | 20, 20 | 20, 20 | 17, 17 |
+| sum of core-s | 7,227 | 7,503 | 6,212 |
+| loop runs tt, ss_hot, ff_cold (wall-s) | 899, 892, 821 | 853, 826, 920 | 614, 608, 617 |
+| reference workload, least of five | 3.70 core-s (4.43, 4.45, 3.89, 3.70, 3.78) | 3.33 core-s (4.17, 3.33, 4.54, 3.44, 4.24) | 2.96 core-s |
+| printed two-core bound (factor 1) | 4,084 s (68.1 min) | 4,234 s (70.6 min) | 3,465 s (57.8 min) |
+| **measured wall** | **68.8 min** | **72.0 min** | **58.9 min** |
+
+Both exited 0: 787 passed, 0 failed and three listed misses at 7ddd030;
+792 passed, 0 failed and five listed misses at fb132b2 (two of them the
+loop study's first drafts, listed after 7ddd030); the tool check
+passed; lock, rebuilt (3 of 3, the OTA's requirements among them), pex,
+lvs, drc and spec passed, every binding row met, loop_notch at 55.97,
+57.66 and 60.02 dB as in issue 16; faults open on latch_half_width alone
+(pending); the rc stage met every row.
+
+**Neither run ended within 60 minutes.** The machine was in a slow phase
+all evening: the reference workload, which no design change touches, read
+3.70 and 3.33 core-s against the 2.29 recorded for the slowest host, and
+the loop's runs, the same deck and netlist as issue 16's (the same
+figures to the last digit), took 821 to 920 s against 608 to 617. The
+bound scaled by that ratio would read 42.1 and 48.5 minutes (issue 16's
+run: 44.7), but `.ci/times` never scales down, and by the plan's rule a
+measured two-core run over 60 minutes puts `sucsize:ci_time` back on the
+pending list; it stands there with these figures. The loop study is not
+what tips it: it adds nothing to the bound beside the sizing, and its
+tests about 12 s; at issue 16's phase the whole would read about 58.1
+minutes of bound. What is left to cut lies, as before, in the loop bench
+(2,599 run wall-s at fb132b2), the noise runs (2,035) and the cycle runs
+(1,277).
