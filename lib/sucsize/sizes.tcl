@@ -96,6 +96,26 @@ proc ::sucsize::sizes::Intent {file args} {
     return
 }
 
+# Evaluates TEXT in a safe interpreter that knows only the commands of
+# ALIASES, a list {name target-prefix ...}: the reader of every file the
+# tool takes as Tcl (sizes, targets, the loop's requirements). Returns
+# {code result options} of the evaluation, for the caller to word its own
+# errors.
+proc ::sucsize::sizes::safe_eval {text aliases} {
+    set i [interp create -safe]
+    try {
+        foreach c [interp eval $i {info commands}] {
+            if {$c ne "rename"} { interp eval $i [list rename $c {}] }
+        }
+        interp eval $i {rename rename {}}
+        foreach {name target} $aliases { interp alias $i $name {} {*}$target }
+        set code [catch {interp eval $i $text} msg opts]
+    } finally {
+        interp delete $i
+    }
+    list $code $msg $opts
+}
+
 # read FILE: dict with devices (name -> {model w l m eq src}, in file order)
 # and intent (a list of dicts {device corner phase ?id? ?gm? ?gds?}). Any
 # other command, a bad value, an intent for a device that the file does not
@@ -107,22 +127,13 @@ proc ::sucsize::sizes::read {file} {
     set text [::read $fh]
     close $fh
     set Read [dict create devices {} intent {}]
-    set i [interp create -safe]
-    try {
-        foreach c [interp eval $i {info commands}] {
-            if {$c ne "rename"} { interp eval $i [list rename $c {}] }
-        }
-        interp eval $i {rename rename {}}
-        interp alias $i device {} ::sucsize::sizes::Device $file
-        interp alias $i intent {} ::sucsize::sizes::Intent $file
-        if {[catch {interp eval $i $text} msg opts]} {
-            set line ""
-            regexp {line (\d+)\)} [dict get $opts -errorinfo] -> line
-            if {[lindex [dict get $opts -errorcode] 0] eq "SUCSIZE"} { Fail $msg }
-            Fail "$file[expr {$line ne "" ? " line $line" : ""}]: $msg"
-        }
-    } finally {
-        interp delete $i
+    lassign [safe_eval $text [list device [list ::sucsize::sizes::Device $file] \
+        intent [list ::sucsize::sizes::Intent $file]]] code msg opts
+    if {$code} {
+        set line ""
+        regexp {line (\d+)\)} [dict get $opts -errorinfo] -> line
+        if {[lindex [dict get $opts -errorcode] 0] eq "SUCSIZE"} { Fail $msg }
+        Fail "$file[expr {$line ne "" ? " line $line" : ""}]: $msg"
     }
     if {![dict size [dict get $Read devices]]} { Fail "$file sizes no device" }
     foreach e [dict get $Read intent] {

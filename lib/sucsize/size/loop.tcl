@@ -84,20 +84,11 @@ proc ::sucsize::size::loop::read_requirements {file} {
     set fh [open $file]
     set text [read $fh]
     close $fh
-    set i [interp create -safe]
     variable Req [dict create]
-    try {
-        foreach c [interp eval $i {info commands}] {
-            if {$c ne "rename"} { interp eval $i [list rename $c {}] }
-        }
-        interp eval $i {rename rename {}}
-        interp alias $i require {} ::sucsize::size::loop::Require $file
-        if {[catch {interp eval $i $text} msg opts]} {
-            if {[lrange [dict get $opts -errorcode] 0 1] eq {SUCSIZE ARG}} { Arg $msg }
-            Arg "$file: $msg"
-        }
-    } finally {
-        interp delete $i
+    lassign [::sucsize::sizes::safe_eval $text [list require [list ::sucsize::size::loop::Require $file]]] code msg opts
+    if {$code} {
+        if {[lrange [dict get $opts -errorcode] 0 1] eq {SUCSIZE ARG}} { Arg $msg }
+        Arg "$file: $msg"
     }
     set req $Req
     foreach {name unit} $keys {

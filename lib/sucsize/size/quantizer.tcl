@@ -21,20 +21,9 @@ proc ::sucsize::size::read_targets {file} {
     set fh [open $file]
     set text [read $fh]
     close $fh
-    set i [interp create -safe]
     set ::sucsize::size::Targets {}
-    try {
-        foreach c [interp eval $i {info commands}] {
-            if {$c ne "rename"} { interp eval $i [list rename $c {}] }
-        }
-        interp eval $i {rename rename {}}
-        interp alias $i target {} ::sucsize::size::Target $file
-        if {[catch {interp eval $i $text} msg opts]} {
-            error "$file: $msg" {} {SUCSIZE TARGETS}
-        }
-    } finally {
-        interp delete $i
-    }
+    lassign [::sucsize::sizes::safe_eval $text [list target [list ::sucsize::size::Target $file]]] code msg
+    if {$code} { error "$file: $msg" {} {SUCSIZE TARGETS} }
     return $::sucsize::size::Targets
 }
 
