@@ -190,17 +190,17 @@ proc gate_width {c} {
     }
     return $w
 }
-test latch-cand-1 {240 candidates, smallest first: total gate width never falls; the first is 2 tail, 2 input fingers of 2 um, PMOS 1 x 1 um, NMOS 1 x 0.42 um (14.84 um)} -body {
+test latch-cand-1 {240 candidates, smallest first: total gate width never falls; the first is 2 tail, 2 input fingers of 2 um, PMOS 1 x 1 um, NMOS 1 x 0.42/0.5 um (14.84 um)} -body {
     set ws [lmap c $cands { gate_width $c }]
     set rising 1
     for {set i 1} {$i < [llength $ws]} {incr i} {
         if {[lindex $ws $i] < [lindex $ws $i-1] - 1e-9} { set rising 0 }
     }
     list [llength $cands] $rising [format %.2f [lindex $ws 0]] [dict get [lindex $cands 0] lat_p] [dict get [lindex $cands 0] lat_n]
-} -result {240 1 14.84 {w 1 l 0.35 m 1} {w 0.42 l 0.35 m 1}}
+} -result {240 1 14.84 {w 1 l 0.35 m 1} {w 0.42 l 0.5 m 1}}
 test latch-cand-2 {equal widths keep the order generated: of the two 18 um latches of 2 tail and 2 input fingers, PMOS 1 x 1 um with NMOS 2 x 1 um comes before PMOS 1 x 2 um with NMOS 1 x 1 um} -body {
-    set a [lsearch -exact $cands [dict create lat_tail {w 2 l 0.35 m 2} lat_in {w 2 l 0.35 m 2} lat_p {w 1 l 0.35 m 1} lat_n {w 1 l 0.35 m 2}]]
-    set b [lsearch -exact $cands [dict create lat_tail {w 2 l 0.35 m 2} lat_in {w 2 l 0.35 m 2} lat_p {w 2 l 0.35 m 1} lat_n {w 1 l 0.35 m 1}]]
+    set a [lsearch -exact $cands [dict create lat_tail {w 2 l 0.35 m 2} lat_in {w 2 l 0.35 m 2} lat_p {w 1 l 0.35 m 1} lat_n {w 1 l 0.5 m 2}]]
+    set b [lsearch -exact $cands [dict create lat_tail {w 2 l 0.35 m 2} lat_in {w 2 l 0.35 m 2} lat_p {w 2 l 0.35 m 1} lat_n {w 1 l 0.5 m 1}]]
     list [expr {$a >= 0 && $b >= 0}] [expr {$a < $b}] [gate_width [lindex $cands $a]] [gate_width [lindex $cands $b]]
 } -result {1 1 18 18}
 test latch-rule-1 {the decision-time rule with the model's under-prediction: 1.398 ns x 1.144 = 1.599 ns meets 1.6 ns; 1.400 ns x 1.144 = 1.602 ns does not} -body {
@@ -367,12 +367,113 @@ test targets-7 {a missing targets file fails} -body {
     lindex [err { ::sucsize::size::read_targets [file join $cases no_such.tcl] }] 1
 } -match glob -result {targets file * cannot be read}
 
-# ---- a requirement just past what the tables can meet
-test just-past-1 {offset_sigma at 3.8 mV, just under the 3.81 mV that the best buffer reaches: a clear error naming the row} -body {
+# ---- the offset row's corners, the latch's offset goal, the preamplifier
+# pair's saturation rule and the offset model's scale
+# (lib/sucsize/size/quantizer.tcl)
+test row-corners-1 {offset_sigma binds at the corners its row names: tt, ss_hot, ss_cold, ff_hot, ff_cold} -body {
+    ::sucsize::size::row_corners offset_sigma
+} -result {tt ss_hot ss_cold ff_hot ff_cold}
+test row-corners-2 {a row that names no corners binds at every corner of the specification} -body {
+    ::sucsize::size::row_corners decision_time
+} -result {tt ss_hot ss_cold ff_hot ff_cold sf fs}
+test row-corners-3 {an unknown row is an error, not an empty list} -body {
+    lindex [err { ::sucsize::size::row_corners no_such_row }] 1
+} -match glob -result {the specification has no row "no_such_row"*}
+test worst-key-1 {the key of the greatest value, unequal values in one order} -body {
+    ::sucsize::size::worst_key {tt 3.1e-3 ff_hot 4.7e-3 ss_hot 3.3e-3}
+} -result ff_hot
+test worst-key-2 {the same values in the other order} -body {
+    ::sucsize::size::worst_key {ss_hot 3.3e-3 ff_hot 4.7e-3 tt 3.1e-3}
+} -result ff_hot
+test worst-key-3 {equal values: the first; no values: empty} -body {
+    list [::sucsize::size::worst_key {a 1 b 1}] [::sucsize::size::worst_key {}]
+} -result {a {}}
+test offset-goal-1 {the latch's goal: the target where the buffer step's best reaches it, else that best, else the row's limit} -body {
+    list [::sucsize::size::offset_goal 3.9e-3 4e-3 5e-3] [::sucsize::size::offset_goal 4.7e-3 4e-3 5e-3] \
+        [::sucsize::size::offset_goal 5.5e-3 4e-3 5e-3]
+} -result {0.004 0.0047 0.005}
+test offset-goal-2 {just past the target the goal is the best itself; just past the limit, the limit} -body {
+    list [::sucsize::size::offset_goal 4.001e-3 4e-3 5e-3] [::sucsize::size::offset_goal 5.001e-3 4e-3 5e-3]
+} -result {0.004001 0.005}
+
+# The design of 435f3a2 (its preamplifier pair 12 fingers of 2/0.35 um,
+# load 8.54 um) and the same front end with the pair at 8 fingers of
+# 2/0.5 um (load 8.95 um, buffer load 3.7 um and tail 25 fingers, as sized
+# since).
+set pre_old [dict merge $first {
+    bias {w 10 l 0.5 m 1} buf_tail {w 10 l 0.5 m 24} buf_pair {w 10 l 0.35 m 14} buf_r {w 2.85 l 3.9}
+    sw {w 2 l 0.35 m 4} swd {w 1 l 0.35 m 4}
+    pre_pair {w 2 l 0.35 m 12} pre_tail {w 10 l 0.5 m 2} pre_r {w 0.35 l 8.54}
+    wire_hold 22.0e-15}]
+set pre_new [dict merge $pre_old {buf_tail {w 10 l 0.5 m 25} buf_r {w 2.85 l 3.7} pre_pair {w 2 l 0.5 m 8} pre_r {w 0.35 l 8.95}}]
+test pre-sat-1 {the pair of 12 x 2/0.35 um leaves saturation at ff_hot (gm/gds under 5, VSD under 0.3 V); the pair of 8 x 2/0.5 um stays saturated at every corner} -body {
+    lassign [::sucsize::size::pre_unsaturated $pre_old {tt ss_hot ss_cold ff_hot ff_cold sf fs}] c g v
+    list $c [expr {$g < 5}] [expr {$v < 0.3}] [::sucsize::size::pre_unsaturated $pre_new {tt ss_hot ss_cold ff_hot ff_cold sf fs}]
+} -result {ff_hot 1 1 {}}
+test pre-sat-2 {two corners past a higher bar: the one of least gm/gds is named, in both orders} -body {
+    set q [dict merge $pre_old {gmgds_sat 20}]
+    list [lindex [::sucsize::size::pre_unsaturated $q {tt ff_hot}] 0] [lindex [::sucsize::size::pre_unsaturated $q {ff_hot tt}] 0]
+} -result {ff_hot ff_hot}
+test pre-sat-3 {just under the pair's own gm/gds at ff_hot it passes; at it, it passes; just over, it fails} -body {
+    set g [dict get [::sucsize::size::preamp_op ff_hot $pre_new [dict get [::sucsize::size::buffer_op ff_hot $pre_new] v_out]] gmgds_pair]
+    lmap bar [list [expr {$g * 0.999}] $g [expr {$g * 1.001}]] {
+        expr {[::sucsize::size::pre_unsaturated [dict merge $pre_new [list gmgds_sat $bar]] ff_hot] eq ""}
+    }
+} -result {1 1 0}
+test offset-at-1 {the offset screen gives evaluate's offset at the same corner} -body {
+    near [::sucsize::size::offset_at ff_hot $first] [dict get [::sucsize::size::evaluate ff_hot $first] offset] 1e-12
+} -result 1
+test offset-k-1 {the offset model's scale multiplies the total and every part: half the scale, half of each} -body {
+    set b [::sucsize::size::buffer_op tt $first]
+    set pr [::sucsize::size::preamp_op tt $first [dict get $b v_out]]
+    set lo [::sucsize::size::latch_op tt $first [dict get $pr v_out]]
+    set one [::sucsize::size::offset_parts tt [dict merge $first {offset_model_k 1.0}] $b $pr $lo]
+    set half [::sucsize::size::offset_parts tt [dict merge $first {offset_model_k 0.5}] $b $pr $lo]
+    set ok 1
+    foreach x $one y $half { if {abs($y - $x / 2) > 1e-15} { set ok 0 } }
+    list [llength $one] $ok
+} -result {6 1}
+test offset-k-2 {the scale of 1 gives refer_offset of the parts worked out here} -body {
+    set b [::sucsize::size::buffer_op tt $first]
+    set pr [::sucsize::size::preamp_op tt $first [dict get $b v_out]]
+    set lo [::sucsize::size::latch_op tt $first [dict get $pr v_out]]
+    set got [lindex [::sucsize::size::offset_parts tt [dict merge $first {offset_model_k 1.0}] $b $pr $lo] 0]
+    set s_bp [::sucsize::size::sigma_pair pfet_01v8_lvt 5 0.35 24]
+    set s_br [expr {1e-2 * [dict get $first a_res] / sqrt(2.85 * 4.6) * [dict get $b v_out] / [dict get $b a_b]}]
+    set s_pp [::sucsize::size::sigma_pair pfet_01v8_lvt 2 0.35 8]
+    set s_pr [expr {1e-2 * [dict get $first a_res] / sqrt(0.35 * 9.1) * [dict get $pr v_out] / [dict get $pr a_p]}]
+    set want [lindex [::sucsize::size::refer_offset $s_bp $s_br $s_pp $s_pr [::sucsize::size::latch_offset tt $first $lo] \
+        [dict get $b a_b] [dict get $pr a_p]] 0]
+    near $got $want 1e-12
+} -result 1
+test vsb-floor-1 {the far end of the VSB axis, signed: -1.2 V for a PMOS, +1.2 V for an NMOS} -body {
+    list [::sucsize::size::vsb_floor pfet_01v8_lvt ff_hot] [::sucsize::size::vsb_floor nfet_01v8 tt]
+} -result {-1.2 1.2}
+test vsb-floor-2 {no table for the corner's set: an error, not a default} -body {
+    set old $::sucsize::size::tables
+    set ::sucsize::size::tables [file join $root build no_such_tables]
+    set r [err { ::sucsize::size::vsb_floor pfet_01v8_lvt sf }]
+    set ::sucsize::size::tables $old
+    lindex $r 0
+} -result {SUCSIZE LOOKUP table}
+test latch-stack-1 {a latch of 3 x 2/0.35 um cross-coupled PMOS at ff_hot with la at 0.05 V, where the PMOS's VSG steps pass the tables' VSB axis on their way: the stack is solved under the supply} -body {
+    set q [dict merge $first {lat_p {w 2 l 0.35 m 3} lat_n {w 1 l 0.35 m 2} lat_tail {w 2 l 0.35 m 4}}]
+    set i [::sucsize::size::LatchStackCurrent ff_hot 1.8 0.5 0.05 $q]
+    set st [::sucsize::size::LatchStackP ff_hot 1.8 0.5 $i 0.05 2 0.35 3 2 0.35 4]
+    list [expr {$i > 1e-7 && $i < 5e-3}] [expr {[dict get $st v_x] > 0.05}] [expr {[dict get $st v_s] < 1.8}]
+} -result {1 1 1}
+
+test latch-nmos-1 {every candidate's cross-coupled NMOS is at the chosen channel length, 0.5 um; every other device at 0.35 um} -body {
+    list [lsort -unique [lmap c $cands { dict get $c lat_n l }]] \
+        [lsort -unique [concat {*}[lmap c $cands { list [dict get $c lat_tail l] [dict get $c lat_in l] [dict get $c lat_p l] }]]]
+} -result {0.5 0.35}
+
+# ---- a requirement past what the tables can meet
+test just-past-1 {offset_sigma at 3.8 mV at its five corners, under what any latch of the list reaches at ff_hot with the best buffer: a clear error naming the row} -body {
     set ::sucsize::size::limits [file join $cases limits_offset_tight.toml]
     set r [err { ::sucsize::size::quantizer [file join $root designs quantizer targets.tcl] }]
     set ::sucsize::size::limits {}
-    list [lindex $r 0] [string match {sizing cannot meet offset_sigma: no buffer meets the row's 3.80 mV*} [lindex $r 1]]
+    list [lindex $r 0] [string match {sizing cannot meet offset_sigma: no latch of 240 candidates brings the offset within 3.80 mV at every corner of the row} [lindex $r 1]]
 } -result {{SUCSIZE SIZE offset_sigma} 1}
 
 cleanupTests

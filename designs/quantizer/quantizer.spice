@@ -25,7 +25,7 @@
 
 * ---- bias: one 50 uA reference, mirrored to the buffer and preamplifier tails
 xm_bias ibias   ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=1 mult=1
-xm_buf_tail buf_src ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=24 mult=24
+xm_buf_tail buf_src ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=25 mult=25
 xm_pre_tail pre_src ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 mult=2
 
 * ---- input buffer: the hold node sits at I R (the buffer's role in the
@@ -33,8 +33,8 @@ xm_pre_tail pre_src ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 mul
 * Figure 5-7)
 xm_buf_a buf_a inp buf_src vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=14 mult=14
 xm_buf_b buf_b inn buf_src vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=14 mult=14
-xr_buf_a buf_a vss vss sky130_fd_pr__res_high_po w=2.85 l=3.9
-xr_buf_b buf_b vss vss sky130_fd_pr__res_high_po w=2.85 l=3.9
+xr_buf_a buf_a vss vss sky130_fd_pr__res_high_po w=2.85 l=3.7
+xr_buf_b buf_b vss vss sky130_fd_pr__res_high_po w=2.85 l=3.7
 
 * ---- track-and-hold
 xm_sw_a buf_a trk_d hold_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 m=4 mult=4
@@ -47,19 +47,19 @@ xc_hold_a hold_a vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc_hold_b hold_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * ---- PMOS-input preamplifier, common-centroid pair
-xm_pre_a pre_a hold_a pre_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=12 mult=12
-xm_pre_b pre_b hold_b pre_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=12 mult=12
-xr_pre_a pre_a vss vss sky130_fd_pr__res_high_po w=0.35 l=8.54
-xr_pre_b pre_b vss vss sky130_fd_pr__res_high_po w=0.35 l=8.54
+xm_pre_a pre_a hold_a pre_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=8 mult=8
+xm_pre_b pre_b hold_b pre_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=8 mult=8
+xr_pre_a pre_a vss vss sky130_fd_pr__res_high_po w=0.35 l=8.95
+xr_pre_b pre_b vss vss sky130_fd_pr__res_high_po w=0.35 l=8.95
 
 * ---- regenerative latch: PMOS input pair integrates, cross-coupled pair decides
 xm_lat_tail lat_src lat_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=4 mult=4
 xm_lat_ina xa pre_a lat_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=4 mult=4
 xm_lat_inb xb pre_b lat_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=4 mult=4
-xm_lat_pa la lb xa vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=1 mult=1
-xm_lat_pb lb la xb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=1 mult=1
-xm_lat_na la lb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=3 mult=3
-xm_lat_nb lb la vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=3 mult=3
+xm_lat_pa la lb xa vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=3 mult=3
+xm_lat_pb lb la xb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=3 mult=3
+xm_lat_na la lb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=3 mult=3
+xm_lat_nb lb la vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=3 mult=3
 xm_rst_xa xa lat_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=1 mult=1
 xm_rst_xb xb lat_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=1 mult=1
 xm_rst_la la lat_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=1 mult=1

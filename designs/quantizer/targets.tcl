@@ -23,8 +23,8 @@ target i_ref 50e-6 A {reference current drawn out of ibias; counted in the suppl
 target v_hold_min 0.25 V {hold-node common mode floor: the switch has over 1.4 V of VGS at any lower level, and the preamplifier pair keeps 0.3 V of VSD with its output at v_pre}
 target v_hold_max 0.55 V {hold-node common mode ceiling: the PMOS preamplifier pair stays saturated with its output at v_pre}
 target v_pre 0.50 V {preamplifier output common mode at tt: the latch's PMOS input pair needs its gate low}
-target gmgds_sat 5 1 {a device counts as saturated where gm/gds is at least this: the buffer pair at twice its load, for the buffer_r_double fault (design review R5)}
-target tau_pre_max 0.37e-9 s {preamplifier output time constant ceiling: no slower than the first cut (this tool gives it 0.367 ns at ss_hot), which decided right after an opposite 50 mV decision at every corner (quantizer datasheet, cycle bench)}
+target gmgds_sat 5 1 {a device counts as saturated where gm/gds is at least this: the buffer pair at twice its load, for the buffer_r_double fault (design review R5), and the preamplifier pair at every corner, whose VSD is least at ff_hot (the lvt threshold is lowest there, so its source sits lowest over the hold node)}
+target tau_pre_max 0.47e-9 s {preamplifier output time constant ceiling: between trk rising and lat rising (2.5 ns, doc/sizing.md, section Phase table) the output settles from a 50 mV decision of the other sign to within a quarter of the decision-time row's 1 mV overdrive, tau <= 2.5 ns / ln(51 / 0.25); the residual then lengthens the decision by at most tau_reg ln(4/3), about 25 ps at ss_hot}
 
 # ---- parasitics the schematic does not hold (layout wiring, drain junctions)
 target wire_buf_finger 0.543e-15 F {wiring on buf_a per buffer-pair finger, besides wire_buf_um per um of its width: the two solve 36.6 fF over 28 fingers of 5 um (the layout of e99bb2b) and 29.0 fF over 14 fingers of 10 um (the first layout with 10 um buffer fingers, pair 14, tail 25, doc/sizing.md, section Wiring estimates), each extracted by signoff (Magic, capacitance only)}
@@ -43,6 +43,9 @@ target i_switching 0.17e-3 A {latch, inverters and phase buffers: first cut's cy
 target t_inv_latch 0.411e-9 s {decision time that the lat_b edge and the output inverters take at ss_hot, scaled to other corners by the inverse of an output inverter's on-current: fitted with k_charge (below)}
 target k_charge 1.344 1 {decision time outside regeneration per unit of the latch's charging time t_charge (which leaves out the xa, xb and lat_src nodes and the cross-coupled NMOS near balance): least-squares fit of t_d - tau ln(V_swing / (A_b A_p 1 mV)) = t_inv s + k t_charge to 35 extracted decision times (cycle bench, capacitance only) of nine latches at tt, ss_hot, ff_cold and ss_cold; the runs, the latches and the errors (rms 8.9 %, from -14.4 % to +20.8 %): doc/sizing.md, section Latch model}
 target td_model_err 0.144 1 {the latch model's largest under-prediction in that fit (-14.4 %, a latch of 2 tail and 4 input fingers at ss_hot): the latch rule holds the predicted decision time times (1 + this) to the decision-time target, so that a latch the model reads fast still meets it}
+
+# ---- offset model
+target offset_model_k 0.913 1 {the offset model's scale: least squares through the origin of the cycle bench's 40-sample sigma (extracted, capacitance only) on the model's prediction at 14 points: five corners of the design of 435f3a2, five of this sizing's first draft (cross-coupled NMOS at L 0.35 um), and ff_hot or tt of three trial designs; scaled errors -21.2 to +28.9 %, rms 14.2 %, a little above the sampling error of a 40-sample sigma, 11.3 % (doc/sizing.md, section Offset model)}
 
 # ---- mismatch of res_high_po (the tables hold MOS mismatch only)
 target a_res 2.06 %um {sigma of the relative difference of two res_high_po bodies times sqrt(W L), quantizer sizing notes (first cut), section Offset budget}

@@ -20,6 +20,9 @@ namespace eval ::sucsize::size {
     variable nmemo 0
     # a count bound on it: past it, the memo starts again empty
     variable memo_max 100000
+    # vsb_floor's: {tables device process temp} -> the VSB axis's far end
+    variable vsb_ends
+    array set vsb_ends {}
 }
 
 # The value of COMMAND (a list: a proc of this namespace and its
@@ -136,6 +139,22 @@ proc ::sucsize::size::widths {dev name} {
     set c [corner $name]
     set t [lindex [::sucsize::lookup::Header [::sucsize::lookup::table_file $tables $dev [dict get $c process] [dict get $c temp]]] 1]
     dict get $t "axis w"
+}
+
+# The body bias (V) at the far end of DEV's VSB axis at corner NAME,
+# signed as a simulation shows it (below zero for a PMOS; the table stores
+# magnitudes). Kept for the same tables folder, device, process and
+# temperature: the latch's stack asks it at every step.
+proc ::sucsize::size::vsb_floor {dev name} {
+    variable tables
+    variable vsb_ends
+    set c [corner $name]
+    set key [list $tables $dev [dict get $c process] [dict get $c temp]]
+    if {![info exists vsb_ends($key)]} {
+        set t [lindex [::sucsize::lookup::Header [::sucsize::lookup::table_file $tables $dev [dict get $c process] [dict get $c temp]]] 1]
+        set vsb_ends($key) [lindex [lsort -real [dict get $t "axis vsb"]] end]
+    }
+    expr {[string match p* $dev] ? -$vsb_ends($key) : $vsb_ends($key)}
 }
 
 # Resistance (ohm) and body capacitance (F, both ends) of a res_high_po.

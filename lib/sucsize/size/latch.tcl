@@ -122,11 +122,17 @@ proc ::sucsize::size::LatchStackP {name vdd v_in i v_m pw pl pm iw il im} {
     # is judged against it
     # (started where the body bias is inside the tables' VSB axis, 1.2 V,
     # with la low while the nodes charge)
+    # While la is low at the fast corners (the lvt VSG is least there, so
+    # xa sits under 0.6 V), a step of the iteration can take the body bias
+    # past the tables' VSB axis: the axis end stands in (vsb_floor). That
+    # leaves out the body effect beyond the axis end; it acts in the first
+    # part of the nodes' rise only, and the tables cannot say how much.
+    set vsb_lo [vsb_floor pfet_01v8_lvt $name]
     set vsg [expr {max(0.5, $vdd - $v_m - 1.19)}]
     set tall [dict create v_m $v_m v_x $vdd v_s [expr {$vdd + 1.0}]]
     for {set n 0} {$n < 30} {incr n} {
         if {[catch {vgs_for pfet_01v8_lvt $name $pw $pl $pm $i -vds [expr {-$vsg}] \
-                -vsb [expr {min($v_m + $vsg - $vdd, 0.0)}]} vgs opts]} {
+                -vsb [expr {max($vsb_lo, min($v_m + $vsg - $vdd, 0.0))}]} vgs opts]} {
             if {[lrange [dict get $opts -errorcode] 0 2] ne {SUCSIZE LOOKUP range}} { return -options $opts $vgs }
             return $tall
         }

@@ -11,8 +11,27 @@ namespace eval ::sucsize::size {
     # buffer tail widths (um, L 0.5 um): scanned down from the first to the
     # second in steps of one finger
     variable tail_widths {400 100}
-    # preamplifier pair fingers (2/0.35 um each side) it tries
-    variable pre_candidates {8 12}
+    # preamplifier pairs it tries: {fingers L}, 2 um fingers each side; the
+    # longer channel raises the pair's VSG at the same current, so its
+    # source sits higher over the hold node and the pair keeps its VSD at
+    # ff_hot, where the lvt threshold is lowest
+    variable pre_candidates {{8 0.35} {12 0.35} {8 0.5} {12 0.5}}
+    # channel length (um) of the latch's cross-coupled NMOS: on the same
+    # front end, the cycle bench's 40-sample sigma at ff_hot fell from 6.37
+    # to 5.27 mV and from 4.91 to 3.74 mV with 3 x 1/0.5 um in place of
+    # 3 x 1/0.35 um (and the PMOS at 2 x 2 um), where the offset model
+    # gives these pairs a share that a longer channel hardly moves
+    # (doc/sizing.md, section Offset model)
+    variable latch_nmos_l 0.5
+}
+
+# The corners at which the specification binds row ROW: the row's own
+# corners where it names them, else every corner of the specification.
+proc ::sucsize::size::row_corners {row} {
+    variable limits
+    set r [::sucsize::spec::row $row $limits]
+    if {[dict exists $r corners]} { return [dict get $r corners] }
+    lmap c [dict get [::sucsize::spec::load $limits] corner] { dict get $c name }
 }
 
 # targets FILE: dict NAME -> value, and the why of each in "why NAME".
@@ -66,6 +85,39 @@ proc ::sucsize::size::least {items} {
     return $best
 }
 
+# The key of D (a dict of numbers) with the greatest value; the first of
+# equal values; "" for an empty dict.
+proc ::sucsize::size::worst_key {d} {
+    set best {}
+    dict for {k v} $d {
+        if {$best eq "" || $v > [lindex $best 1]} { set best [list $k $v] }
+    }
+    lindex $best 0
+}
+
+# The offset the latch search holds the latch to: the target where the
+# buffer step's best candidate BEST reaches it (with the first cut's
+# latch), else what that candidate reaches, and the row's LIMIT where even
+# that is past it. All in V.
+proc ::sucsize::size::offset_goal {best target limit} {
+    expr {min(max($target, $best), $limit)}
+}
+
+# Is the preamplifier pair of design P saturated (gm/gds at least the
+# targets file's gmgds_sat) at each of CORNERS? "" when it is; else
+# {corner gm/gds VSD} of the corner of least gm/gds.
+proc ::sucsize::size::pre_unsaturated {p corners} {
+    set worst {}
+    foreach c $corners {
+        set pr [preamp_op $c $p [dict get [buffer_op $c $p] v_out]]
+        set g [dict get $pr gmgds_pair]
+        if {$g < [dict get $p gmgds_sat] && ($worst eq "" || $g < [lindex $worst 1])} {
+            set worst [list $c $g [dict get $pr vsd_pair]]
+        }
+    }
+    return $worst
+}
+
 # Offset sigma referred to the input (design review R4): the buffer's own
 # pair and loads at the input; the preamplifier's pair and loads (given at
 # the hold node) through A_b; the latch input pair (at the latch) through
@@ -102,6 +154,37 @@ proc ::sucsize::size::latch_offset {name p lop} {
     expr {sqrt($s)}
 }
 
+# Offset sigma at corner NAME of design P referred to the input, from the
+# buffer B, preamplifier PR and latch LO operating points (refer_offset):
+# the buffer pair, the buffer loads (dR/R x V_hold / A_b), the
+# preamplifier pair and loads through A_b, the latch (input and
+# cross-coupled pairs) through A_b A_p; the total and each part times the
+# targets file's offset_model_k, the model's scale fitted to the cycle
+# bench's 40-sample sigmas (doc/sizing.md, section Offset model).
+proc ::sucsize::size::offset_parts {name p b pr lo} {
+    set a_b [dict get $b a_b]
+    set a_p [dict get $pr a_p]
+    set a_res [dict get $p a_res]
+    set buf_r [dict get $p buf_r]
+    set pre_r [dict get $p pre_r]
+    set s_bp [sigma_pair pfet_01v8_lvt {*}[dict values [dict filter [dict get $p buf_pair] key w l m]]]
+    set s_br [expr {1e-2 * $a_res / sqrt([dict get $buf_r w] * [dict get $buf_r l]) * [dict get $b v_out] / $a_b}]
+    set k [dict get $p offset_model_k]
+    lmap x [refer_offset $s_bp $s_br \
+        [sigma_pair pfet_01v8_lvt {*}[dict values [dict filter [dict get $p pre_pair] key w l m]]] \
+        [expr {1e-2 * $a_res / sqrt([dict get $pre_r w] * [dict get $pre_r l]) * [dict get $pr v_out] / $a_p}] \
+        [latch_offset $name $p $lo] $a_b $a_p] { expr {$k * $x} }
+}
+
+# The offset sigma alone at corner NAME (V): the operating points and the
+# latch's balanced point, without the decision time's solve, which is the
+# slow part of evaluate; the latch search screens its candidates with it.
+proc ::sucsize::size::offset_at {name p} {
+    set b [buffer_op $name $p]
+    set pr [preamp_op $name $p [dict get $b v_out]]
+    lindex [offset_parts $name $p $b $pr [latch_op $name $p [dict get $pr v_out]]] 0
+}
+
 # Every figure of design P at corner NAME: the blocks' operating points,
 # track bandwidth, gains, hold-node common mode, noise, decision time,
 # static current and the offset sigma referred to the input.
@@ -113,16 +196,8 @@ proc ::sucsize::size::evaluate {name p} {
     set a_b [dict get $b a_b]
     set a_p [dict get $pr a_p]
     set lt [latch_time $name $p $lo [expr {$a_b * $a_p}] [dict get $pr v_out]]
+    set parts [offset_parts $name $p $b $pr $lo]
     dict with p {}
-    # offset: buffer pair, buffer loads (dR/R x V_out / A_b), preamp pair
-    # and loads through A_b, the latch (input and cross-coupled pairs)
-    # through A_b A_p
-    set s_bp [sigma_pair pfet_01v8_lvt {*}[dict values [dict filter $buf_pair key w l m]]]
-    set s_br [expr {1e-2 * $a_res / sqrt([dict get $buf_r w] * [dict get $buf_r l]) * [dict get $b v_out] / $a_b}]
-    set parts [refer_offset $s_bp $s_br \
-        [sigma_pair pfet_01v8_lvt {*}[dict values [dict filter $pre_pair key w l m]]] \
-        [expr {1e-2 * $a_res / sqrt([dict get $pre_r w] * [dict get $pre_r l]) * [dict get $pr v_out] / $a_p}] \
-        [latch_offset $name $p $lo] $a_b $a_p]
     lassign $parts offset s_bp s_br s_pp s_pr s_li
     # noise: kT/C of the held difference, and the buffer pair's channel
     # noise over the track bandwidth (noise bandwidth pi/2 f3dB), both
@@ -362,47 +437,62 @@ proc ::sucsize::size::quantizer {targets_file} {
     variable pre_candidates
     set fits {}
     set tried {}
-    foreach prm $pre_candidates {
+    set off_corners [row_corners offset_sigma]
+    foreach pre $pre_candidates {
+        lassign $pre prm prl
         foreach pw $pair_widths {
             set pm [expr {int(round($pw / double($wide)))}]
-            dict set p pre_pair [list w 2 l 0.35 m $prm]
+            dict set p pre_pair [list w 2 l $prl m $prm]
             set got [BufferCandidate $p $pm $bw_t $i_t]
             if {[lindex $got 0] eq "none"} {
-                lappend tried "preamp $prm, pair $pm: [lindex $got 1]"
+                lappend tried "preamp $prm x 2/$prl, pair $pm: [lindex $got 1]"
                 continue
             }
             set cand [lindex $got 1]
+            # the preamplifier pair saturated at every corner: where its VSD
+            # collapses (the lvt threshold is lowest at ff_hot, so its source
+            # sits lowest over the hold node) its gain falls, and with it
+            # what divides the latch's offset on its way to the input
+            set sat [pre_unsaturated $cand $quantizer_corners]
+            if {$sat ne ""} {
+                lappend tried [format "preamp %d x 2/%s, pair %d: the preamplifier pair leaves saturation at %s (gm/gds %.1f, VSD %.3f V)" \
+                    $prm $prl $pm {*}$sat]
+                continue
+            }
             # offset at the row's corners, with the latch as the first cut has it
             dict set cand lat_tail {w 2 l 0.35 m 8}
             dict set cand lat_in {w 2 l 0.35 m 4}
             dict set cand lat_p {w 2 l 0.35 m 2}
             dict set cand lat_n {w 1 l 0.35 m 2}
-            set off 0
-            foreach c {tt ss_hot ff_cold} {
-                set off [expr {max($off, [dict get [evaluate $c $cand] offset])}]
+            set offs {}
+            foreach c $off_corners {
+                dict set offs $c [dict get [evaluate $c $cand] offset]
             }
-            lappend tried [format "preamp %d, pair %d, tail %d, switch %d, load l %s um, preamp load l %s um: offset %.2f mV" \
-                $prm $pm [dict get $cand buf_tail m] [dict get $cand sw m] [dict get $cand buf_r l] \
-                [dict get $cand pre_r l] [expr {$off * 1e3}]]
-            lappend fits [list $off $cand]
+            set off [tcl::mathfunc::max {*}[dict values $offs]]
+            lappend tried [format "preamp %d x 2/%s, pair %d, tail %d, switch %d, load l %s um, preamp load l %s um: offset %.2f mV at %s" \
+                $prm $prl $pm [dict get $cand buf_tail m] [dict get $cand sw m] [dict get $cand buf_r l] \
+                [dict get $cand pre_r l] [expr {$off * 1e3}] [worst_key $offs]]
+            lappend fits [list $off $cand $offs]
         }
     }
     # The least offset of the candidates that keep the bandwidth and current
-    # targets. Where it is above the offset target but within the row's
-    # limit, the design goes on with it and the shortfall is written down;
-    # above the limit, the specification itself is out of reach.
+    # targets, with the first cut's latch. The latch below is held to the
+    # offset target where that candidate reaches it; else to what it
+    # reaches, and to the row's limit where even that is past the limit (a
+    # larger latch may still bring it within); the shortfall is written down.
     set best [least $fits]
     set off_lim [si $rows offset_sigma limit]
     set shortfalls {}
-    if {$best eq "" || [lindex $best 0] > $off_lim} {
-        Unmet offset_sigma "no buffer meets the row's [format %.2f [expr {$off_lim*1e3}]] mV with the bandwidth and current targets: [join $tried {; }]"
+    if {$best eq ""} {
+        Unmet offset_sigma "no buffer keeps the bandwidth and current targets with its preamplifier saturated: [join $tried {; }]"
     }
-    set off_goal $off_t
+    set off_goal [offset_goal [lindex $best 0] $off_t $off_lim]
     if {[lindex $best 0] > $off_t} {
-        set off_goal [lindex $best 0]
-        dict lappend shortfalls offset_sigma [format "target %.2f mV out of reach of every buffer candidate that keeps the bandwidth and current targets; least %.3f mV, %.1f %% under the %.1f mV row" \
-            [expr {$off_t*1e3}] [expr {$off_goal*1e3}] [expr {100 * (1 - $off_goal / $off_lim)}] [expr {$off_lim*1e3}]]
+        dict lappend shortfalls offset_sigma [format "target %.2f mV out of reach of every buffer candidate that keeps the bandwidth and current targets, with the first cut's latch: least %.3f mV at %s; the latch is held to %.3f mV" \
+            [expr {$off_t*1e3}] [expr {[lindex $best 0]*1e3}] [worst_key [lindex $best 2]] [expr {$off_goal*1e3}]]
     }
+    # the latch search screens the offset at the row's corners, worst first
+    set screen [lmap {c v} [lsort -stride 2 -index 1 -real -decreasing [lindex $best 2]] { set c }]
     set p [lindex $best 1]
     # ---- latch: the smallest (least gate width: least clock load and
     # kickback) that meets the decision-time target at every corner, from a
@@ -414,39 +504,85 @@ proc ::sucsize::size::quantizer {targets_file} {
     set chosen {}
     foreach lat $latches {
         set q [dict merge $p $lat]
+        # the offset first, at the row's corners from the operating points
+        # alone (the decision time's solve is the slow part)
+        set bad {}
+        foreach c $screen {
+            set o [offset_at $c $q]
+            if {$o > $off_goal * (1 + 1e-9)} { set bad [list $c $o]; break }
+        }
+        if {$bad ne ""} {
+            lappend latch_tried [format "%s: offset %.2f mV at %s" [latch_name $lat] [expr {[lindex $bad 1]*1e3}] [lindex $bad 0]]
+            continue
+        }
         set figs {}
         set ok 1
         set opts {}
+        set why {}
         # the slow corners first: most candidates fail there
         foreach c [lsort -command SlowFirst $quantizer_corners] {
             if {[catch {evaluate $c $q} e opts]} {
                 if {[dict get $opts -errorcode] ne {SUCSIZE SIZE charge}} { return -options $opts $e }
                 set ok 0
+                set why "$e"
                 break
             }
             dict set figs $c $e
-            if {![td_meets [dict get $e t_d] [dict get $p td_model_err] $td_t]} { set ok 0; break }
-            # the latch's own offset (input and cross-coupled pairs) counts
-            # in the offset row at the row's corners
-            if {$c in {tt ss_hot ff_cold} && [dict get $e offset] > $off_goal * (1 + 1e-9)} { set ok 0; break }
+            if {![td_meets [dict get $e t_d] [dict get $p td_model_err] $td_t]} {
+                set ok 0
+                set why [format "%s %.3f ns" $c [expr {[dict get $e t_d]*1e9}]]
+                break
+            }
+            # the latch's input pair loads the preamplifier's output
+            if {[dict get $e tau_pre] > [dict get $p tau_pre_max]} {
+                set ok 0
+                set why [format "preamplifier time constant %.0f ps at %s" [expr {[dict get $e tau_pre]*1e12}] $c]
+                break
+            }
+        }
+        # the latch's own noise term (latch_noise_in), too slow to take for
+        # every candidate: for the one that passed, at every corner; a
+        # stack with no solution on its way up is no design
+        if {$ok} {
+            set lns {}
+            foreach c $quantizer_corners {
+                if {[catch {latch_noise_in $c $q [dict get $figs $c]} ln opts]} {
+                    if {[dict get $opts -errorcode] ne {SUCSIZE SIZE charge}} { return -options $opts $ln }
+                    set ok 0
+                    set why "latch noise: $ln"
+                    break
+                }
+                dict set lns $c $ln
+            }
         }
         if {$ok} { set chosen $q; break }
-        if {[dict exists $opts -errorcode] && [dict get $opts -errorcode] eq {SUCSIZE SIZE charge}} {
-            lappend latch_tried "[latch_name $lat]: $e"
-            continue
-        }
-        lappend latch_tried [format "%s: %s %.3f ns, offset %.2f mV" [latch_name $lat] $c \
-            [expr {[dict get $e t_d]*1e9}] [expr {[dict get $e offset]*1e3}]]
+        lappend latch_tried "[latch_name $lat]: $why"
     }
     if {$chosen ne ""} { lappend latch_tried "[latch_name $lat]: chosen" }
-    if {$chosen eq ""} { Unmet decision_time "no latch of [llength $latches] candidates decides within [format %.2f [expr {$td_t*1e9}]] ns at every corner with the offset within [format %.2f [expr {$off_goal*1e3}]] mV" }
+    if {$chosen eq ""} {
+        # what stopped each candidate, counted: the message names the nearest
+        set why [dict create offset 0 "decision time" 0 "time constant" 0 "no stack solution" 0]
+        foreach t $latch_tried {
+            switch -glob -- $t {
+                "*: offset *" { dict incr why offset }
+                "*: preamplifier time constant *" { dict incr why "time constant" }
+                "*no stack current*" { dict incr why "no stack solution" }
+                default { dict incr why "decision time" }
+            }
+        }
+        set counts [join [lmap {k n} $why { list $n $k }] ", "]
+        if {[dict get $why offset] == [llength $latches]} {
+            Unmet offset_sigma "no latch of [llength $latches] candidates brings the offset within [format %.2f [expr {$off_goal*1e3}]] mV at every corner of the row"
+        }
+        Unmet decision_time "no latch of [llength $latches] candidates decides within [format %.2f [expr {$td_t*1e9}]] ns at every corner with the offset within [format %.2f [expr {$off_goal*1e3}]] mV and the preamplifier's time constant within [format %.0f [expr {[dict get $p tau_pre_max]*1e12}]] ps (stopped by: $counts)"
+    }
     set p $chosen
     set figs [dict create {*}[concat {*}[lmap c $quantizer_corners { list $c [dict get $figs $c] }]]]
     # ---- every row at every corner; the noise with the latch's own term
-    # (latch_noise_in), too slow to take for every candidate and chosen by
-    # no rule
+    # (latch_noise_in, taken above for the chosen latch and chosen by no
+    # rule)
     dict for {c e} $figs {
-        set ln [latch_noise_in $c $p $e]
+        set ln [dict get $lns $c]
         lassign [dict get $e noise_parts] - v_ktc - v_buf - v_pre_n
         lassign [noise_in $v_ktc $v_buf $v_pre_n [dict get $ln v]] v_noise
         dict set e noise $v_noise
@@ -455,7 +591,7 @@ proc ::sucsize::size::quantizer {targets_file} {
         dict set figs $c $e
         foreach {row fig scale unit} {track_bandwidth bw 1e-9 GHz supply_current i_total 1e3 mA
                                      input_noise noise 1e3 mV offset_sigma offset 1e3 mV} {
-            if {$row eq "offset_sigma" && $c ni {tt ss_hot ff_cold}} continue
+            if {$row eq "offset_sigma" && $c ni $off_corners} continue
             set v [dict get $e $fig]
             set sense [dict get $rows $row sense]
             set past_t [expr {$sense eq "max" ? $v > [si $rows $row] * (1 + 1e-9) : $v < [si $rows $row] * (1 - 1e-9)}]
@@ -499,10 +635,12 @@ proc ::sucsize::size::SlowFirst {a b} {
 
 # Latch candidates, smallest first: every combination of tail fingers,
 # input-pair fingers, cross-coupled PMOS and NMOS (finger widths from the
-# tables' W axis, L 0.35 um) ordered by total gate width (the tail's, both
-# input devices', both cross-coupled pairs'), equal widths in the order
-# generated. Each is a dict of lat_tail, lat_in, lat_p, lat_n.
+# tables' W axis; L 0.35 um, the cross-coupled NMOS at latch_nmos_l)
+# ordered by total gate width (the tail's, both input devices', both
+# cross-coupled pairs'), equal widths in the order generated. Each is a
+# dict of lat_tail, lat_in, lat_p, lat_n.
 proc ::sucsize::size::latch_candidates {} {
+    variable latch_nmos_l
     set all {}
     set k 0
     foreach tm {2 4 6 8 12} {
@@ -514,7 +652,7 @@ proc ::sucsize::size::latch_candidates {} {
                     set width [expr {2 * $tm + 2 * 2 * $im + 2 * $pw * $pm + 2 * $nw * $nm}]
                     lappend all [list $width [incr k] [dict create \
                         lat_tail [list w 2 l 0.35 m $tm] lat_in [list w 2 l 0.35 m $im] \
-                        lat_p [list w $pw l 0.35 m $pm] lat_n [list w $nw l 0.35 m $nm]]]
+                        lat_p [list w $pw l 0.35 m $pm] lat_n [list w $nw l $latch_nmos_l m $nm]]]
                 }
             }
         }
@@ -550,6 +688,11 @@ proc ::sucsize::size::quantizer_sizes {p figs rows} {
     set th "thesis Undersampling bandpass modulator architectures, section 5.2"
     set f [dict get $figs ss_hot]
     set fc [dict get $figs ff_cold]
+    # the offset row's worst corner
+    set offs {}
+    foreach c [row_corners offset_sigma] { dict set offs $c [dict get $figs $c offset] }
+    set oc [worst_key $offs]
+    set fo [dict get $figs $oc]
     set bwt [format %.2f [dict get $rows track_bandwidth target]]
     set it [format %.2f [dict get $rows supply_current target]]
     set ot [format %.2f [dict get $rows offset_sigma target]]
@@ -566,17 +709,17 @@ proc ::sucsize::size::quantizer_sizes {p figs rows} {
     set pt [dict get $p pre_tail]
     Put xm_pre_tail pfet_01v8_lvt $pt [format "%d mirror fingers of the reference's size: %.0f uA for the preamplifier" [dict get $pt m] [expr {[dict get $p i_ref]*[dict get $pt m]/double([dict get $b m])*1e6}]] "$th, Figure 5-9"
     foreach s {a b} {
-        Put xm_buf_$s pfet_01v8_lvt [dict get $p buf_pair] [format "pair fingers of the buffer candidates [join [lmap w $::sucsize::size::pair_widths {expr {int(round($w / double([dict get $p wide])))}}] {, }] with the lowest offset sigma (%.2f mV at ss_hot, target %s mV) that meets bandwidth and current; A_b = gm (R || r_o) = %.2f at ss_hot" [expr {[dict get $f offset]*1e3}] $ot [dict get $f a_b]] "$th, Figure 5-7; design review R4, R5"
+        Put xm_buf_$s pfet_01v8_lvt [dict get $p buf_pair] [format "pair fingers of the buffer candidates [join [lmap w $::sucsize::size::pair_widths {expr {int(round($w / double([dict get $p wide])))}}] {, }] with the lowest offset sigma at the offset row's corners, with the first cut's latch, that meets bandwidth and current; with the chosen latch %.2f mV at %s, the worst of those corners (target %s mV); A_b = gm (R || r_o) = %.2f at ss_hot, %.2f at %s" [expr {[dict get $fo offset]*1e3}] $oc $ot [dict get $f a_b] [dict get $fo a_b] $oc] "$th, Figure 5-7; design review R4, R5"
         Put xr_buf_$s res_high_po [dict get $p buf_r] [format "longest body with f3dB >= %s GHz at ss_hot (tau = R_out (C_buf + C_hold) + R_on C_hold: %.3f GHz) and the hold node between v_hold_min and v_hold_max at every corner (%.3f V at ss_hot, %.3f V at ff_cold)" $bwt [expr {[dict get $f bw]/1e9}] [dict get $f v_hold] [dict get $fc v_hold]] "track_bandwidth row with margin; passive tables at ss_hot and ff_cold (design review R8)"
         Put xm_sw_$s nfet_01v8 [dict get $p sw] [format "fewest fingers with R_on C_hold <= tau_target / 3 at ss_hot: R_on %.0f ohm, C_hold %.1f fF" [dict get $f trackhold r_on] [expr {[dict get $f trackhold c_hold]*1e15}]] "$th, equation 5-10"
         Put xm_swd_$s nfet_01v8 [dict get $p swd] "half the switch's finger width, the switch's count: takes back the channel charge the switch leaves on the hold node" "quantizer sizing notes (first cut), section Track-and-hold"
         Put xc_hold_$s cap_mim_m3_1 [dict get $p hold_c] [format "smallest MIM drawn: kT/C on the whole hold node (%.1f fF) is %.3f mV at the input at ss_hot, within the noise target" [expr {[dict get $f trackhold c_hold]*1e15}] [expr {[dict get $f ktc]*1e3}]] "input_noise row with margin"
-        Put xm_pre_$s pfet_01v8_lvt [dict get $p pre_pair] [format "8 fingers of 2/0.35: A_p = %.2f at ss_hot; its gate (%.1f fF with the Miller part) is in C_hold" [dict get $f a_p] [expr {[dict get $f preamp gate]*1e15}]] "$th, Figure 5-9"
+        Put xm_pre_$s pfet_01v8_lvt [dict get $p pre_pair] [format "%d fingers of 2/%s, of the candidates [join [lmap c $::sucsize::size::pre_candidates {format {%d x 2/%s} {*}$c}] {, }], saturated at every corner (gm/gds %.1f at %s, the least): A_p = %.2f at ss_hot, %.2f at %s; its gate (%.1f fF with the Miller part) is in C_hold" [dict get $p pre_pair m] [dict get $p pre_pair l] {*}[PreLeast $figs] [dict get $f a_p] [dict get $fo a_p] $oc [expr {[dict get $f preamp gate]*1e15}]] "$th, Figure 5-9"
         Put xr_pre_$s res_high_po [dict get $p pre_r] [format "R = v_pre / (I_pre / 2) at tt: output common mode %.3f V" [dict get $figs tt v_pre]] "quantizer targets (v_pre); passive tables at tt"
     }
-    Put xm_lat_tail pfet_01v8_lvt [dict get $p lat_tail] [format "smallest latch (total gate width) of the candidate list with t_d = t_0 + tau ln(V_swing / (A_b A_p 1 mV)) <= %s ns at every corner: %.3f ns at ss_hot" $tdt [expr {[dict get $f t_d]*1e9}]] "architecture section 3.3 (latch); decision_time row with margin"
+    Put xm_lat_tail pfet_01v8_lvt [dict get $p lat_tail] [format "smallest latch (total gate width) of the candidate list with t_d = t_0 + tau ln(V_swing / (A_b A_p 1 mV)) <= %s ns at every corner (%.3f ns at ss_hot), the offset within the latch's goal at the offset row's corners (%.2f mV at %s) and the preamplifier's time constant within %.0f ps (%.0f ps at ss_hot)" $tdt [expr {[dict get $f t_d]*1e9}] [expr {[dict get $fo offset]*1e3}] $oc [expr {[dict get $p tau_pre_max]*1e12}] [expr {[dict get $f tau_pre]*1e12}]] "architecture section 3.3 (latch); decision_time row with margin"
     foreach s {a b} {
-        Put xm_lat_in$s pfet_01v8_lvt [dict get $p lat_in] [format "latch input pair: its offset referred through A_b A_p (%.2f) is %.2f mV" [expr {[dict get $f a_b]*[dict get $f a_p]}] [expr {[dict get $f offset_parts latch_pair]*1e3}]] "the same latch candidate"
+        Put xm_lat_in$s pfet_01v8_lvt [dict get $p lat_in] [format "latch input pair: the latch's offset referred through A_b A_p (%.2f at %s) is %.2f mV" [expr {[dict get $fo a_b]*[dict get $fo a_p]}] $oc [expr {[dict get $fo offset_parts latch_pair]*1e3}]] "the same latch candidate"
         Put xm_lat_p$s pfet_01v8_lvt [dict get $p lat_p] [format "cross-coupled PMOS: gm of the balanced latch %.3f mS, C_node %.1f fF, tau %.1f ps at ss_hot" [expr {[dict get $f latch gm]*1e3}] [expr {[dict get $f latch_time c_node]*1e15}] [expr {[dict get $f latch_time tau]*1e12}]] "the same latch candidate"
         Put xm_lat_n$s nfet_01v8 [dict get $p lat_n] "cross-coupled NMOS: the same latch candidate" "the same latch candidate"
     }
@@ -614,6 +757,17 @@ proc ::sucsize::size::quantizer_sizes {p figs rows} {
 }
 
 proc ::sucsize::size::G {x} { format %.4g $x }
+
+# {gm/gds corner} of the preamplifier pair at the corner of FIGS (a dict
+# corner -> evaluate's figures) where its gm/gds is least.
+proc ::sucsize::size::PreLeast {figs} {
+    set best {}
+    dict for {c e} $figs {
+        set g [dict get $e preamp gmgds_pair]
+        if {$best eq "" || $g < [lindex $best 0]} { set best [list $g $c] }
+    }
+    return $best
+}
 
 # Text report of a sizing: targets, per-corner figures, candidates tried.
 proc ::sucsize::size::quantizer_report {p figs rows tried shortfalls} {
@@ -654,8 +808,12 @@ proc ::sucsize::size::quantizer_report {p figs rows tried shortfalls} {
         lappend out [format "%-8s %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f %6.2f" $c {*}[lmap {k v} [dict get $e noise_parts] { expr {$v*1e3} }] \
             [expr {[dict get $e noise]*1e3}] [expr {[dict get $e latch_noise sigma_l]*1e3}] [dict get $e latch_noise g_l]]
     }
-    lappend out "" "offset parts at ss_hot (mV, referred to the input):"
-    foreach {k v} [dict get $figs ss_hot offset_parts] { lappend out [format "  %-14s %.3f" $k [expr {$v*1e3}]] }
+    lappend out "" "offset parts at the offset row's corners (mV, referred to the input, times offset_model_k):"
+    set cs [row_corners offset_sigma]
+    lappend out [format "  %-14s[string repeat { %8s} [llength $cs]]" part {*}$cs]
+    foreach k [dict keys [dict get $figs [lindex $cs 0] offset_parts]] {
+        lappend out [format "  %-14s[string repeat { %8.3f} [llength $cs]]" $k {*}[lmap c $cs { expr {[dict get $figs $c offset_parts $k]*1e3} }]]
+    }
     lappend out "" "buffer candidates:" {*}[lmap t $tried {
         expr {$t eq "" || [string match "latch candidates*" $t] ? $t : "  $t"}
     }]

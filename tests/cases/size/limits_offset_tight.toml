@@ -1,7 +1,8 @@
 # TEST INPUT, not the specification: the locked limits with offset_sigma
-# tightened from 5.0 to 3.8 mV, just under the 3.81 mV that the best buffer
-# candidate of 10 um fingers reaches (tests/size.test just-past-1): the row
-# itself, not only its 20 % target, is then out of reach.
+# tightened from 5.0 to 3.8 mV at its five corners, under what any latch of
+# the sizing's list reaches at ff_hot with the best buffer
+# (tests/size.test just-past-1): the row itself, not only its 20 % target,
+# is then out of reach.
 # Quantizer specification: the binding table of the clocked quantizer for a
 # 200 MHz bandpass delta-sigma loop, on sky130 at 1.8 V from -40 to 125 C.
 # Every binding row holds after parasitic extraction at every corner below,
@@ -83,8 +84,8 @@ max = 3.8
 unit = "mV"
 samples = 40
 statistic = "sigma"
-corners = ["tt", "ss_hot", "ff_cold"]
-reason = "mismatch sigma at typical and at the slow-hot and fast-cold extremes"
+corners = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+reason = "the specification binds every row at tt, ss and ff over -40 to 125 C; the skewed corners sf and fs are not named there"
 about = "input-referred trip point, one value per mismatch sample; the row holds its standard deviation"
 
 [[spec]]
