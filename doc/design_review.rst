@@ -9,8 +9,8 @@ first cut* (B1 to B4); its section *Review of the plan after the re-sized
 quantizer* (B5 to B9); its section *Review of the plan after the layout
 check* (C1 to C5); the repair of the sign-off cost (P1); what
 building the noise bench found (N1, N2); what building the layout
-check found (L1 to L3); and what building the loop study found (LS1 to
-LS9). Each row
+check found (L1 to L3); what building the loop study found (LS1 to
+LS9); and what the repair of the offset at ff_hot found (Q1). Each row
 names the test or run that covers the fix, or says open with the part of
 the work that will close it. "The plan" is *sucsize: architecture*.
 
@@ -686,3 +686,9 @@ only.
      - `bin/sucsize size loop -alone gain -records 256` at 7ddd030
        (doc/loop.md, section Confirmation)
      - written down
+   * - Q1 offset judged at three corners of five
+     - 6.37 mV at ff_hot against 5.0 mV; the preamplifier pair's VSD 0.22 V
+     - high
+     - sizing judges the row's corners, keeps that pair saturated
+     - tests/size.test row-corners, pre-sat; the datasheet's run
+     - fixed

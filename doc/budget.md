@@ -1257,3 +1257,82 @@ tests about 12 s; at issue 16's phase the whole would read about 58.1
 minutes of bound. What is left to cut lies, as before, in the loop bench
 (2,599 run wall-s at fb132b2), the noise runs (2,035) and the cycle runs
 (1,277).
+
+## Issue 31: the offset row at five corners
+
+The locked limits bind offset_sigma at tt, ss_hot, ss_cold, ff_hot and
+ff_cold in place of three corners, so the sign-off's cycle bench runs 40
+more samples at each of two more corners: 207 cycle runs in place of 127.
+The design changed too (the preamplifier pair at 8 x 2/0.5 um, the
+latch's cross-coupled pairs larger; doc/sizing.md, section The quantizer
+as sized).
+
+### c (issue 31)
+
+Method of section c on the slowest host: the tt cycle deck and
+cells.spice that signoff wrote, run by ngspice alone with signoff's
+start-up file, stopped after 1 cycle (`tran 50p 5n`, T1) and after 17
+(the deck's own `tran 50p 85n`, T17); the two designs' decks in turn,
+five times each, c = (T17 - T1) / 16 from the least of each. The new
+design's deck is that of `signoff run signoff/quantizer.toml` on the
+working tree at 77b4afd (the same figures as the datasheet's run); the
+design of 435f3a2's
+from `signoff sim signoff/quantizer.toml cycle --corner tt --samples 0`
+on a scratch copy of that commit with its layout built.
+
+| design | extracted MOS fingers | T1 core-s (least; all) | T17 core-s (least; all) | c from the least | c from the means |
+|---|---|---|---|---|---|
+| 77b4afd | 152 | 0.77; 0.77, 1.13, 0.82, 1.03, 1.07 | 4.98; 5.29, 4.98, 6.76, 5.14, 5.00 | **0.263** | 0.279 |
+| 435f3a2 | 155 | 0.92; 0.92, 1.39, 0.97, 1.24, 1.14 | 5.05; 6.82, 7.10, 6.07, 5.05, 5.70 | 0.258 | 0.314 |
+
+The reference workload read 2.33 core-s right after (least of 2.86,
+2.45, 2.50, 2.37, 2.33; `.ci/reference`), so on the slowest host at the
+moment its recorded 2.29 core-s was taken c is 0.263 x 2.29 / 2.33 =
+**0.26**: within the 0.30 goal, and the same as the design before within
+the spread of the runs. The larger latch and the longer preamplifier
+pair did not change the cost per cycle measurably; three fewer fingers
+were extracted.
+
+### What the issue adds to the bound
+
+- Cycle runs: 80 more, each of a fixed part and 17 cycles, about 0.8 +
+  17 x 0.26 = 5.2 core-s alone on the slowest host, about 420 core-s in
+  all, 210 s on two cores; the parallel part of the bound grows by that.
+- Sizing stage: 72 core-s in the CI run below (one process); 96 in the
+  two-core CI run of fb132b2 (issue 22), at another moment of the
+  machine. The buffer step drops the candidates whose preamplifier pair
+  leaves saturation before their offset is taken, and the latch step
+  screens the offset before the decision-time solve. The study beside it
+  (43 core-s) ends first.
+- Tests: tests/size.test's new cases, a few seconds; just-past-1 sizes the
+  quantizer once against the tight limits, as before.
+
+### CI run (issue 31)
+
+`.ci/run` on a fresh clone of 77b4afd, 8 cores, an empty HOME, CI=true,
+a copy of shared/ beside it, on this session's machine: exit 0, 22.4
+minutes wall; 810 passed, 0 failed, five listed misses; tool check PASS;
+SIGNOFF OPEN on the faults check alone (latch_half_width, pending); the
+rc stage met every row.
+
+| stage | core-s | wall-s |
+|---|---|---|
+| tables | 622 | 85 |
+| test | 311 | 62 |
+| study (beside sizes) | 43 | 43 |
+| sizes | 72 | 72 |
+| check | 10 | 3 |
+| layout, layout check | 3 | 3 |
+| signoff | 5,084 | 1,037 |
+| rc | 173 | 62 |
+| reference | 16 | 16 |
+| sum of core-s | 6,334 | |
+
+Bench runs: cycle 214 (1,688 run wall-s, the longest 14.7 s), noise 47
+(1,564), loop 3 (1,713, the longest 599 s), track 54 (47), faults 2 (37),
+cycle_rc 3 (150), track_rc 3 (13). The printed two-core bound is 3,491 s
+(58.2 minutes); the reference workload read 2.54 core-s (least of 2.88,
+2.54, 2.93, 3.76, 3.81), over the recorded 2.29, so `.ci/times` did not
+scale it. Not run in this issue: `.ci/run` pinned to two cores, so
+`sucsize:ci_time` stands as section Issue 22 gives it; the bound sits
+1.8 minutes under the 60, with the 80 new cycle runs in it.

@@ -195,8 +195,8 @@ centred on it, each B device is the mirror image of its A twin, and the
 routing is mirrored too, because after extraction a capacitance that one
 half has and the other lacks is an offset. The quantizer datasheet
 (section Per corner) records the systematic offset after extraction:
-11.5 mV at tt before the layout was made mirror-symmetric, 0.127 mV at tt
-in the datasheet's run.
+11.5 mV at tt before the layout was made mirror-symmetric, 0.077 mV at tt
+in the datasheet's run (the search's resolution is 0.08 mV).
 
 - **Shared nets** (tails, clocks, bias) have their columns on the axis, or
   as a mirrored pair of columns either side of it; the columns of an a/b

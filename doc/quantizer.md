@@ -7,55 +7,24 @@ equation and the predicted figures); schematic designs/quantizer/quantizer.spice
 written from it by `sucsize netlist`; layout built by `make layout` from
 layout/quantizer.tcl, which reads the same sizes.
 
-**Run that made every figure below, the noise and loop figures apart (next paragraphs):** `.ci/run` on a fresh clone of
-9a7f5bf (8 cores, Intel Xeon at 2.60 GHz, empty HOME, CI=true, a copy of
-shared/ beside it; exit 0): its stage signoff, `signoff run
-signoff/quantizer.toml`, with the netlist extracted from the built layout
-by Magic, capacitance only, and ngspice's KLU solver (Sparse for the noise
-bench's `.noise` analyses); and its stage rc, `signoff sim
+**Run that made every figure below:** `.ci/run` on a fresh clone of
+77b4afd (8 cores, Intel Xeon at 2.60 GHz, an empty HOME, CI=true, a copy
+of shared/ beside it; exit 0, 22.4 minutes wall): its stage signoff,
+`signoff run signoff/quantizer.toml`, with the netlist extracted from the
+built layout by Magic, capacitance only, and ngspice's KLU solver (Sparse
+for the noise bench's `.noise` analyses); and its stage rc, `signoff sim
 signoff/quantizer_rc.toml cycle track --corner tt,ss_hot,ff_cold
 --samples 0`, on the same layout extracted with wire resistance (the
-columns marked rc). Verdict: **SIGNOFF OPEN**: lock, rebuilt (sizes.tcl
-and the schematic equal the ones just made), drc, lvs and pex passed;
-spec open on loop_notch alone (no loop bench then); faults open on
+columns marked rc). Verdict: **SIGNOFF OPEN**: lock, rebuilt (sizes.tcl,
+the schematic and the OTA's requirements equal the ones just made), drc,
+lvs, pex and spec passed, every binding row met; faults open on
 latch_half_width alone (section Faults). The rc stage met every row of
 both benches at its three corners. Not signed off: only SIGNOFF PASS is.
-The sizes are those of c77996d; the layout is that of issue 15 (common
-centroid buffer and latch input pairs, met4 supply straps; section
-Layout). The figures of the layout before issue 15 are in section Against
-the earlier designs.
-
-**Noise figures since issue 21** (the rows input_noise and
-input_noise_mc, the noise rows of section Per corner, the per-corner
-terms): the sign-off of `.ci/run` on a fresh clone of e07777e, pinned to
-two cores (`taskset -c 0,1`, CI=true, an empty HOME, a copy of shared/
-beside it; the development machine of doc/budget.md, section Issue 21;
-exit 0, the same verdict). The noise bench changed in issue 21 (section
-Noise bench: the P(1) cross-check out of the sign-off's runs, the trip
-search's windows, 10 `.noise` points a decade); its 47 figures moved by
-+0.33 % (fs) to +3.23 % (ss_hot), mean +1.59 %, against `.ci/run` at
-0e1c180 on the same machine, within the figure's 7.1 % statistical error
-(doc/budget.md, section Noise bench at half its cost). The 192 other
-capacitance-only values of that run's values.csv equal those of the run
-at 0e1c180 to the last digit; the figures of every other row below are
-those of the run named above.
-
-**Loop figures since issue 16** (the rows loop_notch and loop_sqnr, the
-loop rows of section Per corner): `signoff sim signoff/quantizer.toml
-loop --corner tt,ss_hot,ff_cold --samples 0 -j 3` on a clone of 2dc5e70
-with the layout built from it (the same sizes and layout as the run
-above; capacitance-only extraction). The sign-off of `.ci/run` on a
-fresh clone of 2dc5e70, pinned to two cores (CI=true, an empty HOME, a
-copy of shared/ beside it; exit 0; SIGNOFF OPEN on the faults check
-alone, latch_half_width; doc/budget.md, section Two-core CI run (issue
-16)), gave the same loop figures to the last digit.
-
-A noise study beyond the sign-off, on the layout before issue 15
-(`signoff sim signoff/quantizer.toml noise --corner tt,ss_hot,ff_cold
---samples 40` at 89377dd), ran 40 samples at each of the three corners
-of the other mismatch rows: worst 0.241 mV (tt sample 22), 0.271 mV
-(ss_hot sample 22), 0.207 mV (ff_cold sample 22), every run with a
-figure. It was not run again on this layout.
+A `signoff run signoff/quantizer.toml` on the working tree at 77b4afd
+gave the same 247 values to the last digit. The sizes are those of
+77b4afd (the preamplifier pair at L 0.5 um and the larger cross-coupled
+latch pairs of the offset repair; doc/sizing.md, sections The quantizer
+as sized and Offset model); the layout generator is that of issue 15.
 
 ## Pins and conditions
 
@@ -263,24 +232,35 @@ Design targets). Capacitance-only extraction, the run named above.
 
 | row | figure, condition | corner or sample | limit | target | measured (worst) | margin | status |
 |---|---|---|---|---|---|---|---|
-| decision_time | lat 50 % to the rising output's 50 %, 1 mV past the trip, each right after a 50 mV decision of the other sign | ss_hot | <= 2.0 ns | 1.6 ns | 1.642 ns | 18 % | met; 2.6 % past the target (section What is not met) |
-| decision_time_mc | the same, 40 mismatch samples | tt sample 20 | <= 2.0 ns | 1.6 ns | 1.255 ns | 37 % | met, target met |
-| offset_sigma | sigma of the input-referred trip point, 40 samples | ss_hot | <= 5.0 mV | 4.0 mV | 3.762 mV | 25 % | met, target met |
-| track_bandwidth | -3 dB, input pins to hold capacitors, track | ss_hot | >= 1.0 GHz | 1.2 GHz | 1.168 GHz | 16.8 % | met; 2.6 % under the target (section What is not met) |
-| track_bandwidth_mc | the same, 40 samples | tt sample 29 | >= 1.0 GHz | 1.2 GHz | 1.516 GHz | 52 % | met, target met |
-| input_noise | input-referred rms noise of the decision (noise bench) | ff_hot | <= 0.5 mV | 0.4 mV | 0.380 mV | 24 % | met, target met |
-| input_noise_mc | the same, 40 samples | tt sample 22 | <= 0.5 mV | 0.4 mV | 0.233 mV | 53 % | met, target met |
-| supply_current | mean vdd current, 2 cycles, decision toggling | ff_hot | <= 2.0 mA | 1.6 mA | 1.589 mA | 21 % | met, target met |
-| supply_current_mc | the same, 40 samples | tt sample 33 | <= 2.0 mA | 1.6 mA | 1.419 mA | 29 % | met, target met |
-| kickback | peak disturbance at either pin through 1 kohm, input constant | ff_cold | <= 10 mV | 8 mV | 3.923 mV | 61 % | met, target met |
-| kickback_mc | the same, 40 samples | tt sample 12 | <= 10 mV | 8 mV | 3.361 mV | 66 % | met, target met |
-| loop_notch | closed fs/4 loop, 2048 decisions, -6 dBFS tone at 509 fs/2048: Nyquist-band noise density over that in fs/4 +- fs/256 | tt | >= 30 dB | - | 55.97 dB | 87 % | met (ss_hot 57.66, ff_cold 60.02 dB) |
-| area (stretch) | bounding box | layout | <= 20000 um2 | - | 6308 um2 | 68 % | met |
-| loop_sqnr (stretch) | SQNR in fs/4 +- fs/256 (OSR 64), the same runs | tt | >= 80 dB | - | 65.55 dB | -18 % | not met (ss_hot 67.25, ff_cold 69.62 dB); the ideal loop gives 68.0 dB (section What is not met) |
+| decision_time | lat 50 % to the rising output's 50 %, 1 mV past the trip, each right after a 50 mV decision of the other sign | ss_hot | <= 2.0 ns | 1.6 ns | 1.584 ns | 21 % | met, target met |
+| decision_time_mc | the same, 40 mismatch samples | tt sample 7 | <= 2.0 ns | 1.6 ns | 1.182 ns | 41 % | met, target met |
+| offset_sigma | sigma of the input-referred trip point, 40 samples | ff_hot | <= 5.0 mV | 4.0 mV | 4.757 mV | 4.9 % | met; 19 % past the target (section What is not met) |
+| track_bandwidth | -3 dB, input pins to hold capacitors, track | ss_hot | >= 1.0 GHz | 1.2 GHz | 1.223 GHz | 22 % | met, target met |
+| track_bandwidth_mc | the same, 40 samples | tt sample 8 | >= 1.0 GHz | 1.2 GHz | 1.577 GHz | 58 % | met, target met |
+| input_noise | input-referred rms noise of the decision (noise bench) | ff_hot | <= 0.5 mV | 0.4 mV | 0.341 mV | 32 % | met, target met |
+| input_noise_mc | the same, 40 samples | tt sample 13 | <= 0.5 mV | 0.4 mV | 0.240 mV | 52 % | met, target met |
+| supply_current | mean vdd current, 2 cycles, decision toggling | ff_hot | <= 2.0 mA | 1.6 mA | 1.643 mA | 18 % | met; 2.7 % past the target (section What is not met) |
+| supply_current_mc | the same, 40 samples | tt sample 12 | <= 2.0 mA | 1.6 mA | 1.472 mA | 26 % | met, target met |
+| kickback | peak disturbance at either pin through 1 kohm, input constant | ff_cold | <= 10 mV | 8 mV | 3.900 mV | 61 % | met, target met |
+| kickback_mc | the same, 40 samples | tt sample 24 | <= 10 mV | 8 mV | 3.394 mV | 66 % | met, target met |
+| loop_notch | closed fs/4 loop, 2048 decisions, -6 dBFS tone at 509 fs/2048: Nyquist-band noise density over that in fs/4 +- fs/256 | ff_cold | >= 30 dB | - | 57.94 dB | 93 % | met (tt 62.49, ss_hot 59.07 dB) |
+| area (stretch) | bounding box | layout | <= 20000 um2 | - | 6388 um2 | 68 % | met |
+| loop_sqnr (stretch) | SQNR in fs/4 +- fs/256 (OSR 64), the same runs | ff_cold | >= 80 dB | - | 67.53 dB | -16 % | not met (tt 72.06, ss_hot 68.66 dB); the ideal loop's mean is 69.87 dB (section What is not met) |
 
-Offset sigma at the row's other corners: 3.511 mV at tt, 3.347 mV at
-ff_cold. Extracted wiring: 880 fF (capacitance only; 774 fF before issue
-15).
+Offset sigma at each corner of the row, 40 samples each:
+
+| corner | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| offset_sigma (mV), this design | 3.386 | 3.640 | 2.970 | 4.757 | 3.179 |
+| offset_sigma (mV), the design of 435f3a2 | 3.511 | 3.762 | 3.000 | 6.369 | 3.347 |
+
+The second row is that design on its own layout with the same bench and
+seeds: tt, ss_hot and ff_cold from the sign-off of `.ci/run` on a fresh
+clone of 9a7f5bf, ss_cold and ff_hot from `signoff sim
+signoff/quantizer.toml cycle --corner ff_hot,ss_cold --samples 40` at
+435f3a2 with the locked limits of issue 31 (tt again, from a run of the
+same form, to the last digit). Extracted wiring: 875 fF (capacitance
+only).
 
 ## Per corner (same run, no mismatch)
 
@@ -289,28 +269,27 @@ three corners that the stage rc runs.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs | tt rc | ss_hot rc | ff_cold rc |
 |---|---|---|---|---|---|---|---|---|---|---|
-| t_decide_ns (ns) | 1.239 | 1.642 | 1.290 | 1.332 | 0.956 | 1.315 | 1.234 | 1.345 | 1.761 | 1.061 |
-| f3db_ghz (GHz) | 1.533 | 1.168 | 1.425 | 1.587 | 1.950 | 1.567 | 1.481 | 1.428 | 1.113 | 1.773 |
-| gain_db (dB), buffer gain A_b | 7.19 | 7.23 | 8.93 | 5.20 | 7.26 | 7.14 | 6.87 | 7.25 | 7.26 | 7.36 |
-| idd_ma (mA) | 1.373 | 1.408 | 1.145 | 1.589 | 1.368 | 1.225 | 1.496 | 1.342 | 1.377 | 1.335 |
-| kickback_mv (mV) | 3.29 | 2.58 | 2.77 | 3.80 | 3.92 | 3.01 | 3.76 | 2.87 | 2.19 | 3.60 |
-| offset_mv (mV), systematic | 0.077 | 0.234 | 0.077 | 0.703 | 0.234 | 0.077 | 0.234 | 0.077 | 0.077 | 0.077 |
-| notch_db (dB), loop bench (2dc5e70) | 55.97 | 57.66 | - | - | 60.02 | - | - | - | - | - |
-| sqnr_db (dB), loop bench, stretch (2dc5e70) | 65.55 | 67.25 | - | - | 69.62 | - | - | - | - | - |
-| loop_wrong, loop bench: decisions against the sign of the sampled input (largest such input) (2dc5e70) | 0 | 5 (0.73 mV) | - | - | 0 | - | - | - | - | - |
-| vn_rms_mv (mV), noise bench (e07777e) | 0.196 | 0.232 | 0.137 | 0.380 | 0.170 | 0.194 | 0.217 | - | - | - |
-| vn_sized_mv (mV), the summed terms (e07777e) | 0.197 | 0.229 | 0.137 | 0.386 | 0.172 | 0.195 | 0.218 | - | - | - |
-| track / preamplifier / latch terms (mV) (e07777e) | 0.168 / 0.097 / 0.032 | 0.191 / 0.119 / 0.043 | 0.124 / 0.057 / 0.010 | 0.235 / 0.227 / 0.206 | 0.148 / 0.083 / 0.029 | 0.171 / 0.091 / 0.024 | 0.171 / 0.119 / 0.065 | - | - | - |
+| t_decide_ns (ns) | 1.169 | 1.584 | 1.192 | 1.279 | 0.893 | 1.237 | 1.159 | 1.265 | 1.694 | 0.985 |
+| f3db_ghz (GHz) | 1.594 | 1.223 | 1.469 | 1.692 | 2.022 | 1.621 | 1.558 | 1.475 | 1.160 | 1.822 |
+| gain_db (dB), buffer gain A_b | 7.07 | 7.10 | 8.81 | 5.07 | 7.13 | 7.02 | 6.74 | 7.14 | 7.14 | 7.24 |
+| idd_ma (mA) | 1.415 | 1.452 | 1.177 | 1.643 | 1.409 | 1.260 | 1.544 | 1.382 | 1.419 | 1.375 |
+| kickback_mv (mV) | 3.30 | 2.56 | 2.78 | 3.82 | 3.90 | 2.99 | 3.75 | 2.86 | 2.20 | 3.56 |
+| offset_mv (mV), systematic | 0.077 | 0.234 | 0.077 | 0.547 | 0.077 | 0.077 | 0.234 | 0.077 | 0.077 | 0.077 |
+| notch_db (dB), loop bench | 62.49 | 59.07 | - | - | 57.94 | - | - | - | - | - |
+| sqnr_db (dB), loop bench, stretch | 72.06 | 68.66 | - | - | 67.53 | - | - | - | - | - |
+| loop_wrong, loop bench: decisions against the sign of the sampled input (largest such input) | 1 (0.08 mV) | 3 (1.03 mV) | - | - | 1 (0.06 mV) | - | - | - | - | - |
+| vn_rms_mv (mV), noise bench | 0.211 | 0.245 | 0.145 | 0.341 | 0.185 | 0.209 | 0.224 | - | - | - |
+| vn_sized_mv (mV), the summed terms | 0.208 | 0.242 | 0.145 | 0.341 | 0.182 | 0.208 | 0.221 | - | - | - |
+| track / preamplifier / latch terms (mV) | 0.172 / 0.115 / 0.022 | 0.196 / 0.139 / 0.029 | 0.126 / 0.071 / 0.008 | 0.244 / 0.221 / 0.092 | 0.152 / 0.098 / 0.019 | 0.174 / 0.113 / 0.017 | 0.176 / 0.129 / 0.036 | - | - | - |
 
 The systematic offset is what the layout's remaining asymmetry leaves; the
-search gives it to within 0.08 mV (0.703 mV at ff_hot, 0.234 mV or less
-elsewhere; before issue 15 it was 0.234 mV at ff_hot and 0.077 mV
+search gives it to within 0.08 mV (0.547 mV at ff_hot, 0.234 mV or less
 elsewhere). With wire resistance every row of the cycle and track benches
 is met at the three corners; against the design targets, the decision
-time at ss_hot (1.761 ns) is 10 % past its 1.6 ns target and the
-bandwidth at ss_hot (1.113 GHz) 7 % under its 1.2 GHz target: the supply
-and signal wiring slow the decision by 7 to 11 % and lower the bandwidth
-by 5 to 9 %. The targets are set on the capacitance-only sign-off, which
+time at ss_hot (1.694 ns) is 6 % past its 1.6 ns target and the
+bandwidth at ss_hot (1.160 GHz) 3 % under its 1.2 GHz target: the supply
+and signal wiring slow the decision by 7 to 10 % and lower the bandwidth
+by 5 to 10 %. The targets are set on the capacitance-only sign-off, which
 is the specification's view. The met4 supply straps did not shorten the
 decision with wire resistance measurably (doc/budget.md, section Issue
 15): most of the supply resistance that the latch sees lies inside its
@@ -321,12 +300,12 @@ own groups.
 Built by `make layout` (layout/quantizer.tcl on the layout library
 layout/lib/; doc/layout.md says how and why). In the run above: DRC
 clean (the kit's KLayout deck and Magic's full rules), LVS clean (44
-devices and 9 ports match), area 6308 um2 (37.72 x 167.22 um), 155 MOS
-fingers extracted (dummies included; 151 for the layout before issue
-15), 880 fF of wiring; the layout check (CI stage layoutcheck, `make check-layout`) passed: the buffer,
-preamplifier and latch input pairs each have their two centroids 0.0000
-um apart, every row of those pairs ends in a dummy on vdd, and each pair
-lies in a closed n-tap ring on vdd.
+devices and 9 ports match), area 6388 um2 (38.11 x 167.63 um), 152 MOS
+fingers extracted (dummies included; 155 for the design of 435f3a2),
+875 fF of wiring; the layout check (CI stage layoutcheck, `make
+check-layout`) passed: the buffer, preamplifier and latch input pairs
+each have their two centroids 0.0000 um apart, every row of those pairs
+ends in a dummy on vdd, and each pair lies in a closed n-tap ring on vdd.
 
 ![The whole quantizer layout, input side at the bottom](quantizer_layout.png)
 
@@ -334,27 +313,28 @@ lies in a closed n-tap ring on vdd.
 
 Both pictures are drawn from the built GDS by layout/picture.py (`make
 pictures`, generated files, committed with their generator; doc/layout.md,
-section Pictures), from the layout of 9a7f5bf.
+section Pictures), from the layout of 77b4afd.
 
 Floorplan (build/layout/quantizer.floorplan, written by the generator;
 each group's ring box, x from the block's axis):
 
 | group (bottom to top) | ring | x0, x1 (um) | y0, y1 (um) | devices |
 |---|---|---|---|---|
-| g_in_p | n-tap, vdd | -12.90, 12.90 | 0.00, 50.73 | bias mirror xm_bias, preamplifier tail xm_pre_tail, buffer tail xm_buf_tail (folded), buffer pair xm_buf_a/b (common centroid in two-finger units) |
-| g_th | p-tap, vss | -12.90, 12.90 | 53.23, 76.44 | loads xr_pre_a/b, xr_buf_a/b; track-and-hold switches xm_sw_a/b and their half-size dummies xm_swd_a/b |
-| g_pre | n-tap, vdd | -12.90, 12.90 | 78.94, 97.39 | preamplifier pair xm_pre_a/b (common centroid, single fingers) |
-| g_lat_p | n-tap, vdd | -12.90, 12.90 | 99.89, 126.13 | latch input pair xm_lat_ina/inb (common centroid in two-finger units) with the tail xm_lat_tail at the row ends; cross-coupled PMOS xm_lat_pa/pb; PMOS of the output inverters |
-| g_lat_n | p-tap, vss | -12.90, 12.90 | 128.63, 142.59 | cross-coupled NMOS xm_lat_na/nb, resets xm_rst_*, NMOS of the output inverters |
-| g_clk_p | n-tap, vdd | -12.90, 12.90 | 145.09, 155.27 | PMOS of the phase buffers (lat_b, trk_b, trk_d, trk_x) |
-| g_clk_n | p-tap, vss | -12.90, 12.90 | 157.77, 166.90 | NMOS of the phase buffers |
+| g_in_p | n-tap, vdd | -13.10, 13.10 | 0.00, 50.73 | bias mirror xm_bias, preamplifier tail xm_pre_tail, buffer tail xm_buf_tail (folded), buffer pair xm_buf_a/b (common centroid in two-finger units) |
+| g_th | p-tap, vss | -13.10, 13.10 | 53.23, 76.85 | loads xr_pre_a/b, xr_buf_a/b; track-and-hold switches xm_sw_a/b and their half-size dummies xm_swd_a/b |
+| g_pre | n-tap, vdd | -13.10, 13.10 | 79.35, 97.80 | preamplifier pair xm_pre_a/b (common centroid, single fingers) |
+| g_lat_p | n-tap, vdd | -13.10, 13.10 | 100.30, 126.54 | latch input pair xm_lat_ina/inb (common centroid in two-finger units) with the tail xm_lat_tail at the row ends; cross-coupled PMOS xm_lat_pa/pb; PMOS of the output inverters |
+| g_lat_n | p-tap, vss | -13.10, 13.10 | 129.04, 143.00 | cross-coupled NMOS xm_lat_na/nb, resets xm_rst_*, NMOS of the output inverters |
+| g_clk_p | n-tap, vdd | -13.10, 13.10 | 145.50, 155.68 | PMOS of the phase buffers (lat_b, trk_b, trk_d, trk_x) |
+| g_clk_n | p-tap, vss | -13.10, 13.10 | 158.18, 167.31 | NMOS of the phase buffers |
 
 The hold capacitors xc_hold_a/b sit outside the vss edge columns, level
 with the hold tracks (about y = 77 um). Met4 supply straps run over the
 edge columns and the rings' sides (doc/layout.md, section Floorplan).
 
-What issue 15 changed in the layout, and what it cost in the run above
-against the layout before it: the buffer and latch input pairs redrawn in
+What issue 15 changed in the layout, and what it cost in the sign-off of
+`.ci/run` on a fresh clone of 9a7f5bf (the sizes of c77996d) against the
+layout before it: the buffer and latch input pairs redrawn in
 common centroid (the layout check found their centroids 0.281 and 6.500
 um apart before), the met4 straps, the inner nets labelled. Decision
 time at ss_hot 1.565 to 1.642 ns (+4.9 %), bandwidth at ss_hot 1.199 to
@@ -372,16 +352,17 @@ each say that it is a deliberate test bug.
 | fault | what it changes | must fail | result in the run named above |
 |---|---|---|---|
 | lookup_gds_for_gm | the lookup returns gds where gm is asked | the tool check (`make check-tool` prints "tool check: FAIL") | caught |
-| buffer_r_double | an identical res_high_po in series with each buffer load, schematic and layout (R exactly 2R) | track_bandwidth | caught: 0.662 GHz at ss_hot (1.199 GHz intact); under 1.0 GHz at six corners of seven (ff_cold 1.179 GHz); gain_db rises by about 4 dB, so the pair stays saturated at 2R |
-| latch_half_width | the finger width of the latch's cross-coupled PMOS and NMOS halved, schematic and layout | decision_time | **not caught**: 1.969 ns at ss_hot (1.642 ns intact), under the 2.0 ns row at every corner; on signoff/pending as quantizer:faults:latch_half_width |
-| preamp_uncentroid | the preamplifier pair placed A A ... B B in both rows (layout only; LVS still clean) | the layout check (`make check-layout` prints "layout check: FAIL") | caught: centroids 7.98 um apart in x |
+| buffer_r_double | an identical res_high_po in series with each buffer load, schematic and layout (R exactly 2R) | track_bandwidth | caught: 0.673 GHz at ss_hot (1.223 GHz intact); under 1.0 GHz at six corners of seven (the highest, 1.174 GHz) |
+| latch_half_width | the finger width of the latch's cross-coupled PMOS and NMOS halved, schematic and layout | decision_time | **not caught**: 1.678 ns at ss_hot (1.584 ns intact), under the 2.0 ns row at every corner; on signoff/pending as quantizer:faults:latch_half_width |
+| preamp_uncentroid | the preamplifier pair placed A A ... B B in both rows (layout only; LVS still clean) | the layout check (`make check-layout` prints "layout check: FAIL") | caught |
 
 The latch is the smallest of the sizing's candidate list that meets its
-1.6 ns target with the latch model's allowance (doc/sizing.md, section
-Latch model); the sizing predicted 1.810 ns at ss_hot for the half-width
-latch (section The latch at half width there). With this layout the
-half-width latch comes within 1.5 % of the row (1.969 ns), still under
-it. The latch is not made weaker so that the fault is caught.
+1.6 ns target with the latch model's allowance and the offset row's goal
+(doc/sizing.md, section Latch model); the sizing predicted 1.616 ns at
+ss_hot for the half-width latch (build/size/report.txt, column t_d_half).
+Half width measured 1.236 (tt), 1.678 (ss_hot), 1.270 (ss_cold), 1.334
+(ff_hot), 0.943 (ff_cold), 1.317 (sf) and 1.234 ns (fs). The latch is not
+made weaker so that the fault is caught.
 
 ## Against the earlier designs
 
@@ -390,20 +371,23 @@ b363c86 in the two-core CI run of the budget document; the re-size of
 ad1f7d9 (5 um buffer fingers) in the run that this datasheet named before
 issue 13; the sizes of c77996d with the layout before issue 15 in the
 sign-off of `.ci/run` on a fresh clone of 9202fb6 (noise rows) and
-c77996d (the other rows), the figures this datasheet gave before issue
-15; all on the same benches:
+c77996d (the other rows); the same sizes with the layout of issue 15 (the
+design of 435f3a2) in the sign-off of `.ci/run` on a fresh clone of
+9a7f5bf (its noise figure from e07777e, its offset at ff_hot from issue
+31's run named in section Specification table); all on the same benches:
 
-| row | corner | first cut | re-size of ad1f7d9 | c77996d, layout before issue 15 | this design | target |
-|---|---|---|---|---|---|---|
-| decision_time | ss_hot | 1.276 ns | 1.331 ns | 1.565 ns | 1.642 ns | 1.6 ns |
-| offset_sigma | ss_hot | 4.067 mV | 4.329 mV | 3.680 mV | 3.762 mV | 4.0 mV |
-| track_bandwidth | ss_hot | 1.160 GHz | 1.210 GHz | 1.199 GHz | 1.168 GHz | 1.2 GHz |
-| input_noise | ff_hot | - | - | 0.421 mV | 0.375 mV (0.380 mV with the noise bench of issue 21) | 0.4 mV |
-| supply_current | ff_hot | 1.945 mA | 1.580 mA | 1.576 mA | 1.589 mA | 1.6 mA |
-| kickback | ff_cold | 3.817 mV | 3.983 mV | 4.189 mV | 3.923 mV | 8 mV |
-| area | layout | 6429 um2 | 6985 um2 | 5959 um2 | 6308 um2 | - |
-| extracted MOS fingers | layout | 210 | 200 | 148 (151 in the MOS lines of the extracted netlist of 812ca3e's geometry, counted in issue 15) | 155 | - |
-| extracted wiring | layout | - | - | 774 fF | 880 fF | - |
+| row | corner | first cut | re-size of ad1f7d9 | c77996d, layout before issue 15 | 435f3a2 | this design | target |
+|---|---|---|---|---|---|---|---|
+| decision_time | ss_hot | 1.276 ns | 1.331 ns | 1.565 ns | 1.642 ns | 1.584 ns | 1.6 ns |
+| offset_sigma | ss_hot | 4.067 mV | 4.329 mV | 3.680 mV | 3.762 mV | 3.640 mV | 4.0 mV |
+| offset_sigma | ff_hot | - | - | - | 6.369 mV | 4.757 mV | 4.0 mV |
+| track_bandwidth | ss_hot | 1.160 GHz | 1.210 GHz | 1.199 GHz | 1.168 GHz | 1.223 GHz | 1.2 GHz |
+| input_noise | ff_hot | - | - | 0.421 mV | 0.380 mV | 0.341 mV | 0.4 mV |
+| supply_current | ff_hot | 1.945 mA | 1.580 mA | 1.576 mA | 1.589 mA | 1.643 mA | 1.6 mA |
+| kickback | ff_cold | 3.817 mV | 3.983 mV | 4.189 mV | 3.923 mV | 3.900 mV | 8 mV |
+| area | layout | 6429 um2 | 6985 um2 | 5959 um2 | 6308 um2 | 6388 um2 | - |
+| extracted MOS fingers | layout | 210 | 200 | 148 (151 in the MOS lines of the extracted netlist of 812ca3e's geometry, counted in issue 15) | 155 | 152 | - |
+| extracted wiring | layout | - | - | 774 fF | 880 fF | 875 fF | - |
 
 Per corner at ad1f7d9 (capacitance only): t_decide_ns 1.015 (tt), 1.331
 (ss_hot), 1.007 (ss_cold), 1.150 (ff_hot), 0.790 (ff_cold), 1.065 (sf),
@@ -413,50 +397,45 @@ First cut (same source as before): t_decide_ns 0.968, 1.276, 0.988, 1.05,
 0.750, 1.02, 0.971; f3db_ghz 1.60, 1.16, 1.51, 1.64, 2.10, 1.66, 1.51;
 idd_ma 1.64, 1.67, 1.32, 1.94, 1.66, 1.42, 1.82.
 
-This design spends the decision-time target's margin that ad1f7d9 left
-(its latch predicted 1.417 ns against 1.6) on a smaller latch, and meets
-the offset target that ad1f7d9 missed: the 10 um buffer fingers give more
-gain for their width and the preamplifier pair has 12 fingers a side.
+Against 435f3a2 this design holds the preamplifier pair saturated at
+ff_hot (8 fingers of 2/0.5 um, whose VSG stands about 0.11 V higher at the
+same current than 12 of 2/0.35 um), which raises the gain ahead of the
+latch there, and draws the latch's cross-coupled pairs larger (PMOS
+3 x 2 um, NMOS 3 x 1/0.5 um), which lowers the latch's own offset; the
+latch's extra current takes the supply current at ff_hot past its target
+(doc/sizing.md, sections The quantizer as sized and Offset model).
 
 ## What is not met and why
 
-- decision_time's 1.6 ns target: 1.642 ns at ss_hot, 2.6 % past it (the
-  row, 2.0 ns, is met with 18 % margin). The sizes are unchanged since
-  c77996d (1.565 ns there); the layout of issue 15 added the wiring of
-  the common-centroid latch input pair (two rows in place of one; xa and
-  xb gained 3.3 fF of wiring each, lat_src 4.0 fF, pre_a and pre_b 4.9
-  fF) and the met4 straps (+0.6 %). No attempt to recover the target was
-  made in this issue.
-- track_bandwidth's 1.2 GHz target: 1.168 GHz at ss_hot, 2.6 % under it
-  (the row, 1.0 GHz, is met with 16.8 % margin). Before issue 15 it was
-  1.1989 GHz, 0.09 % under: the sizing takes the longest buffer load that
-  it predicts at 1.2 GHz or more (1.202 GHz), and its model read 0.3 %
-  high at that point; two more attempts then, with allowances for the
-  model's error, gave 1.191 GHz with the current past its target, and no
-  design (doc/sizing.md, section The quantizer as sized). The common
-  centroid buffer pair of issue 15 (its odd unit drawn as single fingers,
-  the rows' wiring) added 3.9 fF of wiring to buf_a and buf_b each and cost
-  the rest.
+- offset_sigma's 4.0 mV target at ff_hot: 4.757 mV over the 40 samples,
+  19 % past it (the row, 5.0 mV, is met with 4.9 % margin; the target is
+  met at the other four corners, 2.970 to 3.640 mV). The sizing reports it
+  out of reach: with the first cut's latch the best buffer candidate
+  reaches 5.02 mV there in the offset model (doc/sizing.md, section Offset
+  model), and the front end alone, without the latch, about 3.6 mV: at
+  125 C the pairs' gm/ID falls and the fast corner's low resistors lower
+  the hold node's drop, so the gain ahead of the latch is about half of
+  tt's (A_b 1.79 and A_p 2.10 at ff_hot in the sizing's figures, 2.27 and
+  3.39 at tt). The sizing then holds the latch to the row's limit there.
+  A sigma from 40 samples carries a sampling error of 11 %, so the 4.9 %
+  margin is within one standard error: another set of seeds could read
+  past the row.
+- supply_current's 1.6 mA target: 1.643 mA at ff_hot, 2.7 % past it (the
+  row, 2.0 mA, is met with 18 % margin). The sizing predicted 1.597 mA;
+  it counts a fixed 0.17 mA of switching current for the latch, the
+  inverters and the phase buffers, which the larger cross-coupled pairs
+  of this design exceed.
 - latch_half_width is not caught (section Faults); it stands on
   signoff/pending with its figure.
-- loop_sqnr, a stretch row (80 dB, printed, gating nothing): 65.55 to
-  69.62 dB at the three corners. The ideal loop misses it too: single
-  records of the ideal 1-bit loop give 65.6 to 71.4 dB, and the linear
-  model 73.1 dB (doc/loop.md, section FFT figures): a second-order 1-bit
-  loop at -6 dBFS does not reach 80 dB at OSR 64, whatever the quantizer.
-  The loop study (issue 22) is to give the mean over many records.
-- With wire resistance (three corners only), the decision-time and
-  bandwidth targets are missed at ss_hot by 10 % and 7 %; every row is
-  met.
+- loop_sqnr, a stretch row (80 dB, printed, gating nothing): 67.53 to
+  72.06 dB at the three corners. The ideal loop misses it too: its mean
+  over 32 records is 69.87 dB (standard error 0.15 dB) at OSR 64
+  (doc/loop.md, section Loop study): a second-order 1-bit loop at -6 dBFS
+  does not reach 80 dB at OSR 64, whatever the quantizer.
+- With wire resistance (three corners only), the decision-time target is
+  missed at ss_hot by 6 % (1.694 ns) and the bandwidth target by 3 %
+  (1.160 GHz); every row is met.
 - Not checked by signoff and not claimed here: antenna rules, voltages
   across devices, density; wire resistance at the four corners that the rc
   stage does not run, and over mismatch samples; noise with wire
   resistance.
-
-The input_noise target (0.4 mV), missed at ff_hot before issue 15 (0.421
-mV), is met on this layout (0.375 mV; 0.380 mV with the noise bench of
-issue 21): the latch term at ff_hot fell from
-0.252 to 0.206 mV and the preamplifier's from 0.240 to 0.226 mV. The
-sizing's prediction (0.423 mV, written in sizes.tcl's header as not
-reached) stands: the sizing's wiring estimate does not follow the
-layout, and `make sizes` in the run above wrote the same sizes.tcl.

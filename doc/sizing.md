@@ -38,7 +38,7 @@ tried.
 | row | limit | target | where the sizing judges it |
 |---|---|---|---|
 | decision_time | <= 2.0 ns | 1.6 ns | every specification corner |
-| offset_sigma | <= 5.0 mV | 4.0 mV | tt, ss_hot, ff_cold (the row's corners) |
+| offset_sigma | <= 5.0 mV | 4.0 mV | the corners the row names: tt, ss_hot, ss_cold, ff_hot, ff_cold |
 | track_bandwidth | >= 1.0 GHz | 1.2 GHz | ss_hot in the search, every corner at the end |
 | input_noise | <= 0.5 mV | 0.4 mV | every corner |
 | supply_current | <= 2.0 mA | 1.6 mA | ff_hot in the search, every corner at the end |
@@ -106,7 +106,16 @@ characterised, not scaled from 5 um (design review B8).
 3. **Preamplifier** (thesis section 5.2, Figure 5-9; preamp.tcl). A
    pfet_01v8_lvt pair with its gates on the hold nodes, 100 uA tail,
    res_high_po loads to vss sized so the output sits at 0.5 V at tt;
-   A_p = gm (R || r_o); its output time constant is held under 0.37 ns.
+   A_p = gm (R || r_o). The pair must stay saturated (gm/gds at least 5)
+   at every corner: its VSD is the hold node plus its VSG less its output,
+   and at ff_hot, where the lvt threshold is lowest, the VSG is least. At
+   L 0.35 um the pair's VSD there falls to 0.22 to 0.34 V and its gm/gds to
+   2.7 to 4.9; at L 0.5 um the longer channel raises the VSG by about
+   0.11 V at the same current, and gm/gds at ff_hot is 6.6. Its output
+   time constant is held under 0.47 ns (designs/quantizer/targets.tcl,
+   tau_pre_max: in the 2.5 ns from trk rising to lat rising the output
+   settles from a 50 mV decision of the other sign to a quarter of the
+   decision-time row's 1 mV overdrive, 2.5 ns / ln(51 / 0.25)).
 4. **Latch** (latch.tcl). The balanced point with both inputs at the
    preamplifier's output: the cross-coupled NMOS and PMOS are diodes at
    balance, the input pair's source is found by bisection, the tail (gate
@@ -119,12 +128,13 @@ characterised, not scaled from 5 um (design review B8).
    the latch nodes from their reset level to the balanced point, t_inv the
    lat_b edge and the output inverters, scaled by s, the inverse of an
    output inverter's on-current relative to ss_hot.
-5. **Offset** (refer_offset). Per-device sigma from the mismatch table at
-   the size nearest in finger area, A / sqrt(W L m); the buffer pair and
-   its loads (dR/R x V_hold / A_b, res_high_po 2.06 % um) at the input; the
-   preamplifier pair and loads through A_b; the latch's input pair and its
-   cross-coupled pairs (referred by gm_cc / gm_in at the balanced current,
-   saturated) through A_b A_p.
+5. **Offset** (refer_offset, offset_parts). Per-device sigma from the
+   mismatch table at the size nearest in finger area, A / sqrt(W L m); the
+   buffer pair and its loads (dR/R x V_hold / A_b, res_high_po 2.06 % um)
+   at the input; the preamplifier pair and loads through A_b; the latch's
+   input pair and its cross-coupled pairs (referred by gm_cc / gm_in at the
+   balanced current, saturated) through A_b A_p; the sum times 0.859, the
+   model's scale fitted to the cycle bench (section Offset model).
 6. **Noise**: kT/C and the buffer pair's channel noise (gamma = 1) over the
    noise bandwidth pi/2 f3dB, referred to the input.
 
@@ -132,100 +142,81 @@ The search (quantizer.tcl):
 
 | step | what it picks | rule |
 |---|---|---|
-| preamplifier pair | 8 or 12 fingers of 2/0.35 um | every combination with the buffer pair is tried |
-| buffer pair | 80, 100, 120 or 140 um a side, in fingers of the widest table width (8 to 14 of 10/0.35 um) | the least offset at tt, ss_hot and ff_cold among those that keep the bandwidth and current targets |
+| preamplifier pair | 8 or 12 fingers of 2/0.35 um, 8 or 12 of 2/0.5 um | every combination with the buffer pair is tried; one whose pair leaves saturation (gm/gds under 5) at any corner is dropped |
+| buffer pair | 80, 100, 120 or 140 um a side, in fingers of the widest table width (8 to 14 of 10/0.35 um) | the least offset at the offset row's five corners, with the first cut's latch (tail 8, input 4, PMOS 2 x 2 um, NMOS 2 x 1 um), among those that keep the bandwidth and current targets |
 | buffer tail | 400 down to 100 um in fingers of 10/0.5 um, a finger at a time | the most whose static current plus 0.17 mA of switching stays within 1.6 mA at ff_hot |
 | switch | 3 to 8 fingers of 2/0.35 um (dummy: 1/0.35 um, same count) | the fewest with R_on C_hold <= tau_target / 3 at ss_hot |
 | buffer load | res_high_po 2.85 um wide, 2 to 8 um long in 0.1 um steps | the longest (highest A_b) with f3dB >= 1.2 GHz at ss_hot and the hold node between 0.25 and 0.55 V at every corner |
 | preamplifier load | res_high_po 0.35 um wide | output at 0.5 V at tt |
-| latch | 240 candidates (tail 2 to 12, input pair 2 to 6 fingers of 2/0.35 um; cross-coupled PMOS 1 x 1, 1 x 2, 2 x 2 or 3 x 2 um; NMOS 1 x 0.42, 1 x 1, 2 x 1 or 3 x 1 um), smallest total gate width first (least clock load and kickback) | the first whose predicted t_d times (1 + 0.144), the latch model's largest under-prediction, is at most 1.6 ns at every corner and whose offset is within the offset target (or the buffer step's best, when that misses the target); the list reaches past the target on the small side |
+| latch | 240 candidates (tail 2 to 12, input pair 2 to 6 fingers of 2/0.35 um; cross-coupled PMOS 1 x 1, 1 x 2, 2 x 2 or 3 x 2 um; NMOS 1 x 0.42, 1 x 1, 2 x 1 or 3 x 1 um), smallest total gate width first (least clock load and kickback) | the first whose offset is within the latch's goal at the offset row's five corners (screened first, worst corner first, from the operating points alone), whose predicted t_d times (1 + 0.144), the latch model's largest under-prediction, is at most 1.6 ns at every corner, whose preamplifier time constant is within 0.47 ns, and whose noise term has a stack solution at every corner; the goal is the offset target where the buffer step's best reaches it, else that best, and the row's limit where even that is past it; the list reaches past the target on the small side |
 | check | every corner | bandwidth, current, noise, offset against target and limit; the buffer pair saturated (gm/gds >= 5) at twice its load, for the buffer_r_double fault (design review R5) |
 
 ## The quantizer as sized
 
-Run: `make sizes` in the two-core CI run of c77996d (build/size/report.txt;
-doc/budget.md, section Two-core CI run (issue 13)), this session's machine
-(Intel Xeon at 2.60 GHz), 132 s wall on one core. Sizes
+Run: `make sizes` at 77b4afd on this session's machine (Intel Xeon at
+2.60 GHz), 47 s wall in one process (build/size/report.txt). Sizes
 (designs/quantizer/sizes.tcl has each with its equation and source):
 
 | block | devices | size |
 |---|---|---|
 | bias | xm_bias | pfet_01v8_lvt 1 x 10/0.5 um (50 uA reference) |
 | buffer | xm_buf_a/b | pfet_01v8_lvt 14 x 10/0.35 um a side |
-| | xm_buf_tail | pfet_01v8_lvt 24 x 10/0.5 um |
-| | xr_buf_a/b | res_high_po 2.85 x 3.9 um |
+| | xm_buf_tail | pfet_01v8_lvt 25 x 10/0.5 um |
+| | xr_buf_a/b | res_high_po 2.85 x 3.7 um |
 | track-and-hold | xm_sw_a/b, xm_swd_a/b | nfet_01v8 4 x 2/0.35 um, dummies 4 x 1/0.35 um |
 | | xc_hold_a/b | cap_mim_m3_1 2 x 2 um |
-| preamplifier | xm_pre_a/b | pfet_01v8_lvt 12 x 2/0.35 um a side |
+| preamplifier | xm_pre_a/b | pfet_01v8_lvt 8 x 2/0.5 um a side |
 | | xm_pre_tail | pfet_01v8_lvt 2 x 10/0.5 um (100 uA) |
-| | xr_pre_a/b | res_high_po 0.35 x 8.54 um |
+| | xr_pre_a/b | res_high_po 0.35 x 8.95 um |
 | latch | xm_lat_tail | pfet_01v8_lvt 4 x 2/0.35 um |
 | | xm_lat_ina/b | pfet_01v8_lvt 4 x 2/0.35 um |
-| | xm_lat_pa/pb, xm_lat_na/nb | pfet_01v8_lvt 1 x 2/0.35 um, nfet_01v8 3 x 1/0.35 um |
+| | xm_lat_pa/pb, xm_lat_na/nb | pfet_01v8_lvt 3 x 2/0.35 um, nfet_01v8 3 x 1/0.5 um |
 | | xm_latb_p/n | 2 fingers (half the latch tail's) |
 | resets, inverters, track-phase buffers | | as the first cut |
 
-Against the re-size of ad1f7d9 (kept below as the record): the bias
-mirror and the buffer are drawn in 10 um fingers (bias 1 in place of 2,
-buffer tail 24 in place of 48, pair 14 a side in place of 28, preamplifier
-tail 2 in place of 4); the preamplifier pair has 12 fingers a side in
-place of 8; the latch is the eighteenth of the 240 candidates in order of
-gate width (the ad1f7d9 latch, tail 6, input 4, PMOS 2 x 2 um, NMOS 1 x 1
-um, was the second of a list of four). The extracted netlist holds 148 MOS
-fingers with the dummies, against 200.
+The buffer step dropped every candidate with the preamplifier pair at
+L 0.35 um: its gm/gds at ff_hot was 2.7 to 4.9, under 5. Of those at
+L 0.5 um, 12 fingers kept no load that meets the bandwidth target and the
+hold window; 8 fingers with the 14-finger buffer pair gave the least
+offset with the first cut's latch (5.02 mV at ff_hot), past the 4.0 mV
+target, so the latch's goal became the row's 5.0 mV. The latch is the
+first of the list, smallest first, whose offset is within it at the five
+corners and which meets the decision-time and time-constant rules.
 
-Predicted (the tool, build/size/report.txt) against measured (`signoff run
-signoff/quantizer.toml` on the layout built from these sizes, capacitance
-only, the datasheet's run):
+Predicted (the tool, build/size/report.txt) against measured (`signoff
+run signoff/quantizer.toml` on the layout built from these sizes,
+capacitance only, the datasheet's run):
 
 | corner | f3dB predicted | measured | error | t_d predicted | measured | error | current predicted | measured | error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.575 GHz | 1.579 GHz | -0.3 % | 1.109 ns | 1.190 ns | -6.8 % | 1.358 mA | 1.360 mA | -0.1 % |
-| ss_hot | 1.202 | 1.199 | +0.3 % | 1.376 | 1.565 | -12.1 % | 1.393 | 1.395 | -0.1 % |
-| ss_cold | 1.538 | 1.472 | +4.5 % | 1.281 | 1.246 | +2.8 % | 1.143 | 1.132 | +1.0 % |
-| ff_hot | 1.550 | 1.630 | -4.9 % | 1.085 | 1.296 | -16.3 % | 1.553 | 1.576 | -1.5 % |
-| ff_cold | 1.986 | 2.013 | -1.3 % | 0.886 | 0.921 | -3.8 % | 1.354 | 1.355 | 0.0 % |
-| sf | 1.617 | 1.619 | -0.1 % | 1.212 | 1.262 | -4.0 % | 1.205 | 1.212 | -0.6 % |
-| fs | 1.510 | 1.521 | -0.7 % | 1.061 | 1.198 | -11.4 % | 1.478 | 1.483 | -0.3 % |
+| tt | 1.585 GHz | 1.594 GHz | -0.6 % | 1.090 ns | 1.169 ns | -6.8 % | 1.394 mA | 1.415 mA | -1.5 % |
+| ss_hot | 1.217 | 1.223 | -0.5 % | 1.381 | 1.584 | -12.8 % | 1.429 | 1.452 | -1.6 % |
+| ss_cold | 1.537 | 1.469 | +4.6 % | 1.194 | 1.192 | +0.2 % | 1.170 | 1.177 | -0.6 % |
+| ff_hot | 1.581 | 1.692 | -6.6 % | 1.100 | 1.279 | -14.0 % | 1.597 | 1.643 | -2.8 % |
+| ff_cold | 1.995 | 2.022 | -1.3 % | 0.858 | 0.893 | -3.9 % | 1.389 | 1.409 | -1.4 % |
+| sf | 1.620 | 1.621 | -0.1 % | 1.182 | 1.237 | -4.4 % | 1.234 | 1.260 | -2.1 % |
+| fs | 1.533 | 1.558 | -1.6 % | 1.041 | 1.159 | -10.2 % | 1.519 | 1.544 | -1.6 % |
 
 | offset sigma | predicted | measured (40 samples) | error |
 |---|---|---|---|
-| tt | 3.689 mV | 3.528 mV | +4.6 % |
-| ss_hot | 3.852 mV | 3.680 mV | +4.7 % |
-| ff_cold | 3.622 mV | 3.418 mV | +6.0 % |
+| tt | 3.269 mV | 3.386 mV | -3.5 % |
+| ss_hot | 3.396 mV | 3.640 mV | -6.7 % |
+| ss_cold | 2.704 mV | 2.970 mV | -9.0 % |
+| ff_hot | 4.778 mV | 4.757 mV | +0.4 % |
+| ff_cold | 3.193 mV | 3.179 mV | +0.4 % |
 
-The tool now reads the decision time fast (the latch model, section Latch
-model, misses by up to -16.3 %, at ff_hot, past the 14.4 % under-prediction
-of its fit; ff_hot is 19 % inside the target), the bandwidth within 5 %,
-the current within 2 % and the offset within one standard error of a
-40-sample sigma (about 11 %). signoff re-simulates each of these figures
-on the extracted layout.
+The decision time is read fast by up to 14.0 % (ff_hot), within the
+latch model's 14.4 % allowance; the bandwidth within 7 %, the current
+within 3 % and the offset within 9 %. signoff re-simulates each of these
+figures on the extracted layout.
 
-**Targets.** Every target is met after extraction but the bandwidth's and,
-since the noise bench of issue 14 measured it, the noise target at ff_hot
-(0.421 mV against 0.4 mV; section Noise: prediction against the bench).
-The bandwidth's is missed by 0.09 %: 1.1989 GHz at ss_hot against 1.2 GHz (the 1.0 GHz row is met with
-19.9 % margin). The sizing takes the longest buffer load that its model
-puts at 1.2 GHz or more (1.202 GHz predicted), and the model reads 0.3 %
-high there. Three attempts at the target, each a full sizing, layout and
-`signoff run` on this machine:
-
-| attempt | change | bandwidth at ss_hot | supply current at ff_hot | offset at ss_hot | result |
-|---|---|---|---|---|---|
-| 1 (kept) | none: the sizing as described | 1.1989 GHz (predicted 1.202) | 1.576 mA | 3.680 mV | bandwidth 0.09 % under its target, the rest met |
-| 2 | the bandwidth sized to 1.2 GHz x 1.003, the model's over-read of attempt 1 | 1.1911 GHz (predicted 1.209; the search moved to a 12-finger pair, load 4.1 um) | 1.613 mA (predicted 1.591) | 3.871 mV | bandwidth 0.7 % under and current 0.8 % past their targets |
-| 3 | the bandwidth sized to 1.2 GHz x 1.015 and the current to 1.6 mA / 1.018, the largest over-read of the bandwidth model and under-read of the current model at their sizing corners in the runs recorded here | no design: the sizing stopped, the preamplifier's output time constant 383 ps at tt past its 370 ps ceiling | - | - | not drawn |
-
-The model errors at the binding corners (bandwidth -0.8 to +1.5 %, current
--1.4 to -1.8 %) are as large as the shortfall and move with every change of
-the search's choice; attempt 1's design is kept, its shortfall written down
-here and in the datasheet. The offset target (4.0
-mV, missed at 4.33 mV by the re-size of ad1f7d9) is now met: 3.68 mV at
-ss_hot. The buffer pair in 10 um fingers has more gm for its width than in
-5 um fingers (A_b 2.56 against 2.41 at ss_hot at the first pass of this
-sizing), and the preamplifier's 12-finger pair, which the search rejected
-at ad1f7d9, now gives the least offset (3.81 mV predicted against 3.97 mV
-with 8 fingers).
+**Targets.** Missed after extraction: the offset target at ff_hot (4.757
+mV against 4.0 mV; the sizing reported it out of reach) and the current
+target at ff_hot (1.643 mA against 1.6 mA; predicted 1.597 mA, within
+it). Every row's limit is met (doc/quantizer.md, section What is not
+met). The noise target at ff_hot, which the sizing missed before (0.423
+mV predicted), is now met in the prediction (0.362 mV) and on the bench
+(0.341 mV).
 
 ### The latch at half width
 
@@ -237,21 +228,21 @@ and measured it on its extracted layout in the datasheet's run:
 
 | corner | intact, measured | half width, predicted | half width, measured | row |
 |---|---|---|---|---|
-| tt | 1.190 ns | 1.424 ns | 1.427 ns | <= 2.0 ns |
-| ss_hot | 1.565 | 1.810 | 1.894 | |
-| ss_cold | 1.246 | 1.720 | 1.535 | |
-| ff_hot | 1.296 | 1.354 | 1.545 | |
-| ff_cold | 0.921 | 1.111 | 1.105 | |
-| sf | 1.262 | 1.532 | 1.509 | |
-| fs | 1.198 | 1.390 | 1.465 | |
+| tt | 1.169 ns | 1.244 ns | 1.236 ns | <= 2.0 ns |
+| ss_hot | 1.584 | 1.616 | 1.678 | |
+| ss_cold | 1.192 | 1.399 | 1.270 | |
+| ff_hot | 1.279 | 1.232 | 1.334 | |
+| ff_cold | 0.893 | 0.960 | 0.943 | |
+| sf | 1.237 | 1.332 | 1.317 | |
+| fs | 1.159 | 1.210 | 1.234 | |
 
-Halving the cross-coupled pairs slows the decision by 21 % at ss_hot, to
-1.894 ns, under the 2.0 ns row: the fault is not caught, and stands on
+Halving the cross-coupled pairs slows the decision by 6 % at ss_hot, to
+1.678 ns, under the 2.0 ns row: the fault is not caught, and stands on
 signoff/pending with that figure. Most of the decision time is the
 charging of the latch nodes and the inverters, which the half-width pairs
 change little; the latch is the smallest of the list that meets its 1.6 ns
-target with the model's allowance, and no candidate was chosen or rejected
-by what the fault does.
+target with the model's allowance and the offset row's goal, and no
+candidate was chosen or rejected by what the fault does.
 
 ### Latch model
 
@@ -300,12 +291,75 @@ width (um); tail and input fingers 2 um wide, every L 0.35 um:
 | 2, 2, 2 x 2, 2 x 1 | 1.383 / 1.261 (-8.8 %) | 1.831 / 1.586 (-13.4 %) | 1.060 / 0.996 (-6.0 %) | 1.440 / 1.425 (-1.1 %) |
 | 8, 4, 2 x 2, 2 x 1 | 0.975 / 0.983 (+0.8 %) | 1.299 / 1.238 (-4.7 %) | 0.749 / 0.778 (+3.9 %) | 0.990 / 1.074 (+8.5 %) |
 
-The chosen latch (4, 4, 1 x 2, 3 x 1) is not among the nine; at every
-corner it measured within its target (1.565 ns at ss_hot, predicted 1.376
-ns, -12.1 %). The model's error follows temperature (it reads ss_cold slow
+The latch of 77b4afd (4, 4, 3 x 2, 3 x 1/0.5) is not among the nine; at
+every corner it measured within its target (1.584 ns at ss_hot, predicted
+1.381 ns, -12.8 %). The model's error follows temperature (it reads ss_cold slow
 and ss_hot fast for the same latch), which neither the charging term nor
 the inverter scaling captures: a model of the stack's transient, not its
 quasi-static current, would be the next step.
+
+### Offset model
+
+The offset prediction (Method, step 5) is scaled by offset_model_k =
+0.913, a least-squares fit through the origin of the cycle bench's
+40-sample sigma (`signoff sim signoff/quantizer.toml cycle --samples 40`,
+extracted, capacitance only, the sign-off's fixed seeds) on the unscaled
+prediction, at 14 points:
+
+- the design of 435f3a2 at the offset row's five corners (tt, ss_hot and
+  ff_cold from the sign-off of `.ci/run` on a fresh clone of 9a7f5bf;
+  ff_hot and ss_cold from a run of issue 31 on the same layout, which
+  gave tt again to the last digit);
+- this sizing's first draft (the sizing as described here with the
+  cross-coupled NMOS at L 0.35 um and the scale 0.859 of a first fit: it
+  chose the latch tail 4, input 4, PMOS 3 x 2 um, NMOS 2 x 1/0.35 um),
+  at its five corners, from its `signoff run`;
+- three trial designs on scratch copies of the working tree, sizes.tcl
+  edited and the schematic and layout built again: C, the preamplifier
+  pair at 8 x 2/0.5 um (load 8.95 um, buffer load 3.7 um, buffer tail 25
+  fingers) with the cross-coupled PMOS at 2 x 2 um and NMOS at
+  3 x 1/0.5 um; E, that front end with the latch of 435f3a2; F, the design
+  of 435f3a2 with C's cross-coupled pairs.
+
+| design | corner | measured (mV) | predicted, unscaled (mV) | ratio | scaled error |
+|---|---|---|---|---|---|
+| 435f3a2 | ff_hot | 6.370 | 7.085 | 0.899 | +1.5 % |
+| 435f3a2 | tt | 3.511 | 3.689 | 0.952 | -4.1 % |
+| 435f3a2 | ss_hot | 3.762 | 3.852 | 0.977 | -6.6 % |
+| 435f3a2 | ff_cold | 3.347 | 3.622 | 0.924 | -1.3 % |
+| 435f3a2 | ss_cold | 3.000 | 2.972 | 1.009 | -9.6 % |
+| first draft | tt | 3.993 | 3.655 | 1.092 | -16.5 % |
+| first draft | ss_hot | 4.275 | 3.794 | 1.127 | -19.0 % |
+| first draft | ss_cold | 3.474 | 2.999 | 1.159 | -21.2 % |
+| first draft | ff_hot | 5.358 | 5.448 | 0.983 | -7.2 % |
+| first draft | ff_cold | 3.732 | 3.576 | 1.044 | -12.6 % |
+| C | ff_hot | 3.742 | 5.284 | 0.708 | +28.9 % |
+| C | tt | 2.769 | 3.595 | 0.770 | +18.5 % |
+| E | ff_hot | 4.907 | 5.646 | 0.869 | +5.0 % |
+| F | ff_hot | 5.271 | 6.510 | 0.810 | +12.7 % |
+
+The scaled model errs by -21.2 to +28.9 % (rms 14.2 %); a sigma from 40
+samples has a sampling error of 1 / sqrt(2 x 39) = 11.3 %, and the
+mismatch draws of the fixed seeds fall on other devices when the finger
+counts change, so two designs that the model puts close can land apart
+by that much. The design as sized (section The quantizer as sized) is
+not among the 14 points; at its five corners the scaled model read
+-3.5 % (tt), -6.7 % (ss_hot), -9.0 % (ss_cold), +0.4 % (ff_hot) and
++0.4 % (ff_cold) against the cycle bench.
+
+Weights of the cross-coupled pairs other than gm_cc / gm_in were tried
+on the same 14 points (NMOS at 1, both at 1, NMOS at 0, both at 0.5):
+rms 13.4 to 16.4 %, no better, so the weighting stays. The trials show
+where the repair of ff_hot comes from: the preamplifier pair at L 0.5 um
+alone takes the sigma there from 6.37 to 4.91 mV (E), the larger
+cross-coupled pairs alone to 5.27 mV (F), both to 3.74 mV (C); the first
+draft, whose NMOS pair was the smaller 2 x 1/0.35 um, read 5.36 mV. The
+sizing therefore draws the cross-coupled NMOS at L 0.5 um
+(latch_nmos_l). On the schematic, without the extracted wiring, the same
+runs read 16.4 (435f3a2), 6.91 (C) and 6.22 mV (C with 0.69 um
+preamplifier loads) at ff_hot: the unwired preamplifier outputs take the
+latch's kickback with nothing to hold them, so the schematic is no
+stand-in for the layout on this row.
 
 ### Wiring estimates
 
@@ -314,10 +368,14 @@ estimated from extracted layouts (targets.tcl names each source):
 
 | node | estimate | from |
 |---|---|---|
-| buf_a | 0.543 fF per pair finger + 0.153 fF per um of pair width | 36.6 fF over 28 fingers of 5 um (layout of e99bb2b) and 29.0 fF over 14 fingers of 10 um (the first layout with 10 um fingers), solved together; the datasheet's layout has 29.0 fF |
-| hold_a | 22.0 fF | the first layout with 10 um fingers (17.8 fF on the layouts of 5 um fingers); the datasheet's layout has 22.0 fF |
-| pre_a | 21.6 fF | the first cut (the datasheet's layout has 27.2 fF with 12 preamplifier fingers) |
-| la, xa | 15.5 fF, 11.3 fF | the first cut (14.6 and 11.8 fF on the datasheet's layout) |
+| buf_a | 0.543 fF per pair finger + 0.153 fF per um of pair width | 36.6 fF over 28 fingers of 5 um (layout of e99bb2b) and 29.0 fF over 14 fingers of 10 um (the first layout with 10 um fingers), solved together; 33.1 fF on the layout of 77b4afd |
+| hold_a | 22.0 fF | the first layout with 10 um fingers (17.8 fF on the layouts of 5 um fingers); 19.8 fF on the layout of 77b4afd |
+| pre_a | 21.6 fF | the first cut (26.9 fF on the layout of 77b4afd, 8 preamplifier fingers at L 0.5 um) |
+| la, xa | 15.5 fF, 11.3 fF | the first cut (16.9 and 15.9 fF on the layout of 77b4afd) |
+
+The figures on the layout of 77b4afd are the sums of the capacitors on each
+net in the netlist that signoff extracted in the datasheet's run
+(build/signoff/quantizer/netlists/quantizer.spice, capacitance only).
 
 A single figure per finger no longer held once fingers came in two widths:
 the 10 um layout had 2.07 fF per finger against 1.31 fF with 5 um fingers,
@@ -460,7 +518,7 @@ cross-coupled pair; 196 MOS fingers are drawn in place of 210.
 
 Predicted (the tool) against measured (`signoff run signoff/quantizer.toml`
 at ad1f7d9 on the layout built from these sizes, capacitance-only
-extraction, the datasheet's run):
+extraction, the run that the datasheet named then):
 
 | corner | f3dB predicted | measured | error | t_d predicted | measured | error | current predicted | measured | error |
 |---|---|---|---|---|---|---|---|---|---|
