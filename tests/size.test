@@ -420,6 +420,11 @@ test pre-sat-3 {just under the pair's own gm/gds at ff_hot it passes; at it, it 
         expr {[::sucsize::size::pre_unsaturated [dict merge $pre_new [list gmgds_sat $bar]] ff_hot] eq ""}
     }
 } -result {1 1 0}
+test pre-least-1 {the corner of least preamplifier gm/gds in the sizing's figures, unequal values in one order and the other} -body {
+    set a [dict create tt {preamp {gmgds_pair 19.4}} ff_hot {preamp {gmgds_pair 6.6}} ss_hot {preamp {gmgds_pair 14.8}}]
+    set b [dict create ss_hot {preamp {gmgds_pair 14.8}} ff_hot {preamp {gmgds_pair 6.6}} tt {preamp {gmgds_pair 19.4}}]
+    list [::sucsize::size::PreLeast $a] [::sucsize::size::PreLeast $b] [::sucsize::size::PreLeast {}]
+} -result {{6.6 ff_hot} {6.6 ff_hot} {}}
 test offset-at-1 {the offset screen gives evaluate's offset at the same corner} -body {
     near [::sucsize::size::offset_at ff_hot $first] [dict get [::sucsize::size::evaluate ff_hot $first] offset] 1e-12
 } -result 1

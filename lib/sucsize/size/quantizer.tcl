@@ -560,7 +560,7 @@ proc ::sucsize::size::quantizer {targets_file} {
     }
     if {$chosen ne ""} { lappend latch_tried "[latch_name $lat]: chosen" }
     if {$chosen eq ""} {
-        # what stopped each candidate, counted: the message names the nearest
+        # what stopped each candidate, counted for the message
         set why [dict create offset 0 "decision time" 0 "time constant" 0 "no stack solution" 0]
         foreach t $latch_tried {
             switch -glob -- $t {
