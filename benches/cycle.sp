@@ -8,8 +8,10 @@
 *                 by the decision sampled at each capture instant (4.6 ns)
 *   cycles 10-11  input held at the trip found: kickback (from 2 ns into
 *                 cycle 10, after the last 0.08 mV search step has settled)
-*   cycles 12-15  trip - 50 mV, trip + 1 mV, trip + 50 mV, trip - 1 mV:
-*                 each 1 mV decision right after a large one of the other sign
+*   cycles 12-15  trip - 390 mV, trip + 1 mV, trip + 390 mV, trip - 1 mV:
+*                 each 1 mV decision right after one of the other sign on
+*                 the largest input that the closed loop presents (0.39 V
+*                 differential, doc/loop.md, section Levels)
 *   cycles 16-17  trip + 50 mV, trip - 50 mV: supply current, output toggling
 *
 * The search is made of ideal elements of the bench, not of the block: three
@@ -48,8 +50,8 @@ rst    st    0 1e12
 
 * ---- patterns after the search (cycle k spans (k-1)*5 ns to k*5 ns), 50 ps
 * steps at the cycle boundaries
-vpat   pat   0 pwl(0 0 54.975n 0 55.025n -50m 59.975n -50m 60.025n 1m
-+                  64.975n 1m 65.025n 50m 69.975n 50m 70.025n -1m
+vpat   pat   0 pwl(0 0 54.975n 0 55.025n -390m 59.975n -390m 60.025n 1m
++                  64.975n 1m 65.025n 390m 69.975n 390m 70.025n -1m
 +                  74.975n -1m 75.025n 50m 79.975n 50m 80.025n -50m 85n -50m)
 bsrc_p src_p 0 v = 0.9 + (v(st) + v(pat))/2
 bsrc_n src_n 0 v = 0.9 - (v(st) + v(pat))/2

@@ -166,6 +166,25 @@ test rule-order {VDS near 0 is judged first: an open switch at VDS 0 is not call
     lindex [rule 0.0 0.0 1 1] 0
 } -result {|VDS| < 10 mV: gds and cgg only}
 
+# Held off where the tables cannot read a device: gate below source, or
+# past the VSB axis's end (1.2 V) in cutoff or below strong inversion
+# (gm/ID 10 /V or more); ID 1 uA with W 2 um x 4 (cutoff below 8 nA).
+test heldoff-gate {gate 10 mV below its source: held off, at any VSB} -body {
+    list [::sucsize::check::held_off -0.01 0.5 1e-6 1e-6 2 4] [::sucsize::check::held_off -0.01 1.3 1e-3 1e-3 2 4]
+} -result {{held off} {held off}}
+test heldoff-weak-edge {past the VSB axis (1.25 V): gm/ID 10.1 /V is below strong inversion, 9.9 /V is not (the lookup then refuses it)} -body {
+    list [::sucsize::check::held_off 0.2 1.25 1e-6 10.1e-6 2 4] [::sucsize::check::held_off 0.2 1.25 1e-6 9.9e-6 2 4]
+} -result {{below strong inversion} {}}
+test heldoff-vsb-edge {gm/ID 25 /V at VSB' 1.20 V (on the axis) is not held off; at 1.21 V it is} -body {
+    list [::sucsize::check::held_off 0.2 1.20 1e-6 25e-6 2 4] [::sucsize::check::held_off 0.2 1.21 1e-6 25e-6 2 4]
+} -result {{} {below strong inversion}}
+test heldoff-cutoff {past the VSB axis at gm/ID 0.1 /V: 7.9 nA is cutoff (held off), 8.1 nA is not} -body {
+    list [::sucsize::check::held_off 0.2 1.25 7.9e-9 0.79e-9 2 4] [::sucsize::check::held_off 0.2 1.25 8.1e-9 0.81e-9 2 4]
+} -result {{held off} {}}
+test heldoff-garbled {a value that is not a number is an error, never held off or not} -body {
+    list [catch {::sucsize::check::held_off 0.2 x 1e-6 1e-5 2 4} m] $m [catch {::sucsize::check::held_off 0.2 1.25 {} 1e-5 2 4}]
+} -result {1 {held_off: VSB' is "x", not a number} 1}
+
 # ---------------------------------------------------------------------------
 # Inputs: the .op print-out, the schematic, the passive pairing.
 

@@ -175,4 +175,60 @@ test cycle-12 {outn side slower and more disturbed: the outn and inn figures are
     worse_picked [run_cycle {} {{^c_outn outn  0 10f$} {c_outn outn  0 60f} {^rsrc_n src_n inn 1k$} {rsrc_n src_n inn 3k}}]
 } -result {1 tn 1 kn}
 
+# Memory (issue 35's case): a stand-in that keeps MEM times its last input
+# (tests/cases/memory_quantizer.spice) decides 1 mV beyond its trip wrong
+# right after 390 mV of the other sign when 390 MEM passes 1 mV, and the
+# bench then prints no decision time. 0.00385 leaves 1.5 mV after 390 mV
+# and 0.19 mV after 50 mV; 0.00128 leaves 0.5 mV after 390 mV. In the trip
+# search the inputs are 40 mV or less, so the memory moves the trip found
+# by 0.16 mV or less.
+proc run_memory {mem {bench {}}} {
+    set work [copy_project {} $bench]
+    set cell [file join $work designs quantizer quantizer.spice]
+    file copy -force [file join $::root tests cases memory_quantizer.spice] $cell
+    edit_file $cell [list {^\.param mem=.*$} ".param mem=$mem"]
+    set values [run_bench $work cycle]
+    file delete -force $work
+    return $values
+}
+# the bench as the cycles before the decision-time row named the loop's
+# range: 50 mV of the other sign before each 1 mV decision
+set old_pattern {{55\.025n -390m 59\.975n -390m} {55.025n -50m 59.975n -50m} {65\.025n 390m 69\.975n 390m} {65.025n 50m 69.975n 50m}}
+test cycle-13 {memory of 1.5 mV after the loop's largest input (0.39 V) of the other sign: the 1 mV decision is wrong and no decision time is printed} -body {
+    has [run_memory 0.00385] t_decide_ns offset_mv
+} -result {{no t_decide_ns} offset_mv}
+test cycle-14 {memory of 0.5 mV after 0.39 V: the 1 mV decisions are right and the decision time is printed} -body {
+    has [run_memory 0.00128] t_decide_ns
+} -result t_decide_ns
+test cycle-15 {the 1.5 mV memory after 0.39 V passes a bench that puts 50 mV before each 1 mV decision (0.19 mV left): the loop's largest input is what shows it} -body {
+    has [run_memory 0.00385 $old_pattern] t_decide_ns
+} -result t_decide_ns
+
+# tools/recovery_probe.sh on a run of the cycle bench (the schematic at
+# tt): it prints the preamplifier's residual from the run's own decks, and
+# fails on a missing run folder, a garbled amplitude and a deck without
+# the bench's 390 mV cycles.
+proc probe {args} {
+    set code [catch {exec bash [file join $::root tools recovery_probe.sh] {*}$args 2>@1} out]
+    list $code $out
+}
+set pwork [copy_project {} {}]
+run_bench $pwork cycle
+set prun [file join $pwork build signoff quantizer.sim.cycle spec cycle tt]
+test probe-1 {the probe on the schematic's tt run: a residual under 1 mV referred to the input, a gain above 1, the decision time printed, and the after and settled outputs on the sides of the decisions} -body {
+    lassign [probe $prun] code out
+    set v [dict create {*}[lrange $out 0 end]]
+    list $code [expr {[dict get $v resid_in] < 1.0}] [expr {[dict get $v gain] > 1}] \
+        [string is double -strict [dict get $v t_decide_ns]] [expr {[dict get $v settled13] > 0 && [dict get $v settled15] < 0}]
+} -result {0 1 1 1 1}
+test probe-2 {a missing run folder, an amplitude that is not a number, and a deck without the 390 mV cycles fail (exit 1)} -body {
+    set bad [file join $pwork nodeck]
+    file mkdir $bad
+    file copy [file join $prun cells.spice] $bad
+    set f [open [file join $prun run.sp]]; set t [read $f]; close $f
+    set f [open [file join $bad run.sp] w]; puts -nonewline $f [string map {-390m -50m} $t]; close $f
+    list [lindex [probe [file join $pwork none]] 0] [lindex [probe $prun 1 x] 0] [lindex [probe $bad] 0]
+} -result {1 1 1}
+file delete -force $pwork
+
 cleanupTests

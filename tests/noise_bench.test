@@ -24,6 +24,11 @@ proc run_noise {edits args} {
         file copy [file join $::root $part] $work
     }
     edit_file [file join $work benches noise.sp] $edits
+    # the schematic's edits, when the caller sets ::schematic_edits
+    if {[info exists ::schematic_edits]} {
+        edit_file [file join $work designs quantizer quantizer.spice] $::schematic_edits
+        unset ::schematic_edits
+    }
     exec sh -c "cd '$work' && signoff sim signoff/quantizer.toml noise --schematic --corner tt --samples 0 $args --out build/noise >sim.out 2>&1 || true"
     set dir [lindex [glob -nocomplain -type d [file join $work build noise spec noise tt*]] 0]
     set out [dict create deck {} log {} post {} values {}]
@@ -89,6 +94,13 @@ test noise-bench-4 {with p1_pairs = 2 (the P(1) study's parameter, set as make n
 
 test noise-bench-2 {a latch that the operating point leaves latched (its .nodeset at la high, lb low): no noise figure} -body {
     set r [run_noise {{^\.nodeset .*$} {.nodeset v(xdut.la)=1.8 v(xdut.lb)=0}}]
+    list [regexp {did not stay at its balanced point} [dict get $r log]] \
+        [regexp -line {^noise_dec } [dict get $r log]] [value $r vn_rms_mv]
+} -result {1 0 none}
+
+test noise-bench-2b {a latch whose operating point with lat high is not balanced (one cross-coupled NMOS of 12 fingers, its twin of 3: la and lb 0.135 V apart at tt): no noise figure} -body {
+    set ::schematic_edits {{^(xm_lat_na .* )m=3 mult=3$} {\1m=12 mult=12}}
+    set r [run_noise {}]
     list [regexp {did not stay at its balanced point} [dict get $r log]] \
         [regexp -line {^noise_dec } [dict get $r log]] [value $r vn_rms_mv]
 } -result {1 0 none}

@@ -173,10 +173,10 @@ test latch-3 {t_d worked out at A_b = 8, A_p = 3: 0.285 ns + 200 ps ln(37.5) = 1
 test latch-4 {an input that reaches the latch at V_swing or more decides in t_0} -body {
     list [::sucsize::size::decision_time 0.285e-9 200e-12 0.9 900] [::sucsize::size::decision_time 0.285e-9 200e-12 0.9 2000]
 } -result {2.85e-10 2.85e-10}
-test latch-5 {second simulation: the first cut's decision time from signoff on its extracted layout, 0.968 ns at tt and 0.750 ns at ff_cold (quantizer datasheet), within 5 % (t_0 was fitted at ss_hot)} -body {
+test latch-5 {second simulation: the first cut's decision time from signoff on its extracted layout, 0.968 ns at tt and 0.750 ns at ff_cold (quantizer datasheet; each 1 mV decision after 50 mV, so the decision with nothing left of the last input), within 5 % (t_0 was fitted at ss_hot)} -body {
     set out {}
     foreach {c meas} {tt 0.968e-9 ff_cold 0.750e-9} {
-        lappend out [near [dict get [::sucsize::size::evaluate $c $first] t_d] $meas 0.05]
+        lappend out [near [dict get [::sucsize::size::evaluate $c $first] t_d_settled] $meas 0.05]
     }
     set out
 } -result {1 1}
@@ -209,9 +209,10 @@ test latch-rule-1 {the decision-time rule with the model's under-prediction: 1.3
 test latch-half-1 {half a finger past the W axis (NMOS 0.42 um halved to 0.21 um): no prediction, printed as outside} -body {
     ::sucsize::size::half_latch_time ss_hot [dict merge $first {lat_n {w 0.42 l 0.35 m 2}}]
 } -result {}
-test latch-half-2 {the first cut's latch with its cross-coupled pairs at half width decides later than intact, at ss_hot} -body {
-    set half [::sucsize::size::half_latch_time ss_hot $first]
-    set full [dict get [::sucsize::size::evaluate ss_hot $first] t_d]
+test latch-half-2 {the first cut's latch with its cross-coupled pairs at half width decides later than intact, at ss_hot (preamplifier loads of 5 um, so that it recovers from the loop's largest input)} -body {
+    set d [dict merge $first {pre_r {w 0.35 l 5.0}}]
+    set half [::sucsize::size::half_latch_time ss_hot $d]
+    set full [dict get [::sucsize::size::evaluate ss_hot $d] t_d]
     expr {$half > $full}
 } -result 1
 test latch-charge-1 {charging time recomputed from its parts: C_node V_m / 4 x the sum of 1 / I at 1/8, 3/8, 5/8 and 7/8 of V_m} -body {
@@ -473,12 +474,72 @@ test latch-nmos-1 {every candidate's cross-coupled NMOS is at the chosen channel
         [lsort -unique [concat {*}[lmap c $cands { list [dict get $c lat_tail l] [dict get $c lat_in l] [dict get $c lat_p l] }]]]
 } -result {0.5 0.35}
 
+# ---- recovery from the loop's largest input (doc/sizing.md, section Recovery)
+test recovery-1 {hand calculation, two poles: S 150 mV through 0.30 and 0.45 ns at 2.5 ns leaves 150 x (0.45 e^-5.556 - 0.30 e^-8.333) / 0.15 = 1.668 mV} -body {
+    # e^-5.5556 = 3.8659e-3, e^-8.3333 = 2.4036e-4: (1.7397e-3 - 7.211e-5) / 0.15 = 1.1117e-2
+    near [::sucsize::size::cascade_residual 0.150 {0.30e-9 0.45e-9} 2.5e-9] 1.6676e-3 1e-3
+} -result 1
+test recovery-1b {hand calculation, three poles: 390 mV through 0.20, 0.13 and 0.29 ns at 2.5 ns leaves 0.4015 mV} -body {
+    # tau_i^2 e^(-T/tau_i) / prod (tau_i - tau_j), ns: 0.2: 0.04 x 3.727e-6 / -0.0063 = -2.366e-5;
+    # 0.13: 0.0169 x 4.45e-9 / 0.0112 = 6.7e-9; 0.29: 0.0841 x 1.798e-4 / 0.0144 = 1.0532e-3;
+    # sum 1.0296e-3, times 0.39 V
+    near [::sucsize::size::cascade_residual 0.39 {0.20e-9 0.13e-9 0.29e-9} 2.5e-9] 4.0153e-4 1e-3
+} -result 1
+test recovery-2 {the poles in any order leave the same residual (a cascade commutes), and a longer pole leaves more} -body {
+    set a [::sucsize::size::cascade_residual 0.39 {0.20e-9 0.13e-9 0.29e-9} 2.5e-9]
+    set b [::sucsize::size::cascade_residual 0.39 {0.29e-9 0.20e-9 0.13e-9} 2.5e-9]
+    set c [::sucsize::size::cascade_residual 0.39 {0.20e-9 0.13e-9 0.31e-9} 2.5e-9]
+    list [near $a $b 1e-12] [expr {$c > $a}]
+} -result {1 1}
+test recovery-3 {one pole leaves S e^(-T/tau); two equal poles, moved 1e-4 apart, leave S (1 + T/tau) e^(-T/tau) within 1e-3} -body {
+    list [near [::sucsize::size::cascade_residual 0.15 {0.30e-9} 2.5e-9] [expr {0.15 * exp(-2.5 / 0.30)}] 1e-12] \
+        [near [::sucsize::size::cascade_residual 0.15 {0.30e-9 0.30e-9} 2.5e-9] [expr {0.15 * (1 + 2.5 / 0.30) * exp(-2.5 / 0.30)}] 1e-3]
+} -result {1 1}
+test recovery-4 {a step, time constant or time that is missing, zero, negative or not a number is an error, never a residual} -body {
+    lmap args {{0 {0.3e-9 0.45e-9} 2.5e-9} {0.15 {-0.3e-9 0.45e-9} 2.5e-9} {0.15 {} 2.5e-9} {0.15 {0.3e-9 x} 2.5e-9} {0.15 {0.3e-9} {}}} {
+        lindex [err {::sucsize::size::cascade_residual {*}$args}] 0
+    }
+} -result {{SUCSIZE SIZE recovery} {SUCSIZE SIZE recovery} {SUCSIZE SIZE recovery} {SUCSIZE SIZE recovery} {SUCSIZE SIZE recovery}}
+test recovery-4b {the residual is the two parts added: the whole input through the three poles, and the clipped preamplifier output through the input side (its two poles as one) and its own} -body {
+    set r [::sucsize::size::recovery_residual 0.12 0.39 0.18e-9 0.13e-9 0.29e-9 2.5e-9]
+    near $r [expr {[::sucsize::size::cascade_residual 0.39 {0.18e-9 0.13e-9 0.29e-9} 2.5e-9]
+        + [::sucsize::size::cascade_residual 0.12 {0.31e-9 0.29e-9} 2.5e-9]}] 1e-12
+} -result 1
+test recovery-5 {the decision after recovery: 0.999 mV left of the 1 mV overdrive decides, on a thousandth of the gain; 1.000 and 1.001 mV left decide wrong (Inf); nothing left is the settled decision} -body {
+    set t [::sucsize::size::td_recovered 0.3e-9 0.1e-9 0.9 7 0.999e-3]
+    list [near $t [::sucsize::size::decision_time 0.3e-9 0.1e-9 0.9 [expr {7 * 1e-3}]] 1e-9] \
+        [::sucsize::size::td_recovered 0.3e-9 0.1e-9 0.9 7 1.000e-3] \
+        [::sucsize::size::td_recovered 0.3e-9 0.1e-9 0.9 7 1.001e-3] \
+        [near [::sucsize::size::td_recovered 0.3e-9 0.1e-9 0.9 7 0] [::sucsize::size::decision_time 0.3e-9 0.1e-9 0.9 7] 1e-12]
+} -result {1 Inf Inf 1}
+test recovery-6 {a residual that is not a number, or below zero, is an error} -body {
+    list [lindex [err {::sucsize::size::td_recovered 0.3e-9 0.1e-9 0.9 7 abc}] 0] \
+        [lindex [err {::sucsize::size::td_recovered 0.3e-9 0.1e-9 0.9 7 -1e-6}] 0]
+} -result {{SUCSIZE SIZE recovery} {SUCSIZE SIZE recovery}}
+test recovery-7 {evaluate's residual, recomputed from its parts: the clipped step I R over A_b A_p (under the loop's 0.39 V), the source resistance into the buffer pair's gate, the track pole, at t_window plus the latch's charging time} -body {
+    set e [::sucsize::size::evaluate ss_hot $first]
+    set b [dict get $e buffer]
+    set pr [dict get $e preamp]
+    set s [expr {min(0.39, [dict get $pr i_tail] * [dict get $pr r_load] / ([dict get $e a_b] * [dict get $e a_p]))}]
+    set pin [expr {1e3 * [dict get $b pair cgg_total]}]
+    set r [expr {[::sucsize::size::recovery_residual $s 0.39 $pin [dict get $e trackhold tau] [dict get $e tau_pre] \
+            [expr {2.5e-9 + [dict get $e latch_time t_charge]}]]}]
+    list [near [dict get $e s_pre] $s 1e-9] [near [dict get $e tau_pin] $pin 1e-9] [near [dict get $e resid] $r 1e-9]
+} -result {1 1 1}
+
+test recovery-8 {the residual when lat rises (what tools/recovery_probe.sh measures) is evaluate's parts at t_window, without the latch's charging time, and more than at regeneration} -body {
+    set e [::sucsize::size::evaluate ss_hot $first]
+    set r [::sucsize::size::recovery_residual [dict get $e s_pre] 0.39 [dict get $e tau_pin] [dict get $e tau_tr] [dict get $e tau_pre] 2.5e-9]
+    set at [::sucsize::size::recovery_at_lat ss_hot $first]
+    list [near $at $r 1e-9] [expr {$at > [dict get $e resid]}]
+} -result {1 1}
+
 # ---- a requirement past what the tables can meet
 test just-past-1 {offset_sigma at 3.8 mV at its five corners, under what any latch of the list reaches at ff_hot with the best buffer: a clear error naming the row} -body {
     set ::sucsize::size::limits [file join $cases limits_offset_tight.toml]
     set r [err { ::sucsize::size::quantizer [file join $root designs quantizer targets.tcl] }]
     set ::sucsize::size::limits {}
-    list [lindex $r 0] [string match {sizing cannot meet offset_sigma: no latch of 240 candidates brings the offset within 3.80 mV at every corner of the row} [lindex $r 1]]
+    list [lindex $r 0] [string match {sizing cannot meet offset_sigma: *v_pre 0.30 V: no latch of 240 candidates brings the offset within 3.80 mV at every corner of the row} [lindex $r 1]]
 } -result {{SUCSIZE SIZE offset_sigma} 1}
 
 cleanupTests

@@ -31,10 +31,10 @@ xm_pre_tail pre_src ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 mul
 * ---- input buffer: the hold node sits at I R (the buffer's role in the
 * thesis "Undersampling bandpass modulator architectures", section 5.2,
 * Figure 5-7)
-xm_buf_a buf_a inp buf_src vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=14 mult=14
-xm_buf_b buf_b inn buf_src vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=14 mult=14
-xr_buf_a buf_a vss vss sky130_fd_pr__res_high_po w=2.85 l=3.7
-xr_buf_b buf_b vss vss sky130_fd_pr__res_high_po w=2.85 l=3.7
+xm_buf_a buf_a inp buf_src vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=12 mult=12
+xm_buf_b buf_b inn buf_src vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=12 mult=12
+xr_buf_a buf_a vss vss sky130_fd_pr__res_high_po w=2.85 l=4.2
+xr_buf_b buf_b vss vss sky130_fd_pr__res_high_po w=2.85 l=4.2
 
 * ---- track-and-hold
 xm_sw_a buf_a trk_d hold_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 m=4 mult=4
@@ -47,10 +47,10 @@ xc_hold_a hold_a vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc_hold_b hold_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * ---- PMOS-input preamplifier, common-centroid pair
-xm_pre_a pre_a hold_a pre_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=8 mult=8
-xm_pre_b pre_b hold_b pre_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=8 mult=8
-xr_pre_a pre_a vss vss sky130_fd_pr__res_high_po w=0.35 l=8.95
-xr_pre_b pre_b vss vss sky130_fd_pr__res_high_po w=0.35 l=8.95
+xm_pre_a pre_a hold_a pre_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=12 mult=12
+xm_pre_b pre_b hold_b pre_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=12 mult=12
+xr_pre_a pre_a vss vss sky130_fd_pr__res_high_po w=0.35 l=4.75
+xr_pre_b pre_b vss vss sky130_fd_pr__res_high_po w=0.35 l=4.75
 
 * ---- regenerative latch: PMOS input pair integrates, cross-coupled pair decides
 xm_lat_tail lat_src lat_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=4 mult=4

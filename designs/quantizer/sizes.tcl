@@ -11,76 +11,76 @@
 # (whole device; id in A, gm and gds in S), gated by `sucsize check tool`.
 #
 # Design targets that the sizing could not reach (each row's limit is met):
-#   offset_sigma: target 4.00 mV out of reach of every buffer candidate that keeps the bandwidth and current targets, with the first cut's latch: least 5.021 mV at ff_hot; the latch is held to 5.000 mV
+#   offset_sigma: target 4.00 mV out of reach of every buffer candidate that keeps the bandwidth and current targets, with the first cut's latch: least 5.280 mV at ff_hot; the latch is held to 5.000 mV
 
 device xm_bias pfet_01v8_lvt w 10 l 0.5 m 1 \
     eq {reference diode: 1 finger(s) of 10/0.5 carry i_ref = 50 uA, the widest table width (fewest extracted devices)} \
     src {quantizer targets (i_ref); tail fingers mirror it}
 device xm_buf_tail pfet_01v8_lvt w 10 l 0.5 m 25 \
-    eq {most fingers with I_static + i_switching <= 1.60 mA at ff_hot (tail current from the tables at its own VSD, buffer pair and tail solved together): 1.597 mA} \
+    eq {most fingers with I_static + i_switching <= 1.60 mA at ff_hot (tail current from the tables at its own VSD, buffer pair and tail solved together): 1.591 mA} \
     src {supply_current row less the 20 % margin (architecture section 4.2); design review R4}
 device xm_pre_tail pfet_01v8_lvt w 10 l 0.5 m 2 \
     eq {2 mirror fingers of the reference's size: 100 uA for the preamplifier} \
     src {thesis Undersampling bandpass modulator architectures, section 5.2, Figure 5-9}
-device xm_buf_a pfet_01v8_lvt w 10 l 0.35 m 14 \
-    eq {pair fingers of the buffer candidates 8, 10, 12, 14 with the lowest offset sigma at the offset row's corners, with the first cut's latch, that meets bandwidth and current; with the chosen latch 4.78 mV at ff_hot, the worst of those corners (target 4.00 mV); A_b = gm (R || r_o) = 2.28 at ss_hot, 1.79 at ff_hot} \
+device xm_buf_a pfet_01v8_lvt w 10 l 0.35 m 12 \
+    eq {pair fingers of the buffer candidates 8, 10, 12, 14 with the lowest offset sigma at the offset row's corners, with the first cut's latch, that meets bandwidth and current; with the chosen latch 5.00 mV at ff_hot, the worst of those corners (target 4.00 mV); A_b = gm (R || r_o) = 2.31 at ss_hot, 1.83 at ff_hot} \
     src {thesis Undersampling bandpass modulator architectures, section 5.2, Figure 5-7; design review R4, R5}
-device xr_buf_a res_high_po w 2.85 l 3.7 \
-    eq {longest body with f3dB >= 1.20 GHz at ss_hot (tau = R_out (C_buf + C_hold) + R_on C_hold: 1.217 GHz) and the hold node between v_hold_min and v_hold_max at every corner (0.371 V at ss_hot, 0.253 V at ff_cold)} \
+device xr_buf_a res_high_po w 2.85 l 4.2 \
+    eq {longest body with f3dB >= 1.20 GHz at ss_hot (tau = R_out (C_buf + C_hold) + R_on C_hold: 1.212 GHz) and the hold node between v_hold_min and v_hold_max at every corner (0.402 V at ss_hot, 0.276 V at ff_cold)} \
     src {track_bandwidth row with margin; passive tables at ss_hot and ff_cold (design review R8)}
 device xm_sw_a nfet_01v8 w 2 l 0.35 m 4 \
-    eq {fewest fingers with R_on C_hold <= tau_target / 3 at ss_hot: R_on 402 ohm, C_hold 90.4 fF} \
+    eq {fewest fingers with R_on C_hold <= tau_target / 3 at ss_hot: R_on 421 ohm, C_hold 86.0 fF} \
     src {thesis Undersampling bandpass modulator architectures, section 5.2, equation 5-10}
 device xm_swd_a nfet_01v8 w 1 l 0.35 m 4 \
     eq {half the switch's finger width, the switch's count: takes back the channel charge the switch leaves on the hold node} \
     src {quantizer sizing notes (first cut), section Track-and-hold}
 device xc_hold_a cap_mim_m3_1 w 2 l 2 \
-    eq {smallest MIM drawn: kT/C on the whole hold node (90.4 fF) is 0.153 mV at the input at ss_hot, within the noise target} \
+    eq {smallest MIM drawn: kT/C on the whole hold node (86.0 fF) is 0.155 mV at the input at ss_hot, within the noise target} \
     src {input_noise row with margin}
-device xm_pre_a pfet_01v8_lvt w 2 l 0.5 m 8 \
-    eq {8 fingers of 2/0.5, of the candidates 8 x 2/0.35, 12 x 2/0.35, 8 x 2/0.5, 12 x 2/0.5, saturated at every corner (gm/gds 6.6 at ff_hot, the least): A_p = 3.13 at ss_hot, 2.10 at ff_hot; its gate (38.0 fF with the Miller part) is in C_hold} \
+device xm_pre_a pfet_01v8_lvt w 2 l 0.35 m 12 \
+    eq {12 fingers of 2/0.35, of the candidates 8 x 2/0.35, 12 x 2/0.35, 8 x 2/0.5, 12 x 2/0.5, saturated at every corner (gm/gds 8.4 at ff_hot, the least): A_p = 2.42 at ss_hot, 1.85 at ff_hot; its gate (33.7 fF with the Miller part) is in C_hold} \
     src {thesis Undersampling bandpass modulator architectures, section 5.2, Figure 5-9}
-device xr_pre_a res_high_po w 0.35 l 8.95 \
-    eq {R = v_pre / (I_pre / 2) at tt: output common mode 0.500 V} \
-    src {quantizer targets (v_pre); passive tables at tt}
-device xm_buf_b pfet_01v8_lvt w 10 l 0.35 m 14 \
-    eq {pair fingers of the buffer candidates 8, 10, 12, 14 with the lowest offset sigma at the offset row's corners, with the first cut's latch, that meets bandwidth and current; with the chosen latch 4.78 mV at ff_hot, the worst of those corners (target 4.00 mV); A_b = gm (R || r_o) = 2.28 at ss_hot, 1.79 at ff_hot} \
+device xr_pre_a res_high_po w 0.35 l 4.75 \
+    eq {R = v_pre / (I_pre / 2) at tt: output common mode 0.300 V, the highest of 0.50 down to 0.30 V in 0.05 V steps at which a latch meets every target, with each decision right after the loop's largest input of the other sign (0.39 V); output pole 322 ps and residual 0.352 mV when the latch regenerates, at ss_hot} \
+    src {quantizer targets (v_pre, v_pre_min, v_in_max); passive tables at tt}
+device xm_buf_b pfet_01v8_lvt w 10 l 0.35 m 12 \
+    eq {pair fingers of the buffer candidates 8, 10, 12, 14 with the lowest offset sigma at the offset row's corners, with the first cut's latch, that meets bandwidth and current; with the chosen latch 5.00 mV at ff_hot, the worst of those corners (target 4.00 mV); A_b = gm (R || r_o) = 2.31 at ss_hot, 1.83 at ff_hot} \
     src {thesis Undersampling bandpass modulator architectures, section 5.2, Figure 5-7; design review R4, R5}
-device xr_buf_b res_high_po w 2.85 l 3.7 \
-    eq {longest body with f3dB >= 1.20 GHz at ss_hot (tau = R_out (C_buf + C_hold) + R_on C_hold: 1.217 GHz) and the hold node between v_hold_min and v_hold_max at every corner (0.371 V at ss_hot, 0.253 V at ff_cold)} \
+device xr_buf_b res_high_po w 2.85 l 4.2 \
+    eq {longest body with f3dB >= 1.20 GHz at ss_hot (tau = R_out (C_buf + C_hold) + R_on C_hold: 1.212 GHz) and the hold node between v_hold_min and v_hold_max at every corner (0.402 V at ss_hot, 0.276 V at ff_cold)} \
     src {track_bandwidth row with margin; passive tables at ss_hot and ff_cold (design review R8)}
 device xm_sw_b nfet_01v8 w 2 l 0.35 m 4 \
-    eq {fewest fingers with R_on C_hold <= tau_target / 3 at ss_hot: R_on 402 ohm, C_hold 90.4 fF} \
+    eq {fewest fingers with R_on C_hold <= tau_target / 3 at ss_hot: R_on 421 ohm, C_hold 86.0 fF} \
     src {thesis Undersampling bandpass modulator architectures, section 5.2, equation 5-10}
 device xm_swd_b nfet_01v8 w 1 l 0.35 m 4 \
     eq {half the switch's finger width, the switch's count: takes back the channel charge the switch leaves on the hold node} \
     src {quantizer sizing notes (first cut), section Track-and-hold}
 device xc_hold_b cap_mim_m3_1 w 2 l 2 \
-    eq {smallest MIM drawn: kT/C on the whole hold node (90.4 fF) is 0.153 mV at the input at ss_hot, within the noise target} \
+    eq {smallest MIM drawn: kT/C on the whole hold node (86.0 fF) is 0.155 mV at the input at ss_hot, within the noise target} \
     src {input_noise row with margin}
-device xm_pre_b pfet_01v8_lvt w 2 l 0.5 m 8 \
-    eq {8 fingers of 2/0.5, of the candidates 8 x 2/0.35, 12 x 2/0.35, 8 x 2/0.5, 12 x 2/0.5, saturated at every corner (gm/gds 6.6 at ff_hot, the least): A_p = 3.13 at ss_hot, 2.10 at ff_hot; its gate (38.0 fF with the Miller part) is in C_hold} \
+device xm_pre_b pfet_01v8_lvt w 2 l 0.35 m 12 \
+    eq {12 fingers of 2/0.35, of the candidates 8 x 2/0.35, 12 x 2/0.35, 8 x 2/0.5, 12 x 2/0.5, saturated at every corner (gm/gds 8.4 at ff_hot, the least): A_p = 2.42 at ss_hot, 1.85 at ff_hot; its gate (33.7 fF with the Miller part) is in C_hold} \
     src {thesis Undersampling bandpass modulator architectures, section 5.2, Figure 5-9}
-device xr_pre_b res_high_po w 0.35 l 8.95 \
-    eq {R = v_pre / (I_pre / 2) at tt: output common mode 0.500 V} \
-    src {quantizer targets (v_pre); passive tables at tt}
+device xr_pre_b res_high_po w 0.35 l 4.75 \
+    eq {R = v_pre / (I_pre / 2) at tt: output common mode 0.300 V, the highest of 0.50 down to 0.30 V in 0.05 V steps at which a latch meets every target, with each decision right after the loop's largest input of the other sign (0.39 V); output pole 322 ps and residual 0.352 mV when the latch regenerates, at ss_hot} \
+    src {quantizer targets (v_pre, v_pre_min, v_in_max); passive tables at tt}
 device xm_lat_tail pfet_01v8_lvt w 2 l 0.35 m 4 \
-    eq {smallest latch (total gate width) of the candidate list with t_d = t_0 + tau ln(V_swing / (A_b A_p 1 mV)) <= 1.60 ns at every corner (1.381 ns at ss_hot), the offset within the latch's goal at the offset row's corners (4.78 mV at ff_hot) and the preamplifier's time constant within 470 ps (431 ps at ss_hot)} \
+    eq {smallest latch (total gate width) of the candidate list with t_d = t_0 + tau ln(V_swing / (A_b A_p (1 mV - r))) <= 1.60 ns at every corner, r what is left of the loop's largest input of the other sign when the latch regenerates (1.387 ns at ss_hot), and the offset within the latch's goal at the offset row's corners (5.00 mV at ff_hot)} \
     src {architecture section 3.3 (latch); decision_time row with margin}
 device xm_lat_ina pfet_01v8_lvt w 2 l 0.35 m 4 \
-    eq {latch input pair: the latch's offset referred through A_b A_p (3.77 at ff_hot) is 3.18 mV} \
+    eq {latch input pair: the latch's offset referred through A_b A_p (3.38 at ff_hot) is 3.55 mV} \
     src {the same latch candidate}
 device xm_lat_pa pfet_01v8_lvt w 2 l 0.35 m 3 \
-    eq {cross-coupled PMOS: gm of the balanced latch 0.555 mS, C_node 48.1 fF, tau 86.7 ps at ss_hot} \
+    eq {cross-coupled PMOS: gm of the balanced latch 0.566 mS, C_node 48.2 fF, tau 85.2 ps at ss_hot} \
     src {the same latch candidate}
 device xm_lat_na nfet_01v8 w 1 l 0.5 m 3 \
     eq {cross-coupled NMOS: the same latch candidate} \
     src {the same latch candidate}
 device xm_lat_inb pfet_01v8_lvt w 2 l 0.35 m 4 \
-    eq {latch input pair: the latch's offset referred through A_b A_p (3.77 at ff_hot) is 3.18 mV} \
+    eq {latch input pair: the latch's offset referred through A_b A_p (3.38 at ff_hot) is 3.55 mV} \
     src {the same latch candidate}
 device xm_lat_pb pfet_01v8_lvt w 2 l 0.35 m 3 \
-    eq {cross-coupled PMOS: gm of the balanced latch 0.555 mS, C_node 48.1 fF, tau 86.7 ps at ss_hot} \
+    eq {cross-coupled PMOS: gm of the balanced latch 0.566 mS, C_node 48.2 fF, tau 85.2 ps at ss_hot} \
     src {the same latch candidate}
 device xm_lat_nb nfet_01v8 w 1 l 0.5 m 3 \
     eq {cross-coupled NMOS: the same latch candidate} \
@@ -147,15 +147,15 @@ device xm_trkx_n nfet_01v8 w 1 l 0.35 m 1 \
     src {quantizer sizing notes (first cut)}
 
 # sizing intent (design review R9): whole device, at the corner and phase named
-intent xm_buf_a ss_hot track id 0.000555 gm 0.004041
-intent xm_buf_tail ss_hot track id 0.001108
-intent xm_pre_a ss_hot track id 5.204e-05 gm 0.0003462
-intent xm_sw_a ss_hot track gds 0.002486
-intent xm_lat_na ss_hot decide id 5.859e-05 gm 0.0002991
-intent xm_lat_pa ss_hot decide id 5.86e-05 gm 0.0002561
-intent xm_buf_a ff_cold track id 0.0005347 gm 0.005555
-intent xm_buf_tail ff_cold track id 0.001066
-intent xm_pre_a ff_cold track id 5.24e-05 gm 0.0004951
-intent xm_sw_a ff_cold track gds 0.006552
-intent xm_lat_na ff_cold decide id 8.2e-05 gm 0.0005396
-intent xm_lat_pa ff_cold decide id 8.2e-05 gm 0.0004088
+intent xm_buf_a ss_hot track id 0.0005468 gm 0.003755
+intent xm_buf_tail ss_hot track id 0.00109
+intent xm_pre_a ss_hot track id 5.275e-05 gm 0.000452
+intent xm_sw_a ss_hot track gds 0.002376
+intent xm_lat_na ss_hot decide id 6.117e-05 gm 0.0003043
+intent xm_lat_pa ss_hot decide id 6.117e-05 gm 0.0002619
+intent xm_buf_a ff_cold track id 0.0005303 gm 0.005174
+intent xm_buf_tail ff_cold track id 0.001056
+intent xm_pre_a ff_cold track id 5.455e-05 gm 0.0006216
+intent xm_sw_a ff_cold track gds 0.006368
+intent xm_lat_na ff_cold decide id 8.408e-05 gm 0.0005457
+intent xm_lat_pa ff_cold decide id 8.408e-05 gm 0.0004144

@@ -22,15 +22,19 @@ target i_ref 50e-6 A {reference current drawn out of ibias; counted in the suppl
 # ---- operating window
 target v_hold_min 0.25 V {hold-node common mode floor: the switch has over 1.4 V of VGS at any lower level, and the preamplifier pair keeps 0.3 V of VSD with its output at v_pre}
 target v_hold_max 0.55 V {hold-node common mode ceiling: the PMOS preamplifier pair stays saturated with its output at v_pre}
-target v_pre 0.50 V {preamplifier output common mode at tt: the latch's PMOS input pair needs its gate low}
+target v_pre 0.50 V {the highest preamplifier output common mode at tt that the sizing tries: the latch's PMOS input pair needs its gate low}
+target v_pre_min 0.30 V {the lowest it tries: A_p is the pair's gm/ID times the output common mode, so at 0.30 V the preamplifier has 0.6 of its gain at 0.50 V, and the latch's offset referred to the input 1.7 times as much}
+target v_pre_step 0.05 V {the step from v_pre down to v_pre_min}
 target gmgds_sat 5 1 {a device counts as saturated where gm/gds is at least this: the buffer pair at twice its load, for the buffer_r_double fault (design review R5), and the preamplifier pair at every corner, whose VSD is least at ff_hot (the lvt threshold is lowest there, so its source sits lowest over the hold node)}
-target tau_pre_max 0.47e-9 s {preamplifier output time constant ceiling: between trk rising and lat rising (2.5 ns, doc/sizing.md, section Phase table) the output settles from a 50 mV decision of the other sign to within a quarter of the decision-time row's 1 mV overdrive, tau <= 2.5 ns / ln(51 / 0.25); the residual then lengthens the decision by at most tau_reg ln(4/3), about 25 ps at ss_hot}
+# ---- recovery from the loop's largest input (doc/sizing.md, section Recovery)
+target v_in_max 0.39 V {the largest differential input that the closed loop presents: the second resonator reaches 3.9 units, 0.39 V at the pins (loop note, section Levels); the decision-time row asks for each 1 mV decision right after a decision of the other sign on it}
+target t_window 2.5e-9 s {trk rising to lat rising (doc/sizing.md, section Phase table): the input changes when trk rises, and the latch takes what the preamplifier gives when lat rises}
 
 # ---- parasitics the schematic does not hold (layout wiring, drain junctions)
 target wire_buf_finger 0.543e-15 F {wiring on buf_a per buffer-pair finger, besides wire_buf_um per um of its width: the two solve 36.6 fF over 28 fingers of 5 um (the layout of e99bb2b) and 29.0 fF over 14 fingers of 10 um (the first layout with 10 um buffer fingers, pair 14, tail 25, doc/sizing.md, section Wiring estimates), each extracted by signoff (Magic, capacitance only)}
 target wire_buf_um 0.1529e-15 F/um {wiring on buf_a per um of buffer-pair finger width: the same two extractions}
 target wire_hold 22.0e-15 F {wiring on hold_a, the same extraction (17.8 fF on the layouts of 5 um buffer fingers)}
-target wire_pre 21.6e-15 F {wiring on pre_a, first cut extracted by signoff (Magic, capacitance only), main 3999882}
+target wire_pre 32.2e-15 F {wiring on pre_a: every capacitance on the net summed in the netlist that signoff extracted (Magic, capacitance only) from the layout of this sizing, 12 preamplifier fingers a side (26.9 fF with 8 on the layout of 87fac18, 21.6 fF on the first cut's)}
 target wire_latch 15.5e-15 F {wiring on la, same extraction}
 target wire_latch_x 11.3e-15 F {wiring on xa, same extraction}
 target cj_pfet 0.213e-15 F/um {drain junction per um of finger width, shared drain: ngspice .op capbd of pfet_01v8_lvt 5/0.35, ad 0.725 um2, pd 5.29 um, 1.3 V reverse, tt 27 C (tests/cases/junction.sp)}

@@ -48,6 +48,10 @@ namespace eval ::sucsize::check {
     variable cutoff_a_per_um 1e-9
     # the tables' VSB axis end (V): architecture section 3.1
     variable vsb_max 1.2
+    # gm/ID (1/V) at and above which a device is below strong inversion
+    # (moderate or weak; weak inversion's 1/(n U_T) is about 19 /V at
+    # 125 C and 29 /V at -40 C with n 1.5)
+    variable below_strong_gmid 10
     variable processes {tt ss ff sf fs}
     variable temps {-40 27 125}
     variable mos_models {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt}
@@ -118,6 +122,31 @@ proc ::sucsize::check::rule {id vds w m} {
         return [list "cutoff (|ID| below 1 nA per um): cgg only" {cgg}]
     }
     list "" {gm gds cgg}
+}
+
+# Is a device at oriented VGS' OVGS and VSB' OVSB (V), carrying ID (A) with
+# gm GM (S), W um fingers M times, held off where the tables cannot read
+# it? "held off" when its gate is below its source; past the VSB axis's
+# end, "held off" in cutoff (|ID| below cutoff_a_per_um per um) and "below
+# strong inversion" where gm/ID is below_strong_gmid or more (as the
+# latch's input pair in track, which carries the off tail's leakage: gm/ID
+# 13 to 31 /V over the corners at v_pre 0.30 V): the grid's edge does not
+# give its gm and gds, which fall steeply with VSB there, and its cgg is
+# compared there. "" otherwise. A value that is not a number is an error.
+proc ::sucsize::check::held_off {ovgs ovsb id gm w m} {
+    variable vsb_max
+    variable cutoff_a_per_um
+    variable below_strong_gmid
+    foreach {n v} [list VGS' $ovgs VSB' $ovsb ID $id gm $gm W $w m $m] {
+        if {![string is double -strict $v]} {
+            return -code error -errorcode {SUCSIZE CHECK value} "held_off: $n is \"$v\", not a number"
+        }
+    }
+    if {$ovgs < 0} { return "held off" }
+    if {$ovsb <= $vsb_max} { return "" }
+    if {abs($id) < $cutoff_a_per_um * $w * $m} { return "held off" }
+    if {abs($gm) >= $below_strong_gmid * abs($id)} { return "below strong inversion" }
+    return ""
 }
 
 # ---------------------------------------------------------------------------
@@ -471,13 +500,16 @@ proc ::sucsize::check::device_rows {sch op process temp tables} {
         lassign [rule $id $vds $w $m] why compared
         # A device held off past the tables' ends (gate below its source,
         # as a dummy switch in track; or a latch PMOS whose source is reset
-        # to vss, 1.8 V under its body) is compared on cgg alone, read at
-        # the nearest grid point: VGS' 0, VSB' 1.2 V. Its gm and gds are
-        # those of an off device and are not compared.
+        # to vss, 1.8 V under its body; or the latch's input pair in track,
+        # which carries only the off tail's leakage with its source 1.3 V
+        # under its body) is compared on cgg alone, read at the nearest grid
+        # point: VGS' 0, VSB' 1.2 V. Its gm and gds are those of an off
+        # device and are not compared.
         lassign [Oriented $model $vgs $vds $vsb] pol ovgs ovds ovsb
-        if {$ovgs < 0 || ($ovsb > $vsb_max && abs($id) < $cutoff_a_per_um * $w * $m)} {
-            set why [format "held off past the grid (VGS' %.3f V, VSB' %.3f V): cgg only, read at VGS' %.3f V, VSB' %.3f V" \
-                $ovgs $ovsb [expr {max($ovgs, 0.0)}] [expr {min($ovsb, $vsb_max)}]]
+        set off [held_off $ovgs $ovsb $id [dict get $op [Param $name $model gm]] $w $m]
+        if {$off ne ""} {
+            set why [format "%s past the grid (VGS' %.3f V, VSB' %.3f V): cgg only, read at VGS' %.3f V, VSB' %.3f V" \
+                $off $ovgs $ovsb [expr {max($ovgs, 0.0)}] [expr {min($ovsb, $vsb_max)}]]
             set compared {cgg}
             set vgs [expr {$pol * max($ovgs, 0.0)}]
             set vds [expr {$pol * $ovds}]

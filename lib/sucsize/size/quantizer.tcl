@@ -185,6 +185,38 @@ proc ::sucsize::size::offset_at {name p} {
     lindex [offset_parts $name $p $b $pr [latch_op $name $p [dict get $pr v_out]]] 0
 }
 
+# The preamplifier's recovery figures of design P from its blocks' operating
+# points (B buffer, PR preamplifier, TH track-and-hold, LO latch): {C_pre
+# tau_pre tau_pin tau_tr S_pre}. C_pre, the preamplifier output's load:
+# half its resistors' body capacitance, the wiring on pre_a, the latch
+# input's gate and the pair's drain junction; tau_pre = R_out C_pre.
+# tau_pin: the source resistance into the buffer pair's gate; tau_tr: the
+# track-and-hold's pole. S_pre: the preamplifier's clipped output I R
+# referred to the input through A_b A_p, or the loop's largest input where
+# that is less.
+proc ::sucsize::size::RecoveryParts {p b pr th lo} {
+    dict with p {}
+    set c_pre [expr {[dict get $pr cpar_load] / 2.0 + $wire_pre + [dict get $lo in cgg_total]
+        + $cj_pfet * [dict get $pre_pair w] * [dict get $pre_pair m]}]
+    set a [expr {[dict get $b a_b] * [dict get $pr a_p]}]
+    list $c_pre [expr {[dict get $pr r_out] * $c_pre}] \
+        [expr {$r_source * [dict get $b pair cgg_total]}] [dict get $th tau] \
+        [expr {min($v_in_max, [dict get $pr i_tail] * [dict get $pr r_load] / $a)}]
+}
+
+# What is left at corner NAME, referred to the input (V), of the loop's
+# largest input of the other sign when lat rises (t_window after trk), in
+# design P: the operating points alone, without the latch's charging time.
+# The figure that tools/recovery_probe.sh measures on the cycle bench.
+proc ::sucsize::size::recovery_at_lat {name p} {
+    set b [buffer_op $name $p]
+    set pr [preamp_op $name $p [dict get $b v_out]]
+    set th [trackhold_op $name $p $b [dict get $pr gate]]
+    set lo [latch_op $name $p [dict get $pr v_out]]
+    lassign [RecoveryParts $p $b $pr $th $lo] - tau_pre tau_pin tau_tr s_pre
+    recovery_residual $s_pre [dict get $p v_in_max] $tau_pin $tau_tr $tau_pre [dict get $p t_window]
+}
+
 # Every figure of design P at corner NAME: the blocks' operating points,
 # track bandwidth, gains, hold-node common mode, noise, decision time,
 # static current and the offset sigma referred to the input.
@@ -197,7 +229,15 @@ proc ::sucsize::size::evaluate {name p} {
     set a_p [dict get $pr a_p]
     set lt [latch_time $name $p $lo [expr {$a_b * $a_p}] [dict get $pr v_out]]
     set parts [offset_parts $name $p $b $pr $lo]
+    lassign [RecoveryParts $p $b $pr $th $lo] c_pre tau_pre tau_pin tau_tr s_pre
     dict with p {}
+    # recovery from the loop's largest input of the other sign (doc/sizing.md,
+    # section Recovery): the residual when the latch starts to regenerate,
+    # t_window after trk rises and the latch's charging time later, takes its
+    # part of the 1 mV overdrive; where it takes all of it the decision is
+    # wrong and there is no decision time
+    set resid [recovery_residual $s_pre $v_in_max $tau_pin $tau_tr $tau_pre [expr {$t_window + [dict get $lt t_charge]}]]
+    set t_d [td_recovered [dict get $lt t0] [dict get $lt tau] $v_swing [expr {$a_b * $a_p}] $resid]
     lassign $parts offset s_bp s_br s_pp s_pr s_li
     # noise: kT/C of the held difference, and the buffer pair's channel
     # noise over the track bandwidth (noise bandwidth pi/2 f3dB), both
@@ -208,20 +248,16 @@ proc ::sucsize::size::evaluate {name p} {
     set ktc [ktc_in $name [dict get $th c_hold] $a_b]
     set vb2 [expr {2 * 4 * $k * $t * ($gamma / [dict get $b gm] + 1.0 / ([dict get $b gm]**2 * [dict get $b r_load]))
         * acos(-1) / 2 * [dict get $th bw]}]
-    # the preamplifier output's load: half its resistors' body capacitance,
-    # the wiring on pre_a, the latch input's gate and the pair's drain junction
-    set c_pre [expr {[dict get $pr cpar_load] / 2.0 + $wire_pre + [dict get $lo in cgg_total]
-        + $cj_pfet * [dict get $pre_pair w] * [dict get $pre_pair m]}]
     set vp [preamp_noise_in $name $pr $c_pre $gamma $a_b]
     lassign [noise_in $ktc [expr {sqrt($vb2)}] $vp] noise - v_buf v_pre_n
     set i_static [expr {[dict get $b i_tail] + [dict get $pr i_tail] + $i_ref}]
     dict create corner $name buffer $b preamp $pr trackhold $th latch $lo latch_time $lt \
         bw [dict get $th bw] a_b $a_b a_p $a_p v_hold [dict get $b v_out] v_pre [dict get $pr v_out] \
-        t_d [dict get $lt t_d] i_total [expr {$i_static + $i_switching}] \
+        t_d $t_d t_d_settled [dict get $lt t_d] i_total [expr {$i_static + $i_switching}] \
         offset $offset offset_parts [list buffer_pair $s_bp buffer_loads $s_br preamp_pair $s_pp \
             preamp_loads $s_pr latch_pair $s_li] \
         noise $noise ktc $ktc noise_parts [list ktc $ktc buffer $v_buf preamp $v_pre_n] \
-        tau_pre [expr {[dict get $pr r_out] * $c_pre}]
+        tau_pre $tau_pre tau_pin $tau_pin tau_tr $tau_tr s_pre $s_pre resid $resid
 }
 
 # Preamplifier's own noise referred to the input (V rms): its two load
@@ -431,150 +467,210 @@ proc ::sucsize::size::quantizer {targets_file} {
     dict set p rst {w 1 l 0.35 m 1}
     dict set p inv1_p {w 2 l 0.35 m 1}
     dict set p inv1_n {w 1 l 0.35 m 1}
-    # ---- buffer and track-and-hold (R4: first in the signal order), with
-    # the preamplifier pair whose gate loads the hold node
-    variable pair_widths
-    variable pre_candidates
-    set fits {}
-    set tried {}
-    set off_corners [row_corners offset_sigma]
-    foreach pre $pre_candidates {
-        lassign $pre prm prl
-        foreach pw $pair_widths {
-            set pm [expr {int(round($pw / double($wide)))}]
-            dict set p pre_pair [list w 2 l $prl m $prm]
-            set got [BufferCandidate $p $pm $bw_t $i_t]
-            if {[lindex $got 0] eq "none"} {
-                lappend tried "preamp $prm x 2/$prl, pair $pm: [lindex $got 1]"
-                continue
-            }
-            set cand [lindex $got 1]
-            # the preamplifier pair saturated at every corner: where its VSD
-            # collapses (the lvt threshold is lowest at ff_hot, so its source
-            # sits lowest over the hold node) its gain falls, and with it
-            # what divides the latch's offset on its way to the input
-            set sat [pre_unsaturated $cand $quantizer_corners]
-            if {$sat ne ""} {
-                lappend tried [format "preamp %d x 2/%s, pair %d: the preamplifier pair leaves saturation at %s (gm/gds %.1f, VSD %.3f V)" \
-                    $prm $prl $pm {*}$sat]
-                continue
-            }
-            # offset at the row's corners, with the latch as the first cut has it
-            dict set cand lat_tail {w 2 l 0.35 m 8}
-            dict set cand lat_in {w 2 l 0.35 m 4}
-            dict set cand lat_p {w 2 l 0.35 m 2}
-            dict set cand lat_n {w 1 l 0.35 m 2}
-            set offs {}
-            foreach c $off_corners {
-                dict set offs $c [dict get [evaluate $c $cand] offset]
-            }
-            set off [tcl::mathfunc::max {*}[dict values $offs]]
-            lappend tried [format "preamp %d x 2/%s, pair %d, tail %d, switch %d, load l %s um, preamp load l %s um: offset %.2f mV at %s" \
-                $prm $prl $pm [dict get $cand buf_tail m] [dict get $cand sw m] [dict get $cand buf_r l] \
-                [dict get $cand pre_r l] [expr {$off * 1e3}] [worst_key $offs]]
-            lappend fits [list $off $cand $offs]
-        }
-    }
-    # The least offset of the candidates that keep the bandwidth and current
-    # targets, with the first cut's latch. The latch below is held to the
-    # offset target where that candidate reaches it; else to what it
-    # reaches, and to the row's limit where even that is past the limit (a
-    # larger latch may still bring it within); the shortfall is written down.
-    set best [least $fits]
-    set off_lim [si $rows offset_sigma limit]
-    set shortfalls {}
-    if {$best eq ""} {
-        Unmet offset_sigma "no buffer keeps the bandwidth and current targets with its preamplifier saturated: [join $tried {; }]"
-    }
-    set off_goal [offset_goal [lindex $best 0] $off_t $off_lim]
-    if {[lindex $best 0] > $off_t} {
-        dict lappend shortfalls offset_sigma [format "target %.2f mV out of reach of every buffer candidate that keeps the bandwidth and current targets, with the first cut's latch: least %.3f mV at %s; the latch is held to %.3f mV" \
-            [expr {$off_t*1e3}] [expr {[lindex $best 0]*1e3}] [worst_key [lindex $best 2]] [expr {$off_goal*1e3}]]
-    }
-    # the latch search screens the offset at the row's corners, worst first
-    set screen [lmap {c v} [lsort -stride 2 -index 1 -real -decreasing [lindex $best 2]] { set c }]
-    set p [lindex $best 1]
-    # ---- latch: the smallest (least gate width: least clock load and
-    # kickback) that meets the decision-time target at every corner, from a
-    # candidate list that reaches past the target on the small side
-    # (the predicted decision time is held to the target with the latch
-    # model's largest under-prediction, td_model_err, on top)
-    set latches [latch_candidates]
-    set latch_tried {}
+    # ---- the preamplifier's output common mode: from v_pre down to
+    # v_pre_min in steps of v_pre_step, the highest at which a latch meets
+    # every target, the decision time after the loop's largest input among
+    # them (doc/sizing.md, section Recovery): A_p is gm/ID times the output
+    # common mode, and the output pole R C falls with it
+    dict set p v_pre_max [dict get $p v_pre]
+    set p0 $p
+    set vpre_tried {}
+    set vpre_offset 0
+    set vpre_late 0
     set chosen {}
-    foreach lat $latches {
-        set q [dict merge $p $lat]
-        # the offset first, at the row's corners from the operating points
-        # alone (the decision time's solve is the slow part)
-        set bad {}
-        foreach c $screen {
-            set o [offset_at $c $q]
-            if {$o > $off_goal * (1 + 1e-9)} { set bad [list $c $o]; break }
+    set n_vpre [expr {int(round(([dict get $p0 v_pre] - [dict get $p0 v_pre_min]) / [dict get $p0 v_pre_step])) + 1}]
+    for {set iv 0} {$iv < $n_vpre} {incr iv} {
+        set p $p0
+        dict set p v_pre [expr {[dict get $p0 v_pre] - $iv * [dict get $p0 v_pre_step]}]
+        # ---- buffer and track-and-hold (R4: first in the signal order), with
+        # the preamplifier pair whose gate loads the hold node
+        variable pair_widths
+        variable pre_candidates
+        set fits {}
+        set tried {}
+        set off_corners [row_corners offset_sigma]
+        foreach pre $pre_candidates {
+            lassign $pre prm prl
+            foreach pw $pair_widths {
+                set pm [expr {int(round($pw / double($wide)))}]
+                dict set p pre_pair [list w 2 l $prl m $prm]
+                set got [BufferCandidate $p $pm $bw_t $i_t]
+                if {[lindex $got 0] eq "none"} {
+                    lappend tried "preamp $prm x 2/$prl, pair $pm: [lindex $got 1]"
+                    continue
+                }
+                set cand [lindex $got 1]
+                # the preamplifier pair saturated at every corner: where its VSD
+                # collapses (the lvt threshold is lowest at ff_hot, so its source
+                # sits lowest over the hold node) its gain falls, and with it
+                # what divides the latch's offset on its way to the input
+                set sat [pre_unsaturated $cand $quantizer_corners]
+                if {$sat ne ""} {
+                    lappend tried [format "preamp %d x 2/%s, pair %d: the preamplifier pair leaves saturation at %s (gm/gds %.1f, VSD %.3f V)" \
+                        $prm $prl $pm {*}$sat]
+                    continue
+                }
+                # offset at the row's corners, with the latch as the first cut has it
+                dict set cand lat_tail {w 2 l 0.35 m 8}
+                dict set cand lat_in {w 2 l 0.35 m 4}
+                dict set cand lat_p {w 2 l 0.35 m 2}
+                dict set cand lat_n {w 1 l 0.35 m 2}
+                set offs {}
+                foreach c $off_corners {
+                    dict set offs $c [offset_at $c $cand]
+                }
+                set off [tcl::mathfunc::max {*}[dict values $offs]]
+                lappend tried [format "preamp %d x 2/%s, pair %d, tail %d, switch %d, load l %s um, preamp load l %s um: offset %.2f mV at %s" \
+                    $prm $prl $pm [dict get $cand buf_tail m] [dict get $cand sw m] [dict get $cand buf_r l] \
+                    [dict get $cand pre_r l] [expr {$off * 1e3}] [worst_key $offs]]
+                lappend fits [list $off $cand $offs]
+            }
         }
-        if {$bad ne ""} {
-            lappend latch_tried [format "%s: offset %.2f mV at %s" [latch_name $lat] [expr {[lindex $bad 1]*1e3}] [lindex $bad 0]]
+        # The least offset of the candidates that keep the bandwidth and current
+        # targets, with the first cut's latch. The latch below is held to the
+        # offset target where that candidate reaches it; else to what it
+        # reaches, and to the row's limit where even that is past the limit (a
+        # larger latch may still bring it within); the shortfall is written down.
+        set best [least $fits]
+        set off_lim [si $rows offset_sigma limit]
+        set shortfalls {}
+        if {$best eq ""} {
+            Unmet offset_sigma "no buffer keeps the bandwidth and current targets with its preamplifier saturated: [join $tried {; }]"
+        }
+        set off_goal [offset_goal [lindex $best 0] $off_t $off_lim]
+        if {[lindex $best 0] > $off_t} {
+            dict lappend shortfalls offset_sigma [format "target %.2f mV out of reach of every buffer candidate that keeps the bandwidth and current targets, with the first cut's latch: least %.3f mV at %s; the latch is held to %.3f mV" \
+                [expr {$off_t*1e3}] [expr {[lindex $best 0]*1e3}] [worst_key [lindex $best 2]] [expr {$off_goal*1e3}]]
+        }
+        # the latch search screens the offset at the row's corners, worst first
+        set screen [lmap {c v} [lsort -stride 2 -index 1 -real -decreasing [lindex $best 2]] { set c }]
+        set p [lindex $best 1]
+        # the output common mode first: with the first cut's latch (its
+        # input pair as large as most candidates', its tail the largest of
+        # the first cut's, so it starts to regenerate early), less than the
+        # 1 mV overdrive is left of the loop's largest input when the latch
+        # regenerates, at every corner, slow corners first; the latch step
+        # below then holds each candidate to the decision time with what is
+        # left
+        set late {}
+        set most {}
+        foreach c [lsort -command SlowFirst $quantizer_corners] {
+            if {[catch {dict get [evaluate $c $p] resid} r opts]} {
+                if {[dict get $opts -errorcode] ne {SUCSIZE SIZE charge}} { return -options $opts $r }
+                set late [list $c ""]
+                break
+            }
+            if {$r >= 1e-3} { set late [list $c $r]; break }
+            if {$most eq "" || $r > [lindex $most 1]} { set most [list $c $r] }
+        }
+        if {$late ne ""} {
+            lappend vpre_tried [expr {[lindex $late 1] eq "" ?
+                [format "v_pre %.2f V: the first cut's latch has no stack solution at %s" [dict get $p v_pre] [lindex $late 0]] :
+                [format "v_pre %.2f V: %.2f mV (referred to the input) of the loop's largest input left at %s when the first cut's latch regenerates" \
+                    [dict get $p v_pre] [expr {[lindex $late 1]*1e3}] [lindex $late 0]]}]
+            incr vpre_late
             continue
         }
-        set figs {}
-        set ok 1
-        set opts {}
-        set why {}
-        # the slow corners first: most candidates fail there
-        foreach c [lsort -command SlowFirst $quantizer_corners] {
-            if {[catch {evaluate $c $q} e opts]} {
-                if {[dict get $opts -errorcode] ne {SUCSIZE SIZE charge}} { return -options $opts $e }
-                set ok 0
-                set why "$e"
-                break
+        # ---- latch: the smallest (least gate width: least clock load and
+        # kickback) that meets the decision-time target at every corner, from a
+        # candidate list that reaches past the target on the small side
+        # (the predicted decision time is held to the target with the latch
+        # model's largest under-prediction, td_model_err, on top)
+        set latches [latch_candidates]
+        set latch_tried {}
+        set chosen {}
+        foreach lat $latches {
+            set q [dict merge $p $lat]
+            # the offset first, at the row's corners from the operating points
+            # alone (the decision time's solve is the slow part)
+            set bad {}
+            foreach c $screen {
+                set o [offset_at $c $q]
+                if {$o > $off_goal * (1 + 1e-9)} { set bad [list $c $o]; break }
             }
-            dict set figs $c $e
-            if {![td_meets [dict get $e t_d] [dict get $p td_model_err] $td_t]} {
-                set ok 0
-                set why [format "%s %.3f ns" $c [expr {[dict get $e t_d]*1e9}]]
-                break
+            if {$bad ne ""} {
+                lappend latch_tried [format "%s: offset %.2f mV at %s" [latch_name $lat] [expr {[lindex $bad 1]*1e3}] [lindex $bad 0]]
+                continue
             }
-            # the latch's input pair loads the preamplifier's output
-            if {[dict get $e tau_pre] > [dict get $p tau_pre_max]} {
-                set ok 0
-                set why [format "preamplifier time constant %.0f ps at %s" [expr {[dict get $e tau_pre]*1e12}] $c]
-                break
-            }
-        }
-        # the latch's own noise term (latch_noise_in), too slow to take for
-        # every candidate: for the one that passed, at every corner; a
-        # stack with no solution on its way up is no design
-        if {$ok} {
-            set lns {}
-            foreach c $quantizer_corners {
-                if {[catch {latch_noise_in $c $q [dict get $figs $c]} ln opts]} {
-                    if {[dict get $opts -errorcode] ne {SUCSIZE SIZE charge}} { return -options $opts $ln }
+            set figs {}
+            set ok 1
+            set opts {}
+            set why {}
+            # the slow corners first: most candidates fail there
+            foreach c [lsort -command SlowFirst $quantizer_corners] {
+                if {[catch {evaluate $c $q} e opts]} {
+                    if {[dict get $opts -errorcode] ne {SUCSIZE SIZE charge}} { return -options $opts $e }
                     set ok 0
-                    set why "latch noise: $ln"
+                    set why "$e"
                     break
                 }
-                dict set lns $c $ln
+                dict set figs $c $e
+                # the decision after the loop's largest input of the other sign:
+                # the latch's input pair loads the preamplifier's output, and
+                # its charging time is part of the recovery
+                if {[dict get $e resid] >= 1e-3} {
+                    set ok 0
+                    set why [format "%s: decided wrong after the loop's largest input (residual %.2f mV)" $c [expr {[dict get $e resid]*1e3}]]
+                    break
+                }
+                if {![td_meets [dict get $e t_d] [dict get $p td_model_err] $td_t]} {
+                    set ok 0
+                    set why [format "%s %.3f ns" $c [expr {[dict get $e t_d]*1e9}]]
+                    break
+                }
             }
+            # the latch's own noise term (latch_noise_in), too slow to take for
+            # every candidate: for the one that passed, at every corner; a
+            # stack with no solution on its way up is no design
+            if {$ok} {
+                set lns {}
+                foreach c $quantizer_corners {
+                    if {[catch {latch_noise_in $c $q [dict get $figs $c]} ln opts]} {
+                        if {[dict get $opts -errorcode] ne {SUCSIZE SIZE charge}} { return -options $opts $ln }
+                        set ok 0
+                        set why "latch noise: $ln"
+                        break
+                    }
+                    dict set lns $c $ln
+                }
+            }
+            if {$ok} { set chosen $q; break }
+            lappend latch_tried "[latch_name $lat]: $why"
         }
-        if {$ok} { set chosen $q; break }
-        lappend latch_tried "[latch_name $lat]: $why"
+        if {$chosen ne ""} { lappend latch_tried "[latch_name $lat]: chosen" }
+        if {$chosen eq ""} {
+            # what stopped each candidate, counted for the message
+            set why [dict create offset 0 "decision time" 0 "recovery" 0 "no stack solution" 0]
+            foreach t $latch_tried {
+                switch -glob -- $t {
+                    "*: offset *" { dict incr why offset }
+                    "*decided wrong after*" { dict incr why "recovery" }
+                    "*no stack current*" { dict incr why "no stack solution" }
+                    default { dict incr why "decision time" }
+                }
+            }
+            set counts [join [lmap {k n} $why { list $n $k }] ", "]
+            if {[dict get $why offset] == [llength $latches]} {
+                lappend vpre_tried [format "v_pre %.2f V: no latch of %d candidates brings the offset within %.2f mV at every corner of the row" \
+                    [dict get $p v_pre] [llength $latches] [expr {$off_goal*1e3}]]
+                incr vpre_offset
+            } else {
+                lappend vpre_tried [format "v_pre %.2f V: no latch of %d candidates decides within %.2f ns at every corner, after the loop's largest input, with the offset within %.2f mV (stopped by: %s)" \
+                    [dict get $p v_pre] [llength $latches] [expr {$td_t*1e9}] [expr {$off_goal*1e3}] $counts]
+            }
+            continue
+        }
+        lappend vpre_tried [format "v_pre %.2f V: chosen (%.2f mV left at %s when the first cut's latch regenerates, the most of the corners)" \
+        [dict get $p v_pre] [expr {[lindex $most 1]*1e3}] [lindex $most 0]]
+        break
     }
-    if {$chosen ne ""} { lappend latch_tried "[latch_name $lat]: chosen" }
     if {$chosen eq ""} {
-        # what stopped each candidate, counted for the message
-        set why [dict create offset 0 "decision time" 0 "time constant" 0 "no stack solution" 0]
-        foreach t $latch_tried {
-            switch -glob -- $t {
-                "*: offset *" { dict incr why offset }
-                "*: preamplifier time constant *" { dict incr why "time constant" }
-                "*no stack current*" { dict incr why "no stack solution" }
-                default { dict incr why "decision time" }
-            }
+        # offset_sigma where every output common mode at which the
+        # preamplifier recovers in time found no latch within the offset
+        if {$vpre_offset > 0 && $vpre_offset == $n_vpre - $vpre_late} {
+            Unmet offset_sigma [join $vpre_tried "; "]
         }
-        set counts [join [lmap {k n} $why { list $n $k }] ", "]
-        if {[dict get $why offset] == [llength $latches]} {
-            Unmet offset_sigma "no latch of [llength $latches] candidates brings the offset within [format %.2f [expr {$off_goal*1e3}]] mV at every corner of the row"
-        }
-        Unmet decision_time "no latch of [llength $latches] candidates decides within [format %.2f [expr {$td_t*1e9}]] ns at every corner with the offset within [format %.2f [expr {$off_goal*1e3}]] mV and the preamplifier's time constant within [format %.0f [expr {[dict get $p tau_pre_max]*1e12}]] ps (stopped by: $counts)"
+        Unmet decision_time [join $vpre_tried "; "]
     }
     set p $chosen
     set figs [dict create {*}[concat {*}[lmap c $quantizer_corners { list $c [dict get $figs $c] }]]]
@@ -609,14 +705,27 @@ proc ::sucsize::size::quantizer {targets_file} {
         if {[dict get $r2 gmgds_pair] < [dict get $p gmgds_sat]} {
             Unmet track_bandwidth [format "at 2 R the buffer pair leaves saturation (gm/gds %.1f at %s), so a doubled load would not lower the bandwidth (design review R5)" [dict get $r2 gmgds_pair] $c]
         }
-        if {[dict get $e tau_pre] > [dict get $p tau_pre_max]} { Unmet decision_time [format "preamplifier time constant %.0f ps at %s" [expr {[dict get $e tau_pre]*1e12}] $c] }
         # printed beside the intact latch, chosen by nothing: the decision
         # time with the cross-coupled pairs at half their finger width (the
         # specification's fault latch_half_width)
         dict set figs $c t_d_half [half_latch_time $c $p]
     }
     list $p $figs $rows [concat $tried [list "" "latch candidates, smallest first (the first that fails, where):"] \
-        $latch_tried] $shortfalls
+        $latch_tried [list "" "preamplifier output common modes, highest first:"] $vpre_tried] $shortfalls
+}
+
+# Decision time (s) on the 1 mV overdrive less RESID (V, what is left of the
+# last input, of the other sign, when the latch regenerates): the latch's
+# T0 and TAU, V_SWING and the gain A_TOTAL to the latch as decision_time
+# takes them. Inf where RESID takes the whole overdrive: the decision is
+# wrong, and no time meets a target.
+proc ::sucsize::size::td_recovered {t0 tau v_swing a_total resid} {
+    if {![string is double -strict $resid] || $resid < 0} {
+        return -code error -errorcode {SUCSIZE SIZE recovery} \
+            "decision after recovery: the residual is \"$resid\"; it must be a number of at least zero"
+    }
+    if {$resid >= 1e-3} { return Inf }
+    decision_time $t0 $tau $v_swing [expr {$a_total * (1.0 - $resid / 1e-3)}]
 }
 
 # Does a predicted decision time T_D meet the target TARGET (s) with the
@@ -715,9 +824,9 @@ proc ::sucsize::size::quantizer_sizes {p figs rows} {
         Put xm_swd_$s nfet_01v8 [dict get $p swd] "half the switch's finger width, the switch's count: takes back the channel charge the switch leaves on the hold node" "quantizer sizing notes (first cut), section Track-and-hold"
         Put xc_hold_$s cap_mim_m3_1 [dict get $p hold_c] [format "smallest MIM drawn: kT/C on the whole hold node (%.1f fF) is %.3f mV at the input at ss_hot, within the noise target" [expr {[dict get $f trackhold c_hold]*1e15}] [expr {[dict get $f ktc]*1e3}]] "input_noise row with margin"
         Put xm_pre_$s pfet_01v8_lvt [dict get $p pre_pair] [format "%d fingers of 2/%s, of the candidates [join [lmap c $::sucsize::size::pre_candidates {format {%d x 2/%s} {*}$c}] {, }], saturated at every corner (gm/gds %.1f at %s, the least): A_p = %.2f at ss_hot, %.2f at %s; its gate (%.1f fF with the Miller part) is in C_hold" [dict get $p pre_pair m] [dict get $p pre_pair l] {*}[PreLeast $figs] [dict get $f a_p] [dict get $fo a_p] $oc [expr {[dict get $f preamp gate]*1e15}]] "$th, Figure 5-9"
-        Put xr_pre_$s res_high_po [dict get $p pre_r] [format "R = v_pre / (I_pre / 2) at tt: output common mode %.3f V" [dict get $figs tt v_pre]] "quantizer targets (v_pre); passive tables at tt"
+        Put xr_pre_$s res_high_po [dict get $p pre_r] [format "R = v_pre / (I_pre / 2) at tt: output common mode %.3f V, the highest of %.2f down to %.2f V in %.2f V steps at which a latch meets every target, with each decision right after the loop's largest input of the other sign (%.2f V); output pole %.0f ps and residual %.3f mV when the latch regenerates, at ss_hot" [dict get $figs tt v_pre] [dict get $p v_pre_max] [dict get $p v_pre_min] [dict get $p v_pre_step] [dict get $p v_in_max] [expr {[dict get $f tau_pre]*1e12}] [expr {[dict get $f resid]*1e3}]] "quantizer targets (v_pre, v_pre_min, v_in_max); passive tables at tt"
     }
-    Put xm_lat_tail pfet_01v8_lvt [dict get $p lat_tail] [format "smallest latch (total gate width) of the candidate list with t_d = t_0 + tau ln(V_swing / (A_b A_p 1 mV)) <= %s ns at every corner (%.3f ns at ss_hot), the offset within the latch's goal at the offset row's corners (%.2f mV at %s) and the preamplifier's time constant within %.0f ps (%.0f ps at ss_hot)" $tdt [expr {[dict get $f t_d]*1e9}] [expr {[dict get $fo offset]*1e3}] $oc [expr {[dict get $p tau_pre_max]*1e12}] [expr {[dict get $f tau_pre]*1e12}]] "architecture section 3.3 (latch); decision_time row with margin"
+    Put xm_lat_tail pfet_01v8_lvt [dict get $p lat_tail] [format "smallest latch (total gate width) of the candidate list with t_d = t_0 + tau ln(V_swing / (A_b A_p (1 mV - r))) <= %s ns at every corner, r what is left of the loop's largest input of the other sign when the latch regenerates (%.3f ns at ss_hot), and the offset within the latch's goal at the offset row's corners (%.2f mV at %s)" $tdt [expr {[dict get $f t_d]*1e9}] [expr {[dict get $fo offset]*1e3}] $oc] "architecture section 3.3 (latch); decision_time row with margin"
     foreach s {a b} {
         Put xm_lat_in$s pfet_01v8_lvt [dict get $p lat_in] [format "latch input pair: the latch's offset referred through A_b A_p (%.2f at %s) is %.2f mV" [expr {[dict get $fo a_b]*[dict get $fo a_p]}] $oc [expr {[dict get $fo offset_parts latch_pair]*1e3}]] "the same latch candidate"
         Put xm_lat_p$s pfet_01v8_lvt [dict get $p lat_p] [format "cross-coupled PMOS: gm of the balanced latch %.3f mS, C_node %.1f fF, tau %.1f ps at ss_hot" [expr {[dict get $f latch gm]*1e3}] [expr {[dict get $f latch_time c_node]*1e15}] [expr {[dict get $f latch_time tau]*1e12}]] "the same latch candidate"
@@ -781,17 +890,21 @@ proc ::sucsize::size::quantizer_report {p figs rows tried shortfalls} {
     lappend out "" "targets not met (every row's limit is met):"
     if {![dict size $shortfalls]} { lappend out "  none" }
     dict for {r t} $shortfalls { lappend out "  $r: [join $t {; }]" }
-    lappend out "" [format "%-8s %8s %8s %8s %8s %8s %8s %7s %7s %6s %6s %7s %8s" corner f3dB_GHz t_d_ns t_d_half I_mA off_mV noise_mV v_hold v_pre A_b A_p tau_pre gmgds_2R]
+    lappend out "" [format "%-8s %8s %8s %8s %8s %8s %8s %8s %7s %7s %6s %6s %7s %7s %8s" corner f3dB_GHz t_d_ns t_d_1mV t_d_half I_mA off_mV noise_mV v_hold v_pre A_b A_p tau_pre tau_h gmgds_2R]
     dict for {c e} $figs {
         set th [dict get $e t_d_half]
-        lappend out [format "%-8s %8.3f %8.3f %8s %8.3f %8.3f %8.3f %7.3f %7.3f %6.2f %6.2f %5.0fps %8.1f" $c \
-            [expr {[dict get $e bw]/1e9}] [expr {[dict get $e t_d]*1e9}] \
+        lappend out [format "%-8s %8.3f %8.3f %8.3f %8s %8.3f %8.3f %8.3f %7.3f %7.3f %6.2f %6.2f %5.0fps %5.0fps %8.1f" $c \
+            [expr {[dict get $e bw]/1e9}] [expr {[dict get $e t_d]*1e9}] [expr {[dict get $e t_d_settled]*1e9}] \
             [expr {$th eq "" ? "outside" : [format %.3f [expr {$th*1e9}]]}] [expr {[dict get $e i_total]*1e3}] \
             [expr {[dict get $e offset]*1e3}] [expr {[dict get $e noise]*1e3}] [dict get $e v_hold] \
             [dict get $e v_pre] [dict get $e a_b] [dict get $e a_p] [expr {[dict get $e tau_pre]*1e12}] \
-            [dict get $e pair_gmgds_2r]]
+            [expr {([dict get $e tau_pin] + [dict get $e tau_tr])*1e12}] [dict get $e pair_gmgds_2r]]
     }
-    lappend out "t_d_half: the decision time predicted with the latch's cross-coupled pairs at half their" \
+    lappend out "t_d_ns: the decision on 1 mV right after the loop's largest input of the other sign, the" \
+        "preamplifier's residual taken from the overdrive; t_d_1mV: on 1 mV with nothing left of the last" \
+        "input; tau_pre: the preamplifier's output pole; tau_h: the input side's, the source" \
+        "resistance into the buffer's gate plus the track pole (doc/sizing.md, section Recovery)." \
+        "t_d_half: the decision time predicted with the latch's cross-coupled pairs at half their" \
         "finger width (the fault latch_half_width); printed only, it chooses nothing; 'outside' where" \
         "half a finger is past the tables' W axis."
     # noise_mV = sqrt(kT/C^2 + buffer^2 + preamplifier^2 + latch^2), each at the input:

@@ -73,6 +73,8 @@ what is not built or not met yet, a row each, with its reason.
 | benches/cycle.sp, benches/track.sp, benches/noise.sp | ngspice benches that signoff runs on the extracted netlist; the noise bench's post, `sucsize noise`, prints its figure from the record the deck prints (doc/quantizer.md, section Noise bench) |
 | benches/loop.sp | the closed fs/4 loop around the extracted cell: XSPICE digital clock and DAC logic (d_osc, gates, adc_bridge, d_dff, dac_bridge) and two resonators of ideal delay cells, all the bench's; it writes loop.rec, whose figures its post, `sucsize fft`, prints (doc/loop.md) |
 | tests/cases/ideal_quantizer.spice | a bench-only ideal quantizer with the cell's ports, for the loop bench's tests (tests/loop_bench.test) |
+| tests/cases/memory_quantizer.spice | a bench-only quantizer that keeps a fraction of its last input, for the cycle bench's tests of the decision after the loop's largest input (tests/cycle_bench.test) |
+| tools/recovery_probe.sh | what is left of the loop's largest input at the preamplifier's output when lat rises, from the cycle bench's decks of one signoff run (doc/sizing.md, section Recovery) |
 | tools/loop_spectrum.gp | the loop note's spectrum plot (`make loop-plot`, doc/loop_spectrum_tt.png) |
 | tools/noise_hand.sp, tools/noise_hand_groups.tcl | the noise bench's hand check: every device's `.noise` contribution, grouped by its nets (doc/sizing.md, section Noise: the hand check) |
 | tools/fftcheck.py | the loop bench's FFT figures calculated a second time, with numpy, from the same record (the project's one plain-Python script; tests/fft.test compares it with `sucsize fft`) |

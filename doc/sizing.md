@@ -105,17 +105,16 @@ characterised, not scaled from 5 um (design review B8).
    the corner's temperature.
 3. **Preamplifier** (thesis section 5.2, Figure 5-9; preamp.tcl). A
    pfet_01v8_lvt pair with its gates on the hold nodes, 100 uA tail,
-   res_high_po loads to vss sized so the output sits at 0.5 V at tt;
-   A_p = gm (R || r_o). The pair must stay saturated (gm/gds at least 5)
-   at every corner: its VSD is the hold node plus its VSG less its output,
-   and at ff_hot, where the lvt threshold is lowest, the VSG is least. At
-   L 0.35 um the pair's VSD there falls to 0.22 to 0.34 V and its gm/gds to
-   2.7 to 4.9; at L 0.5 um the longer channel raises the VSG by about
-   0.11 V at the same current, and gm/gds at ff_hot is 6.6. Its output
-   time constant is held under 0.47 ns (designs/quantizer/targets.tcl,
-   tau_pre_max: in the 2.5 ns from trk rising to lat rising the output
-   settles from a 50 mV decision of the other sign to a quarter of the
-   decision-time row's 1 mV overdrive, 2.5 ns / ln(51 / 0.25)).
+   res_high_po loads to vss sized so the output sits at v_pre at tt;
+   A_p = gm (R || r_o), which is the pair's gm/ID times v_pre where r_o
+   is large. The pair must stay saturated (gm/gds at least 5) at every
+   corner: its VSD is the hold node plus its VSG less its output, and at
+   ff_hot, where the lvt threshold is lowest, the VSG is least. v_pre is
+   searched from 0.50 V down to 0.30 V in 0.05 V steps, the highest at
+   which the preamplifier recovers from the loop's largest input in time
+   and a latch meets every target (section Recovery): a lower v_pre costs
+   gain, and so offset through the latch, and shortens the output pole
+   R C.
 4. **Latch** (latch.tcl). The balanced point with both inputs at the
    preamplifier's output: the cross-coupled NMOS and PMOS are diodes at
    balance, the input pair's source is found by bisection, the tail (gate
@@ -127,7 +126,11 @@ characterised, not scaled from 5 um (design review B8).
    model): t_charge is the time the stack's own current takes to charge
    the latch nodes from their reset level to the balanced point, t_inv the
    lat_b edge and the output inverters, scaled by s, the inverse of an
-   output inverter's on-current relative to ss_hot.
+   output inverter's on-current relative to ss_hot. The decision the row
+   judges follows the loop's largest input of the other sign: what is
+   left of it when the latch regenerates, r, comes off the overdrive,
+   t_d = t_0 + tau ln(V_swing / (A_b A_p (1 mV - r))), and r of 1 mV or
+   more is a wrong decision (section Recovery).
 5. **Offset** (refer_offset, offset_parts). Per-device sigma from the
    mismatch table at the size nearest in finger area, A / sqrt(W L m); the
    buffer pair and its loads (dR/R x V_hold / A_b, res_high_po 2.06 % um)
@@ -142,13 +145,14 @@ The search (quantizer.tcl):
 
 | step | what it picks | rule |
 |---|---|---|
+| preamplifier output common mode | v_pre 0.50, 0.45, 0.40, 0.35 or 0.30 V at tt, highest first; every step below is taken at each | the highest at which the preamplifier, with the first cut's latch input on its output, has less than 1 mV (referred to the input) left of the loop's largest input when lat rises at every corner, and a latch is found (section Recovery) |
 | preamplifier pair | 8 or 12 fingers of 2/0.35 um, 8 or 12 of 2/0.5 um | every combination with the buffer pair is tried; one whose pair leaves saturation (gm/gds under 5) at any corner is dropped |
 | buffer pair | 80, 100, 120 or 140 um a side, in fingers of the widest table width (8 to 14 of 10/0.35 um) | the least offset at the offset row's five corners, with the first cut's latch (tail 8, input 4, PMOS 2 x 2 um, NMOS 2 x 1 um), among those that keep the bandwidth and current targets |
 | buffer tail | 400 down to 100 um in fingers of 10/0.5 um, a finger at a time | the most whose static current plus 0.17 mA of switching stays within 1.6 mA at ff_hot |
 | switch | 3 to 8 fingers of 2/0.35 um (dummy: 1/0.35 um, same count) | the fewest with R_on C_hold <= tau_target / 3 at ss_hot |
 | buffer load | res_high_po 2.85 um wide, 2 to 8 um long in 0.1 um steps | the longest (highest A_b) with f3dB >= 1.2 GHz at ss_hot and the hold node between 0.25 and 0.55 V at every corner |
-| preamplifier load | res_high_po 0.35 um wide | output at 0.5 V at tt |
-| latch | 240 candidates (tail 2 to 12, input pair 2 to 6 fingers of 2/0.35 um; cross-coupled PMOS 1 x 1, 1 x 2, 2 x 2 or 3 x 2 um; NMOS 1 x 0.42, 1 x 1, 2 x 1 or 3 x 1 um), smallest total gate width first (least clock load and kickback) | the first whose offset is within the latch's goal at the offset row's five corners (screened first, worst corner first, from the operating points alone), whose predicted t_d times (1 + 0.144), the latch model's largest under-prediction, is at most 1.6 ns at every corner, whose preamplifier time constant is within 0.47 ns, and whose noise term has a stack solution at every corner; the goal is the offset target where the buffer step's best reaches it, else that best, and the row's limit where even that is past it; the list reaches past the target on the small side |
+| preamplifier load | res_high_po 0.35 um wide | output at v_pre at tt |
+| latch | 240 candidates (tail 2 to 12, input pair 2 to 6 fingers of 2/0.35 um; cross-coupled PMOS 1 x 1, 1 x 2, 2 x 2 or 3 x 2 um; NMOS 1 x 0.42, 1 x 1, 2 x 1 or 3 x 1 um), smallest total gate width first (least clock load and kickback) | the first whose offset is within the latch's goal at the offset row's five corners (screened first, worst corner first, from the operating points alone), whose predicted t_d times (1 + 0.144), the latch model's largest under-prediction, is at most 1.6 ns at every corner, after the loop's largest input of the other sign (the residual taken from the overdrive, and no residual of 1 mV or more), and whose noise term has a stack solution at every corner; the goal is the offset target where the buffer step's best reaches it, else that best, and the row's limit where even that is past it; the list reaches past the target on the small side |
 | check | every corner | bandwidth, current, noise, offset against target and limit; the buffer pair saturated (gm/gds >= 5) at twice its load, for the buffer_r_double fault (design review R5) |
 
 ## The quantizer as sized
@@ -298,6 +302,114 @@ and ss_hot fast for the same latch), which neither the charging term nor
 the inverter scaling captures: a model of the stack's transient, not its
 quasi-static current, would be the next step.
 
+### Recovery
+
+The decision-time row asks for each 1 mV decision right after a decision
+of the other sign on any input up to the largest that the closed loop
+presents, 0.39 V differential (loop note, section Levels; target
+v_in_max). Such an input clips the buffer and the preamplifier, and the
+cycle bench puts it before each of its two 1 mV decisions (cycles 12 to
+15). Between trk rising, when the input changes, and lat rising the
+preamplifier's output has t_window = 2.5 ns to come back (section Phase
+table).
+
+**Model** (preamp.tcl, `recovery_residual`; quantizer.tcl,
+`RecoveryParts`). What is left of the last input at the preamplifier's
+output, referred to the input, is two parts added:
+
+- the whole step v_in_max settling linearly through three first-order
+  poles in cascade: the source resistance into the buffer pair's gate,
+  tau_pin = r_source x cgg of one side; the track-and-hold,
+  tau_tr = 1 / (2 pi f3dB); and the preamplifier's output,
+  tau_pre = R_out C_pre (C_pre: half the load body, the wiring on pre_a,
+  the latch input pair's gate and the pair's drain junction);
+- the preamplifier's clipped output, I R referred to the input through
+  A_b A_p (S_pre), relaxing through tau_pin + tau_tr taken as one pole and
+  tau_pre.
+
+A step S through poles tau_i leaves, at time T,
+S sum_i tau_i^(n-1) e^(-T/tau_i) / prod_(j != i) (tau_i - tau_j)
+(`cascade_residual`). While the preamplifier is clipped the first part
+counts the large input a second time, so the sum reads high, most where
+the preamplifier's pole is slow (the comparison below: high at every
+point, by 23 to 157 %).
+
+**Rules.** The output common mode v_pre is searched from 0.50 V down to
+0.30 V in 0.05 V steps (A_p is the pair's gm/ID times v_pre, so a lower
+v_pre costs gain and shortens R C). At each, after the buffer step, the
+first cut's latch (input pair 4 x 2/0.35 um, as large as most candidates',
+and a tail of 8 fingers, which charges the latch nodes early) must leave
+less than 1 mV of the loop's largest input when it starts to regenerate
+(T = t_window + t_charge) at every corner; then the latch step takes each
+candidate's residual at that instant off the overdrive,
+t_d = t_0 + tau ln(V_swing / (A_b A_p (1 mV - r))), and a residual of
+1 mV or more is a wrong decision. The first v_pre at which a latch meets
+every target is kept.
+
+Run: `make sizes` on the working tree of this design (build/size/report.txt):
+
+| v_pre | left when the first cut's latch regenerates (worst corner) |
+|---|---|
+| 0.50 V | 6.13 mV at ss_hot |
+| 0.45 V | 4.92 mV at ss_hot |
+| 0.40 V | 3.43 mV at ss_hot |
+| 0.35 V | 2.08 mV at ss_hot |
+| 0.30 V | 0.44 mV at ss_hot: chosen, with the latch of the earlier sizing (0.352 mV left when it regenerates, t_d 1.387 ns at ss_hot, 1.349 ns with nothing left) |
+
+**Against the extracted cycle bench.** tools/recovery_probe.sh runs the
+decks of one signoff run twice, as written and with cycles 12 and 14 at
+the 1 mV of the cycle after them, reads v(pre_a) - v(pre_b) when lat
+rises in cycles 13 and 15, and refers the larger difference to the input
+through the two settled outputs (they are 2 mV apart at the input). The
+design of 87fac18 (v_pre 0.50 V): its layout extracted by `signoff sim
+signoff/quantizer.toml cycle --corner ss_hot --samples 0` with this
+bench, and the probe with its load bodies scaled (SCALE 1, 0.8, 0.7,
+0.6: output common modes 0.58, 0.48, 0.43, 0.37 V at ss_hot). This
+design: the seven corners of `signoff run signoff/quantizer.toml` on the
+working tree of this commit.
+
+| design, corner | tau_pre | tau_pin + tau_tr | S_pre | model | measured | model error | t_decide after 0.39 V, measured |
+|---|---|---|---|---|---|---|---|
+| 87fac18, ss_hot | 479 ps | 335 ps | 163.5 mV | 7.788 mV | 3.034 mV | +157 % | wrong decision |
+| 87fac18, loads x 0.8 | 427 | 335 | 148.7 | 4.766 | 2.303 | +107 % | 1.768 ns |
+| 87fac18, loads x 0.7 | 391 | 334 | 144.3 | 3.216 | 1.603 | +101 % | 1.582 ns |
+| 87fac18, loads x 0.6 | 350 | 334 | 140.6 | 1.964 | 0.992 | +98 % | 1.525 ns |
+| this design, ss_hot | 322 | 315 | 123.9 | 1.081 | 0.877 | +23 % | 1.500 ns |
+| tt | 279 | 267 | 107.0 | 0.306 | 0.147 | +108 % | 1.132 ns |
+| ss_cold | 299 | 232 | 68.2 | 0.313 | 0.139 | +125 % | 1.138 ns |
+| ff_hot | 250 | 299 | 182.9 | 0.347 | 0.191 | +82 % | 1.235 ns |
+| ff_cold | 240 | 231 | 92.8 | 0.075 | 0.032 | +136 % | 0.875 ns |
+| sf | 281 | 242 | 97.5 | 0.246 | 0.130 | +89 % | 1.195 ns |
+| fs | 274 | 295 | 126.4 | 0.415 | 0.197 | +110 % | 1.128 ns |
+
+Each design is taken with its own layout's wiring on pre_a (26.9 fF for
+87fac18's 8 preamplifier fingers a side, 32.2 fF for this design's 12;
+section Wiring estimates). The model reads high at every point and orders
+the designs as the bench does: it reads the design of 87fac18 and its
+loads at 0.8 and 0.7 as wrong decisions (1.94 and 1.23 mV left when the
+latch regenerates), where the bench decided the last two right, slowly,
+and its loads at 0.6 at 1.460 ns against 1.525 ns measured. A first draft
+of one pole and one clipped step read 10 to 28 % low on 87fac18 and 12 to
+71 % low on this design: the input side's own settling, which it left
+out, is what is left once the preamplifier is fast. The probe runs
+ngspice on the decks alone, with signoff's start-up file; its t_decide
+after 0.39 V is the bench's own figure, and equals signoff's where both
+ran (1.4996 ns at ss_hot).
+
+**The largest input is the worst.** This design at ss_hot, the probe with
+AMP 1, 50, 200 and 390 mV (the deck of the same run):
+
+| input before, other sign | residual at the input when lat rises | t_decide |
+|---|---|---|
+| 1 mV | 0.009 mV | 1.449 ns |
+| 50 mV | 0.211 mV | 1.459 ns |
+| 200 mV | 0.640 mV | 1.485 ns |
+| 390 mV | 0.877 mV | 1.500 ns |
+
+The residual grows with the input over the loop's range, past the
+preamplifier's clipping, because the input side settles linearly from the
+whole step; the bench's 0.39 V is the worst of the range.
+
 ### Offset model
 
 The offset prediction (Method, step 5) is scaled by offset_model_k =
@@ -370,7 +482,7 @@ estimated from extracted layouts (targets.tcl names each source):
 |---|---|---|
 | buf_a | 0.543 fF per pair finger + 0.153 fF per um of pair width | 36.6 fF over 28 fingers of 5 um (layout of e99bb2b) and 29.0 fF over 14 fingers of 10 um (the first layout with 10 um fingers), solved together; 33.1 fF on the layout of 77b4afd |
 | hold_a | 22.0 fF | the first layout with 10 um fingers (17.8 fF on the layouts of 5 um fingers); 19.8 fF on the layout of 77b4afd |
-| pre_a | 21.6 fF | the first cut (26.9 fF on the layout of 77b4afd, 8 preamplifier fingers at L 0.5 um) |
+| pre_a | 32.2 fF | this design's layout, 12 preamplifier fingers a side (26.9 fF on the layout of 77b4afd, 8 fingers at L 0.5 um; 21.6 fF on the first cut's) |
 | la, xa | 15.5 fF, 11.3 fF | the first cut (16.9 and 15.9 fF on the layout of 77b4afd) |
 
 The figures on the layout of 77b4afd are the sums of the capacitors on each
