@@ -692,3 +692,9 @@ only.
      - sizing judges the row's corners, keeps that pair saturated
      - tests/size.test row-corners, pre-sat; the datasheet's run
      - fixed
+   * - Q2 recovery judged from 50 mV, not 0.39 V
+     - ss_hot decided wrong: preamplifier output unsettled at lat
+     - high
+     - sizing models recovery from 0.39 V; v_pre 0.30 V
+     - tests/cycle_bench.test cycle-13; datasheet run
+     - fixed

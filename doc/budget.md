@@ -1336,3 +1336,86 @@ cycle_rc 3 (150), track_rc 3 (13). The printed two-core bound is 3,491 s
 scale it. Not run in this issue: `.ci/run` pinned to two cores, so
 `sucsize:ci_time` stands as section Issue 22 gives it; the bound sits
 1.8 minutes under the 60, with the 80 new cycle runs in it.
+
+## Issue 35: the decision after the loop's largest input
+
+The cycle bench puts 390 mV of the other sign before each 1 mV decision
+(cycles 12 and 14; 50 mV before): the same 17 cycles, so the cost of a
+cycle run is the design's. The design changed: the preamplifier's output
+at 0.30 V, its pair at 12 x 2/0.35 um, the buffer pair at 12 fingers
+(doc/sizing.md, section The quantizer as sized); 156 MOS fingers
+extracted against 152.
+
+### c (issue 35)
+
+Method of section c on the slowest host, with signoff's start-up file:
+the tt cycle deck and cells.spice of `signoff run signoff/quantizer.toml`
+on the working tree before 5c6a86c (its 247 values equal the CI run's
+below), run by ngspice alone, stopped after 1 cycle (`tran 50p 5n`, T1)
+and after 17 (the deck's own `tran 50p 85n`, T17), five times each in
+turn, c = (T17 - T1) / 16 from the least of each; the reference workload
+(`.ci/reference`) right after each set. The machine was in a slow and
+uneven phase (the reference read 4.06 and 3.82 core-s against the
+recorded 2.29):
+
+| set | T1 core-s (least; all) | T17 core-s (least; all) | c from the least | reference right after | c on the slowest host |
+|---|---|---|---|---|---|
+| first | 1.16; 1.55, 1.16, 1.39, 1.67, 1.28 | 9.63; 10.09, 9.63, 11.71, 10.93, 10.32 | 0.529 | 4.06 (4.09, 4.86, 4.72, 4.10, 4.06) | 0.30 |
+| second | 1.41; 1.44, 1.41, 1.42, 1.66, 1.77 | 6.97; 9.76, 8.74, 9.01, 6.97, 9.32 | 0.348 | 3.82 (3.82, 4.07, 4.25, 4.25, 4.40) | 0.21 |
+
+Against the design before, in the same phase: the ss_hot cycle decks of
+this design and of 87fac18 (its layout, this bench), measured side by
+side, five times each, gave c 0.366 (this design; T1 0.82, T17 6.68, the
+least) and 0.389 (87fac18; T1 1.34, T17 7.56). This design costs what
+the one before did within the spread of the runs; c on the slowest host
+is 0.21 to 0.30 by the two sets, within the 0.30 goal and no better
+measured than issue 31's 0.26 in this phase.
+
+### What the issue adds to the bound
+
+- Sizing stage: 130 core-s in the CI run below (72 in issue 31's): the
+  preamplifier's output common mode is searched over five values, each
+  with its buffer step, and the first cut's latch is evaluated at up to
+  seven corners for each (doc/sizing.md, section Recovery). The study
+  beside it (70 core-s) ends first.
+- Tests: tests/cycle_bench.test cycle-13 to -15 (the bench on a
+  bench-only quantizer with memory, ideal elements, a few seconds each)
+  and probe-1, -2 (one schematic cycle run at tt and the probe's two
+  runs); tests/noise_bench.test noise-bench-2b (one noise run on the
+  schematic); tests/size.test recovery-1 to -8 and tests/check_tool.test
+  heldoff-*, under a second in all. The test stage took 422 core-s
+  (311 in issue 31's run, in a faster phase).
+- Sign-off: the same runs; the cycle bench's 17 cycles are unchanged.
+
+### CI run (issue 35)
+
+`.ci/run` on a fresh clone of 5c6a86c, 8 cores, an empty HOME, CI=true,
+a copy of shared/ beside it, on this session's machine: exit 0, 27.7
+minutes wall; 831 passed, 0 failed, six listed misses; tool check PASS;
+layout check PASS; SIGNOFF OPEN on the faults check alone
+(latch_half_width, pending); the rc stage met every row.
+
+| stage | core-s | wall-s |
+|---|---|---|
+| tables | 882 | 123 |
+| test | 422 | 123 |
+| study (beside sizes) | 70 | 70 |
+| sizes | 130 | 130 |
+| check | 11 | 4 |
+| layout, layout check | 2 | 2 |
+| signoff | 5,958 | 1,194 |
+| rc | 169 | 62 |
+| reference | 18 | 18 |
+| sum of core-s | 7,662 | |
+
+Bench runs: cycle 214 (2,026 run wall-s, the longest 16.8 s), noise 47
+(1,960), loop 3 (1,848, the longest 642.2 s), track 54 (57), faults 2
+(47), cycle_rc 3 (144), track_rc 3 (13). The printed two-core bound is
+4,192 s (69.9 minutes). The reference workload read 2.73 core-s (least of
+2.73, 2.80, 3.87, 3.59, 4.48), over the recorded 2.29, so `.ci/times` did
+not scale it; scaled by 2.29 / 2.73 it would be 58.6 minutes. Every stage
+ran slower than in issue 31's run (tables 882 against 622 core-s, the
+test stage 422 against 311, the loop's longest run 642 against 599 s),
+with the design's cost a cycle unchanged (section c above): the phase of
+the machine. Not run in this issue: `.ci/run` pinned to two cores, so
+`sucsize:ci_time` stands on signoff/pending with this run's bound.

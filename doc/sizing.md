@@ -157,70 +157,74 @@ The search (quantizer.tcl):
 
 ## The quantizer as sized
 
-Run: `make sizes` at 77b4afd on this session's machine (Intel Xeon at
-2.60 GHz), 47 s wall in one process (build/size/report.txt). Sizes
+Run: `make sizes` on the working tree of 5c6a86c on this session's machine
+(Intel Xeon at 2.60 GHz), 142 s wall in one process while other runs
+shared the machine (build/size/report.txt). Sizes
 (designs/quantizer/sizes.tcl has each with its equation and source):
 
 | block | devices | size |
 |---|---|---|
 | bias | xm_bias | pfet_01v8_lvt 1 x 10/0.5 um (50 uA reference) |
-| buffer | xm_buf_a/b | pfet_01v8_lvt 14 x 10/0.35 um a side |
+| buffer | xm_buf_a/b | pfet_01v8_lvt 12 x 10/0.35 um a side |
 | | xm_buf_tail | pfet_01v8_lvt 25 x 10/0.5 um |
-| | xr_buf_a/b | res_high_po 2.85 x 3.7 um |
+| | xr_buf_a/b | res_high_po 2.85 x 4.2 um |
 | track-and-hold | xm_sw_a/b, xm_swd_a/b | nfet_01v8 4 x 2/0.35 um, dummies 4 x 1/0.35 um |
 | | xc_hold_a/b | cap_mim_m3_1 2 x 2 um |
-| preamplifier | xm_pre_a/b | pfet_01v8_lvt 8 x 2/0.5 um a side |
+| preamplifier | xm_pre_a/b | pfet_01v8_lvt 12 x 2/0.35 um a side |
 | | xm_pre_tail | pfet_01v8_lvt 2 x 10/0.5 um (100 uA) |
-| | xr_pre_a/b | res_high_po 0.35 x 8.95 um |
+| | xr_pre_a/b | res_high_po 0.35 x 4.75 um (output at 0.30 V at tt) |
 | latch | xm_lat_tail | pfet_01v8_lvt 4 x 2/0.35 um |
 | | xm_lat_ina/b | pfet_01v8_lvt 4 x 2/0.35 um |
 | | xm_lat_pa/pb, xm_lat_na/nb | pfet_01v8_lvt 3 x 2/0.35 um, nfet_01v8 3 x 1/0.5 um |
 | | xm_latb_p/n | 2 fingers (half the latch tail's) |
 | resets, inverters, track-phase buffers | | as the first cut |
 
-The buffer step dropped every candidate with the preamplifier pair at
-L 0.35 um: its gm/gds at ff_hot was 2.7 to 4.9, under 5. Of those at
-L 0.5 um, 12 fingers kept no load that meets the bandwidth target and the
-hold window; 8 fingers with the 14-finger buffer pair gave the least
-offset with the first cut's latch (5.02 mV at ff_hot), past the 4.0 mV
-target, so the latch's goal became the row's 5.0 mV. The latch is the
-first of the list, smallest first, whose offset is within it at the five
-corners and which meets the decision-time and time-constant rules.
+The output common modes 0.50 to 0.35 V left 2.1 mV or more of the loop's
+largest input when the first cut's latch regenerates (section Recovery);
+at 0.30 V the pair has more VSD at ff_hot, so the 12-finger pair at
+L 0.35 um stays saturated there (gm/gds 8.4), and with the 12-finger
+buffer pair it gave the least offset with the first cut's latch
+(5.28 mV at ff_hot), past the 4.0 mV target, so the latch's goal became
+the row's 5.0 mV. The latch is the first of the list, smallest first,
+whose offset is within it at the five corners and which meets the
+decision-time rule after the loop's largest input: the latch of the
+sizing before (77b4afd).
 
 Predicted (the tool, build/size/report.txt) against measured (`signoff
 run signoff/quantizer.toml` on the layout built from these sizes,
-capacitance only, the datasheet's run):
+capacitance only, the datasheet's run; the decision after 390 mV of the
+other sign):
 
 | corner | f3dB predicted | measured | error | t_d predicted | measured | error | current predicted | measured | error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.585 GHz | 1.594 GHz | -0.6 % | 1.090 ns | 1.169 ns | -6.8 % | 1.394 mA | 1.415 mA | -1.5 % |
-| ss_hot | 1.217 | 1.223 | -0.5 % | 1.381 | 1.584 | -12.8 % | 1.429 | 1.452 | -1.6 % |
-| ss_cold | 1.537 | 1.469 | +4.6 % | 1.194 | 1.192 | +0.2 % | 1.170 | 1.177 | -0.6 % |
-| ff_hot | 1.581 | 1.692 | -6.6 % | 1.100 | 1.279 | -14.0 % | 1.597 | 1.643 | -2.8 % |
-| ff_cold | 1.995 | 2.022 | -1.3 % | 0.858 | 0.893 | -3.9 % | 1.389 | 1.409 | -1.4 % |
-| sf | 1.620 | 1.621 | -0.1 % | 1.182 | 1.237 | -4.4 % | 1.234 | 1.260 | -2.1 % |
-| fs | 1.533 | 1.558 | -1.6 % | 1.041 | 1.159 | -10.2 % | 1.519 | 1.544 | -1.6 % |
+| tt | 1.601 GHz | 1.582 GHz | +1.2 % | 1.084 ns | 1.132 ns | -4.2 % | 1.386 mA | 1.410 mA | -1.7 % |
+| ss_hot | 1.212 | 1.192 | +1.7 % | 1.387 | 1.500 | -7.5 % | 1.415 | 1.443 | -1.9 % |
+| ss_cold | 1.565 | 1.477 | +6.0 % | 1.172 | 1.138 | +3.0 % | 1.144 | 1.165 | -1.8 % |
+| ff_hot | 1.572 | 1.638 | -4.0 % | 1.090 | 1.235 | -11.7 % | 1.591 | 1.639 | -2.9 % |
+| ff_cold | 2.031 | 2.030 | +0.0 % | 0.854 | 0.875 | -2.4 % | 1.384 | 1.407 | -1.6 % |
+| sf | 1.645 | 1.624 | +1.3 % | 1.170 | 1.195 | -2.1 % | 1.220 | 1.249 | -2.3 % |
+| fs | 1.533 | 1.523 | +0.7 % | 1.037 | 1.128 | -8.1 % | 1.512 | 1.541 | -1.9 % |
 
 | offset sigma | predicted | measured (40 samples) | error |
 |---|---|---|---|
-| tt | 3.269 mV | 3.386 mV | -3.5 % |
-| ss_hot | 3.396 mV | 3.640 mV | -6.7 % |
-| ss_cold | 2.704 mV | 2.970 mV | -9.0 % |
-| ff_hot | 4.778 mV | 4.757 mV | +0.4 % |
-| ff_cold | 3.193 mV | 3.179 mV | +0.4 % |
+| tt | 3.634 mV | 3.418 mV | +6.3 % |
+| ss_hot | 3.684 mV | 3.592 mV | +2.6 % |
+| ss_cold | 2.952 mV | 3.021 mV | -2.3 % |
+| ff_hot | 4.998 mV | 4.314 mV | +15.9 % |
+| ff_cold | 3.579 mV | 3.294 mV | +8.7 % |
 
-The decision time is read fast by up to 14.0 % (ff_hot), within the
-latch model's 14.4 % allowance; the bandwidth within 7 %, the current
-within 3 % and the offset within 9 %. signoff re-simulates each of these
-figures on the extracted layout.
+The decision time is read fast by up to 11.7 % (ff_hot), within the
+latch model's 14.4 % allowance; the bandwidth within 6 %, the current
+within 3 % and the offset within 16 % (high at ff_hot, within the model's
+recorded spread; section Offset model). signoff re-simulates each of
+these figures on the extracted layout.
 
-**Targets.** Missed after extraction: the offset target at ff_hot (4.757
-mV against 4.0 mV; the sizing reported it out of reach) and the current
-target at ff_hot (1.643 mA against 1.6 mA; predicted 1.597 mA, within
-it). Every row's limit is met (doc/quantizer.md, section What is not
-met). The noise target at ff_hot, which the sizing missed before (0.423
-mV predicted), is now met in the prediction (0.362 mV) and on the bench
-(0.341 mV).
+**Targets.** Missed after extraction: the offset target at ff_hot (4.314
+mV against 4.0 mV; the sizing reported it out of reach), the current
+target at ff_hot (1.639 mA against 1.6 mA; predicted 1.591 mA, within it)
+and the bandwidth target at ss_hot (1.192 GHz against 1.2 GHz; predicted
+1.212 GHz, within it). Every row's limit is met (doc/quantizer.md,
+section What is not met).
 
 ### The latch at half width
 
@@ -232,21 +236,22 @@ and measured it on its extracted layout in the datasheet's run:
 
 | corner | intact, measured | half width, predicted | half width, measured | row |
 |---|---|---|---|---|
-| tt | 1.169 ns | 1.244 ns | 1.236 ns | <= 2.0 ns |
-| ss_hot | 1.584 | 1.616 | 1.678 | |
-| ss_cold | 1.192 | 1.399 | 1.270 | |
-| ff_hot | 1.279 | 1.232 | 1.334 | |
-| ff_cold | 0.893 | 0.960 | 0.943 | |
-| sf | 1.237 | 1.332 | 1.317 | |
-| fs | 1.159 | 1.210 | 1.234 | |
+| tt | 1.132 ns | 1.260 ns | 1.241 ns | <= 2.0 ns |
+| ss_hot | 1.500 | 1.652 | 1.651 | |
+| ss_cold | 1.138 | 1.406 | 1.257 | |
+| ff_hot | 1.235 | 1.234 | 1.315 | |
+| ff_cold | 0.875 | 0.972 | 0.952 | |
+| sf | 1.195 | 1.346 | 1.310 | |
+| fs | 1.128 | 1.222 | 1.214 | |
 
-Halving the cross-coupled pairs slows the decision by 6 % at ss_hot, to
-1.678 ns, under the 2.0 ns row: the fault is not caught, and stands on
-signoff/pending with that figure. Most of the decision time is the
-charging of the latch nodes and the inverters, which the half-width pairs
-change little; the latch is the smallest of the list that meets its 1.6 ns
-target with the model's allowance and the offset row's goal, and no
-candidate was chosen or rejected by what the fault does.
+Each decision follows 390 mV of the other sign. Halving the cross-coupled
+pairs slows the decision by 10 % at ss_hot, to 1.651 ns, under the 2.0 ns
+row: the fault is not caught, and stands on signoff/pending with that
+figure. Most of the decision time is the charging of the latch nodes and
+the inverters, which the half-width pairs change little; the latch is the
+smallest of the list that meets its 1.6 ns target with the model's
+allowance, the offset row's goal and the recovery from the loop's largest
+input, and no candidate was chosen or rejected by what the fault does.
 
 ### Latch model
 
@@ -346,7 +351,7 @@ t_d = t_0 + tau ln(V_swing / (A_b A_p (1 mV - r))), and a residual of
 1 mV or more is a wrong decision. The first v_pre at which a latch meets
 every target is kept.
 
-Run: `make sizes` on the working tree of this design (build/size/report.txt):
+Run: `make sizes` on the working tree of 5c6a86c (build/size/report.txt):
 
 | v_pre | left when the first cut's latch regenerates (worst corner) |
 |---|---|
@@ -365,8 +370,9 @@ design of 87fac18 (v_pre 0.50 V): its layout extracted by `signoff sim
 signoff/quantizer.toml cycle --corner ss_hot --samples 0` with this
 bench, and the probe with its load bodies scaled (SCALE 1, 0.8, 0.7,
 0.6: output common modes 0.58, 0.48, 0.43, 0.37 V at ss_hot). This
-design: the seven corners of `signoff run signoff/quantizer.toml` on the
-working tree of this commit.
+design: the seven corners' cycle decks of a `signoff run
+signoff/quantizer.toml` whose 247 values equal those of the datasheet's
+run (`.ci/run` on a fresh clone of 5c6a86c).
 
 | design, corner | tau_pre | tau_pin + tau_tr | S_pre | model | measured | model error | t_decide after 0.39 V, measured |
 |---|---|---|---|---|---|---|---|
@@ -454,10 +460,12 @@ The scaled model errs by -21.2 to +28.9 % (rms 14.2 %); a sigma from 40
 samples has a sampling error of 1 / sqrt(2 x 39) = 11.3 %, and the
 mismatch draws of the fixed seeds fall on other devices when the finger
 counts change, so two designs that the model puts close can land apart
-by that much. The design as sized (section The quantizer as sized) is
-not among the 14 points; at its five corners the scaled model read
--3.5 % (tt), -6.7 % (ss_hot), -9.0 % (ss_cold), +0.4 % (ff_hot) and
-+0.4 % (ff_cold) against the cycle bench.
+by that much. The designs sized since are not among the 14 points: at
+the five corners the scaled model read the design of 77b4afd -3.5 %
+(tt), -6.7 % (ss_hot), -9.0 % (ss_cold), +0.4 % (ff_hot) and +0.4 %
+(ff_cold), and the design as sized (section The quantizer as sized,
+the output at 0.30 V, 12 preamplifier fingers at L 0.35 um) +6.3, +2.6,
+-2.3, +15.9 and +8.7 % against the cycle bench.
 
 Weights of the cross-coupled pairs other than gm_cc / gm_in were tried
 on the same 14 points (NMOS at 1, both at 1, NMOS at 0, both at 0.5):
@@ -704,7 +712,7 @@ where it applied:
 |---|---|---|
 | \|VDS\| < 10 mV | gds, cgg | gm/ID is undefined there (switches, inverters at a rail) |
 | otherwise, \|ID\| below 1 nA per um of total width | cgg | cutoff |
-| held off past the tables' grid: gate below its source (VGS' < 0), or cut off with VSB' above 1.2 V | cgg, read at the nearest grid point | the dummy switches in track (gate on trk_x, low, 0.3 to 0.56 V under the hold node) and the latch PMOS whose sources are reset to vss under a body at vdd |
+| held off past the tables' grid: gate below its source (VGS' < 0), or VSB' above 1.2 V and either cut off or below strong inversion (gm/ID of 10 /V or more) | cgg, read at the nearest grid point | the dummy switches in track (gate on trk_x, low, 0.3 to 0.56 V under the hold node), the latch PMOS whose sources are reset to vss under a body at vdd, and the latch's input pair in track, which carries the off tail's leakage with its source 1.23 to 1.31 V under its body (gm/ID 13 to 31 /V over the 15 runs; with the preamplifier's output at 0.30 V its gate sits low enough for the source to fall past the axis) |
 | otherwise | gm, gds, cgg | |
 
 Listed misses (designs/quantizer/check_tool.misses, a line each with its
@@ -725,7 +733,9 @@ unparsed line of the listed-miss file).
 
 tests/check_tool.test holds the compare rule at 15 % exactly and just past,
 the worst pick and the miss order over unequal errors in both orders, the
-R1 rules at their edges, a garbled, short and missing `.op` print-out, a
+R1 rules at their edges, the held-off rule at its edges (gm/ID 10.1 and
+9.9 /V, VSB' 1.20 and 1.21 V, the cutoff current) and on values that are
+not numbers, a garbled, short and missing `.op` print-out, a
 missing ngspice, a failed run, a missing table, a device outside the grid,
 an intent miss, an intent corner the limits file lacks, a latch off
 balance, and a small cell (tests/cases/check_tool/rules.spice, tt, 27 C)
@@ -750,6 +760,14 @@ run of c77996d ran the same check: PASS.
 | intent gds | 2 | within 15 % | +0.22 % (xm_sw_a, ss_hot, track) |
 | intent id, worst | 10 | within 15 % | +1.61 % (xm_pre_a, ss_hot, track) |
 | time | 17 runs | | 1.5 s wall, 3.9 core-s of ngspice |
+
+On the sizes of 5c6a86c (`make check-tool JOBS=2` on its working tree,
+which prints the commit before it, 87fac18, as the working tree's base):
+PASS, 1110 device comparisons in 15 runs and 20 intent comparisons, 10
+listed misses (cgg up to +27.95 %, xm_lat_pa at fs, 125 C); worst gm
+-6.04 % and gds +3.94 % (xm_buf_tail), worst intent -1.17 % (id of
+xm_lat_na, ff_cold, decide). The latch's input pair in track is held off
+past the grid there (section Tool check, Rules).
 
 The buffer tail and pair, the bias diode and the preamplifier tail are 10
 um fingers here: the 15 % check holds them (worst gm -4.71 %, gds +3.68 %,
