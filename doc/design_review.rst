@@ -698,3 +698,9 @@ only.
      - sizing models recovery from 0.39 V; v_pre 0.30 V
      - tests/cycle_bench.test cycle-13; datasheet run
      - fixed
+   * - Q3 kickback read at the bench's 50 ps step
+     - under-reads the short peak: 9 % at ff_cold
+     - low
+     - stated where read, with 5 ps figures
+     - datasheet, section Cycle bench
+     - written down

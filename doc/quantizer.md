@@ -61,7 +61,7 @@ as `trk` rises, and every figure comes from the same run:
 | cycles | differential input | figure |
 |---|---|---|
 | 1 to 9 | successive approximation from 0 mV: after decision k the input moves by 40 mV / 2^k against the decision | `offset_mv`, the input-referred trip point: the estimate after nine decisions, within 0.08 mV of the trip; none when all nine decisions had one sign (a trip beyond +-39.84 mV, past the search range) |
-| 10 and 11 | held at the trip found | `kickback_mv`: the larger at either pin of the peak of v(pin) - v(source) from 2 ns into cycle 10 (after the last 0.08 mV search step has settled) to the end of cycle 11: one `lat` edge, one `trk` rising edge and the whole of cycle 11 |
+| 10 and 11 | held at the trip found | `kickback_mv`: the larger at either pin of the peak of v(pin) - v(source) from 2 ns into cycle 10 (after the last 0.08 mV search step has settled) to the end of cycle 11: one `lat` edge, one `trk` rising edge and the whole of cycle 11; read at the bench's 50 ps maximum step, which under-reads the short peak (below) |
 | 12 to 15 | trip - 390 mV, trip + 1 mV, trip + 390 mV, trip - 1 mV | `t_decide_ns`: the worse of the two 1 mV decisions, `lat` 50 % to the rising output's 50 %; each 1 mV decision comes right after one of the other sign on the largest input that the closed loop presents (0.39 V differential; loop note, section Levels), so latch or preamplifier memory shows as a wrong or slow decision (second review, case S1; doc/sizing.md, section Recovery). Printed only when all four decisions are right at their capture instants |
 | 16 and 17 | trip + 50 mV, trip - 50 mV | `idd_ma`: mean current out of vdd over the two cycles, the decision toggling; printed only when both decisions are right. The 50 uA reference is drawn from vdd through the block's bias diode, so it is in this current once |
 
@@ -74,6 +74,23 @@ paid the fixed part of a run 14 times. The two trips are not quite the same
 measurement: here the cycle before each decision had another input, there
 it had the same one. The budget document (doc/budget.md) compares the two
 benches on one extracted netlist.
+
+**Kickback at the 50 ps step.** The kickback peak at the pins is short,
+and at the bench's 50 ps maximum step it falls between the time points:
+`kickback_mv` under-reads it, most at ff_cold, where the edges are
+fastest. The same cycle decks as the datasheet's run (each corner, no
+mismatch), with `tran 50p 85n 0 5p` in place of `tran 50p 85n` and
+nothing else changed, run by ngspice with signoff's start-up file:
+
+| corner | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|---|
+| kickback_mv at the 50 ps step (mV) | 3.356 | 2.550 | 2.687 | 3.580 | 4.052 | 2.839 | 3.840 |
+| the same deck at a 5 ps step (mV) | 3.368 | 2.553 | 2.784 | 3.673 | 4.455 | 2.971 | 3.837 |
+| the 50 ps figure against the 5 ps one | -0.3 % | -0.1 % | -3.5 % | -2.5 % | -9.0 % | -4.4 % | +0.1 % |
+
+Every kickback figure in this datasheet is the bench's, at the 50 ps
+step; the mismatch samples were not run at 5 ps. The row's 10 mV limit is
+met either way.
 
 ### Track bench (benches/track.sp)
 
@@ -245,8 +262,8 @@ Design targets). Capacitance-only extraction, the run named above.
 | input_noise_mc | the same, 40 samples | tt sample 33 | <= 0.5 mV | 0.4 mV | 0.250 mV | 50 % | met, target met |
 | supply_current | mean vdd current, 2 cycles, decision toggling | ff_hot | <= 2.0 mA | 1.6 mA | 1.639 mA | 18 % | met; 2.4 % past the target (section What is not met) |
 | supply_current_mc | the same, 40 samples | tt sample 17 | <= 2.0 mA | 1.6 mA | 1.472 mA | 26 % | met, target met |
-| kickback | peak disturbance at either pin through 1 kohm, input constant | ff_cold | <= 10 mV | 8 mV | 4.052 mV | 59 % | met, target met |
-| kickback_mc | the same, 40 samples | tt sample 35 | <= 10 mV | 8 mV | 3.430 mV | 66 % | met, target met |
+| kickback | peak disturbance at either pin through 1 kohm, input constant, read at the bench's 50 ps step, which under-reads the peak (4.455 mV at a 5 ps step; section Cycle bench) | ff_cold | <= 10 mV | 8 mV | 4.052 mV | 59 % | met, target met |
+| kickback_mc | the same, 40 samples, at the 50 ps step | tt sample 35 | <= 10 mV | 8 mV | 3.430 mV | 66 % | met, target met |
 | loop_notch | closed fs/4 loop, 2048 decisions, -6 dBFS tone at 509 fs/2048: Nyquist-band noise density over that in fs/4 +- fs/256 | ss_hot | >= 30 dB | - | 58.61 dB | 95 % | met (tt 59.68, ff_cold 59.09 dB) |
 | area (stretch) | bounding box | layout | <= 20000 um2 | - | 6228 um2 | 69 % | met |
 | loop_sqnr (stretch) | SQNR in fs/4 +- fs/256 (OSR 64), the same runs | ss_hot | >= 80 dB | - | 68.20 dB | -15 % | not met (tt 69.27, ff_cold 68.68 dB); the ideal loop's mean is 69.87 dB (section What is not met) |
@@ -281,7 +298,7 @@ three corners that the stage rc runs.
 | f3db_ghz (GHz) | 1.582 | 1.192 | 1.477 | 1.638 | 2.030 | 1.624 | 1.523 | 1.475 | 1.138 | 1.841 |
 | gain_db (dB), buffer gain A_b | 7.21 | 7.23 | 8.94 | 5.21 | 7.24 | 7.17 | 6.87 | 7.21 | 7.22 | 7.28 |
 | idd_ma (mA) | 1.410 | 1.443 | 1.165 | 1.639 | 1.407 | 1.249 | 1.541 | 1.376 | 1.410 | 1.373 |
-| kickback_mv (mV) | 3.36 | 2.55 | 2.69 | 3.58 | 4.05 | 2.84 | 3.84 | 2.88 | 2.17 | 3.62 |
+| kickback_mv (mV), at the bench's 50 ps step, which under-reads the peak (section Cycle bench) | 3.36 | 2.55 | 2.69 | 3.58 | 4.05 | 2.84 | 3.84 | 2.88 | 2.17 | 3.62 |
 | offset_mv (mV), systematic | 0.234 | 0.234 | 0.077 | 0.547 | 0.234 | 0.234 | 0.234 | 0.234 | 0.234 | 0.234 |
 | notch_db (dB), loop bench | 59.68 | 58.61 | - | - | 59.09 | - | - | - | - | - |
 | sqnr_db (dB), loop bench, stretch | 69.27 | 68.20 | - | - | 68.68 | - | - | - | - | - |
