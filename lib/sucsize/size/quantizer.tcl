@@ -472,6 +472,9 @@ proc ::sucsize::size::quantizer {targets_file} {
     # every target, the decision time after the loop's largest input among
     # them (doc/sizing.md, section Recovery): A_p is gm/ID times the output
     # common mode, and the output pole R C falls with it
+    variable pair_widths
+    variable pre_candidates
+    set off_corners [row_corners offset_sigma]
     dict set p v_pre_max [dict get $p v_pre]
     set p0 $p
     set vpre_tried {}
@@ -484,11 +487,8 @@ proc ::sucsize::size::quantizer {targets_file} {
         dict set p v_pre [expr {[dict get $p0 v_pre] - $iv * [dict get $p0 v_pre_step]}]
         # ---- buffer and track-and-hold (R4: first in the signal order), with
         # the preamplifier pair whose gate loads the hold node
-        variable pair_widths
-        variable pre_candidates
         set fits {}
         set tried {}
-        set off_corners [row_corners offset_sigma]
         foreach pre $pre_candidates {
             lassign $pre prm prl
             foreach pw $pair_widths {
@@ -545,13 +545,13 @@ proc ::sucsize::size::quantizer {targets_file} {
         # the latch search screens the offset at the row's corners, worst first
         set screen [lmap {c v} [lsort -stride 2 -index 1 -real -decreasing [lindex $best 2]] { set c }]
         set p [lindex $best 1]
-        # the output common mode first: with the first cut's latch (its
-        # input pair as large as most candidates', its tail the largest of
-        # the first cut's, so it starts to regenerate early), less than the
-        # 1 mV overdrive is left of the loop's largest input when the latch
-        # regenerates, at every corner, slow corners first; the latch step
-        # below then holds each candidate to the decision time with what is
-        # left
+        # the output common mode first: with the first cut's latch (input
+        # pair 4 fingers, as most candidates'; tail 8 fingers, which charges
+        # the latch nodes early and so leaves more than a slower latch), less
+        # than the 1 mV overdrive is left of the loop's largest input when
+        # the latch regenerates, at every corner, slow corners first; the
+        # latch step below then holds each candidate to the decision time
+        # with what is left
         set late {}
         set most {}
         foreach c [lsort -command SlowFirst $quantizer_corners] {
